@@ -1,0 +1,29 @@
+# Nicel: ECL clocking cells for IHP SG13G2.
+#   make        build every cell (build/cells/<cell>/<cell>.gds)
+#   make test   run the whole test suite (what CI runs)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+.PHONY: all lib cells test clean
+all: lib
+
+# Python 3.11 venv with what the project imports (PyYAML, pytest); made on first use.
+$(VENV)/.ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+include rules/rules.mk
+
+lib: cells
+cells: $(VENV)/.ok rules/sg13g2.yaml
+	$(PYTHON) -m nicel build -j $(JOBS)
+
+test: $(VENV)/.ok
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+# encoding: utf-8
+# Place stage: one row of devices, matched pairs mirror-symmetric about the cell axis
+# (innermost first), the rest outboard on whichever side is shorter.
+
+require_relative "devices"
+
+module Nicel
+  Placed = Struct.new(:dev, :trans) # trans: DTrans from device frame to cell frame
+
+  module Place
+    def self.row(devs, pairs, tpl)
+      gap = tpl["edges"]["device_gap"]
+      by_name = devs.map { |d| [d.name, d] }.to_h
+      out = []
+      ext = -gap / 2.0 # distance from the axis to the outer edge already used, per side
+      paired = pairs.flatten
+      pairs.each do |l, r|
+        a, b = by_name.fetch(l), by_name.fetch(r)
+        if a.cell.cell_index != b.cell.cell_index
+          raise BuildError, "match mirror #{l} #{r}: the two devices differ (type or size), they cannot be mirrored"
+        end
+        x0, _, x1, _ = a.footprint
+        off = ext + gap + x1
+        out << Placed.new(a, RBA::DTrans.new(RBA::DVector.new(Nicel.snap(-off), 0)))
+        out << Placed.new(b, RBA::DTrans.new(RBA::DTrans::M90, RBA::DVector.new(Nicel.snap(off), 0)))
+        ext += gap + (x1 - x0)
+      end
+      ext_l = ext_r = ext
+      rest = devs.reject { |d| paired.include?(d.name) }
+      # the substrate tap sits next to the first nmos (latch-up rule LU.b), else anywhere
+      tap = rest.find { |d| d.type == "ptap1" }
+      nmos = rest.find { |d| d.type == "sg13_lv_nmos" }
+      if tap && nmos
+        rest.delete(tap)
+        rest.insert(rest.index(nmos) + 1, tap)
+      end
+      side = nil
+      rest.each do |d|
+        x0, _, x1, _ = d.footprint
+        side = (d.equal?(tap) && nmos) ? side : (ext_l <= ext_r ? :l : :r)
+        if side == :l
+          out << Placed.new(d, RBA::DTrans.new(RBA::DVector.new(Nicel.snap(-(ext_l + gap) - x1), 0)))
+          ext_l += gap + (x1 - x0)
+        else
+          out << Placed.new(d, RBA::DTrans.new(RBA::DVector.new(Nicel.snap(ext_r + gap - x0), 0)))
+          ext_r += gap + (x1 - x0)
+        end
+      end
+      half = [ext_l, ext_r, 0].max + tpl["edges"]["device_margin"]
+      grid = tpl["width_grid"]
+      width = (2 * half / grid - 1e-6).ceil * grid
+      y_bottom, y_top = tpl["row"]["y_bottom"], tpl["row"]["y_top"]
+      out.map! do |p|
+        _, y0, _, y1 = p.dev.footprint
+        if y1 - y0 > y_top - y_bottom + 1e-6
+          raise BuildError, "#{p.dev.name}: #{'%.2f' % (y1 - y0)} um tall, the template row holds #{'%.2f' % (y_top - y_bottom)} um"
+        end
+        shift = RBA::DVector.new(Nicel.snap(width / 2.0), Nicel.snap(y_bottom - y0))
+        Placed.new(p.dev, RBA::DTrans.new(shift) * p.trans)
+      end
+      [out, width]
+    end
+  end
+end

@@ -1,0 +1,151 @@
+"""Hand-written CDL reader: the one place netlist syntax is understood.
+
+Every error names file:line, because users edit these files by hand.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class CdlError(Exception):
+    pass
+
+
+# device type -> terminal names in CDL order (the 4th/3rd is always the substrate)
+DEVICES = {
+    "npn13G2": ("C", "B", "E", "S"),
+    "rppd": ("PLUS", "MINUS", "S"),
+    "rsil": ("PLUS", "MINUS", "S"),
+    "sg13_lv_nmos": ("D", "G", "S", "B"),
+    "ptap1": ("PLUS", "MINUS"),
+    "ntap1": ("PLUS", "MINUS"),
+}
+PREFIX = {"Q": ("npn13G2",), "R": ("rppd", "rsil", "ptap1", "ntap1"), "M": ("sg13_lv_nmos",)}
+SUBSTRATE = "sub!"
+MATCH_KINDS = ("mirror", "centroid")
+
+
+@dataclass
+class Device:
+    name: str
+    type: str
+    nets: dict[str, str]
+    params: dict[str, str]
+    line: int
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list[str]
+    devices: list[Device]
+    matches: list[tuple[str, list[str], int]] = field(default_factory=list)
+    path: str = ""
+    title: str = ""
+    line: int = 0  # of the .SUBCKT line
+
+    def device(self, name: str) -> Device:
+        return next(d for d in self.devices if d.name == name)
+
+
+def _logical_lines(text: str):
+    """Yield (line number, text) with '+' continuations joined."""
+    out: list[list] = []
+    for no, raw in enumerate(text.splitlines(), 1):
+        s = raw.rstrip()
+        if s.startswith("+") and out:
+            out[-1][1] += " " + s[1:]
+        else:
+            out.append([no, s])
+    return out
+
+
+def parse(path: str | Path) -> Circuit:
+    path = Path(path)
+    where = lambda no: f"{path}:{no}"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise CdlError(f"{path}: cannot read netlist ({e.strerror})") from None
+    name = None
+    ports: list[str] = []
+    devices: list[Device] = []
+    matches = []
+    title = ""
+    ended = False
+    for no, s in _logical_lines(text):
+        t = s.strip()
+        if not t:
+            continue
+        if t.startswith("*"):
+            m = re.match(r"\*\s*match\s+(\w+)\s*:\s*(.*)$", t)
+            if m:
+                kind, names = m.group(1), m.group(2).split()
+                if kind not in MATCH_KINDS:
+                    raise CdlError(f"{where(no)}: unknown match kind '{kind}' (use {', '.join(MATCH_KINDS)})")
+                if len(names) < 2 or (kind == "mirror" and len(names) != 2):
+                    raise CdlError(f"{where(no)}: 'match {kind}' needs {'two' if kind == 'mirror' else 'two or more'} device names")
+                matches.append((kind, names, no))
+            elif not title and name is None:
+                title = t.lstrip("* ").strip()
+            continue
+        words = t.split()
+        key = words[0].upper()
+        if key == ".SUBCKT":
+            if name is not None:
+                raise CdlError(f"{where(no)}: second .SUBCKT; one cell per file")
+            if len(words) < 2:
+                raise CdlError(f"{where(no)}: .SUBCKT without a name")
+            name, ports, subckt_line = words[1], words[2:], no
+            continue
+        if key == ".ENDS":
+            ended = True
+            continue
+        if name is None or ended:
+            raise CdlError(f"{where(no)}: device line outside .SUBCKT ... .ENDS: '{t}'")
+        devices.append(_device(words, where(no), no))
+    if name is None:
+        raise CdlError(f"{path}: no .SUBCKT found")
+    if not ended:
+        raise CdlError(f"{path}: .SUBCKT {name} has no .ENDS")
+    seen = {}
+    for d in devices:
+        if d.name in seen:
+            raise CdlError(f"{where(d.line)}: device {d.name} already defined at line {seen[d.name]}")
+        seen[d.name] = d.line
+    for kind, names, no in matches:
+        for n in names:
+            if n not in seen:
+                raise CdlError(f"{where(no)}: match names device {n}, which the netlist does not have")
+    if SUBSTRATE in ports:
+        raise CdlError(f"{path}: {SUBSTRATE} is the substrate, not a port of {name}")
+    return Circuit(name, ports, devices, matches, str(path), title, subckt_line)
+
+
+def _device(words: list[str], where: str, no: int) -> Device:
+    inst = words[0]
+    prefix = inst[0].upper()
+    if prefix not in PREFIX:
+        raise CdlError(f"{where}: '{inst}': unknown element prefix '{prefix}' (Nicel reads Q, R and M lines)")
+    pos = [w for w in words[1:] if "=" not in w]
+    params = {}
+    for w in words[1:]:
+        if "=" in w:
+            k, _, v = w.partition("=")
+            if not k or not v:
+                raise CdlError(f"{where}: '{w}': malformed parameter (want name=value)")
+            params[k] = v
+    if not pos:
+        raise CdlError(f"{where}: '{inst}' has no device type")
+    dtype = pos[-1]
+    if dtype not in DEVICES:
+        raise CdlError(f"{where}: '{inst}': unknown device '{dtype}' (known: {', '.join(DEVICES)})")
+    if dtype not in PREFIX[prefix]:
+        raise CdlError(f"{where}: '{inst}': a {dtype} cannot be written with prefix {prefix}")
+    terms = DEVICES[dtype]
+    nets = pos[:-1]
+    if len(nets) != len(terms):
+        raise CdlError(f"{where}: '{inst}': {dtype} needs {len(terms)} nodes ({' '.join(terms)}), got {len(nets)}")
+    return Device(inst, dtype, dict(zip(terms, nets)), params, no)

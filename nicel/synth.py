@@ -1,0 +1,135 @@
+"""Synthesiser driver: netlist + rule table + template -> one GDS cell, via KLayout Ruby.
+
+Python checks everything a user can get wrong (and names file:line); the Ruby macros
+only do geometry. Output is written under a temporary name and renamed, so a failed
+build never leaves a GDS behind.
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import yaml
+
+from . import cdl
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = ROOT / "rules" / "sg13g2.yaml"
+TEMPLATE = ROOT / "template" / "ecl_row.yaml"
+BUILD_MACRO = ROOT / "klayout" / "build_cell.rb"
+
+
+class SynthError(Exception):
+    pass
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def load_template(path: Path = TEMPLATE) -> dict:
+    return yaml.safe_load(path.read_text())
+
+
+def load_rule_values(path: Path = RULES) -> dict[str, float]:
+    table = yaml.safe_load(path.read_text())
+    return {name: entry["value"] for name, entry in table.items()}
+
+
+def frame_nets(tpl: dict) -> set[str]:
+    return set(tpl["rails"]) | {tpl["bias"]["net"]}
+
+
+def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path) -> dict:
+    at = f"{c.path}:{c.line}"
+    frame = frame_nets(tpl)
+    tracks = tpl["channel"]["fixed_tracks"]
+    used = {n for d in c.devices for n in d.nets.values()}
+    for p in c.ports:
+        if p not in frame and p not in tracks:
+            raise SynthError(f"{at}: port {p} has no place in template {tpl['name']} "
+                             f"(not a rail, not the bias line, no fixed track)")
+        if p not in frame and p not in used:
+            raise SynthError(f"{at}: port {p} is connected to no device")
+    pairs = []
+    for kind, names, line in c.matches:
+        if kind != "mirror":
+            raise SynthError(f"{c.path}:{line}: match {kind}: only mirror pairs are placed so far")
+        pairs.append(names)
+    return {
+        "cell": c.name,
+        "netlist": c.path,
+        "ports": c.ports,
+        "rules": rules,
+        "rules_file": str(rules_file),
+        "template": tpl,
+        "pairs": pairs,
+        "devices": [{"name": d.name, "type": d.type, "nets": d.nets, "params": d.params,
+                     "where": f"{c.path}:{d.line}"} for d in c.devices],
+    }
+
+
+def klayout_env() -> dict:
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return env
+
+
+def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path = TEMPLATE) -> Path:
+    """Build one cell; returns the GDS path. Raises SynthError / CdlError with file:line."""
+    c = cdl.parse(netlist)
+    job = make_job(c, load_template(template), load_rule_values(rules_file), rules_file)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{c.name}.gds"
+    tmp = out_dir / f".{c.name}.tmp.gds"
+    job_file = out_dir / f"{c.name}.job.json"
+    for stale in (gds, Path(str(gds) + ".json"), tmp, Path(str(tmp) + ".json")):
+        stale.unlink(missing_ok=True)
+    job_file.write_text(json.dumps(job, indent=1))
+    p = subprocess.run(["klayout", "-zz", "-r", str(BUILD_MACRO), "-rd", f"job={job_file}", "-rd", f"out={tmp}"],
+                       capture_output=True, text=True, env=klayout_env())
+    ok = p.returncode == 0 and tmp.exists()
+    if not ok:
+        tmp.unlink(missing_ok=True)
+        Path(str(tmp) + ".json").unlink(missing_ok=True)
+        msg = [l for l in p.stderr.splitlines() if l.startswith("nicel:")]
+        raise SynthError(msg[0][len("nicel: "):] if msg else f"{netlist}: KLayout failed:\n{p.stderr[-2000:]}")
+    os.replace(Path(str(tmp) + ".json"), Path(str(gds) + ".json"))
+    os.replace(tmp, gds)
+    return gds
+
+
+def all_netlists() -> list[Path]:
+    return sorted(ROOT.glob("cells/*/*.cdl"))
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="nicel build", description="build cells from their CDL netlists")
+    ap.add_argument("netlists", nargs="*", type=Path, help="CDL files (default: cells/*/*.cdl)")
+    ap.add_argument("--out", type=Path, default=ROOT / "build" / "cells")
+    ap.add_argument("--rules", type=Path, default=RULES)
+    ap.add_argument("--template", type=Path, default=TEMPLATE)
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    nets = a.netlists or all_netlists()
+    failed = 0
+
+    def one(n: Path):
+        t = time.time()
+        try:
+            g = build(n, a.out / n.stem, a.rules, a.template)
+            return True, f"built {g.relative_to(Path.cwd()) if g.is_relative_to(Path.cwd()) else g} ({time.time() - t:.1f} s)"
+        except (SynthError, cdl.CdlError) as e:
+            return False, f"nicel: error: {e}"
+
+    with ThreadPoolExecutor(max(1, a.jobs)) as ex:
+        for i, (ok, msg) in enumerate(ex.map(one, nets), 1):
+            print(f"[{i}/{len(nets)}] {msg}", file=sys.stdout if ok else sys.stderr, flush=True)
+            failed += not ok
+    return 1 if failed else 0
