@@ -1,0 +1,1 @@
+"""Nicel verify stage: kit DRC / LVS wrappers (verify.drc, verify.lvs)."""

@@ -1,0 +1,95 @@
+"""DRC of one or more GDS files with the IHP SG13G2 KLayout deck.
+
+    python3 -m verify.drc build/cells/a/a.gds build/cells/b/b.gds [-j N] [--out build/drc]
+
+prints `DRC <cell>: <n> errors (<t> s)` per file (plus the rule counts) and exits 1 if any
+file has an error or its run failed. The result comes from the *.lyrdb reports (items per
+category), never from the exit code alone; a run that produced no report counts as an error.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import pathlib
+import sys
+import xml.etree.ElementTree as ET
+
+from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, run_logged, parallel
+
+
+@dataclasses.dataclass
+class DrcResult:
+    errors: int
+    by_rule: dict
+    report: pathlib.Path | None     # the main *.lyrdb (None if the run wrote none)
+    seconds: float
+    cell: str = ""
+    returncode: int = 0
+    log: pathlib.Path | None = None
+
+
+def parse_lyrdb(path: pathlib.Path) -> dict:
+    """Count <item>s per <category> of one KLayout report database."""
+    counts: dict[str, int] = {}
+    root = ET.parse(path).getroot()
+    items = root.find("items")
+    if items is None:
+        return counts
+    for item in items.findall("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | None = None) -> DrcResult:
+    gds = pathlib.Path(gds).resolve()
+    run_dir = pathlib.Path(run_dir).resolve()
+    clean_run_dir(run_dir, ("*.lyrdb", "*.log"))
+    cmd = [KIT_PYTHON, str(kit_tech() / "drc" / "run_drc.py"), f"--path={gds}",
+           f"--run_dir={run_dir}", "--no_density"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    cmd += extra_args or []
+    rc, secs, log = run_logged(cmd, run_dir, "nicel_drc_stdout.log")
+    by_rule: dict[str, int] = {}
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    for rep in reports:
+        try:
+            for k, v in parse_lyrdb(rep).items():
+                by_rule[k] = by_rule.get(k, 0) + v
+        except ET.ParseError:
+            by_rule["<unreadable report %s>" % rep.name] = 1
+    if not reports:
+        by_rule["<no DRC report written, rc=%d>" % rc] = 1
+    elif rc != 0 and not by_rule:
+        by_rule["<DRC run failed, rc=%d>" % rc] = 1
+    return DrcResult(errors=sum(by_rule.values()), by_rule=by_rule,
+                     report=reports[0] if reports else None, seconds=secs,
+                     cell=topcell or gds.stem, returncode=rc, log=log)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m verify.drc", description=__doc__.split("\n\n")[0])
+    ap.add_argument("gds", nargs="+")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
+    ap.add_argument("--out", default=str(REPO / "build" / "drc"), help="run dirs: OUT/<cell>/")
+    ap.add_argument("--topcell", default=None, help="top cell (default: GDS file stem)")
+    a = ap.parse_args(argv)
+
+    def one(g):
+        cell = a.topcell or pathlib.Path(g).stem
+        return run_drc(g, pathlib.Path(a.out) / cell, topcell=cell)
+
+    bad = 0
+    for r in parallel(one, a.gds, a.jobs):
+        print(f"DRC {r.cell}: {r.errors} errors ({r.seconds:.1f} s)", flush=True)
+        if r.errors:
+            bad += 1
+            for k, v in sorted(r.by_rule.items()):
+                print(f"    {k}: {v}")
+            print(f"    report: {r.report or r.log}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

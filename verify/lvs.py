@@ -1,0 +1,116 @@
+"""LVS of GDS files against CDL netlists with the IHP SG13G2 KLayout deck.
+
+    python3 -m verify.lvs build/cells/a/a.gds[:a.cdl] ... [-j N] [--out build/lvs]
+
+(the CDL defaults to the GDS path with .cdl; the top cell to the GDS file stem). Prints
+`LVS <cell>: match (3.9 s)` or `LVS <cell>: MISMATCH (...)` per file, exits 1 on any mismatch.
+
+Match detection (run_lvs.py exits 0 on a mismatch, so its exit code means nothing):
+  match = the KLayout LVS log says "Congratulations! Netlists match." and never
+          "Netlists don't match", AND the lvsdb exists and its cross-reference section
+          gives every circuit pair status 1 (match) or W (match with warning).
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import pathlib
+import re
+import sys
+
+from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, run_logged, parallel
+
+OK_STATUS = {"1", "W", "match", "warning"}
+
+
+@dataclasses.dataclass
+class LvsResult:
+    match: bool
+    summary: str
+    seconds: float
+    cell: str = ""
+    lvsdb: pathlib.Path | None = None
+    log: pathlib.Path | None = None
+
+
+def xref_status(lvsdb: pathlib.Path) -> tuple[list[tuple[str, str, str]], list[str]]:
+    """(circuit pairs with status, error messages) from the Z(...) cross-reference of an lvsdb."""
+    text = lvsdb.read_text(errors="replace")
+    m = re.search(r"^Z\($", text, re.M) or re.search(r"^(?:Z|xref)\(", text, re.M)
+    if not m:
+        return [], ["no cross-reference section in lvsdb"]
+    xref = text[m.start():]
+    pairs = re.findall(r"^ (?:X|circuit)\((\S+) (\S+) (\S+)", xref, re.M)
+    msgs = re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", xref)
+    return pairs, msgs
+
+
+def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str] | None = None) -> LvsResult:
+    gds = pathlib.Path(gds).resolve()
+    cdl = pathlib.Path(cdl).resolve()
+    run_dir = pathlib.Path(run_dir).resolve()
+    topcell = topcell or gds.stem
+    clean_run_dir(run_dir, ("*.lvsdb", "*.log", "*.cir"))
+    cmd = [KIT_PYTHON, str(kit_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}",
+           f"--netlist={cdl}", f"--run_dir={run_dir}", "--run_mode=deep", f"--topcell={topcell}"]
+    cmd += extra_args or []
+    rc, secs, out = run_logged(cmd, run_dir, "nicel_lvs_stdout.log")
+    logs = [p for p in run_dir.glob("*.log")]
+    logtext = "\n".join(p.read_text(errors="replace") for p in logs)
+    said_match = "Congratulations! Netlists match." in logtext
+    said_mismatch = "Netlists don't match" in logtext
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    problems = []
+    if not dbs:
+        problems.append(f"no lvsdb written (rc={rc})")
+        pairs, msgs = [], []
+    else:
+        pairs, msgs = xref_status(dbs[0])
+        if not pairs:
+            problems.append("no circuit pairs in lvsdb cross-reference")
+        for a, b, st in pairs:
+            if st not in OK_STATUS:
+                problems.append(f"circuit {a} <-> {b}: status {st}")
+    if said_mismatch:
+        problems.append("log: Netlists don't match")
+    if not said_match:
+        problems.append("log: no 'Netlists match' line")
+    match = not problems
+    if match:
+        summary = "match"
+    else:
+        summary = "; ".join(problems + msgs[:6]) + (f" (+{len(msgs) - 6} more)" if len(msgs) > 6 else "")
+    return LvsResult(match=match, summary=summary, seconds=secs, cell=topcell,
+                     lvsdb=dbs[0] if dbs else None, log=out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m verify.lvs", description=__doc__.split("\n\n")[0])
+    ap.add_argument("gds", nargs="+", help="X.gds or X.gds:X.cdl")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
+    ap.add_argument("--out", default=str(REPO / "build" / "lvs"), help="run dirs: OUT/<cell>/")
+    a = ap.parse_args(argv)
+
+    def one(arg):
+        g, _, c = arg.partition(":")
+        g = pathlib.Path(g)
+        c = pathlib.Path(c) if c else g.with_suffix(".cdl")
+        tag = g.stem if c.stem == g.stem else f"{g.stem}__{c.stem}"   # one run dir per pair
+        r = run_lvs(g, c, pathlib.Path(a.out) / tag, topcell=g.stem)
+        if tag != g.stem:
+            r.cell = f"{g.stem} vs {c.name}"
+        return r
+
+    bad = 0
+    for r in parallel(one, a.gds, a.jobs):
+        if r.match:
+            print(f"LVS {r.cell}: match ({r.seconds:.1f} s)", flush=True)
+        else:
+            bad += 1
+            print(f"LVS {r.cell}: MISMATCH ({r.seconds:.1f} s): {r.summary}", flush=True)
+            print(f"    lvsdb: {r.lvsdb or r.log}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
