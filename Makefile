@@ -27,3 +27,4 @@ test: $(VENV)/.ok
 
 clean:
 	rm -rf build
+rules/sg13g2.yaml: | $(VENV)/.ok
