@@ -22,6 +22,7 @@ DEVICES = {
     "ptap1": ("PLUS", "MINUS"),
     "ntap1": ("PLUS", "MINUS"),
 }
+REQUIRED = {"npn13G2": ("Nx",), "rppd": ("w", "l"), "rsil": ("w", "l"), "sg13_lv_nmos": ("w", "l")}
 PREFIX = {"Q": ("npn13G2",), "R": ("rppd", "rsil", "ptap1", "ntap1"), "M": ("sg13_lv_nmos",)}
 SUBSTRATE = "sub!"
 MATCH_KINDS = ("mirror", "centroid")
@@ -148,4 +149,7 @@ def _device(words: list[str], where: str, no: int) -> Device:
     nets = pos[:-1]
     if len(nets) != len(terms):
         raise CdlError(f"{where}: '{inst}': {dtype} needs {len(terms)} nodes ({' '.join(terms)}), got {len(nets)}")
+    for k in REQUIRED.get(dtype, ()):
+        if k not in params:
+            raise CdlError(f"{where}: '{inst}': {dtype} needs parameter {k}=")
     return Device(inst, dtype, dict(zip(terms, nets)), params, no)

@@ -95,6 +95,7 @@ def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path
                        capture_output=True, text=True, env=klayout_env())
     ok = p.returncode == 0 and tmp.exists()
     if not ok:
+        job_file.unlink(missing_ok=True)
         tmp.unlink(missing_ok=True)
         Path(str(tmp) + ".json").unlink(missing_ok=True)
         msg = [l for l in p.stderr.splitlines() if l.startswith("nicel:")]

@@ -1,0 +1,74 @@
+"""Synthesiser input handling: every bad input is one clear error naming file:line, and
+leaves no GDS behind; good input builds from netlist + rules alone."""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def build(netlist, out, *extra):
+    return subprocess.run([sys.executable, "-m", "nicel", "build", str(netlist), "--out", str(out), *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("case, where, words", [
+    ("malformed.cdl", ":10:", "malformed parameter"),
+    ("unknown_device.cdl", ":9:", "unknown device 'npn14G9'"),
+    ("pin_not_in_template.cdl", ":4:", "port ZZ has no place in template"),
+    ("missing_node.cdl", ":7:", "needs 3 nodes"),
+    ("missing_param.cdl", ":7:", "needs parameter l="),
+])
+def test_bad_netlist_is_one_clear_error(tmp_path, case, where, words):
+    p = build(CASES / "bad" / case, tmp_path)
+    assert p.returncode != 0
+    errors = [l for l in p.stderr.splitlines() if "error" in l]
+    assert len(errors) == 1, p.stderr
+    assert f"{case}{where}" in errors[0] and words in errors[0], errors[0]
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_rule_missing_from_table_names_the_rule(tmp_path):
+    table = yaml.safe_load((ROOT / "rules" / "sg13g2.yaml").read_text())
+    del table["V2.c1"]
+    rules = tmp_path / "rules.yaml"
+    rules.write_text(yaml.safe_dump(table))
+    out = tmp_path / "out"
+    (out / "pair").mkdir(parents=True)
+    (out / "pair" / "pair.gds").write_text("stale")  # an older build must not survive a failed one
+    p = build(CASES / "pair.cdl", out, "--rules", str(rules))
+    assert p.returncode != 0
+    assert "rule V2.c1 is not in the rule table" in p.stderr
+    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.json"))
+
+
+def test_same_devices_other_arrangement_builds(tmp_path):
+    """The layout comes from the netlist: reordering its lines gives another, still valid, cell."""
+    lines = (CASES / "pair.cdl").read_text().splitlines()
+    body = [l for l in lines if l and l[0] in "QRM"]
+    head = [l for l in lines if l not in body and not l.startswith(".ENDS")]
+    shuffled = tmp_path / "pair.cdl"
+    shuffled.write_text("\n".join(head + body[::-1] + [".ENDS", ""]))
+    a, b = build(CASES / "pair.cdl", tmp_path / "a"), build(shuffled, tmp_path / "b")
+    assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
+    ra = json.loads((tmp_path / "a" / "pair" / "pair.gds.json").read_text())
+    rb = json.loads((tmp_path / "b" / "pair" / "pair.gds.json").read_text())
+    assert [d["name"] for d in ra["devices"]] != [d["name"] for d in rb["devices"]]
+
+
+def test_mirror_pairs_are_symmetric_about_the_axis(tmp_path):
+    assert build(CASES / "pair.cdl", tmp_path).returncode == 0
+    rep = json.loads((tmp_path / "pair" / "pair.gds.json").read_text())
+    pos = {d["name"]: d["trans"].split() for d in rep["devices"]}
+    axis = rep["width"] / 2
+    for a, b in (("Q1", "Q2"), ("R1", "R2")):
+        (ra, pa), (rb, pb) = pos[a], pos[b]
+        xa, ya = map(float, pa.split(","))
+        xb, yb = map(float, pb.split(","))
+        assert {ra, rb} == {"r0", "m90"} and ya == yb
+        assert abs((xa + xb) / 2 - axis) < 0.0025, (a, b, xa, xb, axis)
