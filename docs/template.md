@@ -1,0 +1,59 @@
+# The ECL row template (`template/ecl_row.yaml`)
+
+Every Nicel cell is drawn on one frame, so that any two cells abut and a row of them
+routes in OpenROAD. The numbers live in `template/ecl_row.yaml`; this page says why.
+
+## Site, height, width grid
+
+| item | value | why |
+|---|---|---|
+| site | `nicel_ecl`, 0.48 x 18.90 um | 0.48 = the kit tech LEF Metal2 (vertical) pitch; 18.90 = 5 x 3.78, five kit stdcell rows |
+| width grid | 0.48 um | every cell is a whole number of sites |
+| cell origin | lower left, prBoundary (189/0) = (0,0)-(W,18.90) | |
+
+The height holds one row of devices (the npn13G2 PCell is 7.11 um tall, the tallest
+device) and a routing channel of 19 Metal3 tracks above it (below).
+
+## Rails and bias line (bottom to top)
+
+| y (um) | layer | what |
+|---|---|---|
+| 0.00 - 0.80 | Metal1 | VEE rail, full width |
+| 1.10 - 1.50 | Metal2 | VBIAS line, full width, never shared with a supply |
+| 1.90 - 9.10 | devices | one row: every device bbox bottom at 1.90 |
+| 9.50 - 17.50 | Metal3 | channel, tracks at y = 0.21 + k x 0.42 (the tech LEF Metal3 grid) |
+| 18.10 - 18.90 | Metal1 | VCC rail, full width |
+
+Rails and bias line run edge to edge, so abutted cells join them; the bias line is the
+only Metal2 running horizontally, and it is crossed only on Metal1 (the VEE drops).
+Rails lie wholly inside the cell: rows flipped about x share a doubled rail.
+
+Wiring rules of the synthesiser (why no routing can short):
+- VEE is reached only by Metal1 drops straight down from resistor, nmos and tap terminals.
+- VBIAS is reached by Metal2 stubs straight down to the bias line.
+- VCC is reached by Metal2 stubs straight up to the rail (Via1 in the rail).
+- every other net has one horizontal Metal3 trunk in the channel; each terminal brings
+  a vertical Metal2 stub up to it (Via2). Stubs of different terminals are at different
+  x by construction (each terminal escapes to its own via pad inside its device's extent).
+
+## Pin tracks
+
+Differential pairs sit on the same channel track in every cell (index from the bottom
+of the channel): inputs A/AN and D/DN on 0/1, clock CK/CKN on 2/3, outputs Y/YN and
+Q/QN on 4/5, S/SN on 6/7. Pins are the Metal3 trunks (Metal3.pin 30/2, Metal3.text
+30/25); VCC/VEE are Metal1 pins on the rails, VBIAS a Metal2 pin on the bias line.
+
+## Isolation edges
+
+No device bbox lies within 0.48 um of the left or right edge (`edges.device_margin`), and
+devices inside a cell are 0.96 um apart (`edges.device_gap` = 2 x margin), so the gap
+between two devices is the same inside a cell and across any abutment (in either
+orientation). Only the rails, the bias line and the boundary reach the edges. Trunks and
+stubs lie inside the x extent of their devices.
+
+## Supply and headroom
+
+One supply: VCC = 0 V, VEE = -2.5 V. The stated HBT limit is Vce <= 1.5 V, below the
+npn13G2 BVceo (~1.6 V, the model's vce_max). The series-gated latch is the tallest stack;
+its levels (see `reports/schematic.md`) keep every HBT under 1.5 V in every state at the
+typical, slow and fast corners; the schematic bench (`bench/run_schematic.py`) asserts it.
