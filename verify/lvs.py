@@ -8,7 +8,9 @@
 Match detection (run_lvs.py exits 0 on a mismatch, so its exit code means nothing):
   match = the KLayout LVS log says "Congratulations! Netlists match." and never
           "Netlists don't match", AND the lvsdb exists and its cross-reference section
-          gives every circuit pair status 1 (match) or W (match with warning).
+          gives every circuit pair status 1 (match) or W (match with warning) and holds no
+          error message M(E ...) (a port mismatch, e.g. sub! declared as a port, leaves the
+          circuit status at 1 with only an M(E) entry; flag_missing_ports fails it).
 """
 from __future__ import annotations
 
@@ -42,6 +44,7 @@ def xref_status(lvsdb: pathlib.Path) -> tuple[list[tuple[str, str, str]], list[s
     xref = text[m.start():]
     pairs = re.findall(r"^ (?:X|circuit)\((\S+) (\S+) (\S+)", xref, re.M)
     msgs = re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", xref)
+    msgs = [m.replace("\\'", "'") for m in msgs]
     return pairs, msgs
 
 
@@ -71,6 +74,8 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str]
         for a, b, st in pairs:
             if st not in OK_STATUS:
                 problems.append(f"circuit {a} <-> {b}: status {st}")
+    if msgs:
+        problems.append(f"{len(msgs)} error message(s) in lvsdb cross-reference")
     if said_mismatch:
         problems.append("log: Netlists don't match")
     if not said_match:

@@ -7,6 +7,8 @@
 #   vframe_b      3.84 wide frame, ptap1 off-centre (asymmetric, for M90 tests) (DRC clean)
 #   vframe_m1gap  vframe_a plus two Metal1 bars 0.15 apart (< M1.b 0.18)       (DRC error)
 #   vbias_gap     vframe_b with a 0.30 gap cut in the Metal2 bias line           (continuity error)
+#   vbias_short   vframe_b with the bias line stopping 0.20 before the right edge (continuity error)
+#   vbias_thin    vframe_b with the bias only y 1.10..1.30 over its last 0.30 (continuity error)
 #   vlvs_res      rppd 0.5x2 between labels A, B + ptap1 on VEE; .cdl good, _badl.cdl (l=3u), _badpin.cdl
 require 'fileutils'
 
@@ -30,7 +32,7 @@ def place(ly, top, name, params, x, y)
 end
 
 # frame: boundary, VEE/VCC Metal1 rails, VBIAS Metal2 line, labels, one ptap1 on VEE at tap_x
-def frame(name, w, tap_x, bias_gap: nil)
+def frame(name, w, tap_x, bias_gap: nil, bias_boxes: nil)
   ly = RBA::Layout.new
   ly.technology_name = "sg13g2"
   ly.dbu = 0.001
@@ -38,7 +40,9 @@ def frame(name, w, tap_x, bias_gap: nil)
   box(top, ly, 189, 0, 0, 0, w, W_H)                 # prBoundary
   box(top, ly, 8, 0, 0, 0, w, 0.80)                  # VEE rail
   box(top, ly, 8, 0, 0, 18.10, w, W_H)               # VCC rail
-  if bias_gap
+  if bias_boxes
+    bias_boxes.each { |b| box(top, ly, 10, 0, *b) }
+  elsif bias_gap
     g0, g1 = bias_gap
     box(top, ly, 10, 0, 0, 1.10, g0, 1.50)
     box(top, ly, 10, 0, g1, 1.10, w, 1.50)
@@ -72,6 +76,12 @@ write(ly, top, "vframe_m1gap")
 
 ly, top = frame("vbias_gap", 3.84, 0.72, bias_gap: [1.50, 1.80])
 write(ly, top, "vbias_gap")
+
+ly, top = frame("vbias_short", 3.84, 0.72, bias_boxes: [[0, 1.10, 3.64, 1.50]])
+write(ly, top, "vbias_short")
+
+ly, top = frame("vbias_thin", 3.84, 0.72, bias_boxes: [[0, 1.10, 3.84, 1.30], [0, 1.10, 3.54, 1.50]])
+write(ly, top, "vbias_thin")
 
 # LVS: rppd w=0.5 l=2 at (2.4, 4.0): Metal1 pins y 3.57..3.87 (A) and 6.13..6.43 (B)
 ly, top = frame("vlvs_res", 4.80, 0.96)
