@@ -48,7 +48,7 @@ module Nicel
       end
       half = [ext_l, ext_r, 0].max + tpl["edges"]["device_margin"]
       grid = tpl["width_grid"]
-      width = (2 * half / grid - 1e-6).ceil * grid
+      width = devs.empty? ? grid : (2 * half / grid - 1e-6).ceil * grid # an empty filler is one site
       y_bottom, y_top = tpl["row"]["y_bottom"], tpl["row"]["y_top"]
       out.map! do |p|
         _, y0, _, y1 = p.dev.footprint

@@ -1,0 +1,62 @@
+"""Every library cell, rebuilt from netlist + rules: kit DRC 0 errors, kit LVS match
+against its hand-written CDL; and LVS catches a damaged netlist."""
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, ROOT, has_devices, library_netlists
+from verify._common import parallel
+from verify.drc import run_drc
+from verify.lvs import run_lvs
+
+NETLISTS = {n.stem: n for n in library_netlists()}
+
+
+@pytest.fixture(scope="module")
+def drc(built_cells):
+    res = parallel(lambda c: run_drc(built_cells[c], BUILD / "drc" / c, c), sorted(built_cells), None)
+    return {r.cell: r for r in res}
+
+
+@pytest.fixture(scope="module")
+def lvs(built_cells):
+    cells = [c for c in sorted(built_cells) if has_devices(NETLISTS[c])]
+    res = parallel(lambda c: run_lvs(built_cells[c], NETLISTS[c], BUILD / "lvs" / c, c), cells, None)
+    return {r.cell: r for r in res}
+
+
+@pytest.mark.parametrize("cell", sorted(NETLISTS))
+def test_drc_clean(drc, cell):
+    r = drc[cell]
+    print(f"DRC {cell}: {r.errors} errors ({r.seconds:.1f} s)")
+    assert r.errors == 0, f"{cell}: {r.by_rule} (report {r.report})"
+
+
+@pytest.mark.parametrize("cell", sorted(c for c, n in NETLISTS.items() if has_devices(n)))
+def test_lvs_match(lvs, cell):
+    r = lvs[cell]
+    print(f"LVS {cell}: {r.summary} ({r.seconds:.1f} s)")
+    assert r.match, f"{cell}: {r.summary} (lvsdb {r.lvsdb})"
+
+
+def swap_pins(netlist: Path, device: str, a: int, b: int, out: Path) -> Path:
+    """Copy of netlist with nodes a and b of one device swapped."""
+    lines = netlist.read_text().splitlines()
+    for i, l in enumerate(lines):
+        w = l.split()
+        if w and w[0] == device:
+            w[1 + a], w[1 + b] = w[1 + b], w[1 + a]
+            lines[i] = " ".join(w)
+            break
+    else:
+        raise AssertionError(f"{device} not in {netlist}")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def test_lvs_catches_a_swapped_pin(built_cells, tmp_path):
+    """Base and emitter of the latch's tail source swapped in a copy of the netlist."""
+    cell = "nicel__dlat_ef_1"
+    bad = swap_pins(NETLISTS[cell], "Q7", 1, 2, tmp_path / f"{cell}.cdl")
+    r = run_lvs(built_cells[cell], bad, BUILD / "lvs_damaged" / cell, cell)
+    assert not r.match, "LVS matched a netlist with Q7's base and emitter swapped"
