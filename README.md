@@ -1,0 +1,62 @@
+# Nicel — ECL clocking cells for IHP SG13G2
+
+Nicel synthesises the layout of current-mode (SiGe HBT) clocking cells for the open
+IHP SG13G2 kit from three inputs per cell: a hand-written CDL netlist
+(`cells/<cell>/<cell>.cdl`), a rule table extracted from the kit's own DRC deck
+(`rules/sg13g2.yaml`) and one row template (`template/ecl_row.yaml`, explained in
+`docs/template.md`). KLayout Ruby macros place the kit's SG13_dev PCells and wire them;
+the kit's DRC and LVS sign each cell off.
+
+## Set-up on a fresh machine (Debian 13 `chip`)
+
+    make          # builds the library: every cell to build/cells/<cell>/<cell>.gds
+    make test     # runs every test (what CI runs: .ci/run)
+
+Both install what they need on first use (a Python venv in `.venv` with PyYAML and pytest).
+
+## Pipeline
+
+| stage | where | what |
+|---|---|---|
+| rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml` | every rule value the synthesiser uses, read from the kit deck (`make rules/sg13g2.yaml`) |
+| template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, edges, supply |
+| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL, `* match mirror: A B` marks matched devices |
+| place | `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis |
+| wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks |
+| driver | `nicel/synth.py` (`python -m nicel build`) | checks input, writes the job, runs `klayout -zz -r klayout/build_cell.rb` |
+| verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb` | kit run_drc.py / run_lvs.py, abutment array, bias line continuity |
+| characterise | `bench/run_schematic.py` -> `reports/schematic.md` | schematic-level swing, tail current, delay, Vce limits |
+
+Tests are numbered bottom-up: `tests/test_01_rules.py` (rule table), `test_02_verify.py`
+(the checkers themselves), `test_03_synth.py` (synthesiser input and geometry),
+`test_04_cells.py` (every cell: DRC, LVS), `test_05_array.py` (abutment array DRC, bias
+continuity). Inputs the project writes are in `tests/cases/`.
+
+## Cells
+
+| cell | function |
+|---|---|
+| nicel__buf_ef_1 | ECL buffer / clock buffer, OR (Y) and NOR (YN) outputs, emitter followers |
+| nicel__buf_fccs_1 | same, RC-FCCS-APD-ECL push-pull outputs |
+| nicel__dlat_ef_1 | series-gated D latch, transparent for CK high, emitter followers |
+| nicel__dlat_fccs_1 | same, RC-FCCS-APD-ECL push-pull outputs |
+| nicel__bias_1 | generates VBIAS for the current sources on the bias line |
+| nicel__tap_1 | substrate (ptap1, VEE) and n-well (ntap1, VCC) taps |
+| nicel__fill_1 | one-site filler carrying the rails and the bias line |
+
+Every cell with devices carries its own ptap1, so no cell depends on a neighbouring tap.
+The filler has no devices: KLayout extracts no circuit from it, so it is checked by DRC
+(alone and in the abutment array), not by LVS.
+
+## Tools and versions
+
+| tool | version | used for |
+|---|---|---|
+| KLayout | 0.30.8 | PCell placement and wiring (Ruby), kit DRC/LVS decks |
+| IHP SG13G2 kit | 0.3.0 at `$PDK_ROOT/ihp-sg13g2` | PCells (SG13_dev), DRC/LVS decks, ngspice models |
+| /opt/eda/bin/python | kit-provided | runs the kit's run_drc.py / run_lvs.py |
+| ngspice | 45 | schematic benches |
+| Python | 3.11 | driver, tests; PyYAML 6.0.3, pytest 8.3.4 from PyPI into `.venv` |
+| GNU make | 4.4 | |
+
+All packages named here are served by PyPI; nothing was substituted.
