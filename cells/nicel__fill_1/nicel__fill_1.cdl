@@ -1,0 +1,3 @@
+* nicel__fill_1: empty filler, carries VCC/VEE rails and the VBIAS line
+.SUBCKT nicel__fill_1 VBIAS VCC VEE
+.ENDS
