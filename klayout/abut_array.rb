@@ -16,7 +16,8 @@
 # image of b|a. So every ordered pair, the self pairs included, is adjacent in both
 # orientations, with n rows of 4(n-i)+1 cells instead of n^2 separate rows.
 # Rows are stacked as in a placed block: row 0 as is, row 1 mirrored about x (MX) on top of
-# it so that the two VCC rails meet, row 2 as is again (VEE meets VEE), and so on.
+# it so that the two VCC rails meet, row 2 as is again (VEE meets VEE), and so on; with
+# fewer than 3 cells the rows repeat (cell r mod n) so both rail sharings are always there.
 require 'json'
 require 'fileutils'
 
@@ -81,12 +82,15 @@ r3 = ->(v) { (v * 1000).round / 1000.0 }
 rows_json = []
 n = cells.size
 y = 0.0
-n.times do |i|
+# at least 3 rows so that both shared rails (VCC rows 0/1, VEE rows 1/2) are exercised;
+# with fewer than 3 cells the rows repeat cyclically
+[n, 3].max.times do |ri|
+  i = ri % n
   seq = []
   (i...n).each { |j| seq << [i, false] << [j, false] }
   (i...n).each { |j| seq << [i, false] << [j, true] }
   seq << [i, false]
-  flipped = i.odd?
+  flipped = ri.odd?
   rh = cells.map { |c| c["h"] }.max
   y0 = y
   y1 = y + rh
@@ -112,7 +116,7 @@ n.times do |i|
                "right" => b["name"], "right_mirrored" => b["mirrored"] }
   end
   by = flipped ? [y1 - bias[1], y1 - bias[0]] : [y0 + bias[0], y0 + bias[1]]
-  rows_json << { "index" => i, "y0" => r3.(y0), "y1" => r3.(y1), "flipped" => flipped,
+  rows_json << { "index" => ri, "first_cell" => cells[i]["name"], "y0" => r3.(y0), "y1" => r3.(y1), "flipped" => flipped,
                  "x0" => 0.0, "x1" => r3.(x), "bias_y0" => r3.(by[0]), "bias_y1" => r3.(by[1]),
                  "cells" => placed, "abutments" => abuts }
   y = y1
