@@ -21,7 +21,7 @@ begin
       raise Nicel::BuildError, "#{d['where']}: #{e.message}"
     end
   end
-  placed, width = Nicel::Place.row(devs, job["pairs"], tpl)
+  placed, width = Nicel::Place.row(devs, job["pairs"], tpl, r)
   cv = Nicel::Canvas.new(layout, top)
   placed.each { |p| top.insert(RBA::DCellInstArray.new(p.dev.cell.cell_index, p.trans)) }
   Nicel::Wire.frame(cv, tpl, width)

@@ -98,6 +98,7 @@ def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path
         job_file.unlink(missing_ok=True)
         tmp.unlink(missing_ok=True)
         Path(str(tmp) + ".json").unlink(missing_ok=True)
+        (out_dir / f"{c.name}.klayout.log").write_text(p.stdout + p.stderr)  # for the PCell's own traceback
         msg = [l for l in p.stderr.splitlines() if l.startswith("nicel:")]
         raise SynthError(msg[0][len("nicel: "):] if msg else f"{netlist}: KLayout failed:\n{p.stderr[-2000:]}")
     os.replace(Path(str(tmp) + ".json"), Path(str(gds) + ".json"))

@@ -44,7 +44,7 @@ def test_rule_missing_from_table_names_the_rule(tmp_path):
     p = build(CASES / "pair.cdl", out, "--rules", str(rules))
     assert p.returncode != 0
     assert "rule V2.c1 is not in the rule table" in p.stderr
-    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.json"))
+    assert not list(out.rglob("*.gds")) and not list(out.rglob("*.json"))  # a log may stay, no GDS or job
 
 
 def test_same_devices_other_arrangement_builds(tmp_path):

@@ -43,3 +43,13 @@ def parallel(fn, items, jobs: int | None):
         futs = [ex.submit(fn, it) for it in items]
         for f in futs:
             yield f.result()
+
+
+def klayout(script, *, cwd=REPO, **rd) -> subprocess.CompletedProcess:
+    """Run a KLayout macro headless with the kit's PCell library on the path."""
+    cmd = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-r", str(REPO / script)]
+    for k, v in rd.items():
+        cmd += ["-rd", f"{k}={v}"]
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(kit_tech().parent)
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, env=env)

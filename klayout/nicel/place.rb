@@ -8,8 +8,8 @@ module Nicel
   Placed = Struct.new(:dev, :trans) # trans: DTrans from device frame to cell frame
 
   module Place
-    def self.row(devs, pairs, tpl)
-      gap = tpl["edges"]["device_gap"]
+    def self.row(devs, pairs, tpl, r)
+      gap = r[tpl["edges"]["device_gap_rule"]]
       by_name = devs.map { |d| [d.name, d] }.to_h
       out = []
       ext = -gap / 2.0 # distance from the axis to the outer edge already used, per side
@@ -46,7 +46,7 @@ module Nicel
           ext_r += gap + (x1 - x0)
         end
       end
-      half = [ext_l, ext_r, 0].max + tpl["edges"]["device_margin"]
+      half = [ext_l, ext_r, 0].max + gap / 2.0
       grid = tpl["width_grid"]
       width = devs.empty? ? grid : (2 * half / grid - 1e-6).ceil * grid # an empty filler is one site
       y_bottom, y_top = tpl["row"]["y_bottom"], tpl["row"]["y_top"]

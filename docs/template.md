@@ -45,10 +45,12 @@ Q/QN on 4/5, S/SN on 6/7. Pins are the Metal3 trunks (Metal3.pin 30/2, Metal3.te
 
 ## Isolation edges
 
-No device bbox lies within 0.48 um of the left or right edge (`edges.device_margin`), and
-devices inside a cell are 0.96 um apart (`edges.device_gap` = 2 x margin), so the gap
-between two devices is the same inside a cell and across any abutment (in either
-orientation). Only the rails, the bias line and the boundary reach the edges. Trunks and
+Devices inside a cell are NBL.b = 1.5 um apart (`edges.device_gap_rule`, the value read
+from the rule table) and keep half of that, 0.75 um, to the left and right edges, so the
+gap between two devices is the same inside a cell and across any abutment, in either
+orientation. NBL.b sets it because the ntap1 PCell's nBuLay reaches its bbox edge (the
+abutment array first failed NBL.b with a 0.48 um margin); every other device-layer space
+rule is smaller. Only the rails, the bias line and the boundary reach the edges. Trunks and
 stubs lie inside the x extent of their devices.
 
 ## Supply and headroom
