@@ -20,23 +20,14 @@ REPO = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 from verify.drc import run_drc  # noqa: E402
 from verify.lvs import run_lvs  # noqa: E402
+from verify._common import klayout  # noqa: E402
 
 BUILD = REPO / "build" / "test_02_verify"
 CASES = BUILD / "cases"
-KLAYOUT = os.environ.get("KLAYOUT", "klayout")
 
 
 def gds(name):
     return CASES / name / f"{name}.gds"
-
-
-def klayout(script, **rd):
-    cmd = [KLAYOUT, "-zz", "-r", str(REPO / script)]
-    for k, v in rd.items():
-        cmd += ["-rd", f"{k}={v}"]
-    env = dict(os.environ)
-    env.setdefault("KLAYOUT_PATH", str(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-    return subprocess.run(cmd, capture_output=True, text=True, cwd=REPO, env=env)
 
 
 def array(name, cells):
