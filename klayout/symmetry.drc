@@ -23,8 +23,9 @@
 # Checks (one report category each, one item per violation, values = boxes + a message):
 #   mirror   : for every `match mirror: A B`, B's terminal geometry equals A's mirrored about
 #              the ONE cell axis x = W/2 (layer by layer, terminal by terminal). Tolerance: one
-#              grid step (0.005 um): the XOR of the two after an undersize by 3 nm (slivers
-#              of <= 0.006 um vanish) must be empty, and the bbox offset |dx|, |dy| <= 0.005.
+#              grid step (0.005 um): per terminal and layer, A-mirrored minus (B sized by 5 nm)
+#              and B minus (A-mirrored sized by 5 nm) are both empty (Hausdorff distance
+#              <= 0.005 um), and the offset of the whole devices' bboxes |dx|, |dy| <= 0.005.
 #              Since every pair is checked against the same x = W/2, all pairs share one axis.
 #   centroid : for every `match centroid: A B ...`, the devices' centroids (area centroid of
 #              the merged terminal geometry of each device, all combined parts) coincide: every
@@ -138,7 +139,6 @@ else
   axis = axis2 * dbu / 2.0
   mirror_t = RBA::ICplxTrans.new(RBA::Trans.new(RBA::Trans::M90, RBA::Vector.new(axis2, 0)))
   tol = ($grid / dbu).round                  # 5 dbu
-  und = (tol / 2.0).ceil                      # 3 dbu: slivers <= 2*und wide vanish
 
   dbox = ->(b) { b.to_dtype(dbu) }
   lvs = RBA::LayoutVsSchematic.new
@@ -317,8 +317,13 @@ else
       (ga.keys | gb.keys).each do |tn|
         la, lb = ga[tn] || {}, gb[tn] || {}
         (la.keys | lb.keys).each do |li|
-          x = (la[li] || RBA::Region.new).transformed(mirror_t) ^ (lb[li] || RBA::Region.new)
-          bad_layers << "#{tn}/#{lvs.layer_name(li)}" unless x.sized(-und).is_empty?
+          ma = (la[li] || RBA::Region.new).transformed(mirror_t)
+          mb = lb[li] || RBA::Region.new
+          # Hausdorff distance <= one grid step: each lies within tol of the other (works for
+          # the kit's 1 nm wide terminal outlines too, e.g. the npn13G2 collector C)
+          unless (ma - mb.sized(tol)).is_empty? && (mb - ma.sized(tol)).is_empty?
+            bad_layers << "#{tn}/#{lvs.layer_name(li)}"
+          end
         end
       end
       pair_axis = (ra.bbox.center.x + rb.bbox.center.x) * dbu / 2.0
