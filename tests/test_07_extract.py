@@ -1,0 +1,96 @@
+"""Extraction stage (extract/): kpex 2.5D on the buffer and the bias cell, rebuilt from their
+CDLs; the post-processed netlist has the hand CDL's ports (same order, then sub!) and device
+count per model; the extracted buffer simulates in ngspice (DC op, outputs switch on a
+differential step); a damaged netlist is caught by the check."""
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import BUILD, ROOT
+from nicel import synth
+
+sys.path.insert(0, str(ROOT / "extract"))
+import kpex  # noqa: E402
+
+CELLS = ["nicel__buf_ef_1", "nicel__bias_1"]
+OUT = BUILD / "extract"
+
+
+def kpex_venv():
+    """The kpex venv, made through extract.mk's own target when missing (~30 s)."""
+    if not kpex.KPEX.exists():
+        mk = ROOT / "extract" / "extract.mk"
+        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
+                   if l.startswith("KPEX_VERSION"))
+        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
+    assert kpex.KPEX.exists()
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    """{cell: (pex netlist, hand CDL, notes)}: build, kpex, post, for both cells in parallel."""
+    kpex_venv()
+
+    def one(cell):
+        cdl = kpex.cdl_of(cell)
+        gds = synth.build(cdl, OUT / "cells" / cell)
+        raw, secs, lvs = kpex.run_kpex(gds, cell, cdl, OUT / cell)
+        pex = OUT / cell / f"{cell}.pex.sp"
+        notes = kpex.post(raw, cdl, pex, cell)
+        print(f"kpex {cell}: {secs:.1f} s, {lvs}; {notes}")
+        return cell, (pex, cdl, notes)
+
+    with ThreadPoolExecutor(len(CELLS)) as ex:
+        return dict(ex.map(one, CELLS))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ports_and_device_count(extracted, cell):
+    pex, cdl, _ = extracted[cell]
+    hand = kpex.read_cell(cdl, cell)
+    got = kpex.read_cell(pex, cell)
+    assert got.ports == hand.ports + ["sub!"]
+    assert got.count() == hand.count()
+    assert kpex.check(pex, cdl, cell) == []
+    assert got.caps, "no parasitic capacitors extracted"
+
+
+def test_smoke_dc_and_step(extracted):
+    r = kpex.smoke(extracted["nicel__buf_ef_1"][0], extracted["nicel__bias_1"][0], OUT / "smoke")
+    print(r)
+    assert -1.6 < r["vbias"] < -1.1                  # one Vbe + degeneration above VEE
+    assert 1.0e-3 < abs(r["iee"]) < 5e-3             # buffer + bias cell supply current
+    assert r["y0"] - r["yn0"] > 0.2                  # before the step: Y high
+    assert r["yn1"] - r["y1"] > 0.2                  # after it: Y low
+    assert 0 < r["tdf"] < 50e-12 and 0 < r["tdr"] < 50e-12
+
+
+def test_damaged_netlist_caught(extracted, tmp_path):
+    pex, cdl, _ = extracted["nicel__buf_ef_1"]
+    lines = pex.read_text().splitlines()
+    i = next(k for k, l in enumerate(lines) if " npn13G2 " in l)
+    (tmp_path / "del.sp").write_text("\n".join(lines[:i] + lines[i + 1:]) + "\n")
+    errs = kpex.check(tmp_path / "del.sp", cdl)
+    assert any("npn13G2" in e for e in errs), errs
+    j = next(k for k, l in enumerate(lines) if " rppd " in l)
+    lines[j] = lines[j].replace(" rppd ", " rsil ")
+    (tmp_path / "type.sp").write_text("\n".join(lines) + "\n")
+    errs = kpex.check(tmp_path / "type.sp", cdl)
+    assert any("rsil" in e for e in errs) and any("rppd" in e for e in errs), errs
+    k = next(k for k, l in enumerate(lines) if l.startswith(".SUBCKT"))
+    tok = lines[k].split()
+    tok[2], tok[3] = tok[3], tok[2]                 # A <-> AN
+    lines[k] = " ".join(tok)
+    (tmp_path / "ports.sp").write_text("\n".join(lines) + "\n")
+    assert any("ports" in e for e in kpex.check(tmp_path / "ports.sp", cdl))
+
+
+def test_post_rejects_unknown_parameter(extracted, tmp_path):
+    cell = "nicel__bias_1"
+    raw = next((OUT / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
+    bad = tmp_path / "raw.spice"
+    bad.write_text(raw.read_text().replace(" npn13G2 ", " npn13G2 foo=1 ", 1))
+    with pytest.raises(ValueError, match="foo"):
+        kpex.post(bad, kpex.cdl_of(cell), tmp_path / "out.sp", cell)
