@@ -3,7 +3,7 @@
 #
 #   klayout -b -r klayout/symmetry.drc -rd gds=X.gds -rd netlist=X.cdl -rd lvsdb=X.lvsdb \
 #           -rd report=X_symmetry.lyrdb [-rd cell=TOP] [-rd route_tol=0.42] [-rd shape_tol=0.05] [-rd grid=0.005]
-#           [-rd m1_width=0.16] [-rd m2_width=0.20]
+#           [-rd m1_width=0.16] [-rd m2_width=0.20] [-rd verbose=1  (prints every measured route length)]
 #
 # Input: the built GDS (only for the cell frame: prBoundary 189/0 gives W and the axis x = W/2),
 # the hand-written netlist (its `* match mirror: A B` / `* match centroid: A B ...` comment lines,
