@@ -29,9 +29,13 @@ build/cells:
 extract: $(KPEX_OK) | build/cells
 	$(EXTRACT_PY) extract -j $(JOBS)
 
-extract-smoke: extract
+# smoke and rc need only these two cells, extracted afresh
+SMOKE_CELLS := nicel__buf_ef_1 nicel__bias_1
+extract-smoke: $(KPEX_OK) | build/cells
+	$(EXTRACT_PY) extract $(SMOKE_CELLS)
 	$(EXTRACT_PY) smoke
 
-extract-rc: extract
+extract-rc: $(KPEX_OK) | build/cells
+	$(EXTRACT_PY) extract $(SMOKE_CELLS)
 	$(KPEX_VENV)/bin/python extract/wire_r.py nicel__buf_ef_1 nicel__bias_1
 	$(EXTRACT_PY) rc
