@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,19 +16,16 @@ from pathlib import Path
 import yaml
 
 from . import cdl
+from .kit import run_klayout
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "sg13g2.yaml"
 TEMPLATE = ROOT / "template" / "ecl_row.yaml"
-BUILD_MACRO = ROOT / "klayout" / "build_cell.rb"
+BUILD_MACRO = "klayout/build_cell.rb"
 
 
 class SynthError(Exception):
     pass
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def load_template(path: Path = TEMPLATE) -> dict:
@@ -74,12 +70,6 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path) -> dict:
     }
 
 
-def klayout_env() -> dict:
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = str(pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout")
-    return env
-
-
 def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path = TEMPLATE) -> Path:
     """Build one cell; returns the GDS path. Raises SynthError / CdlError with file:line."""
     c = cdl.parse(netlist)
@@ -91,8 +81,7 @@ def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path
     for stale in (gds, Path(str(gds) + ".json"), tmp, Path(str(tmp) + ".json")):
         stale.unlink(missing_ok=True)
     job_file.write_text(json.dumps(job, indent=1))
-    p = subprocess.run(["klayout", "-zz", "-r", str(BUILD_MACRO), "-rd", f"job={job_file}", "-rd", f"out={tmp}"],
-                       capture_output=True, text=True, env=klayout_env())
+    p = run_klayout(BUILD_MACRO, job=job_file, out=tmp)
     ok = p.returncode == 0 and tmp.exists()
     if not ok:
         job_file.unlink(missing_ok=True)

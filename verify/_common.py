@@ -45,11 +45,8 @@ def parallel(fn, items, jobs: int | None):
             yield f.result()
 
 
+
 def klayout(script, *, cwd=REPO, **rd) -> subprocess.CompletedProcess:
-    """Run a KLayout macro headless with the kit's PCell library on the path."""
-    cmd = [os.environ.get("KLAYOUT", "klayout"), "-zz", "-r", str(REPO / script)]
-    for k, v in rd.items():
-        cmd += ["-rd", f"{k}={v}"]
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = str(kit_tech().parent)
-    return subprocess.run(cmd, capture_output=True, text=True, cwd=cwd, env=env)
+    """Run a KLayout macro headless with the kit's PCell library (see nicel.kit)."""
+    from nicel.kit import run_klayout
+    return run_klayout(script, cwd=cwd, **rd)

@@ -28,30 +28,40 @@ module Nicel
       (k0..k1).map { |k| Nicel.snap(c["offset"] + k * c["pitch"]) }
     end
 
-    # Give every trunk net a track: fixed ones from the template, the rest first-fit by left end.
-    def self.assign(spans, tpl, r)
+    # Give every trunk net a track: fixed ones from the template, then the two nets of each
+    # matched pair on adjacent tracks (equal stub lengths within one pitch), the rest first-fit.
+    def self.assign(spans, tpl, r, net_pairs)
       ys = tracks(tpl)
       fixed = tpl["channel"]["fixed_tracks"] || {}
       used = Hash.new { |h, k| h[k] = [] }
       out = {}
+      fits = ->(n, k) { k >= 0 && k < ys.size && used[k].all? { |c, d| spans[n][1] + r["M3.b"] <= c || d + r["M3.b"] <= spans[n][0] } }
+      take = ->(n, k) { out[n] = k; used[k] << spans[n] }
       spans.keys.select { |n| fixed.key?(n) }.each do |n|
-        k = fixed[n]
-        raise BuildError, "template track #{k} for #{n} is outside the channel (#{ys.size} tracks)" if k >= ys.size
-        out[n] = k
-        used[k] << spans[n]
+        raise BuildError, "template track #{fixed[n]} for #{n} is outside the channel (#{ys.size} tracks)" if fixed[n] >= ys.size
+        take.(n, fixed[n])
       end
       free = (0...ys.size).reject { |k| fixed.values.include?(k) }
+      net_pairs.each do |a, b|
+        next if out.key?(a) && out.key?(b)
+        if out.key?(a) || out.key?(b)
+          placed, other = out.key?(a) ? [a, b] : [b, a]
+          k = [out[placed] + 1, out[placed] - 1].find { |t| free.include?(t) && fits.(other, t) }
+          take.(other, k) if k
+        else
+          k = free.find { |t| free.include?(t + 1) && fits.(a, t) && fits.(b, t + 1) }
+          (take.(a, k); take.(b, k + 1)) if k
+        end
+      end
       spans.keys.reject { |n| out.key?(n) }.sort_by { |n| spans[n][0] }.each do |n|
-        a, b = spans[n]
-        k = free.find { |t| used[t].all? { |c, d| b + r["M3.b"] <= c || d + r["M3.b"] <= a } }
+        k = free.find { |t| fits.(n, t) }
         raise BuildError, "the channel has #{ys.size} tracks and net #{n} finds none free; the cell needs a taller channel" unless k
-        out[n] = k
-        used[k] << spans[n]
+        take.(n, k)
       end
       out.transform_values { |k| ys[k] }
     end
 
-    def self.route(cv, placed, tpl, r, ports)
+    def self.route(cv, placed, tpl, r, ports, net_pairs)
       rails, bias = tpl["rails"], tpl["bias"]
       w2 = r["M2.a"] / 2.0
       via2 = r["V2.a"]
@@ -93,7 +103,7 @@ module Nicel
         grow = [r["M3.d"] / r["M3.a"] - (b - a), 0].max / 2.0 # short trunks meet the area rule
         [Nicel.snap(a - grow), Nicel.snap(b + grow)]
       end
-      ys = assign(spans, tpl, r)
+      ys = assign(spans, tpl, r, net_pairs.select { |a, b| spans.key?(a) && spans.key?(b) })
       trunk.each do |net, pts|
         y = ys[net]
         a, b = spans[net]
