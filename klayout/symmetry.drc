@@ -299,6 +299,12 @@ else
   matches.each do |mt|
     devs = mt.names.map { |n| [n, find.call(n)] }
     missing = devs.select { |_, d| d.nil? }
+    # LVS folds series/parallel resistors into one device (R9+R11 -> '9' with l summed): a
+    # group folded away whole is checked through the group that holds the combined devices.
+    if missing.size == devs.size && devs.all? { |n, _| cdl_devs[n] && cdl_devs[n].type =~ /^r/i }
+      puts "nicel-symmetry: note: match #{mt.kind} (#{File.basename($netlist)}:#{mt.line}) #{mt.names.join(' ')}: folded by LVS into series/parallel combinations, checked with them"
+      next
+    end
     missing.each do |n, _|
       why = cdl_devs[n] ? "the LVS cross-reference pairs no layout device with it" : "the netlist has no such device"
       flag.call("input", "match #{mt.kind} (#{File.basename($netlist)}:#{mt.line}): #{n}: #{why}")
