@@ -17,6 +17,7 @@ $(VENV)/.ok: requirements.txt
 	touch $@
 
 include rules/rules.mk
+include extract/extract.mk
 
 lib: cells
 cells: $(VENV)/.ok rules/sg13g2.yaml
