@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT, has_devices, library_netlists
+from nicel import synth
 from verify._common import parallel
 from verify.drc import run_drc
 from verify.lvs import run_lvs
@@ -60,3 +61,26 @@ def test_lvs_catches_a_swapped_pin(built_cells, tmp_path):
     bad = swap_pins(NETLISTS[cell], "Q7", 1, 2, tmp_path / f"{cell}.cdl")
     r = run_lvs(built_cells[cell], bad, BUILD / "lvs_damaged" / cell, cell)
     assert not r.match, "LVS matched a netlist with Q7's base and emitter swapped"
+
+
+def swap_nets(netlist: Path, a: str, b: str, out: Path) -> Path:
+    """Copy of netlist with nets a and b exchanged on every device line (ports unchanged)."""
+    lines = []
+    for l in netlist.read_text().splitlines():
+        w = l.split()
+        if w and w[0][0] in "QRM":
+            l = " ".join({a: b, b: a}.get(x, x) for x in w)
+        lines.append(l)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def test_lvs_catches_d_and_clock_swapped(tmp_path):
+    """Fault: the latch laid out with D and CK swapped, checked against the hand CDL."""
+    cell = "nicel__dlat_ef_1"
+    (tmp_path / "src").mkdir()
+    bad_net = swap_nets(NETLISTS[cell], "D", "CK", tmp_path / "src" / f"{cell}.cdl")
+    gds = synth.build(bad_net, tmp_path / "gds")
+    r = run_lvs(gds, NETLISTS[cell], BUILD / "lvs_d_ck_swapped" / cell, cell)
+    print(f"LVS {cell} with D and CK swapped in the layout: {r.summary}")
+    assert not r.match, "LVS matched a latch whose D and CK are swapped"
