@@ -7,7 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all lib cells test clean
+.PHONY: all lib cells views test clean
 all: lib
 
 # Python 3.11 venv with what the project imports (PyYAML, pytest); made on first use.
@@ -19,9 +19,13 @@ $(VENV)/.ok: requirements.txt
 include rules/rules.mk
 include extract/extract.mk
 
-lib: cells
+lib: cells views
 cells: $(VENV)/.ok rules/sg13g2.yaml
 	$(PYTHON) -m nicel build -j $(JOBS)
+
+# LEF per cell (committed) from the built GDS
+views: cells
+	$(PYTHON) -m nicel views
 
 test: $(VENV)/.ok
 	$(PYTHON) -m pytest -q tests

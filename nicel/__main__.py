@@ -1,17 +1,14 @@
-"""nicel <command>: build | rules"""
+"""nicel <command>: build | rules | views"""
 import sys
 
 
 def main() -> int:
-    if len(sys.argv) < 2 or sys.argv[1] not in ("build", "rules"):
-        print("usage: python3 -m nicel build [netlist.cdl ...] | rules [...]", file=sys.stderr)
+    commands = {"build": "synth", "rules": "rules", "views": "views"}
+    if len(sys.argv) < 2 or sys.argv[1] not in commands:
+        print("usage: python3 -m nicel build [netlist.cdl ...] | rules [...] | views [...]", file=sys.stderr)
         return 2
-    cmd, rest = sys.argv[1], sys.argv[2:]
-    if cmd == "build":
-        from .synth import main as run
-    else:
-        from .rules import main as run
-    return run(rest)
+    module = __import__(f"nicel.{commands[sys.argv[1]]}", fromlist=["main"])
+    return module.main(sys.argv[2:])
 
 
 sys.exit(main())

@@ -1,0 +1,110 @@
+"""Views stage: library files generated from the built cells (LEF now; Liberty later).
+
+    python3 -m nicel views [--build build/cells]   -> cells/<cell>/<cell>.lef, lib/nicel_site.lef
+"""
+from __future__ import annotations
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .kit import ROOT, run_klayout
+from .synth import TEMPLATE, all_netlists, load_template
+
+SITE_LEF = ROOT / "lib" / "nicel_site.lef"
+
+
+class ViewError(Exception):
+    pass
+
+
+def outputs(cell_dir: Path) -> list[str]:
+    """Output pins, from the cell's Verilog model (the one place directions are written)."""
+    v = cell_dir / f"{cell_dir.name}.v"
+    if not v.exists():
+        return []
+    return re.findall(r"output\s+(?:reg\s+|wire\s+)?(\w+)", v.read_text())
+
+
+def site_lef(tpl: dict) -> str:
+    s = tpl["site"]
+    return (f"# Nicel row site, from {TEMPLATE.relative_to(ROOT)}. Generated: python3 -m nicel views\n"
+            f"VERSION 5.8 ;\nSITE {s['name']}\n  CLASS CORE ;\n  SYMMETRY X Y ;\n"
+            f"  SIZE {s['width']:.3f} BY {s['height']:.3f} ;\nEND {s['name']}\nEND LIBRARY\n")
+
+
+def write_lef(gds: Path, cell_dir: Path, site: str, out: Path | None = None) -> Path:
+    out = out or cell_dir / f"{cell_dir.name}.lef"
+    tmp = out.with_suffix(".lef.tmp")
+    p = run_klayout("klayout/lef.rb", gds=gds, out=tmp, site=site, outputs=",".join(outputs(cell_dir)))
+    if p.returncode != 0 or not tmp.exists():
+        tmp.unlink(missing_ok=True)
+        raise ViewError(f"{gds}: LEF generation failed: {(p.stdout + p.stderr).strip()[-500:]}")
+    tmp.replace(out)
+    return out
+
+
+def main(argv: list[str]) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="nicel views")
+    ap.add_argument("--build", type=Path, default=ROOT / "build" / "cells")
+    a = ap.parse_args(argv)
+    tpl = load_template()
+    SITE_LEF.write_text(site_lef(tpl))
+    cells = [n.parent for n in all_netlists()]
+    failed = 0
+
+    def one(d: Path):
+        gds = a.build / d.name / f"{d.name}.gds"
+        if not gds.exists():
+            return False, f"nicel: error: {gds} is not built (run make cells)"
+        try:
+            return True, f"wrote {write_lef(gds, d, tpl['site']['name']).relative_to(ROOT)}"
+        except ViewError as e:
+            return False, f"nicel: error: {e}"
+
+    with ThreadPoolExecutor() as ex:
+        for i, (ok, msg) in enumerate(ex.map(one, cells), 1):
+            print(f"[{i}/{len(cells)}] {msg}", file=sys.stdout if ok else sys.stderr, flush=True)
+            failed += not ok
+    return 1 if failed else 0
+
+
+def lef_pins(text: str) -> dict[str, list[tuple]]:
+    """PIN rectangles of a one-macro LEF: {net: [(layer, x0, y0, x1, y1)]}."""
+    pins: dict[str, list[tuple]] = {}
+    net = layer = None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "PIN":
+            net = w[1]
+            pins[net] = []
+        elif w[0] == "END" and len(w) > 1 and w[1] == net:
+            net = None
+        elif net and w[0] == "LAYER":
+            layer = w[1]
+        elif net and w[0] == "RECT":
+            pins[net].append((layer, *map(float, w[1:5])))
+    return pins
+
+
+def check_lef_pins(lef: Path, gds: Path) -> list[str]:
+    """Every LEF pin rectangle must be a labelled pin shape of the same net in the GDS, and
+    every labelled GDS pin must be in the LEF. Returns the problems (empty = agree)."""
+    js = gds.with_suffix(".pins.json")
+    p = run_klayout("klayout/pins.rb", gds=gds, out=js)
+    if p.returncode != 0:
+        return [f"{gds}: cannot read pins: {(p.stdout + p.stderr).strip()[-300:]}"]
+    import json
+    want = {n: {(l, *(round(v, 3) for v in r)) for l, *r in rects} for n, rects in json.loads(js.read_text()).items()}
+    have = {n: set(rects) for n, rects in lef_pins(lef.read_text()).items()}
+    problems = []
+    for n in sorted(set(want) | set(have)):
+        for r in sorted(have.get(n, set()) - want.get(n, set())):
+            problems.append(f"{lef.name}: pin {n} {r[0]} rect {r[1:]} is on no labelled {n} shape of {gds.name}")
+        for r in sorted(want.get(n, set()) - have.get(n, set())):
+            problems.append(f"{lef.name}: pin {n} lacks the {r[0]} shape {r[1:]} of {gds.name}")
+    return problems

@@ -1,0 +1,64 @@
+"""Library views: committed LEF equals the one regenerated from source, OpenROAD reads it
+with the kit's tech LEF without warnings, and its pins sit on the GDS pin shapes."""
+import subprocess
+
+import pytest
+
+from conftest import BUILD, ROOT, library_netlists
+from nicel import views
+from nicel.kit import pdk_root
+from nicel.synth import load_template
+
+CELLS = sorted(n.stem for n in library_netlists())
+
+
+def committed_lef(cell):
+    return ROOT / "cells" / cell / f"{cell}.lef"
+
+
+@pytest.fixture(scope="module")
+def fresh_lefs(built_cells):
+    out = BUILD / "views"
+    out.mkdir(parents=True, exist_ok=True)
+    site = load_template()["site"]["name"]
+    return {c: views.write_lef(built_cells[c], ROOT / "cells" / c, site, out / f"{c}.lef") for c in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_is_regenerated(fresh_lefs, cell):
+    assert committed_lef(cell).read_text() == fresh_lefs[cell].read_text(), \
+        f"{committed_lef(cell)} differs from the LEF of the built cell: run python3 -m nicel views"
+
+
+def test_committed_site_lef_is_regenerated():
+    assert views.SITE_LEF.read_text() == views.site_lef(load_template())
+
+
+def test_openroad_reads_lefs_without_warnings(tmp_path):
+    tech = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text("\n".join(f"read_lef {p}" for p in [tech, views.SITE_LEF, *map(committed_lef, CELLS)]) + "\nexit\n")
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    assert p.returncode == 0, text
+    assert "created 1 library cells" in text
+    bad = [l for l in text.splitlines() if "[WARNING" in l or "[ERROR" in l]
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_pins_on_gds_pin_shapes(built_cells, cell):
+    assert views.check_lef_pins(committed_lef(cell), built_cells[cell]) == []
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(built_cells, tmp_path):
+    cell = "nicel__buf_ef_1"
+    text = committed_lef(cell).read_text().splitlines()
+    i = next(i for i, l in enumerate(text) if l.strip() == "PIN Y")
+    j = next(k for k in range(i, len(text)) if text[k].strip().startswith("RECT"))
+    x0, y0, x1, y1 = map(float, text[j].split()[1:5])
+    text[j] = f"        RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;"
+    bad = tmp_path / f"{cell}.lef"
+    bad.write_text("\n".join(text) + "\n")
+    problems = views.check_lef_pins(bad, built_cells[cell])
+    assert any("pin Y" in p and "on no labelled Y shape" in p for p in problems), problems
