@@ -62,3 +62,22 @@ def test_lef_pin_moved_off_its_shape_is_caught(built_cells, tmp_path):
     bad.write_text("\n".join(text) + "\n")
     problems = views.check_lef_pins(bad, built_cells[cell])
     assert any("pin Y" in p and "on no labelled Y shape" in p for p in problems), problems
+
+
+def kit_xor(gds_files):
+    from verify._common import klayout
+    return klayout("klayout/kit_xor.rb", cells=",".join(map(str, gds_files)))
+
+
+def test_no_cell_equals_a_kit_cell(built_cells):
+    r = kit_xor(built_cells.values())
+    print(r.stdout.strip())
+    assert r.returncode == 0 and "EQUAL" not in r.stdout, r.stdout + r.stderr
+
+
+def test_kit_xor_catches_a_renamed_kit_cell(tmp_path):
+    from verify._common import klayout
+    copy = tmp_path / "copy.gds"
+    assert klayout("tests/cases/kit_cell_copy.rb", out=copy).returncode == 0
+    r = kit_xor([copy])
+    assert r.returncode != 0 and "EQUAL nicel__renamed_1 sg13g2_buf_1" in r.stdout, r.stdout + r.stderr
