@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Monte Carlo on the extracted latches (issue 4, item 4), kit statistical model sections.
+
+Statistics (ngspice 45, one process per worker, samples drawn by `mc_source` in a .control loop, seed `set rndseed` in the deck's .spiceinit):
+  local  = hbt_typ_mismatch (npn13G2 area = agauss(1, 0.1) per instance), mos_tt_mismatch,
+           rppd/rsil/rhigh mismatch from a corrected copy of resistors_mod_mismatch.lib (below)
+  global = local + sg13g2_hbt_stat.lib and resistors_stat.lib (process parameters drawn once
+           per sample, `*_norm` = typ); the MOS has no combined global+local section, so its
+           part stays local only.
+The kit's resistors_mod_mismatch.lib draws the r3_cmc "number of standard deviations"
+nsmm_rsh/nsmm_w/nsmm_l as gauss(1, 1, 1), i.e. mean 1 sigma, not 0: every resistor is shifted
+by +1 sigma (rsh +1.5 %, w +0.01 um, l +0.01 um) besides varying. `resistor_check()` measures
+it; the benches use a copy under build/postlayout/models with agauss(0, 1, 1).
+
+  python3 postlayout/mc.py report [-n 500] [-j 8]   -> reports/mc.md
+  python3 postlayout/mc.py resolve CELL [-n 30]      CI check (20 mV overdrive)
+"""
+import argparse
+import concurrent.futures as cf
+import math
+import os
+import statistics as st
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pl  # noqa: E402
+
+rs = pl.rs
+MODELS = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+LATCHES = ["nicel__dlat_ef_1", "nicel__dlat_fccs_1"]
+OVERDRIVE = 0.020          # V differential on D that every sample must resolve
+CM_D = -0.15               # D common mode (collector level 0 / -0.3 V)
+HBT_NORM = ["vbic_cje", "vbic_cjc", "vbic_cjcp", "vbic_is", "vbic_ibei", "vbic_re", "vbic_rcx",
+            "vbic_rbx", "sgp_mpa_cje", "sgp_mpa_cjc", "sgp_mpa_is", "sgp_mpa_bf", "sgp_mpa_re",
+            "sgp_mpa_rb", "sgp_mpa_rc"]
+
+
+def fixed_res_lib():
+    src = (MODELS / "resistors_mod_mismatch.lib").read_text()
+    n = src.count("gauss(1, 1,")
+    assert n == 9, f"expected 9 gauss(1, 1, ...) draws in the kit lib, found {n}"
+    d = pl.BUILD / "models"
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / "resistors_mod_mismatch_mean0.lib"
+    tmp = d / f".tmp{os.getpid()}"
+    tmp.write_text("* copy of the kit's resistors_mod_mismatch.lib, nsmm_* = agauss(0, 1, 1)\n"
+                   + src.replace("gauss(1, 1,", "agauss(0, 1,"))
+    os.replace(tmp, out)
+    return out
+
+
+def header(mode, reslib=None, seed=1):
+    """Model section text for mode local / global / kit (kit = unpatched resistor lib)."""
+    L = []
+    if mode == "global":
+        L.append(".param " + " ".join(f"{p}_norm=1.0" for p in HBT_NORM) + " vbic_tf=1.0")
+        L.append(f".include {MODELS}/sg13g2_hbt_stat.lib")
+        L.append(f".include {MODELS}/sg13g2_hbt_mod_mismatch.lib")
+        L.append(".param rsh_rhigh_norm=1360 rsh_rppd_norm=260.0 rsh_rsil_norm=7.0 "
+                 "res_area_norm=1.0 res_rpara_norm=1.0")
+        L.append(f".include {MODELS}/resistors_stat.lib")
+        L.append(f".include {reslib or fixed_res_lib()}")
+    else:
+        L.append(".lib cornerHBT.lib hbt_typ_mismatch")
+        if mode == "kit":
+            L.append(".lib cornerRES.lib res_typ_mismatch")
+        else:
+            L.append(".param rsh_rhigh=1360 rsh_rppd=260.0 rsh_rsil=7.0 res_area=1.0 res_rpara=1.0")
+            L.append(f".include {reslib or fixed_res_lib()}")
+    L.append(".lib cornerMOSlv.lib mos_tt_mismatch")
+    L.append(".temp 27\n.options savecurrents=0 reltol=1e-4")
+    return "\n".join(L)
+
+
+def blocks(data, key):
+    """Split appended wrdata runs where the x column restarts."""
+    xs, ys = data["time"], data[key]
+    out, cur = [], []
+    for i, x in enumerate(xs):
+        if cur and x < cur[-1][0]:
+            out.append(cur)
+            cur = []
+        cur.append((x, ys[i]))
+    if cur:
+        out.append(cur)
+    return out
+
+
+def lib_text(cell, dut_text=None, pex_dir=None):
+    parts = [pl.pex_path("nicel__bias_1", pex_dir).read_text(),
+             dut_text if dut_text is not None else pl.pex_path(cell, pex_dir).read_text()]
+    name, ports, body = pl.read_subckt(parts[1])
+    parts[1] = pl.write_subckt("dut", ports, body)
+    return "\n\n".join(parts)
+
+
+def offset_worker(cell, n, seed, mode, tag, pex_dir=None):
+    """n samples: DC sweep of D (transparent latch, diff -60..+60 mV in 1 mV steps): offset =
+    diff at Q = QN; then D at +-300 mV: swing each way."""
+    deck = "\n".join([f"* MC offset {cell} {mode}", header(mode, seed=seed), lib_text(cell, None, pex_dir),
+                      "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
+                      f"Vck ck 0 {pl.EF_HI}\nVckn ckn 0 {pl.EF_LO}",
+                      f"Vd d 0 {CM_D}\nBdn dn 0 V={2 * CM_D}-v(d)",
+                      "Xdut d dn ck ckn q qn vbias vcc vee vee dut",
+                      ".control\nset appendwrite\nlet k = 0",
+                      f"while k < {n}",
+                      f"  dc Vd {CM_D - 0.03} {CM_D + 0.03} 0.0005",
+                      "  wrdata out.txt v(q)-v(qn) v(vbias)",
+                      "  dc Vd -0.3 0 0.3",
+                      "  wrdata full.txt v(q)-v(qn)",
+                      "  mc_source\n  let k = k + 1\nend\n.endc\n.end\n"])
+    (pl.BUILD / tag).mkdir(parents=True, exist_ok=True)
+    (pl.BUILD / tag / "full.txt").unlink(missing_ok=True)
+    d = pl.ngspice(tag, deck, ["dq", "vbias"], timeout=3600, init_extra=f"set rndseed={seed}")
+    full = []
+    for line in (pl.BUILD / tag / "full.txt").read_text().splitlines():
+        try:
+            full.append([float(x) for x in line.split()])
+        except ValueError:
+            pass
+    res = []
+    vb = [b[0][1] for b in blocks(d, "vbias")]
+    for k, blk in enumerate(blocks(d, "dq")):
+        off = None
+        for (x0, y0), (x1, y1) in zip(blk, blk[1:]):
+            if (y0 < 0) != (y1 < 0):
+                xc = x0 + (x1 - x0) * (-y0) / (y1 - y0)
+                off = 2 * (xc - CM_D)
+                break
+        lo, hi = full[2 * k][1], full[2 * k + 1][1]
+        res.append(dict(off=off, sw_hi=hi, sw_lo=-lo, vbias=vb[k]))
+    return res
+
+
+def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVERDRIVE):
+    """n transient samples: Q preset to the opposite value, D set to +-od/2 around the common
+    mode while transparent, CK falls; Q-QN in hold must have the sign of D and > 0.1 V."""
+    h, l = CM_D + od / 2, CM_D - od / 2
+    e = 15e-12
+    d_pts = [(0, -0.3), (0.3e-9, -0.3), (0.3e-9 + e, h), (0.9e-9, h), (0.9e-9 + e, 0.0),
+             (1.3e-9, 0.0), (1.3e-9 + e, l)]
+    ck_pts = [(0, 1), (0.6e-9, 1), (0.6e-9 + e, 0), (1.0e-9, 0), (1.0e-9 + e, 1), (1.6e-9, 1),
+              (1.6e-9 + e, 0)]
+
+    def P(pts):
+        return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
+    ck = [(t, pl.EF_HI if v else pl.EF_LO) for t, v in ck_pts]
+    ckn = [(t, pl.EF_LO if v else pl.EF_HI) for t, v in ck_pts]
+    dn = [(t, 2 * CM_D - v) for t, v in d_pts]
+    deck = "\n".join([f"* MC resolve {cell} {mode}", header(mode, seed=seed),
+                      lib_text(cell, dut_text, pex_dir),
+                      "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
+                      f"Vck ck 0 {P(ck)}\nVckn ckn 0 {P(ckn)}",
+                      f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 d 400\nRdn dn0 dn 400",
+                      "Xdut d dn ck ckn q qn vbias vcc vee vee dut\nCq q 0 10f\nCqn qn 0 10f",
+                      ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
+                      "  tran 2p 1.9n", "  wrdata out.txt v(q)-v(qn)",
+                      "  mc_source\n  let k = k + 1\nend\n.endc\n.end\n"])
+    d = pl.ngspice(tag, deck, ["dq"], timeout=3600, init_extra=f"set rndseed={seed}")
+    out = []
+    for blk in blocks(d, "dq"):
+        data = {"time": [x for x, _ in blk], "dq": [y for _, y in blk]}
+        out.append((rs.at(data, "dq", 0.85e-9), rs.at(data, "dq", 1.85e-9)))
+    return out
+
+
+def resolve(cell, n=30, j=4, mode="global", dut_text=None, tagp="mcres", pex_dir=None):
+    """[(dq sampled after resolving +od, after -od)] for n samples over j processes."""
+    per = [n // j + (1 if i < n % j else 0) for i in range(j)]
+    with cf.ProcessPoolExecutor(j) as ex:
+        fs = [ex.submit(resolve_worker, cell, m, 1000 + i, mode, f"{tagp}_{cell}_{i}", dut_text, pex_dir)
+              for i, m in enumerate(per) if m]
+        return [x for f in fs for x in f.result()]
+
+
+def resolved(samples):
+    return [a > 0.1 and b < -0.1 for a, b in samples]
+
+
+def resistor_check(n=400):
+    """Mean and sigma of a rppd 0.5u x 2u (nsmm draws) with the kit lib and the corrected copy."""
+    res = {}
+    for mode in ("kit", "local"):
+        deck = "\n".join([f"* rppd mismatch check {mode}", header(mode),
+                          "V1 a 0 1\nXr a 0 0 rppd w=0.5u l=2u",
+                          ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
+                          "  dc V1 1 1 1\n  wrdata out.txt 1/i(V1)", "  mc_source\n  let k = k + 1\nend",
+                          ".endc\n.end\n"])
+        d = pl.ngspice(f"rescheck_{mode}", deck, ["r"], init_extra="set rndseed=5")
+        r = [-x for x in d["r"]]
+        res[mode] = (st.mean(r), st.stdev(r))
+    deck = "\n".join(["* rppd nominal", ".lib cornerRES.lib res_typ", "V1 a 0 1\nXr a 0 0 rppd w=0.5u l=2u",
+                      ".control\ndc V1 1 1 1\nwrdata out.txt 1/i(V1)\n.endc\n.end\n"])
+    res["nominal"] = (-pl.ngspice("rescheck_nom", deck, ["r"])["r"][0], 0.0)
+    return res
+
+
+def hbt_position_terms():
+    """Any position/distance parameter in the kit's statistical HBT/resistor/MOS model files?"""
+    words = ("xpos", "ypos", "dist", "position", "gradient", "sa=", "sb=", "sca")
+    hits = {}
+    for f in ("sg13g2_hbt_mod_mismatch.lib", "sg13g2_hbt_mod.lib", "sg13g2_hbt_stat.lib",
+              "resistors_mod_mismatch.lib", "resistors_stat.lib", "sg13g2_moslv_mod_mismatch.lib",
+              "sg13g2_moslv_mismatch.lib"):
+        t = (MODELS / f).read_text().lower()
+        hits[f] = sorted({w for w in words if w in t})
+    return hits
+
+
+def sig(xs):
+    return st.mean(xs), st.stdev(xs)
+
+
+def cmd_report(a):
+    t0 = time.time()
+    pl.BUILD.mkdir(parents=True, exist_ok=True)
+    fixed_res_lib()
+    jobs = {}
+    per = [a.n // a.j + (1 if i < a.n % a.j else 0) for i in range(a.j)]
+    with cf.ProcessPoolExecutor(a.j) as ex:
+        for cell in LATCHES:
+            for mode in ("local", "global"):
+                for i, m in enumerate(per):
+                    jobs[(cell, mode, i)] = ex.submit(offset_worker, cell, m, 7000 + 97 * i, mode,
+                                                      f"mcoff_{cell}_{mode}_{i}")
+        rc = ex.submit(resistor_check)
+        R = {k: f.result() for k, f in jobs.items()}
+        rc = rc.result()
+    t_off = time.time() - t0
+    res30 = {c: resolve(c, 30, a.j, "global") for c in LATCHES}
+    el = time.time() - t0
+    L = ["# Monte Carlo on the extracted latches", "",
+         "Generated by `make mc` (`python3 postlayout/mc.py report`): kpex netlists "
+         "(build/extract), extracted bias cell (also varied), typ corner 27 C, VCC 0 / VEE -2.5 V.", "",
+         "Statistics: **local** = hbt_typ_mismatch (each npn13G2: area = agauss(1, 0.1)), "
+         "mos_tt_mismatch, resistor mismatch from a corrected copy of resistors_mod_mismatch.lib; "
+         "**global+local** = local plus sg13g2_hbt_stat.lib and resistors_stat.lib (process "
+         "parameters, `*_norm` = typ); the MOS (FCCS pull-down switch only) has no global+local "
+         "section and stays local.", "",
+         "Offset: latch transparent (CK = -0.85, CKN = -1.15 V), D/DN swept differentially about "
+         f"{CM_D} V (1 mV steps of the difference); offset = D-DN at which Q = QN. Swing: Q-QN with "
+         "D-DN = +-300 mV (Q high / Q low).", "",
+         "| cell | statistics | samples | offset mean mV | offset sigma mV | swing Q high mean / sigma mV "
+         "| swing Q low mean / sigma mV | VBIAS sigma mV |", "|---|---|---|---|---|---|---|---|"]
+    for cell in LATCHES:
+        for mode in ("local", "global"):
+            xs = [r for i in range(a.j) for r in R[(cell, mode, i)]]
+            offs = [r["off"] for r in xs if r["off"] is not None]
+            nmiss = len(xs) - len(offs)
+            mo, so = sig(offs)
+            mh, sh = sig([r["sw_hi"] for r in xs])
+            ml, sl = sig([r["sw_lo"] for r in xs])
+            L.append(f"| {cell} | {'local' if mode == 'local' else 'global+local'} | {len(xs)}"
+                     f"{f' ({nmiss} no crossing)' if nmiss else ''} | {mo*1e3:.2f} | {so*1e3:.2f} | "
+                     f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r["vbias"] for r in xs])*1e3:.2f} |")
+    L += ["", f"CI-sized check (tests/test_09_postlayout.py, global+local, 30 samples per latch): "
+          f"Q preset opposite, D at +-{OVERDRIVE*1e3:.0f} mV differential while transparent, CK falls, "
+          "Q-QN in hold must have D's sign and exceed 0.1 V:", ""]
+    for c in LATCHES:
+        ok = resolved(res30[c])
+        worst = min(min(x, -y) for x, y in res30[c])
+        L.append(f"- {c}: {sum(ok)}/{len(ok)} resolved both polarities; smallest |Q-QN| {worst*1e3:.0f} mV")
+    nom = rc["nominal"][0]
+    L += ["", "## Kit resistor mismatch section: mean shifted", "",
+          f"rppd w=0.5u l=2u, typ, {400} samples each: nominal {nom:.1f} ohm; kit "
+          f"res_typ_mismatch mean {rc['kit'][0]:.1f} ohm (sigma {rc['kit'][1]:.2f}), corrected copy "
+          f"mean {rc['local'][0]:.1f} ohm (sigma {rc['local'][1]:.2f}). The kit draws nsmm_rsh/w/l "
+          "as gauss(1, 1, 1) (mean 1 sigma); the copy under build/postlayout/models uses "
+          "agauss(0, 1, 1). Used for every figure above. Matched pairs shift together, so the "
+          "offset is hardly affected; absolute values (swing, tail current) are.", "",
+          "## Placement: plain vs common-centroid", "",
+          "Reported: plain placement (what the synthesiser draws: each matched pair mirror-symmetric "
+          "about the cell axis, one device each side). Common-centroid cannot be placed yet. "
+          "Position-dependent terms in the kit's statistical models (searched for x/y position, "
+          "distance, gradient, well-proximity sa/sb/sca words):", ""]
+    for f, h in hbt_position_terms().items():
+        L.append(f"- {f}: {', '.join(h) if h else 'none'}")
+    L += ["", "The mismatch draws are per instance and independent of position (HBT area factor "
+          "agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in "
+          "W*L). So in simulation plain and common-centroid placements differ only through the "
+          "extracted parasitics: unequal wiring capacitance (and, not extracted here, wire "
+          "resistance) on the two halves of a pair, which appears as a systematic offset/skew "
+          "(the offset mean above, nominal netlist) rather than in the sigma. Gradients that "
+          "common-centroid cancels are not modelled by the kit.",
+          "", f"Run time: {el:.0f} s wall with -j {a.j} (offset runs {t_off:.0f} s)."]
+    (pl.ROOT / "reports" / "mc.md").write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", choices=["report", "resolve"])
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("-n", type=int, default=500)
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    pl.BUILD.mkdir(parents=True, exist_ok=True)
+    if a.cmd == "resolve":
+        r = resolve(a.cell, a.n, a.j)
+        print(r, sum(resolved(r)), "/", len(r))
+        return 0 if all(resolved(r)) else 1
+    return cmd_report(a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,654 @@
+#!/usr/bin/env python3
+"""Post-layout benches for the Nicel cells (issue 4, items 2-5): ngspice on the kpex netlists.
+
+Shared parts come from bench/run_schematic.py (corners and their model sections, the stated
+swing and its tolerances, the differential-crossing and sampling helpers, the kit .spiceinit);
+this module only adds what the extracted netlists need (ammeters on the tail source, decks
+built from slot vectors, Icarus testbenches from the same vectors).
+
+Library use:  import pl; pl.logic_bench(...), pl.verilog_sequence(...), ...
+Command line: python3 postlayout/pl.py report [-j N]   -> reports/postlayout.md
+              python3 postlayout/pl.py efvsfccs [-j N]  -> reports/ef_vs_fccs.md
+"""
+import argparse
+import concurrent.futures as cf
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import run_schematic as rs  # noqa: E402  (CORNERS, header, crossings, at, SWING_*, SPICEINIT)
+
+BUILD = ROOT / "build" / "postlayout"
+PEX_DIR = Path(os.environ.get("NICEL_PEX_DIR", ROOT / "build" / "extract"))
+LOGIC = ["nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1", "nicel__dlat_fccs_1"]
+PL_CORNERS = ["typ", "slow"]
+VEE = rs.VEE
+SWING = rs.SWING_NOM
+EF_HI, EF_LO = -0.85, -1.15          # EF-level inputs (buffer A, latch CK)
+COL_HI, COL_LO = 0.0, -0.3           # collector-level inputs (latch D)
+SLOT = 0.5e-9                        # one test vector per slot
+SAMPLE_BEFORE = 20e-12               # sample this long before the end of each slot
+EDGE = 15e-12
+LOGIC_THR = 0.1                      # |Q-QN| above this gives a logic value, else 'x'
+FO4 = "fo4"                          # load: 4 extracted nicel__buf_ef_1 inputs on each output
+
+# Test vectors (one row per slot); every state and transition of each cell.
+VECTORS = {
+    "buf": [dict(A=v) for v in (0, 1, 1, 0, 0, 1, 0)],
+    # latch (transparent for CK=1): transparent 1,0,1; CK falls capturing 1, D toggles in hold;
+    # CK rises with D=0 (Q->0), falls capturing 0, D toggles in hold; CK rises with D=1.
+    "dlat": [dict(CK=c, D=d) for c, d in ((1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1),
+                                           (0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (0, 1),
+                                           (1, 1), (0, 1))],
+}
+
+
+def kind(cell):
+    return "buf" if "__buf" in cell else "dlat"
+
+
+def outputs(cell):
+    return ("Y", "YN") if kind(cell) == "buf" else ("Q", "QN")
+
+
+# ---------------------------------------------------------------- netlists
+def pex_path(cell, pex_dir=None):
+    return Path(pex_dir or PEX_DIR) / cell / f"{cell}.pex.sp"
+
+
+def read_subckt(text):
+    """(name, ports, body lines) of the single .SUBCKT in a kpex.py output (no continuations)."""
+    lines = [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
+    hdr = lines[0].split()
+    assert hdr[0].upper() == ".SUBCKT", hdr
+    return hdr[1], hdr[2:], [l.split() for l in lines[1:] if not l.upper().startswith(".ENDS")]
+
+
+def write_subckt(name, ports, body):
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + [" ".join(t) for t in body]
+                     + [f".ends {name}"])
+
+
+def is_npn(tok):
+    return tok[0][0] in "Xx" and "npn13G2" in tok
+
+
+def instrument(text, name=None):
+    """Extracted subckt with a 0 V ammeter (vtail<i>) in the collector of every tail source:
+    an npn with base on VBIAS whose collector is not a port (the EF pull-downs drive ports)."""
+    cname, ports, body = read_subckt(text)
+    out, n = [], 0
+    for tok in body:
+        if is_npn(tok) and tok[2] == "VBIAS" and tok[1] not in ports:
+            out.append([f"Vtail{n}", tok[1], f"amm_tail{n}", "0"])
+            tok = [tok[0], f"amm_tail{n}"] + tok[2:]
+            n += 1
+        out.append(tok)
+    return write_subckt(name or cname, ports, out), n
+
+
+def scale_ef(text, k):
+    """EF output current scaled by k: pull-down npn (base VBIAS, collector an output port) and
+    its emitter resistor to VEE get m=k (parallel copies; k<1 is a proportionally smaller
+    device). Extracted wiring capacitance is left as drawn."""
+    cname, ports, body = read_subckt(text)
+    emit = set()
+    for tok in body:
+        if is_npn(tok) and tok[2] == "VBIAS" and tok[1] in ports:
+            emit.add(tok[3])
+    assert emit, f"{cname}: no EF pull-down found"
+    out = []
+    for tok in body:
+        hit = (is_npn(tok) and tok[2] == "VBIAS" and tok[1] in ports) or (
+            "rppd" in tok and {tok[1], tok[2]} & emit and "VEE" in (tok[1], tok[2]))
+        if hit:
+            tok = [t for t in tok if not t.startswith("m=")] + [f"m={k:g}"]
+        out.append(tok)
+    return write_subckt(cname, ports, out)
+
+
+def library(dut, dut_text=None, pex_dir=None):
+    """Subckt text of every extracted cell the decks use, plus the DUT as `dut` (instrumented)."""
+    parts = []
+    for c in ("nicel__bias_1", "nicel__buf_ef_1"):
+        parts.append(pex_path(c, pex_dir).read_text())
+    text = dut_text if dut_text is not None else pex_path(dut, pex_dir).read_text()
+    sub, ntail = instrument(text, "dut")
+    parts.append(sub)
+    return "\n\n".join(parts), ntail
+
+
+# ---------------------------------------------------------------- ngspice
+def ngspice(tag, deck, vectors, timeout=900, init_extra=""):
+    """Run a deck whose .control writes `wrdata out.txt <vectors>`; {vector: list}."""
+    d = BUILD / tag
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(rs.SPICEINIT, d / ".spiceinit")
+    if init_extra:
+        with open(d / ".spiceinit", "a") as f:
+            f.write("\n" + init_extra + "\n")
+    (d / "out.txt").unlink(missing_ok=True)
+    (d / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT))
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
+                       text=True, timeout=timeout)
+    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    if not (d / "out.txt").exists():
+        raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
+    rows = []
+    for line in (d / "out.txt").read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    data = {"time": [r[0] for r in rows]}
+    for i, v in enumerate(vectors):
+        data[v] = [r[2 * i + 1] for r in rows]
+    return data
+
+
+def supplies():
+    return ("Vvee vee 0 -2.5\nVvcc vcc 0 0\nVvccd vccd 0 0\n"
+            "Xbias vbias vcc vee vee nicel__bias_1\n")
+
+
+def load_lines(out, load):
+    a, b = out
+    if load == FO4:
+        return "\n".join(f"Xl{i}{j} {a} {b} l{i}{j} ln{i}{j} vbias vcc vee vee nicel__buf_ef_1"
+                         for i in range(2) for j in range(2))
+    return f"Cl1 {a} 0 {load}\nCl2 {b} 0 {load}"
+
+
+def pwl(values, hi, lo, slot=SLOT, edge=EDGE):
+    pts = [(0.0, hi if values[0] else lo)]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            t = i * slot
+            pts += [(t, hi if values[i - 1] else lo), (t + edge, hi if values[i] else lo)]
+    return "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in pts) + ")"
+
+
+def drive(cell, vec):
+    """Input sources. EF-level inputs (A, CK) come through two extracted nicel__buf_ef_1 from an
+    ideal source; collector-level D through 400 ohm + 5 fF (a logic-stage collector)."""
+    L = []
+    names = ["A"] if kind(cell) == "buf" else ["D", "CK"]
+    for p in names:
+        vals = [r[p] for r in vec]
+        pl, nl = p.lower(), p.lower() + "n"
+        if p == "D":
+            L += [f"Vd d0 0 {pwl(vals, COL_HI, COL_LO)}",
+                  f"Vdn dn0 0 {pwl([1 - v for v in vals], COL_HI, COL_LO)}",
+                  "Rd d0 d 400\nRdn dn0 dn 400\nCd d 0 5f\nCdn dn 0 5f"]
+        else:
+            L += [f"V{pl} {pl}0 0 {pwl(vals, EF_HI, EF_LO)}",
+                  f"V{nl} {nl}0 0 {pwl([1 - v for v in vals], EF_HI, EF_LO)}",
+                  f"X{pl}1 {pl}0 {nl}0 {pl}1 {nl}1 vbias vcc vee vee nicel__buf_ef_1",
+                  f"X{pl}2 {pl}1 {nl}1 {pl} {nl} vbias vcc vee vee nicel__buf_ef_1"]
+    return "\n".join(L)
+
+
+def dut_line(cell):
+    if kind(cell) == "buf":
+        return "Xdut a an y yn vbias vccd vee vee dut"
+    return "Xdut d dn ck ckn q qn vbias vccd vee vee dut"
+
+
+# ---------------------------------------------------------------- logic bench
+def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, vec=None):
+    """Slot vectors on the extracted DUT; returns samples (logic, |Q-QN|, I, tail) per slot
+    and delays at the differential crossing."""
+    vec = vec or VECTORS[kind(cell)]
+    lib, ntail = library(cell, dut_text, pex_dir)
+    o = [x.lower() for x in outputs(cell)]
+    tstop = len(vec) * SLOT
+    deck = "\n".join([f"* post-layout logic bench {cell} {corner} load {load}",
+                      rs.header(corner, lib), supplies(), drive(cell, vec), dut_line(cell),
+                      load_lines(o, load)])
+    ins = ["a", "an"] if kind(cell) == "buf" else ["d", "dn", "ck", "ckn"]
+    vecs = [f"v({n})" for n in ins + o] + ["i(vvccd)"] + [f"i(v.xdut.vtail{i})" for i in range(ntail)]
+    deck += f"\n.control\ntran 1p {tstop:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
+    tag = tag or f"logic_{cell}_{corner}_{load}"
+    data = ngspice(tag, deck, vecs)
+    t = data["time"]
+    dq = [a - b for a, b in zip(data[f"v({o[0]})"], data[f"v({o[1]})"])]
+    data["dq"] = dq
+    samples = []
+    for k in range(len(vec)):
+        ts = (k + 1) * SLOT - SAMPLE_BEFORE
+        v = rs.at(data, "dq", ts)
+        samples.append(dict(t=ts, dq=v, logic="1" if v > LOGIC_THR else "0" if v < -LOGIC_THR else "x",
+                            i=-rs.at(data, "i(vvccd)", ts),
+                            tail=sum(rs.at(data, f"i(v.xdut.vtail{i})", ts) for i in range(ntail))))
+    qc = rs.crossings(t, dq, 0.05e-9)
+
+    def after(tc):
+        nxt = [x for x in qc if x[0] > tc]
+        return (nxt[0][0] - tc, nxt[0][1]) if nxt and nxt[0][0] - tc < SLOT * 0.9 else (None, 0)
+    tp = {1: [], -1: []}
+    trig = "a" if kind(cell) == "buf" else "ck"
+    for tc, s in rs.crossings(t, [x - y for x, y in zip(data[f"v({trig})"], data[f"v({trig}n)"])], 0.05e-9):
+        if trig == "ck" and s < 0:
+            continue            # clock-to-Q: the rising (opening) clock edge
+        dt, qs = after(tc)
+        if dt is not None:
+            tp[qs].append(dt)
+    dly = max(tp[1] + tp[-1]) if tp[1] and tp[-1] else None
+    return dict(cell=cell, corner=corner, load=load, samples=samples, tp=tp, delay=dly,
+                ntail=ntail)
+
+
+# ---------------------------------------------------------------- Verilog side
+def verilog_ports(vfile, module):
+    text = Path(vfile).read_text()
+    m = re.search(r"module\s+" + module + r"\s*\((.*?)\);", text, re.S)
+    ports = []
+    for part in m.group(1).split(","):
+        w = part.split()
+        ports.append((w[0], w[-1]))
+    return ports
+
+
+def testbench(cell, vec, vfile, slot_ps=int(SLOT * 1e12), before_ps=int(SAMPLE_BEFORE * 1e12)):
+    ports = verilog_ports(vfile, cell)
+    ins = [n for d, n in ports if d == "input"]
+    outs = [n for d, n in ports if d == "output"]
+    L = ["`timescale 1ps/1fs", "module tb;"]
+    L += [f"  reg {n};" for n in ins] + [f"  wire {n};" for n in outs]
+    L.append(f"  {cell} dut(" + ", ".join(f".{n}({n})" for n in ins + outs) + ");")
+    L.append("  initial begin")
+    for k, row in enumerate(vec):
+        for n in ins:
+            if n in row:
+                L.append(f"    {{{n}, {n}N}} = 2'b{row[n]}{1 - row[n]};")
+        L.append(f"    #{slot_ps - before_ps} $display(\"S {k} %b %b\", {outs[0]}, {outs[1]});")
+        L.append(f"    #{before_ps};")
+    L += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def verilog_sequence(cell, vec=None, vfile=None, tag=None):
+    """Run the Verilog model in Icarus with the slot vectors; one '0'/'1'/'x' per slot
+    ('x' also when the two outputs are not complementary)."""
+    vec = vec or VECTORS[kind(cell)]
+    vfile = Path(vfile or ROOT / "cells" / cell / f"{cell}.v")
+    d = BUILD / (tag or f"verilog_{cell}")
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "tb.v").write_text(testbench(cell, vec, vfile))
+    subprocess.run(["iverilog", "-g2012", "-o", str(d / "tb.vvp"), str(vfile), str(d / "tb.v")],
+                   check=True, capture_output=True, text=True)
+    p = subprocess.run(["vvp", "-n", str(d / "tb.vvp")], check=True, capture_output=True, text=True)
+    seq = {}
+    for line in p.stdout.splitlines():
+        if line.startswith("S "):
+            _, k, a, b = line.split()
+            seq[int(k)] = a if (a, b) in (("1", "0"), ("0", "1")) else "x"
+    return "".join(seq.get(k, "?") for k in range(len(vec)))
+
+
+def inverted_model(cell, vfile, out):
+    """Damaged copy of a Verilog model: the cell's outputs swapped (wrapper around the original)."""
+    text = Path(vfile).read_text()
+    ports = verilog_ports(vfile, cell)
+    o = [n for d, n in ports if d == "output"]
+    inner = re.sub(r"module\s+" + cell + r"\b", f"module {cell}__inner", text)
+    conn = {n: n for _, n in ports}
+    conn[o[0]], conn[o[1]] = o[1], o[0]
+    wrap = (f"module {cell} (" + ", ".join(f"{'output' if d == 'output' else d} {n}" for d, n in ports)
+            + ");\n  " + f"{cell}__inner i(" + ", ".join(f".{n}({conn[n]})" for _, n in ports)
+            + ");\nendmodule\n")
+    Path(out).write_text(inner + "\n" + wrap)
+    return Path(out)
+
+
+def compare(cell, corner, bench=None, vfile=None, **kw):
+    """Spice (extracted) vs Verilog sequences, plus the swing check. Returns a result dict."""
+    r = bench or logic_bench(cell, corner, **kw)
+    spice = "".join(s["logic"] for s in r["samples"])
+    ver = verilog_sequence(cell, vfile=vfile, tag=f"verilog_{cell}_{corner}_{os.getpid()}")
+    tol = rs.SWING_TOL if corner == "typ" else rs.SWING_TOL_CORNER
+    sw = [abs(s["dq"]) for s in r["samples"]]
+    swing_ok = all(abs(x - SWING) <= tol * SWING for x in sw)
+    return dict(r, spice=spice, verilog=ver, logic_ok=(spice == ver and "x" not in ver),
+                swing_min=min(sw), swing_max=max(sw), swing_ok=swing_ok, tol=tol)
+
+
+# ---------------------------------------------------------------- toggle rate / average power
+def toggle_bench(cell, corner, f, load=FO4, dut_text=None, tag=None, periods=6):
+    """Buffer: ideal sine at EF level, stated swing, straight into the DUT; passes if the output
+    differential peaks both ways reach 270 mV (the typ tolerance, at every corner) over the last
+    2 periods.
+    Latch: ideal sine clock at EF level (transparent in the first half period), D at collector
+    level toggling every clock cycle at 3/4 of the period (mid-hold); passes if Q-QN at the end
+    of every hold phase (periods 2..) has the sign of the D captured and >= 50 % of 300 mV.
+    Also returns the DUT's average supply power over the last 2 periods."""
+    lib, ntail = library(cell, dut_text)
+    o = [x.lower() for x in outputs(cell)]
+    T = 1.0 / f
+    amp = SWING / 2
+    mid = (EF_HI + EF_LO) / 2
+    if kind(cell) == "buf":
+        src = (f"Va a 0 sin({mid} {amp} {f:.6e})\nVan an 0 sin({mid} {-amp} {f:.6e})")
+    else:
+        tr = max(0.05 * T, 2e-12)
+        src = (f"Vck ck 0 sin({mid} {amp} {f:.6e})\nVckn ckn 0 sin({mid} {-amp} {f:.6e})\n"
+               f"Vd d0 0 pulse({COL_HI} {COL_LO} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
+               f"Vdn dn0 0 pulse({COL_LO} {COL_HI} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
+               "Rd d0 d 400\nRdn dn0 dn 400\nCd d 0 5f\nCdn dn 0 5f")
+    deck = "\n".join([f"* toggle bench {cell} {corner} {f:.3e} Hz", rs.header(corner, lib), supplies(),
+                      src, dut_line(cell), load_lines(o, load)])
+    vecs = [f"v({o[0]})", f"v({o[1]})", "i(vvccd)"]
+    step = T / 100
+    deck += (f"\n.control\ntran {step:.3e} {periods * T:.4e} 0 {step:.3e}\n"
+             f"wrdata out.txt {' '.join(vecs)}\n.endc\n.end\n")
+    data = ngspice(tag or f"toggle_{cell}_{corner}_{load}_{f / 1e9:.2f}G", deck, vecs)
+    t = data["time"]
+    dq = [a - b for a, b in zip(data[vecs[0]], data[vecs[1]])]
+    data["dq"] = dq
+    t0 = (periods - 2) * T
+    # average power over the last 2 periods (trapezoid)
+    e = sum(0.5 * (data["i(vvccd)"][i] + data["i(vvccd)"][i - 1]) * (t[i] - t[i - 1])
+            for i in range(1, len(t)) if t[i - 1] >= t0)
+    pavg = -e / (t[-1] - t0) * abs(VEE)
+    if kind(cell) == "buf":
+        win = [v for tt, v in zip(t, dq) if tt >= t0]
+        ok = min(max(win), -min(win)) >= (1 - rs.SWING_TOL) * SWING   # 270 mV at every corner
+        metric = min(max(win), -min(win))
+    else:
+        ok, metric = True, 1e9
+        for n in range(2, periods):
+            want = 1 if n % 2 == 0 else -1      # D high in even periods
+            v = rs.at(data, "dq", n * T + 0.95 * T)
+            metric = min(metric, want * v)
+            ok &= want * v >= 0.5 * SWING
+    return dict(ok=ok, metric=metric, pavg=pavg)
+
+
+def max_toggle(cell, corner, lo=2e9, hi=300e9, steps=7, load=FO4, thr=None):
+    """Bisection (log scale) for the highest passing frequency; returns (f_pass, f_fail).
+    thr: pass when the bench's metric >= thr (V) instead of its own criterion."""
+    def ok(f):
+        r = toggle_bench(cell, corner, f, load)
+        return r["ok"] if thr is None else r["metric"] >= thr
+    if not ok(lo):
+        return (None, lo)
+    if ok(hi):
+        return (hi, None)
+    for _ in range(steps):
+        f = math.sqrt(lo * hi)
+        if ok(f):
+            lo = f
+        else:
+            hi = f
+    return (lo, hi)
+
+
+# ---------------------------------------------------------------- non-logic cells
+def bias_dc(corner):
+    """Extracted bias cell driving one extracted nicel__buf_ef_1: VBIAS and the tail it sets."""
+    lib, ntail = library("nicel__buf_ef_1")
+    deck = "\n".join(["* bias DC", rs.header(corner, lib), supplies(),
+                      "Va a 0 -0.85\nVan an 0 -1.15", "Xdut a an y yn vbias vccd vee vee dut",
+                      ".control\nop\nwrdata out.txt v(vbias) i(v.xdut.vtail0) i(vvcc)\n.endc\n.end\n"])
+    d = ngspice(f"bias_{corner}", deck, ["v(vbias)", "i(v.xdut.vtail0)", "i(vvcc)"])
+    return dict(vbias=d["v(vbias)"][0], tail=d["i(v.xdut.vtail0)"][0])
+
+
+def passive_dc(cell, corner):
+    """tap/fill: 1 V across each port pair in turn (others at 0 V): conductance matrix entries."""
+    name, ports, _ = read_subckt(pex_path(cell).read_text())
+    lib = pex_path(cell).read_text()
+    res = {}
+    for i, p in enumerate(ports):
+        for q in ports[i + 1:]:
+            deck = "\n".join([f"* {cell} DC", rs.header(corner, lib),
+                              f"Vp np 0 1\nVq nq 0 0"] +
+                             [f"Vz{k} nz{k} 0 0" for k in range(len(ports))] +
+                             [f"Xc " + " ".join("np" if x == p else "nq" if x == q else f"nz{k}"
+                                                 for k, x in enumerate(ports)) + f" {name}",
+                              ".control\nop\nwrdata out.txt i(vp)\n.endc\n.end\n"])
+            tag = f"dc_{cell}_{corner}_{i}_{ports.index(q)}".replace("!", "")
+            d = ngspice(tag, deck, ["i(vp)"])
+            ia = abs(d["i(vp)"][0])
+            res[(p, q)] = 1.0 / ia if ia > 1e-12 else math.inf
+    return res
+
+
+# ---------------------------------------------------------------- reports
+def fmt(x, s=1.0, nd=1):
+    return "n/a" if x is None else f"{x * s:.{nd}f}"
+
+
+def cmd_report(a):
+    t0 = time.time()
+    fails = []
+    with cf.ProcessPoolExecutor(a.j) as ex:
+        J = {}
+        for c in LOGIC:
+            for corner in PL_CORNERS:
+                J[("logic", c, corner, FO4)] = ex.submit(compare, c, corner, load=FO4)
+                J[("logic", c, corner, "0.3p")] = ex.submit(compare, c, corner, load="0.3p")
+                J[("tog", c, corner)] = ex.submit(max_toggle, c, corner)
+                if kind(c) == "buf":
+                    J[("tog50", c, corner)] = ex.submit(max_toggle, c, corner, thr=0.5 * SWING)
+        for corner in PL_CORNERS:
+            J[("bias", corner)] = ex.submit(bias_dc, corner)
+            for c in ("nicel__tap_1", "nicel__fill_1"):
+                if pex_path(c).exists():
+                    J[("dc", c, corner)] = ex.submit(passive_dc, c, corner)
+        R = {k: f.result() for k, f in J.items()}
+    el = time.time() - t0
+    L = ["# Nicel post-layout results (kpex 2.5D netlists, ngspice 45)", "",
+         "Generated by `make postlayout` (`python3 postlayout/pl.py report`; decks and data in "
+         "build/postlayout/). Netlists: build/extract/<cell>/<cell>.pex.sp (C-only kpex extraction, "
+         "see extract/README.md); VBIAS from the extracted nicel__bias_1 in every deck.",
+         "Corners (from bench/run_schematic.py): typ = hbt_typ/res_typ/mos_tt at 27 C; "
+         "slow = hbt_wcs/res_wcs/mos_ss at 85 C. VCC = 0, VEE = -2.5 V.",
+         "Drive: A and CK at EF level (-0.85/-1.15 V) through two extracted nicel__buf_ef_1 from an "
+         "ideal source; D at collector level (0/-0.3 V) from 400 ohm + 5 fF.",
+         f"FO4 = each output loaded by the A/AN inputs of four extracted nicel__buf_ef_1. Swing = "
+         f"|Q-QN| at every sample of the logic run (stated 300 mV, +-{rs.SWING_TOL*100:.0f} % typ, "
+         f"+-{rs.SWING_TOL_CORNER*100:.0f} % slow; docs/template.md). Static power = DUT current "
+         "from VCC x 2.5 V, averaged over the samples. Delay = max(tpLH, tpHL) at the differential "
+         "crossing (latch: rising CK to Q).", "",
+         "## Logic vs Verilog", "",
+         f"Each cell is driven by its slot vectors ({SLOT*1e9:.1f} ns per slot, sampled "
+         f"{SAMPLE_BEFORE*1e12:.0f} ps before the slot end, 1 if Q-QN > {LOGIC_THR} V, 0 if < "
+         f"-{LOGIC_THR} V, else x); the Verilog model runs the same vectors in Icarus "
+         "(generated testbench, `iverilog -g2012`) and the two sequences are diffed.", "",
+         "| cell | corner | load | vectors | ngspice (extracted) | Verilog | match | swing min-max mV | swing ok |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for c in LOGIC:
+        vec = VECTORS[kind(c)]
+        vs = ",".join("".join(str(r[k]) for k in sorted(r)) for r in vec)
+        for corner in PL_CORNERS:
+            for load in (FO4, "0.3p"):
+                r = R[("logic", c, corner, load)]
+                if not r["logic_ok"]:
+                    fails.append(f"{c} {corner} {load}: logic {r['spice']} vs Verilog {r['verilog']}")
+                if not r["swing_ok"]:
+                    fails.append(f"{c} {corner} {load}: swing {r['swing_min']:.3f}-{r['swing_max']:.3f} V")
+                L.append(f"| {c} | {corner} | {load} | {vs if load == FO4 and corner == 'typ' else ''} | "
+                         f"{r['spice']} | {r['verilog']} | {'yes' if r['logic_ok'] else 'NO'} | "
+                         f"{r['swing_min']*1e3:.0f}-{r['swing_max']*1e3:.0f} | {'ok' if r['swing_ok'] else 'FAIL'} |")
+    L += ["", "Vector columns: buffer A; latch CK,D per slot (alphabetical).", "",
+          "## Measurements per cell", "",
+          "| cell | corner | swing mV | tail mA | P static mW | delay FO4 ps | delay 0.3 pF ps | max toggle GHz | buffer: 150 mV at GHz |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for c in LOGIC:
+        for corner in PL_CORNERS:
+            r, r3 = R[("logic", c, corner, FO4)], R[("logic", c, corner, "0.3p")]
+            ss = r["samples"]
+            tail = sum(s["tail"] for s in ss) / len(ss)
+            p = sum(s["i"] for s in ss) / len(ss) * abs(VEE)
+            fp, ff = R[("tog", c, corner)]
+            def tgs(fp, ff):
+                return (f">= {fp/1e9:.0f}" if ff is None else f"< {ff/1e9:.0f}" if fp is None
+                        else f"{fp/1e9:.1f}")
+            tg = tgs(fp, ff)
+            tg50 = tgs(*R[("tog50", c, corner)]) if ("tog50", c, corner) in R else "-"
+            L.append(f"| {c} | {corner} | {r['swing_min']*1e3:.0f} | {tail*1e3:.3f} | {p*1e3:.2f} | "
+                     f"{fmt(r['delay'], 1e12)} | {fmt(r3['delay'], 1e12)} | {tg} | {tg50} |")
+    L += ["", "Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): "
+          "buffer = highest frequency of a sine input of the stated swing at which the output "
+          "differential still reaches 270 mV both ways (300 mV - 10 %, at both corners); latch = highest clock "
+          "frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN "
+          "at the end of every hold phase has the captured sign and >= 150 mV (the last passing "
+          "frequency of the bisection is given). Last column: buffer output reaching 150 mV both ways "
+          "(50 % of the swing, the latch's criterion).", "",
+          "## Non-logic cells (DC)", "",
+          "| cell | corner | test | result |", "|---|---|---|---|"]
+    for corner in PL_CORNERS:
+        b = R[("bias", corner)]
+        L.append(f"| nicel__bias_1 | {corner} | extracted bias cell feeding one extracted "
+                 f"nicel__buf_ef_1 | VBIAS {b['vbias']:.3f} V, tail {b['tail']*1e3:.3f} mA |")
+        for c in ("nicel__tap_1", "nicel__fill_1"):
+            if ("dc", c, corner) in R:
+                m = R[("dc", c, corner)]
+                s = ", ".join(f"{p}-{q} {'open' if math.isinf(v) else f'{v:.1f} ohm'}"
+                              for (p, q), v in m.items())
+                L.append(f"| {c} | {corner} | 1 V across each port pair (DC resistance) | {s} |")
+    L += ["", f"Run time: {el:.0f} s wall with -j {a.j}."]
+    if fails:
+        L += ["", "FAILED: " + "; ".join(fails)]
+    out = ROOT / "reports" / "postlayout.md"
+    out.write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+    return 1 if fails else 0
+
+
+EFF = [("nicel__buf_ef_1", "nicel__buf_fccs_1"), ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")]
+SWEEP = ["10f", "50f", "100f", "300f", "500f"]
+F_AVG = 5e9          # stated toggle rate for average power (clock / input sine)
+L_AVG = "50f"
+
+
+def fF(s):
+    return float(s[:-1]) * {"f": 1e-15, "p": 1e-12}[s[-1]]
+
+
+def lsq(xs, ys):
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    return b, my - b * mx
+
+
+def ef_match(ef, target, corner="typ"):
+    """k (EF pull-down current scale) at which the EF cell's delay at 0.3 pF equals target."""
+    text = pex_path(ef).read_text()
+
+    def d(k):
+        r = logic_bench(ef, corner, "0.3p", dut_text=scale_ef(text, k), tag=f"efk_{ef}_{k:.4f}")
+        return r["delay"], sum(s["i"] for s in r["samples"]) / len(r["samples"]) * abs(VEE)
+    lo, hi = 0.125, 8.0
+    dlo, dhi = d(lo)[0], d(hi)[0]
+    if not (dhi <= target <= dlo):
+        return dict(k=None, note=f"target {target*1e12:.1f} ps outside EF range "
+                    f"{dhi*1e12:.1f}-{dlo*1e12:.1f} ps for k in [{lo}, {hi}]")
+    for _ in range(7):
+        k = math.sqrt(lo * hi)
+        dk = d(k)[0]
+        if dk > target:
+            lo = k
+        else:
+            hi = k
+    k = math.sqrt(lo * hi)
+    dk, p = d(k)
+    return dict(k=k, delay=dk, p=p)
+
+
+def cmd_efvsfccs(a):
+    t0 = time.time()
+    with cf.ProcessPoolExecutor(a.j) as ex:
+        J = {}
+        for pair in EFF:
+            for c in pair:
+                for ld in SWEEP:
+                    J[("d", c, ld)] = ex.submit(logic_bench, c, "typ", ld)
+                J[("avg", c)] = ex.submit(toggle_bench, c, "typ", F_AVG, L_AVG, None,
+                                          f"avg_{c}", 8)
+        R = {k: f.result() for k, f in J.items()}
+        M = {}
+        for ef, fc in EFF:
+            M[ef] = ex.submit(ef_match, ef, R[("d", fc, "300f")]["delay"])
+        M = {k: f.result() for k, f in M.items()}
+    el = time.time() - t0
+    L = ["# EF vs RC-FCCS output stages after extraction", "",
+         "Generated by `make ef-vs-fccs` (`python3 postlayout/pl.py efvsfccs`): extracted netlists, "
+         "typ corner (hbt_typ/res_typ/mos_tt, 27 C), drive and delay definition as in "
+         "reports/postlayout.md (buffer: A to Y; latch: rising CK to Q), ideal capacitor on each "
+         f"output. Plots in build/postlayout/ef_vs_fccs_*.csv (not committed).", "",
+         "| cell | " + " | ".join(f"{s}F ps" for s in SWEEP) + " | slope ps/pF | intercept ps | "
+         f"P static mW | P avg mW ({F_AVG/1e9:.0f} GHz, {L_AVG}F) | logic |",
+         "|---|" + "---|" * (len(SWEEP) + 5)]
+    slopes = {}
+    for pair in EFF:
+        for c in pair:
+            ds = [R[("d", c, s)]["delay"] for s in SWEEP]
+            ok = all(R[("d", c, s)]["samples"] and
+                     "".join(x["logic"] for x in R[("d", c, s)]["samples"]) ==
+                     verilog_sequence(c) for s in SWEEP)
+            b, a0 = lsq([fF(s) for s in SWEEP], ds)
+            slopes[c] = (b, a0)
+            ss = R[("d", c, "10f")]["samples"]
+            p = sum(x["i"] for x in ss) / len(ss) * abs(VEE)
+            slopes[c] += (p,)
+            L.append(f"| {c} | " + " | ".join(fmt(x, 1e12) for x in ds) +
+                     f" | {b*1e12*1e-12:.1f} | {a0*1e12:.1f} | {p*1e3:.2f} | {R[('avg', c)]['pavg']*1e3:.2f} | "
+                     f"{'ok' if ok else 'MISMATCH'} |")
+            with open(BUILD / f"ef_vs_fccs_{c}.csv", "w") as f:
+                f.write("load_F,delay_s\n" + "".join(f"{fF(s)},{d}\n" for s, d in zip(SWEEP, ds)))
+    L += ["", "## Equal delay at 0.3 pF", "",
+          "Method: the EF cell's output pull-down current (the npn with base on VBIAS driving each "
+          "output, and its emitter resistor) is scaled by k (instance m=k on both, wiring "
+          "capacitance as extracted) and k is bisected (log scale, 7 steps) until the EF delay at "
+          "0.3 pF equals the FCCS cell's; the FCCS cell is as drawn.", "",
+          "| pair | FCCS delay 0.3 pF ps | FCCS P static mW | EF k | EF delay ps | EF P static mW |",
+          "|---|---|---|---|---|---|"]
+    for ef, fc in EFF:
+        m = M[ef]
+        dfc = R[("d", fc, "300f")]["delay"]
+        pfc = slopes[fc][2]
+        if m["k"] is None:
+            L.append(f"| {ef} / {fc} | {fmt(dfc, 1e12)} | {pfc*1e3:.2f} | - | {m['note']} | - |")
+        else:
+            L.append(f"| {ef} / {fc} | {fmt(dfc, 1e12)} | {pfc*1e3:.2f} | {m['k']:.3f} | "
+                     f"{fmt(m['delay'], 1e12)} | {m['p']*1e3:.2f} |")
+    L += ["", "## Where FCCS wins and loses", ""]
+    for ef, fc in EFF:
+        se, sf = slopes[ef][0] * 1e-3, slopes[fc][0] * 1e-3
+        d10e, d10f = R[("d", ef, "10f")]["delay"], R[("d", fc, "10f")]["delay"]
+        pe, pf = slopes[ef][2], slopes[fc][2]
+        m = M[ef]
+        eq = ("" if m["k"] is None else
+              f" At equal delay at 0.3 pF the EF needs {m['p']*1e3:.2f} mW vs {pf*1e3:.2f} mW for FCCS "
+              f"({'FCCS cheaper' if pf < m['p'] else 'EF cheaper'}).")
+        L.append(f"- {fc} vs {ef}: slope {sf:.0f} vs {se:.0f} ps/pF "
+                 f"({'FCCS' if sf < se else 'EF'} lower); 10 fF delay {d10f*1e12:.1f} vs {d10e*1e12:.1f} ps; "
+                 f"static power {pf*1e3:.2f} vs {pe*1e3:.2f} mW.{eq}")
+    L += ["", f"Run time: {el:.0f} s wall with -j {a.j}."]
+    (ROOT / "reports" / "ef_vs_fccs.md").write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", choices=["report", "efvsfccs"])
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    return {"report": cmd_report, "efvsfccs": cmd_efvsfccs}[a.cmd](a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

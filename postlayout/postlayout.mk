@@ -1,0 +1,22 @@
+# Post-layout benches (issue 4 items 2-5), included by the main Makefile. See postlayout/pl.py.
+#   make postlayout   logic vs Verilog, swing, tail, power, delay, max toggle -> reports/postlayout.md
+#   make ef-vs-fccs   delay vs load, slope, power, equal-delay power           -> reports/ef_vs_fccs.md
+#   make mc           >= 500 Monte Carlo samples per latch (offset, swing)     -> reports/mc.md
+# All three run on the netlists of `make extract` (build/extract), made first if missing.
+PL_JOBS ?= $(shell nproc)
+PL_PEX := $(foreach c,nicel__bias_1 nicel__buf_ef_1 nicel__buf_fccs_1 nicel__dlat_ef_1 nicel__dlat_fccs_1,build/extract/$(c)/$(c).pex.sp)
+MC_N ?= 500
+
+.PHONY: postlayout ef-vs-fccs mc pl-extract
+pl-extract:
+	@for f in $(PL_PEX) build/extract/nicel__tap_1/nicel__tap_1.pex.sp build/extract/nicel__fill_1/nicel__fill_1.pex.sp; do \
+	  test -f $$f || { $(MAKE) extract; break; }; done
+
+postlayout: pl-extract
+	python3 postlayout/pl.py report -j $(PL_JOBS)
+
+ef-vs-fccs: pl-extract
+	python3 postlayout/pl.py efvsfccs -j $(PL_JOBS)
+
+mc: pl-extract
+	python3 postlayout/mc.py report -n $(MC_N) -j $(PL_JOBS)

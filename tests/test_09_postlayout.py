@@ -1,0 +1,159 @@
+"""Post-layout (postlayout/): the logic cells, rebuilt and extracted with kpex from their CDLs,
+simulated in ngspice at typ and slow with the slot vectors and diffed against their Verilog
+models run in Icarus with the same vectors; swing within docs/template.md's tolerance; a short
+Monte Carlo per latch resolves a 20 mV overdrive in every sample. Every check is shown to
+catch a damaged copy (netlist with a device removed or two ports swapped, a Verilog model with
+swapped outputs, load resistors doubled, one input transistor 4x)."""
+import concurrent.futures as cf
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT
+from nicel import synth
+
+sys.path.insert(0, str(ROOT / "extract"))
+sys.path.insert(0, str(ROOT / "postlayout"))
+import kpex  # noqa: E402
+import mc  # noqa: E402
+import pl  # noqa: E402
+
+OUT = BUILD / "postlayout"
+pl.BUILD = OUT / "sim"
+CELLS = ["nicel__bias_1", "nicel__buf_ef_1"] + [c for c in pl.LOGIC if c != "nicel__buf_ef_1"]
+MC_N = 30
+MC_J = 4
+
+
+def kpex_venv():
+    if not kpex.KPEX.exists():
+        mk = ROOT / "extract" / "extract.mk"
+        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
+                   if l.startswith("KPEX_VERSION"))
+        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
+    assert kpex.KPEX.exists()
+
+
+@pytest.fixture(scope="module")
+def pex_dir():
+    """Every cell the benches use, built and extracted afresh from its CDL (in parallel)."""
+    kpex_venv()
+
+    def one(cell):
+        cdl = kpex.cdl_of(cell)
+        gds = synth.build(cdl, OUT / "cells" / cell)
+        raw, _, _ = kpex.run_kpex(gds, cell, cdl, OUT / "extract" / cell)
+        kpex.post(raw, cdl, OUT / "extract" / cell / f"{cell}.pex.sp", cell)
+    with cf.ThreadPoolExecutor(len(CELLS)) as ex:
+        list(ex.map(one, CELLS))
+    return OUT / "extract"
+
+
+def swap_ports(text, a, b):
+    name, ports, body = pl.read_subckt(text)
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    return pl.write_subckt(name, ports, body)
+
+
+def drop_tail(text):
+    name, ports, body = pl.read_subckt(text)
+    keep = [t for t in body if not (pl.is_npn(t) and t[2] == "VBIAS" and t[1] not in ports)]
+    assert len(keep) == len(body) - 1
+    return pl.write_subckt(name, ports, keep)
+
+
+def set_m(text, pick, m):
+    name, ports, body = pl.read_subckt(text)
+    out, n = [], 0
+    for t in body:
+        if pick(t, ports):
+            t = [x for x in t if not x.startswith("m=")] + [f"m={m}"]
+            n += 1
+        out.append(t)
+    assert n
+    return pl.write_subckt(name, ports, out)
+
+
+def load_resistors(t, ports):      # collector loads: rppd from VCC
+    return "rppd" in t and "VCC" in t[1:3]
+
+
+def d_input(t, ports):             # the npn whose base is D
+    return pl.is_npn(t) and t[2] == "D"
+
+
+@pytest.fixture(scope="module")
+def runs(pex_dir):
+    """All ngspice runs of this module at once on the machine's cores."""
+    rd = lambda c: pl.pex_path(c, pex_dir).read_text()  # noqa: E731
+    J = {}
+    with cf.ProcessPoolExecutor(os.cpu_count()) as ex:
+        for c in pl.LOGIC:
+            for corner in pl.PL_CORNERS:
+                J[("logic", c, corner)] = ex.submit(pl.logic_bench, c, corner, pl.FO4, None,
+                                                    f"t_{c}_{corner}", pex_dir)
+        J["dmg_tail"] = ex.submit(pl.logic_bench, "nicel__buf_ef_1", "typ", pl.FO4,
+                                  drop_tail(rd("nicel__buf_ef_1")), "t_dmg_tail", pex_dir)
+        J["dmg_swap"] = ex.submit(pl.logic_bench, "nicel__dlat_ef_1", "typ", pl.FO4,
+                                  swap_ports(rd("nicel__dlat_ef_1"), "D", "DN"), "t_dmg_swap", pex_dir)
+        J["dmg_swing"] = ex.submit(pl.logic_bench, "nicel__buf_ef_1", "typ", pl.FO4,
+                                   set_m(rd("nicel__buf_ef_1"), load_resistors, 0.5), "t_dmg_swing", pex_dir)
+        per = [MC_N // MC_J + (1 if i < MC_N % MC_J else 0) for i in range(MC_J)]
+        for c in mc.LATCHES:
+            for i, m in enumerate(per):
+                J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + i, "global",
+                                            f"t_mc_{c}_{i}", None, pex_dir)
+        J["dmg_mc"] = ex.submit(mc.resolve_worker, "nicel__dlat_ef_1", 6, 2000, "global", "t_mc_dmg",
+                                set_m(rd("nicel__dlat_ef_1"), d_input, 4), pex_dir)
+        return {k: f.result() for k, f in J.items()}
+
+
+@pytest.mark.parametrize("corner", pl.PL_CORNERS)
+@pytest.mark.parametrize("cell", pl.LOGIC)
+def test_logic_vs_verilog_and_swing(runs, cell, corner):
+    r = pl.compare(cell, corner, bench=runs[("logic", cell, corner)])
+    print(cell, corner, r["spice"], r["verilog"], f"swing {r['swing_min']:.3f}-{r['swing_max']:.3f}")
+    assert r["spice"] == r["verilog"], "extracted netlist disagrees with the Verilog model"
+    assert "x" not in r["verilog"]
+    assert r["swing_ok"], f"swing outside 300 mV +-{r['tol']*100:.0f} %"
+    assert r["delay"] is not None
+
+
+@pytest.mark.parametrize("dmg,cell", [("dmg_tail", "nicel__buf_ef_1"),
+                                      ("dmg_swap", "nicel__dlat_ef_1")])
+def test_damaged_netlist_fails_logic(runs, dmg, cell):
+    r = pl.compare(cell, "typ", bench=runs[dmg])
+    print(dmg, r["spice"], r["verilog"])
+    assert not r["logic_ok"]
+
+
+@pytest.mark.parametrize("cell", pl.LOGIC)
+def test_damaged_verilog_fails_logic(runs, cell, tmp_path):
+    bad = pl.inverted_model(cell, ROOT / "cells" / cell / f"{cell}.v", tmp_path / f"{cell}.v")
+    r = pl.compare(cell, "typ", bench=runs[("logic", cell, "typ")], vfile=bad)
+    print(cell, r["spice"], r["verilog"])
+    assert not r["logic_ok"]
+
+
+def test_damaged_swing_caught(runs):
+    r = pl.compare("nicel__buf_ef_1", "typ", bench=runs["dmg_swing"])
+    print(r["spice"], r["swing_min"], r["swing_max"])
+    assert r["logic_ok"] and not r["swing_ok"]
+
+
+@pytest.mark.parametrize("cell", mc.LATCHES)
+def test_mc_resolves_overdrive(runs, cell):
+    s = [x for i in range(MC_J) for x in runs[("mc", cell, i)]]
+    print(cell, [f"{a*1e3:+.0f}/{b*1e3:+.0f}" for a, b in s])
+    assert len(s) == MC_N
+    assert len(set(s)) == MC_N, "samples not redrawn"
+    assert all(mc.resolved(s))
+
+
+def test_mc_damaged_offset_caught(runs):
+    s = runs["dmg_mc"]
+    print([f"{a*1e3:+.0f}/{b*1e3:+.0f}" for a, b in s])
+    assert len(s) == 6 and not any(mc.resolved(s))

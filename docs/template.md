@@ -59,3 +59,12 @@ One supply: VCC = 0 V, VEE = -2.5 V. The stated HBT limit is Vce <= 1.5 V, below
 npn13G2 BVceo (~1.6 V, the model's vce_max). The series-gated latch is the tallest stack;
 its levels (see `reports/schematic.md`) keep every HBT under 1.5 V in every state at the
 typical, slow and fast corners; the schematic bench (`bench/run_schematic.py`) asserts it.
+
+## Swing
+
+Every logic output (Y/YN, Q/QN) swings a stated 300 mV single-ended (|Q - QN| in either
+static state; set by tail current x collector load resistor). Tolerance: +-10 % at
+typ (270-330 mV), +-25 % at slow and fast (225-375 mV). The schematic bench
+(`bench/run_schematic.py`, `SWING_*`) and the post-layout bench (`postlayout/pl.py`, every
+sample of the logic run on the extracted netlist, FO4 and 0.3 pF loads) check it; an output
+outside the band fails `make test` (tests/test_09_postlayout.py).
