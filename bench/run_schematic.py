@@ -38,6 +38,16 @@ CORNERS = {
     "fast": dict(hbt="hbt_bcs", res="res_bcs", mos="mos_ff", temp=-40),
 }
 LOADS = {"10f": "10f", "0.3p": "0.3p"}
+# Latch logic check: (time, expected Q, what the slot does); Q - QN must be beyond
+# +-LOGIC_MARGIN with the expected sign.
+LATCH_SAMPLES = [(0.95e-9, 1, "CK=1 D=1 transparent"), (1.95e-9, 0, "CK=1 D=0 transparent"),
+                 (2.95e-9, 0, "CK=0 D->1 hold 0"), (3.95e-9, 1, "CK=1 takes D=1"),
+                 (4.95e-9, 1, "CK=0 D->0 hold 1"), (5.95e-9, 0, "CK=1 takes D=0")]
+LOGIC_MARGIN = 0.1
+# Stated static supply current per buffer (mA, typ, DC: average of the two input states),
+# and the margin the DC bench allows at every corner before it calls the current excessive.
+STATIC_STATED_MA = {"nicel__buf_ef_1": 1.75, "nicel__buf_fccs_1": 1.50}
+STATIC_MARGIN = 0.20
 BIAS_FANOUT = [1, 8, 16, 32]
 
 
@@ -101,12 +111,16 @@ def to_ngspice(cell):
     return "\n".join(out)
 
 
-def load_cells():
+def load_cells(cdl_overrides=()):
+    """The library cells from cells/<cell>/<cell>.cdl; each file in cdl_overrides then
+    replaces (or adds) the cells it defines, e.g. a damaged copy written by a test."""
     cells = {}
     for c in CELLS:
         p = ROOT / "cells" / c / f"{c}.cdl"
         if p.exists():
             cells.update(parse_cdl(p))
+    for p in cdl_overrides:
+        cells.update(parse_cdl(Path(p)))
     text = "\n\n".join(to_ngspice(c) for c in cells.values())
     return cells, text
 
@@ -143,8 +157,8 @@ def vec(n):
 
 
 # ---------------------------------------------------------------- running
-def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors):
-    d = BUILD / tag
+def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=None):
+    d = Path(build or BUILD) / tag
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, d / ".spiceinit")
     deck0 = template.format(header="{header}", out="{out}", vectors="{vectors}", **fill)
@@ -163,7 +177,10 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors):
     deck = deck0.replace("{header}", header(corner, subckts)).replace(
         "{out}", "out.txt").replace("{vectors}", " ".join(vecs))
     (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    # One thread per ngspice: the benches run as parallel processes, and libgomp's default
+    # active wait made 4+ concurrent ngspice runs ~20x slower on a loaded 8-core machine.
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
+               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
                        capture_output=True, text=True, timeout=900)
     (d / "ngspice.log").write_text(p.stdout + p.stderr)
@@ -223,11 +240,11 @@ def diff(data, a, b):
 
 
 # ---------------------------------------------------------------- benches
-def bench_buf(dut, corner, load, cells, subckts):
+def bench_buf(dut, corner, load, cells, subckts, build=None):
     tpl = (BENCH / "buf_tran.sp").read_text()
     tag = f"buf_{dut}_{corner}_{load}"
     data = run_deck(tag, tpl, dict(dut=dut, cl=LOADS[load]), cells, subckts, corner,
-                    ["v(a2)", "v(an2)", "v(y)", "v(yn)", "i(vvccd)"])
+                    ["v(a2)", "v(an2)", "v(y)", "v(yn)", "i(vvccd)"], build)
     t = data["time"]
     din = crossings(t, diff(data, "a2", "an2"), 0.3e-9)
     dout = crossings(t, diff(data, "y", "yn"), 0.3e-9)
@@ -245,19 +262,17 @@ def bench_buf(dut, corner, load, cells, subckts):
     return dict(tag=tag, tp=tp, st=st, vce=vce_max(data))
 
 
-def bench_dlat(dut, corner, load, cells, subckts):
+def bench_dlat(dut, corner, load, cells, subckts, build=None):
     tpl = (BENCH / "dlat_tran.sp").read_text()
     tag = f"dlat_{dut}_{corner}_{load}"
     data = run_deck(tag, tpl, dict(dut=dut, cl=LOADS[load]), cells, subckts, corner,
-                    ["v(d)", "v(dn)", "v(ck)", "v(ckn)", "v(q)", "v(qn)", "i(vvccd)"])
+                    ["v(d)", "v(dn)", "v(ck)", "v(ckn)", "v(q)", "v(qn)", "i(vvccd)"], build)
     t = data["time"]
     dq = diff(data, "q", "qn")
-    # logic check: expected Q at sample times
-    expect = [(0.95e-9, 1), (1.95e-9, 0), (2.95e-9, 0), (3.95e-9, 1), (4.95e-9, 1), (5.95e-9, 0)]
-    logic = [(ts, e, at(data, "__dq", ts) if False else None) for ts, e in expect]
+    # logic check: Q - QN at the end of each 1 ns slot (see bench/dlat_tran.sp)
     data["__dq"] = dq
-    logic = [(ts, e, at(data, "__dq", ts)) for ts, e in expect]
-    ok = all((v > 0.1) if e else (v < -0.1) for _, e, v in logic)
+    logic = [(ts, e, at(data, "__dq", ts)) for ts, e, _ in LATCH_SAMPLES]
+    ok = all((v > LOGIC_MARGIN) if e else (v < -LOGIC_MARGIN) for _, e, v in logic)
     # delays: D->Q (transparent, edge at 1.0n falling D) and CK->Q (edges 3.0n rise, 5.0n fall)
     ckc = crossings(t, diff(data, "ck", "ckn"), 0.3e-9)
     dc = crossings(t, diff(data, "d", "dn"), 0.3e-9)
@@ -278,100 +293,153 @@ def bench_dlat(dut, corner, load, cells, subckts):
     return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), logic=logic, logic_ok=ok)
 
 
-def bench_bias(n, corner, cells, subckts):
+def bench_bias(n, corner, cells, subckts, build=None):
     tpl = (BENCH / "bias_dc.sp").read_text()
     loads = ["Va a 0 -0.85", "Van an 0 -1.15"]
     for i in range(n):
         loads.append(f"Xl{i} a an y{i} yn{i} vbl vcc vee vee nicel__buf_ef_1")
     tag = f"bias_{corner}_n{n}"
     data = run_deck(tag, tpl, dict(n=n, loads="\n".join(loads)), cells, subckts, corner,
-                    ["v(vbias)", "i(vbl)"])
+                    ["v(vbias)", "i(vbl)"], build)
     tails = [data[f"i(v.xl{i}.vammq5)"][0] for i in range(n)]
     efs = [data[f"i(v.xl{i}.vammq8)"][0] for i in range(n)]
     return dict(tag=tag, vbias=data["v(vbias)"][0], tail_first=tails[0], tail_last=tails[-1],
                 ef=efs[0], ibase=data["i(vbl)"][0] / n, vce=vce_max(data))
 
 
+def bench_static(dut, corner, cells, subckts, build=None):
+    """DC supply current of a buffer in both input states (op point, no load)."""
+    tpl = (BENCH / "buf_dc.sp").read_text()
+    tag = f"static_{dut}_{corner}"
+    data = run_deck(tag, tpl, dict(dut=dut), cells, subckts, corner,
+                    ["i(vvcch)", "i(vvccl)", "v(yh)", "v(ynh)", "v(yl)", "v(ynl)"], build)
+    ih, il = -data["i(vvcch)"][0], -data["i(vvccl)"][0]
+    return dict(tag=tag, i_hi=ih, i_lo=il, i=(ih + il) / 2,
+                swing=min(abs(data["v(yh)"][0] - data["v(ynh)"][0]),
+                          abs(data["v(yl)"][0] - data["v(ynl)"][0])), vce=vce_max(data))
+
+
+def static_limit(dut):
+    """Excess-current limit (A): stated static current + STATIC_MARGIN."""
+    return STATIC_STATED_MA[dut] * 1e-3 * (1 + STATIC_MARGIN)
+
+
 # ---------------------------------------------------------------- main
+BUFS = ("nicel__buf_ef_1", "nicel__buf_fccs_1")
+DLATS = ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")
+
+
+def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=None):
+    """Submit the benches of duts (default: every buffer and latch) to executor ex."""
+    jobs = {}
+    duts = [d for d in (duts or BUFS + DLATS) if d in cells]
+    for corner in (corners or CORNERS):
+        for dut in duts:
+            for load in LOADS:
+                fn, kind = (bench_buf, "buf") if dut in BUFS or "buf" in dut else (bench_dlat, "dlat")
+                jobs[(kind, dut, corner, load)] = ex.submit(fn, dut, corner, load, cells,
+                                                            subckts, build)
+            if dut in STATIC_STATED_MA:
+                jobs[("static", dut, corner)] = ex.submit(bench_static, dut, corner, cells,
+                                                          subckts, build)
+        if bias:
+            for n in BIAS_FANOUT:
+                jobs[("bias", n, corner)] = ex.submit(bench_bias, n, corner, cells, subckts, build)
+    return jobs
+
+
+def run(duts=None, cdl_overrides=(), corners=None, bias=True, build=None, jobs=8):
+    """Run the benches; returns (results, {subject: [failed check, ...]}, report lines).
+    Subjects are cell names (and "nicel__bias_1" for the fan-out test); a subject with no
+    failed check has an empty list."""
+    cells, subckts = load_cells(cdl_overrides)
+    Path(build or BUILD).mkdir(parents=True, exist_ok=True)
+    with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = submit_all(ex, cells, subckts, duts, corners, bias, build)
+        res = {k: f.result() for k, f in futs.items()}
+    fails = {}
+    lines = report(res, fails)
+    return res, fails, lines
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=8)
-    ap.add_argument("--only", default="", help="run only benches whose cell name contains this (no report)")
-    ap.add_argument("--corner", default="", help="with --only: one corner")
+    ap.add_argument("-j", type=int, default=os.cpu_count() or 8)
+    ap.add_argument("--cdl", action="append", default=[],
+                    help="simulate the cells of this CDL file instead of the library's "
+                         "(repeatable); only those cells run and no report is written")
+    ap.add_argument("--only", default="", help="run only benches of cells whose name contains "
+                    "this (no report)")
+    ap.add_argument("--corner", default="", help="with --only/--cdl: one corner")
+    ap.add_argument("--build", default="", help=f"work directory (default {BUILD})")
     args = ap.parse_args()
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice not found")
-    cells, subckts = load_cells()
-    BUILD.mkdir(parents=True, exist_ok=True)
-    jobs = {}
-    if args.only:
-        return quick(args, cells, subckts)
-    with cf.ProcessPoolExecutor(max_workers=args.j) as ex:
-        for corner in CORNERS:
-            for load in LOADS:
-                for dut in ("nicel__buf_ef_1", "nicel__buf_fccs_1"):
-                    if dut in cells:
-                        jobs[("buf", dut, corner, load)] = ex.submit(
-                            bench_buf, dut, corner, load, cells, subckts)
-                for dut in ("nicel__dlat_ef_1", "nicel__dlat_fccs_1"):
-                    if dut in cells:
-                        jobs[("dlat", dut, corner, load)] = ex.submit(
-                            bench_dlat, dut, corner, load, cells, subckts)
-            for n in BIAS_FANOUT:
-                jobs[("bias", n, corner)] = ex.submit(bench_bias, n, corner, cells, subckts)
-        res = {k: f.result() for k, f in jobs.items()}
-    fails = []
-    lines = report(res, cells, fails)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text("\n".join(lines) + "\n")
+    partial = bool(args.cdl or args.only)
+    duts = None
+    if partial:
+        given = [c for p in args.cdl for c in parse_cdl(Path(p))] if args.cdl else list(BUFS + DLATS)
+        duts = [c for c in given if args.only in c and (c in BUFS + DLATS or "buf" in c or "dlat" in c)]
+        if not duts:
+            raise SystemExit("no buffer or latch cell to simulate")
+    res, fails, lines = run(duts, args.cdl, [args.corner] if args.corner and partial else None,
+                            bias=not partial, build=args.build or None, jobs=args.j)
+    if not partial:
+        REPORT.parent.mkdir(parents=True, exist_ok=True)
+        REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    if fails:
-        print("\nFAILED CHECKS:\n  " + "\n  ".join(fails))
+    bad = [f"{c}: {m}" for c, ms in fails.items() for m in ms]
+    if bad:
+        print("\nFAILED CHECKS:\n  " + "\n  ".join(bad))
         sys.exit(1)
     print("\nall checks passed")
-
-
-def quick(args, cells, subckts):
-    """Development helper: run the buffer/latch benches of matching cells, print raw figures."""
-    with cf.ProcessPoolExecutor(max_workers=args.j) as ex:
-        jobs = {}
-        for corner in ([args.corner] if args.corner else CORNERS):
-            for load in LOADS:
-                for dut in cells:
-                    if args.only not in dut:
-                        continue
-                    fn = bench_buf if "buf" in dut else bench_dlat if "dlat" in dut else None
-                    if fn:
-                        jobs[(dut, corner, load)] = ex.submit(fn, dut, corner, load, cells, subckts)
-        for k, f in jobs.items():
-            r = f.result()
-            vm = max(r["vce"].items(), key=lambda kv: kv[1][0])
-            print(k, {a: [round(x * 1e12, 1) for x in (v if isinstance(v, list) else [v or 0])]
-                      for a, v in r["tp"].items()},
-                  {n: {a: round(b, 5) for a, b in st.items()} for n, st in r["st"].items()},
-                  "vce", vm[0], round(vm[1][0], 3), r.get("logic_ok", ""))
 
 
 def fmt(x, scale=1.0, nd=1):
     return "n/a" if x is None else f"{x * scale:.{nd}f}"
 
 
-def report(res, cells, fails):
+def logic_failures(r):
+    """Wrong latch samples of one latch run, as text naming the sample."""
+    out = []
+    for i, ((ts, e, v), (_, _, what)) in enumerate(zip(r["logic"], LATCH_SAMPLES)):
+        good = (v > LOGIC_MARGIN) if e else (v < -LOGIC_MARGIN)
+        if not good:
+            out.append(f"sample {i + 1} at {ts * 1e9:.2f} ns ({what}): Q-QN = {v:+.3f} V, "
+                       f"expected Q={e} (Q-QN {'>' if e else '<'} {'+' if e else '-'}{LOGIC_MARGIN} V)")
+    return out
+
+
+def buf_delay(r):
+    v = [x for s in (1, -1) for x in r["tp"][s]]
+    return max(v) if v else None
+
+
+def dlat_delay(r):
+    v = [r["tp"]["ck_lh"], r["tp"]["ck_hl"]]
+    return None if None in v else max(v)
+
+
+def report(res, fails):
+    """Report lines; failed checks are added to fails[subject]."""
+    def fail(subject, msg):
+        fails.setdefault(subject, []).append(msg)
     L = ["# Nicel schematic-level results (ngspice, IHP SG13G2 models)", "",
          "Generated by `python3 bench/run_schematic.py` (decks and raw data in build/bench/).",
          f"Supplies VCC = 0 V, VEE = {VEE} V. Corners: typ = hbt_typ/res_typ/mos_tt 27 C; "
          "slow = hbt_wcs/res_wcs/mos_ss 85 C; fast = hbt_bcs/res_bcs/mos_ff -40 C.",
          f"Stated swing {SWING_NOM*1e3:.0f} mV single-ended, tolerance +-{SWING_TOL*100:.0f} % "
-         f"at typ and +-{SWING_TOL_CORNER*100:.0f} % at slow/fast. Vce limit {VCE_LIMIT} V.",
+         f"at typ and +-{SWING_TOL_CORNER*100:.0f} % at slow/fast. Vce limit {VCE_LIMIT} V "
+         "(every HBT of the deck, DUT and drivers, over the whole run).",
          "Delay = max(tpLH, tpHL) at the differential crossing, DUT driven by two nicel__buf_ef_1 "
          "(buffers, clock) or a 400 ohm collector-level source (latch data); load on each output.",
          "Static current = DUT current from VCC (all of it returns to VEE), power = I x 2.5 V, "
-         "average of the two static states.", ""]
+         "average of the two static states of the transient run.", ""]
     L.append("| cell | corner | swing V | tail mA | Istatic mA | P mW | delay 10 fF ps | "
              "delay 0.3 pF ps | max Vce V | logic |")
     L.append("|---|---|---|---|---|---|---|---|---|---|")
-    for kind, dut in (("buf", "nicel__buf_ef_1"), ("buf", "nicel__buf_fccs_1"),
-                      ("dlat", "nicel__dlat_ef_1"), ("dlat", "nicel__dlat_fccs_1")):
+    summary = {}
+    for kind, dut in [("buf", d) for d in BUFS] + [("dlat", d) for d in DLATS]:
         for corner in CORNERS:
             r10 = res.get((kind, dut, corner, "10f"))
             r3 = res.get((kind, dut, corner, "0.3p"))
@@ -381,59 +449,124 @@ def report(res, cells, fails):
             swing = min(abs(s["y"] - s["yn"]) for s in sts)
             tail = sum(s["tail"] for s in sts) / len(sts)
             ist = sum(s["i"] for s in sts) / len(sts)
-
-            def dly(r):
-                if kind == "buf":
-                    v = [x for s in (1, -1) for x in r["tp"][s]]
-                    return max(v) if v else None
-                v = [r["tp"]["ck_lh"], r["tp"]["ck_hl"]]
-                return None if None in v else max(v)
+            dly = buf_delay if kind == "buf" else dlat_delay
             vmax, worst = 0, ""
             for r in (r10, r3):
                 for (inst, q), (v, cname) in r["vce"].items():
                     if v > vmax:
                         vmax, worst = v, f"{inst}.{q}"
                     if v >= VCE_LIMIT:
-                        fails.append(f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V")
+                        fail(dut, f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V >= {VCE_LIMIT} V")
             tol = SWING_TOL if corner == "typ" else SWING_TOL_CORNER
             if abs(swing - SWING_NOM) > tol * SWING_NOM:
-                fails.append(f"{dut} {corner}: swing {swing:.3f} V off {SWING_NOM} V by > {tol*100:.0f} %")
+                fail(dut, f"{corner}: swing {swing:.3f} V off {SWING_NOM} V by > {tol*100:.0f} %")
             logic = "-"
             if kind == "dlat":
-                ok = r10["logic_ok"] and r3["logic_ok"]
-                logic = "ok" if ok else "FAIL"
-                if not ok:
-                    fails.append(f"{dut} {corner}: latch logic check failed {r10['logic']} {r3['logic']}")
+                bad = [f"{r['tag']}: " + m for r in (r10, r3) for m in logic_failures(r)]
+                logic = "FAIL" if bad else "ok"
+                for m in bad:
+                    fail(dut, "latch logic check failed: " + m)
             d10, d3 = dly(r10), dly(r3)
             if d10 is None or d3 is None:
-                fails.append(f"{dut} {corner}: no output transition")
+                fail(dut, f"{corner}: no output transition")
+            summary[(dut, corner)] = dict(i=ist, d10=d10, d3=d3, vmax=vmax, swing=swing)
             L.append(f"| {dut} | {corner} | {swing:.3f} | {tail*1e3:.3f} | {ist*1e3:.2f} | "
                      f"{ist*2.5e3:.2f} | {fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {logic} |")
-    L += ["", "Latch delay is clock-to-Q (max of Q rising and falling at the CK crossing). "
-          "Latch D->Q (transparent, Q falling) at 10 fF / 0.3 pF, typ:"]
-    for dut in ("nicel__dlat_ef_1", "nicel__dlat_fccs_1"):
-        a, b = res.get(("dlat", dut, "typ", "10f")), res.get(("dlat", dut, "typ", "0.3p"))
-        if a:
-            L.append(f"- {dut}: {fmt(a['tp']['d_hl'], 1e12)} ps / {fmt(b['tp']['d_hl'], 1e12)} ps")
-    L += ["", "Latch logic check (Q-QN in V at the end of each slot; expected 1,0,0(hold),1,1(hold),0), "
-          "typ 10 fF:"]
-    for dut in ("nicel__dlat_ef_1", "nicel__dlat_fccs_1"):
-        a = res.get(("dlat", dut, "typ", "10f"))
-        if a:
-            L.append(f"- {dut}: " + ", ".join(f"{v:+.3f}" for _, _, v in a["logic"]))
-    L += ["", "## Bias cell DC test (nicel__bias_1 feeding N nicel__buf_ef_1)", "",
-          "| corner | N | VBIAS V | tail mA (first cell) | tail mA (last cell) | EF source mA | VBIAS load uA/cell | max Vce V |",
-          "|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        for n in BIAS_FANOUT:
-            r = res[("bias", n, corner)]
-            vm = max(v for v, _ in r["vce"].values())
-            for (inst, q), (v, cname) in r["vce"].items():
-                if v >= VCE_LIMIT:
-                    fails.append(f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V")
-            L.append(f"| {corner} | {n} | {r['vbias']:.3f} | {r['tail_first']*1e3:.3f} | "
-                     f"{r['tail_last']*1e3:.3f} | {r['ef']*1e3:.3f} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
+    if any(k[0] == "dlat" for k in res):
+        L += ["", "Latch delay is clock-to-Q (max of Q rising and falling at the CK crossing). "
+              "Latch D->Q (transparent, Q falling) at 10 fF / 0.3 pF, typ:"]
+        for dut in DLATS:
+            a, b = res.get(("dlat", dut, "typ", "10f")), res.get(("dlat", dut, "typ", "0.3p"))
+            if a and b:
+                L.append(f"- {dut}: {fmt(a['tp']['d_hl'], 1e12)} ps / {fmt(b['tp']['d_hl'], 1e12)} ps")
+        L += ["", "Latch logic check (Q-QN in V at the end of each slot; expected "
+              "1,0,0(hold),1,1(hold),0), typ 10 fF:"]
+        for dut in DLATS:
+            a = res.get(("dlat", dut, "typ", "10f"))
+            if a:
+                L.append(f"- {dut}: " + ", ".join(f"{v:+.3f}" for _, _, v in a["logic"]))
+    st_keys = [k for k in res if k[0] == "static"]
+    if st_keys:
+        L += ["", "## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)", "",
+              f"Limit = stated static current + {STATIC_MARGIN*100:.0f} % at every corner "
+              "(above it the bench reports excess static current).", "",
+              "| cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limit mA | max Vce V |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for dut in BUFS:
+            for corner in CORNERS:
+                r = res.get(("static", dut, corner))
+                if r is None:
+                    continue
+                lim = static_limit(dut)
+                vm = max(v for v, _ in r["vce"].values())
+                for (inst, q), (v, cname) in r["vce"].items():
+                    if v >= VCE_LIMIT:
+                        fail(dut, f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V >= {VCE_LIMIT} V")
+                if r["i"] > lim:
+                    fail(dut, f"{corner}: excess static current, DC {r['i']*1e3:.3f} mA > limit "
+                              f"{lim*1e3:.3f} mA (stated {STATIC_STATED_MA[dut]:.2f} mA "
+                              f"+ {STATIC_MARGIN*100:.0f} %)")
+                L.append(f"| {dut} | {corner} | {r['i_hi']*1e3:.3f} | {r['i_lo']*1e3:.3f} | "
+                         f"{r['i']*1e3:.3f} | {r['i']*2.5e3:.2f} | {STATIC_STATED_MA[dut]:.2f} | "
+                         f"{lim*1e3:.2f} | {vm:.3f} |")
+    L += comparison(summary)
+    bias_keys = [k for k in res if k[0] == "bias"]
+    if bias_keys:
+        L += ["", "## Bias cell DC test (nicel__bias_1 feeding N nicel__buf_ef_1)", "",
+              "| corner | N | VBIAS V | tail mA (first cell) | tail mA (last cell) | EF source mA | VBIAS load uA/cell | max Vce V |",
+              "|---|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            for n in BIAS_FANOUT:
+                r = res.get(("bias", n, corner))
+                if r is None:
+                    continue
+                vm = max(v for v, _ in r["vce"].values())
+                for (inst, q), (v, cname) in r["vce"].items():
+                    if v >= VCE_LIMIT:
+                        fail("nicel__bias_1", f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V")
+                L.append(f"| {corner} | {n} | {r['vbias']:.3f} | {r['tail_first']*1e3:.3f} | "
+                         f"{r['tail_last']*1e3:.3f} | {r['ef']*1e3:.3f} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
     return L
+
+
+def comparison(summary):
+    """EF vs FCCS output stage, from the measured figures."""
+    rows = []
+    for ef, fc in (("nicel__buf_ef_1", "nicel__buf_fccs_1"), ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")):
+        for corner in CORNERS:
+            a, b = summary.get((ef, corner)), summary.get((fc, corner))
+            if not a or not b or None in (a["d3"], b["d3"], a["d10"], b["d10"]):
+                continue
+            rows.append(f"| {fc.replace('nicel__', '')} vs {ef.replace('nicel__', '')} | {corner} | "
+                        f"{b['d3']*1e12:.1f} / {a['d3']*1e12:.1f} ({(b['d3']/a['d3']-1)*100:+.0f} %) | "
+                        f"{b['d10']*1e12:.1f} / {a['d10']*1e12:.1f} ({(b['d10']/a['d10']-1)*100:+.0f} %) | "
+                        f"{b['i']*2.5e3:.2f} / {a['i']*2.5e3:.2f} ({(b['i']/a['i']-1)*100:+.0f} %) |")
+    if not rows:
+        return []
+    return ["", "## EF vs FCCS output stage", "",
+            "| pair | corner | delay 0.3 pF ps FCCS / EF | delay 10 fF ps FCCS / EF | static P mW FCCS / EF |",
+            "|---|---|---|---|---|"] + rows + ["", *FCCS_NOTES]
+
+
+FCCS_NOTES = [
+    "What the FCCS stage does (nicel__buf_fccs_1 CDL header): the pull-down Q8 (Nx=4) is a "
+    "current mirror output (diode Q10) fed by the nmos M1 from the complementary output; M1's "
+    "gate follows the output through RF (RC with M1's gate). While the output is low M1 is off, "
+    "so the pull-down does not fight the rising edge; the cascode Q12 (base on the complementary "
+    "output) keeps Q8 and Q12 under Vce 1.5 V with Q8's emitter near VEE, so the mirror keeps its "
+    "gain at the falling edge (the earlier version lifted the shared emitter node by 1.16 kOhm, "
+    "which capped the pull-down current: 63.9 ps at 0.3 pF typ).",
+    "What it does not do: the paper's drain gating (M1's drain on the complementary output) "
+    "does not cut the pull-down off in the output-high state here. At VEE = -2.5 V with a 300 mV "
+    "swing the mirror input sits one Vbe above VEE and M1's drain 0.5-0.6 V above it in both "
+    "states, so M1 stays in saturation: measured at typ (DC bench / transient, 0.3 pF), Q8 "
+    "carries 0.54 mA with the output high, 0.10 mA with it low, and peaks at 1.07 mA on the "
+    "falling edge, a 2x burst, not the paper's order of magnitude. The gain over the EF stage "
+    "comes mostly from turning the pull-down off in the output-low state (rising edges "
+    "unopposed, less static pull-down power). The output stage still takes ~0.73 mA of the "
+    "1.48 mA (EF: ~0.98 of 1.74). At 10 fF the FCCS stage is slower than the EF stage (more "
+    "capacitance on the outputs: cascode, nmos drain, feedback resistor, Nx=4 pull-down).",
+]
 
 
 if __name__ == "__main__":
