@@ -45,7 +45,7 @@ LATCH_SAMPLES = [(0.95e-9, 1, "CK=1 D=1 transparent"), (1.95e-9, 0, "CK=1 D=0 tr
                  (4.95e-9, 1, "CK=0 D->0 hold 1"), (5.95e-9, 0, "CK=1 takes D=0")]
 LOGIC_MARGIN = 0.1
 # Stated static supply current per buffer (mA, typ, DC: average of the two input states),
-# and the margin the DC bench allows at every corner before it calls the current excessive.
+# and the margin the DC bench allows either way, in each input state, at every corner.
 STATIC_STATED_MA = {"nicel__buf_ef_1": 1.75, "nicel__buf_fccs_1": 1.50}
 STATIC_MARGIN = 0.20
 BIAS_FANOUT = [1, 8, 16, 32]
@@ -319,9 +319,10 @@ def bench_static(dut, corner, cells, subckts, build=None):
                           abs(data["v(yl)"][0] - data["v(ynl)"][0])), vce=vce_max(data))
 
 
-def static_limit(dut):
-    """Excess-current limit (A): stated static current + STATIC_MARGIN."""
-    return STATIC_STATED_MA[dut] * 1e-3 * (1 + STATIC_MARGIN)
+def static_limits(dut):
+    """(low, high) limits (A) for the DC current in each input state: stated +- STATIC_MARGIN."""
+    i = STATIC_STATED_MA[dut] * 1e-3
+    return i * (1 - STATIC_MARGIN), i * (1 + STATIC_MARGIN)
 
 
 # ---------------------------------------------------------------- main
@@ -488,27 +489,33 @@ def report(res, fails):
     st_keys = [k for k in res if k[0] == "static"]
     if st_keys:
         L += ["", "## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)", "",
-              f"Limit = stated static current + {STATIC_MARGIN*100:.0f} % at every corner "
-              "(above it the bench reports excess static current).", "",
-              "| cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limit mA | max Vce V |",
+              f"Limits = stated static current +- {STATIC_MARGIN*100:.0f} %, for the current in "
+              "each input state at every corner (above: excess static current; below: an output "
+              "stage without its current).", "",
+              "| cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limits mA | max Vce V |",
               "|---|---|---|---|---|---|---|---|---|"]
         for dut in BUFS:
             for corner in CORNERS:
                 r = res.get(("static", dut, corner))
                 if r is None:
                     continue
-                lim = static_limit(dut)
+                lo, lim = static_limits(dut)
                 vm = max(v for v, _ in r["vce"].values())
                 for (inst, q), (v, cname) in r["vce"].items():
                     if v >= VCE_LIMIT:
                         fail(dut, f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V >= {VCE_LIMIT} V")
-                if r["i"] > lim:
-                    fail(dut, f"{corner}: excess static current, DC {r['i']*1e3:.3f} mA > limit "
-                              f"{lim*1e3:.3f} mA (stated {STATIC_STATED_MA[dut]:.2f} mA "
-                              f"+ {STATIC_MARGIN*100:.0f} %)")
+                for state, i in (("A high", r["i_hi"]), ("A low", r["i_lo"])):
+                    if i > lim:
+                        fail(dut, f"{corner}: excess static current, DC {state} {i*1e3:.3f} mA > "
+                                  f"limit {lim*1e3:.3f} mA (stated {STATIC_STATED_MA[dut]:.2f} mA "
+                                  f"+ {STATIC_MARGIN*100:.0f} %)")
+                    if i < lo:
+                        fail(dut, f"{corner}: static current too low (an output stage without "
+                                  f"current?), DC {state} {i*1e3:.3f} mA < limit {lo*1e3:.3f} mA "
+                                  f"(stated {STATIC_STATED_MA[dut]:.2f} mA - {STATIC_MARGIN*100:.0f} %)")
                 L.append(f"| {dut} | {corner} | {r['i_hi']*1e3:.3f} | {r['i_lo']*1e3:.3f} | "
                          f"{r['i']*1e3:.3f} | {r['i']*2.5e3:.2f} | {STATIC_STATED_MA[dut]:.2f} | "
-                         f"{lim*1e3:.2f} | {vm:.3f} |")
+                         f"{lo*1e3:.2f} - {lim*1e3:.2f} | {vm:.3f} |")
     L += comparison(summary)
     bias_keys = [k for k in res if k[0] == "bias"]
     if bias_keys:
@@ -566,6 +573,11 @@ FCCS_NOTES = [
     "unopposed, less static pull-down power). The output stage still takes ~0.73 mA of the "
     "1.48 mA (EF: ~0.98 of 1.74). At 10 fF the FCCS stage is slower than the EF stage (more "
     "capacitance on the outputs: cascode, nmos drain, feedback resistor, Nx=4 pull-down).",
+    "Feedback resistor open (tests/test_08_schematic.py): M1's gate keeps only its leakage and "
+    "settles near -1.5 V, so M1 is off and the pull-down of that output never turns on. The "
+    "static current then falls (typ A-high state 1.48 -> 0.89 mA), it does not rise: the DC "
+    "bench catches it by its lower limit, the transient bench by the swing. An RF of 1 GOhm "
+    "instead is invisible at DC (1.469/1.483 mA).",
 ]
 
 

@@ -1,0 +1,108 @@
+"""Schematic benches (bench/run_schematic.py): every check of the whole bench passes, per cell;
+the bench simulates a cell from a given CDL file (--cdl), so damaged copies are caught:
+- the latch with D and CK swapped on its devices fails the latch logic check, and the message
+  names the wrong sample;
+- the FCCS buffer with its feedback resistor RF1 opened: the DC bench's static current leaves the
+  stated band.
+
+How "opened" is modelled: RF1 is removed and M1's gate keeps only its own gate leakage (the
+kit's PSP model), which is what an open via/contact leaves. The gate then settles between M1's
+drain and source (about -1.5 V, M1 off), so the pull-down of Y never turns on: the static
+current in the A-high state drops (typ 1.48 -> 0.89 mA), it does not rise. Replacing RF1 by
+1 GOhm instead is invisible at DC (no gate current, the gate still sits at Y: measured
+1.469/1.483 mA vs 1.484 mA), so a DC bench could not catch that model at all. Excess current
+would need the floating gate charged high, which nothing in the cell does.
+"""
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path.insert(0, str(ROOT / "bench"))
+import run_schematic as rs  # noqa: E402
+
+OUT = BUILD / "schematic"
+SUBJECTS = list(rs.BUFS + rs.DLATS) + ["nicel__bias_1"]
+
+
+@pytest.fixture(scope="module")
+def whole_bench():
+    """The whole bench (every corner, load, DC and fan-out test), run once (~25 s)."""
+    return rs.run(build=OUT / "all")
+
+
+@pytest.mark.parametrize("subject", SUBJECTS)
+def test_bench_checks_pass(whole_bench, subject):
+    res, fails, lines = whole_bench
+    assert any(k[1] == subject for k in res if k[0] in ("buf", "dlat", "static")) or \
+        subject == "nicel__bias_1"
+    assert fails.get(subject, []) == [], "\n".join(fails[subject])
+
+
+def test_bench_covers_every_check(whole_bench):
+    """Every buffer/latch ran at every corner and load; buffers have a DC static run."""
+    res, fails, lines = whole_bench
+    for dut in rs.BUFS + rs.DLATS:
+        kind = "buf" if dut in rs.BUFS else "dlat"
+        for corner in rs.CORNERS:
+            for load in rs.LOADS:
+                assert (kind, dut, corner, load) in res
+            if dut in rs.BUFS:
+                assert ("static", dut, corner) in res
+    for corner in rs.CORNERS:
+        for n in rs.BIAS_FANOUT:
+            assert ("bias", n, corner) in res
+    assert "## EF vs FCCS output stage" in lines
+
+
+def write_damaged(src: Path, dst: Path, edit) -> Path:
+    lines = []
+    for line in src.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "QRM":
+            new = edit(tok)
+            if new is None:
+                continue
+            line = " ".join(new)
+        lines.append(line)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines) + "\n")
+    return dst
+
+
+def test_fault_latch_d_ck_swapped(tmp_path):
+    cell = "nicel__dlat_ef_1"
+    swap = {"D": "CK", "CK": "D"}
+    bad = write_damaged(ROOT / "cells" / cell / f"{cell}.cdl", tmp_path / f"{cell}.cdl",
+                        lambda tok: [swap.get(t, t) for t in tok])
+    assert bad.read_text() != (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    res, fails, _ = rs.run([cell], [bad], corners=["typ"], bias=False, build=OUT / "fault_dlat")
+    logic = [m for m in fails.get(cell, []) if "latch logic check failed" in m]
+    print("\n".join(logic))
+    assert logic, f"D/CK swap not caught: {fails.get(cell)}"
+    assert all("sample " in m and "expected Q=" in m and "Q-QN = " in m for m in logic)
+
+
+def test_fault_fccs_feedback_resistor_open(tmp_path):
+    cell = "nicel__buf_fccs_1"
+    src = ROOT / "cells" / cell / f"{cell}.cdl"
+    assert any(l.split()[:1] == ["RF1"] for l in src.read_text().splitlines())
+    bad = write_damaged(src, tmp_path / f"{cell}.cdl",
+                        lambda tok: None if tok[0] == "RF1" else tok)
+    assert "RF1" not in [l.split()[0] for l in bad.read_text().splitlines() if l.strip()]
+    cells, subckts = rs.load_cells()
+    good = rs.bench_static(cell, "typ", cells, subckts, OUT / "fault_rf_good")
+    cells, subckts = rs.load_cells([bad])
+    dmg = rs.bench_static(cell, "typ", cells, subckts, OUT / "fault_rf_open")
+    lo, hi = rs.static_limits(cell)
+    print(f"\n{cell} typ DC static current (A high / A low): good {good['i_hi']*1e3:.3f} / "
+          f"{good['i_lo']*1e3:.3f} mA, RF1 open {dmg['i_hi']*1e3:.3f} / {dmg['i_lo']*1e3:.3f} mA; "
+          f"limits {lo*1e3:.3f} - {hi*1e3:.3f} mA (stated {rs.STATIC_STATED_MA[cell]} mA "
+          f"+- {rs.STATIC_MARGIN*100:.0f} %)")
+    assert lo < good["i_hi"] < hi and lo < good["i_lo"] < hi
+    assert min(dmg["i_hi"], dmg["i_lo"]) < lo
+    # and the bench's own check reports it
+    _, fails, _ = rs.run([cell], [bad], corners=["typ"], bias=False, build=OUT / "fault_rf_bench")
+    assert any("static current too low" in m for m in fails.get(cell, [])), fails.get(cell)

@@ -31,16 +31,16 @@ Latch logic check (Q-QN in V at the end of each slot; expected 1,0,0(hold),1,1(h
 
 ## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)
 
-Limit = stated static current + 20 % at every corner (above it the bench reports excess static current).
+Limits = stated static current +- 20 %, for the current in each input state at every corner (above: excess static current; below: an output stage without its current).
 
-| cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limit mA | max Vce V |
+| cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limits mA | max Vce V |
 |---|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | typ | 1.736 | 1.736 | 1.736 | 4.34 | 1.75 | 2.10 | 1.335 |
-| nicel__buf_ef_1 | slow | 1.620 | 1.620 | 1.620 | 4.05 | 1.75 | 2.10 | 1.374 |
-| nicel__buf_ef_1 | fast | 1.845 | 1.845 | 1.845 | 4.61 | 1.75 | 2.10 | 1.292 |
-| nicel__buf_fccs_1 | typ | 1.484 | 1.484 | 1.484 | 3.71 | 1.50 | 1.80 | 1.150 |
-| nicel__buf_fccs_1 | slow | 1.481 | 1.481 | 1.481 | 3.70 | 1.50 | 1.80 | 1.150 |
-| nicel__buf_fccs_1 | fast | 1.391 | 1.391 | 1.391 | 3.48 | 1.50 | 1.80 | 1.183 |
+| nicel__buf_ef_1 | typ | 1.736 | 1.736 | 1.736 | 4.34 | 1.75 | 1.40 - 2.10 | 1.335 |
+| nicel__buf_ef_1 | slow | 1.620 | 1.620 | 1.620 | 4.05 | 1.75 | 1.40 - 2.10 | 1.374 |
+| nicel__buf_ef_1 | fast | 1.845 | 1.845 | 1.845 | 4.61 | 1.75 | 1.40 - 2.10 | 1.292 |
+| nicel__buf_fccs_1 | typ | 1.484 | 1.484 | 1.484 | 3.71 | 1.50 | 1.20 - 1.80 | 1.150 |
+| nicel__buf_fccs_1 | slow | 1.481 | 1.481 | 1.481 | 3.70 | 1.50 | 1.20 - 1.80 | 1.150 |
+| nicel__buf_fccs_1 | fast | 1.391 | 1.391 | 1.391 | 3.48 | 1.50 | 1.20 - 1.80 | 1.183 |
 
 ## EF vs FCCS output stage
 
@@ -55,6 +55,7 @@ Limit = stated static current + 20 % at every corner (above it the bench reports
 
 What the FCCS stage does (nicel__buf_fccs_1 CDL header): the pull-down Q8 (Nx=4) is a current mirror output (diode Q10) fed by the nmos M1 from the complementary output; M1's gate follows the output through RF (RC with M1's gate). While the output is low M1 is off, so the pull-down does not fight the rising edge; the cascode Q12 (base on the complementary output) keeps Q8 and Q12 under Vce 1.5 V with Q8's emitter near VEE, so the mirror keeps its gain at the falling edge (the earlier version lifted the shared emitter node by 1.16 kOhm, which capped the pull-down current: 63.9 ps at 0.3 pF typ).
 What it does not do: the paper's drain gating (M1's drain on the complementary output) does not cut the pull-down off in the output-high state here. At VEE = -2.5 V with a 300 mV swing the mirror input sits one Vbe above VEE and M1's drain 0.5-0.6 V above it in both states, so M1 stays in saturation: measured at typ (DC bench / transient, 0.3 pF), Q8 carries 0.54 mA with the output high, 0.10 mA with it low, and peaks at 1.07 mA on the falling edge, a 2x burst, not the paper's order of magnitude. The gain over the EF stage comes mostly from turning the pull-down off in the output-low state (rising edges unopposed, less static pull-down power). The output stage still takes ~0.73 mA of the 1.48 mA (EF: ~0.98 of 1.74). At 10 fF the FCCS stage is slower than the EF stage (more capacitance on the outputs: cascode, nmos drain, feedback resistor, Nx=4 pull-down).
+Feedback resistor open (tests/test_08_schematic.py): M1's gate keeps only its leakage and settles near -1.5 V, so M1 is off and the pull-down of that output never turns on. The static current then falls (typ A-high state 1.48 -> 0.89 mA), it does not rise: the DC bench catches it by its lower limit, the transient bench by the swing. An RF of 1 GOhm instead is invisible at DC (1.469/1.483 mA).
 
 ## Bias cell DC test (nicel__bias_1 feeding N nicel__buf_ef_1)
 
