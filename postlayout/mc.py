@@ -254,7 +254,7 @@ def cmd_report(a):
             ml, sl = sig([r["sw_lo"] for r in xs])
             L.append(f"| {cell} | {'local' if mode == 'local' else 'global+local'} | {len(xs)}"
                      f"{f' ({nmiss} no crossing)' if nmiss else ''} | {mo*1e3:.2f} | {so*1e3:.2f} | "
-                     f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r["vbias"] for r in xs])*1e3:.2f} |")
+                     f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r['vbias'] for r in xs])*1e3:.2f} |")
     L += ["", f"CI-sized check (tests/test_09_postlayout.py, global+local, 30 samples per latch): "
           f"Q preset opposite, D at +-{OVERDRIVE*1e3:.0f} mV differential while transparent, CK falls, "
           "Q-QN in hold must have D's sign and exceed 0.1 V:", ""]
