@@ -136,7 +136,8 @@ def ngspice(tag, deck, vectors, timeout=900, init_extra=""):
             f.write("\n" + init_extra + "\n")
     (d / "out.txt").unlink(missing_ok=True)
     (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT),
+               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")   # as bench/run_schematic.py
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
                        text=True, timeout=timeout)
     (d / "ngspice.log").write_text(p.stdout + p.stderr)
