@@ -1,0 +1,168 @@
+# Nicel block flow (issue 6): floorplan, taps/bias, power grid, place, fill, route.
+#   openroad -exit block/flow.tcl        (run from the repo root; block/block.mk does it)
+# Environment: PDK_ROOT (kit), NICEL_OUT (output dir, default build/block).
+# Writes NICEL_OUT/nicel_block.{def,odb,v,cdl}, drt.rpt and flow_summary.txt
+# (key=value lines read by tests/test_11_block.py and block/run.py).
+
+set root [file normalize [file dirname [file normalize [info script]]]/..]
+set out  [expr {[info exists ::env(NICEL_OUT)] ? $::env(NICEL_OUT) : "$root/build/block"}]
+file mkdir $out
+set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set top  nicel_block
+set summary [open $out/flow_summary.txt w]
+proc say {k v} { global summary; puts $summary "$k=$v"; flush $summary; puts "NICEL $k=$v" }
+
+# ---------------------------------------------------------------- read
+read_lef $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $root/lib/nicel_site.lef
+# cell LEFs: the committed ones, with over-long signal pins cut to a window (block/lef_view.py)
+exec python3 $root/block/lef_view.py $out/lef >@ stdout
+foreach lef [lsort [glob $out/lef/*.lef]] { read_lef $lef }
+read_verilog $root/block/nicel_block.v
+link_design $top
+set_thread_count [expr {[info exists ::env(NICEL_THREADS)] ? $::env(NICEL_THREADS) : 8}]
+
+# ---------------------------------------------------------------- floorplan
+# Site grid: x 0.48 (Metal2/Metal4 pitch), rows 18.90 = 45 Metal3 pitches, so the cells'
+# Metal3 pin trunks (y = 0.21 + k*0.42 in the cell) stay on the make_tracks grid in both
+# row orientations. Core origin (10.08, 18.90): x on the 0.48 grid, y one row height
+# (initialize_floorplan snaps the core's y to the row height).
+set site_w 0.48 ; set row_h 18.90
+# Row = [tap][bias][segment][tap][segment][tap], each segment holding the widest logic
+# cell plus 10 %; 4 rows (8 segments) for the 7 logic cells.
+proc master_w {name} { return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]] }
+set wmax 0
+foreach c {nicel__buf_ef_1 nicel__buf_fccs_1 nicel__dlat_ef_1 nicel__dlat_fccs_1} { set wmax [expr {max($wmax, [master_w $c])}] }
+set seg_sites [expr {int(ceil(1.10 * $wmax / $site_w))}]
+set tap_w [master_w nicel__tap_1] ; set bias_w [master_w nicel__bias_1]
+set tap_sites [expr {round($tap_w / $site_w)}] ; set bias_sites [expr {round($bias_w / $site_w)}]
+set nrows 4 ; set nsites [expr {3 * $tap_sites + $bias_sites + 2 * $seg_sites}]
+set m 10.08 ; set my $row_h
+set core_w [expr {$nsites * $site_w}]
+set core_h [expr {$nrows * $row_h}]
+set die_w [expr {$core_w + 2*$m}] ; set die_h [expr {$core_h + 2*$my}]
+initialize_floorplan -site nicel_ecl \
+  -die_area  [list 0 0 $die_w $die_h] \
+  -core_area [list $m $my [expr {$m + $core_w}] [expr {$my + $core_h}]]
+make_tracks
+say die_um [format "%.2fx%.2f" $die_w $die_h]
+say rows $nrows
+
+# ---------------------------------------------------------------- taps and bias (fixed)
+# Tap rule: a nicel__tap_1 at both ends of every row and one column in the middle, so no
+# point of a row is more than ~165 um from a tap. Every cell has its own ptap; the taps add
+# the n-well tie (ntap1 to VCC) and extra substrate ties.
+# Bias rule: one nicel__bias_1 in every row (<= 8 logic cells per bias cell), abutting the
+# left tap column; the row's VBIAS line is joined by abutment through every cell, tap and
+# filler, and the rows' lines are joined by a Metal4 VBIAS strap over the left tap column
+# (Via2+Via3 stacks on each bias line), which runs to the VBIAS block pin on the bottom edge.
+set block [ord::get_db_block]
+set db [ord::get_db]
+proc lib_master {name} { return [[ord::get_db] findMaster $name] }
+proc fixed_inst {name master x y orient} {
+  set inst [odb::dbInst_create [ord::get_db_block] [lib_master $master] $name]
+  $inst setOrient $orient
+  $inst setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
+  $inst setPlacementStatus FIRM
+  return $inst
+}
+set mid_x [expr {$m + ($tap_sites + $bias_sites + $seg_sites) * $site_w}]
+set tap_cols [list $m $mid_x [expr {$m + $core_w - $tap_w}]]
+for {set r 0} {$r < $nrows} {incr r} {
+  set y [expr {$my + $r * $row_h}]
+  # rows alternate R0 / MX (flipped rows share the doubled rail)
+  set o [expr {$r % 2 ? "MX" : "R0"}]
+  set c 0
+  foreach x $tap_cols { fixed_inst tap_r${r}_c$c nicel__tap_1 $x $y $o ; incr c }
+  fixed_inst bias_r$r nicel__bias_1 [expr {$m + $tap_w}] $y $o
+}
+
+# ---------------------------------------------------------------- power
+add_global_connection -net VCC   -pin_pattern {^VCC$}   -power
+add_global_connection -net VEE   -pin_pattern {^VEE$}   -ground
+add_global_connection -net VBIAS -pin_pattern {^VBIAS$} -power
+global_connect
+set_voltage_domain -name CORE -power VCC -ground VEE
+# EM rule (kit tech LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
+# Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Row current: logic cells draw up to
+# 1.84 mA (buf/dlat EF, fast corner, reports/schematic.md), FCCS 1.09 mA, bias ~0.5 mA, at
+# most 0.023 mA per um of row. Metal4 straps every $pitch um, each a block pin: a strap
+# collects at most 4 rows x pitch x 0.023 mA = 2.8 mA -> width >= 1.4 um; 1.60 used.
+# The Metal1 rails (0.8 um in a row, 1.6 um where two rows share) carry <= 0.8 mA per
+# segment (checked by block/em_check.py from the placed drops).
+set pitch 30.72 ; set sw 1.60
+define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width 1.60 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width $sw -pitch $pitch -offset 12.0 -spacing 2.0 \
+  -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+
+# VBIAS strap: Metal4 over the left tap column, down to the bottom die edge (block pin),
+# with a Via2/Via3 stack on every row's bias line (Metal2, y 1.10..1.50 in the cell).
+proc rect {sw layer x0 y0 x1 y1} {
+  odb::dbSBox_create $sw $layer [ord::microns_to_dbu $x0] [ord::microns_to_dbu $y0] \
+    [ord::microns_to_dbu $x1] [ord::microns_to_dbu $y1] STRIPE
+}
+set tech [$db getTech]
+set L(M2) [$tech findLayer Metal2] ; set L(M3) [$tech findLayer Metal3] ; set L(M4) [$tech findLayer Metal4]
+set L(V2) [$tech findLayer Via2]   ; set L(V3) [$tech findLayer Via3]
+set vb [$block findNet VBIAS]
+$vb setSpecial
+set vsw [odb::dbSWire_create $vb ROUTED]
+set bx0 [expr {$m + 1.20}] ; set bx1 [expr {$bx0 + 0.80}]
+set top_bias 0
+for {set r 0} {$r < $nrows} {incr r} {
+  set y [expr {$my + $r * $row_h}]
+  if {$r % 2} { set ly0 [expr {$y + $row_h - 1.50}] } else { set ly0 [expr {$y + 1.10}] }
+  set ly1 [expr {$ly0 + 0.40}]
+  rect $vsw $L(M3) $bx0 $ly0 $bx1 $ly1
+  # two cuts each, 0.19 wide, 0.22 apart, enclosed 0.05 along x, 0.105 along y
+  foreach cx [list [expr {$bx0 + 0.095}] [expr {$bx0 + 0.505}]] {
+    rect $vsw $L(V2) $cx [expr {$ly0 + 0.105}] [expr {$cx + 0.19}] [expr {$ly0 + 0.295}]
+    rect $vsw $L(V3) $cx [expr {$ly0 + 0.105}] [expr {$cx + 0.19}] [expr {$ly0 + 0.295}]
+  }
+  set top_bias $ly1
+}
+rect $vsw $L(M4) $bx0 0 $bx1 $top_bias
+set bt [$block findBTerm VBIAS]
+set bp [odb::dbBPin_create $bt]
+odb::dbBox_create $bp $L(M4) [ord::microns_to_dbu $bx0] 0 [ord::microns_to_dbu $bx1] [ord::microns_to_dbu 0.80]
+$bp setPlacementStatus FIRM
+# keep the VCC/VEE straps off the VBIAS strap
+foreach sw [[$block findNet VCC] getSWires] { foreach b [$sw getWires] {
+  if {[$b getTechLayer] eq $L(M4) && [$b xMin] < [ord::microns_to_dbu [expr {$bx1 + 0.5}]] && [$b xMax] > [ord::microns_to_dbu [expr {$bx0 - 0.5}]]} { error "VCC strap over VBIAS strap" } } }
+
+# ---------------------------------------------------------------- pins, placement
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 4 -corner_avoidance 15 \
+  -exclude left:* -exclude right:*
+global_placement -skip_initial_place -density 0.7 -pad_left 0 -pad_right 0
+detailed_placement
+check_placement -verbose
+filler_placement nicel__fill_1
+global_connect
+check_placement -verbose
+set ninst 0 ; foreach i [$block getInsts] { incr ninst }
+say instances $ninst
+set nlogic 0 ; foreach i [$block getInsts] { if {[string match "u_*" [$i getName]]} { incr nlogic } }
+say logic_cells $nlogic
+
+# ---------------------------------------------------------------- route
+write_db $out/${top}_placed.odb
+set_routing_layers -signal Metal2-Metal4
+set t0 [clock milliseconds]
+global_route -verbose
+detailed_route -output_drc $out/drt.rpt -verbose 1 -droute_end_iter 64
+set t1 [clock milliseconds]
+say route_seconds [format "%.1f" [expr {($t1 - $t0) / 1000.0}]]
+set viol [detailed_route_num_drvs]
+say route_violations $viol
+
+# ---------------------------------------------------------------- outputs
+write_def $out/$top.def
+write_db  $out/$top.odb
+write_verilog $out/$top.v
+write_verilog -include_pwr_gnd $out/${top}_pg.v
+set masters [lsort [glob $root/cells/*/*.cdl]]
+write_cdl -include_fillers -masters $masters $out/$top.cdl
+close $summary
