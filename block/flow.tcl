@@ -77,12 +77,39 @@ for {set r 0} {$r < $nrows} {incr r} {
   fixed_inst bias_r$r nicel__bias_1 [expr {$m + $tap_w}] $y $o
 }
 
-# ---------------------------------------------------------------- power
+# ---------------------------------------------------------------- rails
 add_global_connection -net VCC   -pin_pattern {^VCC$}   -power
 add_global_connection -net VEE   -pin_pattern {^VEE$}   -ground
 add_global_connection -net VBIAS -pin_pattern {^VBIAS$} -power
 global_connect
+foreach {n t} {VCC POWER VEE GROUND VBIAS POWER} { set net [$block findNet $n] ; $net setSpecial ; $net setSigType $t }
+# Rails: pdngen followpins (Metal1, 1.6 um on the row boundaries, over the cells' rails).
+# The straps are drawn after placement (below): pdngen cannot see the cells' Metal2 OBS, and
+# pdngen run after placement crashed (OpenROAD 26Q2, SIGSEGV in pdngen with placed cells).
 set_voltage_domain -name CORE -power VCC -ground VEE
+define_pdn_grid -name core -voltage_domains CORE
+add_pdn_stripe -grid core -layer Metal1 -width 1.60 -followpins
+pdngen
+
+# ---------------------------------------------------------------- pins, placement
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 4 -corner_avoidance 15 \
+  -exclude left:* -exclude right:*
+global_placement -skip_initial_place -density 0.7 -pad_left 0 -pad_right 0
+detailed_placement
+check_placement -verbose
+filler_placement nicel__fill_1
+global_connect
+check_placement -verbose
+
+# ---------------------------------------------------------------- power straps, VBIAS
+# place_pins gave the supply bterms pins too: the straps below make their pins instead
+foreach n {VCC VEE VBIAS} { foreach bp [[$block findBTerm $n] getBPins] { odb::dbBPin_destroy $bp } }
+proc rect {sw layer x0 y0 x1 y1} {
+  odb::dbSBox_create $sw $layer [ord::microns_to_dbu $x0] [ord::microns_to_dbu $y0] \
+    [ord::microns_to_dbu $x1] [ord::microns_to_dbu $y1] STRIPE
+}
+set tech [$db getTech]
+foreach {k n} {M2 Metal2 M3 Metal3 M4 Metal4 V1 Via1 V2 Via2 V3 Via3} { set L($k) [$tech findLayer $n] }
 # EM rule (kit tech LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
 # Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Row current: logic cells draw up to
 # 1.84 mA (buf/dlat EF, fast corner, reports/schematic.md), FCCS 1.09 mA, bias ~0.5 mA, at
@@ -91,22 +118,110 @@ set_voltage_domain -name CORE -power VCC -ground VEE
 # The Metal1 rails (0.8 um in a row, 1.6 um where two rows share) carry <= 0.8 mA per
 # segment (checked by block/em_check.py from the placed drops).
 set pitch 30.72 ; set sw 1.60
-define_pdn_grid -name core -voltage_domains CORE -pins Metal4
-add_pdn_stripe -grid core -layer Metal1 -width 1.60 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width $sw -pitch $pitch -offset 12.0 -spacing 2.0 \
-  -extend_to_boundary
-add_pdn_connect -grid core -layers {Metal1 Metal4}
-pdngen
+# first strap pair right of the bias column (the bias cell's VCC stub would veto its vias)
+set strap_off [expr {$tap_w + $bias_w + 2.0}]
+# A strap: Metal4 from die bottom to die top, with a stack
+# Via1/Via2/Via3 (3x3 cuts of 0.19 at 0.48 pitch, Metal2/Metal3 pads 1.6 x 1.6) on each
+# crossing with its own rails. 9 cuts x 0.4 mA = 3.6 mA per level.
+proc draw_strap {net x} {
+  global sw rail L die_h
+  set n [[ord::get_db_block] findNet $net]
+  set w [odb::dbSWire_create $n ROUTED]
+  rect $w $L(M4) $x 0 [expr {$x + $sw}] $die_h
+  foreach yb $rail($net) {
+    set y0 [expr {$yb - 0.8}] ; set y1 [expr {$yb + 0.8}]
+    rect $w $L(M2) $x $y0 [expr {$x + $sw}] $y1
+    rect $w $L(M3) $x $y0 [expr {$x + $sw}] $y1
+    foreach i {0 1 2} { foreach j {0 1 2} {
+      set cx [expr {$x + 0.225 + $i * 0.48}] ; set cy [expr {$y0 + 0.225 + $j * 0.48}]
+      foreach v {V1 V2 V3} { rect $w $L($v) $cx $cy [expr {$cx + 0.19}] [expr {$cy + 0.19}] }
+    } }
+  }
+  # one block pin per supply (TritonRoute takes one pin per bterm): on the first strap
+  set bt [[ord::get_db_block] findBTerm $net]
+  if {[llength [$bt getBPins]] > 0} return
+  foreach {py0 py1} [list 0 0.8] {
+    set bp [odb::dbBPin_create $bt]
+    odb::dbBox_create $bp $L(M4) [ord::microns_to_dbu $x] [ord::microns_to_dbu $py0] \
+      [ord::microns_to_dbu [expr {$x + $sw}]] [ord::microns_to_dbu $py1]
+    $bp setPlacementStatus FIRM
+  }
+}
+# Strap positions: near a regular pitch, each moved (0.48 steps, <= 12 um) to an x where the
+# strap's via stacks at all of its rail crossings keep 0.30 um from every cell Metal2 OBS
+# (the cells' VCC stubs end in the VCC rail with a Via1; pdngen does not see them).
+proc inst_m2_rects {} {
+  set rects {}
+  foreach inst [[ord::get_db_block] getInsts] {
+    set mst [$inst getMaster]
+    set W [$mst getWidth] ; set H [$mst getHeight]
+    set bb [$inst getBBox] ; set ox [$bb xMin] ; set oy [$bb yMin]
+    set o [$inst getOrient]
+    foreach ob [$mst getObstructions] {
+      if {[[$ob getTechLayer] getName] ne "Metal2"} continue
+      set x0 [$ob xMin] ; set x1 [$ob xMax] ; set y0 [$ob yMin] ; set y1 [$ob yMax]
+      if {$o eq "MX" || $o eq "R180"} { lassign [list [expr {$H - $y1}] [expr {$H - $y0}]] y0 y1 }
+      if {$o eq "MY" || $o eq "R180"} { lassign [list [expr {$W - $x1}] [expr {$W - $x0}]] x0 x1 }
+      lappend rects [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
+    }
+  }
+  return $rects
+}
+# only the OBS near a rail matter (a stack spans the boundary +- 0.8, plus 0.30)
+set m2obs {}
+foreach r [inst_m2_rects] {
+  lassign $r x0 y0 x1 y1
+  for {set k 0} {$k <= $nrows} {incr k} {
+    set yb [ord::microns_to_dbu [expr {$my + $k * $row_h}]]
+    if {$y0 < $yb + 1200 && $y1 > $yb - 1200} { lappend m2obs $r ; break }
+  }
+}
+# rail y (um) per net: row r boundary y = my + r*row_h; r even rows are R0 (VEE at bottom)
+set rail(VEE) {} ; set rail(VCC) {}
+for {set r 0} {$r <= $nrows} {incr r} {
+  set yb [expr {$my + $r * $row_h}]
+  lappend rail([expr {$r % 2 ? "VCC" : "VEE"}]) $yb
+}
+proc clear_at {x net} {
+  global m2obs rail sw
+  set g 0.30
+  set bx0 [ord::microns_to_dbu [expr {$x - $g}]] ; set bx1 [ord::microns_to_dbu [expr {$x + $sw + $g}]]
+  foreach yb $rail($net) {
+    set by0 [ord::microns_to_dbu [expr {$yb - 0.8 - $g}]] ; set by1 [ord::microns_to_dbu [expr {$yb + 0.8 + $g}]]
+    foreach r $m2obs {
+      lassign $r x0 y0 x1 y1
+      if {$x0 < $bx1 && $x1 > $bx0 && $y0 < $by1 && $y1 > $by0} { return 0 }
+    }
+  }
+  return 1
+}
+set straps {}
+set xmax [expr {$m + $core_w - $sw}]
+for {set t [expr {$m + $strap_off}]} {$t < $xmax - 4} {set t [expr {$t + $pitch}]} {
+  foreach {net want} [list VEE $t VCC [expr {$t + $sw + 2.0}]] {
+    set found ""
+    for {set k 0} {$k <= 25 && $found eq ""} {incr k} {
+      foreach d [list $k [expr {-$k}]] {
+        set x [expr {$want + $d * 0.48}]
+        if {$x < $m + $strap_off - 2 || $x > $xmax} continue
+        set ok [clear_at $x $net]
+        foreach {n2 x2} $straps { if {abs($x2 - $x) < $sw + 2.0} { set ok 0 } }
+        if {$ok} { set found $x ; break }
+      }
+    }
+    if {$found eq ""} { error "no clear $net strap position near x=$want" }
+    lappend straps $net $found
+    draw_strap $net $found
+  }
+}
+say straps [expr {[llength $straps] / 2}]
+set ninst 0 ; set nlogic 0
+foreach i [$block getInsts] { incr ninst ; if {[string match "u_*" [$i getName]]} { incr nlogic } }
+say instances $ninst
+say logic_cells $nlogic
 
 # VBIAS strap: Metal4 over the left tap column, down to the bottom die edge (block pin),
 # with a Via2/Via3 stack on every row's bias line (Metal2, y 1.10..1.50 in the cell).
-proc rect {sw layer x0 y0 x1 y1} {
-  odb::dbSBox_create $sw $layer [ord::microns_to_dbu $x0] [ord::microns_to_dbu $y0] \
-    [ord::microns_to_dbu $x1] [ord::microns_to_dbu $y1] STRIPE
-}
-set tech [$db getTech]
-set L(M2) [$tech findLayer Metal2] ; set L(M3) [$tech findLayer Metal3] ; set L(M4) [$tech findLayer Metal4]
-set L(V2) [$tech findLayer Via2]   ; set L(V3) [$tech findLayer Via3]
 set vb [$block findNet VBIAS]
 $vb setSpecial
 set vsw [odb::dbSWire_create $vb ROUTED]
@@ -129,24 +244,6 @@ set bt [$block findBTerm VBIAS]
 set bp [odb::dbBPin_create $bt]
 odb::dbBox_create $bp $L(M4) [ord::microns_to_dbu $bx0] 0 [ord::microns_to_dbu $bx1] [ord::microns_to_dbu 0.80]
 $bp setPlacementStatus FIRM
-# keep the VCC/VEE straps off the VBIAS strap
-foreach sw [[$block findNet VCC] getSWires] { foreach b [$sw getWires] {
-  if {[$b getTechLayer] eq $L(M4) && [$b xMin] < [ord::microns_to_dbu [expr {$bx1 + 0.5}]] && [$b xMax] > [ord::microns_to_dbu [expr {$bx0 - 0.5}]]} { error "VCC strap over VBIAS strap" } } }
-
-# ---------------------------------------------------------------- pins, placement
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 4 -corner_avoidance 15 \
-  -exclude left:* -exclude right:*
-global_placement -skip_initial_place -density 0.7 -pad_left 0 -pad_right 0
-detailed_placement
-check_placement -verbose
-filler_placement nicel__fill_1
-global_connect
-check_placement -verbose
-set ninst 0 ; foreach i [$block getInsts] { incr ninst }
-say instances $ninst
-set nlogic 0 ; foreach i [$block getInsts] { if {[string match "u_*" [$i getName]]} { incr nlogic } }
-say logic_cells $nlogic
-
 # ---------------------------------------------------------------- route
 write_db $out/${top}_placed.odb
 set_routing_layers -signal Metal2-Metal4

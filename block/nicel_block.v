@@ -17,7 +17,8 @@ module nicel_block (
   output Q1, output Q1N,     // sampled in the CK-low phase
   inout  VBIAS, inout VCC, inout VEE
 );
-  wire ck0, ck0n, ck1, ck1n, ck2, ck2n, q0, q0n, q1, q1n;
+  // internal nets differ from the ports in more than case: SPICE/CDL is case-insensitive
+  wire ck0, ck0n, ck1, ck1n, ck2, ck2n, s0, s0n, s1, s1n;
 
   // clock tree: root EF buffer, two branch buffers (FCCS and EF)
   nicel__buf_ef_1   u_ck_root (.A(CK),  .AN(CKN),  .Y(ck0), .YN(ck0n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
@@ -25,10 +26,10 @@ module nicel_block (
   nicel__buf_ef_1   u_ck_br1  (.A(ck0), .AN(ck0n), .Y(ck2), .YN(ck2n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
 
   // samplers: lat0 on CK high, lat1 on CK low (its clock pair swapped)
-  nicel__dlat_ef_1   u_lat0 (.D(DIN), .DN(DINN), .CK(ck1),  .CKN(ck1n), .Q(q0), .QN(q0n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
-  nicel__dlat_fccs_1 u_lat1 (.D(DIN), .DN(DINN), .CK(ck2n), .CKN(ck2),  .Q(q1), .QN(q1n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
+  nicel__dlat_ef_1   u_lat0 (.D(DIN), .DN(DINN), .CK(ck1),  .CKN(ck1n), .Q(s0), .QN(s0n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
+  nicel__dlat_fccs_1 u_lat1 (.D(DIN), .DN(DINN), .CK(ck2n), .CKN(ck2),  .Q(s1), .QN(s1n), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
 
   // output buffers
-  nicel__buf_fccs_1 u_ob0 (.A(q0), .AN(q0n), .Y(Q0), .YN(Q0N), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
-  nicel__buf_ef_1   u_ob1 (.A(q1), .AN(q1n), .Y(Q1), .YN(Q1N), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
+  nicel__buf_fccs_1 u_ob0 (.A(s0), .AN(s0n), .Y(Q0), .YN(Q0N), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
+  nicel__buf_ef_1   u_ob1 (.A(s1), .AN(s1n), .Y(Q1), .YN(Q1N), .VBIAS(VBIAS), .VCC(VCC), .VEE(VEE));
 endmodule

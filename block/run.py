@@ -55,11 +55,34 @@ def sh(cmd, log: pathlib.Path, **kw) -> tuple[int, float]:
 
 
 def lvs_netlist(out: pathlib.Path) -> pathlib.Path:
-    """Cells' hand CDL + the block netlist written by OpenROAD (write_cdl)."""
-    parts = [p.read_text() for p in sorted(ROOT.glob("cells/*/*.cdl"))]
-    parts.append((out / f"{TOP}.cdl").read_text())
+    """Cells' hand CDL + the block netlist written by OpenROAD (write_cdl), with sub! made
+    an explicit port.
+
+    Every cell's ptap ties VEE to the substrate net sub!, local to the cell's .SUBCKT. In the
+    layout the substrate is one net through the whole block, so the extractor gives every
+    cell a substrate port. Here each cell .SUBCKT gets sub! appended as its last port and
+    every instance in the block gets the block-internal net nicel_sub there, so the
+    schematic has the same one substrate net; it stays internal (no block port), as in
+    the layout. (.GLOBAL sub! made it a block port and failed the strict port check.)"""
+    parts = []
+    for p in sorted(ROOT.glob("cells/*/*.cdl")):
+        lines = []
+        for l in p.read_text().splitlines():
+            if l.upper().startswith(".SUBCKT"):
+                l += " sub!"
+            lines.append(l)
+        parts.append("\n".join(lines))
+    text = (out / f"{TOP}.cdl").read_text()
+    text = re.sub(r"\n\+", " ", text)                       # join continuation lines
+    block = []
+    for l in text.splitlines():
+        if l.startswith("X"):
+            *nets, master = l.split()
+            l = " ".join(nets + ["nicel_sub", master])
+        block.append(l)
+    parts.append("\n".join(block))
     dst = out / f"{TOP}_lvs.cdl"
-    dst.write_text("\n".join(parts))
+    dst.write_text("\n".join(parts) + "\n")
     return dst
 
 
@@ -71,10 +94,10 @@ def damage_def(src: pathlib.Path, dst: pathlib.Path) -> str:
     text = src.read_text()
     m = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", text, re.S | re.M)
     body = m.group(1)
-    nets = re.findall(r"^- (\S+)(.*?);\s*$", body, re.S | re.M)
+    nets = re.findall(r"^\s*- (\S+)(.*?);\s*$", body, re.S | re.M)
     names = [n for n, b in nets if "ROUTED" in b]
     victim = "ck0" if "ck0" in names else names[0]
-    start = body.index(f"- {victim} ")
+    start = re.search(rf"^\s*- {re.escape(victim)} ", body, re.M).start()
     end = body.index(";\n", start) + 2
     net = body[start:end]
     cut = net.index("+ ROUTED")
@@ -128,6 +151,11 @@ def main(argv=None) -> int:
         return 1
 
     r = run_drc(gds, out / "drc", topcell=TOP)
+    if r.errors == 1 and any(k.startswith("<DRC run failed") for k in r.by_rule):
+        # a KLayout crash after the deck finished (seen once: exit 11 in sg13g2_maximal with
+        # empty reports) is a tool failure, not a result: run the same check once more
+        s["drc_retry"] = f"{r.by_rule}"
+        r = run_drc(gds, out / "drc", topcell=TOP)
     s["drc_errors"] = r.errors
     s["drc_seconds"] = f"{r.seconds:.1f}"
     if r.errors:
