@@ -136,6 +136,10 @@ def main(argv=None) -> int:
         s["flow"] = f"FAILED rc={rc} (see {out}/flow.log)"
         return 1
 
+    em = subprocess.run([sys.executable, str(ROOT / "block" / "em_check.py"), str(out / f"{TOP}.def")],
+                        capture_output=True, text=True)
+    s["em"] = ("ok " if em.returncode == 0 else "OVER ") + em.stdout.strip()
+
     menv = dict(os.environ, NICEL_GDS_DIR=str(cells))
 
     def merge(def_file, gds):
@@ -174,19 +178,29 @@ def main(argv=None) -> int:
         bad = out / "damaged" / f"{TOP}.gds"
         bad.parent.mkdir(exist_ok=True)
         rc, _ = merge(bad_def, bad)
+        s["damaged_merge_rc"] = rc
         r = run_lvs(bad, cdl, out / "lvs_damaged", topcell=TOP)
         s["lvs_damaged"] = "match" if r.match else "MISMATCH"
 
     libs = sorted(ROOT.glob("lib/nicel_typ_*.lib"))
     if libs:
         rc, t = sh(["openroad", "-exit", "-no_init", str(ROOT / "block" / "sta.tcl")], out / "sta.log", env=env)
-        sta = dict(l.split("=", 1) for l in (out / "sta_summary.txt").read_text().split()) if (out / "sta_summary.txt").exists() else {}
-        for k, v in sta.items():
-            s[f"sta_{k}"] = v
+        txt = (out / "sta.txt").read_text() if (out / "sta.txt").exists() else ""
+        ws = re.findall(r"worst slack (max|min) (-?[\d.]+)", txt)
+        for k, v in ws:
+            s[f"sta_ws_{'setup' if k == 'max' else 'hold'}"] = v
+        s["sta"] = "met" if ws and all(float(v) >= 0 for _, v in ws) else "VIOLATED"
+        (ROOT / "block" / "reports").mkdir(exist_ok=True)
+        (ROOT / "block" / "reports" / "sta.txt").write_text(txt)
         if rc:
             s["sta"] = f"FAILED rc={rc} (see {out}/sta.log)"
     else:
         s["sta"] = "pending: no lib/nicel_typ_*.lib"
+        (ROOT / "block" / "reports").mkdir(exist_ok=True)
+        (ROOT / "block" / "reports" / "sta.txt").write_text(
+            "nicel_block STA: pending. No lib/nicel_typ_*.lib yet; block/sta.tcl runs once it lands\n"
+            "(reads lib/nicel_typ_*.lib [+ lib/nicel_slow_*.lib], OUT/nicel_block.odb, block/nicel_block.sdc;\n"
+            "clock ck 100 ps = 10 GHz, times in ps).\n")
     return 0
 
 

@@ -1,0 +1,28 @@
+# OpenSTA on the routed block (run by block/run.py when lib/nicel_typ_*.lib exists).
+#   NICEL_OUT=build/block openroad -exit -no_init block/sta.tcl
+# Reads: lib/nicel_typ_*.lib (and lib/nicel_slow_*.lib, reported as a second corner),
+# OUT/nicel_block.odb (routed), block/nicel_block.sdc. Parasitics: estimated from the global
+# routing guides (set_wire_rc from the kit tech LEF Metal3 RC). Writes OUT/sta.txt (block/run.py reads
+# the 'worst slack' lines); block/run.py copies sta.txt to block/reports/sta.txt.
+set root [file normalize [file dirname [file normalize [info script]]]/..]
+set out  [expr {[info exists ::env(NICEL_OUT)] ? $::env(NICEL_OUT) : "$root/build/block"}]
+set typ  [lsort [glob -nocomplain $root/lib/nicel_typ_*.lib]]
+set slow [lsort [glob -nocomplain $root/lib/nicel_slow_*.lib]]
+if {![llength $typ]} { puts "no lib/nicel_typ_*.lib: STA skipped" ; exit 0 }
+set corners [expr {[llength $slow] ? {typ slow} : {typ}}]
+define_corners {*}$corners
+foreach l $typ { read_liberty -corner typ $l }
+foreach l $slow { read_liberty -corner slow $l }
+set lib [lindex [get_libs *] 0]
+read_db $out/nicel_block.odb
+read_sdc $root/block/nicel_block.sdc
+set_wire_rc -layer Metal3
+estimate_parasitics -placement
+set r [open $out/sta.txt w]
+puts $r "nicel_block STA: clock ck 100 ps (10 GHz), corners: $corners"
+puts $r "Liberty: [join [lmap x [concat $typ $slow] {file tail $x}] {, }]"
+puts $r "parasitics: estimated (placement, Metal3 RC of the kit tech LEF)"
+close $r
+report_worst_slack -max -digits 2 >> $out/sta.txt
+report_worst_slack -min -digits 2 >> $out/sta.txt
+report_checks -path_delay min_max -format full_clock_expanded -digits 2 >> $out/sta.txt

@@ -1,0 +1,56 @@
+"""Block flow (issue 6): the nicel_block routes clean, its merged GDS passes the kit DRC and
+LVS against the OpenROAD netlist, STA meets timing once the Liberty exists, and a DEF with
+one routed wire removed fails LVS. One run of block/run.py --damage (~1 min on 8 cores)."""
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+OUT = BUILD / "block"
+
+
+@pytest.fixture(scope="module")
+def block():
+    p = subprocess.run([sys.executable, str(ROOT / "block" / "run.py"), "--out", str(OUT), "--damage"],
+                       capture_output=True, text=True, timeout=480)
+    print(p.stdout[-3000:], p.stderr[-3000:])
+    summary = OUT / "summary.txt"
+    data = dict(l.split("=", 1) for l in summary.read_text().splitlines() if "=" in l)
+    data["_rc"] = p.returncode
+    data["_log"] = p.stdout + p.stderr
+    return data
+
+
+def test_flow_ran(block):
+    assert block["_rc"] == 0, block["_log"][-2000:]
+    assert int(block["logic_cells"]) == 7
+
+
+def test_router_violations_zero(block):
+    assert block["route_violations"] == "0"
+
+
+def test_rail_em_within_limit(block):
+    assert block["em"].startswith("ok"), block["em"]
+
+
+def test_drc_clean(block):
+    assert block["drc_errors"] == "0", block.get("drc_rules")
+
+
+def test_lvs_match(block):
+    assert block["lvs"] == "match", block.get("lvs_summary")
+
+
+def test_removed_wire_fails_lvs(block):
+    assert block["damaged_net"] and block["damaged_merge_rc"] == "0"
+    assert block["lvs_damaged"] == "MISMATCH"
+
+
+def test_sta_met_when_liberty_exists(block):
+    if not list(ROOT.glob("lib/nicel_typ_*.lib")):
+        pytest.skip("no lib/nicel_typ_*.lib yet: STA pending")
+    assert block["sta"] == "met", block.get("sta")
