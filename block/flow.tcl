@@ -50,7 +50,7 @@ say rows $nrows
 
 # ---------------------------------------------------------------- taps and bias (fixed)
 # Tap rule: a nicel__tap_1 at both ends of every row and one column in the middle, so no
-# point of a row is more than ~165 um from a tap. Every cell has its own ptap; the taps add
+# point of a row is more than one segment (1.1 x widest logic cell, ~200 um) from a tap. Every cell has its own ptap; the taps add
 # the n-well tie (ntap1 to VCC) and extra substrate ties.
 # Bias rule: one nicel__bias_1 in every row (<= 8 logic cells per bias cell), abutting the
 # left tap column; the row's VBIAS line is joined by abutment through every cell, tap and
