@@ -15,9 +15,8 @@ proc say {k v} { global summary; puts $summary "$k=$v"; flush $summary; puts "NI
 # ---------------------------------------------------------------- read
 read_lef $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $root/lib/nicel_site.lef
-# cell LEFs: the committed ones, with over-long signal pins cut to a window (block/lef_view.py)
-exec python3 $root/block/lef_view.py $out/lef >@ stdout
-foreach lef [lsort [glob $out/lef/*.lef]] { read_lef $lef }
+# cell LEFs: the committed ones (pins are short windows of their trunks, see docs/template.md)
+foreach lef [lsort [glob $root/cells/*/*.lef]] { read_lef $lef }
 read_verilog $root/block/nicel_block.v
 link_design $top
 set_thread_count [expr {[info exists ::env(NICEL_THREADS)] ? $::env(NICEL_THREADS) : 8}]

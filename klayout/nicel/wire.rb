@@ -114,8 +114,12 @@ module Nicel
           cv.square("Via2", x, y, via2)
         end
         if ports.include?(net)
-          cv.box("Metal3.pin", a, y - r["M3.a"] / 2.0, b, y + r["M3.a"] / 2.0)
-          cv.text("Metal3.text", net, (a + b) / 2.0, y)
+          # the pin is a window of the trunk, not all of it: a router's pin-access search on
+          # a 150 um pin does not finish; the rest of the trunk is an obstruction in the LEF
+          xm = Nicel.snap((a + b) / 2.0)
+          half = tpl["channel"]["pin_window"] / 2.0
+          cv.box("Metal3.pin", [a, xm - half].max, y - r["M3.a"] / 2.0, [b, xm + half].min, y + r["M3.a"] / 2.0)
+          cv.text("Metal3.text", net, xm, y)
         end
       end
       ys

@@ -40,8 +40,10 @@ Wiring rules of the synthesiser (why no routing can short):
 
 Differential pairs sit on the same channel track in every cell (index from the bottom
 of the channel): inputs A/AN and D/DN on 0/1, clock CK/CKN on 2/3, outputs Y/YN and
-Q/QN on 4/5, S/SN on 6/7. Pins are the Metal3 trunks (Metal3.pin 30/2, Metal3.text
-30/25); VCC/VEE are Metal1 pins on the rails, VBIAS a Metal2 pin on the bias line.
+Q/QN on 4/5, S/SN on 6/7. A pin is a 1.44 um window (three Metal4 pitches) at the middle
+of its Metal3 trunk (Metal3.pin 30/2, Metal3.text 30/25); the rest of the trunk is an
+obstruction in the LEF, because OpenROAD's pin-access search did not finish on the 150 um
+output trunks of the FCCS cells; VCC/VEE are Metal1 pins on the rails, VBIAS a Metal2 pin on the bias line.
 
 ## Isolation edges
 
