@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Monte Carlo on the extracted latches (issue 4, item 4), kit statistical model sections.
 
-Statistics (ngspice 45, one process per worker, samples drawn by `mc_source` in a .control loop, seed `set rndseed` in the deck's .spiceinit):
+Statistics (ngspice 45, one process per worker, each sample drawn by `setseed <seed+k>; mc_source` in a .control loop, so runs are reproducible):
   local  = hbt_typ_mismatch (npn13G2 area = agauss(1, 0.1) per instance), mos_tt_mismatch,
            rppd/rsil/rhigh mismatch from a corrected copy of resistors_mod_mismatch.lib (below)
   global = local + sg13g2_hbt_stat.lib and resistors_stat.lib (process parameters drawn once
@@ -19,6 +19,7 @@ import argparse
 import concurrent.futures as cf
 import math
 import os
+import re
 import statistics as st
 import sys
 import time
@@ -54,7 +55,9 @@ def fixed_res_lib():
 def header(mode, reslib=None, seed=1):
     """Model section text for mode local / global / kit (kit = unpatched resistor lib)."""
     L = []
-    if mode == "global":
+    if mode == "nom":
+        L.append(".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.lib cornerMOSlv.lib mos_tt")
+    elif mode == "global":
         L.append(".param " + " ".join(f"{p}_norm=1.0" for p in HBT_NORM) + " vbic_tf=1.0")
         L.append(f".include {MODELS}/sg13g2_hbt_stat.lib")
         L.append(f".include {MODELS}/sg13g2_hbt_mod_mismatch.lib")
@@ -69,7 +72,8 @@ def header(mode, reslib=None, seed=1):
         else:
             L.append(".param rsh_rhigh=1360 rsh_rppd=260.0 rsh_rsil=7.0 res_area=1.0 res_rpara=1.0")
             L.append(f".include {reslib or fixed_res_lib()}")
-    L.append(".lib cornerMOSlv.lib mos_tt_mismatch")
+    if mode != "nom":
+        L.append(".lib cornerMOSlv.lib mos_tt_mismatch")
     L.append(".temp 27\n.options savecurrents=0 reltol=1e-4")
     return "\n".join(L)
 
@@ -97,8 +101,8 @@ def lib_text(cell, dut_text=None, pex_dir=None):
 
 
 def offset_worker(cell, n, seed, mode, tag, pex_dir=None):
-    """n samples: DC sweep of D (transparent latch, diff -60..+60 mV in 1 mV steps): offset =
-    diff at Q = QN; then D at +-300 mV: swing each way."""
+    """n samples: DC sweep of D (transparent latch, D-DN from -300 to +300 mV in 2 mV steps):
+    offset = D-DN at Q = QN (linear interpolation); swing = Q-QN at the two ends."""
     deck = "\n".join([f"* MC offset {cell} {mode}", header(mode, seed=seed), lib_text(cell, None, pex_dir),
                       "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
                       f"Vck ck 0 {pl.EF_HI}\nVckn ckn 0 {pl.EF_LO}",
@@ -106,20 +110,11 @@ def offset_worker(cell, n, seed, mode, tag, pex_dir=None):
                       "Xdut d dn ck ckn q qn vbias vcc vee vee dut",
                       ".control\nset appendwrite\nlet k = 0",
                       f"while k < {n}",
-                      f"  dc Vd {CM_D - 0.03} {CM_D + 0.03} 0.0005",
+                      f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
+                      "  dc Vd -0.3 0 0.001",
                       "  wrdata out.txt v(q)-v(qn) v(vbias)",
-                      "  dc Vd -0.3 0 0.3",
-                      "  wrdata full.txt v(q)-v(qn)",
-                      "  mc_source\n  let k = k + 1\nend\n.endc\n.end\n"])
-    (pl.BUILD / tag).mkdir(parents=True, exist_ok=True)
-    (pl.BUILD / tag / "full.txt").unlink(missing_ok=True)
-    d = pl.ngspice(tag, deck, ["dq", "vbias"], timeout=3600, init_extra=f"set rndseed={seed}")
-    full = []
-    for line in (pl.BUILD / tag / "full.txt").read_text().splitlines():
-        try:
-            full.append([float(x) for x in line.split()])
-        except ValueError:
-            pass
+                      "  let k = k + 1\nend\n.endc\n.end\n"])
+    d = pl.ngspice(tag, deck, ["dq", "vbias"], timeout=3600)
     res = []
     vb = [b[0][1] for b in blocks(d, "vbias")]
     for k, blk in enumerate(blocks(d, "dq")):
@@ -129,7 +124,9 @@ def offset_worker(cell, n, seed, mode, tag, pex_dir=None):
                 xc = x0 + (x1 - x0) * (-y0) / (y1 - y0)
                 off = 2 * (xc - CM_D)
                 break
-        lo, hi = full[2 * k][1], full[2 * k + 1][1]
+        if len(blk) != 301:
+            continue                      # a sample whose sweep did not complete
+        lo, hi = blk[0][1], blk[-1][1]
         res.append(dict(off=off, sw_hi=hi, sw_lo=-lo, vbias=vb[k]))
     return res
 
@@ -156,9 +153,10 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
                       f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 d 400\nRdn dn0 dn 400",
                       "Xdut d dn ck ckn q qn vbias vcc vee vee dut\nCq q 0 10f\nCqn qn 0 10f",
                       ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
+                      f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
                       "  tran 2p 1.9n", "  wrdata out.txt v(q)-v(qn)",
-                      "  mc_source\n  let k = k + 1\nend\n.endc\n.end\n"])
-    d = pl.ngspice(tag, deck, ["dq"], timeout=3600, init_extra=f"set rndseed={seed}")
+                      "  let k = k + 1\nend\n.endc\n.end\n"])
+    d = pl.ngspice(tag, deck, ["dq"], timeout=3600)
     out = []
     for blk in blocks(d, "dq"):
         data = {"time": [x for x, _ in blk], "dq": [y for _, y in blk]}
@@ -170,7 +168,7 @@ def resolve(cell, n=30, j=4, mode="global", dut_text=None, tagp="mcres", pex_dir
     """[(dq sampled after resolving +od, after -od)] for n samples over j processes."""
     per = [n // j + (1 if i < n % j else 0) for i in range(j)]
     with cf.ProcessPoolExecutor(j) as ex:
-        fs = [ex.submit(resolve_worker, cell, m, 1000 + i, mode, f"{tagp}_{cell}_{i}", dut_text, pex_dir)
+        fs = [ex.submit(resolve_worker, cell, m, 1000 + 100 * i, mode, f"{tagp}_{cell}_{i}", dut_text, pex_dir)
               for i, m in enumerate(per) if m]
         return [x for f in fs for x in f.result()]
 
@@ -186,9 +184,10 @@ def resistor_check(n=400):
         deck = "\n".join([f"* rppd mismatch check {mode}", header(mode),
                           "V1 a 0 1\nXr a 0 0 rppd w=0.5u l=2u",
                           ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
-                          "  dc V1 1 1 1\n  wrdata out.txt 1/i(V1)", "  mc_source\n  let k = k + 1\nend",
+                          "  let sd = 5 + k\n  setseed $&sd\n  mc_source",
+                          "  dc V1 1 1 1\n  wrdata out.txt 1/i(V1)", "  let k = k + 1\nend",
                           ".endc\n.end\n"])
-        d = pl.ngspice(f"rescheck_{mode}", deck, ["r"], init_extra="set rndseed=5")
+        d = pl.ngspice(f"rescheck_{mode}", deck, ["r"])
         r = [-x for x in d["r"]]
         res[mode] = (st.mean(r), st.stdev(r))
     deck = "\n".join(["* rppd nominal", ".lib cornerRES.lib res_typ", "V1 a 0 1\nXr a 0 0 rppd w=0.5u l=2u",
@@ -198,14 +197,17 @@ def resistor_check(n=400):
 
 
 def hbt_position_terms():
-    """Any position/distance parameter in the kit's statistical HBT/resistor/MOS model files?"""
-    words = ("xpos", "ypos", "dist", "position", "gradient", "sa=", "sb=", "sca")
+    """Position-dependent instance/model parameters in the kit's statistical model files:
+    x/y position, distance, gradient, LOD (sa/sb/sd) or well-proximity (sca/scb/scc) terms,
+    assigned on a non-comment line."""
+    pat = re.compile(r"\b(xpos|ypos|sa|sb|sd|sca|scb|scc|dist\w*|gradient\w*)\s*=", re.I)
     hits = {}
     for f in ("sg13g2_hbt_mod_mismatch.lib", "sg13g2_hbt_mod.lib", "sg13g2_hbt_stat.lib",
               "resistors_mod_mismatch.lib", "resistors_stat.lib", "sg13g2_moslv_mod_mismatch.lib",
-              "sg13g2_moslv_mismatch.lib"):
-        t = (MODELS / f).read_text().lower()
-        hits[f] = sorted({w for w in words if w in t})
+              "sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod.lib"):
+        t = (MODELS / f).read_text(encoding="latin-1").splitlines()
+        hits[f] = sorted({m.group(1).lower() for l in t if not l.lstrip().startswith("*")
+                          for m in pat.finditer(l.split(";")[0])})
     return hits
 
 
@@ -226,6 +228,8 @@ def cmd_report(a):
                     jobs[(cell, mode, i)] = ex.submit(offset_worker, cell, m, 7000 + 97 * i, mode,
                                                       f"mcoff_{cell}_{mode}_{i}")
         rc = ex.submit(resistor_check)
+        for cell in LATCHES:
+            jobs[(cell, "nom")] = ex.submit(offset_worker, cell, 1, 1, "nom", f"mcoff_{cell}_nom")
         R = {k: f.result() for k, f in jobs.items()}
         rc = rc.result()
     t_off = time.time() - t0
@@ -240,10 +244,10 @@ def cmd_report(a):
          "parameters, `*_norm` = typ); the MOS (FCCS pull-down switch only) has no global+local "
          "section and stays local.", "",
          "Offset: latch transparent (CK = -0.85, CKN = -1.15 V), D/DN swept differentially about "
-         f"{CM_D} V (1 mV steps of the difference); offset = D-DN at which Q = QN. Swing: Q-QN with "
+         f"{CM_D} V from -300 to +300 mV (2 mV steps, linear interpolation); offset = D-DN at which Q = QN. Swing: Q-QN with "
          "D-DN = +-300 mV (Q high / Q low).", "",
          "| cell | statistics | samples | offset mean mV | offset sigma mV | swing Q high mean / sigma mV "
-         "| swing Q low mean / sigma mV | VBIAS sigma mV |", "|---|---|---|---|---|---|---|---|"]
+         "| swing Q low mean / sigma mV | VBIAS sigma mV | abs(offset) >= 20 mV |", "|---|---|---|---|---|---|---|---|---|"]
     for cell in LATCHES:
         for mode in ("local", "global"):
             xs = [r for i in range(a.j) for r in R[(cell, mode, i)]]
@@ -254,7 +258,11 @@ def cmd_report(a):
             ml, sl = sig([r["sw_lo"] for r in xs])
             L.append(f"| {cell} | {'local' if mode == 'local' else 'global+local'} | {len(xs)}"
                      f"{f' ({nmiss} no crossing)' if nmiss else ''} | {mo*1e3:.2f} | {so*1e3:.2f} | "
-                     f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r['vbias'] for r in xs])*1e3:.2f} |")
+                     f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r['vbias'] for r in xs])*1e3:.2f} | "
+                     f"{sum(abs(o) >= OVERDRIVE for o in offs)} |")
+    L += ["", "Nominal (no variation) extracted netlists, same sweep: " + "; ".join(
+        f"{c}: offset {R[(c, 'nom')][0]['off']*1e3:+.3f} mV, swing {R[(c, 'nom')][0]['sw_hi']*1e3:.1f} / "
+        f"{R[(c, 'nom')][0]['sw_lo']*1e3:.1f} mV" for c in LATCHES) + "."]
     L += ["", f"CI-sized check (tests/test_09_postlayout.py, global+local, 30 samples per latch): "
           f"Q preset opposite, D at +-{OVERDRIVE*1e3:.0f} mV differential while transparent, CK falls, "
           "Q-QN in hold must have D's sign and exceed 0.1 V:", ""]
@@ -274,16 +282,19 @@ def cmd_report(a):
           "Reported: plain placement (what the synthesiser draws: each matched pair mirror-symmetric "
           "about the cell axis, one device each side). Common-centroid cannot be placed yet. "
           "Position-dependent terms in the kit's statistical models (searched for x/y position, "
-          "distance, gradient, well-proximity sa/sb/sca words):", ""]
+          "distance, gradient, LOD sa/sb/sd, well-proximity sca/scb/scc parameters on non-comment lines):", ""]
     for f, h in hbt_position_terms().items():
         L.append(f"- {f}: {', '.join(h) if h else 'none'}")
     L += ["", "The mismatch draws are per instance and independent of position (HBT area factor "
           "agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in "
           "W*L). So in simulation plain and common-centroid placements differ only through the "
           "extracted parasitics: unequal wiring capacitance (and, not extracted here, wire "
-          "resistance) on the two halves of a pair, which appears as a systematic offset/skew "
-          "(the offset mean above, nominal netlist) rather than in the sigma. Gradients that "
-          "common-centroid cancels are not modelled by the kit.",
+          "resistance) on the two halves of a pair. With the C-only kpex netlist that is a dynamic "
+          "skew only: capacitance does not enter the DC offset, so the nominal offset above is the "
+          "circuit's own, and wire resistance (bounded in extract/README.md, not in these netlists) "
+          "is what a placement change could add at DC. Process gradients, which common-centroid "
+          "cancels, are not modelled by the kit, so a common-centroid variant would show no change "
+          "in these sigmas.",
           "", f"Run time: {el:.0f} s wall with -j {a.j} (offset runs {t_off:.0f} s)."]
     (pl.ROOT / "reports" / "mc.md").write_text("\n".join(L) + "\n")
     print("\n".join(L))

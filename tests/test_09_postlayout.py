@@ -104,7 +104,7 @@ def runs(pex_dir):
         per = [MC_N // MC_J + (1 if i < MC_N % MC_J else 0) for i in range(MC_J)]
         for c in mc.LATCHES:
             for i, m in enumerate(per):
-                J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + i, "global",
+                J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + 100 * i, "global",
                                             f"t_mc_{c}_{i}", None, pex_dir)
         J["dmg_mc"] = ex.submit(mc.resolve_worker, "nicel__dlat_ef_1", 6, 2000, "global", "t_mc_dmg",
                                 set_m(rd("nicel__dlat_ef_1"), d_input, 4), pex_dir)

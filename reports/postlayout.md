@@ -15,35 +15,35 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__buf_ef_1 | typ | 0.3p |  | 0110010 | 0110010 | yes | 293-296 | ok |
 | nicel__buf_ef_1 | slow | fo4 |  | 0110010 | 0110010 | yes | 279-282 | ok |
 | nicel__buf_ef_1 | slow | 0.3p |  | 0110010 | 0110010 | yes | 287-290 | ok |
-| nicel__buf_fccs_1 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 285-285 | ok |
-| nicel__buf_fccs_1 | typ | 0.3p |  | 0110010 | 0110010 | yes | 191-289 | FAIL |
-| nicel__buf_fccs_1 | slow | fo4 |  | 0110010 | 0110010 | yes | 275-276 | ok |
-| nicel__buf_fccs_1 | slow | 0.3p |  | 0110010 | 0110010 | yes | 184-285 | FAIL |
+| nicel__buf_fccs_1 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 283-287 | ok |
+| nicel__buf_fccs_1 | typ | 0.3p |  | 0110010 | 0110010 | yes | 286-290 | ok |
+| nicel__buf_fccs_1 | slow | fo4 |  | 0110010 | 0110010 | yes | 276-279 | ok |
+| nicel__buf_fccs_1 | slow | 0.3p |  | 0110010 | 0110010 | yes | 284-287 | ok |
 | nicel__dlat_ef_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 289-293 | ok |
 | nicel__dlat_ef_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 293-296 | ok |
 | nicel__dlat_ef_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 278-282 | ok |
 | nicel__dlat_ef_1 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 286-291 | ok |
-| nicel__dlat_fccs_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 284-286 | ok |
-| nicel__dlat_fccs_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 186-289 | FAIL |
-| nicel__dlat_fccs_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 274-276 | ok |
-| nicel__dlat_fccs_1 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 179-285 | FAIL |
+| nicel__dlat_fccs_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 283-287 | ok |
+| nicel__dlat_fccs_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 286-290 | ok |
+| nicel__dlat_fccs_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 275-279 | ok |
+| nicel__dlat_fccs_1 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 283-287 | ok |
 
 Vector columns: buffer A; latch CK,D per slot (alphabetical).
 
 ## Measurements per cell
 
-| cell | corner | swing mV | tail mA | P static mW | delay FO4 ps | delay 0.3 pF ps | max toggle GHz |
-|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | typ | 290 | 0.742 | 4.30 | 13.2 | 42.8 | 10 (fails 10) |
-| nicel__buf_ef_1 | slow | 279 | 0.685 | 3.96 | 16.2 | 50.7 | 14 (fails 14) |
-| nicel__buf_fccs_1 | typ | 285 | 0.743 | 2.58 | 36.1 | 85.6 | 3 (fails 3) |
-| nicel__buf_fccs_1 | slow | 275 | 0.687 | 2.43 | 40.1 | 102.0 | 4 (fails 4) |
-| nicel__dlat_ef_1 | typ | 289 | 0.742 | 4.30 | 19.1 | 51.9 | 34 (fails 35) |
-| nicel__dlat_ef_1 | slow | 278 | 0.685 | 3.95 | 23.8 | 60.8 | 28 (fails 29) |
-| nicel__dlat_fccs_1 | typ | 284 | 0.743 | 2.58 | 44.7 | 95.6 | 12 (fails 12) |
-| nicel__dlat_fccs_1 | slow | 274 | 0.687 | 2.43 | 50.3 | 112.3 | 10 (fails 11) |
+| cell | corner | swing mV | tail mA | P static mW | delay FO4 ps | delay 0.3 pF ps | max toggle GHz | buffer: 150 mV at GHz |
+|---|---|---|---|---|---|---|---|---|
+| nicel__buf_ef_1 | typ | 290 | 0.742 | 4.30 | 13.2 | 42.8 | 10.0 | 27.5 |
+| nicel__buf_ef_1 | slow | 279 | 0.685 | 3.96 | 16.2 | 50.7 | 7.3 | 21.8 |
+| nicel__buf_fccs_1 | typ | 283 | 0.743 | 3.70 | 19.4 | 42.1 | 10.0 | 14.2 |
+| nicel__buf_fccs_1 | slow | 276 | 0.687 | 3.69 | 23.1 | 49.2 | 8.5 | 12.6 |
+| nicel__dlat_ef_1 | typ | 289 | 0.742 | 4.30 | 19.1 | 51.9 | 33.5 | - |
+| nicel__dlat_ef_1 | slow | 278 | 0.685 | 3.95 | 23.8 | 60.8 | 27.5 | - |
+| nicel__dlat_fccs_1 | typ | 283 | 0.743 | 3.70 | 25.9 | 50.9 | 18.6 | - |
+| nicel__dlat_fccs_1 | slow | 275 | 0.687 | 3.68 | 31.0 | 59.2 | 16.6 | - |
 
-Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): buffer = highest frequency of a sine input of the stated swing at which the output differential still reaches (1 - tol) x 300 mV both ways; latch = highest clock frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN at the end of every hold phase has the captured sign and >= 150 mV.
+Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): buffer = highest frequency of a sine input of the stated swing at which the output differential still reaches 270 mV both ways (300 mV - 10 %, at both corners); latch = highest clock frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN at the end of every hold phase has the captured sign and >= 150 mV (the last passing frequency of the bisection is given). Last column: buffer output reaching 150 mV both ways (50 % of the swing, the latch's criterion).
 
 ## Non-logic cells (DC)
 
@@ -56,6 +56,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | slow | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | slow | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 949 s wall with -j 8.
-
-FAILED: nicel__buf_fccs_1 typ 0.3p: swing 0.191-0.289 V; nicel__buf_fccs_1 slow 0.3p: swing 0.184-0.285 V; nicel__dlat_fccs_1 typ 0.3p: swing 0.186-0.289 V; nicel__dlat_fccs_1 slow 0.3p: swing 0.179-0.285 V
+Run time: 41 s wall with -j 8.
