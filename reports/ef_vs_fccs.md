@@ -23,4 +23,4 @@ Method: the EF cell's output pull-down current (the npn with base on VBIAS drivi
 - nicel__buf_fccs_1 vs nicel__buf_ef_1: slope 79 vs 101 ps/pF (FCCS lower); 10 fF delay 18.0 vs 11.1 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 281 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper).
 - nicel__dlat_fccs_1 vs nicel__dlat_ef_1: slope 85 vs 108 ps/pF (FCCS lower); 10 fF delay 24.2 vs 16.9 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 280 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper).
 
-Run time: 69 s wall with -j 8.
+Run time: 70 s wall with -j 8.

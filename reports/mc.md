@@ -39,4 +39,4 @@ Reported: plain placement (what the synthesiser draws: each matched pair mirror-
 
 The mismatch draws are per instance and independent of position (HBT area factor agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in W*L). So in simulation plain and common-centroid placements differ only through the extracted parasitics: unequal wiring capacitance (and, not extracted here, wire resistance) on the two halves of a pair. With the C-only kpex netlist that is a dynamic skew only: capacitance does not enter the DC offset, so the nominal offset above is the circuit's own, and wire resistance (bounded in extract/README.md, not in these netlists) is what a placement change could add at DC. Process gradients, which common-centroid cancels, are not modelled by the kit, so a common-centroid variant would show no change in these sigmas.
 
-Run time: 116 s wall with -j 8 (offset runs 107 s).
+Run time: 108 s wall with -j 8 (offset runs 99 s).

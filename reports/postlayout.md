@@ -56,4 +56,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | slow | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | slow | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 41 s wall with -j 8.
+Run time: 46 s wall with -j 8.
