@@ -602,6 +602,7 @@ def cmd_efvsfccs(a):
                     J[("d", c, ld)] = ex.submit(logic_bench, c, "typ", ld)
                 J[("avg", c)] = ex.submit(toggle_bench, c, "typ", F_AVG, L_AVG, None,
                                           f"avg_{c}", 8)
+                J[("tog", c)] = ex.submit(max_toggle, c, "typ", thr=0.5 * SWING)
         R = {k: f.result() for k, f in J.items()}
         M = {}
         for ef, fc in EFF:
@@ -666,9 +667,13 @@ def cmd_efvsfccs(a):
         cx = (i_f - ie) / (se - sf) if se != sf else None
         xs = ("" if cx is None or cx <= 0 else
               f" The linear fits cross at {cx*1e15:.0f} fF: FCCS is faster above it, EF below.")
+        tf, te = R[("tog", fc)][0], R[("tog", ef)][0]
+        tgl = ("" if not (tf and te) else
+               f" Highest rate with >= 150 mV out at FO4 (as in reports/postlayout.md): "
+               f"{tf/1e9:.1f} vs {te/1e9:.1f} GHz ({'FCCS' if tf > te else 'EF'} higher).")
         L.append(f"- {fc} vs {ef}: slope {sf:.0f} vs {se:.0f} ps/pF "
                  f"({'FCCS' if sf < se else 'EF'} lower); 10 fF delay {d10f*1e12:.1f} vs {d10e*1e12:.1f} ps; "
-                 f"static power {pf*1e3:.2f} vs {pe*1e3:.2f} mW.{xs}{eq}")
+                 f"static power {pf*1e3:.2f} vs {pe*1e3:.2f} mW.{xs}{eq}{tgl}")
     L += ["", f"Run time: {el:.0f} s wall with -j {a.j}."]
     (ROOT / "reports" / "ef_vs_fccs.md").write_text("\n".join(L) + "\n")
     print("\n".join(L))

@@ -20,7 +20,7 @@ Method: the EF cell's output pull-down current (the npn with base on VBIAS drivi
 
 ## Where FCCS wins and loses
 
-- nicel__buf_fccs_1 vs nicel__buf_ef_1: slope 79 vs 101 ps/pF (FCCS lower); 10 fF delay 18.0 vs 11.1 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 281 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper).
-- nicel__dlat_fccs_1 vs nicel__dlat_ef_1: slope 85 vs 108 ps/pF (FCCS lower); 10 fF delay 24.2 vs 16.9 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 280 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper).
+- nicel__buf_fccs_1 vs nicel__buf_ef_1: slope 79 vs 101 ps/pF (FCCS lower); 10 fF delay 18.0 vs 11.1 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 281 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper). Highest rate with >= 150 mV out at FO4 (as in reports/postlayout.md): 14.2 vs 27.5 GHz (EF higher).
+- nicel__dlat_fccs_1 vs nicel__dlat_ef_1: slope 85 vs 108 ps/pF (FCCS lower); 10 fF delay 24.2 vs 16.9 ps; static power 3.70 vs 4.33 mW. The linear fits cross at 280 fF: FCCS is faster above it, EF below. At equal delay at 0.3 pF the EF needs 4.45 mW vs 3.70 mW for FCCS (FCCS cheaper). Highest rate with >= 150 mV out at FO4 (as in reports/postlayout.md): 18.6 vs 33.5 GHz (EF higher).
 
-Run time: 70 s wall with -j 8.
+Run time: 80 s wall with -j 8.
