@@ -260,6 +260,17 @@ def cmd_report(a):
                      f"{f' ({nmiss} no crossing)' if nmiss else ''} | {mo*1e3:.2f} | {so*1e3:.2f} | "
                      f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r['vbias'] for r in xs])*1e3:.2f} | "
                      f"{sum(abs(o) >= OVERDRIVE for o in offs)} |")
+    allo = [r["off"] for k, v in R.items() if len(k) == 3 for r in v if r["off"] is not None]
+    so_all = st.pstdev(allo)
+    nbig = sum(abs(o) >= OVERDRIVE for o in allo)
+    L += ["", f"{OVERDRIVE*1e3:.0f} mV is {OVERDRIVE/so_all:.1f} sigma of the pooled offset "
+          f"({so_all*1e3:.2f} mV); {nbig} of {len(allo)} DC samples above exceed it. So the 20 mV "
+          "overdrive is resolved with about that yield, not guaranteed; the CI check below uses "
+          "fixed seeds (reproducible). The swing sigma (~5.5 %) is the tail current's and the "
+          "load resistors': VBIAS varies with the bias cell's own mismatch (sigma column) and "
+          "~0.3 V sits across the tail emitter resistor, so 9 mV of VBIAS alone is ~3 % of the "
+          "tail current; the rest is tail HBT, tail and load resistor mismatch (estimate, not "
+          "separated by runs)."]
     L += ["", "Nominal (no variation) extracted netlists, same sweep: " + "; ".join(
         f"{c}: offset {R[(c, 'nom')][0]['off']*1e3:+.3f} mV, swing {R[(c, 'nom')][0]['sw_hi']*1e3:.1f} / "
         f"{R[(c, 'nom')][0]['sw_lo']*1e3:.1f} mV" for c in LATCHES) + "."]

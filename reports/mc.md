@@ -13,6 +13,8 @@ Offset: latch transparent (CK = -0.85, CKN = -1.15 V), D/DN swept differentially
 | nicel__dlat_fccs_1 | local | 500 | -0.05 | 5.86 | 292.0 / 16.37 | 291.5 / 16.26 | 9.28 | 0 |
 | nicel__dlat_fccs_1 | global+local | 500 | 0.09 | 5.71 | 291.8 / 15.20 | 292.1 / 15.96 | 9.92 | 1 |
 
+20 mV is 3.4 sigma of the pooled offset (5.86 mV); 3 of 2000 DC samples above exceed it. So the 20 mV overdrive is resolved with about that yield, not guaranteed; the CI check below uses fixed seeds (reproducible). The swing sigma (~5.5 %) is the tail current's and the load resistors': VBIAS varies with the bias cell's own mismatch (sigma column) and ~0.3 V sits across the tail emitter resistor, so 9 mV of VBIAS alone is ~3 % of the tail current; the rest is tail HBT, tail and load resistor mismatch (estimate, not separated by runs).
+
 Nominal (no variation) extracted netlists, same sweep: nicel__dlat_ef_1: offset +0.000 mV, swing 294.4 / 294.4 mV; nicel__dlat_fccs_1: offset +0.000 mV, swing 291.8 / 291.8 mV.
 
 CI-sized check (tests/test_09_postlayout.py, global+local, 30 samples per latch): Q preset opposite, D at +-20 mV differential while transparent, CK falls, Q-QN in hold must have D's sign and exceed 0.1 V:
@@ -39,4 +41,4 @@ Reported: plain placement (what the synthesiser draws: each matched pair mirror-
 
 The mismatch draws are per instance and independent of position (HBT area factor agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in W*L). So in simulation plain and common-centroid placements differ only through the extracted parasitics: unequal wiring capacitance (and, not extracted here, wire resistance) on the two halves of a pair. With the C-only kpex netlist that is a dynamic skew only: capacitance does not enter the DC offset, so the nominal offset above is the circuit's own, and wire resistance (bounded in extract/README.md, not in these netlists) is what a placement change could add at DC. Process gradients, which common-centroid cancels, are not modelled by the kit, so a common-centroid variant would show no change in these sigmas.
 
-Run time: 108 s wall with -j 8 (offset runs 99 s).
+Run time: 107 s wall with -j 8 (offset runs 99 s).
