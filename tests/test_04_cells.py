@@ -84,3 +84,24 @@ def test_lvs_catches_d_and_clock_swapped(tmp_path):
     r = run_lvs(gds, NETLISTS[cell], BUILD / "lvs_d_ck_swapped" / cell, cell)
     print(f"LVS {cell} with D and CK swapped in the layout: {r.summary}")
     assert not r.match, "LVS matched a latch whose D and CK are swapped"
+
+
+def damaged(built_cells, cell, mode, tmp_path):
+    from verify._common import klayout
+    out = tmp_path / f"{cell}.gds"
+    r = klayout("tests/cases/damage_cell.rb", **{"in": built_cells[cell], "out": out, "mode": mode})
+    assert r.returncode == 0, r.stderr
+    return out
+
+
+def test_drc_catches_a_spacing_cut_below_its_rule(built_cells, tmp_path):
+    cell = "nicel__buf_ef_1"
+    r = run_drc(damaged(built_cells, cell, "spacing", tmp_path), BUILD / "drc_damaged" / cell, cell)
+    assert r.by_rule.get("M1.b", 0) >= 1, r.by_rule
+
+
+def test_lvs_catches_a_removed_contact(built_cells, tmp_path):
+    cell = "nicel__buf_ef_1"
+    r = run_lvs(damaged(built_cells, cell, "via", tmp_path), NETLISTS[cell], BUILD / "lvs_via" / cell, cell)
+    print(f"LVS {cell} with one Via2 removed: {r.summary}")
+    assert not r.match
