@@ -29,3 +29,24 @@ def built_cells() -> dict[str, Path]:
     with ThreadPoolExecutor(os.cpu_count()) as ex:
         gds = list(ex.map(lambda n: synth.build(n, BUILD / "cells" / n.stem), nets))
     return {n.stem: g for n, g in zip(nets, gds)}
+
+
+# Time per stage (test module, numbered bottom-up), printed at the end of every run.
+_STAGE_TIME: dict[str, float] = {}
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    import time
+    t = time.monotonic()
+    yield
+    key = Path(str(item.fspath)).stem
+    _STAGE_TIME[key] = _STAGE_TIME.get(key, 0.0) + time.monotonic() - t
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("time per stage")
+    for k in sorted(_STAGE_TIME):
+        tr.write_line(f"{k:28s} {_STAGE_TIME[k]:7.1f} s")
+    tr.write_line(f"{'total':28s} {sum(_STAGE_TIME.values()):7.1f} s")
