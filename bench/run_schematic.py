@@ -51,6 +51,32 @@ STATIC_MARGIN = 0.20
 BIAS_FANOUT = [1, 8, 16, 32]
 
 
+def ngspice_run(d, deck, vectors, timeout=900):
+    """Run deck.sp in d (its .control ends in `wrdata out.txt <vectors>`): {time, vector: list}."""
+    (d / "out.txt").unlink(missing_ok=True)
+    (d / "deck.sp").write_text(deck)
+    # One thread per ngspice: the benches run as parallel processes, and libgomp's default
+    # active wait made 4+ concurrent ngspice runs ~20x slower on a loaded 8-core machine.
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
+               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    if not (d / "out.txt").exists():
+        raise RuntimeError(f"{d.name}: ngspice produced no output, see {d}/ngspice.log")
+    rows = []
+    for line in (d / "out.txt").read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    # wrdata: x y pairs per vector
+    data = {"time": [r[0] for r in rows]}
+    for i, v in enumerate(vectors):
+        data[v] = [r[2 * i + 1] for r in rows]
+    return data
+
+
 # ---------------------------------------------------------------- CDL -> ngspice
 class Cell:
     def __init__(self, name, ports, lines):
@@ -176,26 +202,7 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=N
             vecs.append(f"i(v.{inst}.vamm{q.lower()})")
     deck = deck0.replace("{header}", header(corner, subckts)).replace(
         "{out}", "out.txt").replace("{vectors}", " ".join(vecs))
-    (d / "deck.sp").write_text(deck)
-    # One thread per ngspice: the benches run as parallel processes, and libgomp's default
-    # active wait made 4+ concurrent ngspice runs ~20x slower on a loaded 8-core machine.
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
-               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=900)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
-    if not (d / "out.txt").exists():
-        raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
-    rows = []
-    for line in (d / "out.txt").read_text().splitlines():
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            continue
-    # wrdata: x y pairs per vector
-    data = {"time": [r[0] for r in rows]}
-    for i, v in enumerate(vecs):
-        data[v] = [r[2 * i + 1] for r in rows]
+    data = ngspice_run(d, deck, vecs)
     data["_hbt"] = hbt_nodes
     return data
 

@@ -134,25 +134,7 @@ def ngspice(tag, deck, vectors, timeout=900, init_extra=""):
     if init_extra:
         with open(d / ".spiceinit", "a") as f:
             f.write("\n" + init_extra + "\n")
-    (d / "out.txt").unlink(missing_ok=True)
-    (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT),
-               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")   # as bench/run_schematic.py
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
-                       text=True, timeout=timeout)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
-    if not (d / "out.txt").exists():
-        raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
-    rows = []
-    for line in (d / "out.txt").read_text().splitlines():
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            continue
-    data = {"time": [r[0] for r in rows]}
-    for i, v in enumerate(vectors):
-        data[v] = [r[2 * i + 1] for r in rows]
-    return data
+    return rs.ngspice_run(d, deck, vectors, timeout)
 
 
 def supplies():

@@ -18,20 +18,10 @@ CELLS = ["nicel__buf_ef_1", "nicel__bias_1"]
 OUT = BUILD / "extract"
 
 
-def kpex_venv():
-    """The kpex venv, made through extract.mk's own target when missing (~30 s)."""
-    if not kpex.KPEX.exists():
-        mk = ROOT / "extract" / "extract.mk"
-        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
-                   if l.startswith("KPEX_VERSION"))
-        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
-    assert kpex.KPEX.exists()
-
-
 @pytest.fixture(scope="module")
 def extracted():
     """{cell: (pex netlist, hand CDL, notes)}: build, kpex, post, for both cells in parallel."""
-    kpex_venv()
+    kpex.ensure_venv()
 
     def one(cell):
         cdl = kpex.cdl_of(cell)

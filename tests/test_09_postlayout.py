@@ -27,19 +27,10 @@ MC_N = 30
 MC_J = 4
 
 
-def kpex_venv():
-    if not kpex.KPEX.exists():
-        mk = ROOT / "extract" / "extract.mk"
-        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
-                   if l.startswith("KPEX_VERSION"))
-        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
-    assert kpex.KPEX.exists()
-
-
 @pytest.fixture(scope="module")
 def pex_dir():
     """Every cell the benches use, built and extracted afresh from its CDL (in parallel)."""
-    kpex_venv()
+    kpex.ensure_venv()
 
     def one(cell):
         cdl = kpex.cdl_of(cell)
