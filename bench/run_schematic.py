@@ -19,6 +19,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nicel import cdl  # noqa: E402  (the one CDL reader)
+
 BENCH = ROOT / "bench"
 BUILD = ROOT / "build" / "bench"
 REPORT = ROOT / "reports" / "schematic.md"
@@ -86,21 +89,11 @@ class Cell:
 
 
 def parse_cdl(path):
-    cells = {}
-    cur = None
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        tok = line.split()
-        if tok[0].upper() == ".SUBCKT":
-            cur = Cell(tok[1], tok[2:], [])
-        elif tok[0].upper() == ".ENDS":
-            cells[cur.name] = cur
-            cur = None
-        elif cur is not None:
-            cur.lines.append(tok)
-    return cells
+    """{name: Cell} from a hand CDL, read by nicel.cdl (device lines back as tokens)."""
+    c = cdl.parse(path)
+    lines = [[d.name, *d.nets.values(), d.type, *(f"{k}={v}" for k, v in d.params.items())]
+             for d in c.devices]
+    return {c.name: Cell(c.name, c.ports, lines)}
 
 
 def to_ngspice(cell):

@@ -58,15 +58,18 @@ def test_bench_covers_every_check(whole_bench):
 
 
 def write_damaged(src: Path, dst: Path, edit) -> Path:
-    lines = []
+    lines, removed = [], set()
     for line in src.read_text().splitlines():
         tok = line.split()
         if tok and tok[0][0] in "QRM":
             new = edit(tok)
             if new is None:
+                removed.add(tok[0])
                 continue
             line = " ".join(new)
         lines.append(line)
+    # a removed device leaves the matched pairs it was in (the netlist would name a ghost)
+    lines = [l for l in lines if not (l.startswith("* match") and removed & set(l.split()))]
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text("\n".join(lines) + "\n")
     return dst
