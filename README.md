@@ -16,21 +16,29 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 
 ## Pipeline
 
-| stage | where | what |
-|---|---|---|
-| rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml` | every rule value the synthesiser uses, read from the kit deck (`make rules/sg13g2.yaml`) |
-| template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, edges, supply |
-| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL, `* match mirror: A B` marks matched devices |
-| place | `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis |
-| wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks |
-| driver | `nicel/synth.py` (`python -m nicel build`) | checks input, writes the job, runs `klayout -zz -r klayout/build_cell.rb` |
-| verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb` | kit run_drc.py / run_lvs.py, abutment array, bias line continuity |
-| characterise | `bench/run_schematic.py` -> `reports/schematic.md` | schematic-level swing, tail current, delay, Vce limits |
+| stage | where | what | run |
+|---|---|---|---|
+| rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml` | every rule value the synthesiser uses, read from the kit deck | `make rules/sg13g2.yaml` |
+| template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges, supply, swing | |
+| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` marks matched devices | |
+| place | `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis | |
+| wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
+| driver | `nicel/synth.py` | checks input (file:line errors), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
+| verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
+| schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast | `python3 bench/run_schematic.py` |
+| extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
+| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo | `make postlayout ef-vs-fccs mc` |
+| views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
+| block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
 
-Tests are numbered bottom-up: `tests/test_01_rules.py` (rule table), `test_02_verify.py`
-(the checkers themselves), `test_03_synth.py` (synthesiser input and geometry),
-`test_04_cells.py` (every cell: DRC, LVS), `test_05_array.py` (abutment array DRC, bias
-continuity). Inputs the project writes are in `tests/cases/`.
+Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
+`02_verify` (the checkers on small drawn cases), `03_synth` (bad input, arrangement,
+symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_array`
+(abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
+`07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
+`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`.
+Every check has a damaged copy that it must catch. Inputs the project writes are in
+`tests/cases/`. A run ends with the time per stage.
 
 ## Cells
 
@@ -55,7 +63,10 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
 | KLayout | 0.30.8 | PCell placement and wiring (Ruby), kit DRC/LVS decks |
 | IHP SG13G2 kit | 0.3.0 at `$PDK_ROOT/ihp-sg13g2` | PCells (SG13_dev), DRC/LVS decks, ngspice models |
 | /opt/eda/bin/python | kit-provided | runs the kit's run_drc.py / run_lvs.py |
-| ngspice | 45 | schematic benches |
+| ngspice | 45 | schematic and post-layout benches (run single-threaded: OMP_NUM_THREADS=1) |
+| klayout-pex | 0.6.12 (PyPI, own Python 3.12 venv in build/kpex-venv, made on first use) | 2.5D capacitance extraction |
+| OpenROAD / OpenSTA | 26Q2 / 3.1.0 | block flow, timing |
+| Icarus Verilog | 13.0 | Verilog models vs post-layout logic |
 | Python | 3.11 | driver, tests; PyYAML 6.0.3, pytest 8.3.4 from PyPI into `.venv` |
 | GNU make | 4.4 | |
 
