@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Datasheets (cells/<cell>/<cell>.md) and the library index (docs/index.md), generated from
+machine-readable results only: the committed Liberty (lib/nicel_*.lib), reports/postlayout.md
+(its tables), the LEF and Verilog views, and the kit's CMOS Liberty for the comparison row.
+Figures (delay vs load, SVG) go to build/datasheets/, not committed.
+
+    python3 views/datasheet.py [--out DIR]   # DIR defaults to the repository (cells/, docs/)
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "views"))
+import liberty as lb  # noqa: E402
+pl = lb.pl
+
+FIG = ROOT / "build" / "datasheets"
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT = {"nicel__buf_ef_1": "sg13g2_buf_1", "nicel__buf_fccs_1": "sg13g2_buf_4",
+       "nicel__dlat_ef_1": "sg13g2_dlhq_1", "nicel__dlat_fccs_1": "sg13g2_dlhq_1"}
+F_CMP = 1e9                       # clock frequency of the power comparison
+CMP_SLEW, CMP_LOAD = 20.0, 40.0   # our table point (ps, fF) for the delay comparison
+FUNCTION = {
+    "buf": "ECL buffer / clock buffer: Y = A, YN = !A (OR/NOR outputs)",
+    "dlat": "D latch, transparent while CK is high, holds while CK is low",
+    "nicel__bias_1": "bias generator: drives the VBIAS line for the current sources of the row",
+    "nicel__tap_1": "substrate (ptap1 to VEE) and n-well (ntap1 to VCC) taps",
+    "nicel__fill_1": "one-site filler carrying the rails and the bias line",
+}
+
+
+# ---------------------------------------------------------------- sources
+def postlayout_table():
+    """{(cell, corner): row dict} from the 'Measurements per cell' table of reports/postlayout.md."""
+    text = (ROOT / "reports" / "postlayout.md").read_text()
+    sec = text.split("## Measurements per cell", 1)[1]
+    rows = [l for l in sec.splitlines() if l.startswith("| nicel__")]
+    keys = ["cell", "corner", "swing", "tail", "p", "fo4", "d300", "toggle", "toggle50"]
+    out = {}
+    for l in rows:
+        v = [x.strip() for x in l.strip("|").split("|")]
+        out[(v[0], v[1])] = dict(zip(keys, v))
+    return out
+
+
+def postlayout_dc():
+    text = (ROOT / "reports" / "postlayout.md").read_text()
+    out = {}
+    for corner, vb, tail in re.findall(r"\| nicel__bias_1 \| (\w+) \| [^|]* \| VBIAS ([-\d.]+) V, tail ([\d.]+) mA", text):
+        out[corner] = (vb, tail)
+    return out
+
+
+def lef_info(cell):
+    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups()
+    pins = re.findall(r"PIN (\S+)\s+DIRECTION (\w+) ;\s+USE (\w+) ;", text)
+    return float(w), float(h), pins
+
+
+def block(text, head):
+    """Body of the group starting at `head` (brace matched)."""
+    i = text.index(head)
+    j = text.index("{", i)
+    n, k = 1, j + 1
+    while n:
+        n += {"{": 1, "}": -1}.get(text[k], 0)
+        k += 1
+    return text[j + 1:k - 1]
+
+
+def kit_cell(name):
+    text = (Path(lb.rs.PDK_ROOT) / KIT_LIB).read_text()
+    b = block(text, f"cell ({name})")
+
+    def tables(pat):
+        res = {}
+        for m in re.finditer(pat, b, re.S):
+            i1 = [float(x) for x in m.group(2).split(",")]
+            i2 = [float(x) for x in m.group(3).split(",")] if m.group(3) else None
+            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(4))]
+            res.setdefault(m.group(1), []).append((i1, i2, rows))
+        return res
+    T = tables(r'(cell_rise|cell_fall|rise_power|fall_power|rise_constraint) \(\w+\) \{\s*index_1 \("([^"]*)"\);'
+               r'\s*(?:index_2 \("([^"]*)"\);)?\s*values \((.*?)\);')
+    leak = float(re.search(r"cell_leakage_power : ([\d.]+);", b).group(1))
+    area = float(re.search(r"area : ([\d.]+);", b).group(1))
+    mpw = None
+    m = re.search(r"timing_type : min_pulse_width;.*?values \(\s*\\?\s*\"([^\"]*)\"", b, re.S)
+    if m:
+        mpw = float(m.group(1).split(",")[0])
+    return dict(area=area, leak_pw=leak, tables=T, mpw_ns=mpw)
+
+
+def kit_point(t, key, x, y, which=0):
+    i1, i2, rows = t[key][which]
+    return lb.interp(i1, i2, rows, x, y)
+
+
+def lib_data():
+    out = {}
+    for corner in lb.CORNERS:
+        p = lb.lib_path(corner)
+        out[corner] = lb.parse_lib(p.read_text())
+    return out
+
+
+# ---------------------------------------------------------------- figures
+def slope_and_points(L, cell, rel, slew=CMP_SLEW):
+    c = L["cells"][cell]
+    out = pl.outputs(cell)[0]
+    pts = []
+    for ld in L["index_2"]:
+        pts.append((ld, max(lb.interp(L["index_1"], L["index_2"], c["arcs"][(out, rel, k)], slew, ld)
+                           for k in ("cell_rise", "cell_fall"))))
+    xs, ys = [p[0] * 1e-15 for p in pts], [p[1] for p in pts]
+    b, a = pl.lsq(xs, ys)
+    return b * 1e-12, a, pts                 # ps/pF, intercept ps, points (fF, ps)
+
+
+# ---------------------------------------------------------------- pages
+def fnum(x, nd=1):
+    return "n/a" if x is None else f"{x:.{nd}f}"
+
+
+def function_table(cell):
+    if pl.kind(cell) == "buf":
+        return ["| A | AN | Y | YN |", "|---|---|---|---|", "| 1 | 0 | 1 | 0 |", "| 0 | 1 | 0 | 1 |",
+                "| A = AN | | X | X |"]
+    return ["| CK | CKN | D | DN | Q | QN |", "|---|---|---|---|---|---|",
+            "| 1 | 0 | 1 | 0 | 1 | 0 |", "| 1 | 0 | 0 | 1 | 0 | 1 |", "| 0 | 1 | x | x | Q (held) | QN (held) |",
+            "| CK = CKN or D = DN (CK high) | | | | X | X |"]
+
+
+def logic_page(cell, LIB, PLR, kit):
+    w, h, pins = lef_info(cell)
+    rel = "A" if pl.kind(cell) == "buf" else "CK"
+    arc = "A to Y" if rel == "A" else "CK rising to Q"
+    L = [f"# {cell}", "",
+         "Generated by `make datasheets` (`python3 views/datasheet.py`) from lib/nicel_*.lib, "
+         "reports/postlayout.md, the LEF/Verilog views and the kit's CMOS Liberty. Do not edit.", "",
+         f"**Function:** {FUNCTION[pl.kind(cell)]}. Differential pins: each pair is complementary; "
+         "the true pin (A, D, CK) carries the timing arcs, its complement capacitance only.", "",
+         "## Function table", ""] + function_table(cell) + ["", "## Pins", "",
+         "| pin | direction | use | input capacitance typ / slow fF |", "|---|---|---|---|"]
+    for p, d, u in pins:
+        ct = LIB["typ"]["cells"][cell]["cap"].get(p)
+        cs = LIB["slow"]["cells"][cell]["cap"].get(p)
+        L.append(f"| {p} | {d.lower()} | {u.lower()} | {fnum(ct, 2) + ' / ' + fnum(cs, 2) if ct else '-'} |")
+    L += ["", "## Key figures", "",
+          f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.1f} um2. Supply VCC = 0 V, VEE = -2.5 V; bias: "
+          "VBIAS line from nicel__bias_1 (shared by the row).", "",
+          "| figure | typ (27 C) | slow (85 C) | source |", "|---|---|---|---|"]
+    P = {c: PLR[(cell, c)] for c in lb.CORNERS}
+    S = {c: slope_and_points(LIB[c], cell, rel) for c in lb.CORNERS}
+    rows = [("swing (min over the logic run) mV", "swing", "reports/postlayout.md"),
+            ("tail current mA", "tail", "reports/postlayout.md"),
+            ("static power mW", "p", "reports/postlayout.md"),
+            (f"delay at FO4 ({arc}, 4 x nicel__buf_ef_1 inputs per output) ps", "fo4", "reports/postlayout.md"),
+            (f"delay at 0.3 pF ({arc}) ps", "d300", "reports/postlayout.md"),
+            ("max toggle rate GHz", "toggle", "reports/postlayout.md")]
+    for name, k, src in rows:
+        L.append(f"| {name} | {P['typ'][k]} | {P['slow'][k]} | {src} |")
+    L.append(f"| delay vs load slope ({arc}, {CMP_SLEW:g} ps slew) ps/pF | {S['typ'][0]:.1f} | "
+             f"{S['slow'][0]:.1f} | Liberty, fit over {', '.join(f'{x:g}' for x in LIB['typ']['index_2'])} fF |")
+    L.append(f"| delay at zero load (fit intercept) ps | {S['typ'][1]:.1f} | {S['slow'][1]:.1f} | Liberty |")
+    if pl.kind(cell) == "dlat":
+        for k, t in (("setup_falling", "setup D to CK falling"), ("hold_falling", "hold D to CK falling")):
+            v = {c: LIB[c]["cells"][cell]["con"] for c in lb.CORNERS}
+            L.append(f"| {t} (D rise / fall) ps | {v['typ'][(k, 'rise')]:.2f} / {v['typ'][(k, 'fall')]:.2f} | "
+                     f"{v['slow'][(k, 'rise')]:.2f} / {v['slow'][(k, 'fall')]:.2f} | Liberty |")
+    L += ["", f"Delay vs load figure: build/datasheets/{cell}_delay.svg (`make datasheets`).", ""]
+    pl.svg_plot(FIG / f"{cell}_delay.svg", {c: S[c][2] for c in lb.CORNERS}, "load fF", "delay ps")
+    L += comparison(cell, LIB, PLR, kit, rel)
+    return "\n".join(L) + "\n"
+
+
+def ours_cmp(cell, LIB, PLR, rel):
+    c = LIB["typ"]["cells"][cell]
+    out = pl.outputs(cell)[0]
+    I1, I2 = LIB["typ"]["index_1"], LIB["typ"]["index_2"]
+    d = max(lb.interp(I1, I2, c["arcs"][(out, rel, k)], CMP_SLEW, CMP_LOAD) for k in ("cell_rise", "cell_fall"))
+    d3 = max(lb.interp(I1, I2, c["arcs"][(out, rel, k)], CMP_SLEW, 300.0) for k in ("cell_rise", "cell_fall"))
+    return dict(area=c["area"], d=d, d3=d3, p=c["leakage"] * 1e-3, tog=PLR[(cell, "typ")]["toggle"])
+
+
+def kit_cmp(name):
+    k = kit_cell(name)
+    T = k["tables"]
+    x, y = CMP_SLEW * 1e-3, CMP_LOAD * 1e-3       # ns, pF
+    # clock-to-output arcs: buffer A->X; latch the GATE rising_edge arc (second timing group)
+    which = 1 if name.startswith("sg13g2_dlhq") else 0
+    d = max(kit_point(T, "cell_rise", x, y, which), kit_point(T, "cell_fall", x, y, which)) * 1e3
+    d3 = max(kit_point(T, "cell_rise", x, 0.3, which), kit_point(T, "cell_fall", x, 0.3, which)) * 1e3
+    e = (kit_point(T, "rise_power", x, y, which) + kit_point(T, "fall_power", x, y, which)) * 1e-12  # J
+    vdd = 1.2
+    p = k["leak_pw"] * 1e-12 + F_CMP * e + F_CMP * CMP_LOAD * 1e-15 * vdd ** 2
+    tog = 1 / (2 * k["mpw_ns"] * 1e-9) if k["mpw_ns"] else 1 / (2 * d * 1e-12)
+    return dict(area=k["area"], d=d, d3=d3, p=p * 1e3, tog=f"{tog / 1e9:.1f}",
+                togm="1/(2 x min_pulse_width of GATE)" if k["mpw_ns"] else "1/(2 x delay)")
+
+
+def comparison(cell, LIB, PLR, kit, rel):
+    o, k = ours_cmp(cell, LIB, PLR, rel), kit
+    name = KIT[cell]
+    return ["## Against the kit's CMOS cell", "",
+            f"| cell | area um2 | delay {CMP_SLEW:g} ps / {CMP_LOAD:g} fF ps | delay {CMP_SLEW:g} ps / 0.3 pF ps | "
+            f"power at {F_CMP / 1e9:g} GHz mW | max toggle GHz |", "|---|---|---|---|---|---|",
+            f"| {cell} (typ, 2.5 V) | {o['area']:.1f} | {o['d']:.1f} | {o['d3']:.1f} | {o['p']:.3f} | {o['tog']} |",
+            f"| {name} (typ 1.2 V 25 C) | {k['area']:.1f} | {k['d']:.1f} | {k['d3']:.1f} | {k['p']:.3f} | {k['tog']} |",
+            "",
+            f"Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at {CMP_SLEW:g} ps input "
+            f"slew and {CMP_LOAD:g} fF / 0.3 pF load ({'A to Y / A to X' if rel == 'A' else 'CK rising to Q / GATE rising to Q'}; "
+            "the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). "
+            f"Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on "
+            f"the toggle rate, internal energies are within noise); kit = leakage + {F_CMP / 1e9:g} GHz x "
+            f"(rise + fall internal energy at the same table point) + {F_CMP / 1e9:g} GHz x {CMP_LOAD:g} fF x (1.2 V)^2. "
+            f"Max toggle: ours from reports/postlayout.md (FO4, bisection); kit {k['togm']}. "
+            f"Kit file: $PDK_ROOT/{KIT_LIB}.", ""]
+
+
+def other_page(cell, LIB, DC):
+    w, h, pins = lef_info(cell)
+    L = [f"# {cell}", "",
+         "Generated by `make datasheets` (`python3 views/datasheet.py`) from lib/nicel_*.lib, "
+         "reports/postlayout.md and the LEF view. Do not edit.", "",
+         f"**Function:** {FUNCTION[cell]}. No logic: in the Liberty with area and leakage only, "
+         "dont_use and dont_touch (placed by the flow, never by synthesis).", "",
+         "## Pins", "", "| pin | direction | use |", "|---|---|---|"]
+    L += [f"| {p} | {d.lower()} | {u.lower()} |" for p, d, u in pins]
+    L += ["", "## Key figures", "",
+          f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.2f} um2. Supply VCC = 0 V, VEE = -2.5 V.", "",
+          "| figure | typ (27 C) | slow (85 C) | source |", "|---|---|---|---|",
+          f"| static power mW | {LIB['typ']['cells'][cell]['leakage'] * 1e-3:.3f} | "
+          f"{LIB['slow']['cells'][cell]['leakage'] * 1e-3:.3f} | Liberty (cell_leakage_power) |"]
+    if cell == "nicel__bias_1":
+        L.append(f"| VBIAS V / tail current set in one nicel__buf_ef_1 mA | {DC['typ'][0]} / {DC['typ'][1]} | "
+                 f"{DC['slow'][0]} / {DC['slow'][1]} | reports/postlayout.md |")
+    L.append("")
+    return "\n".join(L)
+
+
+def index_page(LIB, PLR):
+    L = ["# Nicel cell library index", "",
+         "Generated by `make datasheets` (`python3 views/datasheet.py`). Typ corner (27 C, VEE = -2.5 V) "
+         "unless stated; slow = 85 C wcs. Sources: lib/nicel_*.lib, reports/postlayout.md, LEF. "
+         "Delay: buffers A to Y, latches CK rising to Q, at the differential crossing.", "",
+         "| cell | function | size um | P static mW | delay FO4 typ / slow ps | delay 0.3 pF typ / slow ps | "
+         "slope ps/pF | max toggle GHz | true-input cap fF | datasheet |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in lb.ALL:
+        w, h, _ = lef_info(cell)
+        c = LIB["typ"]["cells"][cell]
+        link = f"[{cell}.md](../cells/{cell}/{cell}.md)"
+        if cell in pl.LOGIC:
+            P, Ps = PLR[(cell, "typ")], PLR[(cell, "slow")]
+            rel = "A" if pl.kind(cell) == "buf" else "CK"
+            s = slope_and_points(LIB["typ"], cell, rel)[0]
+            L.append(f"| {cell} | {FUNCTION[pl.kind(cell)].split(':')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
+                     f"{P['fo4']} / {Ps['fo4']} | {P['d300']} / {Ps['d300']} | {s:.0f} | {P['toggle']} | "
+                     f"{c['cap'][rel]:.2f} | {link} |")
+        else:
+            L.append(f"| {cell} | {FUNCTION[cell].split(':')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
+                     f"| - | - | - | - | - | {link} |")
+    L.append("")
+    return "\n".join(L)
+
+
+def generate(out_root=ROOT):
+    """{relative path: text} of every datasheet and the index; written under out_root."""
+    FIG.mkdir(parents=True, exist_ok=True)
+    LIB, PLR, DC = lib_data(), postlayout_table(), postlayout_dc()
+    kits = {}
+    res = {}
+    for cell in lb.ALL:
+        if cell in pl.LOGIC:
+            if KIT[cell] not in kits:
+                kits[KIT[cell]] = kit_cmp(KIT[cell])
+            res[f"cells/{cell}/{cell}.md"] = logic_page(cell, LIB, PLR, kits[KIT[cell]])
+        else:
+            res[f"cells/{cell}/{cell}.md"] = other_page(cell, LIB, DC)
+    res["docs/index.md"] = index_page(LIB, PLR)
+    for k, v in res.items():
+        p = Path(out_root) / k
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(v)
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default=str(ROOT))
+    a = ap.parse_args(argv)
+    for k in generate(a.out):
+        print(f"wrote {k}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,577 @@
+#!/usr/bin/env python3
+"""Liberty (NLDM) characterisation of the Nicel cells on the extracted netlists (issue 5).
+
+Benches are built from postlayout/pl.py (extracted netlists with the extracted bias cell,
+supplies, DUT instance, loads, ngspice runner with OMP_NUM_THREADS=1) and the corners of
+bench/run_schematic.py; this module only adds ideal-ramp drive, the table measurements and
+the Liberty writer.
+
+    python3 views/liberty.py char  [-j N] [--cells ...]   -> build/liberty/char_<corner>.json
+    python3 views/liberty.py write                         -> lib/nicel_<corner>_2p50V_<T>C.lib
+    python3 views/liberty.py resim [--lib FILE] [--cells]  -> re-simulation check (exit 1 on miss)
+
+Definitions (also written into each file's header):
+  delay       input differential crossing (A-AN = 0) to output differential crossing (Y-YN = 0)
+  slew        single-ended, 20 % to 80 % of the pin's own swing (input: of the ideal ramp)
+  input drive ideal complementary linear ramps (true and complement pin), EF level for A/CK
+              (-0.85/-1.15 V), collector level for D (0/-0.3 V)
+  load        the same capacitance on both outputs of the pair (index = capacitance per pin)
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "postlayout"))
+import pl  # noqa: E402
+rs = pl.rs
+
+OUT = ROOT / "build" / "liberty"
+pl.BUILD = OUT / "sim"
+LIB_DIR = ROOT / "lib"
+LOGIC = pl.LOGIC
+ALL = ["nicel__bias_1", "nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1",
+       "nicel__dlat_fccs_1", "nicel__fill_1", "nicel__tap_1"]
+CORNERS = ["typ", "slow"]
+SLEWS = [5, 10, 20, 40, 80]              # ps, 20-80 % single-ended input slew (table index_1)
+LOADS = [5, 15, 40, 100, 300]            # fF per output pin (table index_2)
+SLOT = 0.4e-9
+THR = (0.2, 0.8)
+CON_SLEW, CON_LOAD = 2, 1                # setup/hold measured at SLEWS[2] on CK and D, LOADS[1]
+CAPTURE_MIN = 0.5 * pl.SWING            # |Q-QN| with the captured sign at the end of the hold
+RESIM_LOAD = "40f"                       # re-simulation check: pl.logic_bench with 40 fF per output
+RESIM_TOL = 0.10
+
+
+def libname(corner):
+    t = rs.CORNERS[corner]["temp"]
+    return f"nicel_{corner}_2p50V_{int(t)}C"
+
+
+def lib_path(corner):
+    return LIB_DIR / f"{libname(corner)}.lib"
+
+
+def ins(cell):
+    return ["A"] if pl.kind(cell) == "buf" else ["D", "CK"]
+
+
+def levels(pin):
+    return (pl.COL_HI, pl.COL_LO) if pin == "D" else (pl.EF_HI, pl.EF_LO)
+
+
+# ---------------------------------------------------------------- transient tables
+# per slot: input values; arcs measured at the listed slots (pin whose edge starts the slot)
+SEQ = {
+    "buf": ([dict(A=0), dict(A=1), dict(A=0)], {1: "A", 2: "A"}),
+    # latch: transparent D edges (slots 1, 2), CK rising edges with new D (slots 5, 8)
+    "dlat": ([dict(CK=1, D=0), dict(CK=1, D=1), dict(CK=1, D=0), dict(CK=0, D=0), dict(CK=0, D=1),
+              dict(CK=1, D=1), dict(CK=0, D=1), dict(CK=0, D=0), dict(CK=1, D=0)],
+             {1: "D", 2: "D", 5: "CK", 8: "CK"}),
+}
+
+
+def ramp_sources(vec, slew_ps, slot=SLOT, pins=None):
+    """Ideal complementary ramps: full edge = slew / 0.6 (20-80 % = slew)."""
+    edge = slew_ps * 1e-12 / (THR[1] - THR[0])
+    L = []
+    for p in pins or sorted(vec[0]):
+        hi, lo = levels(p)
+        vals = [r[p] for r in vec]
+        L.append(f"V{p.lower()} {p.lower()} 0 {pl.pwl(vals, hi, lo, slot, edge)}")
+        L.append(f"V{p.lower()}n {p.lower()}n 0 {pl.pwl([1 - v for v in vals], hi, lo, slot, edge)}")
+    return "\n".join(L), edge
+
+
+def cross_level(t, y, lvl, t0, t1):
+    for i in range(1, len(t)):
+        if t[i] < t0 or t[i - 1] > t1:
+            continue
+        if (y[i - 1] - lvl) * (y[i] - lvl) <= 0 and y[i] != y[i - 1]:
+            return t[i - 1] + (lvl - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1])
+    return None
+
+
+def slew_of(data, key, t0, t1):
+    """20-80 % transition of a single-ended waveform between its values at t0 and t1."""
+    v0, v1 = rs.at(data, key, t0), rs.at(data, key, t1)
+    a = cross_level(data["time"], data[key], v0 + THR[0] * (v1 - v0), t0, t1)
+    b = cross_level(data["time"], data[key], v0 + THR[1] * (v1 - v0), t0, t1)
+    return None if a is None or b is None else abs(b - a)
+
+
+def tran_point(cell, corner, si, li, pex_dir=None, tag=None):
+    """One transient at (SLEWS[si], LOADS[li]); per arc (pin, out edge): delay, slews, energy."""
+    vec, arcs = SEQ[pl.kind(cell)]
+    lib, _ = pl.library(cell, None, pex_dir)
+    o = [x.lower() for x in pl.outputs(cell)]
+    src, edge = ramp_sources(vec, SLEWS[si])
+    deck = "\n".join([f"* liberty {cell} {corner} slew {SLEWS[si]} ps load {LOADS[li]} fF",
+                      rs.header(corner, lib), pl.supplies(), src, pl.dut_line(cell),
+                      pl.load_lines(o, f"{LOADS[li]}f")])
+    vecs = [f"v({n})" for n in [p.lower() + s for p in ins(cell) for s in ("", "n")] + o] + ["i(vvccd)"]
+    deck += f"\n.control\ntran 0.5p {len(vec) * SLOT:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
+    data = pl.ngspice(tag or f"tran_{cell}_{corner}_{si}_{li}", deck, vecs)
+    t = data["time"]
+    dq = [a - b for a, b in zip(data[vecs[-3]], data[vecs[-2]])]
+    res = []
+    for k, pin in arcs.items():
+        p = pin.lower()
+        t0, t1 = k * SLOT, (k + 1) * SLOT - 10e-12
+        din = [a - b for a, b in zip(data[f"v({p})"], data[f"v({p}n)"])]
+        tin = rs.crossings(t, din, t0)[0][0]
+        oc = [x for x in rs.crossings(t, dq, t0) if x[0] < t1]
+        if not oc:
+            raise RuntimeError(f"{cell} {corner} slot {k}: no output crossing")
+        tout, sgn = oc[0]
+        # static current before the edge and at the end of the slot; supply energy above it
+        i0 = -rs.at(data, "i(vvccd)", t0 - 5e-12)
+        i1 = -rs.at(data, "i(vvccd)", t1)
+        e = 0.0
+        for j in range(1, len(t)):
+            if t0 <= t[j - 1] and t[j] <= t1:
+                e += (-0.5 * (data["i(vvccd)"][j] + data["i(vvccd)"][j - 1]) - 0.5 * (i0 + i1)) * (t[j] - t[j - 1])
+        res.append(dict(pin=pin, out_rise=sgn > 0, delay=tout - tin,
+                        tr_q=slew_of(data, f"v({o[0]})", t0, t1), tr_qn=slew_of(data, f"v({o[1]})", t0, t1),
+                        energy=e * abs(pl.VEE), slew_in=slew_of(data, f"v({p})", t0, t1)))
+    return res
+
+
+# ---------------------------------------------------------------- setup / hold
+def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None):
+    """Latch: CK high (transparent) then falls at tf; D = d_before, switching to d_after at
+    tf + t_change (negative: before the clock falls). Returns signed Q-QN at the end of the hold
+    phase, multiplied by +1 if D after is 1."""
+    slot = SLOT
+    s = SLEWS[CON_SLEW]
+    edge = s * 1e-12 / (THR[1] - THR[0])
+    tf = 2 * slot                          # CK falls at tf (ramp starts there)
+    tch = tf + t_change
+    hi, lo = levels("CK")
+    ck = f"pwl(0 {hi} {tf:.5e} {hi} {tf + edge:.5e} {lo})"
+    ckn = f"pwl(0 {lo} {tf:.5e} {lo} {tf + edge:.5e} {hi})"
+    dh, dl = levels("D")
+    v = lambda b: dh if b else dl  # noqa: E731
+    d = f"pwl(0 {v(d_before)} {tch:.5e} {v(d_before)} {tch + edge:.5e} {v(d_after)})"
+    dn = f"pwl(0 {v(1 - d_before)} {tch:.5e} {v(1 - d_before)} {tch + edge:.5e} {v(1 - d_after)})"
+    lib, _ = pl.library(cell, None, pex_dir)
+    o = [x.lower() for x in pl.outputs(cell)]
+    deck = "\n".join([f"* liberty capture {cell} {corner}", rs.header(corner, lib), pl.supplies(),
+                      f"Vck ck 0 {ck}\nVckn ckn 0 {ckn}\nVd d 0 {d}\nVdn dn 0 {dn}",
+                      pl.dut_line(cell), pl.load_lines(o, f"{LOADS[CON_LOAD]}f")])
+    vecs = [f"v({o[0]})", f"v({o[1]})"]
+    tend = tf + slot
+    deck += f"\n.control\ntran 0.5p {tend:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
+    data = pl.ngspice(tag, deck, vecs)
+    q = rs.at(data, vecs[0], tend - 10e-12) - rs.at(data, vecs[1], tend - 10e-12)
+    return q
+
+
+def constraint(cell, corner, kind_, d_new, pex_dir=None, steps=10):
+    """kind_ 'setup': D changes from !d_new to d_new at tf - s; smallest s capturing d_new.
+    kind_ 'hold': D changes from d_new to !d_new at tf + h; smallest h keeping d_new.
+    Times relative to the clock's differential crossing (its ramp mid-point)."""
+    edge = SLEWS[CON_SLEW] * 1e-12 / (THR[1] - THR[0])
+    want = 1 if d_new else -1
+    tag = f"con_{cell}_{corner}_{kind_}_{d_new}"
+
+    def ok(x):                              # x = setup s or hold h in seconds
+        if kind_ == "setup":
+            q = capture(cell, corner, 1 - d_new, d_new, -x, pex_dir, tag)
+        else:
+            q = capture(cell, corner, d_new, 1 - d_new, x, pex_dir, tag)
+        return want * q >= CAPTURE_MIN
+    lo, hi = -150e-12, 150e-12              # ok(hi) must hold, ok(lo) must not
+    if not ok(hi) or ok(lo):
+        raise RuntimeError(f"{cell} {corner} {kind_} {d_new}: no pass/fail bracket in +-150 ps")
+    for _ in range(steps):
+        m = 0.5 * (lo + hi)
+        if ok(m):
+            hi = m
+        else:
+            lo = m
+    return hi                               # ramps of D and CK both start at the stated offset
+
+
+# ---------------------------------------------------------------- DC: caps, static power
+def dc_point(cell, corner, state, pex_dir=None):
+    """Inputs static in `state` (true pins all 1 or all 0): static power and, by AC analysis at
+    1 GHz, the capacitance into each input pin (imag(I)/(2 pi f), one pin driven at a time)."""
+    lib, _ = pl.library(cell, None, pex_dir)
+    o = [x.lower() for x in pl.outputs(cell)]
+    pins = [p.lower() + s for p in ins(cell) for s in ("", "n")]
+    res = {}
+    for drv in pins + [None]:
+        L = []
+        for p in pins:
+            base = p[:-1] if p.endswith("n") else p
+            hi, lo = levels(base.upper())
+            v = state if p == base else 1 - state
+            L.append(f"V{p} {p} 0 dc {hi if v else lo}" + (" ac 1" if p == drv else ""))
+        deck = "\n".join([f"* liberty dc {cell} {corner}", rs.header(corner, lib), pl.supplies(),
+                          "\n".join(L), pl.dut_line(cell), pl.load_lines(o, "1f")])
+        if drv:
+            deck += (f"\n.control\nac lin 1 1e9 1e9\nlet c = -imag(i(v{drv}))/(2*pi*1e9)\n"
+                     f"wrdata out.txt c\n.endc\n.end\n")
+            d = pl.ngspice(f"dc_{cell}_{corner}_{state}_{drv}", deck, ["c"])
+            res[drv.upper()] = d["c"][0]
+        else:
+            deck += "\n.control\nop\nlet p = -i(vvccd)*2.5\nwrdata out.txt p\n.endc\n.end\n"
+            d = pl.ngspice(f"dc_{cell}_{corner}_{state}_op", deck, ["p"])
+            res["P"] = d["p"][0]
+    return res
+
+
+def passive_static(cell, corner, pex_dir=None):
+    """bias/tap/fill: DUT power from VCC x 2.5 V. Bias: the extracted bias cell alone."""
+    pex = pl.pex_path(cell, pex_dir)
+    if cell == "nicel__bias_1":
+        lib = pex.read_text()
+        deck = "\n".join(["* bias static", rs.header(corner, lib),
+                          "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXb vbias vcc vee vee nicel__bias_1",
+                          ".control\nop\nlet p = -i(vvcc)*2.5\nwrdata out.txt p v(vbias)\n.endc\n.end\n"])
+        d = pl.ngspice(f"static_{cell}_{corner}", deck, ["p", "v(vbias)"])
+        return d["p"][0], d["v(vbias)"][0]
+    if not pex.exists():
+        raise FileNotFoundError(pex)
+    name, ports, _ = pl.read_subckt(pex.read_text())
+    if cell == "nicel__tap_1" or cell == "nicel__fill_1":
+        nets = {"VCC": "vcc", "VEE": "vee", "VBIAS": "vbias"}
+        deck = "\n".join([f"* {cell} static", rs.header(corner, pex.read_text()),
+                          "Vvee vee 0 -2.5\nVvcc vcc 0 0\nVvb vbias 0 -1.3",
+                          "Xc " + " ".join(nets.get(p, "vee") for p in ports) + f" {name}",
+                          ".control\nop\nlet p = -i(vvcc)*2.5\nwrdata out.txt p\n.endc\n.end\n"])
+        return pl.ngspice(f"static_{cell}_{corner}", deck, ["p"])["p"][0]
+    return 0.0
+
+
+# ---------------------------------------------------------------- characterisation
+def characterise(cells, corners, jobs, pex_dir=None):
+    J = {}
+    with cf.ProcessPoolExecutor(jobs) as ex:
+        for corner in corners:
+            for c in cells:
+                if c not in LOGIC:
+                    J[("static", c, corner)] = ex.submit(passive_static, c, corner, pex_dir)
+                    continue
+                for si in range(len(SLEWS)):
+                    for li in range(len(LOADS)):
+                        J[("tran", c, corner, si, li)] = ex.submit(tran_point, c, corner, si, li, pex_dir)
+                for st in (0, 1):
+                    J[("dc", c, corner, st)] = ex.submit(dc_point, c, corner, st, pex_dir)
+                if pl.kind(c) == "dlat":
+                    for k in ("setup", "hold"):
+                        for dn in (0, 1):
+                            J[("con", c, corner, k, dn)] = ex.submit(constraint, c, corner, k, dn, pex_dir)
+        R = {k: f.result() for k, f in J.items()}
+    out = {}
+    for corner in corners:
+        C = out.setdefault(corner, {})
+        for c in cells:
+            if c not in LOGIC:
+                r = R[("static", c, corner)]
+                C[c] = dict(leakage=r[0], vbias=r[1]) if isinstance(r, tuple) else dict(leakage=r)
+                continue
+            d = dict(arcs={}, cap={}, leakage=0.5 * (R[("dc", c, corner, 0)]["P"] + R[("dc", c, corner, 1)]["P"]))
+            for p in R[("dc", c, corner, 0)]:
+                if p != "P":
+                    d["cap"][p] = 0.5 * (R[("dc", c, corner, 0)][p] + R[("dc", c, corner, 1)][p])
+            for si in range(len(SLEWS)):
+                for li in range(len(LOADS)):
+                    for a in R[("tran", c, corner, si, li)]:
+                        e = "rise" if a["out_rise"] else "fall"
+                        A = d["arcs"].setdefault(a["pin"], {})
+                        for k in ("delay", "tr_q", "tr_qn", "energy", "slew_in"):
+                            A.setdefault(f"{k}_{e}", [[None] * len(LOADS) for _ in SLEWS])[si][li] = a[k]
+            if pl.kind(c) == "dlat":
+                d["con"] = {f"{k}_{'rise' if dn else 'fall'}": R[("con", c, corner, k, dn)]
+                            for k in ("setup", "hold") for dn in (0, 1)}
+            C[c] = d
+    return out
+
+
+# ---------------------------------------------------------------- Liberty writer
+def lef_area(cell):
+    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (ROOT / "cells" / cell / f"{cell}.lef").read_text())
+    return float(m.group(1)) * float(m.group(2))
+
+
+def lef_pins(cell):
+    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    return re.findall(r"^\s*PIN (\S+)", text, re.M)
+
+
+def vals(tbl, s=1e12, nd=2):
+    return ", \\\n".join('          "' + ", ".join(f"{x * s:.{nd}f}" for x in row) + '"' for row in tbl)
+
+
+def table(name, tmpl, tbl, s=1e12, nd=2):
+    return [f"        {name} ({tmpl}) {{", f"          values ( \\\n{vals(tbl, s, nd)} \\\n          );", "        }"]
+
+
+def arc_lines(related, sense, ttype, A, which):
+    """which: 'q' (true output) or 'qn'. Output rise/fall of the true output = *_rise/_fall;
+    the complement output's edges are the opposite ones at the same crossing."""
+    L = ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
+         f"        timing_type : {ttype};"]
+    if which == "q":
+        r, f = "rise", "fall"
+    else:
+        r, f = "fall", "rise"     # QN rises when Q falls
+    L += table("cell_rise", "delay_5x5", A[f"delay_{r}"])
+    L += table("rise_transition", "delay_5x5", A[f"tr_{which}_{r}"])
+    L += table("cell_fall", "delay_5x5", A[f"delay_{f}"])
+    L += table("fall_transition", "delay_5x5", A[f"tr_{which}_{f}"])
+    L.append("      }")
+    return L
+
+
+def power_lines(related, A):
+    L = ["      internal_power () {", f'        related_pin : "{related}";']
+    L += table("rise_power", "energy_5x5", A["energy_rise"], 1e15, 3)
+    L += table("fall_power", "energy_5x5", A["energy_fall"], 1e15, 3)
+    L.append("      }")
+    return L
+
+
+def pg_lines():
+    return ['    pg_pin (VCC) {', '      voltage_name : VCC;', '      pg_type : primary_power;', '    }',
+            '    pg_pin (VEE) {', '      voltage_name : VEE;', '      pg_type : primary_ground;', '    }',
+            '    pg_pin (VBIAS) {', '      voltage_name : VBIAS;', '      pg_type : internal_power;', '    }']
+
+
+def cell_lines(cell, d):
+    L = [f"  cell ({cell}) {{", f"    area : {lef_area(cell):.4f};",
+         f"    cell_leakage_power : {round(d['leakage'] * 1e6, 2) + 0.0:.2f};"]
+    if cell not in LOGIC:
+        L += ["    dont_use : true;", "    dont_touch : true;"]
+        if cell == "nicel__fill_1":
+            L.append("    is_filler_cell : true;")
+        if cell == "nicel__tap_1":
+            L.append("    is_tap_cell : true;")
+        L += pg_lines() + ["  }"]
+        return L
+    L += pg_lines()
+    cap = d["cap"]
+    for p in ins(cell):
+        for q in (p, p + "N"):
+            L += [f"    pin ({q}) {{", "      direction : input;", f"      capacitance : {cap[q] * 1e15:.3f};",
+                  '      related_power_pin : "VCC";', '      related_ground_pin : "VEE";']
+            if pl.kind(cell) == "dlat" and q == "D":
+                for k, typ_ in (("setup", "setup_falling"), ("hold", "hold_falling")):
+                    L += ["      timing () {", '        related_pin : "CK";', f"        timing_type : {typ_};",
+                          "        rise_constraint (scalar) {", f'          values ("{d["con"][k + "_rise"] * 1e12:.2f}");',
+                          "        }", "        fall_constraint (scalar) {",
+                          f'          values ("{d["con"][k + "_fall"] * 1e12:.2f}");', "        }", "      }"]
+            L.append("    }")
+    outs = pl.outputs(cell)
+    for which, q in zip(("q", "qn"), outs):
+        L += [f"    pin ({q}) {{", "      direction : output;", '      related_power_pin : "VCC";',
+              '      related_ground_pin : "VEE";', f"      max_capacitance : {LOADS[-1]:.1f};"]
+        if pl.kind(cell) == "buf":
+            L.append(f'      function : "{"A" if which == "q" else "!A"}";')
+            L += arc_lines("A", "positive_unate" if which == "q" else "negative_unate",
+                           "combinational", d["arcs"]["A"], which)
+            if which == "q":
+                L += power_lines("A", d["arcs"]["A"])
+        else:
+            # QN as !IQ: OpenSTA then times D->QN as a negative-unate arc (with "IQN" it
+            # reports the D->QN latch arc as positive unate)
+            L.append(f'      function : "{"IQ" if which == "q" else "!IQ"}";')
+            L += arc_lines("D", "positive_unate" if which == "q" else "negative_unate",
+                           "combinational", d["arcs"]["D"], which)
+            L += arc_lines("CK", "non_unate", "rising_edge", d["arcs"]["CK"], which)
+            if which == "q":
+                L += power_lines("D", d["arcs"]["D"]) + power_lines("CK", d["arcs"]["CK"])
+        L.append("    }")
+    if pl.kind(cell) == "dlat":
+        L += ['    latch (IQ, IQN) {', '      enable : "CK";', '      data_in : "D";', '    }']
+    L.append("  }")
+    return L
+
+
+def liberty_text(corner, data):
+    k = rs.CORNERS[corner]
+    name = libname(corner)
+    idx1 = ", ".join(f"{x:g}" for x in SLEWS)
+    idx2 = ", ".join(f"{x:g}" for x in LOADS)
+    head = [
+        f"/* {name}: Nicel ECL (SiGe HBT) clocking cells for IHP SG13G2.",
+        "   Generated by `make liberty` (python3 views/liberty.py char + write). Do not edit.",
+        f"   Corner {corner}: {k['hbt']} / {k['res']} / {k['mos']}, {k['temp']} C; VCC = 0 V, VEE = -2.5 V.",
+        "   Characterised with ngspice 45 on the kpex (C-only) extracted netlists, VBIAS from the",
+        "   extracted nicel__bias_1. Supplies as pg_pins: VCC primary_power, VEE primary_ground,",
+        "     VBIAS (bias line, generated by nicel__bias_1) internal_power. voltage_map values are",
+        "     relative to VEE (VEE = 0, VCC = 2.5 V, VBIAS = its measured DC level + 2.5 V).",
+        "   Delay: input differential crossing (A-AN = 0) to output differential crossing (Y-YN = 0);",
+        "     the 50 % thresholds below stand for these crossings.",
+        "   Slew (index_1 and transitions): single-ended, 20 % to 80 % of the pin's own swing",
+        "     (inputs: ideal complementary linear ramps, A/CK at -0.85/-1.15 V, D at 0/-0.3 V).",
+        "   Load (index_2): capacitance on each output of the pair (both loaded alike).",
+        "   Timing arcs on the true pin of each differential pair; complement inputs carry",
+        "     capacitance only. Latch: transparent while CK is high, closes on CK falling;",
+        f"     setup/hold (scalar) of D to CK falling at {SLEWS[CON_SLEW]} ps slew on both, {LOADS[CON_LOAD]} fF load,",
+        f"     pass = captured sign with |Q-QN| >= {CAPTURE_MIN * 1e3:.0f} mV at the end of the hold phase.",
+        "   Input capacitance: AC at 1 GHz, mean of the pin's two logic states.",
+        "   Leakage = static power (DC current from VCC x 2.5 V, mean of the input states), 1 uW.",
+        "   Internal power: supply energy per output transition above the static current (fJ),",
+        "     including the load's share drawn through the output stage.",
+        "   Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 mA, leakage power 1 uW.",
+        "*/",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ps";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+        '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1uW";',
+        "  capacitive_load_unit (1, ff);",
+        "  nom_process : 1;", f"  nom_temperature : {k['temp']};", "  nom_voltage : 2.5;",
+        "  voltage_map (VCC, 2.5);", "  voltage_map (VEE, 0);",
+        f"  voltage_map (VBIAS, {data['nicel__bias_1']['vbias'] + 2.5:.3f});",
+        f"  operating_conditions ({corner}) {{", "    process : 1;", f"    temperature : {k['temp']};",
+        "    voltage : 2.5;", "  }", f"  default_operating_conditions : {corner};",
+        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_lower_threshold_pct_fall : 20;", "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {2 * SLEWS[-1]};",
+        "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
+        "  power_lut_template (energy_5x5) {", "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
+    ]
+    body = []
+    for c in ALL:
+        body += cell_lines(c, data[c])
+    return "\n".join(head + body + ["}", ""])
+
+
+# ---------------------------------------------------------------- Liberty reader (for checks)
+def parse_lib(text):
+    """{cell: {'area', 'leakage', 'cap': {pin: fF}, 'arcs': {(out, related, table): (idx1, idx2, rows)},
+    'con': {(timing_type, rise/fall): ps}}} from a file this module wrote."""
+    m = re.search(r'index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\)', text)
+    i1 = [float(x) for x in m.group(1).split(",")]
+    i2 = [float(x) for x in m.group(2).split(",")]
+    cells = {}
+    for cm in re.finditer(r"\n  cell \((\S+)\) \{(.*?)\n  \}", text, re.S):
+        name, body = cm.group(1), cm.group(2)
+        c = dict(area=float(re.search(r"area : ([\d.]+)", body).group(1)),
+                 leakage=float(re.search(r"cell_leakage_power : ([-\d.]+)", body).group(1)),
+                 cap={}, arcs={}, con={})
+        for pm in re.finditer(r"\n    pin \((\S+)\) \{(.*?)\n    \}", body, re.S):
+            pin, pb = pm.group(1), pm.group(2)
+            cc = re.search(r"capacitance : ([-\d.]+)", pb)
+            if cc and "direction : input" in pb:
+                c["cap"][pin] = float(cc.group(1))
+            for tm in re.finditer(r"\n      timing \(\) \{(.*?)\n      \}", pb, re.S):
+                tb = tm.group(1)
+                rel = re.search(r'related_pin : "(\S+)"', tb).group(1)
+                tt = re.search(r"timing_type : (\S+);", tb).group(1)
+                for xm in re.finditer(r"(\w+) \((\w+)\) \{\s*values \((.*?)\);", tb, re.S):
+                    nums = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', xm.group(3))]
+                    if xm.group(2) == "scalar":
+                        c["con"][(tt, xm.group(1).split("_")[0])] = nums[0][0]
+                    else:
+                        c["arcs"][(pin, rel, xm.group(1))] = nums
+        cells[name] = c
+    return dict(index_1=i1, index_2=i2, cells=cells)
+
+
+def interp(i1, i2, rows, x, y):
+    """Bilinear interpolation (linear extrapolation at the edges) in a table."""
+    def seg(ix, v):
+        j = max(0, min(len(ix) - 2, next((k for k in range(len(ix) - 1) if v <= ix[k + 1]), len(ix) - 2)))
+        return j, (v - ix[j]) / (ix[j + 1] - ix[j])
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    r0 = rows[a][b] + fb * (rows[a][b + 1] - rows[a][b])
+    r1 = rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])
+    return r0 + fa * (r1 - r0)
+
+
+# ---------------------------------------------------------------- re-simulation check
+def resim(cell, lib_text, pex_dir=None, tag=None):
+    """Fresh pl.logic_bench at typ (real drive through two extracted buffers, RESIM_LOAD on each
+    output): its measured rise and fall delays (A->Y; latch CK rising->Q) against the Liberty
+    table interpolated at the measured input slew (20-80 % of A / CK) and the load."""
+    r = pl.logic_bench(cell, "typ", load=RESIM_LOAD, pex_dir=pex_dir,
+                       tag=tag or f"resim_{cell}")
+    d = pl.BUILD / (tag or f"resim_{cell}") / "out.txt"
+    rows = [[float(x) for x in l.split()] for l in d.read_text().splitlines() if l.strip()]
+    trig = "a" if pl.kind(cell) == "buf" else "ck"
+    col = ["a", "an"] if pl.kind(cell) == "buf" else ["d", "dn", "ck", "ckn"]
+    data = {"time": [x[0] for x in rows], "v": [x[2 * col.index(trig) + 1] for x in rows]}
+    slews = []
+    for tc, s in rs.crossings(data["time"], [v - (pl.EF_HI + pl.EF_LO) / 2 for v in data["v"]], 0.05e-9):
+        sl = slew_of(data, "v", tc - 40e-12, tc + 40e-12)
+        if sl:
+            slews.append(sl)
+    slew = sum(slews) / len(slews) * 1e12
+    L = parse_lib(lib_text)
+    c = L["cells"][cell]
+    out, rel = pl.outputs(cell)[0], trig.upper()
+    load = float(RESIM_LOAD[:-1])
+    res = {}
+    for edge, key in ((1, "cell_rise"), (-1, "cell_fall")):
+        sim = sum(r["tp"][edge]) / len(r["tp"][edge]) * 1e12
+        tab = interp(L["index_1"], L["index_2"], c["arcs"][(out, rel, key)], slew, load)
+        res[key] = dict(sim=sim, lib=tab, err=(tab - sim) / sim)
+    return dict(cell=cell, slew=slew, load=load, arcs=res,
+                ok=all(abs(v["err"]) <= RESIM_TOL for v in res.values()))
+
+
+# ---------------------------------------------------------------- command line
+def cache(corner):
+    return OUT / f"char_{corner}.json"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", choices=["char", "write", "resim"])
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--cells", nargs="*", default=None)
+    ap.add_argument("--corners", nargs="*", default=CORNERS)
+    ap.add_argument("--lib", default=None)
+    a = ap.parse_args(argv)
+    OUT.mkdir(parents=True, exist_ok=True)
+    if a.cmd == "char":
+        t0 = time.time()
+        res = characterise(a.cells or ALL, a.corners, a.j)
+        for corner, d in res.items():
+            old = json.loads(cache(corner).read_text()) if cache(corner).exists() else {}
+            old.update(d)
+            cache(corner).write_text(json.dumps(old, indent=1))
+        print(f"characterised {len(a.cells or ALL)} cells x {len(a.corners)} corners in "
+              f"{time.time() - t0:.0f} s with -j {a.j}")
+        return 0
+    if a.cmd == "write":
+        LIB_DIR.mkdir(exist_ok=True)
+        for corner in a.corners:
+            data = json.loads(cache(corner).read_text())
+            lib_path(corner).write_text(liberty_text(corner, data))
+            print(f"wrote {lib_path(corner).relative_to(ROOT)}")
+        return 0
+    lib = Path(a.lib) if a.lib else lib_path("typ")
+    text = lib.read_text()
+    cells = a.cells or LOGIC
+    with cf.ProcessPoolExecutor(a.j) as ex:
+        R = list(ex.map(resim, cells, [text] * len(cells)))
+    bad = 0
+    for r in R:
+        for k, v in r["arcs"].items():
+            print(f"{r['cell']} {k}: sim {v['sim']:.2f} ps, Liberty {v['lib']:.2f} ps at "
+                  f"{r['slew']:.1f} ps / {r['load']:g} fF ({v['err'] * 100:+.1f} %)")
+        bad += not r["ok"]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
