@@ -19,6 +19,7 @@ $(VENV)/.ok: requirements.txt
 include rules/rules.mk
 include extract/extract.mk
 include postlayout/postlayout.mk
+include views/views.mk
 include block/block.mk
 
 lib: cells views

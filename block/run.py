@@ -143,7 +143,7 @@ def main(argv=None) -> int:
     menv = dict(os.environ, NICEL_GDS_DIR=str(cells))
 
     def merge(def_file, gds):
-        rc, t = sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds), str(out / "lef")],
+        rc, t = sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)],
                    out / f"{gds.stem}.merge.log", env=menv)
         return rc, t
 

@@ -19,10 +19,13 @@ read_sdc $root/block/nicel_block.sdc
 set_wire_rc -layer Metal3
 estimate_parasitics -placement
 set r [open $out/sta.txt w]
-puts $r "nicel_block STA: clock ck 100 ps (10 GHz), corners: $corners"
+set period [get_property [get_clocks ck] period]
+puts $r "nicel_block STA: clock ck $period ps ([format %.2f [expr {1000.0 / $period}]] GHz, block/nicel_block.sdc), corners: $corners"
+puts $r "latches borrow time: a latch path that borrows reports slack 0 (met); the output paths follow"
 puts $r "Liberty: [join [lmap x [concat $typ $slow] {file tail $x}] {, }]"
 puts $r "parasitics: estimated (placement, Metal3 RC of the kit tech LEF)"
 close $r
 report_worst_slack -max -digits 2 >> $out/sta.txt
 report_worst_slack -min -digits 2 >> $out/sta.txt
 report_checks -path_delay min_max -format full_clock_expanded -digits 2 >> $out/sta.txt
+report_checks -path_delay max -to [all_outputs] -format full_clock_expanded -digits 2 >> $out/sta.txt

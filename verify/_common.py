@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import pathlib
+import signal
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -27,12 +28,23 @@ def clean_run_dir(run_dir: pathlib.Path, patterns: tuple[str, ...]) -> None:
                 p.unlink()
 
 
-def run_logged(cmd: list[str], run_dir: pathlib.Path, log_name: str) -> tuple[int, float, pathlib.Path]:
-    """Run cmd, output to run_dir/log_name; return (returncode, seconds, log path)."""
+def run_logged(cmd: list[str], run_dir: pathlib.Path, log_name: str,
+               timeout: float | None = None) -> tuple[int, float, pathlib.Path]:
+    """Run cmd, output to run_dir/log_name; return (returncode, seconds, log path).
+
+    On timeout the whole process group (the kit scripts start klayout children) is killed,
+    "nicel: TIMEOUT" is appended to the log and the return code is -9."""
     log = run_dir / log_name
     t0 = time.monotonic()
     with open(log, "w") as fh:
-        rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir).returncode
+        p = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
+        try:
+            rc = p.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            fh.write(f"\nnicel: TIMEOUT after {timeout:.0f} s\n")
+            rc = -9
     return rc, time.monotonic() - t0, log
 
 

@@ -11,10 +11,14 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import pathlib
+import re
 import sys
 import xml.etree.ElementTree as ET
 
 from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, run_logged, parallel
+
+
+DRC_TIMEOUT = 600  # s; the abutment array takes ~40 s, a cell ~15 s
 
 
 @dataclasses.dataclass
@@ -50,7 +54,17 @@ def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | No
     if topcell:
         cmd.append(f"--topcell={topcell}")
     cmd += extra_args or []
-    rc, secs, log = run_logged(cmd, run_dir, "nicel_drc_stdout.log")
+    # KLayout 0.30.8 sometimes segfaults (exit 11) or hangs in the kit's maximal deck when
+    # many multi-threaded runs share the machine: each run gets 2 threads, a time limit, and
+    # a crashed or hung run (no verdict) is repeated, at most twice. Violations are never
+    # retried away: only a run that died with signal 11 or timed out is run again.
+    cmd.append("--density_thr=2")  # run_drc.py's thread count for every deck, not only density
+    for attempt in range(3):
+        rc, secs, log = run_logged(cmd, run_dir, "nicel_drc_stdout.log", timeout=DRC_TIMEOUT)
+        text = log.read_text(errors="replace")
+        if not re.search(r"non-zero exit status -?11\b|nicel: TIMEOUT", text):
+            break
+        clean_run_dir(run_dir, ("*.lyrdb",))
     by_rule: dict[str, int] = {}
     reports = sorted(run_dir.glob("*.lyrdb"))
     for rep in reports:
