@@ -71,6 +71,14 @@ def main(argv: list[str]) -> int:
     return 1 if failed else 0
 
 
+def read_lef(cell: str) -> tuple[float, float, list[tuple[str, str, str]]]:
+    """(width, height, [(pin, direction, use)]) of a committed cell LEF."""
+    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups()
+    pins = re.findall(r"PIN (\S+)\s+DIRECTION (\w+) ;\s+USE (\w+) ;", text)
+    return float(w), float(h), pins
+
+
 def lef_pins(text: str) -> dict[str, list[tuple]]:
     """PIN rectangles of a one-macro LEF: {net: [(layer, x0, y0, x1, y1)]}."""
     pins: dict[str, list[tuple]] = {}

@@ -29,7 +29,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "postlayout"))
+sys.path.insert(0, str(ROOT))
 import pl  # noqa: E402
+from nicel.views import read_lef  # noqa: E402
 rs = pl.rs
 
 OUT = ROOT / "build" / "liberty"
@@ -298,13 +300,8 @@ def characterise(cells, corners, jobs, pex_dir=None):
 
 # ---------------------------------------------------------------- Liberty writer
 def lef_area(cell):
-    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", (ROOT / "cells" / cell / f"{cell}.lef").read_text())
-    return float(m.group(1)) * float(m.group(2))
-
-
-def lef_pins(cell):
-    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
-    return re.findall(r"^\s*PIN (\S+)", text, re.M)
+    w, h, _ = read_lef(cell)
+    return w * h
 
 
 def vals(tbl, s=1e12, nd=2):
