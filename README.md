@@ -29,6 +29,8 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
 | post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo | `make postlayout ef-vs-fccs mc` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
+| characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib` | NLDM Liberty from the extracted netlists; re-simulation check | `make liberty`, `make resim` |
+| datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
 | block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
 
 Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
@@ -36,7 +38,8 @@ Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
 symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_array`
 (abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
-`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`.
+`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
+`12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets).
 Every check has a damaged copy that it must catch. Inputs the project writes are in
 `tests/cases/`. A run ends with the time per stage.
 
@@ -55,6 +58,14 @@ Every check has a damaged copy that it must catch. Inputs the project writes are
 Every cell with devices carries its own ptap1, so no cell depends on a neighbouring tap.
 The filler has no devices: KLayout extracts no circuit from it, so it is checked by DRC
 (alone and in the abutment array), not by LVS.
+
+## Known limits
+
+- A latch's emitter-follower output cannot drive another latch's D input at VEE = -2.5 V
+  (D is at collector level); latches are clocked by buffers and drive buffers.
+- Matched devices are placed mirror-symmetric; common-centroid placement is not built yet.
+- Extraction is capacitance only (kpex RC stops on the npn emitter window layer); the
+  wire-resistance bound is in `extract/README.md`.
 
 ## Tools and versions
 
