@@ -25,15 +25,12 @@ begin
   cv = Nicel::Canvas.new(layout, top)
   placed.each { |p| top.insert(RBA::DCellInstArray.new(p.dev.cell.cell_index, p.trans)) }
   Nicel::Wire.frame(cv, tpl, width)
-  # nets that must sit on adjacent tracks: the same terminal of the two devices of a pair
-  nets = job["devices"].map { |d| [d["name"], d["nets"]] }.to_h
-  net_pairs = job["pairs"].flat_map do |a, b|
-    nets[a].keys.map { |t| [nets[a][t], nets[b][t]] }.reject { |x, y| x == y }
-  end.uniq { |x, y| [x, y].sort }
+  net_pairs = job["net_pairs"] # same terminal of a matched pair: adjacent tracks (nicel.synth)
   tracks = Nicel::Wire.route(cv, placed, tpl, r, job["ports"], net_pairs)
   layout.write($out)
   File.write($out + ".json", JSON.pretty_generate({
     "cell" => job["cell"], "width" => width, "height" => tpl["site"]["height"],
+    "placement" => job["placement"],
     "devices" => placed.map { |p| { "name" => p.dev.name, "type" => p.dev.type, "trans" => p.trans.to_s } },
     "tracks" => tracks }))
 rescue Nicel::BuildError => e

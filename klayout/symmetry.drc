@@ -3,7 +3,7 @@
 #
 #   klayout -b -r klayout/symmetry.drc -rd gds=X.gds -rd netlist=X.cdl -rd lvsdb=X.lvsdb \
 #           -rd report=X_symmetry.lyrdb [-rd cell=TOP] [-rd route_tol=0.42] [-rd shape_tol=0.05] [-rd grid=0.005]
-#           [-rd m1_width=0.16] [-rd m2_width=0.20] [-rd verbose=1  (prints every measured route length)]
+#           [-rd placement=plain] [-rd m1_width=0.16] [-rd m2_width=0.20] [-rd verbose=1  (prints every measured route length)]
 #
 # Input: the built GDS (only for the cell frame: prBoundary 189/0 gives W and the axis x = W/2),
 # the hand-written netlist (its `* match mirror: A B` / `* match centroid: A B ...` comment lines,
@@ -41,11 +41,11 @@
 #              area(branch Metal2) / m2_width (the length of an equivalent minimum-width wire;
 #              it includes the PCell's own terminal metal, the escape, via pads and the stub to
 #              the Via2 on the trunk). Two conditions, both must hold:
-#              (a) |len(A.t) - len(B.t)| <= route_tol + grid. route_tol default 0.42 um = one
+#              (a) |len(A.t) - len(B.t)| <= k * route_tol + grid (k = parts of a combined device, m). route_tol default 0.42 um = one
 #                  channel (Metal3) track pitch: the two nets of a differential pair run on
 #                  adjacent tracks, so their Metal2 stubs legitimately differ by one pitch;
 #                  nets two or more tracks apart are an asymmetry (unequal wire capacitance).
-#              (b) |(len(A.t) - len(B.t)) - (h(A.t) - h(B.t))| <= shape_tol (default 0.05 um),
+#              (b) |(len(A.t) - len(B.t)) - k * (h(A.t) - h(B.t))| <= shape_tol (default 0.05 um),
 #                  h = height of the branch's bbox. A vertical Metal2 stub adds exactly its
 #                  height to len, so (b) removes the legitimate track offset and compares
 #                  what is left: the branches' shapes. 0.05 um absorbs area rounding on the
@@ -108,6 +108,11 @@ cats = {}
 end
 
 cell_name, matches, cdl_devs = NicelSym.parse_netlist($netlist)
+# A cell built with `nicel build --placement plain` draws each centroid pair as a mirror pair:
+# it is then held to the mirror checks (the centroid check would rightly fail it).
+if $placement == "plain"
+  matches.each { |mt| mt.kind = "mirror" if mt.kind == "centroid" && mt.names.size == 2 }
+end
 top_name = $cell || cell_name || File.basename($gds, ".gds")
 rdb.top_cell_name = top_name
 rcell = rdb.create_cell(top_name)
@@ -219,6 +224,18 @@ else
           next unless tr.device.id == dev.id && tr.terminal_id == td.id
           h[td.name] = lvs.shapes_of_terminal(tr).map { |li, r| [li, r.dup] }.to_h
         end
+      end
+      # Parts folded in by device combination (m units in parallel): shapes_of_terminal gives
+      # the main part only. A part of the same abstract sits at trans * ref.trans, so its
+      # geometry is the main part's moved by trans * ref.trans * trans^-1.
+      main = h.transform_values { |per| per.transform_values(&:dup) }
+      dev.each_combined_abstract do |ref|
+        unless ref.device_abstract.cell_index == dev.device_abstract.cell_index
+          flag.call("input", "#{dev.expanded_name}: a combined part of another device abstract (#{ref.device_abstract.name}) is not read")
+          next
+        end
+        it = (dev.trans * ref.trans * dev.trans.inverted).to_itrans(dbu)
+        main.each { |tn, per| per.each { |li, r| h[tn][li] += r.transformed(it) } }
       end
       h
     end
@@ -357,11 +374,15 @@ else
         len_b = len.call(b1, b2)
         ha = (a1 + a2).bbox.height * dbu
         hb = (b1 + b2).bbox.height * dbu
+        # a device of k parallel parts has k branches, each with its own stub to the trunk
+        parts = 1
+        da.each_combined_abstract { parts += 1 }
         d_len = len_a - len_b
-        d_shape = d_len - (ha - hb)
+        d_shape = d_len - parts * (ha - hb)
         why = []
-        if d_len.abs > $route_tol + $grid + 1e-9
-          why << format("lengths differ by %.3f um > %.3f um (one channel track pitch)", d_len.abs, $route_tol)
+        if d_len.abs > parts * $route_tol + $grid + 1e-9
+          why << format("lengths differ by %.3f um > %.3f um (one channel track pitch per part, %d part%s)",
+                        d_len.abs, parts * $route_tol, parts, parts > 1 ? "s" : "")
         end
         if d_shape.abs > $shape_tol + 1e-9
           why << format("beyond their difference in height to the trunk (%.3f um) they differ by %.3f um > %.3f um " \

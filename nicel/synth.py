@@ -41,7 +41,50 @@ def frame_nets(tpl: dict) -> set[str]:
     return set(tpl["rails"]) | {tpl["bias"]["net"]}
 
 
-def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path) -> dict:
+PLACEMENTS = ("declared", "plain")  # plain: a `match centroid` pair is drawn as a mirror pair
+
+
+def multiplier(d: cdl.Device, c: cdl.Circuit) -> int:
+    v = d.params.get("m", "1")
+    if not v.isdigit() or int(v) < 1:
+        raise SynthError(f"{c.path}:{d.line}: {d.name}: m={v}: the multiplier must be a whole number >= 1")
+    return int(v)
+
+
+def unit_names(d: cdl.Device, m: int) -> list[str]:
+    """A device with m=k is drawn as k parallel units; the kit LVS combines them back (m)."""
+    return [d.name] if m == 1 else [f"{d.name}.u{i}" for i in range(1, m + 1)]
+
+
+def placement_pairs(c: cdl.Circuit, units: dict[str, list[str]], placement: str) -> list[list[str]]:
+    """Pairs of units to mirror about the cell axis, innermost first.
+
+    mirror A B: unit i of A faces unit i of B (A left, B right).
+    centroid A B (m even): each device's units are mirrored onto each other, so both centroids
+    lie on the axis; A and B alternate outward (A B B A ...). With placement=plain the same
+    pair is drawn as a mirror pair instead: the reference a common-centroid layout beats."""
+    pairs = []
+    for kind, names, line in c.matches:
+        where = f"{c.path}:{line}"
+        if kind == "centroid" and len(names) != 2:
+            raise SynthError(f"{where}: match centroid: Nicel places centroid pairs (two devices), got {len(names)}")
+        a, b = (units[n] for n in names)
+        if len(a) != len(b):
+            raise SynthError(f"{where}: match {kind} {' '.join(names)}: the devices have different m ({len(a)} vs {len(b)})")
+        if kind == "mirror" or placement == "plain":
+            pairs += [[x, y] for x, y in zip(a, b)]
+            continue
+        if len(a) % 2:
+            raise SynthError(f"{where}: match centroid {' '.join(names)}: needs an even m on both devices "
+                             f"(units are mirrored onto each other), got m={len(a)}")
+        halves = [[a[i], a[i + 1]] for i in range(0, len(a), 2)], [[b[i], b[i + 1]] for i in range(0, len(b), 2)]
+        for i in range(len(halves[0])):
+            order = (0, 1) if i % 2 == 0 else (1, 0)
+            pairs += [halves[k][i] for k in order]
+    return pairs
+
+
+def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path, placement: str = "declared") -> dict:
     at = f"{c.path}:{c.line}"
     frame = frame_nets(tpl)
     tracks = tpl["channel"]["fixed_tracks"]
@@ -52,11 +95,15 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path) -> dict:
                              f"(not a rail, not the bias line, no fixed track)")
         if p not in frame and p not in used:
             raise SynthError(f"{at}: port {p} is connected to no device")
-    pairs = []
-    for kind, names, line in c.matches:
-        if kind != "mirror":
-            raise SynthError(f"{c.path}:{line}: match {kind}: only mirror pairs are placed so far")
-        pairs.append(names)
+    units = {d.name: unit_names(d, multiplier(d, c)) for d in c.devices}
+    # the two nets on the same terminal of a matched pair run on adjacent channel tracks
+    nets = {d.name: d.nets for d in c.devices}
+    net_pairs = []
+    for _, (a, b, *_), _ in c.matches:
+        for t in nets[a]:
+            x, y = nets[a][t], nets[b][t]
+            if x != y and sorted((x, y)) not in [sorted(p) for p in net_pairs]:
+                net_pairs.append([x, y])
     return {
         "cell": c.name,
         "netlist": c.path,
@@ -64,16 +111,20 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path) -> dict:
         "rules": rules,
         "rules_file": str(rules_file),
         "template": tpl,
-        "pairs": pairs,
-        "devices": [{"name": d.name, "type": d.type, "nets": d.nets, "params": d.params,
-                     "where": f"{c.path}:{d.line}"} for d in c.devices],
+        "placement": placement,
+        "pairs": placement_pairs(c, units, placement),
+        "net_pairs": net_pairs,
+        "devices": [{"name": u, "type": d.type, "nets": d.nets,
+                     "params": {k: v for k, v in d.params.items() if k != "m"},
+                     "where": f"{c.path}:{d.line}"} for d in c.devices for u in units[d.name]],
     }
 
 
-def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path = TEMPLATE) -> Path:
+def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path = TEMPLATE,
+          placement: str = "declared") -> Path:
     """Build one cell; returns the GDS path. Raises SynthError / CdlError with file:line."""
     c = cdl.parse(netlist)
-    job = make_job(c, load_template(template), load_rule_values(rules_file), rules_file)
+    job = make_job(c, load_template(template), load_rule_values(rules_file), rules_file, placement)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{c.name}.gds"
     tmp = out_dir / f".{c.name}.tmp.gds"
@@ -107,6 +158,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--rules", type=Path, default=RULES)
     ap.add_argument("--template", type=Path, default=TEMPLATE)
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--placement", choices=PLACEMENTS, default="declared",
+                    help="plain: draw `match centroid` pairs as mirror pairs (for comparison)")
     a = ap.parse_args(argv)
     nets = a.netlists or all_netlists()
     failed = 0
@@ -114,7 +167,7 @@ def main(argv: list[str]) -> int:
     def one(n: Path):
         t = time.time()
         try:
-            g = build(n, a.out / n.stem, a.rules, a.template)
+            g = build(n, a.out / n.stem, a.rules, a.template, a.placement)
             return True, f"built {g.relative_to(Path.cwd()) if g.is_relative_to(Path.cwd()) else g} ({time.time() - t:.1f} s)"
         except (SynthError, cdl.CdlError) as e:
             return False, f"nicel: error: {e}"

@@ -2,7 +2,8 @@
 
     python3 -m verify.symmetry build/cells/a/a.gds[:a.cdl] ... [-j N] [--out build/symmetry]
 
-(the CDL defaults to the GDS path with .cdl; the top cell to the GDS file stem). For a netlist
+(--placement plain: cells built with `nicel build --placement plain`, centroid pairs checked
+as mirror pairs; the CDL defaults to the GDS path with .cdl; the top cell to the GDS file stem). For a netlist
 with `* match ...` lines the kit LVS is run first (its .lvsdb cross-reference is how the deck
 finds the matched devices); a netlist without any has nothing to check and no LVS is run.
 Prints `SYMMETRY <cell>: <n> violations (<t> s)` per file, then one line per violation, and
@@ -146,6 +147,8 @@ def main(argv=None) -> int:
     ap.add_argument("gds", nargs="+", help="X.gds or X.gds:X.cdl")
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
     ap.add_argument("--out", default=str(REPO / "build" / "symmetry"), help="run dirs: OUT/<cell>/")
+    ap.add_argument("--placement", choices=("declared", "plain"), default="declared",
+                    help="plain: the cells were built with `nicel build --placement plain`")
     a = ap.parse_args(argv)
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
@@ -166,7 +169,8 @@ def main(argv=None) -> int:
         if not g.exists() or not c.exists():
             return SymmetryResult(violations=1, by_check={"<missing input>": 1}, report=None,
                                   messages=[f"missing input: {g if not g.exists() else c}"], cell=g.stem)
-        return run_symmetry(g, c, pathlib.Path(a.out) / tag, topcell=g.stem)
+        return run_symmetry(g, c, pathlib.Path(a.out) / tag, topcell=g.stem,
+                            extra={"placement": a.placement} if a.placement != "declared" else None)
 
     bad = 0
     for r in parallel(one, jobs, a.jobs):
