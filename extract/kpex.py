@@ -223,6 +223,25 @@ def cdl_of(cell: str) -> Path:
     return ROOT / "cells" / cell / f"{cell}.cdl"
 
 
+def units_cdl(cdl: Path, out_dir: Path) -> Path:
+    """The CDL kpex's LVS compares against: a device with m=k as k units. kpex's bundled copy
+    of the LVS deck does not combine parallel devices (the kit's deck does, and matches m=k)."""
+    text = cdl.read_text()
+    if not re.search(r"(?im)^[QRM]\S*\s.*\sm=(\d+)", text):
+        return cdl
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"([QRM]\S*)(\s.*?)\s+m=(\d+)(.*)$", line, re.I)
+        if m and int(m.group(3)) > 1:
+            out += [f"{m.group(1)}_u{i}{m.group(2)}{m.group(4)}" for i in range(1, int(m.group(3)) + 1)]
+        else:
+            out.append(line)
+    dst = out_dir / f"{cdl.stem}.units.cdl"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
 def run_kpex(gds: Path, cell: str, cdl: Path, out_dir: Path, mode: str = "CC",
              extra: list[str] | None = None) -> tuple[Path, float, str]:
     """One kpex 2.5D run: (raw netlist, seconds, log tail). Raises on failure."""
@@ -233,7 +252,7 @@ def run_kpex(gds: Path, cell: str, cdl: Path, out_dir: Path, mode: str = "CC",
     cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", cell,
            "--2.5D", "--mode", mode, "--out-dir", str(run)]
     if cdl.exists():
-        cmd += ["--schematic", str(cdl)]   # kpex's LVS then compares, see "Netlists match"
+        cmd += ["--schematic", str(units_cdl(cdl, out_dir))]   # kpex's LVS then compares, see "Netlists match"
     cmd += extra or []
     t0 = time.time()
     env = dict(os.environ, COLUMNS="200")
@@ -250,9 +269,10 @@ def run_kpex(gds: Path, cell: str, cdl: Path, out_dir: Path, mode: str = "CC",
     return raws[0], dt, lvs
 
 
-def extract_one(cell: str, gds: Path) -> dict:
-    d = OUT / cell
-    cdl = cdl_of(cell)
+def extract_one(cell: str, gds: Path, cdl: Path | None = None, d: Path | None = None) -> dict:
+    """kpex + post + check of one built cell into d (default build/extract/<cell>)."""
+    d = d or OUT / cell
+    cdl = cdl or cdl_of(cell)
     raw, dt, lvs = run_kpex(gds, cell, cdl, d)
     res = {"cell": cell, "seconds": round(dt, 1), "lvs": lvs, "raw": str(raw)}
     if cdl.exists():

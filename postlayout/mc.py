@@ -100,10 +100,10 @@ def lib_text(cell, dut_text=None, pex_dir=None):
     return "\n\n".join(parts)
 
 
-def offset_worker(cell, n, seed, mode, tag, pex_dir=None):
+def offset_worker(cell, n, seed, mode, tag, pex_dir=None, dut_text=None):
     """n samples: DC sweep of D (transparent latch, D-DN from -300 to +300 mV in 2 mV steps):
     offset = D-DN at Q = QN (linear interpolation); swing = Q-QN at the two ends."""
-    deck = "\n".join([f"* MC offset {cell} {mode}", header(mode, seed=seed), lib_text(cell, None, pex_dir),
+    deck = "\n".join([f"* MC offset {cell} {mode}", header(mode, seed=seed), lib_text(cell, dut_text, pex_dir),
                       "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
                       f"Vck ck 0 {pl.EF_HI}\nVckn ckn 0 {pl.EF_LO}",
                       f"Vd d 0 {CM_D}\nBdn dn 0 V={2 * CM_D}-v(d)",
@@ -290,8 +290,10 @@ def cmd_report(a):
           "agauss(0, 1, 1). Used for every figure above. Matched pairs shift together, so the "
           "offset is hardly affected; absolute values (swing, tail current) are.", "",
           "## Placement: plain vs common-centroid", "",
-          "Reported: plain placement (what the synthesiser draws: each matched pair mirror-symmetric "
-          "about the cell axis, one device each side). Common-centroid cannot be placed yet. "
+          "Reported above: the library latches, whose matched pairs are single devices mirrored "
+          "about the cell axis (one device cannot be split about a common centroid). The plain vs "
+          "common-centroid comparison is made on study latches with two-unit pairs, both layouts "
+          "built by the synthesiser from one netlist: reports/matching.md (`make mc` writes both). "
           "Position-dependent terms in the kit's statistical models (searched for x/y position, "
           "distance, gradient, LOD sa/sb/sd, well-proximity sca/scb/scc parameters on non-comment lines):", ""]
     for f, h in hbt_position_terms().items():
@@ -299,13 +301,10 @@ def cmd_report(a):
     L += ["", "The mismatch draws are per instance and independent of position (HBT area factor "
           "agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in "
           "W*L). So in simulation plain and common-centroid placements differ only through the "
-          "extracted parasitics: unequal wiring capacitance (and, not extracted here, wire "
-          "resistance) on the two halves of a pair. With the C-only kpex netlist that is a dynamic "
-          "skew only: capacitance does not enter the DC offset, so the nominal offset above is the "
-          "circuit's own, and wire resistance (bounded in extract/README.md, not in these netlists) "
-          "is what a placement change could add at DC. Process gradients, which common-centroid "
-          "cancels, are not modelled by the kit, so a common-centroid variant would show no change "
-          "in these sigmas.",
+          "extracted parasitics (wiring capacitance, which does not enter a DC offset; wire "
+          "resistance is bounded in extract/README.md) and through a gradient, which the kit does "
+          "not model: reports/matching.md applies a stated linear temperature gradient by device "
+          "position.",
           "", f"Run time: {el:.0f} s wall with -j {a.j} (offset runs {t_off:.0f} s)."]
     (pl.ROOT / "reports" / "mc.md").write_text("\n".join(L) + "\n")
     print("\n".join(L))

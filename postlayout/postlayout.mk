@@ -2,6 +2,7 @@
 #   make postlayout   logic vs Verilog, swing, tail, power, delay, max toggle -> reports/postlayout.md
 #   make ef-vs-fccs   delay vs load, slope, power, equal-delay power           -> reports/ef_vs_fccs.md
 #   make mc           >= 500 Monte Carlo samples per latch (offset, swing)     -> reports/mc.md
+#                     plain vs common-centroid study latches, gradient      -> reports/matching.md
 # All three run on the netlists of `make extract` (build/extract), made first if missing.
 PL_JOBS ?= $(shell nproc)
 PL_PEX := $(foreach c,nicel__bias_1 nicel__buf_ef_1 nicel__buf_fccs_1 nicel__dlat_ef_1 nicel__dlat_fccs_1,build/extract/$(c)/$(c).pex.sp)
@@ -18,5 +19,6 @@ postlayout: pl-extract
 ef-vs-fccs: pl-extract
 	python3 postlayout/pl.py efvsfccs -j $(PL_JOBS)
 
-mc: pl-extract
+mc: pl-extract $(VENV)/.ok
 	python3 postlayout/mc.py report -n $(MC_N) -j $(PL_JOBS)
+	$(PYTHON) postlayout/matching.py report -n $(MC_N) -j $(PL_JOBS)

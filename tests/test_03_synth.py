@@ -23,6 +23,8 @@ def build(netlist, out, *extra):
     ("pin_not_in_template.cdl", ":4:", "port ZZ has no place in template"),
     ("missing_node.cdl", ":7:", "needs 3 nodes"),
     ("missing_param.cdl", ":7:", "needs parameter l="),
+    ("bad_multiplier.cdl", ":5:", "m=1.5: the multiplier must be a whole number"),
+    ("centroid_odd_m.cdl", ":2:", "needs an even m on both devices"),
 ])
 def test_bad_netlist_is_one_clear_error(tmp_path, case, where, words):
     p = build(CASES / "bad" / case, tmp_path)

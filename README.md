@@ -20,14 +20,14 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 |---|---|---|---|
 | rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml` | every rule value the synthesiser uses, read from the kit deck | `make rules/sg13g2.yaml` |
 | template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges, supply, swing | |
-| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` marks matched devices | |
-| place | `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis | |
+| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` / `* match centroid: A B` mark matched devices; `m=k` draws k parallel units | |
+| place | `nicel/synth.py` (units, pair order), `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis; centroid pairs B A \| A B (`--placement plain`: A A \| B B) | `python3 -m nicel build X.cdl [--placement plain]` |
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
 | driver | `nicel/synth.py` | checks input (file:line errors), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
 | verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
-| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo | `make postlayout ef-vs-fccs mc` |
+| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
 | characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib` | NLDM Liberty from the extracted netlists; re-simulation check | `make liberty`, `make resim` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
@@ -39,7 +39,8 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 (abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
 `10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
-`12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets).
+`12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets), `13_matching`
+(plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient).
 Every check has a damaged copy that it must catch. Inputs the project writes are in
 `tests/cases/`. A run ends with the time per stage.
 
@@ -63,7 +64,9 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
 
 - A latch's emitter-follower output cannot drive another latch's D input at VEE = -2.5 V
   (D is at collector level); latches are clocked by buffers and drive buffers.
-- Matched devices are placed mirror-symmetric; common-centroid placement is not built yet.
+- Common-centroid placement needs pairs of even m (units mirrored onto each other, one row);
+  the library latches use single-device pairs, mirror-placed. The comparison is made on
+  study latches with two-unit pairs (`reports/matching.md`).
 - Extraction is capacitance only (kpex RC stops on the npn emitter window layer); the
   wire-resistance bound is in `extract/README.md`.
 

@@ -28,7 +28,10 @@ The default `--pdk` is sky130A, so `--pdk` is required. `--schematic` is optiona
 kpex (it makes a dummy schematic otherwise, and its LVS then says "Netlists don't match"
 to no consequence); with the hand CDL kpex's own LVS compares, and `kpex.py` reports "LVS
 match" from its log as a second opinion next to the kit LVS (kpex runs its bundled copy of
-the LVS deck, not the kit's). Raw output:
+the LVS deck, not the kit's). That copy does not combine parallel devices, so for a CDL with
+`m=k` devices (the matching-study latches) kpex is given a copy with each such device written
+as k units (`X.units.cdl` in the output folder; the kit LVS matches the original m=k). kpex
+keeps the units apart in its netlist, which is what the position gradient needs. Raw output:
 `build/extract/X/kpex/X__X/X_k25d_pex_netlist.spice`; log `build/extract/X/kpex.log`.
 
 Run times on this machine (kpex alone, one cell at a time / all 4 in parallel):

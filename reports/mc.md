@@ -28,7 +28,7 @@ rppd w=0.5u l=2u, typ, 400 samples each: nominal 1155.8 ohm; kit res_typ_mismatc
 
 ## Placement: plain vs common-centroid
 
-Reported: plain placement (what the synthesiser draws: each matched pair mirror-symmetric about the cell axis, one device each side). Common-centroid cannot be placed yet. Position-dependent terms in the kit's statistical models (searched for x/y position, distance, gradient, LOD sa/sb/sd, well-proximity sca/scb/scc parameters on non-comment lines):
+Reported above: the library latches, whose matched pairs are single devices mirrored about the cell axis (one device cannot be split about a common centroid). The plain vs common-centroid comparison is made on study latches with two-unit pairs, both layouts built by the synthesiser from one netlist: reports/matching.md (`make mc` writes both). Position-dependent terms in the kit's statistical models (searched for x/y position, distance, gradient, LOD sa/sb/sd, well-proximity sca/scb/scc parameters on non-comment lines):
 
 - sg13g2_hbt_mod_mismatch.lib: none
 - sg13g2_hbt_mod.lib: none
@@ -39,6 +39,6 @@ Reported: plain placement (what the synthesiser draws: each matched pair mirror-
 - sg13g2_moslv_mismatch.lib: none
 - sg13g2_moslv_mod.lib: none
 
-The mismatch draws are per instance and independent of position (HBT area factor agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in W*L). So in simulation plain and common-centroid placements differ only through the extracted parasitics: unequal wiring capacitance (and, not extracted here, wire resistance) on the two halves of a pair. With the C-only kpex netlist that is a dynamic skew only: capacitance does not enter the DC offset, so the nominal offset above is the circuit's own, and wire resistance (bounded in extract/README.md, not in these netlists) is what a placement change could add at DC. Process gradients, which common-centroid cancels, are not modelled by the kit, so a common-centroid variant would show no change in these sigmas.
+The mismatch draws are per instance and independent of position (HBT area factor agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in W*L). So in simulation plain and common-centroid placements differ only through the extracted parasitics (wiring capacitance, which does not enter a DC offset; wire resistance is bounded in extract/README.md) and through a gradient, which the kit does not model: reports/matching.md applies a stated linear temperature gradient by device position.
 
-Run time: 107 s wall with -j 8 (offset runs 99 s).
+Run time: 137 s wall with -j 8 (offset runs 128 s).
