@@ -55,7 +55,7 @@ def checks(builds):
         for as_ in ("declared", "plain"):
             extra = {"placement": "plain"} if as_ == "plain" else None
             jobs[("sym", cell, p, as_)] = lambda b=b, run=run, as_=as_, extra=extra: run_symmetry(
-                b["gds"], b["cdl"], run / f"sym_{as_}", topcell=cell, extra=extra)
+                b["gds"], b["cdl"], run / f"sym_{as_}", topcell=b["cell"], extra=extra)
     with cf.ThreadPoolExecutor(8) as ex:
         fs = {k: ex.submit(f) for k, f in jobs.items()}
         return {k: f.result() for k, f in fs.items()}
