@@ -46,3 +46,12 @@ of b|a, so every ordered pair meets in both orientations. Rows alternate R0 / MX
 shared by rows 0-1, VEE by rows 1-2, ...). JSON: per row y0/y1, flipped, bias_y0/1, cells
 (x0, x1, mirrored) and abutments (x, left, right, mirrored flags). Same-named sub-cells
 from different GDS are kept apart (`RenameCell` on read, e.g. `ptap1`, `ptap1$1`).
+
+## Symmetry deck and multi-unit devices
+`python3 -m verify.symmetry X.gds[:X.cdl] [--placement plain]` (klayout/symmetry.drc). A
+netlist device with `m=k` is drawn as k parallel units; the kit LVS combines them into one
+device with m=k, and `shapes_of_terminal` then returns the first part only. The deck adds
+every combined part (same device abstract, at `trans * ref.trans`), so the centroid check
+sees all units, and the route check allows one track pitch per part. `--placement plain`
+checks a cell built with `nicel build --placement plain`: its `match centroid` pairs are
+held to the mirror checks instead (tests/test_13_matching.py runs both ways round).
