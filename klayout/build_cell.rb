@@ -30,7 +30,6 @@ begin
   layout.write($out)
   File.write($out + ".json", JSON.pretty_generate({
     "cell" => job["cell"], "width" => width, "height" => tpl["site"]["height"],
-    "placement" => job["placement"],
     "devices" => placed.map { |p| { "name" => p.dev.name, "type" => p.dev.type, "trans" => p.trans.to_s } },
     "tracks" => tracks }))
 rescue Nicel::BuildError => e

@@ -98,12 +98,12 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path, placement
     units = {d.name: unit_names(d, multiplier(d, c)) for d in c.devices}
     # the two nets on the same terminal of a matched pair run on adjacent channel tracks
     nets = {d.name: d.nets for d in c.devices}
-    net_pairs = []
+    net_pairs = {}                       # frozenset -> [x, y], first seen order kept
     for _, (a, b, *_), _ in c.matches:
         for t in nets[a]:
             x, y = nets[a][t], nets[b][t]
-            if x != y and sorted((x, y)) not in [sorted(p) for p in net_pairs]:
-                net_pairs.append([x, y])
+            if x != y:
+                net_pairs.setdefault(frozenset((x, y)), [x, y])
     return {
         "cell": c.name,
         "netlist": c.path,
@@ -111,9 +111,8 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path, placement
         "rules": rules,
         "rules_file": str(rules_file),
         "template": tpl,
-        "placement": placement,
         "pairs": placement_pairs(c, units, placement),
-        "net_pairs": net_pairs,
+        "net_pairs": list(net_pairs.values()),
         "devices": [{"name": u, "type": d.type, "nets": d.nets,
                      "params": {k: v for k, v in d.params.items() if k != "m"},
                      "where": f"{c.path}:{d.line}"} for d in c.devices for u in units[d.name]],

@@ -44,14 +44,10 @@ GRADIENT = 0.01            # K/um (10 K/mm): a hot neighbour (e.g. an output dri
 DT_PARAM = {"npn13G2": "dtemp", "rppd": "trise", "rsil": "trise", "sg13_lv_nmos": "trise"}
 
 
-def cell_dir(out: Path, placement: str, cell: str) -> Path:
-    return out / placement / cell
-
-
 def build_one(cdl: Path, placement: str, out: Path = OUT) -> dict:
     """Build, extract with kpex and locate the devices of one study latch in one placement."""
     cell = cdl.stem
-    d = cell_dir(out, placement, cell)
+    d = out / placement / cell
     gds = synth.build(cdl, d, placement=PLACEMENTS[placement])
     res = kpex.extract_one(cell, gds, cdl, d / "pex")
     if res.get("errors") or res["lvs"] != "LVS match":
@@ -87,26 +83,28 @@ def graded(b: dict, gradient: float, only: set[str] | None = None) -> str:
     pos = json.loads(Path(b["positions"]).read_text())
     name, ports, body = pl.read_subckt(Path(b["pex"]).read_text())
     axis = b["width"] / 2
-    out = []
+
+    def cdl_name(tok):
+        """X$7 -> $7 in the LVS database -> its schematic unit 1_U2 -> CDL device Q1."""
+        p = pos.get(tok[0][1:])
+        if not p or not p["schematic"]:
+            raise RuntimeError(f"{b['pex']}: device {tok[0]} has no position or schematic device in {b['positions']}")
+        return CDL_PREFIX[p["class"]] + p["schematic"].upper(), p["x"]
+
     # Devices in schematic order (Q1_U1, Q1_U2, ...), capacitors after: ngspice hands out the
     # mismatch draws in instance order, so the k-th draw of a seed goes to the same schematic
     # unit in both placements (paired samples), whatever order kpex extracted them in.
-    def order(tok):
-        p = pos.get(tok[0][1:])
-        return (0, CDL_PREFIX.get(p["class"], "?") + p["schematic"].upper()) if p and p["schematic"] else (1, "")
-    body = sorted(body, key=order)
-    for tok in body:
+    devs = sorted((cdl_name(t) + (t,) for t in body if t[0][0] in "Xx"), key=lambda d: d[0])
+    out = []
+    for unit, x, tok in devs:
         tok = list(tok)
         model = next((t for t in tok[1:] if t in DT_PARAM), None)
         if model:
-            key = tok[0][1:]                       # X$7 -> $7 (the LVS database's device name)
-            if key not in pos or not pos[key]["schematic"]:
-                raise RuntimeError(f"{b['pex']}: device {tok[0]} has no position or schematic device in {b['positions']}")
-            sch = CDL_PREFIX[model] + pos[key]["schematic"].upper().split("_U")[0]   # Q1_U2 -> unit of Q1
+            sch = unit.split("_U")[0]                # Q1_U2 -> Q1
             if only is None or sch in only:
-                tok.append(f"{DT_PARAM[model]}={gradient * (pos[key]['x'] - axis):.5g}")
+                tok.append(f"{DT_PARAM[model]}={gradient * (x - axis):.5g}")
         out.append(tok)
-    return pl.write_subckt(name, ports, out)
+    return pl.write_subckt(name, ports, out + [t for t in body if t[0][0] not in "Xx"])
 
 
 def nominal_offset(b: dict, gradient: float, tag: str, pex_dir=None, only=None) -> float:

@@ -11,6 +11,9 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from nicel import cdl, synth  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "extract"))
+import kpex  # noqa: E402
+
 BUILD = ROOT / "build" / "test"
 
 
@@ -29,6 +32,14 @@ def built_cells() -> dict[str, Path]:
     with ThreadPoolExecutor(os.cpu_count()) as ex:
         gds = list(ex.map(lambda n: synth.build(n, BUILD / "cells" / n.stem), nets))
     return {n.stem: g for n, g in zip(nets, gds)}
+
+
+def build_and_extract(cell: str, out: Path) -> dict:
+    """A library cell built afresh from its CDL into out/cells/<cell>, extracted with kpex
+    (post-processed and checked) into out/extract/<cell>: kpex.extract_one's result."""
+    kpex.ensure_venv()
+    gds = synth.build(kpex.cdl_of(cell), out / "cells" / cell)
+    return kpex.extract_one(cell, gds, None, out / "extract" / cell)
 
 
 # Time per stage (test module, numbered bottom-up), printed at the end of every run.

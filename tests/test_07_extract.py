@@ -5,11 +5,11 @@ differential step); a damaged netlist is caught by the check."""
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
-from nicel import synth
+from conftest import BUILD, ROOT, build_and_extract
 
 sys.path.insert(0, str(ROOT / "extract"))
 import kpex  # noqa: E402
@@ -21,16 +21,10 @@ OUT = BUILD / "extract"
 @pytest.fixture(scope="module")
 def extracted():
     """{cell: (pex netlist, hand CDL, notes)}: build, kpex, post, for both cells in parallel."""
-    kpex.ensure_venv()
-
     def one(cell):
-        cdl = kpex.cdl_of(cell)
-        gds = synth.build(cdl, OUT / "cells" / cell)
-        raw, secs, lvs = kpex.run_kpex(gds, cell, cdl, OUT / cell)
-        pex = OUT / cell / f"{cell}.pex.sp"
-        notes = kpex.post(raw, cdl, pex, cell)
-        print(f"kpex {cell}: {secs:.1f} s, {lvs}; {notes}")
-        return cell, (pex, cdl, notes)
+        r = build_and_extract(cell, OUT)
+        print(f"kpex {cell}: {r['seconds']:.1f} s, {r['lvs']}; {r['notes']}")
+        return cell, (Path(r["pex"]), kpex.cdl_of(cell), r["notes"])
 
     with ThreadPoolExecutor(len(CELLS)) as ex:
         return dict(ex.map(one, CELLS))
@@ -79,7 +73,7 @@ def test_damaged_netlist_caught(extracted, tmp_path):
 
 def test_post_rejects_unknown_parameter(extracted, tmp_path):
     cell = "nicel__bias_1"
-    raw = next((OUT / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
+    raw = next((OUT / "extract" / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
     bad = tmp_path / "raw.spice"
     bad.write_text(raw.read_text().replace(" npn13G2 ", " npn13G2 foo=1 ", 1))
     with pytest.raises(ValueError, match="foo"):

@@ -11,8 +11,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
-from nicel import synth
+from conftest import BUILD, ROOT, build_and_extract
 
 sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -30,13 +29,8 @@ MC_J = 4
 @pytest.fixture(scope="module")
 def pex_dir():
     """Every cell the benches use, built and extracted afresh from its CDL (in parallel)."""
-    kpex.ensure_venv()
-
     def one(cell):
-        cdl = kpex.cdl_of(cell)
-        gds = synth.build(cdl, OUT / "cells" / cell)
-        raw, _, _ = kpex.run_kpex(gds, cell, cdl, OUT / "extract" / cell)
-        kpex.post(raw, cdl, OUT / "extract" / cell / f"{cell}.pex.sp", cell)
+        assert not build_and_extract(cell, OUT)["errors"]
     with cf.ThreadPoolExecutor(len(CELLS)) as ex:
         list(ex.map(one, CELLS))
     return OUT / "extract"

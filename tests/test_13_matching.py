@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, build_and_extract
 from verify.drc import run_drc
 from verify.lvs import run_lvs
 from verify.symmetry import run_symmetry
@@ -36,11 +36,7 @@ def builds():
 @pytest.fixture(scope="module")
 def bias_pex_dir():
     """The extracted bias cell the offset bench instantiates, made afresh for this module."""
-    from nicel import synth
-    cdl = kpex.cdl_of("nicel__bias_1")
-    gds = synth.build(cdl, OUT / "bias")
-    res = kpex.extract_one("nicel__bias_1", gds, cdl, OUT / "extract" / "nicel__bias_1")
-    assert not res["errors"], res
+    assert not build_and_extract("nicel__bias_1", OUT)["errors"]
     return OUT / "extract"
 
 
