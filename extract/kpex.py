@@ -23,6 +23,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -44,15 +45,20 @@ DEVICE_NODES = {"npn13G2": 4, "rppd": 3, "rsil": 3, "rhigh": 3, "ptap1": 2, "nta
 
 
 # ------------------------------------------------------------------ netlist reading
+_VENV_LOCK = threading.Lock()
+
+
 def ensure_venv() -> None:
-    """The kpex venv, made through extract.mk's own target when missing (~30 s)."""
-    if not KPEX.exists():
-        mk = ROOT / "extract" / "extract.mk"
-        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
-                   if l.startswith("KPEX_VERSION"))
-        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
-    if not KPEX.exists():
-        raise RuntimeError(f"kpex venv not made: {KPEX} missing")
+    """The kpex venv, made through extract.mk's own target when missing (~30 s). Safe to call
+    from several threads at once: one makes it, the others wait (two makes would clash)."""
+    with _VENV_LOCK:
+        if not KPEX.exists():
+            mk = ROOT / "extract" / "extract.mk"
+            ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
+                       if l.startswith("KPEX_VERSION"))
+            subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
+        if not KPEX.exists():
+            raise RuntimeError(f"kpex venv not made: {KPEX} missing")
 
 
 def logical_lines(text: str) -> list[str]:
