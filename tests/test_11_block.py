@@ -1,5 +1,5 @@
 """Block flow (issue 6): the nicel_block routes clean, its merged GDS passes the kit DRC and
-LVS against the OpenROAD netlist, STA meets timing once the Liberty exists, and a DEF with
+LVS against the OpenROAD netlist, STA meets timing with the committed Liberty, and a DEF with
 one routed wire removed fails LVS. One run of block/run.py --damage (~1 min on 8 cores)."""
 import pathlib
 import subprocess
@@ -50,7 +50,7 @@ def test_removed_wire_fails_lvs(block):
     assert block["lvs_damaged"] == "MISMATCH"
 
 
-def test_sta_met_when_liberty_exists(block):
-    if not list(ROOT.glob("lib/nicel_typ_*.lib")):
-        pytest.skip("no lib/nicel_typ_*.lib yet: STA pending")
+def test_sta_met(block):
+    # The Liberty is committed: without it STA cannot run, and that is a failure, not a skip.
+    assert list(ROOT.glob("lib/nicel_typ_*.lib")), "no lib/nicel_typ_*.lib: STA cannot run"
     assert block["sta"] == "met", block.get("sta")
