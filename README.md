@@ -32,6 +32,8 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib` | NLDM Liberty from the extracted netlists; re-simulation check | `make liberty`, `make resim` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
 | block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
+| targets | `targets.yaml`, `nicel/targets.py` | every stated figure: target, source file, named extractor; the value is read at run time; missing source = not measured = not met; printed at the end of every CI run (`build/ci_time.txt` holds the run's time and cores); `make resim-report` writes the re-simulation figures | `make targets` |
+| release | `nicel/release.py`, `VERSION` | refuses, naming the rows, while a figure is not met; else `make`, `make test`, then `build/release/nicel-<version>.tar.gz` (LEF, Verilog, datasheets, CDL, Liberty, rule table, README with supply and pin levels) | `make release` |
 
 Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
 `02_verify` (the checkers on small drawn cases), `03_synth` (bad input, arrangement,
@@ -40,7 +42,9 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
 `10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
 `12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets), `13_matching`
-(plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient).
+(plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
+`15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive).
+No test skips: a test that cannot run fails, and a figure not met is a row of `make targets`.
 Every check has a damaged copy that it must catch. Inputs the project writes are in
 `tests/cases/`. A run ends with the time per stage.
 
