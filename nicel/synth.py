@@ -15,11 +15,12 @@ from pathlib import Path
 
 import yaml
 
-from . import cdl
+from . import cdl, devrules
 from .kit import run_klayout
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "sg13g2.yaml"
+DEVICE_TABLE = ROOT / "rules" / "devices.yaml"   # parameter limits from the kit's PCells
 TEMPLATE = ROOT / "template" / "ecl_row.yaml"
 BUILD_MACRO = "klayout/build_cell.rb"
 
@@ -39,6 +40,22 @@ def load_rule_values(path: Path = RULES) -> dict[str, float]:
 
 def frame_nets(tpl: dict) -> set[str]:
     return set(tpl["rails"]) | {tpl["bias"]["net"]}
+
+
+def check_params(c: cdl.Circuit, table: dict) -> None:
+    """Every device parameter against the kit's limits (rules/devices.yaml), before anything
+    is drawn: a value the PCell would clamp, snap or ignore is an error, never a substitution."""
+    for d in c.devices:
+        where = f"{c.path}:{d.line}"
+        try:
+            devrules.check_device(d.type, d.name, d.params, table, where)
+        except devrules.DeviceRuleError as e:
+            raise SynthError(str(e)) from None
+        if d.type == "sg13_lv_nmos" and d.params.get("ng", "1") != "1":
+            lim = table[d.type]["params"]["ng"]["max"]
+            raise SynthError(f"{where}: {d.name} ({d.type}): ng={d.params['ng']}: Nicel lays out single-finger "
+                             f"nmos only (klayout/nicel/devices.rb), kit limit max {lim['value']} "
+                             f"({lim['source']}: {lim['key']})")
 
 
 PLACEMENTS = ("declared", "plain")  # plain: a `match centroid` pair is drawn as a mirror pair
@@ -120,9 +137,14 @@ def make_job(c: cdl.Circuit, tpl: dict, rules: dict, rules_file: Path, placement
 
 
 def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path = TEMPLATE,
-          placement: str = "declared") -> Path:
+          placement: str = "declared", device_table: Path = DEVICE_TABLE) -> Path:
     """Build one cell; returns the GDS path. Raises SynthError / CdlError with file:line."""
     c = cdl.parse(netlist)
+    try:
+        table = devrules.load(device_table)
+    except devrules.DeviceRuleError as e:
+        raise SynthError(str(e)) from None
+    check_params(c, table)
     job = make_job(c, load_template(template), load_rule_values(rules_file), rules_file, placement)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{c.name}.gds"

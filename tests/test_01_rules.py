@@ -119,6 +119,97 @@ def test_mn_vn_key_mapping():
         == ["M1_b", "Mn_b", "Mn_a", "V1_c1", "Vn_c1", "Vn_a", "Cnt_a"]
 
 
+
+# ---- device parameter limits (rules/devices.yaml) from the kit's PCell code and tech file ----
+
+from nicel import devrules as D  # noqa: E402
+
+DEVICES = REPO / "rules" / "devices.yaml"
+
+
+def _kit_copy(tmp: Path, edit_file: str, old: str, new: str) -> Path:
+    """A PDK root holding copies of the kit files devrules reads, one of them damaged."""
+    root = tmp / "pdk"
+    files = [D.TECH] + [D.pcell_code(cell) for cell, _ in D.ACCEPTED.values()]
+    for rel in files:
+        dst = root / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        text = (PDK_ROOT / rel).read_text(encoding="utf-8")
+        if rel == edit_file:
+            assert text.count(old) == 1, (rel, old)
+            text = text.replace(old, new)
+        dst.write_text(text, encoding="utf-8")
+    return root
+
+
+def _raises_device_rule_error(fn, *args):
+    try:
+        fn(*args)
+    except D.DeviceRuleError as e:
+        return str(e)
+    raise AssertionError(f"{fn.__name__}{args} did not raise DeviceRuleError")
+
+
+def test_device_table_regenerated_equals_committed(tmp_path):
+    fresh = tmp_path / "devices.yaml"
+    assert D.main(["--out", str(fresh), "--pdk-root", str(PDK_ROOT)]) == 0
+    assert fresh.read_text(encoding="utf-8") == DEVICES.read_text(encoding="utf-8"), (
+        "rules/devices.yaml differs from what the kit gives: run make rules/devices.yaml")
+
+
+def test_device_table_damaged_is_caught(tmp_path):
+    text = DEVICES.read_text(encoding="utf-8")
+    damaged = text.replace("value: 0.13\n", "value: 0.12\n", 1)
+    assert damaged != text
+    assert D.render(D.extract(PDK_ROOT)) == text and D.render(D.extract(PDK_ROOT)) != damaged
+
+
+def test_device_limits_match_kit_parsed_independently():
+    tech = json.loads((PDK_ROOT / D.TECH).read_text())["techParams"]
+    t = D.load(DEVICES)
+    um = lambda s: float(s.replace("u", "e-6").replace("m", "e-3")) * 1e6  # noqa: E731
+    assert t["rppd"]["params"]["w"]["min"]["value"] == um(tech["rppd_minW"]) == 0.5
+    assert t["rsil"]["params"]["l"]["max"]["value"] == round(um(tech["rsil_maxL"]), 6)
+    assert t["sg13_lv_nmos"]["params"]["l"]["min"]["value"] == um(tech["nmos_minL"])
+    assert t["sg13_lv_nmos"]["params"]["w"]["grid"]["value"] == tech["grid"]
+    code = (PDK_ROOT / D.pcell_code("npn13G2")).read_text()
+    lo, hi = re.search(r"specs\('Nx'.*RangeConstraint\((\d+), (\d+)\)", code).groups()
+    nx = t["npn13G2"]["params"]["Nx"]
+    assert (nx["min"]["value"], nx["max"]["value"]) == (int(lo), int(hi))
+    le = re.search(r"specs\('le', '([0-9.]+)u'", code).group(1)
+    assert t["npn13G2"]["params"]["le"]["equal"]["value"] == float(le)
+    assert t["ptap1"]["params"]["A"]["equal"]["value"] == round(um(tech["ptap1_defW"]) * um(tech["ptap1_defL"]), 9)
+    for dev in t.values():
+        for e in dev["params"].values():
+            for b in ("min", "max", "grid", "equal"):
+                if b in e:
+                    assert (PDK_ROOT / e[b]["source"]).is_file()
+
+
+def test_kit_tech_file_without_a_key_is_a_clear_error(tmp_path):
+    root = _kit_copy(tmp_path, D.TECH, '"rppd_minW"', '"rppd_minW_gone"')
+    msg = _raises_device_rule_error(D.extract, root)
+    assert "rppd_minW" in msg and "sg13g2_tech.json" in msg, msg
+    out = tmp_path / "devices.yaml"
+    assert D.main(["--out", str(out), "--pdk-root", str(root)]) == 1
+    assert not out.exists()
+
+
+def test_kit_pcell_without_its_constraint_is_a_clear_error(tmp_path):
+    root = _kit_copy(tmp_path, D.pcell_code("npn13G2"), ", RangeConstraint(1, 10))", ")")
+    msg = _raises_device_rule_error(D.extract, root)
+    assert "npn13G2_code.py" in msg and "RangeConstraint" in msg, msg
+
+
+def test_kit_sources_that_disagree_are_a_clear_error(tmp_path):
+    # the PCell draws le=0.9u; a tech file saying the fixed emitter is another size must stop extraction
+    tech = json.loads((PDK_ROOT / D.TECH).read_text())["techParams"]
+    old = f'"npn13G2_maxWE": "{tech["npn13G2_maxWE"]}"'
+    root = _kit_copy(tmp_path, D.TECH, old, '"npn13G2_maxWE": "1.2u"')
+    msg = _raises_device_rule_error(D.extract, root)
+    assert "npn13G2_maxWE" in msg and "disagrees" in msg, msg
+
+
 if __name__ == "__main__":  # fallback runner when pytest is not installed
     import inspect
     failed = 0

@@ -25,6 +25,23 @@ def build(netlist, out, *extra):
     ("missing_param.cdl", ":7:", "needs parameter l="),
     ("bad_multiplier.cdl", ":5:", "m=1.5: the multiplier must be a whole number"),
     ("centroid_odd_m.cdl", ":2:", "needs an even m on both devices"),
+    # device parameters against the kit's PCell limits (rules/devices.yaml)
+    ("rppd_too_narrow.cdl", ":10:", "R3 (rppd): w=0.05u: below the kit minimum (the PCell would draw a different "
+     "size), kit limit min 0.5 um (ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json: rppd_minW)"),
+    ("npn_le_ignored.cdl", ":9:", "Q3 (npn13G2): le=9u: ignored, the PCell draws le = 0.9 um"),
+    ("npn_le_ignored.cdl", ":9:", "kit limit = 0.9 um (ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/"
+     "ihp/npn13G2_code.py: line 42: specs('le', '0.9u'"),
+    ("nmos_too_short.cdl", ":11:", "M1 (sg13_lv_nmos): l=0.01u: below the kit minimum (the PCell would draw a "
+     "different size), kit limit min 0.13 um (ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/"
+     "sg13g2_tech.json: nmos_minL)"),
+    ("npn_nx_too_many.cdl", ":9:", "Q3 (npn13G2): Nx=11: above the kit maximum, kit limit max 10 (ihp-sg13g2/"
+     "libs.tech/klayout/python/sg13g2_pycell_lib/ihp/npn13G2_code.py: line 40: specs('Nx', 1, 'x-Multiplier', "
+     "RangeConstraint(1, 10)))"),
+    ("rsil_off_grid.cdl", ":12:", "R5 (rsil): l=2.0012u: not on the kit grid (the PCell would snap it), "
+     "kit limit grid 0.005 um"),
+    ("tap_area_ignored.cdl", ":13:", "R9 (ptap1): A=1.2p: ignored, the PCell draws A = 0.6084 um2"),
+    ("param_ignored.cdl", ":7:", "R1 (rppd): b=2: not a parameter Nicel passes to the rppd PCell"),
+    ("nmos_multifinger.cdl", ":11:", "M1 (sg13_lv_nmos): ng=2: Nicel lays out single-finger nmos only"),
 ])
 def test_bad_netlist_is_one_clear_error(tmp_path, case, where, words):
     p = build(CASES / "bad" / case, tmp_path)

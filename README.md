@@ -18,12 +18,12 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 
 | stage | where | what | run |
 |---|---|---|---|
-| rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml` | every rule value the synthesiser uses, read from the kit deck | `make rules/sg13g2.yaml` |
+| rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml`; `nicel/devrules.py` -> `rules/devices.yaml` | every rule value the synthesiser uses, read from the kit deck; every device parameter the synthesiser accepts with its kit limits (min, max, grid, or the one value the PCell draws), read from the kit's PCell code and `sg13g2_tech.json` | `make rules/sg13g2.yaml rules/devices.yaml` |
 | template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges, supply, swing | |
 | netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` / `* match centroid: A B` mark matched devices; `m=k` draws k parallel units | |
 | place | `nicel/synth.py` (units, pair order), `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis; centroid pairs B A \| A B (`--placement plain`: A A \| B B) | `python3 -m nicel build X.cdl [--placement plain]` |
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
-| driver | `nicel/synth.py` | checks input (file:line errors), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
+| driver | `nicel/synth.py` | checks input (file:line errors; every device parameter against `rules/devices.yaml` before drawing: out of range, off grid or ignored by the PCell is an error), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
 | verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
