@@ -105,3 +105,32 @@ def test_lvs_catches_a_removed_contact(built_cells, tmp_path):
     r = run_lvs(damaged(built_cells, cell, "via", tmp_path), NETLISTS[cell], BUILD / "lvs_via" / cell, cell)
     print(f"LVS {cell} with one Via2 removed: {r.summary}")
     assert not r.match
+
+
+def test_lvs_fails_a_cell_with_its_devices_deleted(built_cells, tmp_path):
+    """The kit deck can report a match on an empty layout netlist (IHP-Open-PDK #1197):
+    run_lvs's device-count guard fails it whatever the deck says."""
+    cell = "nicel__dlat_ef_1"
+    r = run_lvs(damaged(built_cells, cell, "nodevices", tmp_path), NETLISTS[cell], BUILD / "lvs_nodevices" / cell, cell)
+    print(f"LVS {cell} with every device deleted: {r.summary}")
+    assert not r.match
+
+
+def test_lvs_guard_fails_an_empty_layout_netlist_the_deck_matched(lvs, tmp_path):
+    """The guard alone, on a copy of a matched lvsdb whose layout circuit lost its devices
+    (what the deck left of #1197): 'layout holds 0 npn13g2, the netlist 11'."""
+    import re
+    from verify.lvs import content_problems
+    cell = "nicel__dlat_ef_1"
+    good = lvs[cell].lvsdb
+    assert content_problems(good, cell) == []
+    text = good.read_text()
+    j, h = text.index("\nJ("), text.index("\nH(")
+    layout = re.sub(r"^  D\(\d+ D\$.*?^  \)\n", "", text[j:h], flags=re.S | re.M)
+    bad = tmp_path / good.name
+    bad.write_text(text[:j] + layout + text[h:])
+    problems = content_problems(bad, cell)
+    assert "layout holds 0 npn13g2, the netlist 11" in problems, problems
+    ports = text[:j] + re.sub(r"^  P\(\d+ I\(QN\)\)\n", "", layout, flags=re.M) + text[h:]
+    bad.write_text(ports)
+    assert any("layout lacks port(s) QN" in p for p in content_problems(bad, cell)), content_problems(bad, cell)

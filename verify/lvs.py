@@ -10,7 +10,11 @@ Match detection (run_lvs.py exits 0 on a mismatch, so its exit code means nothin
           "Netlists don't match", AND the lvsdb exists and its cross-reference section
           gives every circuit pair status 1 (match) or W (match with warning) and holds no
           error message M(E ...) (a port mismatch, e.g. sub! declared as a port, leaves the
-          circuit status at 1 with only an M(E) entry; flag_missing_ports fails it).
+          circuit status at 1 with only an M(E) entry; flag_missing_ports fails it),
+  AND the layout netlist in the lvsdb holds, flattened through its subcircuits, the
+          reference netlist's device count per model (both as the deck combined them) and
+          every port of the reference top circuit: the kit's LVS can report a match on an empty
+          layout netlist (IHP-Open-PDK issue 1197), so a match is never taken on nothing.
 """
 from __future__ import annotations
 
@@ -48,6 +52,97 @@ def xref_status(lvsdb: pathlib.Path) -> tuple[list[tuple[str, str, str]], list[s
     return pairs, msgs
 
 
+def _sexpr(text: str) -> list:
+    """The lvsdb's nested NAME(...) form as lists: ['NAME', arg, ..., [child], ...]."""
+    tok = re.compile(r"\s*(?:([A-Za-z]*)\(|(\))|'((?:[^'\\]|\\.)*)'|([^\s()']+))")
+    root, stack, pos = ["ROOT"], [], 0
+    cur = root
+    while pos < len(text):
+        m = tok.match(text, pos)
+        if not m or m.end() == pos:
+            break
+        pos = m.end()
+        opener, close, quoted, atom = m.groups()
+        if opener is not None:
+            node = [opener]
+            cur.append(node)
+            stack.append(cur)
+            cur = node
+        elif close:
+            cur = stack.pop() if stack else root
+        elif quoted is not None:
+            cur.append(quoted.replace("\\'", "'"))
+        elif atom is not None:
+            cur.append(atom)
+    return root
+
+
+def _circuits(section: list, classes: dict[str, str]) -> dict[str, tuple[list[str], list[tuple[str, str]]]]:
+    """{circuit: (port names, [('D', model) | ('X', circuit)])} of one lvsdb netlist section."""
+    out, order = {}, []
+    for c in section[1:]:
+        if isinstance(c, list) and c[0] == "X" and len(c) > 1:
+            ports = [next((x[1] for x in q[1:] if isinstance(x, list) and x[0] == "I"), "")
+                     for q in c[2:] if isinstance(q, list) and q[0] == "P"]
+            items = []
+            for q in c[2:]:
+                if isinstance(q, list) and q[0] in ("D", "X") and len(q) > 2 and isinstance(q[2], str):
+                    items.append((q[0], classes.get(q[2], q[2]) if q[0] == "D" else q[2]))
+            out[c[1]] = ([p.upper() for p in ports], items)
+            order.append(c[1])
+    for name, (_, items) in out.items():              # subcircuits given by index
+        items[:] = [(k, order[int(w) - 1] if k == "X" and w.isdigit() and int(w) <= len(order) else w)
+                    for k, w in items]
+    return out
+
+
+def _flat_counts(circuits: dict, top: str) -> dict[str, int]:
+    memo: dict[str, dict[str, int]] = {}
+
+    def flat(name: str, seen: tuple = ()) -> dict[str, int]:
+        if name not in memo:
+            out: dict[str, int] = {}
+            for kind, what in circuits[name][1]:
+                sub = flat(what, seen + (name,)) if kind == "X" and what in circuits and what not in seen \
+                    else ({} if kind == "X" else {what.lower(): 1})
+                for k, v in sub.items():
+                    out[k] = out.get(k, 0) + v
+            memo[name] = out
+        return memo[name]
+
+    return flat(top)
+
+
+def content_problems(lvsdb: pathlib.Path, top: str) -> list[str]:
+    """Why the layout netlist of an lvsdb cannot stand for the reference (empty: it can).
+
+    Both netlists as the deck compared them (after its device combination), flattened
+    through their subcircuits: device count per model equal; every port the reference top
+    circuit keeps a pin of the layout top circuit. (The deck drops ports on device-less nets
+    from both sides, e.g. a tap cell's VBIAS line; those are checked by the pin-label check
+    of the views stage, tests/test_10_views.py.)"""
+    tree = _sexpr(lvsdb.read_text(errors="replace"))
+    sections = {n[0]: n for n in tree[1:] if isinstance(n, list)}
+    if "J" not in sections or "H" not in sections:
+        return ["lvsdb holds no layout or no reference netlist"]
+    lay_classes = {n[1]: n[2] for n in sections["J"][1:]
+                   if isinstance(n, list) and n[0] == "D" and len(n) > 2 and isinstance(n[2], str)}
+    lay, ref = _circuits(sections["J"], lay_classes), _circuits(sections["H"], {})
+    ltop = next((k for k in lay if k.upper() == top.upper()), None)
+    rtop = next((k for k in ref if k.upper() == top.upper()), None)
+    if rtop is None:
+        return [f"reference netlist has no circuit {top}"]
+    if ltop is None:
+        return [f"layout netlist has no circuit {top} (empty layout?)"]
+    lc, rc = _flat_counts(lay, ltop), _flat_counts(ref, rtop)
+    out = [f"layout holds {lc.get(m, 0)} {m}, the netlist {rc.get(m, 0)}"
+           for m in sorted(set(lc) | set(rc)) if lc.get(m, 0) != rc.get(m, 0)]
+    missing = [p for p in ref[rtop][0] if p not in lay[ltop][0]]
+    if missing:
+        out.append(f"layout lacks port(s) {' '.join(missing)} of {top}")
+    return out
+
+
 def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str] | None = None) -> LvsResult:
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()
@@ -69,6 +164,7 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str]
         pairs, msgs = [], []
     else:
         pairs, msgs = xref_status(dbs[0])
+        problems += content_problems(dbs[0], topcell)
         if not pairs:
             problems.append("no circuit pairs in lvsdb cross-reference")
         for a, b, st in pairs:

@@ -27,8 +27,12 @@ importable in python3 3.11 here, so the array and bias scripts are Ruby (`klayou
 - **Labels on Metal1.text 8/25 become top-level pins** (extracted `.SUBCKT vlvs_res VEE A B`).
   The same label on Metal1.pin 8/2 or TEXT 63/0 does not: net is unnamed → mismatch.
 - Port-list leniency of the kit deck: schematic ports on device-less nets (VCC, VBIAS in
-  the test cell) still match, and a schematic missing a port (VEE) still matches — the
-  port list is not a full check; LVS of cells must be complemented by the label check.
+  the test cell) still match, and a schematic missing a port (VEE) still matches — ports on
+  device-less nets are checked by the pin-label check (test_10). And the deck can say match
+  on an empty layout netlist (IHP-Open-PDK #1197). So `run_lvs` also reads both netlists
+  from the lvsdb (as the deck combined them), flattens them through their subcircuits and
+  requires equal device counts per model and every port the reference top circuit keeps;
+  an lvsdb whose layout lost its devices fails ("layout holds 0 npn13g2, the netlist 11").
   Port order in the .SUBCKT line does not matter.
 - **Flipped rows matter**: a ptap1 at y 0.05 (clean alone) gives Act.b/pSD.b against the
   mirrored tap of the row sharing its VEE rail; at y 0 the two Activ merge and are clean.
