@@ -29,6 +29,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
 | post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
+| readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
 | characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib` | NLDM Liberty from the extracted netlists; re-simulation check | `make liberty`, `make resim` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
 | block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
@@ -43,7 +44,8 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 `10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
 `12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets), `13_matching`
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
-`15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive).
+`15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive),
+`16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught).
 No test skips: a test that cannot run fails, and a figure not met is a row of `make targets`.
 Every check has a damaged copy that it must catch. Inputs the project writes are in
 `tests/cases/`. A run ends with the time per stage.
