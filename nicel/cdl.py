@@ -25,6 +25,9 @@ DEVICES = {
 REQUIRED = {"npn13G2": ("Nx",), "rppd": ("w", "l"), "rsil": ("w", "l"), "sg13_lv_nmos": ("w", "l")}
 PREFIX = {"Q": ("npn13G2",), "R": ("rppd", "rsil", "ptap1", "ntap1"), "M": ("sg13_lv_nmos",)}
 SUBSTRATE = "sub!"
+# the terminal Nicel never draws a wire to: the PCell sits in the substrate (ptap1: it is the tie)
+SUBSTRATE_TERMINAL = {"npn13G2": "S", "rppd": "S", "rsil": "S", "sg13_lv_nmos": "B", "ptap1": "MINUS"}
+WELL_TERMINAL = {"ntap1": "MINUS"}   # the ntap1's own n-well: a node of that tap alone
 MATCH_KINDS = ("mirror", "centroid")
 
 
@@ -54,7 +57,7 @@ class Circuit:
 def _logical_lines(text: str):
     """Yield (line number, text) with '+' continuations joined."""
     out: list[list] = []
-    for no, raw in enumerate(text.splitlines(), 1):
+    for no, raw in enumerate(text.split("\n"), 1):  # numbered as editors do (not splitlines)
         s = raw.rstrip()
         if s.startswith("+") and out:
             out[-1][1] += " " + s[1:]
@@ -67,9 +70,14 @@ def parse(path: str | Path) -> Circuit:
     path = Path(path)
     where = lambda no: f"{path}:{no}"
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except OSError as e:
         raise CdlError(f"{path}: cannot read netlist ({e.strerror})") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as e:
+        line = raw[:e.start].count(b"\n") + 1
+        raise CdlError(f"{where(line)}: not UTF-8 text (byte 0x{raw[e.start]:02x})") from None
     name = None
     ports: list[str] = []
     devices: list[Device] = []
@@ -80,6 +88,11 @@ def parse(path: str | Path) -> Circuit:
         t = s.strip()
         if not t:
             continue
+        bad = next((ch for ch in t if not ch.isascii() or (not ch.isprintable() and ch != "\t")), None)
+        if bad is not None and not t.startswith("*"):
+            # net and device names reach GDS labels and the kit LVS: plain ASCII only
+            raise CdlError(f"{where(no)}: character {bad!r} (U+{ord(bad):04X}) outside a comment; "
+                           f"netlist lines are plain ASCII")
         if t.startswith("*"):
             m = re.match(r"\*\s*match\s+(\w+)\s*:\s*(.*)$", t)
             if m:
@@ -108,9 +121,12 @@ def parse(path: str | Path) -> Circuit:
             raise CdlError(f"{where(no)}: device line outside .SUBCKT ... .ENDS: '{t}'")
         devices.append(_device(words, where(no), no))
     if name is None:
-        raise CdlError(f"{path}: no .SUBCKT found")
+        raise CdlError(f"{path}:1: no .SUBCKT found")
     if not ended:
-        raise CdlError(f"{path}: .SUBCKT {name} has no .ENDS")
+        raise CdlError(f"{where(subckt_line)}: .SUBCKT {name} has no .ENDS")
+    for i, p in enumerate(ports):
+        if p in ports[:i]:
+            raise CdlError(f"{where(subckt_line)}: port {p} listed twice")
     seen = {}
     for d in devices:
         if d.name in seen:
@@ -121,7 +137,24 @@ def parse(path: str | Path) -> Circuit:
             if n not in seen:
                 raise CdlError(f"{where(no)}: match names device {n}, which the netlist does not have")
     if SUBSTRATE in ports:
-        raise CdlError(f"{path}: {SUBSTRATE} is the substrate, not a port of {name}")
+        raise CdlError(f"{where(subckt_line)}: {SUBSTRATE} is the substrate, not a port of {name}")
+    for d in devices:  # the layout draws no wire to these terminals: the netlist must agree
+        sub = SUBSTRATE_TERMINAL.get(d.type)
+        for t, n in d.nets.items():
+            if t == sub and n != SUBSTRATE:
+                raise CdlError(f"{where(d.line)}: {d.name}: terminal {t} of {d.type} is the substrate; "
+                               f"it must be {SUBSTRATE}, not {n}")
+            if t != sub and n == SUBSTRATE:
+                raise CdlError(f"{where(d.line)}: {d.name}: terminal {t} on {SUBSTRATE}; only the substrate "
+                               f"terminal of a device (or a ptap1) connects to the substrate")
+        well = WELL_TERMINAL.get(d.type)
+        if well:
+            n = d.nets[well]
+            other = next((x for x in devices if x is not d and n in x.nets.values()), None)
+            if n in ports or other or n == d.nets.get("PLUS"):
+                raise CdlError(f"{where(d.line)}: {d.name}: {well} node {n} is the {d.type}'s own n-well; "
+                               f"it connects to nothing else"
+                               + (f" (also on {other.name}, line {other.line})" if other else ""))
     return Circuit(name, ports, devices, matches, str(path), title, subckt_line)
 
 
@@ -137,6 +170,8 @@ def _device(words: list[str], where: str, no: int) -> Device:
             k, _, v = w.partition("=")
             if not k or not v:
                 raise CdlError(f"{where}: '{w}': malformed parameter (want name=value)")
+            if k in params:
+                raise CdlError(f"{where}: '{inst}': parameter {k} given twice")
             params[k] = v
     if not pos:
         raise CdlError(f"{where}: '{inst}' has no device type")

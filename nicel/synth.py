@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -160,11 +161,22 @@ def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path
         tmp.unlink(missing_ok=True)
         Path(str(tmp) + ".json").unlink(missing_ok=True)
         (out_dir / f"{c.name}.klayout.log").write_text(p.stdout + p.stderr)  # for the PCell's own traceback
-        msg = [l for l in p.stderr.splitlines() if l.startswith("nicel:")]
-        raise SynthError(msg[0][len("nicel: "):] if msg else f"{netlist}: KLayout failed:\n{p.stderr[-2000:]}")
+        msg = [l[len("nicel: "):] for l in p.stderr.splitlines() if l.startswith("nicel:")]
+        if not msg:
+            raise SynthError(f"{c.path}:{c.line}: KLayout failed (log {out_dir / f'{c.name}.klayout.log'}):\n"
+                             f"{p.stderr[-2000:]}")
+        raise SynthError(_file_line(msg[0], c))
     os.replace(Path(str(tmp) + ".json"), Path(str(gds) + ".json"))
     os.replace(tmp, gds)
     return gds
+
+
+def _file_line(msg: str, c: cdl.Circuit) -> str:
+    """build_cell.rb reports '<netlist>: <why>'; <why> starts with '<netlist>:<line>:' when a device
+    is at fault. Give every error one file:line: the device's, else the .SUBCKT line (the cell)."""
+    head = f"{c.path}: "
+    rest = msg[len(head):] if msg.startswith(head) else msg
+    return rest if re.match(re.escape(c.path) + r":\d+: ", rest) else f"{c.path}:{c.line}: {rest}"
 
 
 def all_netlists() -> list[Path]:

@@ -42,6 +42,12 @@ def build(netlist, out, *extra):
     ("tap_area_ignored.cdl", ":13:", "R9 (ptap1): A=1.2p: ignored, the PCell draws A = 0.6084 um2"),
     ("param_ignored.cdl", ":7:", "R1 (rppd): b=2: not a parameter Nicel passes to the rppd PCell"),
     ("nmos_multifinger.cdl", ":11:", "M1 (sg13_lv_nmos): ng=2: Nicel lays out single-finger nmos only"),
+    # found by the mutation test (test_14): each built a cell that failed kit LVS
+    ("substrate_not_sub.cdl", ":9:", "Q3: terminal S of npn13G2 is the substrate; it must be sub!, not T"),
+    ("nbsp.cdl", ":5:", "character '\\xa0' (U+00A0) outside a comment; netlist lines are plain ASCII"),
+    ("ntap_well_shared.cdl", ":14:", "R10: MINUS node G1 is the ntap1's own n-well; it connects to nothing else"),
+    ("signal_on_sub.cdl", ":12:", "R5: terminal MINUS on sub!; only the substrate terminal"),
+    ("param_twice.cdl", ":10:", "'R3': parameter w given twice"),
 ])
 def test_bad_netlist_is_one_clear_error(tmp_path, case, where, words):
     p = build(CASES / "bad" / case, tmp_path)
