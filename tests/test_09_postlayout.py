@@ -1,5 +1,6 @@
 """Post-layout (postlayout/): the logic cells, rebuilt and extracted with kpex from their CDLs,
-simulated in ngspice at typ and slow with the slot vectors and diffed against their Verilog
+simulated in ngspice at every corner (typ, slow, fast: bench/run_schematic.py CORNERS) with
+the slot vectors and diffed against their Verilog
 models run in Icarus with the same vectors; swing within docs/template.md's tolerance; a short
 Monte Carlo per latch resolves a 20 mV overdrive in every sample. Every check is shown to
 catch a damaged copy (netlist with a device removed or two ports swapped, a Verilog model with
