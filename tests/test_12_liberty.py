@@ -1,48 +1,47 @@
-"""Liberty, datasheets and index (issue 5): OpenSTA reads both committed Liberty files without
-warnings; they equal the ones regenerated from source (every cell built and extracted afresh,
-the full characterisation re-run: ~2 min on 8 cores); one arc per logic cell re-simulated at typ
-by the independent post-layout logic bench (pl.logic_bench: real drive through two extracted
-buffers) lands within 10 % of the table, and a copy with that table value halved is caught;
-the datasheets and docs/index.md equal the regenerated ones."""
+"""Liberty, datasheets and index (issues 5, 14): OpenSTA reads the three committed Liberty files
+(typ, slow, fast) without warnings, the fast one with its hold checks; the committed files are
+what the current layouts give (regeneration check, below); one arc per logic cell re-simulated
+at typ by the independent post-layout logic bench (pl.logic_bench: real drive through two
+extracted buffers) lands within 10 % of the table, and a copy with that table value halved is
+caught; the datasheets and docs/index.md equal the regenerated ones.
+
+Regeneration check (views/libcheck.py check(); the argument why it is as strong as a full
+re-characterisation is in its docstring): every cell is built and extracted afresh; each file's
+netlist hashes must equal the fresh netlists' (a layout change names the cell), its
+characteriser-inputs hash the current one, its content hash its content; the file must be what
+the writer makes of its own values; a seeded sample (seed printed; NICEL_LIB_SEED=N repeats a
+run) of table points per cell, corner and table kind plus every DC run is re-simulated and must
+equal the file at its printed precision. Damaged copies it must catch: one value changed
+(content hash), one value changed at a sampled point with the content hash recomputed (the
+re-simulation), a stale netlist hash, a changed extracted netlist, stale characteriser inputs, a
+changed area."""
 import concurrent.futures as cf
 import os
+import random
+import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
-from nicel import synth
+from conftest import BUILD, ROOT, build_and_extract
 
-sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "views"))
-import kpex  # noqa: E402
 import liberty as lb  # noqa: E402
+import libcheck as lc  # noqa: E402
 import datasheet as ds  # noqa: E402
 
 OUT = BUILD / "liberty"
 lb.pl.BUILD = OUT / "sim"
-
-
-def kpex_venv():
-    if not kpex.KPEX.exists():
-        mk = ROOT / "extract" / "extract.mk"
-        ver = next(l.split(":=")[1].strip() for l in mk.read_text().splitlines()
-                   if l.startswith("KPEX_VERSION"))
-        subprocess.run(["make", "-f", str(mk), f"build/kpex-venv/.ok-{ver}"], cwd=ROOT, check=True)
-    assert kpex.KPEX.exists()
+NCPU = len(os.sched_getaffinity(0))
+LOGIC = lb.LOGIC
 
 
 @pytest.fixture(scope="module")
 def pex_dir():
     """Every library cell built and extracted afresh from its CDL (in parallel)."""
-    kpex_venv()
-
     def one(cell):
-        cdl = kpex.cdl_of(cell)
-        gds = synth.build(cdl, OUT / "cells" / cell)
-        raw, _, _ = kpex.run_kpex(gds, cell, cdl, OUT / "extract" / cell)
-        kpex.post(raw, cdl, OUT / "extract" / cell / f"{cell}.pex.sp", cell)
+        assert not build_and_extract(cell, OUT)["errors"]
     with cf.ThreadPoolExecutor(len(lb.ALL)) as ex:
         list(ex.map(one, lb.ALL))
     return OUT / "extract"
@@ -57,6 +56,15 @@ def sta_report(lib):
     return p.returncode, p.stdout + p.stderr
 
 
+def test_one_liberty_per_corner():
+    """Every corner of bench/run_schematic.py has its file; names carry no '-'."""
+    assert lb.CORNERS == list(lb.rs.CORNERS) and "fast" in lb.CORNERS
+    for c in lb.CORNERS:
+        assert lb.lib_path(c).exists(), lb.lib_path(c)
+        assert "-" not in lb.lib_path(c).name
+    assert lb.lib_path("fast").name == "nicel_fast_2p50V_m40C.lib"
+
+
 @pytest.mark.parametrize("corner", lb.CORNERS)
 def test_opensta_reads_liberty_without_warnings(corner):
     rc, text = sta_report(lb.lib_path(corner))
@@ -68,30 +76,210 @@ def test_opensta_reads_liberty_without_warnings(corner):
     assert "Latch En to Q" in text and "setup" in text and "hold" in text
 
 
+def test_fast_corner_hold_checks():
+    """The fast file carries the hold (and setup) checks of both latches, and its delays are the
+    shortest of the three corners at every table point (what a hold analysis relies on)."""
+    L = {c: lb.parse_lib(lb.lib_path(c).read_text()) for c in lb.CORNERS}
+    for cell in LOGIC:
+        arcs = {c: L[c]["cells"][cell]["arcs"] for c in lb.CORNERS}
+        for key, rows in arcs["fast"].items():
+            if key[2].startswith("cell_"):
+                for i, row in enumerate(rows):
+                    for j, v in enumerate(row):
+                        assert v < arcs["typ"][key][i][j] < arcs["slow"][key][i][j], (cell, key, i, j)
+        if lb.pl.kind(cell) == "dlat":
+            con = L["fast"]["cells"][cell]["con"]
+            assert {k for k in con} == {(t, e) for t in ("setup_falling", "hold_falling")
+                                        for e in ("rise", "fall")}
+
+
 @pytest.fixture(scope="module")
-def regenerated(pex_dir):
-    data = lb.characterise(lb.ALL, lb.CORNERS, os.cpu_count(), pex_dir)
-    return {c: lb.liberty_text(c, data[c]) for c in lb.CORNERS}
+def seed():
+    s = int(os.environ.get("NICEL_LIB_SEED", random.SystemRandom().randrange(2 ** 32)))
+    print(f"\nLiberty regeneration sample seed: {s} (repeat with NICEL_LIB_SEED={s})")
+    (OUT / "seed.txt").parent.mkdir(parents=True, exist_ok=True)
+    (OUT / "seed.txt").write_text(f"{s}\n")
+    return s
 
 
-def strip_dates(text):
-    return [l for l in text.splitlines() if "date" not in l.lower()]
+@pytest.fixture(scope="module")
+def fresh(pex_dir, seed):
+    """Fresh netlist hashes and the re-simulated sample of every corner (one pool)."""
+    R = lc.resimulate(lb.CORNERS, seed, NCPU, pex_dir)
+    return dict(hashes=lc.fresh_hashes(pex_dir), R=R, seed=seed)
+
+
+def committed(corner):
+    return lb.lib_path(corner).read_text()
+
+
+def problems(fresh, corner, text):
+    return lc.check_header(text, corner, fresh["hashes"]) + lc.check_values(text, corner, fresh["R"])
 
 
 @pytest.mark.parametrize("corner", lb.CORNERS)
-def test_committed_liberty_is_regenerated(regenerated, corner):
-    committed = lb.lib_path(corner).read_text()
-    assert strip_dates(committed) == strip_dates(regenerated[corner]), \
-        f"{lb.lib_path(corner)} differs from the regenerated Liberty: run make liberty"
+def test_committed_liberty_is_regenerated(fresh, corner):
+    bad = problems(fresh, corner, committed(corner))
+    assert not bad, (f"{lb.lib_path(corner)} is not what the current layouts give (seed "
+                     f"{fresh['seed']}; run make liberty):\n  " + "\n  ".join(bad))
 
 
-LOGIC = lb.LOGIC
+def test_sample_covers_every_cell_and_table_kind(seed):
+    for corner in lb.CORNERS:
+        keys = lc.sample(corner, seed)
+        assert keys == lc.sample(corner, seed)                     # the seed fixes the sample
+        for c in lb.ALL:
+            mine = [k for k in keys if k[1] == c]
+            if c not in LOGIC:
+                assert mine == [("static", c, corner)]
+                continue
+            assert {("dc", c, corner, 0), ("dc", c, corner, 1)} <= set(mine)
+            assert 1 <= sum(k[0] == "tran" for k in mine) <= len(lc.SAMPLE_TRAN)
+            if lb.pl.kind(c) == "dlat":
+                assert {k[3] for k in mine if k[0] == "con"} == {"setup", "hold"}
+    assert any(lc.sample("typ", s) != lc.sample("typ", seed) for s in range(seed + 1, seed + 5))
 
 
+# ---------------------------------------------------------------- damaged copies
+def value_line(text, cell, pin, rel, group, row):
+    """Index (in text.splitlines()) of table `group` row `row` of a cell's pin/related pin."""
+    lines = text.splitlines()
+    i = lines.index(f"    pin ({pin}) {{", lines.index(f"  cell ({cell}) {{"))
+    cur = None
+    for k in range(i, len(lines)):
+        m = re.search(r'related_pin : "(\S+)"', lines[k])
+        cur = m.group(1) if m else cur
+        if cur == rel and lines[k].strip().startswith(f"{group} ("):
+            return k + 2 + row
+    raise ValueError((cell, pin, rel, group))
+
+
+def bump(text, cell, pin, rel, group, row, col, delta=0.01):
+    """text with one table value changed by delta (at its printed precision)."""
+    lines = text.splitlines()
+    k = value_line(text, cell, pin, rel, group, row)
+    m = re.match(r'(\s*")([^"]*)(".*)', lines[k])
+    v = m.group(2).split(", ")
+    nd = len(v[col].split(".")[1])
+    v[col] = f"{float(v[col]) + delta:.{nd}f}"
+    lines[k] = m.group(1) + ", ".join(v) + m.group(3)
+    out = "\n".join(lines) + "\n"
+    assert out != text
+    return out
+
+
+@pytest.mark.parametrize("corner", lb.CORNERS)
+def test_one_changed_value_caught_anywhere(fresh, corner):
+    """One value changed at a point outside the sample: the content hash catches it."""
+    text = committed(corner)
+    sampled = {(k[1], k[3], k[4]) for k in lc.sample(corner, fresh["seed"]) if k[0] == "tran"}
+    si, li = next((a, b) for a in range(len(lb.SLEWS)) for b in range(len(lb.LOADS))
+                  if ("nicel__buf_fccs_1", a, b) not in sampled)
+    bad = problems(fresh, corner, bump(text, "nicel__buf_fccs_1", "YN", "A", "fall_transition", si, li))
+    assert any("content hash" in m for m in bad), bad
+
+
+@pytest.mark.parametrize("corner", lb.CORNERS)
+def test_resealed_value_at_sampled_point_caught(fresh, corner):
+    """A value changed at a sampled point (delay, transition, power, constraint) with the content
+    hash recomputed (a forgery): the re-simulation catches it and names the cell."""
+    text = committed(corner)
+    tr = [k for k in lc.sample(corner, fresh["seed"]) if k[0] == "tran"]
+    cases = []
+    for (_, cell, _, si, li), (group, pin) in zip(tr, [("cell_rise", 0), ("rise_transition", 1),
+                                                        ("fall_power", 0)] * len(tr)):
+        rel = "A" if lb.pl.kind(cell) == "buf" else "CK"
+        q, qn = lb.pl.outputs(cell)
+        bad_text = bump(text, cell, (q, qn)[pin], rel, group, si, li)
+        if group == "cell_rise":
+            # Q's rise delay is also QN's fall delay: changed in one place only, the file is not
+            # what the writer writes; a forger changes both
+            assert any("not what the writer writes" in m and f"cell {cell}" in m
+                       for m in lc.check_values(lb.seal(bad_text), corner, fresh["R"]))
+            bad_text = bump(bad_text, cell, qn, rel, "cell_fall", si, li)
+        cases.append((cell, lb.seal(bad_text)))
+    con = next(k for k in lc.sample(corner, fresh["seed"]) if k[0] == "con")
+    cell, kind_, dn = con[1], con[3], con[4]
+    lines = text.splitlines()
+    i = lines.index(f"  cell ({cell}) {{")
+    i = next(k for k in range(i, len(lines)) if f"timing_type : {kind_}_falling;" in lines[k])
+    i = next(k for k in range(i, len(lines)) if lines[k].strip().startswith(
+        f"{'rise' if dn else 'fall'}_constraint"))
+    v = float(re.search(r'"([-\d.]+)"', lines[i + 1]).group(1))
+    lines[i + 1] = lines[i + 1].replace(f'"{v:.2f}"', f'"{v + 0.01:.2f}"')
+    cases.append((cell, lb.seal("\n".join(lines) + "\n")))
+    for cell, bad_text in cases:
+        assert bad_text != text and lb.content_ok(bad_text)
+        assert not lc.check_header(bad_text, corner, fresh["hashes"])
+        bad = lc.check_values(bad_text, corner, fresh["R"])
+        assert bad and all(m.startswith("re-simulation differs") and f"cell {cell}" in m
+                           for m in bad), bad
+
+
+def test_stale_netlist_hash_caught(fresh):
+    """A file whose recorded netlist hash of one cell is not the fresh one (content resealed)."""
+    text = committed("typ")
+    old = lb.parse_lib(text)["netlists"]["nicel__dlat_fccs_1"]
+    bad_text = lb.seal(text.replace(old, "0" * 63 + "1"))
+    bad = problems(fresh, "typ", bad_text)
+    assert bad and all(m.startswith("nicel__dlat_fccs_1:") for m in bad), bad
+
+
+def test_changed_layout_caught(fresh, pex_dir):
+    """An extracted netlist with one capacitance changed (a layout change) no longer matches the
+    committed file, which names the cell; renaming kpex's internal nets and reordering the
+    lines (what two kpex runs on one GDS differ by) does not change the hash."""
+    cell = "nicel__buf_ef_1"
+    text = lb.pl.pex_path(cell, pex_dir).read_text()
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("Cext_"))
+    t = lines[k].split()
+    lines[k] = " ".join(t[:3] + [f"{float(t[3][:-1]) * 1.5:g}f"])
+    damaged = "\n".join(lines) + "\n"
+    hashes = dict(fresh["hashes"], **{cell: lb.netlist_hash(damaged)})
+    assert hashes[cell] != fresh["hashes"][cell]
+    bad = lc.check_header(committed("typ"), "typ", hashes)
+    assert bad and all(m.startswith(f"{cell}:") for m in bad), bad
+    # internal nets renamed, device lines reversed: the same netlist
+    body = [l for l in text.splitlines() if l and not l.startswith("*")]
+    head, devs, tail = body[0], body[1:-1], body[-1]
+    nets = sorted({n for l in devs for n in l.split()[1:] if n.startswith("\\$")})
+    ren = {n: f"\\$n{len(nets) - i}" for i, n in enumerate(nets)}
+    same = "\n".join([head] + [" ".join(ren.get(x, x) for x in l.split()) for l in reversed(devs)] + [tail])
+    assert same != text and lb.netlist_hash(same) == fresh["hashes"][cell]
+    # two terminals of one npn swapped: a different netlist
+    q = next(i for i, l in enumerate(devs) if "npn13G2" in l)
+    tk = devs[q].split()
+    tk[1], tk[3] = tk[3], tk[1]
+    swapped = "\n".join([head] + devs[:q] + [" ".join(tk)] + devs[q + 1:] + [tail])
+    assert lb.netlist_hash(swapped) != fresh["hashes"][cell]
+
+
+def test_stale_inputs_caught(fresh):
+    """A file characterised with other inputs (content resealed), and the inputs hash follows the
+    corner settings."""
+    text = committed("fast")
+    old = lb.parse_lib(text)["inputs"]
+    bad = problems(fresh, "fast", lb.seal(text.replace(old, "f" * 64)))
+    assert any("characteriser inputs changed" in m for m in bad), bad
+    other = dict(lb.rs.CORNERS["fast"], temp=-39)
+    assert lb.inputs_hash("fast", other) != lb.inputs_hash("fast")
+
+
+def test_changed_area_caught(fresh):
+    """A resealed file with one cell's area changed is not what the writer writes."""
+    text = committed("slow")
+    m = re.search(r"  cell \(nicel__tap_1\) \{\n    area : ([\d.]+);", text)
+    bad_text = lb.seal(text.replace(m.group(0), m.group(0).replace(m.group(1), f"{float(m.group(1)) + 1:.4f}")))
+    bad = problems(fresh, "slow", bad_text)
+    assert any("not what the writer writes" in m and "nicel__tap_1" in m for m in bad), bad
+
+
+# ---------------------------------------------------------------- re-simulation by pl.logic_bench
 @pytest.fixture(scope="module")
 def resim_runs(pex_dir):
     text = lb.lib_path("typ").read_text()
-    with cf.ProcessPoolExecutor(len(LOGIC)) as ex:
+    with cf.ProcessPoolExecutor(min(NCPU, len(LOGIC))) as ex:
         R = list(ex.map(lb.resim, LOGIC, [text] * len(LOGIC), [pex_dir] * len(LOGIC)))
     return dict(zip(LOGIC, R))
 

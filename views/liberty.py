@@ -9,6 +9,14 @@ the Liberty writer.
     python3 views/liberty.py char  [-j N] [--cells ...]   -> build/liberty/char_<corner>.json
     python3 views/liberty.py write                         -> lib/nicel_<corner>_2p50V_<T>C.lib
     python3 views/liberty.py resim [--lib FILE] [--cells]  -> re-simulation check (exit 1 on miss)
+    python3 views/libcheck.py [--seed N]                   -> regeneration check of lib/*.lib against
+                                                              build/extract (hashes + seeded sample)
+
+Provenance (issue 14): characterise() records, per cell, the canonical hash of every extracted
+netlist its benches read (netlist_hash: blind to kpex's run-to-run internal names) and the hash
+of the characteriser inputs of the corner (inputs_hash: this file's source, the bench building
+blocks it uses, the corner's model settings, the kit's models, ngspice); the writer puts them in
+each file's header with a content hash of the file itself. views/libcheck.py checks them.
 
 Definitions (also written into each file's header):
   delay       input differential crossing (A-AN = 0) to output differential crossing (Y-YN = 0)
@@ -19,10 +27,14 @@ Definitions (also written into each file's header):
 """
 import argparse
 import concurrent.futures as cf
+import copy
+import hashlib
+import inspect
 import json
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -40,7 +52,7 @@ LIB_DIR = ROOT / "lib"
 LOGIC = pl.LOGIC
 ALL = ["nicel__bias_1", "nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1",
        "nicel__dlat_fccs_1", "nicel__fill_1", "nicel__tap_1"]
-CORNERS = ["typ", "slow"]
+CORNERS = list(rs.CORNERS)               # every corner, defined once in bench/run_schematic.py
 SLEWS = [5, 10, 20, 40, 80]              # ps, 20-80 % single-ended input slew (table index_1)
 LOADS = [5, 15, 40, 100, 300]            # fF per output pin (table index_2)
 SLOT = 0.4e-9
@@ -52,8 +64,9 @@ RESIM_TOL = 0.10
 
 
 def libname(corner):
-    t = rs.CORNERS[corner]["temp"]
-    return f"nicel_{corner}_2p50V_{int(t)}C"
+    """nicel_<corner>_2p50V_<T>C; a negative temperature is written m<|T|> (no '-' in names)."""
+    t = int(rs.CORNERS[corner]["temp"])
+    return f"nicel_{corner}_2p50V_{'m' if t < 0 else ''}{abs(t)}C"
 
 
 def lib_path(corner):
@@ -254,48 +267,189 @@ def passive_static(cell, corner, pex_dir=None):
 
 
 # ---------------------------------------------------------------- characterisation
-def characterise(cells, corners, jobs, pex_dir=None):
+def jobs(cells, corners):
+    """Every simulation of a full characterisation: {key: (function, args)}. Keys:
+    ("static", cell, corner), ("dc", cell, corner, state), ("tran", cell, corner, si, li),
+    ("con", cell, corner, setup|hold, d_new). The constraint bisections (12 sequential runs each)
+    come first so that they start first in the pool."""
     J = {}
-    with cf.ProcessPoolExecutor(jobs) as ex:
-        for corner in corners:
-            for c in cells:
-                if c not in LOGIC:
-                    J[("static", c, corner)] = ex.submit(passive_static, c, corner, pex_dir)
-                    continue
-                for si in range(len(SLEWS)):
-                    for li in range(len(LOADS)):
-                        J[("tran", c, corner, si, li)] = ex.submit(tran_point, c, corner, si, li, pex_dir)
-                for st in (0, 1):
-                    J[("dc", c, corner, st)] = ex.submit(dc_point, c, corner, st, pex_dir)
-                if pl.kind(c) == "dlat":
-                    for k in ("setup", "hold"):
-                        for dn in (0, 1):
-                            J[("con", c, corner, k, dn)] = ex.submit(constraint, c, corner, k, dn, pex_dir)
-        R = {k: f.result() for k, f in J.items()}
-    out = {}
     for corner in corners:
-        C = out.setdefault(corner, {})
+        for c in cells:
+            if pl.kind(c) == "dlat" and c in LOGIC:
+                for k in ("setup", "hold"):
+                    for dn in (0, 1):
+                        J[("con", c, corner, k, dn)] = (constraint, (c, corner, k, dn))
+    for corner in corners:
         for c in cells:
             if c not in LOGIC:
-                r = R[("static", c, corner)]
-                C[c] = dict(leakage=r[0], vbias=r[1]) if isinstance(r, tuple) else dict(leakage=r)
+                J[("static", c, corner)] = (passive_static, (c, corner))
                 continue
-            d = dict(arcs={}, cap={}, leakage=0.5 * (R[("dc", c, corner, 0)]["P"] + R[("dc", c, corner, 1)]["P"]))
-            for p in R[("dc", c, corner, 0)]:
-                if p != "P":
-                    d["cap"][p] = 0.5 * (R[("dc", c, corner, 0)][p] + R[("dc", c, corner, 1)][p])
             for si in range(len(SLEWS)):
                 for li in range(len(LOADS)):
-                    for a in R[("tran", c, corner, si, li)]:
-                        e = "rise" if a["out_rise"] else "fall"
-                        A = d["arcs"].setdefault(a["pin"], {})
-                        for k in ("delay", "tr_q", "tr_qn", "energy", "slew_in"):
-                            A.setdefault(f"{k}_{e}", [[None] * len(LOADS) for _ in SLEWS])[si][li] = a[k]
-            if pl.kind(c) == "dlat":
-                d["con"] = {f"{k}_{'rise' if dn else 'fall'}": R[("con", c, corner, k, dn)]
-                            for k in ("setup", "hold") for dn in (0, 1)}
-            C[c] = d
+                    J[("tran", c, corner, si, li)] = (tran_point, (c, corner, si, li))
+            for st in (0, 1):
+                J[("dc", c, corner, st)] = (dc_point, (c, corner, st))
+    return J
+
+
+def run_jobs(J, ncpu, pex_dir=None):
+    """Run the jobs {key: (function, args)} on ncpu processes: {key: result}."""
+    with cf.ProcessPoolExecutor(ncpu) as ex:
+        F = {k: ex.submit(fn, *args, pex_dir=pex_dir) for k, (fn, args) in J.items()}
+        return {k: f.result() for k, f in F.items()}
+
+
+def assemble(R, base=None):
+    """{corner: {cell: data}} with the results R (keys as in jobs()) written over a copy of base
+    (default empty). A cell's dc results come in pairs (both input states)."""
+    out = copy.deepcopy(base) if base else {}
+    for key, r in R.items():
+        kind_, c, corner = key[:3]
+        d = out.setdefault(corner, {}).setdefault(c, {})
+        if kind_ == "static":
+            if isinstance(r, tuple):
+                d.update(leakage=r[0], vbias=r[1])
+            else:
+                d["leakage"] = r
+        elif kind_ == "dc" and key[3] == 0:
+            r1 = R[("dc", c, corner, 1)]
+            d["leakage"] = 0.5 * (r["P"] + r1["P"])
+            d["cap"] = {p: 0.5 * (r[p] + r1[p]) for p in r if p != "P"}
+        elif kind_ == "tran":
+            si, li = key[3:]
+            for a in r:
+                e = "rise" if a["out_rise"] else "fall"
+                A = d.setdefault("arcs", {}).setdefault(a["pin"], {})
+                for k in ("delay", "tr_q", "tr_qn", "energy", "slew_in"):
+                    A.setdefault(f"{k}_{e}", [[None] * len(LOADS) for _ in SLEWS])[si][li] = a[k]
+        elif kind_ == "con":
+            k, dn = key[3:]
+            d.setdefault("con", {})[f"{k}_{'rise' if dn else 'fall'}"] = r
     return out
+
+
+def characterise(cells, corners, ncpu, pex_dir=None):
+    """Full characterisation: {corner: {cell: data}}; each cell's data records the canonical
+    hash of every netlist its benches read ("netlists") and the characteriser-inputs hash of
+    the corner ("inputs"), taken now, so a file written later from this data states what it was
+    characterised from."""
+    hashes = {n: netlist_hash(pl.pex_path(n, pex_dir).read_text())
+              for n in {m for c in cells for m in netlists_used(c)}}
+    out = assemble(run_jobs(jobs(cells, corners), ncpu, pex_dir))
+    for corner in corners:
+        ih = inputs_hash(corner)
+        for c in cells:
+            out[corner][c].update(netlists={n: hashes[n] for n in netlists_used(c)}, inputs=ih)
+    return out
+
+
+# ---------------------------------------------------------------- provenance (hashes)
+def netlists_used(cell):
+    """The extracted netlists a cell's benches read: the DUT, the bias cell (VBIAS in every
+    deck) and, in the subckt library of every logic deck, nicel__buf_ef_1."""
+    if cell not in LOGIC:
+        return [cell]
+    return sorted({cell, "nicel__bias_1", "nicel__buf_ef_1"})
+
+
+# device terminal roles: terminals with the same role are interchangeable (a resistor's two
+# ends, a capacitor's plates); anything else keeps its position
+ROLES = {"npn13G2": ("c", "b", "e", "s"), "rppd": ("r", "r", "s"), "rsil": ("r", "r", "s"),
+         "rhigh": ("r", "r", "s"), "sg13_lv_nmos": ("d", "g", "s", "b"),
+         "sg13_lv_pmos": ("d", "g", "s", "b")}
+
+
+def netlist_hash(text):
+    """sha256 of a canonical form of an extracted subckt: invariant to the names kpex gives
+    internal nets and devices and to line order (both vary from run to run on the same GDS),
+    sensitive to everything the simulation sees: ports (names, order), device models and
+    parameters, capacitor values, and the connectivity. Canonical labels by colour refinement
+    (Weisfeiler-Lehman) on the device-net graph until the partition is stable; a netlist that
+    differs (a value, a terminal, a device, a net) changes some label."""
+    name, ports, body = pl.read_subckt(text)
+    H = lambda *x: hashlib.sha256("\x1f".join(map(str, x)).encode()).hexdigest()  # noqa: E731
+    dev, edges = [], []                       # dev: label; edges: (dev index, role, net)
+    nets = {}
+    for tok in body:
+        if tok[0][0] in "Cc":
+            roles, term, lab = ("c", "c"), tok[1:3], H("C", tok[3])
+        else:
+            model_i = max(i for i, t in enumerate(tok) if "=" not in t)
+            model = tok[model_i]
+            term = tok[1:model_i]
+            roles = ROLES.get(model, tuple(str(i) for i in range(len(term))))
+            assert len(roles) == len(term), tok
+            lab = H("X", model, *sorted(t for t in tok[model_i + 1:]))
+        i = len(dev)
+        dev.append(lab)
+        for r, n in zip(roles, term):
+            nets.setdefault(n, None)
+            edges.append((i, r, n))
+    net = {n: H("port", ports.index(n), n) if n in ports else H("net") for n in nets}
+    ndistinct = -1
+    while True:
+        dn = {i: [] for i in range(len(dev))}
+        nd = {n: [] for n in net}
+        for i, r, n in edges:
+            dn[i].append(H(r, net[n]))
+            nd[n].append(H(r, dev[i]))
+        dev = [H(dev[i], *sorted(dn[i])) for i in range(len(dev))]
+        net = {n: H(net[n], *sorted(nd[n])) for n in net}
+        k = len(set(dev)) + len(set(net.values()))
+        if k == ndistinct:
+            break
+        ndistinct = k
+    return H(name, *ports, "|", *sorted(dev), "|", *sorted(net.values()))
+
+
+# Everything besides liberty.py that decides a table value (the benches' building blocks from
+# pl and run_schematic, their constants), hashed by source; a missing one would still change
+# every point of a table, which the sampled re-simulation sees.
+CHAR_DEPS = (pl.library, pl.pex_path, pl.instrument, pl.read_subckt, pl.write_subckt, pl.is_npn,
+             pl.ngspice, pl.supplies, pl.load_lines, pl.pwl, pl.dut_line, pl.kind, pl.outputs,
+             rs.header, rs.ngspice_run, rs.at, rs.crossings)
+
+
+def ngspice_version():
+    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    return "\n".join(l for l in (p.stdout + p.stderr).splitlines() if "ngspice-" in l or "Compiled" in l)
+
+
+def inputs_hash(corner, settings=None):
+    """sha256 of the characteriser inputs of one corner: this file, the source of CHAR_DEPS, the
+    bench constants, the corner's model settings (settings, default rs.CORNERS[corner]), the
+    kit's ngspice models, OSDI files and .spiceinit, and the ngspice version."""
+    h = hashlib.sha256()
+
+    def add(tag, data):
+        h.update(tag.encode() + b"\0" + (data if isinstance(data, bytes) else data.encode()) + b"\0")
+    add("views/liberty.py", Path(__file__).read_bytes())
+    for f in CHAR_DEPS:
+        add(f"{f.__module__}.{f.__qualname__}", inspect.getsource(f))
+    add("constants", json.dumps(dict(VEE=pl.VEE, SWING=pl.SWING, EF=[pl.EF_HI, pl.EF_LO],
+                                     COL=[pl.COL_HI, pl.COL_LO], LOGIC=pl.LOGIC), sort_keys=True))
+    add("corner", json.dumps(settings or rs.CORNERS[corner], sort_keys=True))
+    kit = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice"
+    for f in (sorted((kit / "models").glob("*.lib")) + sorted((kit / "osdi").glob("*.osdi"))
+              + [kit / ".spiceinit"]):
+        add(str(f.relative_to(kit)), f.read_bytes())
+    add("ngspice", ngspice_version())
+    return h.hexdigest()
+
+
+CONTENT = "content sha256 (this file, this value zeroed): "
+_CONTENT_RE = re.compile(re.escape(CONTENT) + "([0-9a-f]{64})")
+
+
+def seal(text):
+    """text with its content hash line filled in."""
+    z = _CONTENT_RE.sub(CONTENT + "0" * 64, text)
+    return z.replace(CONTENT + "0" * 64, CONTENT + hashlib.sha256(z.encode()).hexdigest())
+
+
+def content_ok(text):
+    m = _CONTENT_RE.search(text)
+    return bool(m) and seal(text) == text
 
 
 # ---------------------------------------------------------------- Liberty writer
@@ -420,6 +574,10 @@ def liberty_text(corner, data):
         "   Internal power: supply energy per output transition above the static current (fJ),",
         "     including the load's share drawn through the output stage.",
         "   Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 mA, leakage power 1 uW.",
+        "   Provenance (checked by tests/test_12_liberty.py and views/libcheck.py):",
+        f"     characteriser inputs sha256: {provenance(data)[0]}",
+    ] + [f"     netlist sha256 {n}: {h}" for n, h in provenance(data)[1].items()] + [
+        f"   {CONTENT}{'0' * 64}",
         "*/",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -447,7 +605,24 @@ def liberty_text(corner, data):
     body = []
     for c in ALL:
         body += cell_lines(c, data[c])
-    return "\n".join(head + body + ["}", ""])
+    return seal("\n".join(head + body + ["}", ""]))
+
+
+def provenance(data):
+    """(inputs hash, {netlist: hash}) recorded by the characterisation of the cells in data;
+    refuses data whose cells were characterised from different inputs or netlists (a partial
+    re-characterisation left the rest stale: run make liberty)."""
+    ins_ = {data[c].get("inputs") for c in ALL}
+    if None in ins_:
+        raise ValueError("characterisation data without provenance hashes: run make liberty")
+    if len(ins_) != 1:
+        raise ValueError("cells characterised with different characteriser inputs: run make liberty")
+    nets = {}
+    for c in ALL:
+        for n, h in data[c].get("netlists", {}).items():
+            if nets.setdefault(n, h) != h:
+                raise ValueError(f"cells characterised from different {n} netlists: run make liberty")
+    return ins_.pop(), {n: nets[n] for n in ALL if n in nets}
 
 
 # ---------------------------------------------------------------- Liberty reader (for checks)
@@ -462,24 +637,63 @@ def parse_lib(text):
         name, body = cm.group(1), cm.group(2)
         c = dict(area=float(re.search(r"area : ([\d.]+)", body).group(1)),
                  leakage=float(re.search(r"cell_leakage_power : ([-\d.]+)", body).group(1)),
-                 cap={}, arcs={}, con={})
+                 cap={}, arcs={}, con={}, power={})
         for pm in re.finditer(r"\n    pin \((\S+)\) \{(.*?)\n    \}", body, re.S):
             pin, pb = pm.group(1), pm.group(2)
             cc = re.search(r"capacitance : ([-\d.]+)", pb)
             if cc and "direction : input" in pb:
                 c["cap"][pin] = float(cc.group(1))
-            for tm in re.finditer(r"\n      timing \(\) \{(.*?)\n      \}", pb, re.S):
-                tb = tm.group(1)
+            for tm in re.finditer(r"\n      (timing|internal_power) \(\) \{(.*?)\n      \}", pb, re.S):
+                tb = tm.group(2)
                 rel = re.search(r'related_pin : "(\S+)"', tb).group(1)
-                tt = re.search(r"timing_type : (\S+);", tb).group(1)
+                tt = re.search(r"timing_type : (\S+);", tb)
                 for xm in re.finditer(r"(\w+) \((\w+)\) \{\s*values \((.*?)\);", tb, re.S):
                     nums = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', xm.group(3))]
-                    if xm.group(2) == "scalar":
-                        c["con"][(tt, xm.group(1).split("_")[0])] = nums[0][0]
+                    if tm.group(1) == "internal_power":
+                        c["power"][(pin, rel, xm.group(1))] = nums
+                    elif xm.group(2) == "scalar":
+                        c["con"][(tt.group(1), xm.group(1).split("_")[0])] = nums[0][0]
                     else:
                         c["arcs"][(pin, rel, xm.group(1))] = nums
         cells[name] = c
-    return dict(index_1=i1, index_2=i2, cells=cells)
+    vb = re.search(r"voltage_map \(VBIAS, ([-\d.]+)\);", text)
+    ih = re.search(r"characteriser inputs sha256: ([0-9a-f]{64})", text)
+    return dict(index_1=i1, index_2=i2, cells=cells, vbias=float(vb.group(1)) if vb else None,
+                inputs=ih.group(1) if ih else None,
+                netlists=dict(re.findall(r"netlist sha256 (\S+): ([0-9a-f]{64})", text)))
+
+
+def data_from_lib(text):
+    """The characterisation data ({cell: data}, as characterise() gives per corner) that the
+    writer turns into this file, read back at the file's printed precision: liberty_text of it
+    equals the file when the file is what the writer writes (check() relies on this)."""
+    L = parse_lib(text)
+    P = lambda rows, s: [[x / s for x in r] for r in rows]  # noqa: E731
+    out = {}
+    for c, C in L["cells"].items():
+        d = dict(leakage=C["leakage"] * 1e-6, inputs=L["inputs"],
+                 netlists={n: L["netlists"].get(n) for n in netlists_used(c)})
+        if c == "nicel__bias_1":
+            d["vbias"] = L["vbias"] - 2.5
+        if c in LOGIC:
+            d["cap"] = {p: v * 1e-15 for p, v in C["cap"].items()}
+            q, qn = pl.outputs(c)
+            d["arcs"] = {}
+            for pin in ins(c):
+                if (q, pin, "cell_rise") not in C["arcs"]:
+                    continue
+                T = lambda o, k: P(C["arcs"][(o, pin, k)], 1e12)  # noqa: E731
+                d["arcs"][pin] = {
+                    "delay_rise": T(q, "cell_rise"), "delay_fall": T(q, "cell_fall"),
+                    "tr_q_rise": T(q, "rise_transition"), "tr_q_fall": T(q, "fall_transition"),
+                    "tr_qn_fall": T(qn, "rise_transition"), "tr_qn_rise": T(qn, "fall_transition"),
+                    "energy_rise": P(C["power"][(q, pin, "rise_power")], 1e15),
+                    "energy_fall": P(C["power"][(q, pin, "fall_power")], 1e15)}
+            if pl.kind(c) == "dlat":
+                d["con"] = {f"{k}_{e}": C["con"][(f"{k}_falling", e)] * 1e-12
+                            for k in ("setup", "hold") for e in ("rise", "fall")}
+        out[c] = d
+    return out
 
 
 def interp(i1, i2, rows, x, y):
@@ -533,7 +747,7 @@ def cache(corner):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["char", "write", "resim"])
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--corners", nargs="*", default=CORNERS)
     ap.add_argument("--lib", default=None)

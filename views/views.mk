@@ -1,12 +1,16 @@
 # Liberty, datasheets, index (issue 5), included by the main Makefile.
-#   make liberty       characterise every cell at typ and slow on the extracted netlists (~2 min, 8 cores)
-#                      -> build/liberty/char_<corner>.json -> lib/nicel_typ_2p50V_27C.lib, lib/nicel_slow_2p50V_85C.lib
+#   make liberty       characterise every cell at every corner (typ, slow, fast; bench/run_schematic.py
+#                      CORNERS) on the extracted netlists, in full -> build/liberty/char_<corner>.json
+#                      -> lib/nicel_typ_2p50V_27C.lib, lib/nicel_slow_2p50V_85C.lib, lib/nicel_fast_2p50V_m40C.lib
+#                      (each records the hashes of the netlists and characteriser inputs it was made from)
 #   make liberty-lib   rewrite the .lib files from the cached build/liberty/char_*.json only
 #   make resim         re-simulation check: one arc per logic cell vs lib/nicel_typ_*.lib (typ)
+#   make liberty-check regeneration check of lib/*.lib against build/extract: hashes + a seeded sample
+#                      re-simulated (SEED=N repeats a sample); what tests/test_12_liberty.py runs
 #   make datasheets    cells/<cell>/<cell>.md and docs/index.md (+ build/datasheets/*.svg)
 #   make liberty-test  tests/test_12_liberty.py
 LIB_JOBS ?= $(shell nproc)
-.PHONY: liberty liberty-lib resim datasheets liberty-test
+.PHONY: liberty liberty-lib resim liberty-check datasheets liberty-test
 liberty: pl-extract
 	python3 views/liberty.py char -j $(LIB_JOBS)
 	python3 views/liberty.py write
@@ -16,6 +20,9 @@ liberty-lib:
 
 resim: pl-extract
 	python3 views/liberty.py resim -j $(LIB_JOBS)
+
+liberty-check: pl-extract
+	python3 views/libcheck.py -j $(LIB_JOBS) $(if $(SEED),--seed $(SEED))
 
 datasheets:
 	python3 views/datasheet.py
