@@ -16,6 +16,16 @@ sys.path.insert(0, str(ROOT / "views"))
 import liberty as lb  # noqa: E402
 from nicel.views import read_lef  # noqa: E402
 pl = lb.pl
+CORNERS = lb.CORNERS              # typ, slow, fast: bench/run_schematic.py CORNERS
+
+
+def corner_head(c):
+    return f"{c} ({lb.rs.CORNERS[c]['temp']} C)"
+
+
+def per_corner(f):
+    """' / '.join of f(corner) over the corners."""
+    return " / ".join(f(c) for c in CORNERS)
 
 FIG = ROOT / "build" / "datasheets"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -138,15 +148,16 @@ def logic_page(cell, LIB, PLR, kit):
          f"**Function:** {FUNCTION[pl.kind(cell)]}. Differential pins: each pair is complementary; "
          "the true pin (A, D, CK) carries the timing arcs, its complement capacitance only.", "",
          "## Function table", ""] + function_table(cell) + ["", "## Pins", "",
-         "| pin | direction | use | input capacitance typ / slow fF |", "|---|---|---|---|"]
+         f"| pin | direction | use | input capacitance {' / '.join(CORNERS)} fF |", "|---|---|---|---|"]
     for p, d, u in pins:
         ct = LIB["typ"]["cells"][cell]["cap"].get(p)
-        cs = LIB["slow"]["cells"][cell]["cap"].get(p)
-        L.append(f"| {p} | {d.lower()} | {u.lower()} | {fnum(ct, 2) + ' / ' + fnum(cs, 2) if ct else '-'} |")
+        cap = per_corner(lambda c: fnum(LIB[c]["cells"][cell]["cap"].get(p), 2)) if ct else "-"
+        L.append(f"| {p} | {d.lower()} | {u.lower()} | {cap} |")
     L += ["", "## Key figures", "",
           f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.1f} um2. Supply VCC = 0 V, VEE = -2.5 V; bias: "
           "VBIAS line from nicel__bias_1 (shared by the row).", "",
-          "| figure | typ (27 C) | slow (85 C) | source |", "|---|---|---|---|"]
+          "| figure | " + " | ".join(corner_head(c) for c in CORNERS) + " | source |",
+          "|---|" + "---|" * len(CORNERS) + "---|"]
     P = {c: PLR[(cell, c)] for c in lb.CORNERS}
     S = {c: slope_and_points(LIB[c], cell, rel) for c in lb.CORNERS}
     rows = [("swing (min over the logic run) mV", "swing", "reports/postlayout.md"),
@@ -156,15 +167,18 @@ def logic_page(cell, LIB, PLR, kit):
             (f"delay at 0.3 pF ({arc}) ps", "d300", "reports/postlayout.md"),
             ("max toggle rate GHz", "toggle", "reports/postlayout.md")]
     for name, k, src in rows:
-        L.append(f"| {name} | {P['typ'][k]} | {P['slow'][k]} | {src} |")
-    L.append(f"| delay vs load slope ({arc}, {CMP_SLEW:g} ps slew) ps/pF | {S['typ'][0]:.1f} | "
-             f"{S['slow'][0]:.1f} | Liberty, fit over {', '.join(f'{x:g}' for x in LIB['typ']['index_2'])} fF |")
-    L.append(f"| delay at zero load (fit intercept) ps | {S['typ'][1]:.1f} | {S['slow'][1]:.1f} | Liberty |")
+        L.append(f"| {name} | " + " | ".join(P[c][k] for c in CORNERS) + f" | {src} |")
+    L.append(f"| delay vs load slope ({arc}, {CMP_SLEW:g} ps slew) ps/pF | "
+             + " | ".join(f"{S[c][0]:.1f}" for c in CORNERS)
+             + f" | Liberty, fit over {', '.join(f'{x:g}' for x in LIB['typ']['index_2'])} fF |")
+    L.append("| delay at zero load (fit intercept) ps | " + " | ".join(f"{S[c][1]:.1f}" for c in CORNERS)
+             + " | Liberty |")
     if pl.kind(cell) == "dlat":
         for k, t in (("setup_falling", "setup D to CK falling"), ("hold_falling", "hold D to CK falling")):
             v = {c: LIB[c]["cells"][cell]["con"] for c in lb.CORNERS}
-            L.append(f"| {t} (D rise / fall) ps | {v['typ'][(k, 'rise')]:.2f} / {v['typ'][(k, 'fall')]:.2f} | "
-                     f"{v['slow'][(k, 'rise')]:.2f} / {v['slow'][(k, 'fall')]:.2f} | Liberty |")
+            L.append(f"| {t} (D rise / fall) ps | "
+                     + " | ".join(f"{v[c][(k, 'rise')]:.2f} / {v[c][(k, 'fall')]:.2f}" for c in CORNERS)
+                     + " | Liberty |")
     L += ["", f"Delay vs load figure: build/datasheets/{cell}_delay.svg (`make datasheets`).", ""]
     pl.svg_plot(FIG / f"{cell}_delay.svg", {c: S[c][2] for c in lb.CORNERS}, "load fF", "delay ps")
     L += comparison(cell, LIB, PLR, kit, rel)
@@ -226,12 +240,13 @@ def other_page(cell, LIB, DC):
     L += [f"| {p} | {d.lower()} | {u.lower()} |" for p, d, u in pins]
     L += ["", "## Key figures", "",
           f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.2f} um2. Supply VCC = 0 V, VEE = -2.5 V.", "",
-          "| figure | typ (27 C) | slow (85 C) | source |", "|---|---|---|---|",
-          f"| static power mW | {LIB['typ']['cells'][cell]['leakage'] * 1e-3:.3f} | "
-          f"{LIB['slow']['cells'][cell]['leakage'] * 1e-3:.3f} | Liberty (cell_leakage_power) |"]
+          "| figure | " + " | ".join(corner_head(c) for c in CORNERS) + " | source |",
+          "|---|" + "---|" * len(CORNERS) + "---|",
+          "| static power mW | " + " | ".join(f"{LIB[c]['cells'][cell]['leakage'] * 1e-3:.3f}" for c in CORNERS)
+          + " | Liberty (cell_leakage_power) |"]
     if cell == "nicel__bias_1":
-        L.append(f"| VBIAS V / tail current set in one nicel__buf_ef_1 mA | {DC['typ'][0]} / {DC['typ'][1]} | "
-                 f"{DC['slow'][0]} / {DC['slow'][1]} | reports/postlayout.md |")
+        L.append("| VBIAS V / tail current set in one nicel__buf_ef_1 mA | "
+                 + " | ".join(f"{DC[c][0]} / {DC[c][1]}" for c in CORNERS) + " | reports/postlayout.md |")
     L.append("")
     return "\n".join(L)
 
@@ -239,21 +254,23 @@ def other_page(cell, LIB, DC):
 def index_page(LIB, PLR):
     L = ["# Nicel cell library index", "",
          "Generated by `make datasheets` (`python3 views/datasheet.py`). Typ corner (27 C, VEE = -2.5 V) "
-         "unless stated; slow = 85 C wcs. Sources: lib/nicel_*.lib, reports/postlayout.md, LEF. "
-         "Delay: buffers A to Y, latches CK rising to Q, at the differential crossing.", "",
-         "| cell | function | size um | P static mW | delay FO4 typ / slow ps | delay 0.3 pF typ / slow ps | "
-         "slope ps/pF | max toggle GHz | true-input cap fF | datasheet |",
+         f"unless stated; corners {lb.rs.corners_text()[0]}. Sources: lib/nicel_*.lib, "
+         "reports/postlayout.md, LEF. Delay: buffers A to Y, latches CK rising to Q, at the "
+         "differential crossing.", "",
+         f"| cell | function | size um | P static mW | delay FO4 {' / '.join(CORNERS)} ps | "
+         f"delay 0.3 pF {' / '.join(CORNERS)} ps | slope ps/pF | max toggle GHz | true-input cap fF | datasheet |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in lb.ALL:
         w, h, _ = read_lef(cell)
         c = LIB["typ"]["cells"][cell]
         link = f"[{cell}.md](../cells/{cell}/{cell}.md)"
         if cell in pl.LOGIC:
-            P, Ps = PLR[(cell, "typ")], PLR[(cell, "slow")]
+            P = PLR[(cell, "typ")]
             rel = "A" if pl.kind(cell) == "buf" else "CK"
             s = slope_and_points(LIB["typ"], cell, rel)[0]
             L.append(f"| {cell} | {FUNCTION[pl.kind(cell)].split(':')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
-                     f"{P['fo4']} / {Ps['fo4']} | {P['d300']} / {Ps['d300']} | {s:.0f} | {P['toggle']} | "
+                     f"{per_corner(lambda c: PLR[(cell, c)]['fo4'])} | "
+                     f"{per_corner(lambda c: PLR[(cell, c)]['d300'])} | {s:.0f} | {P['toggle']} | "
                      f"{c['cap'][rel]:.2f} | {link} |")
         else:
             L.append(f"| {cell} | {FUNCTION[cell].split(':')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
