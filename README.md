@@ -25,12 +25,12 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
 | driver | `nicel/synth.py` | checks input (file:line errors; every device parameter against `rules/devices.yaml` before drawing: out of range, off grid or ignored by the PCell is an error), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
 | verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
-| schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast | `python3 bench/run_schematic.py` |
+| schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
-| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog, measurements, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
+| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
 | readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
-| characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib` | NLDM Liberty from the extracted netlists; re-simulation check | `make liberty`, `make resim` |
+| characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib`, `lib/nicel_fast_2p50V_m40C.lib`; `views/libcheck.py` | NLDM Liberty from the extracted netlists, in full, each file stating the hashes of the netlists and characteriser inputs it came from; re-simulation check; regeneration check (hashes against fresh extractions + a seeded re-simulated sample) | `make liberty`, `make resim`, `make liberty-check` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
 | block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
 | targets | `targets.yaml`, `nicel/targets.py` | every stated figure: target, source file, named extractor; the value is read at run time; missing source = not measured = not met; printed at the end of every CI run (`build/ci_time.txt` holds the run's time and cores); `make resim-report` writes the re-simulation figures | `make targets` |
@@ -42,8 +42,9 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 (abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
 `10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
-`12_liberty` (Liberty regeneration, OpenSTA read, re-simulation, datasheets), `13_matching`
+`12_liberty` (Liberty regeneration check: netlist, input and content hashes, seeded re-simulated sample; OpenSTA read of typ/slow/fast; re-simulation; datasheets), `13_matching`
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
+`14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
 `15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive),
 `16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught).
 No test skips: a test that cannot run fails, and a figure not met is a row of `make targets`.
