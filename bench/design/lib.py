@@ -1,0 +1,101 @@
+"""Shared helpers of the design benches (bench/design/): ngspice runs with the kit models,
+the proposed CDLs converted by the library's own converter, waveform measurements.
+
+Corners, the CDL reader/converter and the ngspice runner come from bench/run_schematic.py
+(CORNERS is the one definition of the corners); nothing here retypes them.
+"""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+import run_schematic as rs  # noqa: E402
+
+CORNERS = rs.CORNERS
+SPICEINIT = rs.SPICEINIT
+BUILD = ROOT / "build" / "design"
+VEE = -2.5
+VCE_LIMIT = 1.5
+CELLDIR = HERE / "cells"
+
+
+def cell_paths():
+    return sorted(CELLDIR.glob("*/*.cdl"))
+
+
+def load(names=None):
+    """(cells {name: rs.Cell}, ngspice subckt text) of the proposed cells (all, or names)."""
+    cells = {}
+    for p in cell_paths():
+        if names is None or p.stem in names:
+            cells.update(rs.parse_cdl(p))
+    text = "\n\n".join(rs.to_ngspice(c) for c in cells.values())
+    return cells, text
+
+
+def run(tag, body, vectors, corner="typ", subckts="", analysis="", timeout=1800):
+    """Write and run one deck; body = circuit lines, analysis = control lines before wrdata.
+    Returns {time, vector: list}."""
+    d = BUILD / tag
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, d / ".spiceinit")
+    deck = (f"* {tag}\n{rs.header(corner, subckts)}\n{body}\n.control\nset wr_singlescale\n"
+            f"{analysis}\nwrdata out.txt {' '.join(vectors)}\n.endc\n.end\n")
+    (d / "out.txt").unlink(missing_ok=True)
+    (d / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT),
+               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    if not (d / "out.txt").exists():
+        raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
+    rows = []
+    for line in (d / "out.txt").read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    data = {"time": [r[0] for r in rows]}   # wr_singlescale: x, then one column per vector
+    for i, v in enumerate(vectors):
+        data[v.lower()] = [r[i + 1] for r in rows]
+    data["_stdout"] = p.stdout
+    return data
+
+
+def hbt_nodes(cells, inst_map):
+    """[(label, c_vec, e_vec)] for every HBT of every instance: inst_map = {inst: (cell, {port: net})}."""
+    out = []
+    for inst, (cname, pmap) in inst_map.items():
+        cell = cells[cname]
+        for q, c, b, e in cell.hbts:
+            cn = pmap.get(c, f"{inst}.{c}").lower()
+            en = pmap.get(e, f"{inst}.{e}").lower()
+            out.append((f"{inst}.{q}", cn, en))
+    return out
+
+
+def vec(n):
+    return "0" if n in ("0", "gnd") else f"v({n})"
+
+
+def col(data, n):
+    if n == "0":
+        return [0.0] * len(data["time"])
+    return data[vec(n)]
+
+
+def at(t, y, x):
+    for i in range(1, len(t)):
+        if t[i] >= x:
+            f = (x - t[i - 1]) / (t[i] - t[i - 1]) if t[i] > t[i - 1] else 0
+            return y[i - 1] + f * (y[i] - y[i - 1])
+    return y[-1]
+
+
+crossings = rs.crossings
