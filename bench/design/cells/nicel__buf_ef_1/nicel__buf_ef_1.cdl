@@ -15,13 +15,13 @@ Q1 k1 A t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q2 k2 AN t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q3 YCN VCC k1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q4 YC VCC k2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R1 VCC YCN sub! rppd w=0.655u l=0.5u
-R2 VCC YC sub! rppd w=0.655u l=0.5u
+R1 VCC YCN sub! rppd w=0.625u l=0.5u
+R2 VCC YC sub! rppd w=0.625u l=0.5u
 Q5 t VBIAS e5 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 R3 e5 VEE sub! rppd w=1.315u l=0.5u
 Q8 VCC YC Y sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q9 VCC YCN YN sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R4 Y VEE sub! rppd w=0.5u l=6u
-R5 YN VEE sub! rppd w=0.5u l=6u
+R4 Y VEE sub! rppd w=0.5u l=5.9u
+R5 YN VEE sub! rppd w=0.5u l=5.9u
 R6 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS

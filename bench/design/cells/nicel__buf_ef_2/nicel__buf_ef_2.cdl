@@ -15,8 +15,8 @@ Q1 k1 A t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q2 k2 AN t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q3 YCN VCC k1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q4 YC VCC k2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R1 VCC YCN sub! rppd w=1.315u l=0.5u
-R2 VCC YC sub! rppd w=1.315u l=0.5u
+R1 VCC YCN sub! rppd w=1.225u l=0.5u
+R2 VCC YC sub! rppd w=1.225u l=0.5u
 Q5 t VBIAS e5 sub! npn13G2 Nx=2 le=0.9u we=0.07u
 R3 e5 VEE sub! rppd w=2.63u l=0.5u
 Q8 VCC YC Y sub! npn13G2 Nx=1 le=0.9u we=0.07u

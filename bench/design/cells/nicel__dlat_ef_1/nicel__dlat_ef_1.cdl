@@ -16,15 +16,15 @@ Q1 QCN D td sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q2 QC DN td sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q3 QCN QC th sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q4 QC QCN th sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R1 VCC QCN sub! rppd w=0.655u l=0.5u
-R2 VCC QC sub! rppd w=0.655u l=0.5u
+R1 VCC QCN sub! rppd w=0.625u l=0.5u
+R2 VCC QC sub! rppd w=0.625u l=0.5u
 Q5 td CK t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q6 th CKN t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q7 t VBIAS e7 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 R3 e7 VEE sub! rppd w=1.315u l=0.5u
 Q8 VCC QC Q sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q9 VCC QCN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R4 Q VEE sub! rppd w=0.5u l=6u
-R5 QN VEE sub! rppd w=0.5u l=6u
+R4 Q VEE sub! rppd w=0.5u l=5.9u
+R5 QN VEE sub! rppd w=0.5u l=5.9u
 R6 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS

@@ -16,8 +16,8 @@ Q1 QCN D td sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q2 QC DN td sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q3 QCN QC th sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q4 QC QCN th sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R1 VCC QCN sub! rppd w=1.315u l=0.5u
-R2 VCC QC sub! rppd w=1.315u l=0.5u
+R1 VCC QCN sub! rppd w=1.225u l=0.5u
+R2 VCC QC sub! rppd w=1.225u l=0.5u
 Q5 td CK t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q6 th CKN t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q7 t VBIAS e7 sub! npn13G2 Nx=2 le=0.9u we=0.07u

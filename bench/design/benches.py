@@ -1,0 +1,362 @@
+"""The design benches: one function per bench, each returning a dict of figures and a list
+of failed checks (strings). Decks and raw data go to build/design/<tag>/ (not committed)."""
+import math
+import lib
+
+SWING = 0.300
+TOL = {"typ": 0.10, "slow": 0.25, "fast": 0.25}
+LOGIC_MARGIN = 0.1
+FO_C = 2          # stated fan-out limit of a C-level output (D inputs of the same or lower drive)
+FO_E = 4          # stated fan-out of an E-level output at which FO4 delays are given
+EH, EL = -0.9, -1.2   # ideal E-level source levels
+CH, CL = 0.0, -0.3    # ideal C-level source levels
+
+PORTS_BUF = "A AN Y YN YC YCN".split()
+PORTS_DLAT = "D DN CK CKN Q QN QC QCN".split()
+
+
+class Deck:
+    """Circuit lines plus the instance map used to find every HBT's collector/emitter."""
+
+    def __init__(self, cells, parasitic=None):
+        self.cells, self.lines, self.inst = cells, [], {}
+        self.lines += ["Vvee VEE 0 -2.5", "Vvcc VCC 0 0", "Xbias VBIAS VCC VEE VEE nicel__bias_1"]
+        self.inst["xbias"] = ("nicel__bias_1", {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"})
+        self.parasitic = parasitic
+
+    def add(self, name, cell, nets, vcc="VCC"):
+        """nets: {port: net} for the signal ports; VBIAS/VCC/VEE filled in."""
+        ports = self.cells[cell].ports
+        full = dict(nets, VBIAS="VBIAS", VCC=vcc, VEE="VEE")
+        order = [full[p] for p in ports]
+        sub = cell + ("_par" if self.parasitic else "")
+        self.lines.append(f"X{name} {' '.join(order)} VEE {sub}")
+        self.inst[f"x{name}".lower()] = (cell, {p: n.lower() for p, n in full.items()})
+
+    def __iadd__(self, line):
+        self.lines.append(line)
+        return self
+
+    def text(self):
+        return "\n".join(self.lines)
+
+    def hbts(self):
+        return lib.hbt_nodes(self.cells, self.inst)
+
+    def vectors(self, extra=()):
+        v = list(extra)
+        for _, c, e in self.hbts():
+            for n in (c, e):
+                if n != "0" and lib.vec(n) not in v:
+                    v.append(lib.vec(n))
+        return v
+
+
+def parasitic_subckts(cells, cpar, epar):
+    """Copies of the cells (name_par) with cpar on every collector node and epar on every
+    emitter/tail node of the logic (nodes that are an HBT collector or emitter, not a rail)."""
+    out = []
+    for cell in cells.values():
+        cn, en = set(), set()
+        for q, c, b, e in cell.hbts:
+            cn.add(c)
+            en.add(e)
+        rails = {"VCC", "VEE", "VBIAS"}
+        cn, en = cn - rails, (en - cn) - rails
+        body = lib.rs.to_ngspice(type(cell)(cell.name, cell.ports, cell.lines))
+        body = body.replace(f".subckt {cell.name} ", f".subckt {cell.name}_par ").replace(
+            f".ends {cell.name}", "")
+        caps = [f"Cpc_{n} {n} 0 {cpar}" for n in sorted(cn)] + [f"Cpe_{n} {n} 0 {epar}" for n in sorted(en)]
+        out.append(body + "\n" + "\n".join(caps) + f"\n.ends {cell.name}_par")
+    return "\n\n".join(out)
+
+
+def vce_check(data, deck, tag):
+    worst, who, fails = 0.0, "", []
+    for label, c, e in deck.hbts():
+        vc = lib.col(data, c) if c != "0" else [0.0] * len(data["time"])
+        ve = lib.col(data, e) if e != "0" else [0.0] * len(data["time"])
+        v = max(a - b for a, b in zip(vc, ve))
+        if v > worst:
+            worst, who = v, label
+        if v >= lib.VCE_LIMIT:
+            fails.append(f"{tag}: {label} Vce {v:.3f} V >= {lib.VCE_LIMIT} V")
+    return worst, who, fails
+
+
+def diff(data, a, b):
+    return [x - y for x, y in zip(data[lib.vec(a)], data[lib.vec(b)])]
+
+
+def delays(t, din, dout, t0, window):
+    """Delays from each input differential crossing after t0 to the next output crossing of the
+    same direction within window: {+1: [...], -1: [...]}."""
+    ci, co = lib.crossings(t, din, t0), lib.crossings(t, dout, t0)
+    res = {1: [], -1: []}
+    for tc, s in ci:
+        nxt = [x for x in co if x[0] > tc and x[1] == s]
+        if nxt and nxt[0][0] - tc < window:
+            res[s].append(nxt[0][0] - tc)
+    return res
+
+
+def pulse(a, b, td, per, tr=15e-12):
+    return f"pulse({a} {b} {td} {tr} {tr} {per/2 - tr} {per})"
+
+
+def swing_check(sw, corner, what, tag):
+    tol = TOL[corner]
+    if abs(sw - SWING) > tol * SWING:
+        return [f"{tag}: {what} swing {sw*1e3:.0f} mV outside {SWING*1e3:.0f} mV +-{tol*100:.0f} %"]
+    return []
+
+
+# ------------------------------------------------------------------ buffer
+def bench_buf(cells, subckts, dut, drv, corner, load):
+    """Ideal E-level pulse -> driver buffer drv -> DUT -> load on Y/YN ('fo4': four A inputs of
+    buffers of the DUT's drive; '0.3p'); YC/YCN loaded with FO_C latch D inputs."""
+    tag = f"buf_{dut}_{corner}_{load}"
+    n = dut.split("_")[-1]
+    D = Deck(cells)
+    D += "Vvccd vccd 0 0"
+    D += "Va a0 0 " + pulse(EL, EH, 0.2e-9, 1e-9)
+    D += "Van an0 0 " + pulse(EH, EL, 0.2e-9, 1e-9)
+    D.add("drv", drv, dict(A="a0", AN="an0", Y="a", YN="an", YC="dyc", YCN="dycn"))
+    D.add("dut", dut, dict(A="a", AN="an", Y="y", YN="yn", YC="yc", YCN="ycn"), vcc="vccd")
+    if load == "fo4":
+        for i in range(FO_E):
+            D.add(f"l{i}", f"nicel__buf_ef_{n}", dict(A="y", AN="yn", Y=f"ly{i}", YN=f"lyn{i}",
+                                                   YC=f"lyc{i}", YCN=f"lycn{i}"))
+    else:
+        D += f"Cy y 0 {load}"
+        D += f"Cyn yn 0 {load}"
+    for i in range(FO_C):
+        D.add(f"c{i}", f"nicel__dlat_ef_{n}", dict(D="yc", DN="ycn", CK="a0", CKN="an0", Q=f"cq{i}",
+                                                QN=f"cqn{i}", QC=f"cqc{i}", QCN=f"cqcn{i}"))
+    vecs = D.vectors(["v(a)", "v(an)", "v(y)", "v(yn)", "v(yc)", "v(ycn)", "i(vvccd)"])
+    data = lib.run(tag, D.text(), vecs, corner, subckts, "tran 0.2p 2.2n 0 0.5p")
+    t = data["time"]
+    dl = delays(t, diff(data, "a", "an"), diff(data, "y", "yn"), 0.3e-9, 0.5e-9)
+    dlc = delays(t, diff(data, "a", "an"), diff(data, "yc", "ycn"), 0.3e-9, 0.5e-9)
+    st = {}
+    for name, ts in (("high", 1.68e-9), ("low", 1.18e-9)):
+        st[name] = dict(y=lib.at(t, data["v(y)"], ts) - lib.at(t, data["v(yn)"], ts),
+                        yc=lib.at(t, data["v(yc)"], ts) - lib.at(t, data["v(ycn)"], ts),
+                        i=-lib.at(t, data["i(vvccd)"], ts))
+    fails = []
+    if st["high"]["y"] < LOGIC_MARGIN or st["low"]["y"] > -LOGIC_MARGIN:
+        fails.append(f"{tag}: logic: Y-YN {st['high']['y']:+.3f}/{st['low']['y']:+.3f} V for A=1/0")
+    sw = min(abs(st["high"]["y"]), abs(st["low"]["y"]))
+    swc = min(abs(st["high"]["yc"]), abs(st["low"]["yc"]))
+    fails += swing_check(sw, corner, "Y", tag) + swing_check(swc, corner, "YC", tag)
+    vmax, who, vf = vce_check(data, D, tag)
+    alld = dl[1] + dl[-1]
+    if not alld:
+        fails.append(f"{tag}: no output transition")
+    return dict(tag=tag, delay=max(alld) if alld else None,
+                delay_c=max(dlc[1] + dlc[-1]) if dlc[1] + dlc[-1] else None,
+                swing=sw, swing_c=swc, i=(st["high"]["i"] + st["low"]["i"]) / 2,
+                vce=vmax, vce_who=who, fails=fails + vf)
+
+
+# ------------------------------------------------------------------ latch
+# Slots of 0.5 ns: (CK, D) and the expected Q at the slot end.
+LATCH_SLOTS = [(1, 1, 1), (1, 0, 0), (0, 1, 0), (1, 1, 1), (0, 0, 1), (1, 0, 0), (0, 1, 0), (1, 1, 1)]
+SLOT = 0.5e-9
+
+
+def pwl(values, hi, lo, slot=SLOT, tr=15e-12):
+    pts = [(0.0, hi if values[0] else lo)]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            t = i * slot
+            pts += [(t, hi if values[i - 1] else lo), (t + tr, hi if values[i] else lo)]
+    return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in pts) + ")"
+
+
+def bench_dlat(cells, subckts, dut, corner, load):
+    """CK from an ideal E-level source through a buffer of the DUT's drive; D from a buffer's
+    YC (C-level, as a latch is fed in use), data changing mid-slot. Q/QN load: 'fo4' = four
+    buffer A inputs, or '0.3p'. QC/QCN: FO_C latch D inputs."""
+    tag = f"dlat_{dut}_{corner}_{load}"
+    n = dut.split("_")[-1]
+    stg = dut.split("_")[-2]
+    ck = [s[0] for s in LATCH_SLOTS]
+    dd = [s[1] for s in LATCH_SLOTS]
+    # D changes 0.25 ns into its slot (mid-hold when CK=0); CK changes at slot boundaries
+    D = Deck(cells)
+    D += "Vvccd vccd 0 0"
+    D += "Vck k0 0 " + pwl(ck, EH, EL)
+    D += "Vckn kn0 0 " + pwl([1 - x for x in ck], EH, EL)
+    D += shift_pwl("Vd d0 0 " + pwl(dd, EH, EL), SLOT / 2)
+    D += shift_pwl("Vdn dn0 0 " + pwl([1 - x for x in dd], EH, EL), SLOT / 2)
+    D.add("ckb", f"nicel__buf_{stg}_{n}", dict(A="k0", AN="kn0", Y="ck", YN="ckn", YC="kc", YCN="kcn"))
+    D.add("db", f"nicel__buf_{stg}_{n}", dict(A="d0", AN="dn0", Y="dy", YN="dyn", YC="d", YCN="dn"))
+    D.add("dut", dut, dict(D="d", DN="dn", CK="ck", CKN="ckn", Q="q", QN="qn", QC="qc", QCN="qcn"), vcc="vccd")
+    if load == "fo4":
+        for i in range(FO_E):
+            D.add(f"l{i}", f"nicel__buf_ef_{n}", dict(A="q", AN="qn", Y=f"ly{i}", YN=f"lyn{i}",
+                                                   YC=f"lyc{i}", YCN=f"lycn{i}"))
+    else:
+        D += f"Cq q 0 {load}"
+        D += f"Cqn qn 0 {load}"
+    for i in range(FO_C):
+        D.add(f"c{i}", f"nicel__dlat_ef_{n}", dict(D="qc", DN="qcn", CK="ck", CKN="ckn", Q=f"cq{i}",
+                                                QN=f"cqn{i}", QC=f"cqc{i}", QCN=f"cqcn{i}"))
+    vecs = D.vectors(["v(ck)", "v(ckn)", "v(d)", "v(dn)", "v(q)", "v(qn)", "v(qc)", "v(qcn)", "i(vvccd)"])
+    tstop = SLOT * len(LATCH_SLOTS)
+    data = lib.run(tag, D.text(), vecs, corner, subckts, f"tran 0.2p {tstop:.4g} 0 0.5p")
+    t = data["time"]
+    dq, dqc = diff(data, "q", "qn"), diff(data, "qc", "qcn")
+    fails, got = [], []
+    for i, (c, d, e) in enumerate(LATCH_SLOTS):
+        ts = (i + 1) * SLOT - 20e-12
+        v, vc = lib.at(t, dq, ts), lib.at(t, dqc, ts)
+        got.append(v)
+        for what, x in (("Q-QN", v), ("QC-QCN", vc)):
+            if not ((x > LOGIC_MARGIN) if e else (x < -LOGIC_MARGIN)):
+                fails.append(f"{tag}: slot {i+1} (CK={c} D={d}): {what} {x:+.3f} V, expected Q={e}")
+    sw = min(abs(x) for x in got)
+    swc = min(abs(lib.at(t, dqc, (i + 1) * SLOT - 20e-12)) for i in range(len(LATCH_SLOTS)))
+    fails += swing_check(sw, corner, "Q", tag) + swing_check(swc, corner, "QC", tag)
+    # clock-to-Q: rising CK at slot boundaries where Q changes
+    ckd = diff(data, "ck", "ckn")
+    d_ck = delays(t, ckd, dq, 0.2e-9, 0.3e-9)
+    # delays only from rising CK edges (falling ones do not move Q)
+    ckr = [tc for tc, s in lib.crossings(t, ckd, 0.2e-9) if s == 1]
+    qcr = lib.crossings(t, dq, 0.2e-9)
+    ck2q = []
+    for tc in ckr:
+        nxt = [x for x in qcr if tc < x[0] < tc + 0.3e-9]
+        if nxt:
+            ck2q.append(nxt[0][0] - tc)
+    ii = [-lib.at(t, data["i(vvccd)"], (i + 1) * SLOT - 20e-12) for i in range(len(LATCH_SLOTS))]
+    vmax, who, vf = vce_check(data, D, tag)
+    if not ck2q:
+        fails.append(f"{tag}: no clock-to-Q transition")
+    return dict(tag=tag, delay=max(ck2q) if ck2q else None, swing=sw, swing_c=swc,
+                i=sum(ii) / len(ii), vce=vmax, vce_who=who, fails=fails + vf, logic=got)
+
+
+def shift_pwl(line, dt):
+    head, body = line.split("pwl(")
+    nums = body.rstrip(")").split()
+    pts = [(float(nums[i]), nums[i + 1]) for i in range(0, len(nums), 2)]
+    out = [(0.0, pts[0][1])] + [(t + dt, v) for t, v in pts[1:]]
+    return head + "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in out) + ")"
+
+
+# ------------------------------------------------------------------ divide-by-two
+def divider_run(cells, subckts, stg, n, corner, f, par, tagx=""):
+    """Two latches (stage stg, drive n): L2 = D from L1's QC, L1 = D from L2's QC inverted;
+    clock from a library clock buffer (same stage, drive 2) fed by an ideal sine (E-level,
+    300 mV peak-to-peak per side). Each latch's Q/QN loaded by one buffer A input (drive 1).
+    par: 5 fF on every collector node and 3 fF on every emitter/tail node of every cell.
+    Returns (ok, why, vce, vce_who)."""
+    tag = f"div_{stg}_{n}_{corner}_{'par' if par else 'nopar'}_{f/1e9:.1f}G{tagx}"
+    T = 1 / f
+    settle, window = 12, 16
+    D = Deck(cells, parasitic=par)
+    D += f"Va a0 0 sin(-1.05 0.15 {f} 0 0 0)"
+    D += f"Van an0 0 sin(-1.05 -0.15 {f} 0 0 0)"
+    D.add("ckb", f"nicel__buf_{stg}_2", dict(A="a0", AN="an0", Y="ck", YN="ckn", YC="kc", YCN="kcn"))
+    D.add("l1", f"nicel__dlat_{stg}_{n}", dict(D="m2cn", DN="m2c", CK="ck", CKN="ckn", Q="q1", QN="qn1",
+                                              QC="m1c", QCN="m1cn"))
+    D.add("l2", f"nicel__dlat_{stg}_{n}", dict(D="m1c", DN="m1cn", CK="ckn", CKN="ck", Q="q2", QN="qn2",
+                                              QC="m2c", QCN="m2cn"))
+    for i, (a, b) in enumerate((("q1", "qn1"), ("q2", "qn2"))):
+        D.add(f"o{i}", "nicel__buf_ef_1", dict(A=a, AN=b, Y=f"oy{i}", YN=f"oyn{i}", YC=f"oc{i}", YCN=f"ocn{i}"))
+    D += "Ik 0 m1c pulse(0 0.5m 0 2p 2p 10p 1)"   # start-up kick out of the balanced point
+    vecs = D.vectors(["v(q2)", "v(qn2)", "v(ck)", "v(ckn)"])
+    tstop = (settle + window) * T
+    data = lib.run(tag, D.text(), vecs, corner, subckts, f"tran {T/200:.4g} {tstop:.4g} 0 {T/100:.4g}")
+    t = data["time"]
+    dq = diff(data, "q2", "qn2")
+    t0 = settle * T
+    cr = [x for x in lib.crossings(t, dq, t0)]
+    vmax, who, vf = vce_check(data, D, tag)
+    why = ""
+    if len(cr) != window and not (len(cr) == window - 1 or len(cr) == window + 1):
+        why = f"{len(cr)} output crossings in {window} input periods"
+    else:
+        gaps = [b[0] - a[0] for a, b in zip(cr, cr[1:])]
+        bad = [g for g in gaps if not 0.6 * T < g < 1.4 * T]
+        if bad:
+            why = f"output half-period {min(bad)/T:.2f}-{max(bad)/T:.2f} T"
+        else:
+            pts = [t0] + [c[0] for c in cr] + [tstop]
+            peaks = []
+            for a, b in zip(pts, pts[1:]):
+                seg = [abs(v) for tt, v in zip(t, dq) if a <= tt <= b]
+                if seg and b - a > 0.5 * T:
+                    peaks.append(max(seg))
+            if peaks and min(peaks) < 0.150:
+                why = f"output peak {min(peaks)*1e3:.0f} mV < 150 mV"
+    return (why == ""), why, vmax, who, vf
+
+
+def divider_fmax(cells, subckts, stg, n, corner, par, lo=20e9, hi=300e9, steps=8):
+    """Bisection (log) of the highest input frequency that divides; also the Vce seen."""
+    ok, why, vm, who, vf = divider_run(cells, subckts, stg, n, corner, lo, par)
+    if not ok:
+        return dict(fmax=None, why=f"fails at {lo/1e9:.0f} GHz: {why}", vce=vm, vce_who=who, fails=vf)
+    vmax, vwho, fails = vm, who, list(vf)
+    last = lo
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        ok, why, vm, who, vf = divider_run(cells, subckts, stg, n, corner, mid, par)
+        if vm > vmax:
+            vmax, vwho = vm, who
+        if ok:
+            lo, last = mid, mid
+            fails += vf
+        else:
+            hi = mid
+    return dict(fmax=last, why="", vce=vmax, vce_who=vwho, fails=fails)
+
+
+# ------------------------------------------------------------------ output-stage probe
+def probe_subckt(cells, cell):
+    """The cell's ngspice text with an ammeter (Vpdy) in series with output Y's pull-down:
+    FCCS: the active pull-down Q10's collector plus Rpd R4; EF: R4. Named <cell>_probe."""
+    text = lib.rs.to_ngspice(type(cells[cell])(cell, cells[cell].ports, cells[cell].lines))
+    text = text.replace(f".subckt {cell} ", f".subckt {cell}_probe ").replace(f".ends {cell}", f".ends {cell}_probe")
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0] == "XR4":        # Y's resistor pull-down (both stages)
+            out += ["Vpdr Y pdr 0", " ".join([tok[0], "pdr"] + tok[2:])]
+        elif tok and tok[0] == "XQ10" and "fccs" in cell:   # active pull-down of Y
+            out += ["Vpda x1 pda 0", " ".join([tok[0], "pda"] + tok[2:])]
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def bench_stage(cells, subckts, dut, corner, cl, extra_sub="", dutcell=None, tagx=""):
+    """DUT buffer (probe copy) driven like bench_buf, load cl on Y/YN. Returns delays (rise and
+    fall of Y at the differential crossing), the pull-down current of Y (static with Y high,
+    Y low, and the peak on Y's falling edge) and the DUT's static supply current."""
+    dutcell = dutcell or dut
+    tag = f"stage_{dut}_{corner}_{cl}{tagx}"
+    n = dutcell.split("_")[-1]
+    sub = subckts + "\n\n" + probe_subckt(cells, dutcell) + "\n" + extra_sub
+    D = Deck(cells)
+    D += "Vvccd vccd 0 0"
+    D += "Va a0 0 " + pulse(EL, EH, 0.2e-9, 1e-9)
+    D += "Van an0 0 " + pulse(EH, EL, 0.2e-9, 1e-9)
+    D.add("drv", f"nicel__buf_ef_2", dict(A="a0", AN="an0", Y="a", YN="an", YC="dyc", YCN="dycn"))
+    D += f"Xdut a an y yn yc ycn VBIAS vccd VEE VEE {dut}_probe"
+    D += f"Cy y 0 {cl}"
+    D += f"Cyn yn 0 {cl}"
+    pv = ["i(v.xdut.vpdr)"] + (["i(v.xdut.vpda)"] if "fccs" in dutcell else [])
+    vecs = D.vectors(["v(a)", "v(an)", "v(y)", "v(yn)", "i(vvccd)"] + pv)
+    data = lib.run(tag, D.text(), vecs, corner, sub, "tran 0.2p 2.2n 0 0.5p")
+    t = data["time"]
+    ipd = [sum(x) for x in zip(*[data[v] for v in pv])]
+    dl = delays(t, diff(data, "a", "an"), diff(data, "y", "yn"), 0.3e-9, 0.5e-9)
+    hi, lo = 1.68e-9, 1.18e-9
+    pk = max(v for tt, v in zip(t, ipd) if 1.7e-9 < tt < 2.0e-9)   # Y falls at 1.7 ns
+    return dict(tag=tag, rise=max(dl[1]) if dl[1] else None, fall=max(dl[-1]) if dl[-1] else None,
+                ipd_hi=lib.at(t, ipd, hi), ipd_lo=lib.at(t, ipd, lo), ipd_peak=pk,
+                i=(-lib.at(t, data["i(vvccd)"], hi) - lib.at(t, data["i(vvccd)"], lo)) / 2)
