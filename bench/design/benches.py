@@ -360,3 +360,97 @@ def bench_stage(cells, subckts, dut, corner, cl, extra_sub="", dutcell=None, tag
     return dict(tag=tag, rise=max(dl[1]) if dl[1] else None, fall=max(dl[-1]) if dl[-1] else None,
                 ipd_hi=lib.at(t, ipd, hi), ipd_lo=lib.at(t, ipd, lo), ipd_peak=pk,
                 i=(-lib.at(t, data["i(vvccd)"], hi) - lib.at(t, data["i(vvccd)"], lo)) / 2)
+
+
+# ------------------------------------------------------------------ compatibility
+COMPAT_F = 4e9        # clock of the compatibility chain
+COMPAT_DATA = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0]
+
+
+def half_peaks(t, y, t0, t1):
+    """Settled |y| of each interval between zero crossings inside [t0, t1] (whole intervals):
+    the value at 90 % of the interval, just before the next edge (overshoot not counted)."""
+    cr = [c[0] for c in lib.crossings(t, y, t0) if c[0] < t1]
+    res = [abs(lib.at(t, y, a + 0.9 * (b - a))) for a, b in zip(cr, cr[1:])]
+    return cr, res
+
+
+def bench_compat(cells, subckts, stg, corner):
+    """Every allowed (output level, input level) pair, driver cell into receiver cell, in one
+    chain of stage stg, mixing drives (a drive-1 output into drive-2 inputs is the heavy case):
+      E->E  ideal -> B1 (buf_1) -> B2 (buf_2)            buffer Y into buffer A
+      E->E  B2.Y -> divider D1 (dlat_2) CK               buffer Y into latch CK
+      C->C  D1: L1.QC -> L2.D, L2.QCN -> L1.D             latch QC into latch D (latch drives latch)
+      E->E  D1.L2.Q -> divider D2 (dlat_1) CK             latch Q into latch CK
+      C->C  D2: latch_1 QC -> latch_1 D
+      E->E  D2.L2.Q -> B3 (buf_2) A                      latch Q into buffer A
+      C->C  B4 (buf_1, data pattern) YC -> L3 (dlat_2) D  buffer YC into latch D, L3 clocked by B2
+    Checks: D1 divides by 2, D2 by 4, B3 follows D2, L3 captures the data pattern; the swing of
+    every driven net in the band; Vce."""
+    tag = f"compat_{stg}_{corner}"
+    T = 1 / COMPAT_F
+    D = Deck(cells)
+    D += "Va a0 0 " + pulse(EL, EH, 0.0, T)
+    D += "Van an0 0 " + pulse(EH, EL, 0.0, T)
+    # data for L3: changes at the middle of CK low (CK high in the first half of each period)
+    D += shift_pwl("Vd d0 0 " + pwl(COMPAT_DATA, EH, EL, slot=T), 0.75 * T)
+    D += shift_pwl("Vdn dn0 0 " + pwl([1 - x for x in COMPAT_DATA], EH, EL, slot=T), 0.75 * T)
+    b = f"nicel__buf_{stg}_"
+    l = f"nicel__dlat_{stg}_"
+    D.add("b1", b + "1", dict(A="a0", AN="an0", Y="y1", YN="yn1", YC="yc1", YCN="ycn1"))
+    D.add("b2", b + "2", dict(A="y1", AN="yn1", Y="ck", YN="ckn", YC="yc2", YCN="ycn2"))
+    D.add("d1a", l + "2", dict(D="u2cn", DN="u2c", CK="ck", CKN="ckn", Q="u1", QN="u1n", QC="u1c", QCN="u1cn"))
+    D.add("d1b", l + "2", dict(D="u1c", DN="u1cn", CK="ckn", CKN="ck", Q="u2", QN="u2n", QC="u2c", QCN="u2cn"))
+    D.add("d2a", l + "1", dict(D="w2cn", DN="w2c", CK="u2", CKN="u2n", Q="w1", QN="w1n", QC="w1c", QCN="w1cn"))
+    D.add("d2b", l + "1", dict(D="w1c", DN="w1cn", CK="u2n", CKN="u2", Q="w2", QN="w2n", QC="w2c", QCN="w2cn"))
+    D.add("b3", b + "2", dict(A="w2", AN="w2n", Y="y3", YN="yn3", YC="yc3", YCN="ycn3"))
+    D.add("b4", b + "1", dict(A="d0", AN="dn0", Y="y4", YN="yn4", YC="yc4", YCN="ycn4"))
+    D.add("l3", l + "2", dict(D="yc4", DN="ycn4", CK="ck", CKN="ckn", Q="q3", QN="q3n", QC="q3c", QCN="q3cn"))
+    D += "Ik1 0 u1c pulse(0 0.5m 0 2p 2p 20p 1)"
+    D += "Ik2 0 w1c pulse(0 0.5m 0 2p 2p 20p 1)"
+    nets = {"E->E buf_1 Y -> buf_2 A": ("y1", "yn1"), "E->E buf_2 Y -> dlat_2 CK": ("ck", "ckn"),
+            "C->C dlat_2 QC -> dlat_2 D": ("u1c", "u1cn"), "E->E dlat_2 Q -> dlat_1 CK": ("u2", "u2n"),
+            "C->C dlat_1 QC -> dlat_1 D": ("w1c", "w1cn"), "E->E dlat_1 Q -> buf_2 A": ("w2", "w2n"),
+            "C->C buf_1 YC -> dlat_2 D": ("yc4", "ycn4")}
+    extra = [lib.vec(x) for p in nets.values() for x in p] + [lib.vec(x) for x in ("y3", "yn3", "q3", "q3n", "u2c", "u2cn")]
+    vecs = D.vectors(extra)
+    n = len(COMPAT_DATA)
+    tstop = n * T
+    data = lib.run(tag, D.text(), vecs, corner, subckts, f"tran 0.5p {tstop:.4g} 0 1p")
+    t = data["time"]
+    fails, rows = [], []
+    t0 = 4 * T      # after the dividers have started
+    for what, (a, bb) in nets.items():
+        y = diff(data, a, bb)
+        cr, pk = half_peaks(t, y, t0, tstop)
+        sw = min(pk) if pk else 0.0
+        swmax = max(pk) if pk else 0.0
+        rows.append((what, sw, swmax))
+        tol = TOL[corner]
+        if not pk or sw < (1 - tol) * SWING or swmax > (1 + tol) * SWING:
+            fails.append(f"{tag}: {what}: settled swing {sw*1e3:.0f}-{swmax*1e3:.0f} mV outside "
+                         f"{SWING*1e3:.0f} mV +-{tol*100:.0f} %")
+    # logic: D1 toggles once per clock period, D2 once per two, B3 follows D2
+    def count(a, bb):
+        return len(lib.crossings(t, diff(data, a, bb), t0))
+    periods = (tstop - t0) / T
+    c1, c2, c3 = count("u2", "u2n"), count("w2", "w2n"), count("y3", "yn3")
+    logic = []
+    if abs(c1 - periods) > 1:
+        logic.append(f"divider 1 (dlat_2 QC->D): {c1} output edges in {periods:.0f} clock periods")
+    if abs(c2 - periods / 2) > 1:
+        logic.append(f"divider 2 (clocked by dlat_2 Q): {c2} output edges in {periods:.0f} clock periods")
+    if abs(c3 - c2) > 1:
+        logic.append(f"buffer after divider 2: {c3} edges, divider {c2}")
+    # L3: Q at the end of each CK-high half equals the data of that period
+    dq = diff(data, "q3", "q3n")
+    bad = 0
+    for i in range(2, n):
+        v = lib.at(t, dq, i * T + 0.5 * T - 15e-12)
+        if not ((v > LOGIC_MARGIN) if COMPAT_DATA[i - 1] else (v < -LOGIC_MARGIN)):
+            bad += 1
+    if bad:
+        logic.append(f"latch fed by buffer YC: {bad} wrong samples of {n - 2}")
+    fails += [f"{tag}: logic: {m}" for m in logic]
+    vmax, who, vf = vce_check(data, D, tag)
+    return dict(tag=tag, rows=rows, logic_ok=not logic, vce=vmax, vce_who=who, fails=fails + vf)
