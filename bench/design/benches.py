@@ -133,7 +133,7 @@ def bench_buf(cells, subckts, dut, drv, corner, load):
     for i in range(FO_C):
         D.add(f"c{i}", f"nicel__dlat_ef_{n}", dict(D="yc", DN="ycn", CK="a0", CKN="an0", Q=f"cq{i}",
                                                 QN=f"cqn{i}", QC=f"cqc{i}", QCN=f"cqcn{i}"))
-    vecs = D.vectors(["v(a)", "v(an)", "v(y)", "v(yn)", "v(yc)", "v(ycn)", "i(vvccd)"])
+    vecs = D.vectors(["v(a)", "v(an)", "v(y)", "v(yn)", "v(yc)", "v(ycn)", "i(vvccd)", "i(v.xdut.vammq5)"])
     data = lib.run(tag, D.text(), vecs, corner, subckts, "tran 0.2p 2.2n 0 0.5p")
     t = data["time"]
     dl = delays(t, diff(data, "a", "an"), diff(data, "y", "yn"), 0.3e-9, 0.5e-9)
@@ -142,7 +142,10 @@ def bench_buf(cells, subckts, dut, drv, corner, load):
     for name, ts in (("high", 1.68e-9), ("low", 1.18e-9)):
         st[name] = dict(y=lib.at(t, data["v(y)"], ts) - lib.at(t, data["v(yn)"], ts),
                         yc=lib.at(t, data["v(yc)"], ts) - lib.at(t, data["v(ycn)"], ts),
-                        i=-lib.at(t, data["i(vvccd)"], ts))
+                        i=-lib.at(t, data["i(vvccd)"], ts), tail=lib.at(t, data["i(v.xdut.vammq5)"], ts),
+                        lv={k: lib.at(t, data[f"v({k})"], ts) for k in ("y", "yn", "yc", "ycn")})
+    lv = st["high"]["lv"]
+    levels = dict(eh=lv["y"], el=lv["yn"], ch=lv["yc"], cl=lv["ycn"])
     fails = []
     if st["high"]["y"] < LOGIC_MARGIN or st["low"]["y"] > -LOGIC_MARGIN:
         fails.append(f"{tag}: logic: Y-YN {st['high']['y']:+.3f}/{st['low']['y']:+.3f} V for A=1/0")
@@ -156,6 +159,7 @@ def bench_buf(cells, subckts, dut, drv, corner, load):
     return dict(tag=tag, delay=max(alld) if alld else None,
                 delay_c=max(dlc[1] + dlc[-1]) if dlc[1] + dlc[-1] else None,
                 swing=sw, swing_c=swc, i=(st["high"]["i"] + st["low"]["i"]) / 2,
+                tail=(st["high"]["tail"] + st["low"]["tail"]) / 2, levels=levels,
                 vce=vmax, vce_who=who, fails=fails + vf)
 
 
@@ -203,7 +207,8 @@ def bench_dlat(cells, subckts, dut, corner, load):
     for i in range(FO_C):
         D.add(f"c{i}", f"nicel__dlat_ef_{n}", dict(D="qc", DN="qcn", CK="ck", CKN="ckn", Q=f"cq{i}",
                                                 QN=f"cqn{i}", QC=f"cqc{i}", QCN=f"cqcn{i}"))
-    vecs = D.vectors(["v(ck)", "v(ckn)", "v(d)", "v(dn)", "v(q)", "v(qn)", "v(qc)", "v(qcn)", "i(vvccd)"])
+    vecs = D.vectors(["v(ck)", "v(ckn)", "v(d)", "v(dn)", "v(q)", "v(qn)", "v(qc)", "v(qcn)", "i(vvccd)",
+                      "i(v.xdut.vammq7)"])
     tstop = SLOT * len(LATCH_SLOTS)
     data = lib.run(tag, D.text(), vecs, corner, subckts, f"tran 0.2p {tstop:.4g} 0 0.5p")
     t = data["time"]
@@ -234,8 +239,9 @@ def bench_dlat(cells, subckts, dut, corner, load):
     vmax, who, vf = vce_check(data, D, tag)
     if not ck2q:
         fails.append(f"{tag}: no clock-to-Q transition")
+    tl = [lib.at(t, data["i(v.xdut.vammq7)"], (i + 1) * SLOT - 20e-12) for i in range(len(LATCH_SLOTS))]
     return dict(tag=tag, delay=max(ck2q) if ck2q else None, swing=sw, swing_c=swc,
-                i=sum(ii) / len(ii), vce=vmax, vce_who=who, fails=fails + vf, logic=got)
+                i=sum(ii) / len(ii), tail=sum(tl) / len(tl), vce=vmax, vce_who=who, fails=fails + vf, logic=got)
 
 
 def shift_pwl(line, dt):
@@ -454,3 +460,115 @@ def bench_compat(cells, subckts, stg, corner):
     fails += [f"{tag}: logic: {m}" for m in logic]
     vmax, who, vf = vce_check(data, D, tag)
     return dict(tag=tag, rows=rows, logic_ok=not logic, vce=vmax, vce_who=who, fails=fails + vf)
+
+
+# ------------------------------------------------------------------ forbidden pairs
+def bench_forbidden(cells, subckts, stg, corner, kind):
+    """A pair the plan forbids, to show why (and that the checks catch it):
+    'E->C': a buffer's E-level Y into a latch's D (latch transparent-then-hold sequence);
+    'C->E': a buffer's C-level YC into a latch's CK. Returns the failures found."""
+    tag = f"forbid_{kind.replace('->', '')}_{stg}_{corner}"
+    D = Deck(cells)
+    T = 1e-9
+    D += "Va a0 0 " + pulse(EL, EH, 0.0, T)
+    D += "Van an0 0 " + pulse(EH, EL, 0.0, T)
+    D += shift_pwl("Vd d0 0 " + pwl(COMPAT_DATA[:8], EH, EL, slot=T), 0.75 * T)
+    D += shift_pwl("Vdn dn0 0 " + pwl([1 - x for x in COMPAT_DATA[:8]], EH, EL, slot=T), 0.75 * T)
+    b, l = f"nicel__buf_{stg}_2", f"nicel__dlat_{stg}_2"
+    D.add("bc", b, dict(A="a0", AN="an0", Y="ck", YN="ckn", YC="ckc", YCN="ckcn"))
+    D.add("bd", b, dict(A="d0", AN="dn0", Y="dy", YN="dyn", YC="dc", YCN="dcn"))
+    if kind == "E->C":
+        D.add("l", l, dict(D="dy", DN="dyn", CK="ck", CKN="ckn", Q="q", QN="qn", QC="qc", QCN="qcn"))
+    else:
+        D.add("l", l, dict(D="dc", DN="dcn", CK="ckc", CKN="ckcn", Q="q", QN="qn", QC="qc", QCN="qcn"))
+    vecs = D.vectors(["v(q)", "v(qn)"])
+    data = lib.run(tag, D.text(), vecs, corner, subckts, "tran 1p 8n 0 2p")
+    t = data["time"]
+    dq = diff(data, "q", "qn")
+    bad = sum(1 for i in range(2, 8) if not ((lib.at(t, dq, i * T + 0.5 * T - 15e-12) > LOGIC_MARGIN)
+                                              if COMPAT_DATA[i - 1] else
+                                              (lib.at(t, dq, i * T + 0.5 * T - 15e-12) < -LOGIC_MARGIN)))
+    vmax, who, vf = vce_check(data, D, tag)
+    # the receiver's own devices: saturation (Vce < 0.2 V while conducting) is the failure mode
+    vmin, whomin = 9.0, ""
+    for label, c, e in D.hbts():
+        if not label.startswith("xl."):
+            continue
+        vc = lib.col(data, c) if c != "0" else [0.0] * len(t)
+        ve = lib.col(data, e) if e != "0" else [0.0] * len(t)
+        v = min(a - b2 for a, b2 in zip(vc, ve))
+        if v < vmin:
+            vmin, whomin = v, label
+    return dict(tag=tag, kind=kind, bad=bad, vce=vmax, vce_who=who, vce_min=vmin, vce_min_who=whomin,
+                caught=bool(bad or vf or vmin < 0.2))
+
+
+# ------------------------------------------------------------------ bias fan-out
+def bench_bias(cells, subckts, corner, n, cell="nicel__dlat_ef_2"):
+    """One bias cell feeding n latches (static, op point): VBIAS and the tail current of the
+    first and the last latch."""
+    tag = f"bias_{corner}_{n}_{cell}"
+    D = Deck(cells)
+    D += f"Vd1 dh 0 {CH}"
+    D += f"Vd2 dl 0 {CL}"
+    D += f"Vk1 kh 0 {EH}"
+    D += f"Vk2 kl 0 {EL}"
+    D += "Vbl VBIAS vbl 0"
+    for i in range(n):
+        D.lines.append(f"X{i} dh dl kh kl q{i} qn{i} qc{i} qcn{i} vbl VCC VEE VEE {cell}")
+    vecs = ["v(vbias)", "v(vbl)", "i(vbl)", "i(v.x0.vammq7)", f"i(v.x{n-1}.vammq7)"]
+    data = lib.run(tag, D.text(), vecs, corner, subckts, "op")
+    return dict(tag=tag, n=n, vbias=data["v(vbl)"][0], first=data["i(v.x0.vammq7)"][0],
+                last=data[f"i(v.x{n-1}.vammq7)"][0], ib=data["i(vbl)"][0] / n)
+
+
+# ------------------------------------------------------------------ buffer toggle
+def buf_toggle_run(cells, subckts, dut, corner, f):
+    """Ideal sine of the stated swing (E-level, 300 mV p-p per side) at A/AN, FO4 on Y/YN:
+    settled output swing (min over the last 8 half-periods of |Y-YN| peaks)."""
+    tag = f"btog_{dut}_{corner}_{f/1e9:.1f}G"
+    n = dut.split("_")[-1]
+    T = 1 / f
+    D = Deck(cells)
+    D += f"Va a 0 sin(-1.05 0.15 {f} 0 0 0)"
+    D += f"Van an 0 sin(-1.05 -0.15 {f} 0 0 0)"
+    D.add("dut", dut, dict(A="a", AN="an", Y="y", YN="yn", YC="yc", YCN="ycn"))
+    for i in range(FO_E):
+        D.add(f"l{i}", f"nicel__buf_ef_{n}", dict(A="y", AN="yn", Y=f"ly{i}", YN=f"lyn{i}", YC=f"lyc{i}", YCN=f"lycn{i}"))
+    data = lib.run(tag, D.text(), ["v(y)", "v(yn)"], corner, subckts,
+                   f"tran {T/200:.4g} {12*T:.4g} 0 {T/100:.4g}")
+    t = data["time"]
+    y = diff(data, "y", "yn")
+    pk = []
+    for k in range(8):
+        a, b = (4 + k / 2) * T, (4.5 + k / 2) * T
+        pk.append(max(abs(v) for tt, v in zip(t, y) if a <= tt <= b))
+    return min(pk)
+
+
+def buf_toggle(cells, subckts, dut, corner, lo=5e9, hi=300e9, steps=7, need=0.9 * SWING):
+    if buf_toggle_run(cells, subckts, dut, corner, lo) < need:
+        return None
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        if buf_toggle_run(cells, subckts, dut, corner, mid) >= need:
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def ef_equal_power(cells, ef_cell, i_target, i_tail, tagname):
+    """ngspice text of a copy of ef_cell (named tagname) whose pull-down resistors R4/R5 are
+    lengthened so that its static current is i_target (A): a comparison device, not a cell."""
+    c = cells[ef_cell]
+    i_each = max((i_target - i_tail) / 2, 20e-6)
+    r = 1.45 / i_each
+    l = max((r * 0.5 - 70) / 254, 0.5)
+    lines = []
+    for tok in c.lines:
+        if tok[0] in ("R4", "R5"):
+            tok = [x if not x.startswith("l=") else f"l={l:.3f}u" for x in tok]
+        lines.append(tok)
+    cc = type(c)(tagname, c.ports, lines)
+    return lib.rs.to_ngspice(cc), cc

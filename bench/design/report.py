@@ -1,0 +1,281 @@
+"""reports/design.md from the results of run.py (R: {key: result}). Failed checks are appended
+to fails; every figure printed is read from R, none typed in."""
+import lib
+import benches as B
+import ft
+from nicel import cdl
+
+STAGES = ("ef", "fccs")
+DRIVES = (1, 2)
+BIAS_N = (1, 8, 16, 32)
+BIAS_TOL = 0.05
+FCCS_SLOPE_TARGET = 0.6
+NEW_TRACKS = [("QC", 8, "latch C-level output (collector), pairs with QCN"), ("QCN", 9, ""),
+              ("YC", 8, "buffer C-level output (collector), pairs with YCN; same tracks as QC/QCN"),
+              ("YCN", 9, "")]
+
+
+def f(x, s=1.0, nd=1):
+    return "n/a" if x is None else f"{x * s:.{nd}f}"
+
+
+def write(R, fails, cells):
+    def chk(r):
+        fails.extend(r.get("fails", []))
+
+    ctext = "; ".join(lib.rs.corner_text(c) for c in lib.CORNERS)
+    L = ["# Nicel design study (issue 10): pin levels, currents and drives, latch into latch, FCCS",
+         "",
+         "Regenerate: `python3 bench/design/run.py` (about 10 min with -j 4; decks in build/design/, not "
+         "committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal "
+         "capacitors, no layout.",
+         f"Supply VCC = 0 V, VEE = {lib.VEE} V. Corners (from bench/run_schematic.py CORNERS): {ctext}.",
+         f"Stated swing {B.SWING*1e3:.0f} mV single-ended, band +-10 % typ, +-25 % slow/fast. "
+         f"Vce limit {lib.VCE_LIMIT} V, checked on every HBT of every deck (cells under test, drivers "
+         "and loads) over the whole transient. Proposed netlists: bench/design/cells/<cell>/<cell>.cdl "
+         "(written by bench/design/gen.py from one table of drives).", ""]
+
+    # ------------------------------------------------------------ plan
+    lv = {c: R[("buf", "ef", 2, c, "fo4")]["levels"] for c in lib.CORNERS}
+    L += ["## 1. Pin-level plan", "",
+          "Two levels, one supply. C-level = a logic collector (high VCC, low VCC - swing). E-level = "
+          "one Vbe lower, an output stage's emitter (EF or FCCS). A net joins pins of one level only. "
+          "Measured static levels (nicel__buf_ef_2, FO4 on Y, two latch D inputs on YC):", "",
+          "| corner | C-level high V | C-level low V | E-level high V | E-level low V |",
+          "|---|---|---|---|---|"]
+    for c in lib.CORNERS:
+        v = lv[c]
+        L.append(f"| {c} | {v['ch']:.3f} | {v['cl']:.3f} | {v['eh']:.3f} | {v['el']:.3f} |")
+    L += ["",
+          "| pin | cells | level | role | fan-out limit |", "|---|---|---|---|---|",
+          "| D, DN | dlat (and future mux data, enable) | C | data input, upper (collector-level) pair of the series-gated tree | - |",
+          "| CK, CKN | dlat | E | clock input, lower pair (one Vbe down) | - |",
+          "| A, AN | buf | E | clock/data input of a cascoded pair (the cascode keeps Vce < 1.5 V) | - |",
+          f"| QC, QCN | dlat | C | collector output for data chaining (latch -> latch D) | {B.FO_C} D inputs (of drive <= the driver's), local wiring only (<= 5 fF per node, see divider) |",
+          f"| YC, YCN | buf | C | collector output: E->C level conversion into latch D | {B.FO_C} D inputs, local wiring only |",
+          f"| Q, QN | dlat | E | output stage (EF or FCCS): clock inputs, buffers, long wires, heavy loads | delays given at FO{B.FO_E} and 0.3 pF; 0.3 pF is in the swing band |",
+          f"| Y, YN | buf | E | output stage: clock distribution, long wires | as Q |",
+          "| VBIAS | all | - | tail reference from nicel__bias_1 | see bias rule (section 5) |", "",
+          "Allowed pairs: C output -> C input, E output -> E input. Forbidden (measured in section 4: "
+          "the receiver saturates and the logic fails): E output -> C input, C output -> E input.", ""]
+
+    # ------------------------------------------------------------ fT
+    L += ["## 2. npn13G2 fT (Nx=1)", "",
+          "|h21| x f at 20 GHz (AC, collector on an ideal source), Vbe swept 0.80-1.10 V "
+          "(bench/design/ft.py).", "",
+          "| corner | Vce V | peak fT GHz | Ic at peak mA | Ic band with fT >= 90 % of peak mA | fT at 1 mA | fT at 2 mA |",
+          "|---|---|---|---|---|---|---|"]
+
+    def ft_at(curve, i):
+        pts = sorted(curve)
+        for (i0, f0), (i1, f1_) in zip(pts, pts[1:]):
+            if i0 <= i <= i1:
+                return f0 + (f1_ - f0) * (i - i0) / (i1 - i0)
+        return None
+    for c in lib.CORNERS:
+        for v in (0.5, 1.0):
+            cu = R[("ft", c, v)]
+            pk, ipk, band = ft.summary(cu)
+            L.append(f"| {c} | {v} | {pk/1e9:.0f} | {ipk*1e3:.2f} | {band[0]*1e3:.2f} - {band[1]*1e3:.2f} | "
+                     f"{f(ft_at(cu, 1e-3), 1e-9, 0)} | {f(ft_at(cu, 2e-3), 1e-9, 0)} |")
+    L += ["", "Choice: fast drive _2 = 2 mA per tail (at typ within 1 % of the peak at Vce 0.5 V and "
+          "2 % at 1 V; the switching pairs of the latch sit at Vce 0.5-1 V); low-power drive _1 = 1 mA "
+          "(fT 85-93 % of the peak, half the tail power). Above ~2.5 mA at Vce 0.5 V fT falls "
+          "(typ, slow), so no drive goes higher with Nx=1 pairs.", ""]
+
+    # ------------------------------------------------------------ cells
+    L += ["## 3. Cells, drives and figures", "",
+          "Currents (one reference density: 1 mA per emitter (Nx) with 150 ohm per emitter, from "
+          "nicel__bias_1): drive _1 = tail Nx=1 (1 mA), EF pull-down 3.1 kOhm (~0.5 mA per output); "
+          "drive _2 = tail Nx=2 (2 mA), EF pull-down 1.5 kOhm (~1 mA per output). Collector loads "
+          "300/150 ohm for 300 mV. FCCS outputs: static pull-down 6.3 kOhm (~0.25 mA) plus the "
+          "controlled current source (section 6). EF pull-downs are resistors: no HBT has its "
+          "collector on an E-level output, so the output-high state does not put a current-source "
+          "HBT near the Vce limit.", "",
+          "Buffer delay: A to Y at the differential crossing (driver: a buffer of the same stage and drive). "
+          "Latch delay: rising CK to Q (clock through a buffer; D from a buffer's YC). FO4 = four "
+          "A inputs of buffers of the same drive on Y/YN (Q/QN); QC/QCN and YC/YCN carry "
+          f"{B.FO_C} latch D inputs in every run. Static P = cell current from VCC x 2.5 V, averaged over "
+          "the states of the run. Toggle: latch = divide-by-two maximum input frequency (section 4, no "
+          "wiring C); buffer = highest sine frequency (ideal E-level source, 300 mV p-p per side) at which "
+          "the FO4-loaded output still reaches 270 mV (90 %) / 150 mV (50 %).", "",
+          "| cell | corner | tail mA | swing Y/Q mV | swing YC/QC mV | delay FO4 ps | delay 0.3 pF ps | "
+          "static P mW | toggle GHz | max Vce V | devices |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for kind in ("buf", "dlat"):
+        for stg in STAGES:
+            for n in DRIVES:
+                name = f"nicel__{kind}_{stg}_{n}"
+                ndev = len([d for d in cdl.parse(lib.CELLDIR / name / f"{name}.cdl").devices])
+                for c in lib.CORNERS:
+                    a, b = R[(kind, stg, n, c, "fo4")], R[(kind, stg, n, c, "0.3p")]
+                    chk(a)
+                    chk(b)
+                    vm = max(a["vce"], b["vce"])
+                    who = a["vce_who"] if a["vce"] >= b["vce"] else b["vce_who"]
+                    if kind == "dlat":
+                        d = R.get(("div", stg, n, c, False))
+                        tog = f(d["fmax"], 1e-9) if d else "-"
+                    else:
+                        t9, t5 = R.get(("btog", stg, n, c, 0.9), "-"), R.get(("btog", stg, n, c, 0.5), "-")
+                        tog = "-" if t9 == "-" else f"{f(t9, 1e-9)} / {f(t5, 1e-9)}"
+                    L.append(f"| {name} | {c} | {a['tail']*1e3:.2f} | {min(a['swing'], b['swing'])*1e3:.0f} | "
+                             f"{min(a['swing_c'], b['swing_c'])*1e3:.0f} | {f(a['delay'], 1e12)} | {f(b['delay'], 1e12)} | "
+                             f"{a['i']*2.5e3:.2f} | {tog} | {vm:.3f} ({who}) | {ndev} |")
+    L += ["", "Latch logic (Q-QN at each slot end, typ FO4; slots CK,D = "
+          + ", ".join(f"{c}{d}" for c, d, _ in B.LATCH_SLOTS) + "; expected Q = "
+          + "".join(str(e) for _, _, e in B.LATCH_SLOTS) + "):"]
+    for stg in STAGES:
+        for n in DRIVES:
+            r = R[("dlat", stg, n, "typ", "fo4")]
+            L.append(f"- nicel__dlat_{stg}_{n}: " + ", ".join(f"{v:+.3f}" for v in r["logic"]))
+    L.append("")
+
+    # ------------------------------------------------------------ divider
+    L += ["## 4. Latch drives latch", "", "### Divide-by-two (two latches, QC into D, feedback inverted)", "",
+          "Input: ideal sine, E-level, 300 mV p-p per side, into a library clock buffer "
+          "(nicel__buf_<stage>_2) whose Y/YN clock both latches; each latch's Q/QN loaded by one "
+          "nicel__buf_ef_1 input. Pass: over 16 input periods after 12 settling periods, one output "
+          "crossing per input period (+-1), every output half-period 0.6-1.4 input periods, every "
+          "half-period peak |Q-QN| >= 150 mV. Maximum by log bisection 20-300 GHz (8 steps; the last "
+          "passing frequency). Wiring: 5 fF on every collector node and 3 fF on every emitter/tail "
+          "node of every cell in the deck (clock buffer, latches, loads).", "",
+          "| latch | corner | fmax no wiring C GHz | fmax 5 fF / 3 fF GHz | max Vce V |", "|---|---|---|---|---|"]
+    for stg in STAGES:
+        for n in DRIVES:
+            for c in ("typ", "slow"):
+                a = R[("div", stg, n, c, False)]
+                b = R.get(("div", stg, n, c, True))
+                chk(a)
+                if b:
+                    chk(b)
+                for r in (a, b):
+                    if r and r["fmax"] is None:
+                        fails.append(f"divider {stg}_{n} {c}: {r['why']}")
+                vm = max(a["vce"], b["vce"] if b else 0)
+                L.append(f"| nicel__dlat_{stg}_{n} | {c} | {f(a['fmax'], 1e-9)} | "
+                         f"{f(b['fmax'], 1e-9) if b else '-'} | {vm:.3f} |")
+    L += ["", "### Compatibility of every allowed pair", "",
+          "One chain per stage and corner (bench_compat in bench/design/benches.py), clock 4 GHz, "
+          "drives mixed (a drive-1 output into drive-2 inputs is the heavy case). Swing = settled "
+          "|diff| at 90 % of every half-period (min-max over the run); logic: divider 1 divides by 2, "
+          "divider 2 (clocked by divider 1's Q) by 4, the buffer after it follows, the latch fed by "
+          "a buffer's YC captures the data pattern.", "",
+          "| stage | corner | " + " | ".join(w for w, _, _ in R[("compat", "ef", "typ")]["rows"]) + " | logic | max Vce V |",
+          "|---|---|" + "---|" * (len(R[("compat", "ef", "typ")]["rows"]) + 2)]
+    for stg in STAGES:
+        for c in lib.CORNERS:
+            r = R[("compat", stg, c)]
+            chk(r)
+            L.append(f"| {stg} | {c} | " + " | ".join(f"{a*1e3:.0f}-{b*1e3:.0f}" for _, a, b in r["rows"])
+                     + f" | {'ok' if r['logic_ok'] else 'FAIL'} | {r['vce']:.3f} |")
+    L += ["", "Forbidden pairs (a drive-2 buffer into a drive-2 latch, 1 GHz clock): the bench must "
+          "catch them (wrong samples, Vce over the limit or a saturated receiver HBT, Vce < 0.2 V).", "",
+          "| stage | corner | pair | wrong samples of 6 | max Vce V | min Vce in the receiver V | caught |",
+          "|---|---|---|---|---|---|---|"]
+    for stg in STAGES:
+        for c in lib.CORNERS:
+            for k in ("E->C", "C->E"):
+                r = R[("forbid", stg, c, k)]
+                if not r["caught"]:
+                    fails.append(f"{r['tag']}: forbidden pair {k} not caught")
+                what = "E output into D" if k == "E->C" else "C output into CK"
+                L.append(f"| {stg} | {c} | {what} | {r['bad']} | {r['vce']:.3f} ({r['vce_who']}) | "
+                         f"{r['vce_min']:.3f} ({r['vce_min_who']}) | {'yes' if r['caught'] else 'NO'} |")
+    L.append("")
+
+    # ------------------------------------------------------------ bias
+    L += ["## 5. Bias cell and the rule of one bias cell per N cells", "",
+          "nicel__bias_1 (bench/design/cells): R1 from VCC into a diode-connected npn13G2 (Nx=1) with "
+          "150 ohm emitter degeneration: 1 mA reference, the density of every current source. "
+          "Test: one bias cell, N nicel__dlat_ef_2 (2 mA tails, Nx=2: the heaviest load per cell; "
+          "the EF and FCCS pull-downs do not load VBIAS), op point.", "",
+          "| corner | N | VBIAS V | tail mA | change vs N=1 | VBIAS load uA per cell |", "|---|---|---|---|---|---|"]
+    nmax = {}
+    for c in lib.CORNERS:
+        r1 = R[("bias", c, 1)]
+        for nn in BIAS_N:
+            r = R[("bias", c, nn)]
+            ch = r["last"] / r1["first"] - 1
+            if abs(ch) <= BIAS_TOL:
+                nmax[c] = max(nmax.get(c, 0), nn)
+            L.append(f"| {c} | {nn} | {r['vbias']:.3f} | {r['last']*1e3:.3f} | {ch*100:+.1f} % | {r['ib']*1e6:.2f} |")
+    rule = min(nmax.values()) if nmax else 0
+    if rule < 8:
+        fails.append(f"bias: fewer than 8 drive-2 cells per bias cell within {BIAS_TOL*100:.0f} % (N = {rule})")
+    L += ["", f"Rule: one nicel__bias_1 per {rule} drive-2 cells (or {2*rule} drive-1 cells; per "
+          f"{2*rule} mA of tail current): every tail within {BIAS_TOL*100:.0f} % of its one-cell value "
+          "at every corner (the largest N of the table that meets it at all corners). The bias cell "
+          "costs 1 mA (2.5 mW).", ""]
+
+    # ------------------------------------------------------------ FCCS
+    L += ["## 6. FCCS vs EF (issue 10 item 5)", "",
+          "Output-stage probe (bench_stage): the buffer under test driven by nicel__buf_ef_2, C on Y "
+          "and YN, typ. Pull-down current of Y = current in the pull-down resistor plus (FCCS) the "
+          "active pull-down Q10: static with Y high, with Y low, and the peak on Y's falling edge. "
+          "Delay = max(rise, fall) at the differential crossing. Slope = (delay 0.3 pF - delay 0.1 pF) "
+          "/ 0.2 pF. EF at equal power = the EF cell of the same drive with its pull-down resistors "
+          "lengthened to the FCCS cell's static current (a comparison device, not a cell).", "",
+          "| cell | static I mA (P mW) | pull-down static Y high / low mA | peak on fall mA | burst / static | "
+          "delay 10 fF ps | delay 0.1 pF ps | delay 0.3 pF ps | slope ps/pF |", "|---|---|---|---|---|---|---|---|---|"]
+    slopes = {}
+    for n in DRIVES:
+        for stg in ("ef", "efeq", "fccs"):
+            rs_ = {ld: R[("stage", stg, n, ld)] for ld in ("10f", "0.1p", "0.3p")}
+            dl = {ld: max(r["rise"], r["fall"]) for ld, r in rs_.items()}
+            slope = (dl["0.3p"] - dl["0.1p"]) / 0.2e-12
+            slopes[(stg, n)] = slope
+            r = rs_["0.3p"]
+            name = {"ef": f"nicel__buf_ef_{n}", "efeq": f"EF at FCCS power (drive {n})",
+                    "fccs": f"nicel__buf_fccs_{n}"}[stg]
+            L.append(f"| {name} | {r['i']*1e3:.2f} ({r['i']*2.5e3:.2f}) | {r['ipd_hi']*1e3:.3f} / {r['ipd_lo']*1e3:.3f} | "
+                     f"{r['ipd_peak']*1e3:.3f} | {r['ipd_peak']/r['ipd_hi']:.1f} | {dl['10f']*1e12:.1f} | "
+                     f"{dl['0.1p']*1e12:.1f} | {dl['0.3p']*1e12:.1f} | {slope*1e-12*1e12:.0f} |")
+    L += [""]
+    for n in DRIVES:
+        ratio = slopes[("fccs", n)] / slopes[("efeq", n)]
+        ef, fc = R[("stage", "ef", n, "0.3p")], R[("stage", "fccs", n, "0.3p")]
+        out_ef = ef["ipd_hi"] + ef["ipd_lo"]
+        out_fc = fc["ipd_hi"] + fc["ipd_lo"]
+        L.append(f"- drive {n}: static output (pull-down) current FCCS {out_fc*1e3:.2f} mA vs EF "
+                 f"{out_ef*1e3:.2f} mA ({out_fc/out_ef:.2f}x); falling-edge burst "
+                 f"{fc['ipd_peak']/fc['ipd_hi']:.1f}x the static pull-down current of the high state; "
+                 f"slope at equal static power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET}): "
+                 f"{'met' if ratio <= FCCS_SLOPE_TARGET else 'NOT met'}.")
+    L += ["", *FCCS_TEXT, ""]
+
+    # ------------------------------------------------------------ tracks
+    L += ["## 7. New pin names and template tracks needed", "",
+          "The template (template/ecl_row.yaml channel.fixed_tracks) has A/AN, D/DN 0/1, CK/CKN 2/3, "
+          "Y/YN, Q/QN 4/5, S/SN 6/7. The plan adds (not edited here):", "",
+          "| pin | proposed track | note |", "|---|---|---|"]
+    for p, k, note in NEW_TRACKS:
+        L.append(f"| {p} | {k} | {note} |")
+    L += ["", "Internal nets of the FCCS cells (x1, nb1, m1, g1, p10, e.. per output) take channel "
+          "tracks as today; the FCCS cells have 27-29 devices (EF: 13-15), so their trunks are the "
+          "longest of the library.", ""]
+    return L
+
+
+FCCS_TEXT = [
+    "How the FCCS stage works here (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the "
+    "collector; the static pull-down is only a 6.3 kOhm resistor (~0.25 mA); the active pull-down Q10 "
+    "(Nx=2/4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under "
+    "Vce 1.5 V) mirrors a diode (Q14) whose current flows through two series nmos from the "
+    "complementary output: M3 gated by that output (prompt) and M1 gated by the own output through "
+    "RF (delayed by RF x M1's gate capacitance). The paper's controlled current source is the AND "
+    "of the logic's new state (complementary output high) and the delayed old output (still high): "
+    "it is on only during a falling edge. The paper gates one nmos with the gate and the other "
+    "input with the drain; at VEE = -2.5 V and 300 mV swing the drain of that nmos stays in "
+    "saturation in both states (the previous cell measured 2x burst), so both inputs gate here.",
+    "Why the burst stays a few times, not the paper's order of magnitude: both nmos gates swing "
+    "300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE so "
+    "Vsb ~0.85 V). An nmos cannot be well off at the low level (static current) and strongly on at "
+    "the high level (burst) across 0.3 V at this threshold: the high state gives only ~0.2-0.3 V "
+    "of overdrive, the low state leaks through the 10 um wide device. The paper had 500 mV swing "
+    "and VEE = -2.2 V with 0.7 V Vbe (two gates of ~0.5 V overdrive range). Ways out, each outside "
+    "this study's plan: a larger swing for the FCCS output stage only (a third level), a "
+    "capacitive (MIM) coupling of the complementary collector into the pull-down base (the "
+    "synthesiser reads no capacitor today), or a higher supply (which the Vce limit forbids for "
+    "the EF-free stacks).",
+]

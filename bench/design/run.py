@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Design benches of issue 10 (schematic level): regenerates reports/design.md.
+
+    python3 bench/design/run.py [-j 4]
+
+Runs every bench of bench/design/benches.py on the proposed CDLs (bench/design/cells/) at the
+corners of bench/run_schematic.py CORNERS, writes reports/design.md and exits non-zero if any
+check fails (swing band, Vce limit, logic, divider, compatibility, FCCS figures are reported).
+Decks and raw data: build/design/ (not committed). ngspice runs single-threaded, -j processes.
+"""
+import argparse
+import concurrent.futures as cf
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lib  # noqa: E402
+import benches as B  # noqa: E402
+import ft  # noqa: E402
+
+REPORT = lib.ROOT / "reports" / "design.md"
+STAGES = ("ef", "fccs")
+DRIVES = (1, 2)
+LOADS = ("fo4", "0.3p")
+BIAS_N = (1, 8, 16, 32)
+BIAS_TOL = 0.05        # tail within 5 % of the one-cell value at every corner: sets N
+STAGE_LOADS = ("10f", "0.1p", "0.3p")
+FCCS_SLOPE_TARGET = 0.6
+
+
+def cellname(kind, stg, n):
+    return f"nicel__{kind}_{stg}_{n}"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-j", type=int, default=4)
+    args = ap.parse_args()
+    t_start = time.time()
+    cells, sub = lib.load()
+    sub_par = sub + "\n\n" + B.parasitic_subckts(cells, "5f", "3f")
+    fails = []
+    with cf.ProcessPoolExecutor(args.j) as ex:
+        J = {}
+        for c in lib.CORNERS:
+            for v in (0.5, 1.0):
+                J[("ft", c, v)] = ex.submit(ft.ft_curve, c, v)
+        for stg in STAGES:
+            for n in DRIVES:
+                for c in lib.CORNERS:
+                    for ld in LOADS:
+                        b = cellname("buf", stg, n)
+                        J[("buf", stg, n, c, ld)] = ex.submit(B.bench_buf, cells, sub, b, b, c, ld)
+                        J[("dlat", stg, n, c, ld)] = ex.submit(B.bench_dlat, cells, sub, cellname("dlat", stg, n), c, ld)
+                for c in ("typ", "slow"):
+                    J[("div", stg, n, c, False)] = ex.submit(B.divider_fmax, cells, sub_par, stg, n, c, False)
+                    if n == 2:
+                        J[("div", stg, n, c, True)] = ex.submit(B.divider_fmax, cells, sub_par, stg, n, c, True)
+                    J[("btog", stg, n, c, 0.9)] = ex.submit(B.buf_toggle, cells, sub, cellname("buf", stg, n), c)
+                    J[("btog", stg, n, c, 0.5)] = ex.submit(B.buf_toggle, cells, sub, cellname("buf", stg, n), c,
+                                                            need=0.5 * B.SWING)
+            for c in lib.CORNERS:
+                J[("compat", stg, c)] = ex.submit(B.bench_compat, cells, sub, stg, c)
+                for k in ("E->C", "C->E"):
+                    J[("forbid", stg, c, k)] = ex.submit(B.bench_forbidden, cells, sub, stg, c, k)
+        for c in lib.CORNERS:
+            for nn in BIAS_N:
+                J[("bias", c, nn)] = ex.submit(B.bench_bias, cells, sub, c, nn)
+        # FCCS vs EF: first the stage probes of both stages, then the equal-power EF
+        for n in DRIVES:
+            for stg in STAGES:
+                for ld in STAGE_LOADS:
+                    J[("stage", stg, n, ld)] = ex.submit(B.bench_stage, cells, sub, cellname("buf", stg, n), "typ", ld)
+        R = {}
+        for k, f in J.items():
+            R[k] = f.result()
+        for n in DRIVES:
+            fc = R[("stage", "fccs", n, "10f")]
+            efcell = cellname("buf", "ef", n)
+            # the EF's tail current = its static current minus its two pull-down currents
+            e10 = R[("stage", "ef", n, "10f")]
+            i_tail = e10["i"] - e10["ipd_hi"] - e10["ipd_lo"]
+            txt, cc = B.ef_equal_power(cells, efcell, fc["i"], i_tail, f"nicel__buf_efeq_{n}")
+            cells2 = dict(cells)
+            cells2[cc.name] = cc
+            for ld in STAGE_LOADS:
+                J[("stage", "efeq", n, ld)] = ex.submit(B.bench_stage, cells2, sub, f"nicel__buf_efeq_{n}", "typ", ld,
+                                                       txt, None, "")
+        for k in [k for k in J if k[:2] == ("stage", "efeq")]:
+            R[k] = J[k].result()
+    lines = report(R, fails, cells)
+    lines.append(f"\nRun time: {time.time() - t_start:.0f} s wall with -j {args.j}.")
+    REPORT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if fails:
+        print("\nFAILED CHECKS:\n  " + "\n  ".join(fails))
+        sys.exit(1)
+    print("\nall checks passed")
+
+
+def f1(x, s=1.0, nd=1):
+    return "n/a" if x is None else f"{x * s:.{nd}f}"
+
+
+def report(R, fails, cells):
+    from report import write
+    return write(R, fails, cells)
+
+
+if __name__ == "__main__":
+    main()
