@@ -9,7 +9,7 @@ writers and OpenSTA/OpenROAD are not the only judges:
   LEF, must read every cell LEF: one macro named as the file, every pin and OBS shape inside
   its outline (SIZE), and only layers the tech LEF defines. (OpenROAD's reader: tests/test_10_views.py.)
 
-    python3 -m nicel readers [FILE.lib|FILE.lef ...]   (default: lib/*.lib, cells/*/*.lef)
+    python3 -m nicel readers [FILE.lib|FILE.lef ...]   (default: lib/*.lib, every cell's LEF)
 
 prints one line per problem ("<file>:<line>: why" where the reader gives a line), exit 1
 on any.
@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,7 +41,19 @@ def _attr(group, name):
 
 
 def liberty_problems(path: Path) -> list[str]:
+    """liberty-parser in a fresh interpreter: a process that has imported the project's
+    views/liberty.py as `liberty` (sys.path) would shadow the PyPI package."""
+    r = subprocess.run([sys.executable, "-c", "import json, sys; from nicel.readers import _liberty_problems; "
+                        "print(json.dumps(_liberty_problems(sys.argv[1])))", str(path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    if r.returncode != 0:
+        return [f"{path}: liberty-parser run failed: {r.stderr.strip()[-500:]}"]
+    return json.loads(r.stdout)
+
+
+def _liberty_problems(path) -> list[str]:
     from liberty.parser import parse_liberty
+    path = Path(path)
     text = path.read_text(errors="replace")
     try:
         lib = parse_liberty(text)
@@ -120,7 +133,8 @@ def lef_problems(paths: list[Path]) -> list[str]:
 
 
 def default_views() -> list[Path]:
-    return sorted((ROOT / "lib").glob("*.lib")) + sorted(ROOT.glob("cells/*/*.lef"))
+    from . import cells
+    return sorted((ROOT / "lib").glob("*.lib")) + [cells.path(c, "lef") for c in cells.all_cells()]
 
 
 def main(argv: list[str]) -> int:
