@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
 
+from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and their facts)
 from verify.drc import run_drc  # noqa: E402
 from verify.lvs import run_lvs  # noqa: E402
 
@@ -65,7 +66,7 @@ def lvs_netlist(out: pathlib.Path) -> pathlib.Path:
     schematic has the same one substrate net; it stays internal (no block port), as in
     the layout. (.GLOBAL sub! made it a block port and failed the strict port check.)"""
     parts = []
-    for p in sorted(ROOT.glob("cells/*/*.cdl")):
+    for p in lib.netlists():
         lines = []
         for l in p.read_text().splitlines():
             if l.upper().startswith(".SUBCKT"):
@@ -107,6 +108,15 @@ def damage_def(src: pathlib.Path, dst: pathlib.Path) -> str:
     return victim
 
 
+def flow_env() -> dict[str, str]:
+    """The cells block/flow.tcl places, from their facts: the logic cells (the row segments are
+    sized for the widest), the tap, bias and filler cells, every cell's LEF and CDL."""
+    return {"NICEL_LOGIC_CELLS": " ".join(lib.logic()), "NICEL_TAP_CELL": lib.one("tap"),
+            "NICEL_BIAS_CELL": lib.bias(), "NICEL_FILL_CELL": lib.one("fill"),
+            "NICEL_CELL_LEFS": " ".join(str(lib.path(c, "lef")) for c in lib.all_cells()),
+            "NICEL_CELL_CDLS": " ".join(str(lib.cdl(c)) for c in lib.all_cells())}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="block/run.py")
     ap.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "block")
@@ -126,7 +136,7 @@ def main(argv=None) -> int:
             s["cells"] = f"FAILED rc={rc} (see {out}/cells.log)"
             return 1
 
-    env = dict(os.environ, NICEL_OUT=str(out))
+    env = dict(os.environ, NICEL_OUT=str(out), **flow_env())
     rc, t = sh(["openroad", "-exit", "-no_init", str(ROOT / "block" / "flow.tcl")], out / "flow.log", env=env)
     flow = dict(l.split("=", 1) for l in (out / "flow_summary.txt").read_text().split())
     for k in ("die_um", "rows", "instances", "logic_cells", "route_seconds", "route_violations"):
@@ -140,7 +150,7 @@ def main(argv=None) -> int:
                         capture_output=True, text=True)
     s["em"] = ("ok " if em.returncode == 0 else "OVER ") + em.stdout.strip()
 
-    menv = dict(os.environ, NICEL_GDS_DIR=str(cells))
+    menv = dict(os.environ, NICEL_GDS_DIR=str(cells), **flow_env())
 
     def merge(def_file, gds):
         rc, t = sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)],
@@ -199,7 +209,7 @@ def main(argv=None) -> int:
         (ROOT / "block" / "reports").mkdir(exist_ok=True)
         (ROOT / "block" / "reports" / "sta.txt").write_text(
             "nicel_block STA: pending. No lib/nicel_typ_*.lib yet; block/sta.tcl runs once it lands\n"
-            "(reads lib/nicel_typ_*.lib [+ lib/nicel_slow_*.lib], OUT/nicel_block.odb, block/nicel_block.sdc;\n"
+            "(reads lib/nicel_{typ,slow,fast}_*.lib, OUT/nicel_block.odb, block/nicel_block.sdc;\n"
             "clock ck 100 ps = 10 GHz, times in ps).\n")
     return 0
 
