@@ -2,7 +2,7 @@
 {header}
 Vvee vee 0 -2.5
 Vvcc vcc 0 0
-Xbias vbias vcc vee vee nicel__bias_1
+Xbias vbias vcc vee vee {bias}
 Vbl vbias vbl 0
 {loads}
 .control

@@ -6,7 +6,7 @@ Vvee vee 0 -2.5
 Vvcc vcc 0 0
 Vvcch vcch 0 0
 Vvccl vccl 0 0
-Xbias vbias vcc vee vee nicel__bias_1
+Xbias vbias vcc vee vee {bias}
 Vhi hi 0 -0.85
 Vlo lo 0 -1.15
 Xh hi lo yh ynh vbias vcch vee vee {dut}

@@ -4,11 +4,11 @@
 Vvee vee 0 -2.5
 Vvcc vcc 0 0
 Vvccd vccd 0 0
-Xbias vbias vcc vee vee nicel__bias_1
+Xbias vbias vcc vee vee {bias}
 Va a0 0 pulse(-0.85 -1.15 0.5n 15p 15p 0.985n 2n)
 Van an0 0 pulse(-1.15 -0.85 0.5n 15p 15p 0.985n 2n)
-X1 a0 an0 a1 an1 vbias vcc vee vee nicel__buf_ef_1
-X2 a1 an1 a2 an2 vbias vcc vee vee nicel__buf_ef_1
+X1 a0 an0 a1 an1 vbias vcc vee vee {ref}
+X2 a1 an1 a2 an2 vbias vcc vee vee {ref}
 Xdut a2 an2 y yn vbias vccd vee vee {dut}
 Cy y 0 {cl}
 Cyn yn 0 {cl}

@@ -21,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nicel import cdl  # noqa: E402  (the one CDL reader)
+from nicel import cells as lib  # noqa: E402  (the cells and their facts)
 
 BENCH = ROOT / "bench"
 BUILD = ROOT / "build" / "bench"
@@ -33,8 +34,6 @@ VCE_LIMIT = 1.5
 SWING_NOM = 0.300      # stated single-ended swing at typ (V)
 SWING_TOL = 0.10       # allowed relative deviation at typ
 SWING_TOL_CORNER = 0.25  # allowed relative deviation at slow/fast
-CELLS = ["nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1",
-         "nicel__dlat_fccs_1", "nicel__bias_1", "nicel__tap_1", "nicel__fill_1"]
 # The process corners: the one definition every stage reads (schematic benches, post-layout
 # benches, Liberty files, datasheets). Section names as in the kit's
 # libs.tech/ngspice/models/cornerHBT.lib, cornerRES.lib, cornerMOSlv.lib.
@@ -61,9 +60,9 @@ LATCH_SAMPLES = [(0.95e-9, 1, "CK=1 D=1 transparent"), (1.95e-9, 0, "CK=1 D=0 tr
                  (2.95e-9, 0, "CK=0 D->1 hold 0"), (3.95e-9, 1, "CK=1 takes D=1"),
                  (4.95e-9, 1, "CK=0 D->0 hold 1"), (5.95e-9, 0, "CK=1 takes D=0")]
 LOGIC_MARGIN = 0.1
-# Stated static supply current per buffer (mA, typ, DC: average of the two input states),
-# and the margin the DC bench allows either way, in each input state, at every corner.
-STATIC_STATED_MA = {"nicel__buf_ef_1": 1.75, "nicel__buf_fccs_1": 1.50}
+# Stated static supply current (mA, typ, DC: average of the two input states): the cell's
+# facts (static_current_mA); the margin the DC bench allows either way, in each input state,
+# at every corner.
 STATIC_MARGIN = 0.20
 BIAS_FANOUT = [1, 8, 16, 32]
 
@@ -148,10 +147,8 @@ def load_cells(cdl_overrides=()):
     """The library cells from cells/<cell>/<cell>.cdl; each file in cdl_overrides then
     replaces (or adds) the cells it defines, e.g. a damaged copy written by a test."""
     cells = {}
-    for c in CELLS:
-        p = ROOT / "cells" / c / f"{c}.cdl"
-        if p.exists():
-            cells.update(parse_cdl(p))
+    for c in lib.all_cells():
+        cells.update(parse_cdl(lib.cdl(c)))
     for p in cdl_overrides:
         cells.update(parse_cdl(Path(p)))
     text = "\n\n".join(to_ngspice(c) for c in cells.values())
@@ -194,6 +191,7 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=N
     d = Path(build or BUILD) / tag
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, d / ".spiceinit")
+    fill = dict(dict(bias=lib.bias(), ref=lib.reference()), **fill)
     deck0 = template.format(header="{header}", out="{out}", vectors="{vectors}", **fill)
     insts = instances(deck0, cells)
     vecs = list(extra_vectors)
@@ -253,6 +251,17 @@ def diff(data, a, b):
     return [x - y for x, y in zip(col(data, a), col(data, b))]
 
 
+def tail_source(cell):
+    """The tail current source of a cell: the HBT with base on VBIAS whose collector is not a
+    port (the EF pull-downs, base on VBIAS too, drive output ports)."""
+    return next(q for q, c, b, e in cell.hbts if b == "VBIAS" and c not in cell.ports).lower()
+
+
+def ef_source(cell):
+    """The first emitter-follower pull-down: base on VBIAS, collector an output port."""
+    return next(q for q, c, b, e in cell.hbts if b == "VBIAS" and c in cell.ports).lower()
+
+
 # ---------------------------------------------------------------- benches
 def bench_buf(dut, corner, load, cells, subckts, build=None):
     tpl = (BENCH / "buf_tran.sp").read_text()
@@ -272,7 +281,7 @@ def bench_buf(dut, corner, load, cells, subckts, build=None):
     for name, ts in (("Ahigh", 2.45e-9), ("Alow", 3.45e-9)):
         st[name] = dict(y=at(data, "v(y)", ts), yn=at(data, "v(yn)", ts),
                         i=-at(data, "i(vvccd)", ts),
-                        tail=at(data, f"i(v.xdut.vammq5)", ts))
+                        tail=at(data, f"i(v.xdut.vamm{tail_source(cells[dut])})", ts))
     return dict(tag=tag, tp=tp, st=st, vce=vce_max(data))
 
 
@@ -303,7 +312,7 @@ def bench_dlat(dut, corner, load, cells, subckts, build=None):
     st = {}
     for name, ts in (("Qhigh", 0.95e-9), ("Qlow", 1.95e-9)):
         st[name] = dict(y=at(data, "v(q)", ts), yn=at(data, "v(qn)", ts),
-                        i=-at(data, "i(vvccd)", ts), tail=at(data, "i(v.xdut.vammq7)", ts))
+                        i=-at(data, "i(vvccd)", ts), tail=at(data, f"i(v.xdut.vamm{tail_source(cells[dut])})", ts))
     return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), logic=logic, logic_ok=ok)
 
 
@@ -311,12 +320,13 @@ def bench_bias(n, corner, cells, subckts, build=None):
     tpl = (BENCH / "bias_dc.sp").read_text()
     loads = ["Va a 0 -0.85", "Van an 0 -1.15"]
     for i in range(n):
-        loads.append(f"Xl{i} a an y{i} yn{i} vbl vcc vee vee nicel__buf_ef_1")
+        loads.append(f"Xl{i} a an y{i} yn{i} vbl vcc vee vee {lib.reference()}")
     tag = f"bias_{corner}_n{n}"
     data = run_deck(tag, tpl, dict(n=n, loads="\n".join(loads)), cells, subckts, corner,
                     ["v(vbias)", "i(vbl)"], build)
-    tails = [data[f"i(v.xl{i}.vammq5)"][0] for i in range(n)]
-    efs = [data[f"i(v.xl{i}.vammq8)"][0] for i in range(n)]
+    ref = cells[lib.reference()]
+    tails = [data[f"i(v.xl{i}.vamm{tail_source(ref)})"][0] for i in range(n)]
+    efs = [data[f"i(v.xl{i}.vamm{ef_source(ref)})"][0] for i in range(n)]
     return dict(tag=tag, vbias=data["v(vbias)"][0], tail_first=tails[0], tail_last=tails[-1],
                 ef=efs[0], ibase=data["i(vbl)"][0] / n, vce=vce_max(data))
 
@@ -335,26 +345,44 @@ def bench_static(dut, corner, cells, subckts, build=None):
 
 def static_limits(dut):
     """(low, high) limits (A) for the DC current in each input state: stated +- STATIC_MARGIN."""
-    i = STATIC_STATED_MA[dut] * 1e-3
+    i = stated_static_ma(dut) * 1e-3
     return i * (1 - STATIC_MARGIN), i * (1 + STATIC_MARGIN)
 
 
+def stated_static_ma(dut):
+    """The stated static supply current of a cell (its facts' static_current_mA), or None."""
+    return lib.facts(dut).get("static_current_mA")
+
+
 # ---------------------------------------------------------------- main
-BUFS = ("nicel__buf_ef_1", "nicel__buf_fccs_1")
-DLATS = ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")
+def bufs():
+    """The buffers and the latches of the library (facts class), by name."""
+    return tuple(lib.of_class("buffer"))
+
+
+def dlats():
+    return tuple(lib.of_class("latch"))
+
+
+def kind(dut):
+    """'buf' or 'dlat': which bench a cell gets, from its facts (class buffer or latch)."""
+    k = lib.facts(dut).kind
+    if k not in ("buf", "dlat"):
+        raise ValueError(f"{dut}: class {lib.facts(dut).cls}: no schematic bench for it")
+    return k
 
 
 def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=None):
     """Submit the benches of duts (default: every buffer and latch) to executor ex."""
     jobs = {}
-    duts = [d for d in (duts or BUFS + DLATS) if d in cells]
+    duts = [d for d in (duts or bufs() + dlats()) if d in cells]
     for corner in (corners or CORNERS):
         for dut in duts:
             for load in LOADS:
-                fn, kind = (bench_buf, "buf") if dut in BUFS or "buf" in dut else (bench_dlat, "dlat")
-                jobs[(kind, dut, corner, load)] = ex.submit(fn, dut, corner, load, cells,
-                                                            subckts, build)
-            if dut in STATIC_STATED_MA:
+                k = kind(dut)
+                fn = bench_buf if k == "buf" else bench_dlat
+                jobs[(k, dut, corner, load)] = ex.submit(fn, dut, corner, load, cells, subckts, build)
+            if stated_static_ma(dut) is not None:
                 jobs[("static", dut, corner)] = ex.submit(bench_static, dut, corner, cells,
                                                           subckts, build)
         if bias:
@@ -365,7 +393,7 @@ def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=Non
 
 def run(duts=None, cdl_overrides=(), corners=None, bias=True, build=None, jobs=8):
     """Run the benches; returns (results, {subject: [failed check, ...]}, report lines).
-    Subjects are cell names (and "nicel__bias_1" for the fan-out test); a subject with no
+    Subjects are cell names (the bias cell for the fan-out test); a subject with no
     failed check has an empty list."""
     cells, subckts = load_cells(cdl_overrides)
     Path(build or BUILD).mkdir(parents=True, exist_ok=True)
@@ -393,8 +421,8 @@ def main():
     partial = bool(args.cdl or args.only)
     duts = None
     if partial:
-        given = [c for p in args.cdl for c in parse_cdl(Path(p))] if args.cdl else list(BUFS + DLATS)
-        duts = [c for c in given if args.only in c and (c in BUFS + DLATS or "buf" in c or "dlat" in c)]
+        given = [c for p in args.cdl for c in parse_cdl(Path(p))] if args.cdl else list(bufs() + dlats())
+        duts = [c for c in given if args.only in c and c in bufs() + dlats()]
         if not duts:
             raise SystemExit("no buffer or latch cell to simulate")
     res, fails, lines = run(duts, args.cdl, [args.corner] if args.corner and partial else None,
@@ -457,7 +485,7 @@ def report(res, fails):
          f"Stated swing {SWING_NOM*1e3:.0f} mV single-ended, tolerance +-{SWING_TOL*100:.0f} % "
          f"at typ and +-{SWING_TOL_CORNER*100:.0f} % at {others}. Vce limit {VCE_LIMIT} V "
          "(every HBT of the deck, DUT and drivers, over the whole run).",
-         "Delay = max(tpLH, tpHL) at the differential crossing, DUT driven by two nicel__buf_ef_1 "
+         f"Delay = max(tpLH, tpHL) at the differential crossing, DUT driven by two {lib.reference()} "
          "(buffers, clock) or a 400 ohm collector-level source (latch data); load on each output.",
          "Static current = DUT current from VCC (all of it returns to VEE), power = I x 2.5 V, "
          "average of the two static states of the transient run.", ""]
@@ -465,6 +493,7 @@ def report(res, fails):
              "delay 0.3 pF ps | max Vce V | logic |")
     L.append("|---|---|---|---|---|---|---|---|---|---|")
     summary = {}
+    BUFS, DLATS = bufs(), dlats()
     for kind, dut in [("buf", d) for d in BUFS] + [("dlat", d) for d in DLATS]:
         for corner in CORNERS:
             r10 = res.get((kind, dut, corner, "10f"))
@@ -523,19 +552,19 @@ def report(res, fails):
                 for state, i in (("A high", r["i_hi"]), ("A low", r["i_lo"])):
                     if i > lim:
                         fail(dut, f"{corner}: excess static current, DC {state} {i*1e3:.3f} mA > "
-                                  f"limit {lim*1e3:.3f} mA (stated {STATIC_STATED_MA[dut]:.2f} mA "
+                                  f"limit {lim*1e3:.3f} mA (stated {stated_static_ma(dut):.2f} mA "
                                   f"+ {STATIC_MARGIN*100:.0f} %)")
                     if i < lo:
                         fail(dut, f"{corner}: static current too low (an output stage without "
                                   f"current?), DC {state} {i*1e3:.3f} mA < limit {lo*1e3:.3f} mA "
-                                  f"(stated {STATIC_STATED_MA[dut]:.2f} mA - {STATIC_MARGIN*100:.0f} %)")
+                                  f"(stated {stated_static_ma(dut):.2f} mA - {STATIC_MARGIN*100:.0f} %)")
                 L.append(f"| {dut} | {corner} | {r['i_hi']*1e3:.3f} | {r['i_lo']*1e3:.3f} | "
-                         f"{r['i']*1e3:.3f} | {r['i']*2.5e3:.2f} | {STATIC_STATED_MA[dut]:.2f} | "
+                         f"{r['i']*1e3:.3f} | {r['i']*2.5e3:.2f} | {stated_static_ma(dut):.2f} | "
                          f"{lo*1e3:.2f} - {lim*1e3:.2f} | {vm:.3f} |")
     L += comparison(summary)
     bias_keys = [k for k in res if k[0] == "bias"]
     if bias_keys:
-        L += ["", "## Bias cell DC test (nicel__bias_1 feeding N nicel__buf_ef_1)", "",
+        L += ["", f"## Bias cell DC test ({lib.bias()} feeding N {lib.reference()})", "",
               "| corner | N | VBIAS V | tail mA (first cell) | tail mA (last cell) | EF source mA | VBIAS load uA/cell | max Vce V |",
               "|---|---|---|---|---|---|---|---|"]
         for corner in CORNERS:
@@ -543,7 +572,7 @@ def report(res, fails):
                 r = res.get(("bias", n, corner))
                 if r is None:
                     continue
-                vm, _ = vce_check("nicel__bias_1", r)
+                vm, _ = vce_check(lib.bias(), r)
                 L.append(f"| {corner} | {n} | {r['vbias']:.3f} | {r['tail_first']*1e3:.3f} | "
                          f"{r['tail_last']*1e3:.3f} | {r['ef']*1e3:.3f} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
     return L
@@ -552,12 +581,12 @@ def report(res, fails):
 def comparison(summary):
     """EF vs FCCS output stage, from the measured figures."""
     rows = []
-    for ef, fc in (("nicel__buf_ef_1", "nicel__buf_fccs_1"), ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")):
+    for ef, fc in lib.stage_pairs():
         for corner in CORNERS:
             a, b = summary.get((ef, corner)), summary.get((fc, corner))
             if not a or not b or None in (a["d3"], b["d3"], a["d10"], b["d10"]):
                 continue
-            rows.append(f"| {fc.replace('nicel__', '')} vs {ef.replace('nicel__', '')} | {corner} | "
+            rows.append(f"| {lib.short(fc)} vs {lib.short(ef)} | {corner} | "
                         f"{b['d3']*1e12:.1f} / {a['d3']*1e12:.1f} ({(b['d3']/a['d3']-1)*100:+.0f} %) | "
                         f"{b['d10']*1e12:.1f} / {a['d10']*1e12:.1f} ({(b['d10']/a['d10']-1)*100:+.0f} %) | "
                         f"{b['i']*2.5e3:.2f} / {a['i']*2.5e3:.2f} ({(b['i']/a['i']-1)*100:+.0f} %) |")
@@ -565,11 +594,17 @@ def comparison(summary):
         return []
     return ["", "## EF vs FCCS output stage", "",
             "| pair | corner | delay 0.3 pF ps FCCS / EF | delay 10 fF ps FCCS / EF | static P mW FCCS / EF |",
-            "|---|---|---|---|---|"] + rows + ["", *FCCS_NOTES]
+            "|---|---|---|---|---|"] + rows + ["", *fccs_notes()]
+
+
+def fccs_notes():
+    """What the FCCS output stage does, measured: notes on the FCCS buffer (its CDL header)."""
+    fccs = next(c for c in bufs() if lib.facts(c)["output_stage"] == "fccs")
+    return [FCCS_NOTES[0].format(fccs=fccs)] + FCCS_NOTES[1:]
 
 
 FCCS_NOTES = [
-    "What the FCCS stage does (nicel__buf_fccs_1 CDL header): the pull-down Q8 (Nx=4) is a "
+    "What the FCCS stage does ({fccs} CDL header): the pull-down Q8 (Nx=4) is a "
     "current mirror output (diode Q10) fed by the nmos M1 from the complementary output; M1's "
     "gate follows the output through RF (RC with M1's gate). While the output is low M1 is off, "
     "so the pull-down does not fight the rising edge; the cascode Q12 (base on the complementary "

@@ -1,6 +1,9 @@
 # Nicel block flow (issue 6): floorplan, taps/bias, power grid, place, fill, route.
 #   openroad -exit block/flow.tcl        (run from the repo root; block/block.mk does it)
-# Environment: PDK_ROOT (kit), NICEL_OUT (output dir, default build/block).
+# Environment: PDK_ROOT (kit), NICEL_OUT (output dir, default build/block); the cells, from
+# their facts (block/run.py sets them: python3 -m nicel cells): NICEL_LOGIC_CELLS (the logic
+# cells, space-separated), NICEL_TAP_CELL, NICEL_BIAS_CELL, NICEL_FILL_CELL, NICEL_CELL_LEFS and
+# NICEL_CELL_CDLS (every cell's LEF and CDL, space-separated paths).
 # Writes NICEL_OUT/nicel_block.{def,odb,v,cdl}, drt.rpt and flow_summary.txt
 # (key=value lines read by tests/test_11_block.py and block/run.py).
 
@@ -10,13 +13,18 @@ file mkdir $out
 set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set top  nicel_block
 set summary [open $out/flow_summary.txt w]
+foreach v {NICEL_LOGIC_CELLS NICEL_TAP_CELL NICEL_BIAS_CELL NICEL_FILL_CELL NICEL_CELL_LEFS NICEL_CELL_CDLS} {
+  if {![info exists ::env($v)]} { error "$v not set: run the flow through block/run.py" }
+}
+set logic_cells $::env(NICEL_LOGIC_CELLS)
+set tap_cell $::env(NICEL_TAP_CELL) ; set bias_cell $::env(NICEL_BIAS_CELL) ; set fill_cell $::env(NICEL_FILL_CELL)
 proc say {k v} { global summary; puts $summary "$k=$v"; flush $summary; puts "NICEL $k=$v" }
 
 # ---------------------------------------------------------------- read
 read_lef $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $root/lib/nicel_site.lef
 # cell LEFs: the committed ones (pins are short windows of their trunks, see docs/template.md)
-foreach lef [lsort [glob $root/cells/*/*.lef]] { read_lef $lef }
+foreach lef $::env(NICEL_CELL_LEFS) { read_lef $lef }
 read_verilog $root/block/nicel_block.v
 link_design $top
 set_thread_count [expr {[info exists ::env(NICEL_THREADS)] ? $::env(NICEL_THREADS) : 8}]
@@ -31,9 +39,9 @@ set site_w 0.48 ; set row_h 18.90
 # cell plus 10 %; 4 rows (8 segments) for the 7 logic cells.
 proc master_w {name} { return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]] }
 set wmax 0
-foreach c {nicel__buf_ef_1 nicel__buf_fccs_1 nicel__dlat_ef_1 nicel__dlat_fccs_1} { set wmax [expr {max($wmax, [master_w $c])}] }
+foreach c $logic_cells { set wmax [expr {max($wmax, [master_w $c])}] }
 set seg_sites [expr {int(ceil(1.10 * $wmax / $site_w))}]
-set tap_w [master_w nicel__tap_1] ; set bias_w [master_w nicel__bias_1]
+set tap_w [master_w $tap_cell] ; set bias_w [master_w $bias_cell]
 set tap_sites [expr {round($tap_w / $site_w)}] ; set bias_sites [expr {round($bias_w / $site_w)}]
 set nrows 4 ; set nsites [expr {3 * $tap_sites + $bias_sites + 2 * $seg_sites}]
 set m 10.08 ; set my $row_h
@@ -48,10 +56,10 @@ say die_um [format "%.2fx%.2f" $die_w $die_h]
 say rows $nrows
 
 # ---------------------------------------------------------------- taps and bias (fixed)
-# Tap rule: a nicel__tap_1 at both ends of every row and one column in the middle, so no
+# Tap rule: a tap cell at both ends of every row and one column in the middle, so no
 # point of a row is more than one segment (1.1 x widest logic cell, ~200 um) from a tap. Every cell has its own ptap; the taps add
 # the n-well tie (ntap1 to VCC) and extra substrate ties.
-# Bias rule: one nicel__bias_1 in every row (<= 8 logic cells per bias cell), abutting the
+# Bias rule: one bias cell in every row (<= 8 logic cells per bias cell), abutting the
 # left tap column; the row's VBIAS line is joined by abutment through every cell, tap and
 # filler, and the rows' lines are joined by a Metal4 VBIAS strap over the left tap column
 # (Via2+Via3 stacks on each bias line), which runs to the VBIAS block pin on the bottom edge.
@@ -72,8 +80,8 @@ for {set r 0} {$r < $nrows} {incr r} {
   # rows alternate R0 / MX (flipped rows share the doubled rail)
   set o [expr {$r % 2 ? "MX" : "R0"}]
   set c 0
-  foreach x $tap_cols { fixed_inst tap_r${r}_c$c nicel__tap_1 $x $y $o ; incr c }
-  fixed_inst bias_r$r nicel__bias_1 [expr {$m + $tap_w}] $y $o
+  foreach x $tap_cols { fixed_inst tap_r${r}_c$c $tap_cell $x $y $o ; incr c }
+  fixed_inst bias_r$r $bias_cell [expr {$m + $tap_w}] $y $o
 }
 
 # ---------------------------------------------------------------- rails
@@ -96,7 +104,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 4 -corner_avoidan
 global_placement -skip_initial_place -density 0.7 -pad_left 0 -pad_right 0
 detailed_placement
 check_placement -verbose
-filler_placement nicel__fill_1
+filler_placement $fill_cell
 global_connect
 check_placement -verbose
 
@@ -260,6 +268,6 @@ write_def $out/$top.def
 write_db  $out/$top.odb
 write_verilog $out/$top.v
 write_verilog -include_pwr_gnd $out/${top}_pg.v
-set masters [lsort [glob $root/cells/*/*.cdl]]
+set masters $::env(NICEL_CELL_CDLS)
 write_cdl -include_fillers -masters $masters $out/$top.cdl
 close $summary

@@ -29,13 +29,14 @@ build/cells:
 extract: $(KPEX_OK) | build/cells
 	$(EXTRACT_PY) extract -j $(JOBS)
 
-# smoke and rc need only these two cells, extracted afresh
-SMOKE_CELLS := nicel__buf_ef_1 nicel__bias_1
+# smoke and rc need only these two cells, extracted afresh: the benches' reference buffer and
+# the bias cell (their facts: bench_reference, class bias)
+SMOKE_CELLS = $(shell python3 -m nicel cells --reference) $(shell python3 -m nicel cells --class bias)
 extract-smoke: $(KPEX_OK) | build/cells
 	$(EXTRACT_PY) extract $(SMOKE_CELLS)
 	$(EXTRACT_PY) smoke
 
 extract-rc: $(KPEX_OK) | build/cells
 	$(EXTRACT_PY) extract $(SMOKE_CELLS)
-	$(KPEX_VENV)/bin/python extract/wire_r.py nicel__buf_ef_1 nicel__bias_1
+	$(KPEX_VENV)/bin/python extract/wire_r.py $(SMOKE_CELLS)
 	$(EXTRACT_PY) rc

@@ -5,10 +5,10 @@ netlists ngspice runs with the IHP SG13G2 models as installed.
 Python 3.11 standard library only; kpex itself runs from its own venv (KPEX, see
 extract/extract.mk).
 
-  kpex.py extract [-j N] [CELL ...]   kpex + post + check for every built cell (or CELLs)
+  kpex.py extract [-j N] [CELL ...]   kpex + post + check for every cell (or CELLs), built first
   kpex.py post RAW.spice CDL OUT      post-process one kpex netlist
   kpex.py check PEX CDL               device count per model and port order vs the CDL
-  kpex.py smoke [PEX_BUF] [PEX_BIAS]  DC op + differential step of the extracted buffer
+  kpex.py smoke [PEX_BUF] [PEX_BIAS]  DC op + differential step of the extracted reference buffer
   kpex.py rc                          wire-resistance bound (needs wire_r.py results)
 
 Output per cell: build/extract/<cell>/<cell>.pex.sp (+ kpex/ run dir, kpex.log).
@@ -28,6 +28,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and their facts)
+
 BUILD = ROOT / "build"
 OUT = BUILD / "extract"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -226,7 +229,7 @@ def built_cells() -> dict[str, Path]:
 
 
 def cdl_of(cell: str) -> Path:
-    return ROOT / "cells" / cell / f"{cell}.cdl"
+    return lib.cdl(cell)
 
 
 def units_cdl(cdl: Path, out_dir: Path) -> Path:
@@ -296,8 +299,12 @@ def cmd_extract(a) -> int:
     if not cells:
         print("no built cells under build/cells: run `make` first", file=sys.stderr)
         return 2
-    names = a.cells or sorted(cells)
+    names = a.cells or lib.all_cells()         # every cell (cells/*/ or $NICEL_CELLS)
     bad = 0
+    for c in [n for n in names if n not in cells]:
+        print(f"FAIL {c}: not built (no build/cells/{c}/{c}.gds): run `make cells`")
+        bad += 1
+    names = [n for n in names if n in cells]
     t0 = time.time()
     with cf.ThreadPoolExecutor(a.jobs) as ex:
         futs = {ex.submit(extract_one, c, cells[c]): c for c in names}
@@ -352,10 +359,10 @@ SMOKE = """* extracted buffer smoke test: DC op + differential step
 .include {bias}
 Vvee vee 0 -2.5
 Vvcc vcc 0 0
-Xbias vbias vcc vee vee nicel__bias_1
+Xbias vbias vcc vee vee {bias_cell}
 Va a 0 pulse({hi} {lo} 0.2n 15p 15p 0.485n 1n)
 Van an 0 pulse({lo} {hi} 0.2n 15p 15p 0.485n 1n)
-Xdut a an y yn vbias vcc vee vee nicel__buf_ef_1
+Xdut a an y yn vbias vcc vee vee {buf_cell}
 Cy y 0 {cl}
 Cyn yn 0 {cl}
 .control
@@ -377,7 +384,8 @@ meas tran tdr trig din val=0 rise=1 targ dout val=0 rise=1
 
 def smoke(buf: Path, bias: Path, d: Path, cl: str = "10f") -> dict[str, float]:
     """Op point (VCC 0, VEE -2.5 V, VBIAS from the bias cell) and a 300 mV differential step."""
-    deck = SMOKE.format(buf=buf.resolve(), bias=bias.resolve(), hi=-0.85, lo=-1.15, cl=cl)
+    deck = SMOKE.format(buf=buf.resolve(), bias=bias.resolve(), hi=-0.85, lo=-1.15, cl=cl,
+                        buf_cell=lib.reference(), bias_cell=lib.bias())
     log = ngspice(deck, d)
     r = meas(log)
     for k, pat in (("vbias", r"v\(vbias\)\s*=\s*([-+0-9.eE]+)"),
@@ -389,8 +397,9 @@ def smoke(buf: Path, bias: Path, d: Path, cl: str = "10f") -> dict[str, float]:
 
 
 def cmd_smoke(a) -> int:
-    buf = Path(a.buf or OUT / "nicel__buf_ef_1/nicel__buf_ef_1.pex.sp")
-    bias = Path(a.bias or OUT / "nicel__bias_1/nicel__bias_1.pex.sp")
+    ref, b = lib.reference(), lib.bias()
+    buf = Path(a.buf or OUT / ref / f"{ref}.pex.sp")
+    bias = Path(a.bias or OUT / b / f"{b}.pex.sp")
     r = smoke(buf, bias, OUT / "smoke")
     print(json.dumps(r, indent=1))
     ok = (r.get("y0", 0) - r.get("yn0", 0)) > 0.2 and (r.get("yn1", 0) - r.get("y1", 0)) > 0.2
@@ -436,22 +445,22 @@ def add_wire_r(pex: Path, cell: str, rnet: dict[str, float], out: Path,
 
 
 def cmd_rc(a) -> int:
-    cell = "nicel__buf_ef_1"
+    cell, bcell = lib.reference(), lib.bias()
     d = OUT / "rc"
     rjson = OUT / cell / "wire_r.json"
     supplies = ("VCC", "VEE")   # rails: see README (IR estimate), not a series-sum star
     rnet = {k: v["r_total"] for k, v in json.loads(rjson.read_text())["nets"].items()
             if k not in supplies}
     pex = OUT / cell / f"{cell}.pex.sp"
-    bias = OUT / "nicel__bias_1/nicel__bias_1.pex.sp"
+    bias = OUT / bcell / f"{bcell}.pex.sp"
     rbias = {k: v["r_total"] for k, v in
-             json.loads((OUT / "nicel__bias_1/wire_r.json").read_text())["nets"].items()
+             json.loads((OUT / bcell / "wire_r.json").read_text())["nets"].items()
              if k not in supplies}
     rc_buf = d / f"{cell}.rc.sp"
-    rc_bias = d / "nicel__bias_1.rc.sp"
+    rc_bias = d / f"{bcell}.rc.sp"
     d.mkdir(parents=True, exist_ok=True)
     add_wire_r(pex, cell, rnet, rc_buf)
-    add_wire_r(bias, "nicel__bias_1", rbias, rc_bias)
+    add_wire_r(bias, bcell, rbias, rc_bias)
     rc_in = d / f"{cell}.rc_internal.sp"     # outputs Y/YN without R: the internal nets only
     add_wire_r(pex, cell, {k: v for k, v in rnet.items() if k not in ("Y", "YN")}, rc_in)
     sch = d / "schematic.sp"      # the hand CDLs as bench/run_schematic.py converts them

@@ -25,10 +25,10 @@ from pathlib import Path
 
 import yaml
 
-from . import targets
+from . import cells, targets
 from .kit import ROOT
 
-VIEW_GLOBS = ["cells/*/*.lef", "cells/*/*.v", "cells/*/*.md", "cells/*/*.cdl",
+VIEW_GLOBS = ["cells/*/*.lef", "cells/*/*.v", "cells/*/*.md", "cells/*/*.cdl", "cells/*/*.yaml",
               "lib/*.lib", "lib/*.lef", "rules/sg13g2.yaml", "docs/index.md"]
 
 
@@ -83,27 +83,22 @@ def readme(root: Path, ver: str, files: list[Path]) -> str:
              f"- site {s['name']}: {s['width']} x {s['height']} um, width grid {tpl['width_grid']} um",
              "- rails: " + ", ".join(f"{k} {v['layer']} y {v['y0']}-{v['y1']} um" for k, v in tpl["rails"].items()),
              f"- bias line: {tpl['bias']['net']} on {tpl['bias']['layer']} y {tpl['bias']['y0']}-{tpl['bias']['y1']} um, "
-             "joined by abutment; one bias cell (nicel__bias_1) feeds the row",
+             f"joined by abutment; one bias cell ({cells.bias()}) feeds the row",
              "- fixed pin tracks (channel track index): "
              + ", ".join(f"{k} {v}" for k, v in tpl["channel"]["fixed_tracks"].items())]
     levels = {k: v for k, v in tpl.items() if "level" in k.lower()}
     if levels:
         lines += ["", "## Pin levels (template/ecl_row.yaml)", "", "```",
                   yaml.safe_dump(levels, sort_keys=False).strip(), "```"]
-    cdl_levels = []
-    for f in sorted(root.glob("cells/*/*.cdl")):
-        txt, on = [], False
-        for l in f.read_text(errors="replace").splitlines():
-            if not l.startswith("*") or re.match(r"\*\s*match\b", l):
-                on = False
-            elif re.match(r"\*\s*Levels?:", l, re.I):
-                on = True
-            if on:
-                txt.append(l.lstrip("* ").rstrip())
-        if txt:
-            cdl_levels.append(f"- {f.stem}: " + " ".join(txt))
-    if cdl_levels:
-        lines += ["", "## Pin levels stated in the cells' CDL headers", ""] + cdl_levels
+    pin_levels = []
+    for c in cells.all_cells():
+        f = cells.facts(c)
+        sig = [f"{p} {pf['direction']} {pf['level']}" + (f" fan-out <= {pf['max_fanout']}" if "max_fanout" in pf else "")
+               for p, pf in f.pins.items() if pf["direction"] != "inout"]
+        if sig:
+            pin_levels.append(f"- {c}: " + ", ".join(sig))
+    if pin_levels:
+        lines += ["", "## Pin levels (cells/<cell>/<cell>.yaml; C = collector level, E = one Vbe lower)", ""] + pin_levels
     lines += ["", "# From docs/template.md", ""]
     lines += [sec + "\n" for sec in _sections(doc, r"supply|swing|pin|level")]
     lines += ["## Contents", ""] + [f"- {f.relative_to(root)}" for f in files]

@@ -180,13 +180,15 @@ def _file_line(msg: str, c: cdl.Circuit) -> str:
 
 
 def all_netlists() -> list[Path]:
-    return sorted(ROOT.glob("cells/*/*.cdl"))
+    """Every library cell's CDL, found by folder (nicel/cells.py: cells/*/, or $NICEL_CELLS)."""
+    from . import cells
+    return cells.netlists()
 
 
 def main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="nicel build", description="build cells from their CDL netlists")
-    ap.add_argument("netlists", nargs="*", type=Path, help="CDL files (default: cells/*/*.cdl)")
+    ap.add_argument("netlists", nargs="*", type=Path, help="CDL files (default: every cell, cells/*/ or $NICEL_CELLS)")
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "cells")
     ap.add_argument("--rules", type=Path, default=RULES)
     ap.add_argument("--template", type=Path, default=TEMPLATE)

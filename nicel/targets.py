@@ -77,8 +77,38 @@ def _col(header: list[str], name: str) -> str | None:
     return None
 
 
-def _select_rows(text: str, column: str, where: dict | None, section: str | None) -> list[tuple[dict, str]]:
-    where = where or {}
+def facts_of(root: Path) -> dict[str, dict]:
+    """{cell: facts} of the cell folders under root/cells (each folder's <cell>.yaml); when root
+    has none, the library's (nicel/cells.py: cells/*/ or $NICEL_CELLS)."""
+    got = {f.parent.name: yaml.safe_load(f.read_text())
+           for f in sorted((root / "cells").glob("*/*.yaml")) if f.stem == f.parent.name}
+    if got:
+        return got
+    from . import cells
+    return {c: dict(cells.facts(c)) for c in cells.all_cells()}
+
+
+def cells_matching(root: Path, query: dict) -> list[str]:
+    """Cells whose facts have every value of query ({class: latch}; a list value: any of)."""
+    def ok(f, k, v):
+        return f.get(k) in v if isinstance(v, list) else f.get(k) == v
+    return [c for c, f in facts_of(root).items() if all(ok(f, k, v) for k, v in query.items())]
+
+
+def where_regex(root: Path, where: dict | None) -> dict:
+    """where with every facts query ({class: latch}) turned into the regex of the names it matches."""
+    out = {}
+    for k, v in (where or {}).items():
+        if isinstance(v, dict):
+            names = cells_matching(root, v)
+            v = "|".join(map(re.escape, names)) if names else r"(?!)"
+        out[k] = v
+    return out
+
+
+def _select_rows(text: str, column: str, where: dict | None, section: str | None,
+                 root: Path = ROOT) -> list[tuple[dict, str]]:
+    where = where_regex(root, where)
     tables = [t for t in md_tables(text)
               if _col(t["header"], column) and all(_col(t["header"], k) for k in where)
               and (section is None or re.search(section, t["section"], re.I))]
@@ -127,7 +157,7 @@ def table_column(root: Path, source: str, column: str, where: dict | None = None
     rows filtered by {column: regex (full match)}. numbers: first (first signed number of
     the cell) or all (every unsigned number, e.g. '289-293')."""
     vals = []
-    for _, cell in _select_rows(_read(root / source), column, where, section):
+    for _, cell in _select_rows(_read(root / source), column, where, section, root):
         nums = re.findall(_UNUM if numbers == "all" else _NUM, cell)
         if not nums:
             continue  # '-' or empty cell: no figure in this row
@@ -140,7 +170,7 @@ def table_column(root: Path, source: str, column: str, where: dict | None = None
 def table_count(root: Path, source: str, column: str, where: dict | None = None,
                 bad: str = ".*", section: str | None = None) -> list:
     """How many selected rows hold a value matching the regex bad (full match) in column."""
-    rows = _select_rows(_read(root / source), column, where, section)
+    rows = _select_rows(_read(root / source), column, where, section, root)
     return [sum(bool(re.fullmatch(bad, cell.strip())) for _, cell in rows)]
 
 
@@ -149,7 +179,7 @@ def outside_limits(root: Path, source: str, columns: list[str], limits: str,
     """How many values of the given columns lie outside the row's own 'a - b' limits column."""
     text = _read(root / source)
     n = 0
-    for r, lim in _select_rows(text, limits, dict(where or {}, **{c: ".*" for c in columns}), None):
+    for r, lim in _select_rows(text, limits, dict(where or {}, **{c: ".*" for c in columns}), None, root):
         lo, hi = (float(x) for x in re.findall(_UNUM, lim)[:2])
         for c in columns:
             v = float(re.findall(_NUM, next(r[k] for k in r if k.lower() == c.lower()))[0])
@@ -221,11 +251,10 @@ def fccs_equal_power_slope_ratio(root: Path, source: str, tolerance: float = 0.0
             if _col(t["header"], "slope ps/pF") and _col(t["header"], "P static mW") and _col(t["header"], "cell")
             for r in ({k.lower(): v for k, v in row.items()} for row in t["rows"])}
     out = []
-    for cell, r in rows.items():
-        if "_fccs_" not in cell:
-            continue
-        ef = rows.get(cell.replace("_fccs_", "_ef_"))
-        if not ef:
+    from . import cells
+    for efc, cell in cells.stage_pairs():       # (EF, FCCS) cells of one function and drive (facts)
+        r, ef = rows.get(cell), rows.get(efc)
+        if not r or not ef:
             continue
         pf, pe = float(r["p static mw"]), float(ef["p static mw"])
         if abs(pf - pe) > tolerance * pe:
@@ -254,10 +283,14 @@ def cdl_devices(path: Path) -> int:
     return n
 
 
-def lef_area_per_device(root: Path, source: str) -> list:
-    """Area (LEF SIZE) per device of every cell whose LEF matches the glob source; the CDL
-    beside each LEF gives the devices (cdl_devices)."""
+def lef_area_per_device(root: Path, source: str, cells: dict | None = None) -> list:
+    """Area (LEF SIZE) per device of every cell whose LEF matches the glob source (and, with
+    cells, whose facts match that query, e.g. {class: latch}); the CDL beside each LEF gives
+    the devices (cdl_devices)."""
     lefs = sorted(root.glob(source))
+    if cells is not None:
+        keep = set(cells_matching(root, cells))
+        lefs = [p for p in lefs if p.stem in keep]
     if not lefs:
         raise NotMeasured(f"no file matches {source}")
     out = []
@@ -272,27 +305,32 @@ def lef_area_per_device(root: Path, source: str) -> list:
     return out
 
 
-def _families(root: Path, source: str, family: str) -> dict[str, set]:
-    fam: dict[str, set] = {}
+def _families(root: Path, source: str, classes: list[str]) -> dict[tuple, set]:
+    """{(class, output stage): {drives}} of the cell folders source (cells/*) whose facts
+    (<folder>/<folder>.yaml) have a class in classes."""
+    fam: dict[tuple, set] = {}
     for d in sorted(root.glob(source)):
-        m = re.fullmatch(r"(.+)_(\d+)", d.name)
-        if d.is_dir() and m and re.fullmatch(family, m.group(1)):
-            fam.setdefault(m.group(1), set()).add(int(m.group(2)))
+        f = d / f"{d.name}.yaml"
+        if d.is_dir() and f.is_file():
+            x = yaml.safe_load(f.read_text())
+            if x.get("class") in classes:
+                fam.setdefault((x["class"], x.get("output_stage")), set()).add(x.get("drive"))
     return fam
 
 
-def drives_per_family(root: Path, source: str, family: str) -> list:
-    """Number of drives (_1, _2, ...) of every cell family (folder name without its drive)
-    matching the regex family; one value per family."""
-    fam = _families(root, source, family)
+def drives_per_family(root: Path, source: str, classes: list[str]) -> list:
+    """Number of drives of every cell family (class x output stage, from the cells' facts) of
+    the given classes; one value per family."""
+    fam = _families(root, source, classes)
     if not fam:
-        raise NotMeasured(f"no cell folder {source} of a family matching {family}")
+        raise NotMeasured(f"no cell folder {source} of class {', '.join(classes)}")
     return [len(v) for v in fam.values()]
 
 
-def family_count(root: Path, source: str, family: str) -> list:
-    """Number of distinct cell families (function x output stage, drives counted once)."""
-    return [len(_families(root, source, family))]
+def family_count(root: Path, source: str, classes: list[str]) -> list:
+    """Number of distinct cell families (class x output stage, drives counted once) of the
+    given classes (the cells' facts)."""
+    return [len(_families(root, source, classes))]
 
 
 def file_count(root: Path, source: str) -> list:

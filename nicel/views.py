@@ -9,8 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import cells
 from .kit import ROOT, run_klayout
-from .synth import TEMPLATE, all_netlists, load_template
+from .synth import TEMPLATE, load_template
 
 SITE_LEF = ROOT / "lib" / "nicel_site.lef"
 
@@ -20,11 +21,8 @@ class ViewError(Exception):
 
 
 def outputs(cell_dir: Path) -> list[str]:
-    """Output pins, from the cell's Verilog model (the one place directions are written)."""
-    v = cell_dir / f"{cell_dir.name}.v"
-    if not v.exists():
-        return []
-    return re.findall(r"output\s+(?:reg\s+|wire\s+)?(\w+)", v.read_text())
+    """Output pins, from the cell's facts (cells/<cell>/<cell>.yaml: pin directions)."""
+    return cells.facts(cell_dir.name).outputs()
 
 
 def site_lef(tpl: dict) -> str:
@@ -52,7 +50,7 @@ def main(argv: list[str]) -> int:
     a = ap.parse_args(argv)
     tpl = load_template()
     SITE_LEF.write_text(site_lef(tpl))
-    cells = [n.parent for n in all_netlists()]
+    folders = [cells.folder(c) for c in cells.all_cells()]
     failed = 0
 
     def one(d: Path):
@@ -60,20 +58,21 @@ def main(argv: list[str]) -> int:
         if not gds.exists():
             return False, f"nicel: error: {gds} is not built (run make cells)"
         try:
-            return True, f"wrote {write_lef(gds, d, tpl['site']['name']).relative_to(ROOT)}"
+            lef = write_lef(gds, d, tpl['site']['name'])
+            return True, f"wrote {lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef}"
         except ViewError as e:
             return False, f"nicel: error: {e}"
 
     with ThreadPoolExecutor() as ex:
-        for i, (ok, msg) in enumerate(ex.map(one, cells), 1):
-            print(f"[{i}/{len(cells)}] {msg}", file=sys.stdout if ok else sys.stderr, flush=True)
+        for i, (ok, msg) in enumerate(ex.map(one, folders), 1):
+            print(f"[{i}/{len(folders)}] {msg}", file=sys.stdout if ok else sys.stderr, flush=True)
             failed += not ok
     return 1 if failed else 0
 
 
 def read_lef(cell: str) -> tuple[float, float, list[tuple[str, str, str]]]:
     """(width, height, [(pin, direction, use)]) of a committed cell LEF."""
-    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    text = cells.path(cell, "lef").read_text()
     w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text).groups()
     pins = re.findall(r"PIN (\S+)\s+DIRECTION (\w+) ;\s+USE (\w+) ;", text)
     return float(w), float(h), pins

@@ -30,7 +30,7 @@ import pl  # noqa: E402
 
 rs = pl.rs
 MODELS = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-LATCHES = ["nicel__dlat_ef_1", "nicel__dlat_fccs_1"]
+LATCHES = pl.lib_cells.of_class("latch")    # the cells that store a state, from their facts
 OVERDRIVE = 0.020          # V differential on D that every sample must resolve
 CM_D = -0.15               # D common mode (collector level 0 / -0.3 V)
 HBT_NORM = ["vbic_cje", "vbic_cjc", "vbic_cjcp", "vbic_is", "vbic_ibei", "vbic_re", "vbic_rcx",
@@ -93,7 +93,7 @@ def blocks(data, key):
 
 
 def lib_text(cell, dut_text=None, pex_dir=None):
-    parts = [pl.pex_path("nicel__bias_1", pex_dir).read_text(),
+    parts = [pl.pex_path(pl.lib_cells.bias(), pex_dir).read_text(),
              dut_text if dut_text is not None else pl.pex_path(cell, pex_dir).read_text()]
     name, ports, body = pl.read_subckt(parts[1])
     parts[1] = pl.write_subckt("dut", ports, body)
@@ -104,7 +104,7 @@ def offset_worker(cell, n, seed, mode, tag, pex_dir=None, dut_text=None):
     """n samples: DC sweep of D (transparent latch, D-DN from -300 to +300 mV in 2 mV steps):
     offset = D-DN at Q = QN (linear interpolation); swing = Q-QN at the two ends."""
     deck = "\n".join([f"* MC offset {cell} {mode}", header(mode, seed=seed), lib_text(cell, dut_text, pex_dir),
-                      "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
+                      f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
                       f"Vck ck 0 {pl.EF_HI}\nVckn ckn 0 {pl.EF_LO}",
                       f"Vd d 0 {CM_D}\nBdn dn 0 V={2 * CM_D}-v(d)",
                       "Xdut d dn ck ckn q qn vbias vcc vee vee dut",
@@ -148,7 +148,7 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
     dn = [(t, 2 * CM_D - v) for t, v in d_pts]
     deck = "\n".join([f"* MC resolve {cell} {mode}", header(mode, seed=seed),
                       lib_text(cell, dut_text, pex_dir),
-                      "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee nicel__bias_1",
+                      f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
                       f"Vck ck 0 {P(ck)}\nVckn ckn 0 {P(ckn)}",
                       f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 d 400\nRdn dn0 dn 400",
                       "Xdut d dn ck ckn q qn vbias vcc vee vee dut\nCq q 0 10f\nCqn qn 0 10f",

@@ -24,38 +24,56 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import run_schematic as rs  # noqa: E402  (CORNERS, header, crossings, at, SWING_*, SPICEINIT)
+lib_cells = rs.lib          # nicel/cells.py: the cells and their facts
 
 BUILD = ROOT / "build" / "postlayout"
 PEX_DIR = Path(os.environ.get("NICEL_PEX_DIR", ROOT / "build" / "extract"))
-LOGIC = ["nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1", "nicel__dlat_fccs_1"]
+LOGIC = lib_cells.logic()          # the logic cells, from their facts (cells/*/<cell>.yaml)
 PL_CORNERS = list(rs.CORNERS)        # every corner (typ, slow, fast), defined once in run_schematic
 VEE = rs.VEE
 SWING = rs.SWING_NOM
-EF_HI, EF_LO = -0.85, -1.15          # EF-level inputs (buffer A, latch CK)
-COL_HI, COL_LO = 0.0, -0.3           # collector-level inputs (latch D)
+EF_HI, EF_LO = -0.85, -1.15          # E-level inputs (facts level E: buffer A, latch CK)
+COL_HI, COL_LO = 0.0, -0.3           # collector-level inputs (facts level C: latch D)
 SLOT = 0.5e-9                        # one test vector per slot
 SAMPLE_BEFORE = 20e-12               # sample this long before the end of each slot
 EDGE = 15e-12
 LOGIC_THR = 0.1                      # |Q-QN| above this gives a logic value, else 'x'
-FO4 = "fo4"                          # load: 4 extracted nicel__buf_ef_1 inputs on each output
+FO4 = "fo4"                          # load: 4 extracted reference-buffer inputs on each output
 
-# Test vectors (one row per slot); every state and transition of each cell.
-VECTORS = {
-    "buf": [dict(A=v) for v in (0, 1, 1, 0, 0, 1, 0)],
-    # latch (transparent for CK=1): transparent 1,0,1; CK falls capturing 1, D toggles in hold;
-    # CK rises with D=0 (Q->0), falls capturing 0, D toggles in hold; CK rises with D=1.
-    "dlat": [dict(CK=c, D=d) for c, d in ((1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1),
-                                           (0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (0, 1),
-                                           (1, 1), (0, 1))],
-}
+
+def facts(cell):
+    return lib_cells.facts(cell)
+
+
+def vectors(cell):
+    """The cell's test vectors (one row per slot, true inputs): its facts."""
+    return facts(cell)["vectors"]
 
 
 def kind(cell):
-    return "buf" if "__buf" in cell else "dlat"
+    """'buf' (class buffer) or 'dlat' (class latch): which benches a cell gets."""
+    return facts(cell).kind
 
 
 def outputs(cell):
-    return ("Y", "YN") if kind(cell) == "buf" else ("Q", "QN")
+    """(true output, complement output)."""
+    return tuple(facts(cell).outputs())
+
+
+def levels(cell, pin):
+    """(high, low) of an input pin, from its level in the facts (C: collector, E: one Vbe lower)."""
+    return (COL_HI, COL_LO) if facts(cell).level(pin) == "C" else (EF_HI, EF_LO)
+
+
+def input_nodes(cell):
+    """Deck node names of every input pin, in port order (a, an, ...)."""
+    return [p.lower() for p in facts(cell).inputs()]
+
+
+def headline(cell):
+    """(input pin, edge or None) of the arc the reports quote as the cell's delay."""
+    h = facts(cell).headline()
+    return h["from"], h.get("edge")
 
 
 # ---------------------------------------------------------------- netlists
@@ -117,7 +135,7 @@ def scale_ef(text, k):
 def library(dut, dut_text=None, pex_dir=None):
     """Subckt text of every extracted cell the decks use, plus the DUT as `dut` (instrumented)."""
     parts = []
-    for c in ("nicel__bias_1", "nicel__buf_ef_1"):
+    for c in (lib_cells.bias(), lib_cells.reference()):
         parts.append(pex_path(c, pex_dir).read_text())
     text = dut_text if dut_text is not None else pex_path(dut, pex_dir).read_text()
     sub, ntail = instrument(text, "dut")
@@ -139,13 +157,14 @@ def ngspice(tag, deck, vectors, timeout=900, init_extra=""):
 
 def supplies():
     return ("Vvee vee 0 -2.5\nVvcc vcc 0 0\nVvccd vccd 0 0\n"
-            "Xbias vbias vcc vee vee nicel__bias_1\n")
+            f"Xbias vbias vcc vee vee {lib_cells.bias()}\n")
 
 
 def load_lines(out, load):
     a, b = out
     if load == FO4:
-        return "\n".join(f"Xl{i}{j} {a} {b} l{i}{j} ln{i}{j} vbias vcc vee vee nicel__buf_ef_1"
+        ref = lib_cells.reference()
+        return "\n".join(f"Xl{i}{j} {a} {b} l{i}{j} ln{i}{j} vbias vcc vee vee {ref}"
                          for i in range(2) for j in range(2))
     return f"Cl1 {a} 0 {load}\nCl2 {b} 0 {load}"
 
@@ -160,43 +179,45 @@ def pwl(values, hi, lo, slot=SLOT, edge=EDGE):
 
 
 def drive(cell, vec):
-    """Input sources. EF-level inputs (A, CK) come through two extracted nicel__buf_ef_1 from an
-    ideal source; collector-level D through 400 ohm + 5 fF (a logic-stage collector)."""
+    """Input sources (the true pin of each input pair, in port order). E-level inputs (A, CK)
+    come through two extracted reference buffers from an ideal source; collector-level inputs
+    (D) through 400 ohm + 5 fF (a logic-stage collector)."""
     L = []
-    names = ["A"] if kind(cell) == "buf" else ["D", "CK"]
-    for p in names:
+    ref = lib_cells.reference()
+    for p in facts(cell).true_inputs():
         vals = [r[p] for r in vec]
-        pl, nl = p.lower(), p.lower() + "n"
-        if p == "D":
-            L += [f"Vd d0 0 {pwl(vals, COL_HI, COL_LO)}",
-                  f"Vdn dn0 0 {pwl([1 - v for v in vals], COL_HI, COL_LO)}",
-                  "Rd d0 d 400\nRdn dn0 dn 400\nCd d 0 5f\nCdn dn 0 5f"]
+        pl, nl = p.lower(), facts(cell).complement(p).lower()
+        if facts(cell).level(p) == "C":
+            L += [f"V{pl} {pl}0 0 {pwl(vals, COL_HI, COL_LO)}",
+                  f"V{nl} {nl}0 0 {pwl([1 - v for v in vals], COL_HI, COL_LO)}",
+                  f"R{pl} {pl}0 {pl} 400\nR{nl} {nl}0 {nl} 400\nC{pl} {pl} 0 5f\nC{nl} {nl} 0 5f"]
         else:
             L += [f"V{pl} {pl}0 0 {pwl(vals, EF_HI, EF_LO)}",
                   f"V{nl} {nl}0 0 {pwl([1 - v for v in vals], EF_HI, EF_LO)}",
-                  f"X{pl}1 {pl}0 {nl}0 {pl}1 {nl}1 vbias vcc vee vee nicel__buf_ef_1",
-                  f"X{pl}2 {pl}1 {nl}1 {pl} {nl} vbias vcc vee vee nicel__buf_ef_1"]
+                  f"X{pl}1 {pl}0 {nl}0 {pl}1 {nl}1 vbias vcc vee vee {ref}",
+                  f"X{pl}2 {pl}1 {nl}1 {pl} {nl} vbias vcc vee vee {ref}"]
     return "\n".join(L)
 
 
 def dut_line(cell):
-    if kind(cell) == "buf":
-        return "Xdut a an y yn vbias vccd vee vee dut"
-    return "Xdut d dn ck ckn q qn vbias vccd vee vee dut"
+    """The DUT instance: every port on the node of its lower-case name, VCC on vccd (the
+    DUT's own supply ammeter), the substrate (last port of the extracted subckt) on vee."""
+    nodes = {"VCC": "vccd"}
+    return "Xdut " + " ".join(nodes.get(p, p.lower()) for p in facts(cell).ports()) + " vee dut"
 
 
 # ---------------------------------------------------------------- logic bench
 def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, vec=None):
     """Slot vectors on the extracted DUT; returns samples (logic, |Q-QN|, I, tail) per slot
     and delays at the differential crossing."""
-    vec = vec or VECTORS[kind(cell)]
+    vec = vec or vectors(cell)
     lib, ntail = library(cell, dut_text, pex_dir)
     o = [x.lower() for x in outputs(cell)]
     tstop = len(vec) * SLOT
     deck = "\n".join([f"* post-layout logic bench {cell} {corner} load {load}",
                       rs.header(corner, lib), supplies(), drive(cell, vec), dut_line(cell),
                       load_lines(o, load)])
-    ins = ["a", "an"] if kind(cell) == "buf" else ["d", "dn", "ck", "ckn"]
+    ins = input_nodes(cell)
     vecs = [f"v({n})" for n in ins + o] + ["i(vvccd)"] + [f"i(v.xdut.vtail{i})" for i in range(ntail)]
     deck += f"\n.control\ntran 1p {tstop:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
     tag = tag or f"logic_{cell}_{corner}_{load}"
@@ -217,10 +238,11 @@ def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, v
         nxt = [x for x in qc if x[0] > tc]
         return (nxt[0][0] - tc, nxt[0][1]) if nxt and nxt[0][0] - tc < SLOT * 0.9 else (None, 0)
     tp = {1: [], -1: []}
-    trig = "a" if kind(cell) == "buf" else "ck"
-    for tc, s in rs.crossings(t, [x - y for x, y in zip(data[f"v({trig})"], data[f"v({trig}n)"])], 0.05e-9):
-        if trig == "ck" and s < 0:
-            continue            # clock-to-Q: the rising (opening) clock edge
+    pin, edge = headline(cell)          # buffer A -> Y; latch CK rising -> Q
+    trig, trign = pin.lower(), facts(cell).complement(pin).lower()
+    for tc, s in rs.crossings(t, [x - y for x, y in zip(data[f"v({trig})"], data[f"v({trign})"])], 0.05e-9):
+        if edge and s != (1 if edge == "rise" else -1):
+            continue            # clock-to-Q: the stated (opening) clock edge only
         dt, qs = after(tc)
         if dt is not None:
             tp[qs].append(dt)
@@ -244,6 +266,7 @@ def testbench(cell, vec, vfile, slot_ps=int(SLOT * 1e12), before_ps=int(SAMPLE_B
     ports = verilog_ports(vfile, cell)
     ins = [n for d, n in ports if d == "input"]
     outs = [n for d, n in ports if d == "output"]
+    comp = {p: facts(cell).complement(p) for p in facts(cell).true_inputs()}
     L = ["`timescale 1ps/1fs", "module tb;"]
     L += [f"  reg {n};" for n in ins] + [f"  wire {n};" for n in outs]
     L.append(f"  {cell} dut(" + ", ".join(f".{n}({n})" for n in ins + outs) + ");")
@@ -251,7 +274,7 @@ def testbench(cell, vec, vfile, slot_ps=int(SLOT * 1e12), before_ps=int(SAMPLE_B
     for k, row in enumerate(vec):
         for n in ins:
             if n in row:
-                L.append(f"    {{{n}, {n}N}} = 2'b{row[n]}{1 - row[n]};")
+                L.append(f"    {{{n}, {comp[n]}}} = 2'b{row[n]}{1 - row[n]};")
         L.append(f"    #{slot_ps - before_ps} $display(\"S {k} %b %b\", {outs[0]}, {outs[1]});")
         L.append(f"    #{before_ps};")
     L += ["    $finish;", "  end", "endmodule", ""]
@@ -261,8 +284,8 @@ def testbench(cell, vec, vfile, slot_ps=int(SLOT * 1e12), before_ps=int(SAMPLE_B
 def verilog_sequence(cell, vec=None, vfile=None, tag=None):
     """Run the Verilog model in Icarus with the slot vectors; one '0'/'1'/'x' per slot
     ('x' also when the two outputs are not complementary)."""
-    vec = vec or VECTORS[kind(cell)]
-    vfile = Path(vfile or ROOT / "cells" / cell / f"{cell}.v")
+    vec = vec or vectors(cell)
+    vfile = Path(vfile or lib_cells.path(cell, "v"))
     d = BUILD / (tag or f"verilog_{cell}")
     d.mkdir(parents=True, exist_ok=True)
     (d / "tb.v").write_text(testbench(cell, vec, vfile))
@@ -318,14 +341,17 @@ def toggle_bench(cell, corner, f, load=FO4, dut_text=None, tag=None, periods=6):
     T = 1.0 / f
     amp = SWING / 2
     mid = (EF_HI + EF_LO) / 2
-    if kind(cell) == "buf":
-        src = (f"Va a 0 sin({mid} {amp} {f:.6e})\nVan an 0 sin({mid} {-amp} {f:.6e})")
-    else:
+    pin = headline(cell)[0]                        # buffer: A; latch: the clock CK
+    a, an = pin.lower(), facts(cell).complement(pin).lower()
+    src = (f"V{a} {a} 0 sin({mid} {amp} {f:.6e})\nV{an} {an} 0 sin({mid} {-amp} {f:.6e})")
+    if kind(cell) != "buf":
         tr = max(0.05 * T, 2e-12)
-        src = (f"Vck ck 0 sin({mid} {amp} {f:.6e})\nVckn ckn 0 sin({mid} {-amp} {f:.6e})\n"
-               f"Vd d0 0 pulse({COL_HI} {COL_LO} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
-               f"Vdn dn0 0 pulse({COL_LO} {COL_HI} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
-               "Rd d0 d 400\nRdn dn0 dn 400\nCd d 0 5f\nCdn dn 0 5f")
+        dp = facts(cell)["state"]["data_in"]
+        d, dn = dp.lower(), facts(cell).complement(dp).lower()
+        hi, lo = levels(cell, dp)
+        src += (f"\nV{d} {d}0 0 pulse({hi} {lo} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
+                f"V{dn} {dn}0 0 pulse({lo} {hi} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
+                f"R{d} {d}0 {d} 400\nR{dn} {dn}0 {dn} 400\nC{d} {d} 0 5f\nC{dn} {dn} 0 5f")
     deck = "\n".join([f"* toggle bench {cell} {corner} {f:.3e} Hz", rs.header(corner, lib), supplies(),
                       src, dut_line(cell), load_lines(o, load)])
     vecs = [f"v({o[0]})", f"v({o[1]})", "i(vvccd)"]
@@ -379,10 +405,12 @@ def max_toggle(cell, corner, lo=2e9, hi=300e9, steps=7, load=FO4, thr=None):
 
 # ---------------------------------------------------------------- non-logic cells
 def bias_dc(corner):
-    """Extracted bias cell driving one extracted nicel__buf_ef_1: VBIAS and the tail it sets."""
-    lib, ntail = library("nicel__buf_ef_1")
-    deck = "\n".join(["* bias DC", rs.header(corner, lib), supplies(),
-                      "Va a 0 -0.85\nVan an 0 -1.15", "Xdut a an y yn vbias vccd vee vee dut",
+    """Extracted bias cell driving one extracted reference buffer: VBIAS and the tail it sets."""
+    ref = lib_cells.reference()
+    lib, ntail = library(ref)
+    src = "\n".join(f"V{p.lower()} {p.lower()} 0 {EF_HI}\nV{q.lower()} {q.lower()} 0 {EF_LO}"
+                    for p in facts(ref).true_inputs() for q in [facts(ref).complement(p)])
+    deck = "\n".join(["* bias DC", rs.header(corner, lib), supplies(), src, dut_line(ref),
                       ".control\nop\nwrdata out.txt v(vbias) i(v.xdut.vtail0) i(vvcc)\n.endc\n.end\n"])
     d = ngspice(f"bias_{corner}", deck, ["v(vbias)", "i(v.xdut.vtail0)", "i(vvcc)"])
     return dict(vbias=d["v(vbias)"][0], tail=d["i(v.xdut.vtail0)"][0])
@@ -414,8 +442,13 @@ def fmt(x, s=1.0, nd=1):
 
 
 def cmd_report(a):
+    """reports/postlayout.md (a.out) for the logic cells a.cells (default every one) at the
+    corners a.corners (default every one)."""
     t0 = time.time()
     fails = []
+    LOGIC = a.cells or lib_cells.logic()
+    PL_CORNERS = a.corners or list(rs.CORNERS)
+    bias, ref = lib_cells.bias(), lib_cells.reference()
     with cf.ProcessPoolExecutor(a.j) as ex:
         J = {}
         for c in LOGIC:
@@ -427,7 +460,7 @@ def cmd_report(a):
                     J[("tog50", c, corner)] = ex.submit(max_toggle, c, corner, thr=0.5 * SWING)
         for corner in PL_CORNERS:
             J[("bias", corner)] = ex.submit(bias_dc, corner)
-            for c in ("nicel__tap_1", "nicel__fill_1"):
+            for c in lib_cells.of_class("tap", "fill"):
                 if pex_path(c).exists():
                     J[("dc", c, corner)] = ex.submit(passive_dc, c, corner)
         R = {k: f.result() for k, f in J.items()}
@@ -435,11 +468,11 @@ def cmd_report(a):
     L = ["# Nicel post-layout results (kpex 2.5D netlists, ngspice 45)", "",
          "Generated by `make postlayout` (`python3 postlayout/pl.py report`; decks and data in "
          "build/postlayout/). Netlists: build/extract/<cell>/<cell>.pex.sp (C-only kpex extraction, "
-         "see extract/README.md); VBIAS from the extracted nicel__bias_1 in every deck.",
+         f"see extract/README.md); VBIAS from the extracted {bias} in every deck.",
          f"Corners (from bench/run_schematic.py): {rs.corners_text()[0]}. VCC = 0, VEE = -2.5 V.",
-         "Drive: A and CK at EF level (-0.85/-1.15 V) through two extracted nicel__buf_ef_1 from an "
+         f"Drive: A and CK at EF level (-0.85/-1.15 V) through two extracted {ref} from an "
          "ideal source; D at collector level (0/-0.3 V) from 400 ohm + 5 fF.",
-         f"FO4 = each output loaded by the A/AN inputs of four extracted nicel__buf_ef_1. Swing = "
+         f"FO4 = each output loaded by the A/AN inputs of four extracted {ref}. Swing = "
          f"|Q-QN| at every sample of the logic run (stated 300 mV, +-{rs.SWING_TOL*100:.0f} % typ, "
          f"+-{rs.SWING_TOL_CORNER*100:.0f} % {rs.corners_text()[1]}; docs/template.md). Static power = DUT current "
          "from VCC x 2.5 V, averaged over the samples. Delay = max(tpLH, tpHL) at the differential "
@@ -452,7 +485,7 @@ def cmd_report(a):
          "| cell | corner | load | vectors | ngspice (extracted) | Verilog | match | swing min-max mV | swing ok |",
          "|---|---|---|---|---|---|---|---|---|"]
     for c in LOGIC:
-        vec = VECTORS[kind(c)]
+        vec = vectors(c)
         vs = ",".join("".join(str(r[k]) for k in sorted(r)) for r in vec)
         for corner in PL_CORNERS:
             for load in (FO4, "0.3p"):
@@ -493,9 +526,9 @@ def cmd_report(a):
           "| cell | corner | test | result |", "|---|---|---|---|"]
     for corner in PL_CORNERS:
         b = R[("bias", corner)]
-        L.append(f"| nicel__bias_1 | {corner} | extracted bias cell feeding one extracted "
-                 f"nicel__buf_ef_1 | VBIAS {b['vbias']:.3f} V, tail {b['tail']*1e3:.3f} mA |")
-        for c in ("nicel__tap_1", "nicel__fill_1"):
+        L.append(f"| {bias} | {corner} | extracted bias cell feeding one extracted "
+                 f"{ref} | VBIAS {b['vbias']:.3f} V, tail {b['tail']*1e3:.3f} mA |")
+        for c in lib_cells.of_class("tap", "fill"):
             if ("dc", c, corner) in R:
                 m = R[("dc", c, corner)]
                 s = ", ".join(f"{p}-{q} {'open' if math.isinf(v) else f'{v:.1f} ohm'}"
@@ -504,13 +537,12 @@ def cmd_report(a):
     L += ["", f"Run time: {el:.0f} s wall with -j {a.j}."]
     if fails:
         L += ["", "FAILED: " + "; ".join(fails)]
-    out = ROOT / "reports" / "postlayout.md"
+    out = Path(a.out) if a.out else ROOT / "reports" / "postlayout.md"
     out.write_text("\n".join(L) + "\n")
     print("\n".join(L))
     return 1 if fails else 0
 
 
-EFF = [("nicel__buf_ef_1", "nicel__buf_fccs_1"), ("nicel__dlat_ef_1", "nicel__dlat_fccs_1")]
 SWEEP = ["10f", "50f", "100f", "300f", "500f"]
 F_AVG = 5e9          # stated toggle rate for average power (clock / input sine)
 L_AVG = "50f"
@@ -578,6 +610,7 @@ def svg_plot(path, series, xl, yl, w=640, h=420):
 
 def cmd_efvsfccs(a):
     t0 = time.time()
+    EFF = lib_cells.stage_pairs()         # (EF cell, FCCS cell) per function and drive
     with cf.ProcessPoolExecutor(a.j) as ex:
         J = {}
         for pair in EFF:
@@ -668,6 +701,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["report", "efvsfccs"])
     ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--cells", nargs="*", default=None, help="report: these logic cells only")
+    ap.add_argument("--corners", nargs="*", default=None, help="report: these corners only")
+    ap.add_argument("--out", default=None, help="report: write here instead of reports/postlayout.md")
     a = ap.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     return {"report": cmd_report, "efvsfccs": cmd_efvsfccs}[a.cmd](a)

@@ -5,12 +5,13 @@
 #                     plain vs common-centroid study latches, gradient      -> reports/matching.md
 # All three run on the netlists of `make extract` (build/extract), made first if missing.
 PL_JOBS ?= $(shell nproc)
-PL_PEX := $(foreach c,nicel__bias_1 nicel__buf_ef_1 nicel__buf_fccs_1 nicel__dlat_ef_1 nicel__dlat_fccs_1,build/extract/$(c)/$(c).pex.sp)
+# every cell (cells/*/ or $NICEL_CELLS, python3 -m nicel cells)
+PL_PEX = $(foreach c,$(shell python3 -m nicel cells),build/extract/$(c)/$(c).pex.sp)
 MC_N ?= 500
 
 .PHONY: postlayout ef-vs-fccs mc pl-extract
 pl-extract:
-	@for f in $(PL_PEX) build/extract/nicel__tap_1/nicel__tap_1.pex.sp build/extract/nicel__fill_1/nicel__fill_1.pex.sp; do \
+	@for f in $(PL_PEX); do \
 	  test -f $$f || { $(MAKE) extract; break; }; done
 
 postlayout: pl-extract

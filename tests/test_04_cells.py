@@ -5,12 +5,22 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT, has_devices, library_netlists
-from nicel import synth
+from nicel import cdl, cells, synth
 from verify._common import parallel
 from verify.drc import run_drc
 from verify.lvs import run_lvs
 
 NETLISTS = {n.stem: n for n in library_netlists()}
+# example cells, picked by their facts: the first EF latch and the first EF buffer
+LATCH = cells.where(cls="latch", output_stage="ef")[0]
+BUFFER = cells.where(cls="buffer", output_stage="ef")[0]
+
+
+def tail_source(cell):
+    """The latch's tail current source: the npn with base on VBIAS, collector not a port."""
+    c = cdl.parse(NETLISTS[cell])
+    return next(d.name for d in c.devices if d.type == "npn13G2" and d.nets["B"] == "VBIAS"
+                and d.nets["C"] not in c.ports)
 
 
 @pytest.fixture(scope="module")
@@ -57,10 +67,11 @@ def swap_pins(netlist: Path, device: str, a: int, b: int, out: Path) -> Path:
 
 def test_lvs_catches_a_swapped_pin(built_cells, tmp_path):
     """Base and emitter of the latch's tail source swapped in a copy of the netlist."""
-    cell = "nicel__dlat_ef_1"
-    bad = swap_pins(NETLISTS[cell], "Q7", 1, 2, tmp_path / f"{cell}.cdl")
+    cell = LATCH
+    q = tail_source(cell)
+    bad = swap_pins(NETLISTS[cell], q, 1, 2, tmp_path / f"{cell}.cdl")
     r = run_lvs(built_cells[cell], bad, BUILD / "lvs_damaged" / cell, cell)
-    assert not r.match, "LVS matched a netlist with Q7's base and emitter swapped"
+    assert not r.match, f"LVS matched a netlist with {q}'s base and emitter swapped"
 
 
 def swap_nets(netlist: Path, a: str, b: str, out: Path) -> Path:
@@ -77,9 +88,11 @@ def swap_nets(netlist: Path, a: str, b: str, out: Path) -> Path:
 
 def test_lvs_catches_d_and_clock_swapped(tmp_path):
     """Fault: the latch laid out with D and CK swapped, checked against the hand CDL."""
-    cell = "nicel__dlat_ef_1"
+    cell = LATCH
+    f = cells.facts(cell)
+    d, ck = f["state"]["data_in"], f["state"]["enable"]
     (tmp_path / "src").mkdir()
-    bad_net = swap_nets(NETLISTS[cell], "D", "CK", tmp_path / "src" / f"{cell}.cdl")
+    bad_net = swap_nets(NETLISTS[cell], d, ck, tmp_path / "src" / f"{cell}.cdl")
     gds = synth.build(bad_net, tmp_path / "gds")
     r = run_lvs(gds, NETLISTS[cell], BUILD / "lvs_d_ck_swapped" / cell, cell)
     print(f"LVS {cell} with D and CK swapped in the layout: {r.summary}")
@@ -95,13 +108,13 @@ def damaged(built_cells, cell, mode, tmp_path):
 
 
 def test_drc_catches_a_spacing_cut_below_its_rule(built_cells, tmp_path):
-    cell = "nicel__buf_ef_1"
+    cell = BUFFER
     r = run_drc(damaged(built_cells, cell, "spacing", tmp_path), BUILD / "drc_damaged" / cell, cell)
     assert r.by_rule.get("M1.b", 0) >= 1, r.by_rule
 
 
 def test_lvs_catches_a_removed_contact(built_cells, tmp_path):
-    cell = "nicel__buf_ef_1"
+    cell = BUFFER
     r = run_lvs(damaged(built_cells, cell, "via", tmp_path), NETLISTS[cell], BUILD / "lvs_via" / cell, cell)
     print(f"LVS {cell} with one Via2 removed: {r.summary}")
     assert not r.match
@@ -110,7 +123,7 @@ def test_lvs_catches_a_removed_contact(built_cells, tmp_path):
 def test_lvs_fails_a_cell_with_its_devices_deleted(built_cells, tmp_path):
     """The kit deck can report a match on an empty layout netlist (IHP-Open-PDK #1197):
     run_lvs's device-count guard fails it whatever the deck says."""
-    cell = "nicel__dlat_ef_1"
+    cell = LATCH
     r = run_lvs(damaged(built_cells, cell, "nodevices", tmp_path), NETLISTS[cell], BUILD / "lvs_nodevices" / cell, cell)
     print(f"LVS {cell} with every device deleted: {r.summary}")
     assert not r.match
@@ -118,10 +131,12 @@ def test_lvs_fails_a_cell_with_its_devices_deleted(built_cells, tmp_path):
 
 def test_lvs_guard_fails_an_empty_layout_netlist_the_deck_matched(lvs, tmp_path):
     """The guard alone, on a copy of a matched lvsdb whose layout circuit lost its devices
-    (what the deck left of #1197): 'layout holds 0 npn13g2, the netlist 11'."""
+    (what the deck left of #1197): 'layout holds 0 npn13g2, the netlist 11' (the latch)."""
     import re
     from verify.lvs import content_problems
-    cell = "nicel__dlat_ef_1"
+    cell = LATCH
+    n_npn = sum(d.type == "npn13G2" for d in cdl.parse(NETLISTS[cell]).devices)
+    out = cells.facts(cell).outputs()[-1]
     good = lvs[cell].lvsdb
     assert content_problems(good, cell) == []
     text = good.read_text()
@@ -130,7 +145,7 @@ def test_lvs_guard_fails_an_empty_layout_netlist_the_deck_matched(lvs, tmp_path)
     bad = tmp_path / good.name
     bad.write_text(text[:j] + layout + text[h:])
     problems = content_problems(bad, cell)
-    assert "layout holds 0 npn13g2, the netlist 11" in problems, problems
-    ports = text[:j] + re.sub(r"^  P\(\d+ I\(QN\)\)\n", "", layout, flags=re.M) + text[h:]
+    assert f"layout holds 0 npn13g2, the netlist {n_npn}" in problems, problems
+    ports = text[:j] + re.sub(rf"^  P\(\d+ I\({out}\)\)\n", "", layout, flags=re.M) + text[h:]
     bad.write_text(ports)
-    assert any("layout lacks port(s) QN" in p for p in content_problems(bad, cell)), content_problems(bad, cell)
+    assert any(f"layout lacks port(s) {out}" in p for p in content_problems(bad, cell)), content_problems(bad, cell)

@@ -1,4 +1,5 @@
-"""Extraction stage (extract/): kpex 2.5D on the buffer and the bias cell, rebuilt from their
+"""Extraction stage (extract/): kpex 2.5D on the reference buffer and the bias cell (picked by
+their facts), rebuilt from their
 CDLs; the post-processed netlist has the hand CDL's ports (same order, then sub!) and device
 count per model; the extracted buffer simulates in ngspice (DC op, outputs switch on a
 differential step); a damaged netlist is caught by the check."""
@@ -10,11 +11,13 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT, build_and_extract
+from nicel import cells
 
 sys.path.insert(0, str(ROOT / "extract"))
 import kpex  # noqa: E402
 
-CELLS = ["nicel__buf_ef_1", "nicel__bias_1"]
+BUF, BIAS = cells.reference(), cells.bias()
+CELLS = [BUF, BIAS]
 OUT = BUILD / "extract"
 
 
@@ -42,7 +45,7 @@ def test_ports_and_device_count(extracted, cell):
 
 
 def test_smoke_dc_and_step(extracted):
-    r = kpex.smoke(extracted["nicel__buf_ef_1"][0], extracted["nicel__bias_1"][0], OUT / "smoke")
+    r = kpex.smoke(extracted[BUF][0], extracted[BIAS][0], OUT / "smoke")
     print(r)
     assert -1.6 < r["vbias"] < -1.1                  # one Vbe + degeneration above VEE
     assert 1.0e-3 < abs(r["iee"]) < 5e-3             # buffer + bias cell supply current
@@ -52,7 +55,7 @@ def test_smoke_dc_and_step(extracted):
 
 
 def test_damaged_netlist_caught(extracted, tmp_path):
-    pex, cdl, _ = extracted["nicel__buf_ef_1"]
+    pex, cdl, _ = extracted[BUF]
     lines = pex.read_text().splitlines()
     i = next(k for k, l in enumerate(lines) if " npn13G2 " in l)
     (tmp_path / "del.sp").write_text("\n".join(lines[:i] + lines[i + 1:]) + "\n")
@@ -72,7 +75,7 @@ def test_damaged_netlist_caught(extracted, tmp_path):
 
 
 def test_post_rejects_unknown_parameter(extracted, tmp_path):
-    cell = "nicel__bias_1"
+    cell = BIAS
     raw = next((OUT / "extract" / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
     bad = tmp_path / "raw.spice"
     bad.write_text(raw.read_text().replace(" npn13G2 ", " npn13G2 foo=1 ", 1))

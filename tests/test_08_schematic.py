@@ -22,9 +22,11 @@ from conftest import BUILD, ROOT
 
 sys.path.insert(0, str(ROOT / "bench"))
 import run_schematic as rs  # noqa: E402
+from nicel import cells  # noqa: E402
 
 OUT = BUILD / "schematic"
-SUBJECTS = list(rs.BUFS + rs.DLATS) + ["nicel__bias_1"]
+BIAS = cells.bias()
+SUBJECTS = list(rs.bufs() + rs.dlats()) + [BIAS]
 
 
 @pytest.fixture(scope="module")
@@ -37,19 +39,19 @@ def whole_bench():
 def test_bench_checks_pass(whole_bench, subject):
     res, fails, lines = whole_bench
     assert any(k[1] == subject for k in res if k[0] in ("buf", "dlat", "static")) or \
-        subject == "nicel__bias_1"
+        subject == BIAS
     assert fails.get(subject, []) == [], "\n".join(fails[subject])
 
 
 def test_bench_covers_every_check(whole_bench):
     """Every buffer/latch ran at every corner and load; buffers have a DC static run."""
     res, fails, lines = whole_bench
-    for dut in rs.BUFS + rs.DLATS:
-        kind = "buf" if dut in rs.BUFS else "dlat"
+    for dut in rs.bufs() + rs.dlats():
+        kind = "buf" if dut in rs.bufs() else "dlat"
         for corner in rs.CORNERS:
             for load in rs.LOADS:
                 assert (kind, dut, corner, load) in res
-            if dut in rs.BUFS:
+            if dut in rs.bufs():
                 assert ("static", dut, corner) in res
     for corner in rs.CORNERS:
         for n in rs.BIAS_FANOUT:
@@ -76,11 +78,12 @@ def write_damaged(src: Path, dst: Path, edit) -> Path:
 
 
 def test_fault_latch_d_ck_swapped(tmp_path):
-    cell = "nicel__dlat_ef_1"
-    swap = {"D": "CK", "CK": "D"}
-    bad = write_damaged(ROOT / "cells" / cell / f"{cell}.cdl", tmp_path / f"{cell}.cdl",
+    cell = cells.where(cls="latch", output_stage="ef")[0]      # the first EF latch
+    st = cells.facts(cell)["state"]
+    swap = {st["data_in"]: st["enable"], st["enable"]: st["data_in"]}
+    bad = write_damaged(cells.cdl(cell), tmp_path / f"{cell}.cdl",
                         lambda tok: [swap.get(t, t) for t in tok])
-    assert bad.read_text() != (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    assert bad.read_text() != cells.cdl(cell).read_text()
     res, fails, _ = rs.run([cell], [bad], corners=["typ"], bias=False, build=OUT / "fault_dlat")
     logic = [m for m in fails.get(cell, []) if "latch logic check failed" in m]
     print("\n".join(logic))
@@ -89,8 +92,8 @@ def test_fault_latch_d_ck_swapped(tmp_path):
 
 
 def test_fault_fccs_feedback_resistor_open(tmp_path):
-    cell = "nicel__buf_fccs_1"
-    src = ROOT / "cells" / cell / f"{cell}.cdl"
+    cell = cells.where(cls="buffer", output_stage="fccs")[0]   # the first FCCS buffer
+    src = cells.cdl(cell)
     assert any(l.split()[:1] == ["RF1"] for l in src.read_text().splitlines())
     bad = write_damaged(src, tmp_path / f"{cell}.cdl",
                         lambda tok: None if tok[0] == "RF1" else tok)
@@ -102,7 +105,7 @@ def test_fault_fccs_feedback_resistor_open(tmp_path):
     lo, hi = rs.static_limits(cell)
     print(f"\n{cell} typ DC static current (A high / A low): good {good['i_hi']*1e3:.3f} / "
           f"{good['i_lo']*1e3:.3f} mA, RF1 open {dmg['i_hi']*1e3:.3f} / {dmg['i_lo']*1e3:.3f} mA; "
-          f"limits {lo*1e3:.3f} - {hi*1e3:.3f} mA (stated {rs.STATIC_STATED_MA[cell]} mA "
+          f"limits {lo*1e3:.3f} - {hi*1e3:.3f} mA (stated {rs.stated_static_ma(cell)} mA "
           f"+- {rs.STATIC_MARGIN*100:.0f} %)")
     assert lo < good["i_hi"] < hi and lo < good["i_lo"] < hi
     assert min(dmg["i_hi"], dmg["i_lo"]) < lo

@@ -19,10 +19,14 @@ sys.path.insert(0, str(ROOT / "postlayout"))
 import kpex  # noqa: E402
 import mc  # noqa: E402
 import pl  # noqa: E402
+from nicel import cells  # noqa: E402
 
 OUT = BUILD / "postlayout"
 pl.BUILD = OUT / "sim"
-CELLS = ["nicel__bias_1", "nicel__buf_ef_1"] + [c for c in pl.LOGIC if c != "nicel__buf_ef_1"]
+BUF = cells.reference()                                     # example cells, by their facts
+LATCH = cells.where(cls="latch", output_stage="ef")[0]
+DATA = cells.facts(LATCH)["state"]["data_in"]
+CELLS = [cells.bias(), BUF] + [c for c in pl.LOGIC if c != BUF]
 MC_N = 30
 MC_J = 4
 
@@ -67,8 +71,8 @@ def load_resistors(t, ports):      # collector loads: rppd from VCC
     return "rppd" in t and "VCC" in t[1:3]
 
 
-def d_input(t, ports):             # the npn whose base is D
-    return pl.is_npn(t) and t[2] == "D"
+def d_input(t, ports):             # the npn whose base is the latch's data input D
+    return pl.is_npn(t) and t[2] == DATA
 
 
 @pytest.fixture(scope="module")
@@ -81,19 +85,20 @@ def runs(pex_dir):
             for corner in pl.PL_CORNERS:
                 J[("logic", c, corner)] = ex.submit(pl.logic_bench, c, corner, pl.FO4, None,
                                                     f"t_{c}_{corner}", pex_dir)
-        J["dmg_tail"] = ex.submit(pl.logic_bench, "nicel__buf_ef_1", "typ", pl.FO4,
-                                  drop_tail(rd("nicel__buf_ef_1")), "t_dmg_tail", pex_dir)
-        J["dmg_swap"] = ex.submit(pl.logic_bench, "nicel__dlat_ef_1", "typ", pl.FO4,
-                                  swap_ports(rd("nicel__dlat_ef_1"), "D", "DN"), "t_dmg_swap", pex_dir)
-        J["dmg_swing"] = ex.submit(pl.logic_bench, "nicel__buf_ef_1", "typ", pl.FO4,
-                                   set_m(rd("nicel__buf_ef_1"), load_resistors, 0.5), "t_dmg_swing", pex_dir)
+        J["dmg_tail"] = ex.submit(pl.logic_bench, BUF, "typ", pl.FO4,
+                                  drop_tail(rd(BUF)), "t_dmg_tail", pex_dir)
+        J["dmg_swap"] = ex.submit(pl.logic_bench, LATCH, "typ", pl.FO4,
+                                  swap_ports(rd(LATCH), DATA, cells.facts(LATCH).complement(DATA)),
+                                  "t_dmg_swap", pex_dir)
+        J["dmg_swing"] = ex.submit(pl.logic_bench, BUF, "typ", pl.FO4,
+                                   set_m(rd(BUF), load_resistors, 0.5), "t_dmg_swing", pex_dir)
         per = [MC_N // MC_J + (1 if i < MC_N % MC_J else 0) for i in range(MC_J)]
         for c in mc.LATCHES:
             for i, m in enumerate(per):
                 J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + 100 * i, "global",
                                             f"t_mc_{c}_{i}", None, pex_dir)
-        J["dmg_mc"] = ex.submit(mc.resolve_worker, "nicel__dlat_ef_1", 6, 2000, "global", "t_mc_dmg",
-                                set_m(rd("nicel__dlat_ef_1"), d_input, 4), pex_dir)
+        J["dmg_mc"] = ex.submit(mc.resolve_worker, LATCH, 6, 2000, "global", "t_mc_dmg",
+                                set_m(rd(LATCH), d_input, 4), pex_dir)
         return {k: f.result() for k, f in J.items()}
 
 
@@ -108,8 +113,7 @@ def test_logic_vs_verilog_and_swing(runs, cell, corner):
     assert r["delay"] is not None
 
 
-@pytest.mark.parametrize("dmg,cell", [("dmg_tail", "nicel__buf_ef_1"),
-                                      ("dmg_swap", "nicel__dlat_ef_1")])
+@pytest.mark.parametrize("dmg,cell", [("dmg_tail", BUF), ("dmg_swap", LATCH)])
 def test_damaged_netlist_fails_logic(runs, dmg, cell):
     r = pl.compare(cell, "typ", bench=runs[dmg])
     print(dmg, r["spice"], r["verilog"])
@@ -118,14 +122,14 @@ def test_damaged_netlist_fails_logic(runs, dmg, cell):
 
 @pytest.mark.parametrize("cell", pl.LOGIC)
 def test_damaged_verilog_fails_logic(runs, cell, tmp_path):
-    bad = pl.inverted_model(cell, ROOT / "cells" / cell / f"{cell}.v", tmp_path / f"{cell}.v")
+    bad = pl.inverted_model(cell, cells.path(cell, "v"), tmp_path / f"{cell}.v")
     r = pl.compare(cell, "typ", bench=runs[("logic", cell, "typ")], vfile=bad)
     print(cell, r["spice"], r["verilog"])
     assert not r["logic_ok"]
 
 
 def test_damaged_swing_caught(runs):
-    r = pl.compare("nicel__buf_ef_1", "typ", bench=runs["dmg_swing"])
+    r = pl.compare(BUF, "typ", bench=runs["dmg_swing"])
     print(r["spice"], r["swing_min"], r["swing_max"])
     assert r["logic_ok"] and not r["swing_ok"]
 

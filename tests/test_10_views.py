@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import BUILD, ROOT, library_netlists
-from nicel import views
+from nicel import cells, views
 from nicel.kit import pdk_root
 from nicel.synth import load_template
 
@@ -13,7 +13,7 @@ CELLS = sorted(n.stem for n in library_netlists())
 
 
 def committed_lef(cell):
-    return ROOT / "cells" / cell / f"{cell}.lef"
+    return cells.path(cell, "lef")
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +21,7 @@ def fresh_lefs(built_cells):
     out = BUILD / "views"
     out.mkdir(parents=True, exist_ok=True)
     site = load_template()["site"]["name"]
-    return {c: views.write_lef(built_cells[c], ROOT / "cells" / c, site, out / f"{c}.lef") for c in CELLS}
+    return {c: views.write_lef(built_cells[c], cells.folder(c), site, out / f"{c}.lef") for c in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -52,16 +52,17 @@ def test_lef_pins_on_gds_pin_shapes(built_cells, cell):
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(built_cells, tmp_path):
-    cell = "nicel__buf_ef_1"
+    cell = cells.of_class("buffer")[0]                    # the first buffer (facts)
+    y = cells.facts(cell).outputs()[0]
     text = committed_lef(cell).read_text().splitlines()
-    i = next(i for i, l in enumerate(text) if l.strip() == "PIN Y")
+    i = next(i for i, l in enumerate(text) if l.strip() == f"PIN {y}")
     j = next(k for k in range(i, len(text)) if text[k].strip().startswith("RECT"))
     x0, y0, x1, y1 = map(float, text[j].split()[1:5])
     text[j] = f"        RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;"
     bad = tmp_path / f"{cell}.lef"
     bad.write_text("\n".join(text) + "\n")
     problems = views.check_lef_pins(bad, built_cells[cell])
-    assert any("pin Y" in p and "on no labelled Y shape" in p for p in problems), problems
+    assert any(f"pin {y}" in p and f"on no labelled {y} shape" in p for p in problems), problems
 
 
 def kit_xor(gds_files):
@@ -80,4 +81,34 @@ def test_kit_xor_catches_a_renamed_kit_cell(tmp_path):
     copy = tmp_path / "copy.gds"
     assert klayout("tests/cases/kit_cell_copy.rb", out=copy).returncode == 0
     r = kit_xor([copy])
-    assert r.returncode != 0 and "EQUAL nicel__renamed_1 sg13g2_buf_1" in r.stdout, r.stdout + r.stderr
+    assert r.returncode != 0 and "EQUAL renamed_kit_cell sg13g2_buf_1" in r.stdout, r.stdout + r.stderr
+
+
+def verilog_port_problems(cell, vfile):
+    """The Verilog model's ports against the facts' pins (port order, directions): problems."""
+    import re
+    text = vfile.read_text()
+    m = re.search(r"module\s+" + cell + r"\s*\((.*?)\);", text, re.S)
+    if not m:
+        return [f"no module {cell} in {vfile}"]
+    got = [(w[0], w[-1]) for w in (p.split() for p in m.group(1).split(","))]
+    want = [(pf["direction"], p) for p, pf in cells.facts(cell).pins.items()]
+    return [] if got == want else [f"{vfile.name}: ports {got}, facts {want}"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_model_ports_are_the_facts_pins(cell):
+    """The hand-written Verilog model (found by folder) has the facts' pins, in port order, with
+    the facts' directions (the LEF takes its directions from the facts)."""
+    assert verilog_port_problems(cell, cells.path(cell, "v")) == []
+
+
+def test_verilog_check_catches_a_wrong_direction(tmp_path):
+    """A model whose true output is declared an input disagrees with the facts."""
+    cell = cells.logic()[0]
+    out = cells.facts(cell).outputs()[0]
+    bad = tmp_path / f"{cell}.v"
+    text = cells.path(cell, "v").read_text()
+    bad.write_text(text.replace(f"output {out},", f"input {out},", 1).replace(f"output reg {out},", f"input {out},", 1))
+    assert bad.read_text() != text
+    assert verilog_port_problems(cell, bad)

@@ -54,3 +54,10 @@ def test_sta_met(block):
     # The Liberty is committed: without it STA cannot run, and that is a failure, not a skip.
     assert list(ROOT.glob("lib/nicel_typ_*.lib")), "no lib/nicel_typ_*.lib: STA cannot run"
     assert block["sta"] == "met", block.get("sta")
+
+
+def test_level_check_passes_on_the_routed_netlist(block):
+    """The CDL OpenROAD wrote for the routed block (the netlist LVS compares against)."""
+    from nicel import levels
+    b = levels.read(OUT / "nicel_block.cdl")
+    assert levels.check(b) == [] and len(b.nets) > 10, (b.name, len(b.nets))

@@ -26,15 +26,25 @@ import pytest
 
 from conftest import BUILD, ROOT, build_and_extract
 
-sys.path.insert(0, str(ROOT / "views"))
-import liberty as lb  # noqa: E402
-import libcheck as lc  # noqa: E402
-import datasheet as ds  # noqa: E402
+from views import datasheet as ds  # noqa: E402  (views/ is a package: PyPI's `liberty` stays importable)
+from views import libcheck as lc  # noqa: E402
+from views import liberty as lb  # noqa: E402
+from nicel import cells  # noqa: E402
 
 OUT = BUILD / "liberty"
 lb.pl.BUILD = OUT / "sim"
 NCPU = len(os.sched_getaffinity(0))
 LOGIC = lb.LOGIC
+# example cells, picked by their facts
+FCCS_BUF = cells.where(cls="buffer", output_stage="fccs")[0]
+FCCS_LATCH = cells.where(cls="latch", output_stage="fccs")[0]
+REF = cells.reference()
+TAP = cells.of_class("tap")[0]
+
+
+def rel_pin(cell):
+    """The related pin of the arc the reports quote (buffer A, latch CK)."""
+    return lb.pl.headline(cell)[0]
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +97,7 @@ def test_fast_corner_hold_checks():
                 for i, row in enumerate(rows):
                     for j, v in enumerate(row):
                         assert v < arcs["typ"][key][i][j] < arcs["slow"][key][i][j], (cell, key, i, j)
-        if lb.pl.kind(cell) == "dlat":
+        if lb.checks(cell):
             con = L["fast"]["cells"][cell]["con"]
             assert {k for k in con} == {(t, e) for t in ("setup_falling", "hold_falling")
                                         for e in ("rise", "fall")}
@@ -135,8 +145,8 @@ def test_sample_covers_every_cell_and_table_kind(seed):
                 continue
             assert {("dc", c, corner, 0), ("dc", c, corner, 1)} <= set(mine)
             assert 1 <= sum(k[0] == "tran" for k in mine) <= len(lc.SAMPLE_TRAN)
-            if lb.pl.kind(c) == "dlat":
-                assert {k[3] for k in mine if k[0] == "con"} == {"setup", "hold"}
+            if lb.checks(c):
+                assert {k[3] for k in mine if k[0] == "con"} == {k["kind"] for k in lb.checks(c)}
     assert any(lc.sample("typ", s) != lc.sample("typ", seed) for s in range(seed + 1, seed + 5))
 
 
@@ -174,8 +184,9 @@ def test_one_changed_value_caught_anywhere(fresh, corner):
     text = committed(corner)
     sampled = {(k[1], k[3], k[4]) for k in lc.sample(corner, fresh["seed"]) if k[0] == "tran"}
     si, li = next((a, b) for a in range(len(lb.SLEWS)) for b in range(len(lb.LOADS))
-                  if ("nicel__buf_fccs_1", a, b) not in sampled)
-    bad = problems(fresh, corner, bump(text, "nicel__buf_fccs_1", "YN", "A", "fall_transition", si, li))
+                  if (FCCS_BUF, a, b) not in sampled)
+    bad = problems(fresh, corner, bump(text, FCCS_BUF, lb.pl.outputs(FCCS_BUF)[1], rel_pin(FCCS_BUF),
+                                       "fall_transition", si, li))
     assert any("content hash" in m for m in bad), bad
 
 
@@ -188,7 +199,7 @@ def test_resealed_value_at_sampled_point_caught(fresh, corner):
     cases = []
     for (_, cell, _, si, li), (group, pin) in zip(tr, [("cell_rise", 0), ("rise_transition", 1),
                                                         ("fall_power", 0)] * len(tr)):
-        rel = "A" if lb.pl.kind(cell) == "buf" else "CK"
+        rel = rel_pin(cell)
         q, qn = lb.pl.outputs(cell)
         bad_text = bump(text, cell, (q, qn)[pin], rel, group, si, li)
         if group == "cell_rise":
@@ -219,17 +230,17 @@ def test_resealed_value_at_sampled_point_caught(fresh, corner):
 def test_stale_netlist_hash_caught(fresh):
     """A file whose recorded netlist hash of one cell is not the fresh one (content resealed)."""
     text = committed("typ")
-    old = lb.parse_lib(text)["netlists"]["nicel__dlat_fccs_1"]
+    old = lb.parse_lib(text)["netlists"][FCCS_LATCH]
     bad_text = lb.seal(text.replace(old, "0" * 63 + "1"))
     bad = problems(fresh, "typ", bad_text)
-    assert bad and all(m.startswith("nicel__dlat_fccs_1:") for m in bad), bad
+    assert bad and all(m.startswith(f"{FCCS_LATCH}:") for m in bad), bad
 
 
 def test_changed_layout_caught(fresh, pex_dir):
     """An extracted netlist with one capacitance changed (a layout change) no longer matches the
     committed file, which names the cell; renaming kpex's internal nets and reordering the
     lines (what two kpex runs on one GDS differ by) does not change the hash."""
-    cell = "nicel__buf_ef_1"
+    cell = REF
     text = lb.pl.pex_path(cell, pex_dir).read_text()
     lines = text.splitlines()
     k = next(i for i, l in enumerate(lines) if l.startswith("Cext_"))
@@ -269,10 +280,10 @@ def test_stale_inputs_caught(fresh):
 def test_changed_area_caught(fresh):
     """A resealed file with one cell's area changed is not what the writer writes."""
     text = committed("slow")
-    m = re.search(r"  cell \(nicel__tap_1\) \{\n    area : ([\d.]+);", text)
+    m = re.search(r"  cell \(" + TAP + r"\) \{\n    area : ([\d.]+);", text)
     bad_text = lb.seal(text.replace(m.group(0), m.group(0).replace(m.group(1), f"{float(m.group(1)) + 1:.4f}")))
     bad = problems(fresh, "slow", bad_text)
-    assert any("not what the writer writes" in m and "nicel__tap_1" in m for m in bad), bad
+    assert any("not what the writer writes" in m and TAP in m for m in bad), bad
 
 
 # ---------------------------------------------------------------- re-simulation by pl.logic_bench
@@ -296,7 +307,7 @@ def damage(text, cell, slew, load):
     L = lb.parse_lib(text)
     si = min(range(len(L["index_1"])), key=lambda i: abs(L["index_1"][i] - slew))
     li = min(range(len(L["index_2"])), key=lambda i: abs(L["index_2"][i] - load))
-    rel = "A" if lb.pl.kind(cell) == "buf" else "CK"
+    rel = rel_pin(cell)
     out = lb.pl.outputs(cell)[0]
     head = text.index(f"  cell ({cell}) {{")
     pin = text.index(f"    pin ({out}) {{", head)

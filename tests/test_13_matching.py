@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT, build_and_extract
+from nicel import cells as lib
 from verify.drc import run_drc
 from verify.lvs import run_lvs
 from verify.symmetry import run_symmetry
@@ -36,7 +37,7 @@ def builds():
 @pytest.fixture(scope="module")
 def bias_pex_dir():
     """The extracted bias cell the offset bench instantiates, made afresh for this module."""
-    assert not build_and_extract("nicel__bias_1", OUT)["errors"]
+    assert not build_and_extract(lib.bias(), OUT)["errors"]
     return OUT / "extract"
 
 
@@ -62,7 +63,8 @@ def cells():
 
 
 def test_study_netlists_exist():
-    assert sorted(cells()) == ["nicel__dlat_ef_m2", "nicel__dlat_fccs_m2"]
+    """One study latch (two-unit pairs, _m2) per library latch (_1, class latch in its facts)."""
+    assert sorted(c.replace("_m2", "_1") for c in cells()) == lib.of_class("latch")
 
 
 @pytest.mark.parametrize("placement", list(matching.PLACEMENTS))
@@ -105,7 +107,7 @@ def test_symmetry_deck_passes_each_placement_and_catches_the_other(checks, cell)
 
 
 def test_gradient_goes_on_every_device_by_position(builds):
-    b = builds[("nicel__dlat_ef_m2", "plain")]
+    b = builds[(matching.NETLISTS[0].stem, "plain")]
     plain = matching.graded(b, 0.0)
     hot = matching.graded(b, 0.01)
     npn = [l for l in hot.splitlines() if " npn13G2 " in l]

@@ -1,6 +1,6 @@
 """Mutation test of the synthesiser's input handling (issue 15).
 
-Every library cell's CDL (nicel.synth.all_netlists(), except nicel__fill_1: it has no devices
+Every library cell's CDL (nicel.synth.all_netlists(), except the filler: it has no devices
 to mutate and no circuit for LVS) is damaged by each of a fixed set of mutation classes, with
 a fixed seed (SEED), one mutant per class and cell, written to build/test/mutation/ (never into
 the repository). For each mutant exactly one outcome is allowed:
@@ -41,7 +41,7 @@ from pathlib import Path
 
 import pytest
 
-from nicel import cdl, devrules, synth
+from nicel import cdl, cells, devrules, synth
 from verify._common import parallel
 from verify.drc import run_drc
 from verify.lvs import run_lvs
@@ -284,7 +284,7 @@ def test_a_silent_bad_cell_is_reported(monkeypatch):
     """With the kit-limit check off, a too-narrow rppd goes to the PCell, which draws something
     else than the netlist says: the mutation test must report that cell as a silent bad cell."""
     monkeypatch.setattr(synth, "check_params", lambda c, table: None)
-    src = next(n for n in mutable_netlists() if n.stem == "nicel__bias_1")
+    src = cells.cdl(cells.bias())          # the bias cell (its facts: class bias)
     d = OUT / "proof" / src.stem
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
@@ -298,7 +298,7 @@ def test_a_silent_bad_cell_is_reported(monkeypatch):
 
 def test_crashes_and_errors_without_line_are_reported(monkeypatch, tmp_path):
     """classify() never counts a crash, an error without file:line or a left-over GDS as 'error'."""
-    src = next(n for n in mutable_netlists() if n.stem == "nicel__tap_1")
+    src = cells.cdl(cells.of_class("tap")[0])
     p = tmp_path / src.name
     p.write_text(src.read_text())
 

@@ -21,7 +21,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nicel.kit import ROOT  # noqa: E402
 
-from nicel import release, targets  # noqa: E402
+from nicel import cells, release, targets  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "targets"
 ROWS = targets.load(ROOT / "targets.yaml")
@@ -102,13 +102,15 @@ def test_known_values_read_from_the_reports():
     text = (ROOT / "reports" / "schematic.md").read_text()
     hdr = next(l for l in text.splitlines() if l.startswith("| cell | corner | swing V"))
     i = [c.strip() for c in hdr.strip("|").split("|")].index("swing V")
+    names = "|".join(map(re.escape, cells.all_cells()))
     typ = [float(l.strip("|").split("|")[i]) for l in text.splitlines()
-           if re.match(r"\| nicel__\w+ \| typ \| 0\.\d+ \|", l)]
+           if re.match(r"\| (" + names + r") \| typ \| 0\.\d+ \|", l)]
     r = targets.evaluate(next(x for x in ROWS if x.id == "swing_schematic_typ"), ROOT)
     assert sorted(r.values) == sorted(typ)
-    lef = (ROOT / "cells/nicel__dlat_ef_1/nicel__dlat_ef_1.lef").read_text()
+    latch = cells.where(cls="latch", output_stage="ef")[0]      # the first EF latch (facts)
+    lef = cells.path(latch, "lef").read_text()
     w, h = map(float, re.search(r"SIZE (\S+) BY (\S+)", lef).groups())
-    n = targets.cdl_devices(ROOT / "cells/nicel__dlat_ef_1/nicel__dlat_ef_1.cdl")
+    n = targets.cdl_devices(cells.cdl(latch))
     assert n == 16  # 11 npn13G2 + 5 rppd; the ptap1 is not counted
     r = targets.evaluate(next(x for x in ROWS if x.id == "latch_area_per_device"), ROOT)
     assert any(abs(v - w * h / n) < 1e-9 for v in r.values)
@@ -158,20 +160,21 @@ def _damage(row, root):
     a, src, bad = row.args, root / row.source, _bad_value(row.target)
     op = targets.parse_target(row.target)[0]
     ex = row.extract
+    where = targets.where_regex(root, a.get("where"))      # facts queries -> the cells' names
     if ex == "table_column":
         scale = a.get("scale", 1.0)
-        src.write_text(_edit_tables(src.read_text(), a["column"], a.get("where") or {},
+        src.write_text(_edit_tables(src.read_text(), a["column"], where,
                                     lambda old, r: f"{bad / scale:.6g}"))
     elif ex == "table_count":
         if op in (">=", ">"):   # fewer rows: the selecting cells no longer match
-            col = next(iter(a["where"]))
-            src.write_text(_edit_tables(src.read_text(), col, a["where"], lambda old, r: "damaged"))
+            col = next(iter(where))
+            src.write_text(_edit_tables(src.read_text(), col, where, lambda old, r: "damaged"))
         else:                   # a bad cell in every selected row
-            src.write_text(_edit_tables(src.read_text(), a["column"], a.get("where") or {},
+            src.write_text(_edit_tables(src.read_text(), a["column"], where,
                                         lambda old, r: "damaged"))
     elif ex == "outside_limits":
         col = a["columns"][0]
-        src.write_text(_edit_tables(src.read_text(), col, a.get("where") or {},
+        src.write_text(_edit_tables(src.read_text(), col, where,
                                     lambda old, r: "99.999"))
     elif ex == "mc_yield":
         col = f"abs(offset) >= {a['overdrive_mv']:g} mV"
@@ -197,11 +200,12 @@ def _damage(row, root):
         for lef in root.glob(row.source):
             lef.write_text(re.sub(r"SIZE\s+\S+\s+BY", "SIZE 99999.000 BY", lef.read_text()))
     elif ex in ("drives_per_family", "family_count", "file_count"):
-        fam = a.get("family", "")
+        import yaml
         for p in sorted(root.glob(row.source)):
-            m = re.fullmatch(r"(.+)_(\d+)", p.name)
-            if ex == "file_count" or (m and re.fullmatch(fam, m.group(1))
-                                      and (ex == "family_count" or m.group(2) != "1")):
+            f = p / f"{p.name}.yaml"
+            x = yaml.safe_load(f.read_text()) if p.is_dir() and f.is_file() else {}
+            if ex == "file_count" or (x.get("class") in a.get("classes", [])
+                                      and (ex == "family_count" or x.get("drive") != 1)):
                 shutil.rmtree(p) if p.is_dir() else p.unlink()
     else:
         raise AssertionError(f"no damage for extractor {ex}")
@@ -216,12 +220,12 @@ def _copy_sources(dst):
             q = dst / p.relative_to(ROOT)
             q.parent.mkdir(parents=True, exist_ok=True)
             if p.is_dir():
-                if not q.exists():
-                    shutil.copytree(p, q)
+                shutil.copytree(p, q, dirs_exist_ok=True)
             else:
                 shutil.copy2(p, q)
-            if p.suffix == ".lef":  # the CDL beside it gives the device count
+            if p.suffix == ".lef":  # the CDL beside it gives the device count, the facts the class
                 shutil.copy2(p.with_suffix(".cdl"), q.with_suffix(".cdl"))
+                shutil.copy2(p.with_suffix(".yaml"), q.with_suffix(".yaml"))
     shutil.copy2(ROOT / "targets.yaml", dst / "targets.yaml")
 
 
@@ -335,13 +339,15 @@ def test_release_writer_archive(tmp_path, monkeypatch):
         names = set(tar.getnames())
         readme = tar.extractfile(f"nicel-{ver}/README.md").read().decode()
     top = f"nicel-{ver}/"
-    cells = [d.name for d in (ROOT / "cells").iterdir() if d.is_dir()]
-    assert cells
-    for c in cells:
-        for ext in ("lef", "v", "md", "cdl"):
+    names_ = cells.all_cells()
+    assert names_
+    for c in names_:
+        for ext in ("lef", "v", "md", "cdl", "yaml"):
             if (ROOT / "cells" / c / f"{c}.{ext}").exists():
                 assert f"{top}cells/{c}/{c}.{ext}" in names
         assert f"{top}cells/{c}/{c}.lef" in names and f"{top}cells/{c}/{c}.cdl" in names
+        assert f"{top}cells/{c}/{c}.yaml" in names
+    assert "## Pin levels" in readme
     for lib in list((ROOT / "lib").glob("*.lib")) + list((ROOT / "lib").glob("*.lef")):
         assert f"{top}lib/{lib.name}" in names
     assert f"{top}rules/sg13g2.yaml" in names and f"{top}TARGETS.txt" in names

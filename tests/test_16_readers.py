@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from nicel import readers
+from nicel import cells, readers
 
 LIBS = sorted((ROOT / "lib").glob("*.lib"))
-LEFS = sorted(ROOT.glob("cells/*/*.lef"))
+LEFS = [cells.path(c, "lef") for c in cells.all_cells()]
 
 
 def test_there_are_views_to_read():
@@ -55,7 +55,7 @@ def test_table_of_the_wrong_size_is_caught(tmp_path, how):
 
 
 def damaged_lef(tmp_path, how):
-    src = next(p for p in LEFS if "buf_ef" in p.name)
+    src = cells.path(cells.of_class("buffer")[0], "lef")      # the first buffer (facts)
     text = src.read_text()
     if how == "layer":
         text = text.replace("LAYER Metal2 ;", "LAYER Metal9 ;", 1)

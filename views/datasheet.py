@@ -12,10 +12,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "views"))
-import liberty as lb  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from views import liberty as lb  # noqa: E402  (a package: PyPI's `liberty` stays importable)
 from nicel.views import read_lef  # noqa: E402
 pl = lb.pl
+lib_cells = lb.lib_cells          # nicel/cells.py: the cells and their facts
 CORNERS = lb.CORNERS              # typ, slow, fast: bench/run_schematic.py CORNERS
 
 
@@ -29,25 +30,27 @@ def per_corner(f):
 
 FIG = ROOT / "build" / "datasheets"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT = {"nicel__buf_ef_1": "sg13g2_buf_1", "nicel__buf_fccs_1": "sg13g2_buf_4",
-       "nicel__dlat_ef_1": "sg13g2_dlhq_1", "nicel__dlat_fccs_1": "sg13g2_dlhq_1"}
 F_CMP = 1e9                       # clock frequency of the power comparison
 CMP_SLEW, CMP_LOAD = 20.0, 40.0   # our table point (ps, fF) for the delay comparison
-FUNCTION = {
-    "buf": "ECL buffer / clock buffer: Y = A, YN = !A (OR/NOR outputs)",
-    "dlat": "D latch, transparent while CK is high, holds while CK is low",
-    "nicel__bias_1": "bias generator: drives the VBIAS line for the current sources of the row",
-    "nicel__tap_1": "substrate (ptap1 to VEE) and n-well (ntap1 to VCC) taps",
-    "nicel__fill_1": "one-site filler carrying the rails and the bias line",
-}
+
+
+def kit_name(cell):
+    """The kit CMOS cell the datasheet compares with (the cell's facts: kit_cell)."""
+    return pl.facts(cell)["kit_cell"]
+
+
+def function(cell):
+    """One line of what the cell does (the cell's facts: function)."""
+    return pl.facts(cell)["function"]
 
 
 # ---------------------------------------------------------------- sources
-def postlayout_table():
+def postlayout_table(report=None):
     """{(cell, corner): row dict} from the 'Measurements per cell' table of reports/postlayout.md."""
-    text = (ROOT / "reports" / "postlayout.md").read_text()
-    sec = text.split("## Measurements per cell", 1)[1]
-    rows = [l for l in sec.splitlines() if l.startswith("| nicel__")]
+    text = Path(report or ROOT / "reports" / "postlayout.md").read_text()
+    sec = text.split("## Measurements per cell", 1)[1].split("\n## ", 1)[0]
+    rows = [l for l in sec.splitlines() if l.startswith("| ") and not l.startswith("| cell |")
+            and not l.startswith("|---")]
     keys = ["cell", "corner", "swing", "tail", "p", "fo4", "d300", "toggle", "toggle50"]
     out = {}
     for l in rows:
@@ -56,10 +59,11 @@ def postlayout_table():
     return out
 
 
-def postlayout_dc():
-    text = (ROOT / "reports" / "postlayout.md").read_text()
+def postlayout_dc(report=None):
+    text = Path(report or ROOT / "reports" / "postlayout.md").read_text()
     out = {}
-    for corner, vb, tail in re.findall(r"\| nicel__bias_1 \| (\w+) \| [^|]* \| VBIAS ([-\d.]+) V, tail ([\d.]+) mA", text):
+    bias = re.escape(lib_cells.bias())
+    for corner, vb, tail in re.findall(r"\| " + bias + r" \| (\w+) \| [^|]* \| VBIAS ([-\d.]+) V, tail ([\d.]+) mA", text):
         out[corner] = (vb, tail)
     return out
 
@@ -103,12 +107,10 @@ def kit_point(t, key, x, y, which=0):
     return lb.interp(i1, i2, rows, x, y)
 
 
-def lib_data():
-    out = {}
-    for corner in lb.CORNERS:
-        p = lb.lib_path(corner)
-        out[corner] = lb.parse_lib(p.read_text())
-    return out
+def lib_data(paths=None):
+    """{corner: parsed Liberty} of the committed files (or paths: {corner: file})."""
+    paths = paths or {c: lb.lib_path(c) for c in lb.CORNERS}
+    return {corner: lb.parse_lib(Path(p).read_text()) for corner, p in paths.items()}
 
 
 # ---------------------------------------------------------------- figures
@@ -130,22 +132,25 @@ def fnum(x, nd=1):
 
 
 def function_table(cell):
-    if pl.kind(cell) == "buf":
-        return ["| A | AN | Y | YN |", "|---|---|---|---|", "| 1 | 0 | 1 | 0 |", "| 0 | 1 | 0 | 1 |",
-                "| A = AN | | X | X |"]
-    return ["| CK | CKN | D | DN | Q | QN |", "|---|---|---|---|---|---|",
-            "| 1 | 0 | 1 | 0 | 1 | 0 |", "| 1 | 0 | 0 | 1 | 0 | 1 |", "| 0 | 1 | x | x | Q (held) | QN (held) |",
-            "| CK = CKN or D = DN (CK high) | | | | X | X |"]
+    """The facts' truth table (header row, rows) as markdown; an empty entry stays blank."""
+    head, *rows = pl.facts(cell)["truth_table"]
+    md = lambda r: "|" + "".join(f" {x} |" if str(x) else " |" for x in r)  # noqa: E731
+    return [md(head), "|" + "---|" * len(head)] + [md(r) for r in rows]
+
+
+def headline(cell):
+    """(related pin, text) of the delay arc the datasheet quotes: 'A to Y', 'CK rising to Q'."""
+    h = pl.facts(cell).headline()
+    return h["from"], f"{h['from']} {'rising ' if h.get('edge') == 'rise' else 'falling ' if h.get('edge') else ''}to {h['to']}"
 
 
 def logic_page(cell, LIB, PLR, kit):
     w, h, pins = read_lef(cell)
-    rel = "A" if pl.kind(cell) == "buf" else "CK"
-    arc = "A to Y" if rel == "A" else "CK rising to Q"
+    rel, arc = headline(cell)
     L = [f"# {cell}", "",
          "Generated by `make datasheets` (`python3 views/datasheet.py`) from lib/nicel_*.lib, "
          "reports/postlayout.md, the LEF/Verilog views and the kit's CMOS Liberty. Do not edit.", "",
-         f"**Function:** {FUNCTION[pl.kind(cell)]}. Differential pins: each pair is complementary; "
+         f"**Function:** {function(cell)}. Differential pins: each pair is complementary; "
          "the true pin (A, D, CK) carries the timing arcs, its complement capacitance only.", "",
          "## Function table", ""] + function_table(cell) + ["", "## Pins", "",
          f"| pin | direction | use | input capacitance {' / '.join(CORNERS)} fF |", "|---|---|---|---|"]
@@ -155,15 +160,15 @@ def logic_page(cell, LIB, PLR, kit):
         L.append(f"| {p} | {d.lower()} | {u.lower()} | {cap} |")
     L += ["", "## Key figures", "",
           f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.1f} um2. Supply VCC = 0 V, VEE = -2.5 V; bias: "
-          "VBIAS line from nicel__bias_1 (shared by the row).", "",
+          f"VBIAS line from {lib_cells.bias()} (shared by the row).", "",
           "| figure | " + " | ".join(corner_head(c) for c in CORNERS) + " | source |",
           "|---|" + "---|" * len(CORNERS) + "---|"]
-    P = {c: PLR[(cell, c)] for c in lb.CORNERS}
-    S = {c: slope_and_points(LIB[c], cell, rel) for c in lb.CORNERS}
+    P = {c: PLR[(cell, c)] for c in CORNERS}
+    S = {c: slope_and_points(LIB[c], cell, rel) for c in CORNERS}
     rows = [("swing (min over the logic run) mV", "swing", "reports/postlayout.md"),
             ("tail current mA", "tail", "reports/postlayout.md"),
             ("static power mW", "p", "reports/postlayout.md"),
-            (f"delay at FO4 ({arc}, 4 x nicel__buf_ef_1 inputs per output) ps", "fo4", "reports/postlayout.md"),
+            (f"delay at FO4 ({arc}, 4 x {lib_cells.reference()} inputs per output) ps", "fo4", "reports/postlayout.md"),
             (f"delay at 0.3 pF ({arc}) ps", "d300", "reports/postlayout.md"),
             ("max toggle rate GHz", "toggle", "reports/postlayout.md")]
     for name, k, src in rows:
@@ -173,14 +178,15 @@ def logic_page(cell, LIB, PLR, kit):
              + f" | Liberty, fit over {', '.join(f'{x:g}' for x in LIB['typ']['index_2'])} fF |")
     L.append("| delay at zero load (fit intercept) ps | " + " | ".join(f"{S[c][1]:.1f}" for c in CORNERS)
              + " | Liberty |")
-    if pl.kind(cell) == "dlat":
-        for k, t in (("setup_falling", "setup D to CK falling"), ("hold_falling", "hold D to CK falling")):
-            v = {c: LIB[c]["cells"][cell]["con"] for c in lb.CORNERS}
-            L.append(f"| {t} (D rise / fall) ps | "
-                     + " | ".join(f"{v[c][(k, 'rise')]:.2f} / {v[c][(k, 'fall')]:.2f}" for c in CORNERS)
-                     + " | Liberty |")
+    for chk in pl.facts(cell).checks():
+        k = lb.timing_type(chk)
+        t = f"{chk['kind']} {chk['pin']} to {chk['clock']} {lib_cells.EDGES[chk['edge']]}"
+        v = {c: LIB[c]["cells"][cell]["con"] for c in CORNERS}
+        L.append(f"| {t} ({chk['pin']} rise / fall) ps | "
+                 + " | ".join(f"{v[c][(k, 'rise')]:.2f} / {v[c][(k, 'fall')]:.2f}" for c in CORNERS)
+                 + " | Liberty |")
     L += ["", f"Delay vs load figure: build/datasheets/{cell}_delay.svg (`make datasheets`).", ""]
-    pl.svg_plot(FIG / f"{cell}_delay.svg", {c: S[c][2] for c in lb.CORNERS}, "load fF", "delay ps")
+    pl.svg_plot(FIG / f"{cell}_delay.svg", {c: S[c][2] for c in CORNERS}, "load fF", "delay ps")
     L += comparison(cell, LIB, PLR, kit, rel)
     return "\n".join(L) + "\n"
 
@@ -212,7 +218,7 @@ def kit_cmp(name):
 
 def comparison(cell, LIB, PLR, kit, rel):
     o, k = ours_cmp(cell, LIB, PLR, rel), kit
-    name = KIT[cell]
+    name = kit_name(cell)
     return ["## Against the kit's CMOS cell", "",
             f"| cell | area um2 | delay {CMP_SLEW:g} ps / {CMP_LOAD:g} fF ps | delay {CMP_SLEW:g} ps / 0.3 pF ps | "
             f"power at {F_CMP / 1e9:g} GHz mW | max toggle GHz |", "|---|---|---|---|---|---|",
@@ -220,7 +226,7 @@ def comparison(cell, LIB, PLR, kit, rel):
             f"| {name} (typ 1.2 V 25 C) | {k['area']:.1f} | {k['d']:.1f} | {k['d3']:.1f} | {k['p']:.3f} | {k['tog']} |",
             "",
             f"Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at {CMP_SLEW:g} ps input "
-            f"slew and {CMP_LOAD:g} fF / 0.3 pF load ({'A to Y / A to X' if rel == 'A' else 'CK rising to Q / GATE rising to Q'}; "
+            f"slew and {CMP_LOAD:g} fF / 0.3 pF load ({'A to Y / A to X' if pl.facts(cell).cls == 'buffer' else 'CK rising to Q / GATE rising to Q'}; "
             "the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). "
             f"Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on "
             f"the toggle rate, internal energies are within noise); kit = leakage + {F_CMP / 1e9:g} GHz x "
@@ -234,7 +240,7 @@ def other_page(cell, LIB, DC):
     L = [f"# {cell}", "",
          "Generated by `make datasheets` (`python3 views/datasheet.py`) from lib/nicel_*.lib, "
          "reports/postlayout.md and the LEF view. Do not edit.", "",
-         f"**Function:** {FUNCTION[cell]}. No logic: in the Liberty with area and leakage only, "
+         f"**Function:** {function(cell)}. No logic: in the Liberty with area and leakage only, "
          "dont_use and dont_touch (placed by the flow, never by synthesis).", "",
          "## Pins", "", "| pin | direction | use |", "|---|---|---|"]
     L += [f"| {p} | {d.lower()} | {u.lower()} |" for p, d, u in pins]
@@ -244,14 +250,14 @@ def other_page(cell, LIB, DC):
           "|---|" + "---|" * len(CORNERS) + "---|",
           "| static power mW | " + " | ".join(f"{LIB[c]['cells'][cell]['leakage'] * 1e-3:.3f}" for c in CORNERS)
           + " | Liberty (cell_leakage_power) |"]
-    if cell == "nicel__bias_1":
-        L.append("| VBIAS V / tail current set in one nicel__buf_ef_1 mA | "
+    if pl.facts(cell).cls == "bias":
+        L.append(f"| VBIAS V / tail current set in one {lib_cells.reference()} mA | "
                  + " | ".join(f"{DC[c][0]} / {DC[c][1]}" for c in CORNERS) + " | reports/postlayout.md |")
     L.append("")
     return "\n".join(L)
 
 
-def index_page(LIB, PLR):
+def index_page(LIB, PLR, cells):
     L = ["# Nicel cell library index", "",
          "Generated by `make datasheets` (`python3 views/datasheet.py`). Typ corner (27 C, VEE = -2.5 V) "
          f"unless stated; corners {lb.rs.corners_text()[0]}. Sources: lib/nicel_*.lib, "
@@ -260,41 +266,53 @@ def index_page(LIB, PLR):
          f"| cell | function | size um | P static mW | delay FO4 {' / '.join(CORNERS)} ps | "
          f"delay 0.3 pF {' / '.join(CORNERS)} ps | slope ps/pF | max toggle GHz | true-input cap fF | datasheet |",
          "|---|---|---|---|---|---|---|---|---|---|"]
-    for cell in lb.ALL:
+    for cell in cells:
         w, h, _ = read_lef(cell)
         c = LIB["typ"]["cells"][cell]
         link = f"[{cell}.md](../cells/{cell}/{cell}.md)"
-        if cell in pl.LOGIC:
+        if lib_cells.facts(cell).logic:
             P = PLR[(cell, "typ")]
-            rel = "A" if pl.kind(cell) == "buf" else "CK"
+            rel = headline(cell)[0]
             s = slope_and_points(LIB["typ"], cell, rel)[0]
-            L.append(f"| {cell} | {FUNCTION[pl.kind(cell)].split(':')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
+            L.append(f"| {cell} | {function(cell).split(':')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
                      f"{per_corner(lambda c: PLR[(cell, c)]['fo4'])} | "
                      f"{per_corner(lambda c: PLR[(cell, c)]['d300'])} | {s:.0f} | {P['toggle']} | "
                      f"{c['cap'][rel]:.2f} | {link} |")
         else:
-            L.append(f"| {cell} | {FUNCTION[cell].split(':')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
+            L.append(f"| {cell} | {function(cell).split(':')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
                      f"| - | - | - | - | - | {link} |")
     L.append("")
     return "\n".join(L)
 
 
-def generate(out_root=ROOT):
-    """{relative path: text} of every datasheet and the index; written under out_root."""
+def generate(out_root=None, cells=None, libs=None, report=None):
+    """{relative path: text} of the datasheets of the cells (default every cell) and the index;
+    written into each cell's folder and docs/ (out_root None), else under out_root. libs:
+    {corner: Liberty file} (default the committed lib/*.lib; the pages show those corners),
+    report: the post-layout report (default reports/postlayout.md)."""
+    global CORNERS
     FIG.mkdir(parents=True, exist_ok=True)
-    LIB, PLR, DC = lib_data(), postlayout_table(), postlayout_dc()
-    kits = {}
-    res = {}
-    for cell in lb.ALL:
-        if cell in pl.LOGIC:
-            if KIT[cell] not in kits:
-                kits[KIT[cell]] = kit_cmp(KIT[cell])
-            res[f"cells/{cell}/{cell}.md"] = logic_page(cell, LIB, PLR, kits[KIT[cell]])
-        else:
-            res[f"cells/{cell}/{cell}.md"] = other_page(cell, LIB, DC)
-    res["docs/index.md"] = index_page(LIB, PLR)
+    cells = cells or lb.ALL
+    LIB, PLR, DC = lib_data(libs), postlayout_table(report), postlayout_dc(report)
+    saved, CORNERS = CORNERS, list(LIB)
+    try:
+        kits = {}
+        res = {}
+        where = {}
+        for cell in cells:
+            key = f"cells/{cell}/{cell}.md"
+            where[key] = lib_cells.folder(cell) / f"{cell}.md"
+            if cell in lib_cells.logic():
+                if kit_name(cell) not in kits:
+                    kits[kit_name(cell)] = kit_cmp(kit_name(cell))
+                res[key] = logic_page(cell, LIB, PLR, kits[kit_name(cell)])
+            else:
+                res[key] = other_page(cell, LIB, DC)
+        res["docs/index.md"] = index_page(LIB, PLR, cells)
+    finally:
+        CORNERS = saved
     for k, v in res.items():
-        p = Path(out_root) / k
+        p = Path(out_root) / k if out_root else where.get(k, ROOT / k)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(v)
     return res
@@ -302,7 +320,7 @@ def generate(out_root=ROOT):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default=str(ROOT))
+    ap.add_argument("--out", default=None, help="write under DIR (default: the cells' folders, docs/)")
     a = ap.parse_args(argv)
     for k in generate(a.out):
         print(f"wrote {k}")

@@ -16,13 +16,13 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import liberty as lb  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from views import liberty as lb  # noqa: E402  (a package: PyPI's `liberty` stays importable)
 pl = lb.pl
 ROOT = lb.ROOT
 
 SAMPLE_TRAN = ("delay", "transition", "power")   # one seeded (slew, load) point per table kind
-SAMPLE_CON = ("setup", "hold")                   # one seeded data edge per constraint kind
+# and one seeded data edge per constraint kind of the cell's facts (a latch: setup, hold)
 
 
 def sample(corner, seed):
@@ -34,15 +34,14 @@ def sample(corner, seed):
     rng = random.Random(f"nicel-liberty:{seed}:{corner}")
     keys = []
     for c in lb.ALL:
-        if c not in lb.LOGIC:
+        if not lb.is_logic(c):
             keys.append(("static", c, corner))
             continue
         keys += [("dc", c, corner, 0), ("dc", c, corner, 1)]
         for _ in SAMPLE_TRAN:
             keys.append(("tran", c, corner, rng.randrange(len(lb.SLEWS)), rng.randrange(len(lb.LOADS))))
-        if pl.kind(c) == "dlat":
-            for k in SAMPLE_CON:
-                keys.append(("con", c, corner, k, rng.randrange(2)))
+        for k in [chk["kind"] for chk in lb.checks(c)]:      # latch: setup, hold (the facts)
+            keys.append(("con", c, corner, k, rng.randrange(2)))
     return list(dict.fromkeys(keys))
 
 

@@ -45,13 +45,13 @@ sys.path.insert(0, str(ROOT))
 import pl  # noqa: E402
 from nicel.views import read_lef  # noqa: E402
 rs = pl.rs
+lib_cells = pl.lib_cells      # nicel/cells.py: the cells (cells/*/) and their facts
 
 OUT = ROOT / "build" / "liberty"
 pl.BUILD = OUT / "sim"
 LIB_DIR = ROOT / "lib"
-LOGIC = pl.LOGIC
-ALL = ["nicel__bias_1", "nicel__buf_ef_1", "nicel__buf_fccs_1", "nicel__dlat_ef_1",
-       "nicel__dlat_fccs_1", "nicel__fill_1", "nicel__tap_1"]
+LOGIC = pl.LOGIC                         # the logic cells, from their facts
+ALL = lib_cells.all_cells()              # every cell (cells/*/), by name
 CORNERS = list(rs.CORNERS)               # every corner, defined once in bench/run_schematic.py
 SLEWS = [5, 10, 20, 40, 80]              # ps, 20-80 % single-ended input slew (table index_1)
 LOADS = [5, 15, 40, 100, 300]            # fF per output pin (table index_2)
@@ -74,33 +74,59 @@ def lib_path(corner):
 
 
 def ins(cell):
-    return ["A"] if pl.kind(cell) == "buf" else ["D", "CK"]
+    """The true pin of every input pair, in port order (the arcs' related pins)."""
+    return pl.facts(cell).true_inputs()
 
 
-def levels(pin):
-    return (pl.COL_HI, pl.COL_LO) if pin == "D" else (pl.EF_HI, pl.EF_LO)
+def pairs(cell):
+    """[(true input, its complement)] in port order."""
+    f = pl.facts(cell)
+    return [(p, f.complement(p)) for p in f.true_inputs()]
+
+
+def seq(cell):
+    """(input values per slot, {slot: pin whose edge starts it, measured there}): the facts'
+    characterise entry."""
+    ch = pl.facts(cell)["characterise"]
+    return ch["slots"], {int(k): v for k, v in ch["measure"].items()}
+
+
+def checks(cell):
+    """The cell's timing checks (setup, hold, ...) from its facts."""
+    return pl.facts(cell).checks()
+
+
+def check_of(cell, kind_):
+    return next(c for c in checks(cell) if c["kind"] == kind_)
+
+
+def timing_type(t):
+    """Liberty timing_type of a facts arc or check."""
+    k = {**lib_cells.ARC_KINDS, **lib_cells.CHECK_KINDS}[t["kind"]]
+    return k.format(edge=lib_cells.EDGES.get(t.get("edge"), ""))
+
+
+def template():
+    """Table template size, in its names: delay_5x5, energy_5x5."""
+    return f"{len(SLEWS)}x{len(LOADS)}"
+
+
+def is_logic(cell):
+    """A logic cell (its facts' class: buffer, latch, ...): tables and arcs, not just leakage."""
+    return pl.facts(cell).logic
 
 
 # ---------------------------------------------------------------- transient tables
-# per slot: input values; arcs measured at the listed slots (pin whose edge starts the slot)
-SEQ = {
-    "buf": ([dict(A=0), dict(A=1), dict(A=0)], {1: "A", 2: "A"}),
-    # latch: transparent D edges (slots 1, 2), CK rising edges with new D (slots 5, 8)
-    "dlat": ([dict(CK=1, D=0), dict(CK=1, D=1), dict(CK=1, D=0), dict(CK=0, D=0), dict(CK=0, D=1),
-              dict(CK=1, D=1), dict(CK=0, D=1), dict(CK=0, D=0), dict(CK=1, D=0)],
-             {1: "D", 2: "D", 5: "CK", 8: "CK"}),
-}
-
-
-def ramp_sources(vec, slew_ps, slot=SLOT, pins=None):
+def ramp_sources(cell, vec, slew_ps, slot=SLOT, pins=None):
     """Ideal complementary ramps: full edge = slew / 0.6 (20-80 % = slew)."""
     edge = slew_ps * 1e-12 / (THR[1] - THR[0])
     L = []
     for p in pins or sorted(vec[0]):
-        hi, lo = levels(p)
+        hi, lo = pl.levels(cell, p)
         vals = [r[p] for r in vec]
+        n = pl.facts(cell).complement(p).lower()
         L.append(f"V{p.lower()} {p.lower()} 0 {pl.pwl(vals, hi, lo, slot, edge)}")
-        L.append(f"V{p.lower()}n {p.lower()}n 0 {pl.pwl([1 - v for v in vals], hi, lo, slot, edge)}")
+        L.append(f"V{n} {n} 0 {pl.pwl([1 - v for v in vals], hi, lo, slot, edge)}")
     return "\n".join(L), edge
 
 
@@ -123,23 +149,23 @@ def slew_of(data, key, t0, t1):
 
 def tran_point(cell, corner, si, li, pex_dir=None, tag=None):
     """One transient at (SLEWS[si], LOADS[li]); per arc (pin, out edge): delay, slews, energy."""
-    vec, arcs = SEQ[pl.kind(cell)]
+    vec, arcs = seq(cell)
     lib, _ = pl.library(cell, None, pex_dir)
     o = [x.lower() for x in pl.outputs(cell)]
-    src, edge = ramp_sources(vec, SLEWS[si])
+    src, edge = ramp_sources(cell, vec, SLEWS[si])
     deck = "\n".join([f"* liberty {cell} {corner} slew {SLEWS[si]} ps load {LOADS[li]} fF",
                       rs.header(corner, lib), pl.supplies(), src, pl.dut_line(cell),
                       pl.load_lines(o, f"{LOADS[li]}f")])
-    vecs = [f"v({n})" for n in [p.lower() + s for p in ins(cell) for s in ("", "n")] + o] + ["i(vvccd)"]
+    vecs = [f"v({n.lower()})" for pq in pairs(cell) for n in pq] + [f"v({n})" for n in o] + ["i(vvccd)"]
     deck += f"\n.control\ntran 0.5p {len(vec) * SLOT:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
     data = pl.ngspice(tag or f"tran_{cell}_{corner}_{si}_{li}", deck, vecs)
     t = data["time"]
     dq = [a - b for a, b in zip(data[vecs[-3]], data[vecs[-2]])]
     res = []
     for k, pin in arcs.items():
-        p = pin.lower()
+        p, pn = pin.lower(), pl.facts(cell).complement(pin).lower()
         t0, t1 = k * SLOT, (k + 1) * SLOT - 10e-12
-        din = [a - b for a, b in zip(data[f"v({p})"], data[f"v({p}n)"])]
+        din = [a - b for a, b in zip(data[f"v({p})"], data[f"v({pn})"])]
         tin = rs.crossings(t, din, t0)[0][0]
         oc = [x for x in rs.crossings(t, dq, t0) if x[0] < t1]
         if not oc:
@@ -159,26 +185,32 @@ def tran_point(cell, corner, si, li, pex_dir=None, tag=None):
 
 
 # ---------------------------------------------------------------- setup / hold
-def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None):
-    """Latch: CK high (transparent) then falls at tf; D = d_before, switching to d_after at
-    tf + t_change (negative: before the clock falls). Returns signed Q-QN at the end of the hold
+def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None, kind_="setup"):
+    """The clock of the cell's check kind_ (facts; latch: CK, high = transparent) makes its
+    edge (latch: falls) at tf; the checked pin (D) = d_before, switching to d_after at
+    tf + t_change (negative: before the clock edge). Returns signed Q-QN at the end of the hold
     phase, multiplied by +1 if D after is 1."""
+    chk = check_of(cell, kind_)
     slot = SLOT
     s = SLEWS[CON_SLEW]
     edge = s * 1e-12 / (THR[1] - THR[0])
-    tf = 2 * slot                          # CK falls at tf (ramp starts there)
+    tf = 2 * slot                          # the clock edge at tf (ramp starts there)
     tch = tf + t_change
-    hi, lo = levels("CK")
+    hi, lo = pl.levels(cell, chk["clock"])
+    if chk["edge"] == "rise":
+        hi, lo = lo, hi                    # from low to high
     ck = f"pwl(0 {hi} {tf:.5e} {hi} {tf + edge:.5e} {lo})"
     ckn = f"pwl(0 {lo} {tf:.5e} {lo} {tf + edge:.5e} {hi})"
-    dh, dl = levels("D")
+    dh, dl = pl.levels(cell, chk["pin"])
+    c, cn = chk["clock"].lower(), pl.facts(cell).complement(chk["clock"]).lower()
+    dp, dpn = chk["pin"].lower(), pl.facts(cell).complement(chk["pin"]).lower()
     v = lambda b: dh if b else dl  # noqa: E731
     d = f"pwl(0 {v(d_before)} {tch:.5e} {v(d_before)} {tch + edge:.5e} {v(d_after)})"
     dn = f"pwl(0 {v(1 - d_before)} {tch:.5e} {v(1 - d_before)} {tch + edge:.5e} {v(1 - d_after)})"
     lib, _ = pl.library(cell, None, pex_dir)
     o = [x.lower() for x in pl.outputs(cell)]
     deck = "\n".join([f"* liberty capture {cell} {corner}", rs.header(corner, lib), pl.supplies(),
-                      f"Vck ck 0 {ck}\nVckn ckn 0 {ckn}\nVd d 0 {d}\nVdn dn 0 {dn}",
+                      f"V{c} {c} 0 {ck}\nV{cn} {cn} 0 {ckn}\nV{dp} {dp} 0 {d}\nV{dpn} {dpn} 0 {dn}",
                       pl.dut_line(cell), pl.load_lines(o, f"{LOADS[CON_LOAD]}f")])
     vecs = [f"v({o[0]})", f"v({o[1]})"]
     tend = tf + slot
@@ -198,9 +230,9 @@ def constraint(cell, corner, kind_, d_new, pex_dir=None, steps=10):
 
     def ok(x):                              # x = setup s or hold h in seconds
         if kind_ == "setup":
-            q = capture(cell, corner, 1 - d_new, d_new, -x, pex_dir, tag)
+            q = capture(cell, corner, 1 - d_new, d_new, -x, pex_dir, tag, kind_)
         else:
-            q = capture(cell, corner, d_new, 1 - d_new, x, pex_dir, tag)
+            q = capture(cell, corner, d_new, 1 - d_new, x, pex_dir, tag, kind_)
         return want * q >= CAPTURE_MIN
     lo, hi = -150e-12, 150e-12              # ok(hi) must hold, ok(lo) must not
     if not ok(hi) or ok(lo):
@@ -220,14 +252,15 @@ def dc_point(cell, corner, state, pex_dir=None):
     1 GHz, the capacitance into each input pin (imag(I)/(2 pi f), one pin driven at a time)."""
     lib, _ = pl.library(cell, None, pex_dir)
     o = [x.lower() for x in pl.outputs(cell)]
-    pins = [p.lower() + s for p in ins(cell) for s in ("", "n")]
+    true_of = {n.lower(): (t, n == t) for t, tn in pairs(cell) for n in (t, tn)}
+    pins = list(true_of)
     res = {}
     for drv in pins + [None]:
         L = []
         for p in pins:
-            base = p[:-1] if p.endswith("n") else p
-            hi, lo = levels(base.upper())
-            v = state if p == base else 1 - state
+            base, is_true = true_of[p]
+            hi, lo = pl.levels(cell, base)
+            v = state if is_true else 1 - state
             L.append(f"V{p} {p} 0 dc {hi if v else lo}" + (" ac 1" if p == drv else ""))
         deck = "\n".join([f"* liberty dc {cell} {corner}", rs.header(corner, lib), pl.supplies(),
                           "\n".join(L), pl.dut_line(cell), pl.load_lines(o, "1f")])
@@ -246,17 +279,18 @@ def dc_point(cell, corner, state, pex_dir=None):
 def passive_static(cell, corner, pex_dir=None):
     """bias/tap/fill: DUT power from VCC x 2.5 V. Bias: the extracted bias cell alone."""
     pex = pl.pex_path(cell, pex_dir)
-    if cell == "nicel__bias_1":
+    cls = pl.facts(cell).cls
+    if cls == "bias":
         lib = pex.read_text()
         deck = "\n".join(["* bias static", rs.header(corner, lib),
-                          "Vvee vee 0 -2.5\nVvcc vcc 0 0\nXb vbias vcc vee vee nicel__bias_1",
+                          f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXb vbias vcc vee vee {cell}",
                           ".control\nop\nlet p = -i(vvcc)*2.5\nwrdata out.txt p v(vbias)\n.endc\n.end\n"])
         d = pl.ngspice(f"static_{cell}_{corner}", deck, ["p", "v(vbias)"])
         return d["p"][0], d["v(vbias)"][0]
     if not pex.exists():
         raise FileNotFoundError(pex)
     name, ports, _ = pl.read_subckt(pex.read_text())
-    if cell == "nicel__tap_1" or cell == "nicel__fill_1":
+    if cls in ("tap", "fill"):
         nets = {"VCC": "vcc", "VEE": "vee", "VBIAS": "vbias"}
         deck = "\n".join([f"* {cell} static", rs.header(corner, pex.read_text()),
                           "Vvee vee 0 -2.5\nVvcc vcc 0 0\nVvb vbias 0 -1.3",
@@ -275,13 +309,13 @@ def jobs(cells, corners):
     J = {}
     for corner in corners:
         for c in cells:
-            if pl.kind(c) == "dlat" and c in LOGIC:
-                for k in ("setup", "hold"):
+            if is_logic(c):
+                for k in [chk["kind"] for chk in checks(c)]:
                     for dn in (0, 1):
                         J[("con", c, corner, k, dn)] = (constraint, (c, corner, k, dn))
     for corner in corners:
         for c in cells:
-            if c not in LOGIC:
+            if not is_logic(c):
                 J[("static", c, corner)] = (passive_static, (c, corner))
                 continue
             for si in range(len(SLEWS)):
@@ -346,10 +380,10 @@ def characterise(cells, corners, ncpu, pex_dir=None):
 # ---------------------------------------------------------------- provenance (hashes)
 def netlists_used(cell):
     """The extracted netlists a cell's benches read: the DUT, the bias cell (VBIAS in every
-    deck) and, in the subckt library of every logic deck, nicel__buf_ef_1."""
-    if cell not in LOGIC:
+    deck) and, in the subckt library of every logic deck, the reference buffer."""
+    if not is_logic(cell):
         return [cell]
-    return sorted({cell, "nicel__bias_1", "nicel__buf_ef_1"})
+    return sorted({cell, lib_cells.bias(), lib_cells.reference()})
 
 
 # device terminal roles: terminals with the same role are interchangeable (a resistor's two
@@ -407,6 +441,7 @@ def netlist_hash(text):
 # every point of a table, which the sampled re-simulation sees.
 CHAR_DEPS = (pl.library, pl.pex_path, pl.instrument, pl.read_subckt, pl.write_subckt, pl.is_npn,
              pl.ngspice, pl.supplies, pl.load_lines, pl.pwl, pl.dut_line, pl.kind, pl.outputs,
+             pl.facts, pl.levels, pl.input_nodes, pl.headline,
              rs.header, rs.ngspice_run, rs.at, rs.crossings)
 
 
@@ -424,6 +459,8 @@ def inputs_hash(corner, settings=None):
     def add(tag, data):
         h.update(tag.encode() + b"\0" + (data if isinstance(data, bytes) else data.encode()) + b"\0")
     add("views/liberty.py", Path(__file__).read_bytes())
+    add("nicel/cells.py", Path(lib_cells.__file__).read_bytes())     # how the facts are read
+    add("cell facts", lib_cells.facts_text())                     # every cell's facts file
     for f in CHAR_DEPS:
         add(f"{f.__module__}.{f.__qualname__}", inspect.getsource(f))
     add("constants", json.dumps(dict(VEE=pl.VEE, SWING=pl.SWING, EF=[pl.EF_HI, pl.EF_LO],
@@ -475,18 +512,18 @@ def arc_lines(related, sense, ttype, A, which):
         r, f = "rise", "fall"
     else:
         r, f = "fall", "rise"     # QN rises when Q falls
-    L += table("cell_rise", "delay_5x5", A[f"delay_{r}"])
-    L += table("rise_transition", "delay_5x5", A[f"tr_{which}_{r}"])
-    L += table("cell_fall", "delay_5x5", A[f"delay_{f}"])
-    L += table("fall_transition", "delay_5x5", A[f"tr_{which}_{f}"])
+    L += table("cell_rise", f"delay_{template()}", A[f"delay_{r}"])
+    L += table("rise_transition", f"delay_{template()}", A[f"tr_{which}_{r}"])
+    L += table("cell_fall", f"delay_{template()}", A[f"delay_{f}"])
+    L += table("fall_transition", f"delay_{template()}", A[f"tr_{which}_{f}"])
     L.append("      }")
     return L
 
 
 def power_lines(related, A):
     L = ["      internal_power () {", f'        related_pin : "{related}";']
-    L += table("rise_power", "energy_5x5", A["energy_rise"], 1e15, 3)
-    L += table("fall_power", "energy_5x5", A["energy_fall"], 1e15, 3)
+    L += table("rise_power", f"energy_{template()}", A["energy_rise"], 1e15, 3)
+    L += table("fall_power", f"energy_{template()}", A["energy_fall"], 1e15, 3)
     L.append("      }")
     return L
 
@@ -500,54 +537,59 @@ def pg_lines():
 def cell_lines(cell, d):
     L = [f"  cell ({cell}) {{", f"    area : {lef_area(cell):.4f};",
          f"    cell_leakage_power : {round(d['leakage'] * 1e6, 2) + 0.0:.2f};"]
-    if cell not in LOGIC:
+    if not is_logic(cell):
         L += ["    dont_use : true;", "    dont_touch : true;"]
-        if cell == "nicel__fill_1":
+        if pl.facts(cell).cls == "fill":
             L.append("    is_filler_cell : true;")
-        if cell == "nicel__tap_1":
+        if pl.facts(cell).cls == "tap":
             L.append("    is_tap_cell : true;")
         L += pg_lines() + ["  }"]
         return L
     L += pg_lines()
     cap = d["cap"]
-    for p in ins(cell):
-        for q in (p, p + "N"):
+    f = pl.facts(cell)
+    for p, pn in pairs(cell):
+        for q in (p, pn):
             L += [f"    pin ({q}) {{", "      direction : input;", f"      capacitance : {cap[q] * 1e15:.3f};",
                   '      related_power_pin : "VCC";', '      related_ground_pin : "VEE";']
-            if pl.kind(cell) == "dlat" and q == "D":
-                for k, typ_ in (("setup", "setup_falling"), ("hold", "hold_falling")):
-                    L += ["      timing () {", '        related_pin : "CK";', f"        timing_type : {typ_};",
-                          "        rise_constraint (scalar) {", f'          values ("{d["con"][k + "_rise"] * 1e12:.2f}");',
-                          "        }", "        fall_constraint (scalar) {",
-                          f'          values ("{d["con"][k + "_fall"] * 1e12:.2f}");', "        }", "      }"]
+            for chk in checks(cell):
+                if chk["pin"] != q:
+                    continue
+                k = chk["kind"]
+                L += ["      timing () {", f'        related_pin : "{chk["clock"]}";',
+                      f"        timing_type : {timing_type(chk)};",
+                      "        rise_constraint (scalar) {", f'          values ("{d["con"][k + "_rise"] * 1e12:.2f}");',
+                      "        }", "        fall_constraint (scalar) {",
+                      f'          values ("{d["con"][k + "_fall"] * 1e12:.2f}");', "        }", "      }"]
             L.append("    }")
-    outs = pl.outputs(cell)
-    for which, q in zip(("q", "qn"), outs):
+    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+    for which, q in zip(("q", "qn"), pl.outputs(cell)):
         L += [f"    pin ({q}) {{", "      direction : output;", '      related_power_pin : "VCC";',
               '      related_ground_pin : "VEE";', f"      max_capacitance : {LOADS[-1]:.1f};"]
-        if pl.kind(cell) == "buf":
-            L.append(f'      function : "{"A" if which == "q" else "!A"}";')
-            L += arc_lines("A", "positive_unate" if which == "q" else "negative_unate",
-                           "combinational", d["arcs"]["A"], which)
-            if which == "q":
-                L += power_lines("A", d["arcs"]["A"])
-        else:
-            # QN as !IQ: OpenSTA then times D->QN as a negative-unate arc (with "IQN" it
-            # reports the D->QN latch arc as positive unate)
-            L.append(f'      function : "{"IQ" if which == "q" else "!IQ"}";')
-            L += arc_lines("D", "positive_unate" if which == "q" else "negative_unate",
-                           "combinational", d["arcs"]["D"], which)
-            L += arc_lines("CK", "non_unate", "rising_edge", d["arcs"]["CK"], which)
-            if which == "q":
-                L += power_lines("D", d["arcs"]["D"]) + power_lines("CK", d["arcs"]["CK"])
+        # function from the facts; a latch's QN as !IQ: OpenSTA then times D->QN as a
+        # negative-unate arc (with "IQN" it reports the D->QN latch arc as positive unate)
+        L.append(f'      function : "{f.pins[q]["function"]}";')
+        arcs = f.arcs()                        # the facts' arcs to the true output
+        for arc in arcs:
+            sense = arc["sense"] if which == "q" else flip[arc["sense"]]
+            L += arc_lines(arc["from"], sense, timing_type(arc), d["arcs"][arc["from"]], which)
+        if which == "q":
+            for arc in arcs:
+                L += power_lines(arc["from"], d["arcs"][arc["from"]])
         L.append("    }")
-    if pl.kind(cell) == "dlat":
-        L += ['    latch (IQ, IQN) {', '      enable : "CK";', '      data_in : "D";', '    }']
+    st = f.get("state")
+    if st:
+        L += [f'    {st["kind"]} ({", ".join(st["names"])}) {{', f'      enable : "{st["enable"]}";',
+              f'      data_in : "{st["data_in"]}";', '    }']
     L.append("  }")
     return L
 
 
-def liberty_text(corner, data):
+def liberty_text(corner, data, cells=None):
+    """The Liberty file of one corner from the characterisation data {cell: data} of the cells
+    (default every cell of the library)."""
+    cells = cells or ALL
+    bias = lib_cells.bias()
     k = rs.CORNERS[corner]
     name = libname(corner)
     idx1 = ", ".join(f"{x:g}" for x in SLEWS)
@@ -557,8 +599,8 @@ def liberty_text(corner, data):
         "   Generated by `make liberty` (python3 views/liberty.py char + write). Do not edit.",
         f"   Corner {corner}: {k['hbt']} / {k['res']} / {k['mos']}, {k['temp']} C; VCC = 0 V, VEE = -2.5 V.",
         "   Characterised with ngspice 45 on the kpex (C-only) extracted netlists, VBIAS from the",
-        "   extracted nicel__bias_1. Supplies as pg_pins: VCC primary_power, VEE primary_ground,",
-        "     VBIAS (bias line, generated by nicel__bias_1) internal_power. voltage_map values are",
+        f"   extracted {bias}. Supplies as pg_pins: VCC primary_power, VEE primary_ground,",
+        f"     VBIAS (bias line, generated by {bias}) internal_power. voltage_map values are",
         "     relative to VEE (VEE = 0, VCC = 2.5 V, VBIAS = its measured DC level + 2.5 V).",
         "   Delay: input differential crossing (A-AN = 0) to output differential crossing (Y-YN = 0);",
         "     the 50 % thresholds below stand for these crossings.",
@@ -575,8 +617,8 @@ def liberty_text(corner, data):
         "     including the load's share drawn through the output stage.",
         "   Units: time 1 ps, capacitance 1 fF, voltage 1 V, current 1 mA, leakage power 1 uW.",
         "   Provenance (checked by tests/test_12_liberty.py and views/libcheck.py):",
-        f"     characteriser inputs sha256: {provenance(data)[0]}",
-    ] + [f"     netlist sha256 {n}: {h}" for n, h in provenance(data)[1].items()] + [
+        f"     characteriser inputs sha256: {provenance(data, cells)[0]}",
+    ] + [f"     netlist sha256 {n}: {h}" for n, h in provenance(data, cells)[1].items()] + [
         f"   {CONTENT}{'0' * 64}",
         "*/",
         f"library ({name}) {{",
@@ -586,7 +628,7 @@ def liberty_text(corner, data):
         "  capacitive_load_unit (1, ff);",
         "  nom_process : 1;", f"  nom_temperature : {k['temp']};", "  nom_voltage : 2.5;",
         "  voltage_map (VCC, 2.5);", "  voltage_map (VEE, 0);",
-        f"  voltage_map (VBIAS, {data['nicel__bias_1']['vbias'] + 2.5:.3f});",
+        f"  voltage_map (VBIAS, {data[bias]['vbias'] + 2.5:.3f});",
         f"  operating_conditions ({corner}) {{", "    process : 1;", f"    temperature : {k['temp']};",
         "    voltage : 2.5;", "  }", f"  default_operating_conditions : {corner};",
         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
@@ -597,32 +639,33 @@ def liberty_text(corner, data):
         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
         f"  default_max_transition : {2 * SLEWS[-1]};",
-        "  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+        f"  lu_table_template (delay_{template()}) {{", "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
-        "  power_lut_template (energy_5x5) {", "    variable_1 : input_transition_time;",
+        f"  power_lut_template (energy_{template()}) {{", "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }",
     ]
     body = []
-    for c in ALL:
+    for c in cells:
         body += cell_lines(c, data[c])
     return seal("\n".join(head + body + ["}", ""]))
 
 
-def provenance(data):
+def provenance(data, cells=None):
     """(inputs hash, {netlist: hash}) recorded by the characterisation of the cells in data;
     refuses data whose cells were characterised from different inputs or netlists (a partial
     re-characterisation left the rest stale: run make liberty)."""
-    ins_ = {data[c].get("inputs") for c in ALL}
+    cells = cells or ALL
+    ins_ = {data[c].get("inputs") for c in cells}
     if None in ins_:
         raise ValueError("characterisation data without provenance hashes: run make liberty")
     if len(ins_) != 1:
         raise ValueError("cells characterised with different characteriser inputs: run make liberty")
     nets = {}
-    for c in ALL:
+    for c in cells:
         for n, h in data[c].get("netlists", {}).items():
             if nets.setdefault(n, h) != h:
                 raise ValueError(f"cells characterised from different {n} netlists: run make liberty")
-    return ins_.pop(), {n: nets[n] for n in ALL if n in nets}
+    return ins_.pop(), {n: nets[n] for n in lib_cells.all_cells() if n in nets}
 
 
 # ---------------------------------------------------------------- Liberty reader (for checks)
@@ -673,9 +716,9 @@ def data_from_lib(text):
     for c, C in L["cells"].items():
         d = dict(leakage=C["leakage"] * 1e-6, inputs=L["inputs"],
                  netlists={n: L["netlists"].get(n) for n in netlists_used(c)})
-        if c == "nicel__bias_1":
+        if pl.facts(c).cls == "bias":
             d["vbias"] = L["vbias"] - 2.5
-        if c in LOGIC:
+        if is_logic(c):
             d["cap"] = {p: v * 1e-15 for p, v in C["cap"].items()}
             q, qn = pl.outputs(c)
             d["arcs"] = {}
@@ -689,9 +732,9 @@ def data_from_lib(text):
                     "tr_qn_fall": T(qn, "rise_transition"), "tr_qn_rise": T(qn, "fall_transition"),
                     "energy_rise": P(C["power"][(q, pin, "rise_power")], 1e15),
                     "energy_fall": P(C["power"][(q, pin, "fall_power")], 1e15)}
-            if pl.kind(c) == "dlat":
-                d["con"] = {f"{k}_{e}": C["con"][(f"{k}_falling", e)] * 1e-12
-                            for k in ("setup", "hold") for e in ("rise", "fall")}
+            if checks(c):
+                d["con"] = {f"{chk['kind']}_{e}": C["con"][(timing_type(chk), e)] * 1e-12
+                            for chk in checks(c) for e in ("rise", "fall")}
         out[c] = d
     return out
 
@@ -717,18 +760,20 @@ def resim(cell, lib_text, pex_dir=None, tag=None):
                        tag=tag or f"resim_{cell}")
     d = pl.BUILD / (tag or f"resim_{cell}") / "out.txt"
     rows = [[float(x) for x in l.split()] for l in d.read_text().splitlines() if l.strip()]
-    trig = "a" if pl.kind(cell) == "buf" else "ck"
-    col = ["a", "an"] if pl.kind(cell) == "buf" else ["d", "dn", "ck", "ckn"]
+    pin = pl.headline(cell)[0]              # buffer A; latch CK (rising edge: r["tp"])
+    trig = pin.lower()
+    col = pl.input_nodes(cell)
     data = {"time": [x[0] for x in rows], "v": [x[2 * col.index(trig) + 1] for x in rows]}
     slews = []
-    for tc, s in rs.crossings(data["time"], [v - (pl.EF_HI + pl.EF_LO) / 2 for v in data["v"]], 0.05e-9):
+    mid = sum(pl.levels(cell, pin)) / 2
+    for tc, s in rs.crossings(data["time"], [v - mid for v in data["v"]], 0.05e-9):
         sl = slew_of(data, "v", tc - 40e-12, tc + 40e-12)
         if sl:
             slews.append(sl)
     slew = sum(slews) / len(slews) * 1e12
     L = parse_lib(lib_text)
     c = L["cells"][cell]
-    out, rel = pl.outputs(cell)[0], trig.upper()
+    out, rel = pl.outputs(cell)[0], pin
     load = float(RESIM_LOAD[:-1])
     res = {}
     for edge, key in ((1, "cell_rise"), (-1, "cell_fall")):

@@ -6,7 +6,7 @@ kit.read(File.join(ENV.fetch("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g
 src = kit.cell("sg13g2_buf_1")
 ly = RBA::Layout.new
 ly.dbu = kit.dbu
-top = ly.create_cell("nicel__renamed_1")
+top = ly.create_cell("renamed_kit_cell")
 top.copy_tree(src)
 top.transform(RBA::Trans.new(RBA::Trans::M90, RBA::Vector.new(5000, 0)))
 ly.write($out)
