@@ -464,43 +464,57 @@ def bench_compat(cells, subckts, stg, corner):
 
 # ------------------------------------------------------------------ forbidden pairs
 def bench_forbidden(cells, subckts, stg, corner, kind):
-    """A pair the plan forbids, to show why (and that the checks catch it):
-    'E->C': a buffer's E-level Y into a latch's D (latch transparent-then-hold sequence);
-    'C->E': a buffer's C-level YC into a latch's CK. Returns the failures found."""
+    """A pair the plan forbids, to show why (and that the checks catch it), DC in both driver
+    states (a transient of these decks does not converge: the forward-biased junctions carry
+    mA and the self-heating model reaches NaN):
+    'E->C': a buffer's E-level Y into a latch's D, latch held transparent (CK high, ideal);
+            expected Q = A.
+    'C->E': a buffer's C-level YC into a latch's CK, D held high (ideal C-level).
+    Caught = wrong logic, a Vce over the limit, or a receiver HBT saturated (Vce < 0.2 V while
+    its base-collector junction is forward biased by more than 0.4 V)."""
     tag = f"forbid_{kind.replace('->', '')}_{stg}_{corner}"
-    D = Deck(cells)
-    T = 1e-9
-    D += "Va a0 0 " + pulse(EL, EH, 0.0, T)
-    D += "Van an0 0 " + pulse(EH, EL, 0.0, T)
-    D += shift_pwl("Vd d0 0 " + pwl(COMPAT_DATA[:8], EH, EL, slot=T), 0.75 * T)
-    D += shift_pwl("Vdn dn0 0 " + pwl([1 - x for x in COMPAT_DATA[:8]], EH, EL, slot=T), 0.75 * T)
     b, l = f"nicel__buf_{stg}_2", f"nicel__dlat_{stg}_2"
-    D.add("bc", b, dict(A="a0", AN="an0", Y="ck", YN="ckn", YC="ckc", YCN="ckcn"))
-    D.add("bd", b, dict(A="d0", AN="dn0", Y="dy", YN="dyn", YC="dc", YCN="dcn"))
+    res = {}
+    for a in (1, 0):
+        D = Deck(cells)
+        D += f"Va a0 0 {EH if a else EL}"
+        D += f"Van an0 0 {EL if a else EH}"
+        D.add("bd", b, dict(A="a0", AN="an0", Y="dy", YN="dyn", YC="dc", YCN="dcn"))
+        if kind == "E->C":
+            D += f"Vk ck 0 {EH}"
+            D += f"Vkn ckn 0 {EL}"
+            D.add("l", l, dict(D="dy", DN="dyn", CK="ck", CKN="ckn", Q="q", QN="qn", QC="qc", QCN="qcn"))
+        else:
+            D += f"Vd d 0 {CH}"
+            D += f"Vdn dn 0 {CL}"
+            D.add("l", l, dict(D="d", DN="dn", CK="dc", CKN="dcn", Q="q", QN="qn", QC="qc", QCN="qcn"))
+        vecs = D.vectors(["v(q)", "v(qn)"])
+        bvec = []
+        for q, c, bb, e in cells[l].hbts:
+            n_ = D.inst["xl"][1].get(bb, f"xl.{bb}").lower()
+            if lib.vec(n_) not in vecs and n_ != "0":
+                vecs.append(lib.vec(n_))
+        data = lib.run(f"{tag}_{a}", D.text(), vecs, corner, subckts, "op")
+        dq = data["v(q)"][0] - data["v(qn)"][0]
+        vmax, who, vf = vce_check(data, D, tag)
+        sat, swho = 9.0, ""
+        for q, c, bb, e in cells[l].hbts:
+            pm = D.inst["xl"][1]
+            g = lambda n_: 0.0 if n_ == "0" else data[lib.vec(n_)][0]
+            cn, bn, en = (pm.get(x, f"xl.{x}").lower() for x in (c, bb, e))
+            vce, vbc = g(cn) - g(en), g(bn) - g(cn)
+            if vbc > 0.4 and vce < sat:
+                sat, swho = vce, f"xl.{q} (Vbc {vbc:.2f} V)"
+        res[a] = dict(dq=dq, vce=vmax, who=who, sat=sat, swho=swho, over=bool(vf))
+    bad = 0
     if kind == "E->C":
-        D.add("l", l, dict(D="dy", DN="dyn", CK="ck", CKN="ckn", Q="q", QN="qn", QC="qc", QCN="qcn"))
-    else:
-        D.add("l", l, dict(D="dc", DN="dcn", CK="ckc", CKN="ckcn", Q="q", QN="qn", QC="qc", QCN="qcn"))
-    vecs = D.vectors(["v(q)", "v(qn)"])
-    data = lib.run(tag, D.text(), vecs, corner, subckts, "tran 1p 8n 0 2p")
-    t = data["time"]
-    dq = diff(data, "q", "qn")
-    bad = sum(1 for i in range(2, 8) if not ((lib.at(t, dq, i * T + 0.5 * T - 15e-12) > LOGIC_MARGIN)
-                                              if COMPAT_DATA[i - 1] else
-                                              (lib.at(t, dq, i * T + 0.5 * T - 15e-12) < -LOGIC_MARGIN)))
-    vmax, who, vf = vce_check(data, D, tag)
-    # the receiver's own devices: saturation (Vce < 0.2 V while conducting) is the failure mode
-    vmin, whomin = 9.0, ""
-    for label, c, e in D.hbts():
-        if not label.startswith("xl."):
-            continue
-        vc = lib.col(data, c) if c != "0" else [0.0] * len(t)
-        ve = lib.col(data, e) if e != "0" else [0.0] * len(t)
-        v = min(a - b2 for a, b2 in zip(vc, ve))
-        if v < vmin:
-            vmin, whomin = v, label
-    return dict(tag=tag, kind=kind, bad=bad, vce=vmax, vce_who=who, vce_min=vmin, vce_min_who=whomin,
-                caught=bool(bad or vf or vmin < 0.2))
+        bad = sum(1 for a in (1, 0) if not ((res[a]["dq"] > LOGIC_MARGIN) if a else (res[a]["dq"] < -LOGIC_MARGIN)))
+    vmax = max(r["vce"] for r in res.values())
+    who = max(res.values(), key=lambda r: r["vce"])["who"]
+    smin = min(res.values(), key=lambda r: r["sat"])
+    caught = bool(bad or any(r["over"] for r in res.values()) or smin["sat"] < 0.2)
+    return dict(tag=tag, kind=kind, bad=bad, vce=vmax, vce_who=who, vce_min=smin["sat"],
+                vce_min_who=smin["swho"], caught=caught, dq={a: r["dq"] for a, r in res.items()})
 
 
 # ------------------------------------------------------------------ bias fan-out
@@ -572,3 +586,124 @@ def ef_equal_power(cells, ef_cell, i_target, i_tail, tagname):
         lines.append(tok)
     cc = type(c)(tagname, c.ports, lines)
     return lib.rs.to_ngspice(cc), cc
+
+
+# ------------------------------------------------------------------ phase-2 cells
+# Per kind: input pins (pair, level, when it changes: 's' slot start, 'm' mid-slot), output pair,
+# slots (input values), and a model giving the expected output at each slot end.
+P2 = {
+    "dlatr": dict(inputs=[("CK", "E", "s"), ("D", "C", "m"), ("R", "E", "m")], out=("Q", "QN", "QC", "QCN"),
+                  slots=[(1, 1, 1), (1, 1, 0), (0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 1, 0), (1, 1, 1),
+                         (1, 1, 0), (0, 0, 0), (1, 0, 0)]),
+    "dff": dict(inputs=[("CK", "E", "s"), ("D", "C", "m")], out=("Q", "QN", "QC", "QCN"),
+                slots=[(0, 1), (1, 0), (0, 0), (1, 1), (0, 1), (1, 1), (0, 0), (1, 0), (0, 1), (1, 1)]),
+    "mux2": dict(inputs=[("S", "E", "s"), ("A0", "C", "s"), ("A1", "C", "s")], out=("Y", "YN", "YC", "YCN"),
+                 slots=[(0, 0, 1), (0, 1, 0), (1, 0, 1), (1, 1, 0), (0, 1, 1), (1, 0, 0), (0, 0, 0), (1, 1, 1)]),
+    "cgate": dict(inputs=[("CK", "E", "s"), ("EN", "C", "m")], out=("Y", "YN", "YC", "YCN"),
+                  slots=[(0, 1), (1, 0), (0, 0), (1, 1), (0, 1), (1, 1), (0, 0), (1, 0), (0, 1), (1, 0)]),
+}
+
+
+def p2_model(kind, slots):
+    """Expected output at each slot end (None where undefined), from the events in time order."""
+    ins = P2[kind]["inputs"]
+    cur = {}
+    q, m, en = None, None, None
+    exp = []
+    for vals in slots:
+        for phase in ("s", "m"):
+            prev_ck = cur.get("CK")
+            for (pin, _, when), v in zip(ins, vals):
+                if when == phase:
+                    cur[pin] = v
+            if kind == "dlatr":
+                if cur.get("R"):
+                    q = 0
+                elif cur.get("CK"):
+                    q = cur.get("D")
+            elif kind == "dff":
+                if prev_ck == 0 and cur["CK"] == 1:
+                    q = m
+                if cur["CK"] == 0 and "D" in cur:
+                    m = cur["D"]
+            elif kind == "mux2":
+                q = cur["A1"] if cur["S"] else cur["A0"]
+            elif kind == "cgate":
+                if cur["CK"] == 0 and "EN" in cur:
+                    en = cur["EN"]
+                q = (cur["CK"] and en) if en is not None else (0 if cur["CK"] == 0 else None)
+        exp.append(q)
+    return exp
+
+
+def bench_p2(cells, subckts, kind, stg, n, corner):
+    """Function check of a phase-2 cell: every input pair from a nicel__buf_ef_2 (E-level pins
+    from its Y, C-level pins from its YC), ideal E-level sources; outputs loaded with FO4 buffer
+    inputs (E-level) and two latch D inputs (C-level). Q-QN and QC-QCN at every slot end against
+    the model; swing band; Vce; for the clock gate, the output must not move inside a clock-high
+    slot (glitch)."""
+    spec = P2[kind]
+    cell = f"nicel__{kind}_{stg}_{n}"
+    tag = f"p2_{cell}_{corner}"
+    slots = spec["slots"]
+    D = Deck(cells)
+    nets = {}
+    for k, (pin, lvl, when) in enumerate(spec["inputs"]):
+        vals = [s[k] for s in slots]
+        pts = []
+        for i, v in enumerate(vals):
+            t = i * SLOT + (SLOT / 2 if when == "m" else 0.0)
+            pts.append((t, v))
+        def src(inv):
+            out = [(0.0, EH if (pts[0][1] ^ inv) else EL)]
+            for (t, v), (_, pv) in zip(pts[1:], pts):
+                if v != pv:
+                    out += [(t, EH if (pv ^ inv) else EL), (t + 15e-12, EH if (v ^ inv) else EL)]
+            return "pwl(" + " ".join(f"{a:.4g} {b}" for a, b in out) + ")"
+        D += f"Vi{pin} i{pin} 0 {src(0)}"
+        D += f"Vi{pin}n i{pin}n 0 {src(1)}"
+        D.add(f"b{pin}", "nicel__buf_ef_2", dict(A=f"i{pin}", AN=f"i{pin}n", Y=f"e{pin}", YN=f"e{pin}n",
+                                                  YC=f"c{pin}", YCN=f"c{pin}n"))
+        nets[pin] = (f"e{pin}", f"e{pin}n") if lvl == "E" else (f"c{pin}", f"c{pin}n")
+    pm = {}
+    for pin, _, _ in spec["inputs"]:
+        pm[pin], pm[pin + "N"] = nets[pin]
+    o, on, oc, ocn = spec["out"]
+    pm.update({o: "o", on: "on", oc: "oc", ocn: "ocn"})
+    D.add("dut", cell, pm)
+    for i in range(FO_E):
+        D.add(f"l{i}", f"nicel__buf_ef_{n}", dict(A="o", AN="on", Y=f"ly{i}", YN=f"lyn{i}", YC=f"lyc{i}", YCN=f"lycn{i}"))
+    for i in range(FO_C):
+        D.add(f"c{i}", f"nicel__dlat_ef_{n}", dict(D="oc", DN="ocn", CK="eCK" if "CK" in nets else "eS",
+                                                  CKN="eCKn" if "CK" in nets else "eSn", Q=f"cq{i}",
+                                                  QN=f"cqn{i}", QC=f"cqc{i}", QCN=f"cqcn{i}"))
+    vecs = D.vectors(["v(o)", "v(on)", "v(oc)", "v(ocn)"])
+    tstop = SLOT * len(slots)
+    data = lib.run(tag, D.text(), vecs, corner, subckts, f"tran 0.2p {tstop:.4g} 0 0.5p")
+    t = data["time"]
+    dq, dqc = diff(data, "o", "on"), diff(data, "oc", "ocn")
+    exp = p2_model(kind, slots)
+    fails, got = [], []
+    for i, e in enumerate(exp):
+        ts = (i + 1) * SLOT - 20e-12
+        v, vc = lib.at(t, dq, ts), lib.at(t, dqc, ts)
+        got.append(v)
+        if e is None:
+            continue
+        for what, x in ((f"{o}-{on}", v), (f"{oc}-{ocn}", vc)):
+            if not ((x > LOGIC_MARGIN) if e else (x < -LOGIC_MARGIN)):
+                fails.append(f"{tag}: slot {i+1} inputs {slots[i]}: {what} {x:+.3f} V, expected {e}")
+    defined = [(i, e) for i, e in enumerate(exp) if e is not None]
+    sw = min(abs(got[i]) for i, _ in defined)
+    fails += swing_check(sw, corner, o, tag)
+    if kind == "cgate":   # glitch: inside every clock-high slot, after 80 ps, the output keeps its sign
+        for i, s in enumerate(slots):
+            if s[0] == 1 and exp[i] is not None:
+                seg = [v for tt, v in zip(t, dq) if i * SLOT + 80e-12 <= tt <= (i + 1) * SLOT]
+                bad = [v for v in seg if not ((v > LOGIC_MARGIN) if exp[i] else (v < -LOGIC_MARGIN))]
+                if bad:
+                    fails.append(f"{tag}: glitch in clock-high slot {i+1} (EN {s[1]}): {o}-{on} reached "
+                                 f"{(min(bad) if exp[i] else max(bad)):+.3f} V")
+    vmax, who, vf = vce_check(data, D, tag)
+    return dict(tag=tag, kind=kind, stg=stg, n=n, corner=corner, got=got, exp=exp, swing=sw,
+                vce=vmax, vce_who=who, fails=fails + vf)

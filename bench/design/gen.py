@@ -96,8 +96,10 @@ def dlat_ef(n):
 # FCCS output stage sizes per drive: pull-down Nx (Q8, cascode Q12), mirror diode Nx=1,
 # the two series nmos (w, l), feedback resistor RF (w=0.5u, l), static pull-down Rpd (w=0.5u, l)
 FCCS = {
-    1: dict(pd_nx=2, mw="5u", mng=2, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", re_w="1u"),
-    2: dict(pd_nx=4, mw="10u", mng=4, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", re_w="2u"),
+    1: dict(pd_nx=4, mw="10u", mng=4, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", rpd_n=4, re_w="2u",
+            cw="10u", cl="2u", cng=2),
+    2: dict(pd_nx=4, mw="10u", mng=4, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", rpd_n=3, re_w="2u",
+            cw="10u", cl="2u", cng=2),
 }
 
 
@@ -118,19 +120,31 @@ def fccs_stage(n, cpos, cneg, out, outn):
                 f"{mb} {on} {on} {m} sub! sg13_lv_nmos w={f['mw']} l={f['ml']} ng={f['mng']}",
                 f"{ma} {m} {g} {nb} sub! sg13_lv_nmos w={f['mw']} l={f['ml']} ng={f['mng']}",
                 R(rf, o, g, "0.5u", f["rf_l"]),
-                R(rpd, o, f"p{pd}", "0.5u", f["rpd_l"]),
-                R(rpd + "B", f"p{pd}", "VEE", "0.5u", f["rpd_l"])]
+                R(rpd, o, f"p{pd}", "0.5u", f["rpd_l"])]
+        segs = f.get("rpd_n", 2)
+        for k in range(1, segs):
+            last = "VEE" if k == segs - 1 else f"p{pd}{'BCD'[k]}"
+            dev.append(R(rpd + "BCD"[k - 1], f"p{pd}" + ("" if k == 1 else "BCD"[k - 1]), last, "0.5u", f["rpd_l"]))
+        if f.get("cw"):      # nmos capacitor: gate on the complementary output, channel on nb
+            dev.append(f"{'M5' if ma == 'M1' else 'M6'} {nb} {on} {nb} sub! sg13_lv_nmos w={f['cw']} l={f['cl']} ng={f.get('cng', 1)}")
     return dev
 
 
-FCCS_NOTE = [
-    "Output stage RC-FCCS-APD (per output, Y shown, YN mirrored): pull-up EF Q8 from the",
-    "collector; static pull-down only Rpd (R4+R4B, 6.3 kOhm, ~0.25 mA); active pull-down Q10 (cascoded by Q12,",
-    "base on YN, for Vce < 1.5 V) is the output of a mirror (diode Q14) whose input current",
-    "flows through two series nmos from YN: M3 gated by YN (prompt) and M1 gated by Y through",
-    "RF1 (delayed by RF1 x M1's gate). Current flows only while YN is already high and Y's",
-    "delayed copy is still high: the falling edge of Y. Static: one of the two gates is low.",
-    "RF1 open: M1's gate floats (no burst, or a stuck pull-down)."]
+def fccs_note(n):
+    f = FCCS[n]
+    k = f["rpd_n"]
+    return [
+        "Output stage RC-FCCS-APD (per output, Y shown, YN mirrored): pull-up EF Q8 from the",
+        f"collector; static pull-down only Rpd (R4 + {k - 1} series segments, {k * 3.14:.1f} kOhm,",
+        f"~{1.45 / (k * 3.14):.2f} mA). Active pull-down Q10 (Nx={f['pd_nx']}, cascoded by Q12 whose base is on YN,",
+        "so both stay under Vce 1.5 V) mirrors the diode Q14 (Nx=1). The mirror input is the",
+        "controlled current source: two series nmos from YN, M3 gated by YN (prompt) and M1 gated",
+        "by Y through RF1 (delayed by RF1 x M1's gate): it conducts while YN is already high and",
+        "Y's delayed copy still high, i.e. on Y's falling edge; statically one gate is low.",
+        "M5 is an nmos capacitor (gate on YN, drain and source on the mirror node nb1, Vgs",
+        "0.55-0.85 V): the rising YN pushes charge into nb1 at once (AC-coupled kick, refs [5,6] of",
+        "the RC-FCCS paper), the rising Y pulls it down (no pull-down against the rising edge).",
+        "RF1 open: M1's gate floats (no controlled burst, or a stuck pull-down)."]
 
 
 def buf_fccs(n):
@@ -139,7 +153,7 @@ def buf_fccs(n):
     hdr = [f"ECL buffer / clock buffer, drive {n}: tail {p['i_tail']} mA, FCCS push-pull outputs",
            *LEVELS,
            "A/AN: E-level inputs. Y/YN: E-level outputs (FCCS). YC/YCN: C-level outputs.",
-           "Y = YC = A (OR), YN = YCN = NOR. Cascodes Q3/Q4 as in nicel__buf_ef.", *FCCS_NOTE]
+           "Y = YC = A (OR), YN = YCN = NOR. Cascodes Q3/Q4 as in nicel__buf_ef.", *fccs_note(n)]
     dev = [npn("1", "k1", "A", "t"), npn("2", "k2", "AN", "t"),
            npn("3", "YCN", "VCC", "k1"), npn("4", "YC", "VCC", "k2"),
            R("R1", "VCC", "YCN", p["rc_w"], "0.5u"), R("R2", "VCC", "YC", p["rc_w"], "0.5u"),
@@ -147,11 +161,17 @@ def buf_fccs(n):
     dev += fccs_stage(n, "YC", "YCN", "Y", "YN")
     dev.append("R6 VEE sub! ptap1 A=0.6084p P=3.12u")
     write(cell, hdr, ["A", "AN", "Y", "YN", "YC", "YCN", "VBIAS", "VCC", "VEE"], dev,
-          [("Q1", "Q2"), ("Q3", "Q4"), ("R1", "R2")] + FCCS_MATCH)
+          [("Q1", "Q2"), ("Q3", "Q4"), ("R1", "R2")] + fccs_match(n))
 
 
-FCCS_MATCH = [("Q8", "Q9"), ("Q12", "Q13"), ("Q10", "Q11"), ("R7", "R8"), ("Q14", "Q15"),
-              ("R9", "R10"), ("M1", "M2"), ("M3", "M4"), ("RF1", "RF2"), ("R4", "R5"), ("R4B", "R5B")]
+def fccs_match(n):
+    f = FCCS[n]
+    m = [("Q8", "Q9"), ("Q12", "Q13"), ("Q10", "Q11"), ("R7", "R8"), ("Q14", "Q15"),
+         ("R9", "R10"), ("M1", "M2"), ("M3", "M4"), ("RF1", "RF2"), ("R4", "R5")]
+    m += [("R4" + "BCD"[k], "R5" + "BCD"[k]) for k in range(f["rpd_n"] - 1)]
+    if f.get("cw"):
+        m.append(("M5", "M6"))
+    return m
 
 
 def dlat_fccs(n):
@@ -160,7 +180,7 @@ def dlat_fccs(n):
     hdr = [f"series-gated D latch, drive {n}: tail {p['i_tail']} mA, FCCS push-pull outputs",
            *LEVELS,
            "D/DN: C-level inputs. CK/CKN: E-level inputs; transparent when CK > CKN.",
-           "QC/QCN: C-level outputs (latch collectors). Q/QN: E-level outputs (FCCS).", *FCCS_NOTE]
+           "QC/QCN: C-level outputs (latch collectors). Q/QN: E-level outputs (FCCS).", *fccs_note(n)]
     dev = [npn("1", "QCN", "D", "td"), npn("2", "QC", "DN", "td"),
            npn("3", "QCN", "QC", "th"), npn("4", "QC", "QCN", "th"),
            R("R1", "VCC", "QCN", p["rc_w"], "0.5u"), R("R2", "VCC", "QC", p["rc_w"], "0.5u"),
@@ -169,7 +189,7 @@ def dlat_fccs(n):
     dev += fccs_stage(n, "QC", "QCN", "Q", "QN")
     dev.append("R6 VEE sub! ptap1 A=0.6084p P=3.12u")
     write(cell, hdr, ["D", "DN", "CK", "CKN", "Q", "QN", "QC", "QCN", "VBIAS", "VCC", "VEE"], dev,
-          [("Q1", "Q2"), ("Q3", "Q4"), ("Q5", "Q6"), ("R1", "R2")] + FCCS_MATCH)
+          [("Q1", "Q2"), ("Q3", "Q4"), ("Q5", "Q6"), ("R1", "R2")] + fccs_match(n))
 
 
 def rename(line, m):
@@ -190,12 +210,143 @@ def bias():
     write(cell, hdr, ["VBIAS", "VCC", "VEE"], dev, [])
 
 
+# ------------------------------------------------------------------ phase-2 cells (issue 12)
+def renumber(devs, matches):
+    """Devices renamed Q1.., R1.., M1.. in order (the ptap last), match pairs translated."""
+    count, ren, out = {}, {}, []
+    for line in devs:
+        tok = line.split()
+        if len(tok[0]) > 1 and tok[0][1] == "O":   # output-stage device: name kept
+            ren[tok[0]] = tok[0]
+            out.append(line)
+            continue
+        p = tok[0][0]
+        count[p] = count.get(p, 0) + 1
+        new = f"{p}{count[p]}"
+        ren[tok[0]] = new
+        out.append(" ".join([new] + tok[1:]))
+    return out, [(ren[a], ren[b]) for a, b in matches]
+
+
+def latch_core(pfx, d, dn, ck, ckn, qc, qcn, p, tail_i=""):
+    """Series-gated latch devices (symbolic names with prefix pfx): transparent when ck > ckn."""
+    td, th, t, e = f"{pfx}td", f"{pfx}th", f"{pfx}t", f"{pfx}e"
+    devs = [f"Q{pfx}1 {qcn} {d} {td} sub! {Q} Nx=1 {NPN}", f"Q{pfx}2 {qc} {dn} {td} sub! {Q} Nx=1 {NPN}",
+            f"Q{pfx}3 {qcn} {qc} {th} sub! {Q} Nx=1 {NPN}", f"Q{pfx}4 {qc} {qcn} {th} sub! {Q} Nx=1 {NPN}",
+            R(f"R{pfx}1", "VCC", qcn, p["rc_w"], "0.5u"), R(f"R{pfx}2", "VCC", qc, p["rc_w"], "0.5u"),
+            f"Q{pfx}5 {td} {ck} {t} sub! {Q} Nx=1 {NPN}", f"Q{pfx}6 {th} {ckn} {t} sub! {Q} Nx=1 {NPN}",
+            f"Q{pfx}7 {t} VBIAS {e} sub! {Q} Nx={p['tail_nx']} {NPN}", R(f"R{pfx}3", e, "VEE", p["rt_w"], "0.5u")]
+    m = [(f"Q{pfx}1", f"Q{pfx}2"), (f"Q{pfx}3", f"Q{pfx}4"), (f"Q{pfx}5", f"Q{pfx}6"), (f"R{pfx}1", f"R{pfx}2")]
+    return devs, m
+
+
+def out_stage(stg, n, cpos, cneg, out, outn):
+    """Output stage devices (EF or FCCS) and their match pairs, names prefixed 'O'."""
+    p = DRIVES[n]
+    if stg == "ef":
+        devs = ef_stage(p, cpos, cneg, out, outn, p["ref_l"])
+        m = [("Q8", "Q9"), ("R4", "R5")]
+    else:
+        devs = fccs_stage(n, cpos, cneg, out, outn)
+        m = fccs_match(n)
+    def o(name):
+        return name[0] + "O" + name[1:]
+    devs = [o(l.split()[0]) + " " + " ".join(l.split()[1:]) for l in devs]
+    m = [(o(a), o(b)) for a, b in m]
+    return devs, m
+
+
+def stage_text(stg, n):
+    return (["Output stage: emitter followers with resistor pull-downs (as nicel__dlat_ef)."] if stg == "ef"
+            else fccs_note(n)) + ["Output-stage devices carry an O after the type letter (QO8 = Q8 of the note)."]
+
+
+def phase2(stg, n, kind):
+    p = DRIVES[n]
+    cell = f"nicel__{kind}_{stg}_{n}"
+    devs, m = [], []
+    if kind == "dlatr":
+        hdr = [f"D latch with asynchronous reset, drive {n}: tail {p['i_tail']} mA, reset current "
+               f"{2 * p['i_tail']} mA", *LEVELS,
+               "D/DN: C-level. CK/CKN, R/RN: E-level (control type). Transparent when CK > CKN;",
+               "R > RN forces Q = 0 in either phase: the reset pair steers 2 x the tail current out of",
+               "QC (QC at least one swing below QCN even while the data pair pulls QCN down); with",
+               "R low that current goes to VCC through a diode-connected HBT; a cascode (base VCC)",
+               "on the QC side; both keep the E-level-driven reset pair under Vce 1.5 V.",
+               "During reset QC can sit two swings low (hold pair regenerating with the reset).",
+               "QC/QCN: C-level outputs. Q/QN: E-level outputs.", *stage_text(stg, n)]
+        d, mm = latch_core("L", "D", "DN", "CK", "CKN", "QC", "QCN", p)
+        devs += d
+        m += mm
+        nr = 2 * p["tail_nx"]
+        devs += [f"QX1 kr R tr sub! {Q} Nx={nr} {NPN}", f"QX2 dmp RN tr sub! {Q} Nx={nr} {NPN}",
+                 f"QX4 QC VCC kr sub! {Q} Nx={nr} {NPN}", f"QX5 VCC VCC dmp sub! {Q} Nx={nr} {NPN}",
+                 f"QX3 tr VBIAS er sub! {Q} Nx={2 * p['tail_nx']} {NPN}",
+                 R("RX1", "er", "VEE", f"{2 * float(p['rt_w'][:-1]):.3f}u", "0.5u")]
+        m += [("QX1", "QX2")]
+        ports = ["D", "DN", "CK", "CKN", "R", "RN", "Q", "QN", "QC", "QCN"]
+        o, om = out_stage(stg, n, "QC", "QCN", "Q", "QN")
+    elif kind == "dff":
+        hdr = [f"master-slave D flip-flop, rising-edge triggered, drive {n}: two tails of {p['i_tail']} mA",
+               *LEVELS,
+               "D/DN: C-level. CK/CKN: E-level. Master (transparent while CK low) drives the slave's",
+               "data pair from its collectors (C-level, inside the cell); slave transparent while CK",
+               "high. QC/QCN: slave collectors (C-level outputs). Q/QN: E-level outputs.", *stage_text(stg, n)]
+        d1, m1 = latch_core("M", "D", "DN", "CKN", "CK", "mc", "mcn", p)
+        d2, m2 = latch_core("S", "mc", "mcn", "CK", "CKN", "QC", "QCN", p)
+        devs += d1 + d2
+        m += m1 + m2
+        ports = ["D", "DN", "CK", "CKN", "Q", "QN", "QC", "QCN"]
+        o, om = out_stage(stg, n, "QC", "QCN", "Q", "QN")
+    elif kind == "mux2":
+        hdr = [f"2:1 clock mux, series-gated, drive {n}: tail {p['i_tail']} mA", *LEVELS,
+               "A0/A0N, A1/A1N: C-level data inputs (clocks from a buffer's YC or a latch's QC).",
+               "S/SN: E-level select, the lower pair. Y = S ? A1 : A0. YC/YCN: C-level outputs;",
+               "Y/YN: E-level outputs.", *stage_text(stg, n)]
+        devs += [f"Q1 YCN A0 u0 sub! {Q} Nx=1 {NPN}", f"Q2 YC A0N u0 sub! {Q} Nx=1 {NPN}",
+                 f"Q3 YCN A1 u1 sub! {Q} Nx=1 {NPN}", f"Q4 YC A1N u1 sub! {Q} Nx=1 {NPN}",
+                 R("R1", "VCC", "YCN", p["rc_w"], "0.5u"), R("R2", "VCC", "YC", p["rc_w"], "0.5u"),
+                 f"Q5 u0 SN t sub! {Q} Nx=1 {NPN}", f"Q6 u1 S t sub! {Q} Nx=1 {NPN}",
+                 f"Q7 t VBIAS e7 sub! {Q} Nx={p['tail_nx']} {NPN}", R("R3", "e7", "VEE", p["rt_w"], "0.5u")]
+        m += [("Q1", "Q2"), ("Q3", "Q4"), ("Q5", "Q6"), ("R1", "R2")]
+        ports = ["A0", "A0N", "A1", "A1N", "S", "SN", "Y", "YN", "YC", "YCN"]
+        o, om = out_stage(stg, n, "YC", "YCN", "Y", "YN")
+    elif kind == "cgate":
+        hdr = [f"clock gate, drive {n}: enable latch + series-gated AND, two tails of {p['i_tail']} mA",
+               *LEVELS,
+               "EN/ENN: C-level (data type). CK/CKN: E-level. The enable latch is transparent while",
+               "CK is low and holds while CK is high; its collectors (C-level) drive the upper pair of",
+               "the AND, whose lower pair is CK: Y = CK AND EN(latched). EN changing while CK is high",
+               "cannot reach Y (no glitch); while CK is low Y = 0 whatever the latch does.",
+               "The CKN branch reaches YC through a cascode (base on VCC): its HBT would otherwise",
+               "see a C-level collector over an E-level base (Vce ~1.8 V).",
+               "YC/YCN: C-level outputs; Y/YN: E-level outputs (the gated clock).", *stage_text(stg, n)]
+        d1, m1 = latch_core("L", "EN", "ENN", "CKN", "CK", "ec", "ecn", p)
+        devs += d1
+        m += m1
+        devs += [f"QA1 YCN ec ua sub! {Q} Nx=1 {NPN}", f"QA2 YC ecn ua sub! {Q} Nx=1 {NPN}",
+                 R("RA1", "VCC", "YCN", p["rc_w"], "0.5u"), R("RA2", "VCC", "YC", p["rc_w"], "0.5u"),
+                 f"QA5 ua CK ta sub! {Q} Nx=1 {NPN}", f"QA6 ka CKN ta sub! {Q} Nx=1 {NPN}",
+                 f"QA8 YC VCC ka sub! {Q} Nx=1 {NPN}",
+                 f"QA7 ta VBIAS ea sub! {Q} Nx={p['tail_nx']} {NPN}", R("RA3", "ea", "VEE", p["rt_w"], "0.5u")]
+        m += [("QA1", "QA2"), ("QA5", "QA6"), ("RA1", "RA2")]
+        ports = ["EN", "ENN", "CK", "CKN", "Y", "YN", "YC", "YCN"]
+        o, om = out_stage(stg, n, "YC", "YCN", "Y", "YN")
+    devs += o + ["RP VEE sub! ptap1 A=0.6084p P=3.12u"]
+    m += om
+    devs, m = renumber(devs, m)
+    write(cell, hdr, ports + ["VBIAS", "VCC", "VEE"], devs, m)
+
+
 if __name__ == "__main__":
     for n in DRIVES:
         buf_ef(n)
         dlat_ef(n)
         buf_fccs(n)
         dlat_fccs(n)
+        for stg in ("ef", "fccs"):
+            for kind in ("dlatr", "dff", "mux2", "cgate"):
+                phase2(stg, n, kind)
     bias()
     for p in sorted((HERE / "cells").glob("*/*.cdl")):
         print(p.relative_to(HERE))

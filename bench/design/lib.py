@@ -55,6 +55,10 @@ def run(tag, body, vectors, corner="typ", subckts="", analysis="", timeout=1800)
     (d / "ngspice.log").write_text(p.stdout + p.stderr)
     if not (d / "out.txt").exists():
         raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
+    bad = [m for m in ("simulation(s) aborted", "Timestep too small", "no simulations run")
+           if m in p.stdout + p.stderr]
+    if bad:
+        raise RuntimeError(f"{tag}: ngspice: {bad[0]}, see {d}/ngspice.log")
     rows = []
     for line in (d / "out.txt").read_text().splitlines():
         try:

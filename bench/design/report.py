@@ -10,9 +10,14 @@ DRIVES = (1, 2)
 BIAS_N = (1, 8, 16, 32)
 BIAS_TOL = 0.05
 FCCS_SLOPE_TARGET = 0.6
-NEW_TRACKS = [("QC", 8, "latch C-level output (collector), pairs with QCN"), ("QCN", 9, ""),
-              ("YC", 8, "buffer C-level output (collector), pairs with YCN; same tracks as QC/QCN"),
-              ("YCN", 9, "")]
+NEW_TRACKS = [("QC", 8, "latch / flip-flop / reset latch C-level output (collector), pairs with QCN"),
+              ("QCN", 9, ""),
+              ("YC", 8, "buffer / mux / clock gate C-level output; same tracks as QC/QCN (never in one cell)"),
+              ("YCN", 9, ""),
+              ("R", 6, "reset (E-level), dlatr; shares tracks 6/7 with S/SN (never in one cell)"), ("RN", 7, ""),
+              ("A0", 0, "mux data 0 (C-level); the tracks of A/AN and D/DN"), ("A0N", 1, ""),
+              ("A1", 10, "mux data 1 (C-level)"), ("A1N", 11, ""),
+              ("EN", 0, "clock-gate enable (C-level); the tracks of D/DN"), ("ENN", 1, "")]
 
 
 def f(x, s=1.0, nd=1):
@@ -88,8 +93,8 @@ def write(R, fails, cells):
           "Currents (one reference density: 1 mA per emitter (Nx) with 150 ohm per emitter, from "
           "nicel__bias_1): drive _1 = tail Nx=1 (1 mA), EF pull-down 3.1 kOhm (~0.5 mA per output); "
           "drive _2 = tail Nx=2 (2 mA), EF pull-down 1.5 kOhm (~1 mA per output). Collector loads "
-          "300/150 ohm for 300 mV. FCCS outputs: static pull-down 6.3 kOhm (~0.25 mA) plus the "
-          "controlled current source (section 6). EF pull-downs are resistors: no HBT has its "
+          "300/150 ohm for 300 mV. FCCS outputs: static pull-down resistor only (12.6 / 9.4 kOhm, "
+          "~0.12 / 0.15 mA) plus the controlled current source (section 6). EF pull-downs are resistors: no HBT has its "
           "collector on an E-level output, so the output-high state does not put a current-source "
           "HBT near the Vce limit.", "",
           "Buffer delay: A to Y at the differential crossing (driver: a buffer of the same stage and drive). "
@@ -169,9 +174,12 @@ def write(R, fails, cells):
             chk(r)
             L.append(f"| {stg} | {c} | " + " | ".join(f"{a*1e3:.0f}-{b*1e3:.0f}" for _, a, b in r["rows"])
                      + f" | {'ok' if r['logic_ok'] else 'FAIL'} | {r['vce']:.3f} |")
-    L += ["", "Forbidden pairs (a drive-2 buffer into a drive-2 latch, 1 GHz clock): the bench must "
-          "catch them (wrong samples, Vce over the limit or a saturated receiver HBT, Vce < 0.2 V).", "",
-          "| stage | corner | pair | wrong samples of 6 | max Vce V | min Vce in the receiver V | caught |",
+    L += ["", "Forbidden pairs (a drive-2 buffer into a drive-2 latch, DC in both driver states: a "
+          "transient of these decks does not converge, the forward-biased junctions carry mA and "
+          "the self-heating model reaches NaN). The bench must catch them: wrong logic (E->C: latch "
+          "held transparent, Q must follow A), a Vce over the limit, or a receiver HBT saturated "
+          "(Vce < 0.2 V with its base-collector junction forward biased > 0.4 V).", "",
+          "| stage | corner | pair | wrong states of 2 | max Vce V | saturated receiver HBT: Vce V | caught |",
           "|---|---|---|---|---|---|---|"]
     for stg in STAGES:
         for c in lib.CORNERS:
@@ -210,42 +218,96 @@ def write(R, fails, cells):
 
     # ------------------------------------------------------------ FCCS
     L += ["## 6. FCCS vs EF (issue 10 item 5)", "",
-          "Output-stage probe (bench_stage): the buffer under test driven by nicel__buf_ef_2, C on Y "
-          "and YN, typ. Pull-down current of Y = current in the pull-down resistor plus (FCCS) the "
-          "active pull-down Q10: static with Y high, with Y low, and the peak on Y's falling edge. "
-          "Delay = max(rise, fall) at the differential crossing. Slope = (delay 0.3 pF - delay 0.1 pF) "
-          "/ 0.2 pF. EF at equal power = the EF cell of the same drive with its pull-down resistors "
-          "lengthened to the FCCS cell's static current (a comparison device, not a cell).", "",
-          "| cell | static I mA (P mW) | pull-down static Y high / low mA | peak on fall mA | burst / static | "
-          "delay 10 fF ps | delay 0.1 pF ps | delay 0.3 pF ps | slope ps/pF |", "|---|---|---|---|---|---|---|---|---|"]
-    slopes = {}
+          "Output-stage probe (bench_stage in benches.py, driven through sweep_fccs.evaluate): the "
+          "buffer under test driven by nicel__buf_ef_2, the same C on Y and YN. Pull-down current "
+          "of Y = current in its pull-down resistor plus (FCCS) in the active pull-down Q10: static "
+          "with Y high, with Y low, and the peak on Y's falling edge. Delay = max(rise, fall) at the "
+          "differential crossing. Slope = (delay 0.3 pF - delay 0.1 pF) / 0.2 pF. EF at equal power = "
+          "the EF buffer of the same drive with its pull-down resistors lengthened to the FCCS "
+          "buffer's static current (a comparison device, not a cell; its current is checked equal "
+          "within 5 %).", "",
+          "| drive | corner | variant | static I mA (P mW) | EF-eq static I mA | pull-down Y high / Y low / peak on fall mA | "
+          "burst / static (Y high) | delay 10 fF / 0.1 pF / 0.3 pF ps | EF-eq delay 0.1 / 0.3 pF ps | "
+          "slope FCCS / EF-eq ps/pF | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    ratios = {}
     for n in DRIVES:
-        for stg in ("ef", "efeq", "fccs"):
-            rs_ = {ld: R[("stage", stg, n, ld)] for ld in ("10f", "0.1p", "0.3p")}
-            dl = {ld: max(r["rise"], r["fall"]) for ld, r in rs_.items()}
-            slope = (dl["0.3p"] - dl["0.1p"]) / 0.2e-12
-            slopes[(stg, n)] = slope
-            r = rs_["0.3p"]
-            name = {"ef": f"nicel__buf_ef_{n}", "efeq": f"EF at FCCS power (drive {n})",
-                    "fccs": f"nicel__buf_fccs_{n}"}[stg]
-            L.append(f"| {name} | {r['i']*1e3:.2f} ({r['i']*2.5e3:.2f}) | {r['ipd_hi']*1e3:.3f} / {r['ipd_lo']*1e3:.3f} | "
-                     f"{r['ipd_peak']*1e3:.3f} | {r['ipd_peak']/r['ipd_hi']:.1f} | {dl['10f']*1e12:.1f} | "
-                     f"{dl['0.1p']*1e12:.1f} | {dl['0.3p']*1e12:.1f} | {slope*1e-12*1e12:.0f} |")
-    L += [""]
+        for c, var in [(c, "drawn") for c in lib.CORNERS] + [("typ", "nocap")]:
+            tag, kw, r = R[("fccs", n, c, var)]
+            if abs(r["eq_i"] / r["i"] - 1) > 0.05:
+                fails.append(f"FCCS drive {n} {c} {var}: EF-eq static current {r['eq_i']*1e3:.3f} mA is not "
+                             f"the FCCS's {r['i']*1e3:.3f} mA (+-5 %)")
+            ratio = r["sf"] / r["se"]
+            ratios[(n, c, var)] = (ratio, r)
+            d, de = r["d"], r["de"]
+            L.append(f"| {n} | {c} | {'as drawn' if var == 'drawn' else 'without nmos capacitor M5/M6'} | "
+                     f"{r['i']*1e3:.2f} ({r['P']*1e3:.2f}) | {r['eq_i']*1e3:.2f} | "
+                     f"{r['hi']*1e3:.3f} / {r['lo']*1e3:.3f} / {r['pk']*1e3:.3f} | {r['pk']/r['hi']:.1f} | "
+                     f"{d['10f']*1e12:.1f} / {d['0.1p']*1e12:.1f} / {d['0.3p']*1e12:.1f} | "
+                     f"{de['0.1p']*1e12:.1f} / {de['0.3p']*1e12:.1f} | {r['sf']:.0f} / {r['se']:.0f} | {ratio:.2f} |")
+    L += ["", "The drawn EF buffers (typ) for the static output current: "]
     for n in DRIVES:
-        ratio = slopes[("fccs", n)] / slopes[("efeq", n)]
-        ef, fc = R[("stage", "ef", n, "0.3p")], R[("stage", "fccs", n, "0.3p")]
-        out_ef = ef["ipd_hi"] + ef["ipd_lo"]
-        out_fc = fc["ipd_hi"] + fc["ipd_lo"]
-        L.append(f"- drive {n}: static output (pull-down) current FCCS {out_fc*1e3:.2f} mA vs EF "
-                 f"{out_ef*1e3:.2f} mA ({out_fc/out_ef:.2f}x); falling-edge burst "
-                 f"{fc['ipd_peak']/fc['ipd_hi']:.1f}x the static pull-down current of the high state; "
-                 f"slope at equal static power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET}): "
-                 f"{'met' if ratio <= FCCS_SLOPE_TARGET else 'NOT met'}.")
+        e = {ld: R[("stage", "ef", n, ld)] for ld in ("10f", "0.1p", "0.3p")}
+        de = {ld: max(x["rise"], x["fall"]) for ld, x in e.items()}
+        L.append(f"- nicel__buf_ef_{n}: static {e['10f']['i']*1e3:.2f} mA, pull-down Y high / low "
+                 f"{e['10f']['ipd_hi']*1e3:.3f} / {e['10f']['ipd_lo']*1e3:.3f} mA, delay 10 fF / 0.1 pF / 0.3 pF "
+                 f"{de['10f']*1e12:.1f} / {de['0.1p']*1e12:.1f} / {de['0.3p']*1e12:.1f} ps, slope "
+                 f"{(de['0.3p'] - de['0.1p']) / 0.2e-12:.0f} ps/pF.")
+    L.append("")
+    global NOT_MET
+    NOT_MET = []
+
+    for n in DRIVES:
+        e = R[("stage", "ef", n, "10f")]
+        out_ef = e["ipd_hi"] + e["ipd_lo"]
+        ratio, r = ratios[(n, "typ", "drawn")]
+        out_fc = r["hi"] + r["lo"]
+        worst = max(ratios[(n, c, "drawn")][0] for c in lib.CORNERS)
+        met = ratio <= FCCS_SLOPE_TARGET
+        L.append(f"- drive {n} (typ): static output (pull-down) current FCCS {out_fc*1e3:.2f} mA vs EF "
+                 f"{out_ef*1e3:.2f} mA ({out_fc/out_ef:.2f}x); falling-edge burst {r['pk']*1e3:.2f} mA = "
+                 f"{r['pk']/r['hi']:.1f}x the static pull-down current (Y high); slope at equal static "
+                 f"power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET}): {'met' if met else 'NOT met'}; "
+                 f"worst corner {worst:.2f}x; without the nmos capacitor "
+                 f"{ratios[(n, 'typ', 'nocap')][0]:.2f}x.")
+        if not met:
+            NOT_MET.append(f"FCCS drive {n}: slope at equal static power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET})")
+        if worst > FCCS_SLOPE_TARGET:
+            NOT_MET.append(f"FCCS drive {n}: worst-corner slope ratio {worst:.2f}x (target <= {FCCS_SLOPE_TARGET})")
     L += ["", *FCCS_TEXT, ""]
 
+    # ------------------------------------------------------------ phase 2
+    L += ["## 7. Phase-2 cells (issue 12), schematic function check", "",
+          "Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mux2_*, "
+          "nicel__cgate_*; EF and FCCS; drives 1 and 2), built from the same current-switch trees "
+          "and level plan. Bench (bench_p2): every input pair from a nicel__buf_ef_2 fed by an ideal "
+          "E-level source (E-level pins from its Y, C-level pins from its YC); clock-type inputs "
+          "change at slot starts, data/reset/enable mid-slot (0.5 ns slots); outputs loaded with "
+          f"FO{B.FO_E} buffer inputs and {B.FO_C} latch D inputs. Q-QN and QC-QCN at every slot end "
+          "against a Python model of the function; swing band; Vce of every HBT; the clock gate "
+          "also must not move its output inside a clock-high slot while EN changes (glitch).", ""]
+    for kind in B.P2:
+        spec = B.P2[kind]
+        L.append(f"- {kind}: inputs " + ", ".join(f"{p} ({lv}-level, {'slot start' if w == 's' else 'mid-slot'})"
+                                                 for p, lv, w in spec["inputs"])
+                 + "; slots " + " ".join("".join(str(v) for v in s) for s in spec["slots"])
+                 + "; expected " + "".join("x" if e is None else str(e) for e in B.p2_model(kind, spec["slots"])))
+    L += ["", "| cell | corner | output at slot ends (Q-QN sign) | swing mV | max Vce V | devices | result |",
+          "|---|---|---|---|---|---|---|"]
+    for kind in B.P2:
+        for stg in STAGES:
+            for n in DRIVES:
+                name = f"nicel__{kind}_{stg}_{n}"
+                ndev = len(cdl.parse(lib.CELLDIR / name / f"{name}.cdl").devices)
+                for c in lib.CORNERS:
+                    r = R[("p2", kind, stg, n, c)]
+                    chk(r)
+                    seq = "".join("1" if v > B.LOGIC_MARGIN else "0" if v < -B.LOGIC_MARGIN else "x" for v in r["got"])
+                    L.append(f"| {name} | {c} | {seq} | {r['swing']*1e3:.0f} | {r['vce']:.3f} ({r['vce_who']}) | "
+                             f"{ndev} | {'ok' if not r['fails'] else 'FAIL: ' + '; '.join(f.split(': ', 1)[1] for f in r['fails'][:2])} |")
+    L += ["", *P2_TEXT, ""]
+
     # ------------------------------------------------------------ tracks
-    L += ["## 7. New pin names and template tracks needed", "",
+    L += ["## 8. New pin names and template tracks needed", "",
           "The template (template/ecl_row.yaml channel.fixed_tracks) has A/AN, D/DN 0/1, CK/CKN 2/3, "
           "Y/YN, Q/QN 4/5, S/SN 6/7. The plan adds (not edited here):", "",
           "| pin | proposed track | note |", "|---|---|---|"]
@@ -257,25 +319,50 @@ def write(R, fails, cells):
     return L
 
 
+NOT_MET = []
+
+P2_TEXT = [
+    "Flip-flop: master transparent while CK is low, slave while CK is high (rising-edge); the "
+    "master's collectors drive the slave's data pair inside the cell (C-level into C-level). "
+    "Mux: select pair at the lower level (E-level S/SN), two data pairs on top (C-level A0/A1): "
+    "a clock mux takes its clocks from a buffer's YC or a latch's QC. Clock gate: the enable "
+    "latch's collectors (C-level) drive the upper pair of a series-gated AND whose lower pair is "
+    "CK; the CKN branch reaches YC through a cascode (base on VCC), else that HBT sees a C-level "
+    "collector over an E-level base (1.8 V).",
+    "Latch with reset: the two-level tree has no level left for a reset that overrides both the "
+    "data and the hold pair (a third level does not fit VEE = -2.5 V; a reset at the top level "
+    "ties with D's high level, 0 V; at the clock level it ties with CK's high level). The cell "
+    "steers a second current, 2 x the tail, out of QC through an E-level pair R/RN (cascoded, "
+    "its other side into a diode to VCC): QC then sits a full swing under QCN even while the "
+    "data pair pulls QCN down. Its cost: while reset is held with the clock low, the hold pair "
+    "regenerates onto QC too and QC falls to -0.9 V, so the output emitter follower sees Vce "
+    "~1.7 V (over the 1.5 V limit), and the reset current doubles the cell's static current. "
+    "The bench reports this as a failed check; a fix needs either a reset that also removes "
+    "the latch's tail current (a switch on the tail source's base, driven by a level-shifted "
+    "R) or an output stage that tolerates the deeper QC; not done here.",
+]
+
 FCCS_TEXT = [
-    "How the FCCS stage works here (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the "
-    "collector; the static pull-down is only a 6.3 kOhm resistor (~0.25 mA); the active pull-down Q10 "
-    "(Nx=2/4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under "
-    "Vce 1.5 V) mirrors a diode (Q14) whose current flows through two series nmos from the "
-    "complementary output: M3 gated by that output (prompt) and M1 gated by the own output through "
-    "RF (delayed by RF x M1's gate capacitance). The paper's controlled current source is the AND "
-    "of the logic's new state (complementary output high) and the delayed old output (still high): "
-    "it is on only during a falling edge. The paper gates one nmos with the gate and the other "
-    "input with the drain; at VEE = -2.5 V and 300 mV swing the drain of that nmos stays in "
-    "saturation in both states (the previous cell measured 2x burst), so both inputs gate here.",
-    "Why the burst stays a few times, not the paper's order of magnitude: both nmos gates swing "
-    "300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE so "
-    "Vsb ~0.85 V). An nmos cannot be well off at the low level (static current) and strongly on at "
-    "the high level (burst) across 0.3 V at this threshold: the high state gives only ~0.2-0.3 V "
-    "of overdrive, the low state leaks through the 10 um wide device. The paper had 500 mV swing "
-    "and VEE = -2.2 V with 0.7 V Vbe (two gates of ~0.5 V overdrive range). Ways out, each outside "
-    "this study's plan: a larger swing for the FCCS output stage only (a third level), a "
-    "capacitive (MIM) coupling of the complementary collector into the pull-down base (the "
-    "synthesiser reads no capacitor today), or a higher supply (which the Vce limit forbids for "
-    "the EF-free stacks).",
+    "How the FCCS stage works (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the "
+    "collector; the static pull-down is only a resistor (9.4 kOhm drive 2, 12.6 kOhm drive 1); the "
+    "active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on the complementary output, so "
+    "Q10 and Q12 stay under Vce 1.5 V) mirrors the diode Q14. Its input is the paper's controlled "
+    "current source, made an AND: two series nmos from the complementary output, M3 gated by that "
+    "output (the logic's new state, prompt) and M1 gated by the own output through RF (the old "
+    "state, delayed by RF x M1's gate). It conducts only on a falling edge. The paper gates one "
+    "input by the gate and one by the drain; here the drain of that nmos stays in saturation in "
+    "both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both "
+    "inputs gate. The nmos capacitor M5 (gate on the complementary output, channel on the mirror "
+    "node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the paper's refs "
+    "[5,6]: the rising complementary output pushes charge into the mirror node at once, the "
+    "falling one pulls it out, so the pull-down is off during rising edges.",
+    "Why the controlled current source alone stays at a few times the static current (row "
+    "'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above "
+    "the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V). An nmos cannot be well off at the low "
+    "level and strongly on at the high level across 0.3 V at this threshold: the high level gives "
+    "~0.2-0.3 V of overdrive, the low level leaks through the 10 um device. The paper had 500 mV "
+    "swing and 0.7 V Vbe. The capacitor does not depend on the threshold, which is why it brings "
+    "the burst to ~10x. Costs: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the "
+    "outputs (slower than the EF at 10 fF: the FCCS is for heavy loads), and a MOS with drain and "
+    "source on one net (M5/M6), which the synthesiser and the kit LVS must accept.",
 ]

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lib  # noqa: E402
 import benches as B  # noqa: E402
 import ft  # noqa: E402
+import sweep_fccs as S  # noqa: E402
 
 REPORT = lib.ROOT / "reports" / "design.md"
 STAGES = ("ef", "fccs")
@@ -53,7 +54,7 @@ def main():
                         b = cellname("buf", stg, n)
                         J[("buf", stg, n, c, ld)] = ex.submit(B.bench_buf, cells, sub, b, b, c, ld)
                         J[("dlat", stg, n, c, ld)] = ex.submit(B.bench_dlat, cells, sub, cellname("dlat", stg, n), c, ld)
-                for c in ("typ", "slow"):
+                for c in lib.CORNERS:
                     J[("div", stg, n, c, False)] = ex.submit(B.divider_fmax, cells, sub_par, stg, n, c, False)
                     if n == 2:
                         J[("div", stg, n, c, True)] = ex.submit(B.divider_fmax, cells, sub_par, stg, n, c, True)
@@ -64,32 +65,28 @@ def main():
                 J[("compat", stg, c)] = ex.submit(B.bench_compat, cells, sub, stg, c)
                 for k in ("E->C", "C->E"):
                     J[("forbid", stg, c, k)] = ex.submit(B.bench_forbidden, cells, sub, stg, c, k)
+        for kind in B.P2:
+            for stg in STAGES:
+                for n in DRIVES:
+                    for c in lib.CORNERS:
+                        J[("p2", kind, stg, n, c)] = ex.submit(B.bench_p2, cells, sub, kind, stg, n, c)
         for c in lib.CORNERS:
             for nn in BIAS_N:
                 J[("bias", c, nn)] = ex.submit(B.bench_bias, cells, sub, c, nn)
-        # FCCS vs EF: first the stage probes of both stages, then the equal-power EF
+        # FCCS vs EF: the drawn FCCS buffers against an EF of the same drive at equal power,
+        # every corner; at typ also the FCCS without its nmos capacitor (what the kick adds)
         for n in DRIVES:
-            for stg in STAGES:
-                for ld in STAGE_LOADS:
-                    J[("stage", stg, n, ld)] = ex.submit(B.bench_stage, cells, sub, cellname("buf", stg, n), "typ", ld)
+            for c in lib.CORNERS:
+                J[("fccs", n, c, "drawn")] = ex.submit(S.evaluate, f"drawn{n}_{c}", n, {}, c)
+            J[("fccs", n, "typ", "nocap")] = ex.submit(S.evaluate, f"nocap{n}", n, {"cw": None}, "typ")
+            for ld in STAGE_LOADS:
+                J[("stage", "ef", n, ld)] = ex.submit(B.bench_stage, cells, sub, cellname("buf", "ef", n), "typ", ld)
         R = {}
         for k, f in J.items():
             R[k] = f.result()
-        for n in DRIVES:
-            fc = R[("stage", "fccs", n, "10f")]
-            efcell = cellname("buf", "ef", n)
-            # the EF's tail current = its static current minus its two pull-down currents
-            e10 = R[("stage", "ef", n, "10f")]
-            i_tail = e10["i"] - e10["ipd_hi"] - e10["ipd_lo"]
-            txt, cc = B.ef_equal_power(cells, efcell, fc["i"], i_tail, f"nicel__buf_efeq_{n}")
-            cells2 = dict(cells)
-            cells2[cc.name] = cc
-            for ld in STAGE_LOADS:
-                J[("stage", "efeq", n, ld)] = ex.submit(B.bench_stage, cells2, sub, f"nicel__buf_efeq_{n}", "typ", ld,
-                                                       txt, None, "")
-        for k in [k for k in J if k[:2] == ("stage", "efeq")]:
-            R[k] = J[k].result()
     lines = report(R, fails, cells)
+    import report as rep
+    lines += ["## 8. Figures not met", ""] + ([f"- {m}" for m in rep.NOT_MET] or ["- none"])
     lines.append(f"\nRun time: {time.time() - t_start:.0f} s wall with -j {args.j}.")
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
