@@ -2,7 +2,7 @@
 
 Nicel synthesises the layout of current-mode (SiGe HBT) clocking cells for the open
 IHP SG13G2 kit from three inputs per cell: a hand-written CDL netlist
-(`cells/<cell>/<cell>.cdl`), a rule table extracted from the kit's own DRC deck
+(`cells/<cell>/<cell>.cdl`, beside it the cell's facts `cells/<cell>/<cell>.yaml`), a rule table extracted from the kit's own DRC deck
 (`rules/sg13g2.yaml`) and one row template (`template/ecl_row.yaml`, explained in
 `docs/template.md`). KLayout Ruby macros place the kit's SG13_dev PCells and wire them;
 the kit's DRC and LVS sign each cell off.
@@ -20,6 +20,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 |---|---|---|---|
 | rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml`; `nicel/devrules.py` -> `rules/devices.yaml` | every rule value the synthesiser uses, read from the kit deck; every device parameter the synthesiser accepts with its kit limits (min, max, grid, or the one value the PCell draws), read from the kit's PCell code and `sg13g2_tech.json` | `make rules/sg13g2.yaml rules/devices.yaml` |
 | template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges, supply, swing | |
+| cells | `nicel/cells.py`, `cells/<cell>/` | one folder per cell is the whole description of it: the CDL and the cell facts `<cell>.yaml` (class, output stage, drive, every pin's direction, level C/E/supply/bias, role, complement and fan-out limit, truth table, test vectors, timing arcs and checks with their kind, Liberty characterisation slots, kit comparison cell); every stage finds the cells by folder (`cells/*/`, or the directories in `$NICEL_CELLS`) and asks their facts (`all_cells()`, `facts(cell)`, `logic()`, `of_class()`, `bias()`, `reference()`, `stage_pairs()`); no stage names a cell | `python3 -m nicel cells [--logic] [--class C] [--facts CELL] [--check]` |
 | netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` / `* match centroid: A B` mark matched devices; `m=k` draws k parallel units | |
 | place | `nicel/synth.py` (units, pair order), `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis; centroid pairs B A \| A B (`--placement plain`: A A \| B B) | `python3 -m nicel build X.cdl [--placement plain]` |
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
@@ -28,11 +29,12 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
 | post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
-| views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS; behavioural Verilog | `make views` |
+| views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS (pin directions from the facts); behavioural Verilog, hand-written, found by folder (its ports checked against the facts in test_10) | `make views` |
+| levels | `nicel/levels.py` | block netlist (structural Verilog or OpenROAD's CDL) against the pin levels in the cells' facts: one level per net, every input driven, fan-out within max_fanout, one driver | `python3 -m nicel levels block/nicel_block.v` |
 | readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
 | characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib`, `lib/nicel_fast_2p50V_m40C.lib`; `views/libcheck.py` | NLDM Liberty from the extracted netlists, in full, each file stating the hashes of the netlists and characteriser inputs it came from; re-simulation check; regeneration check (hashes against fresh extractions + a seeded re-simulated sample) | `make liberty`, `make resim`, `make liberty-check` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
-| block | `block/` (OpenROAD flow, merge, DRC/LVS, STA) | a routed block using every row cell | `make block` |
+| block | `block/` (OpenROAD flow, merge, DRC/LVS, STA, rail EM) | a routed block using every row cell (`block/run.py` hands the flow the logic, tap, bias and filler cells from their facts; the EM estimate takes each cell's static current from the Liberty files) | `make block` |
 | targets | `targets.yaml`, `nicel/targets.py` | every stated figure: target, source file, named extractor; the value is read at run time; missing source = not measured = not met; printed at the end of every CI run (`build/ci_time.txt` holds the run's time and cores); `make resim-report` writes the re-simulation figures | `make targets` |
 | release | `nicel/release.py`, `VERSION` | refuses, naming the rows, while a figure is not met; else `make`, `make test`, then `build/release/nicel-<version>.tar.gz` (LEF, Verilog, datasheets, CDL, Liberty, rule table, README with supply and pin levels) | `make release` |
 
@@ -46,10 +48,33 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
 `15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive),
-`16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught).
+`18_levels` (the level check on the block and on damaged copies: a latch D on an E-level output, an open input, an undriven net, five loads on a fan-out-4 output, two drivers, unknown cell and pin),
+`16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught),
+`17_new_cell` (a copy of a library buffer's folder under another name in a temporary cells directory: built, DRC 0, LVS match, extracted, post-layout logic vs its Verilog, LEF, a 2 x 2 Liberty at typ read by liberty-parser and OpenSTA, datasheet; folders that are not a whole description refused).
 No test skips: a test that cannot run fails, and a figure not met is a row of `make targets`.
 Every check has a damaged copy that it must catch. Inputs the project writes are in
 `tests/cases/`. A run ends with the time per stage.
+
+## Adding a cell
+
+A new cell is one new folder `cells/<cell>/` and nothing else: the hand-written CDL
+`<cell>.cdl` (subckt `<cell>`), the cell facts `<cell>.yaml` and, for a logic cell, the
+behavioural Verilog `<cell>.v`. Copy the facts file of the closest cell (the keys are listed in
+`nicel/cells.py`): `class` (buffer, latch, flip-flop, mux, clock gate, bias, tap, fill),
+`output_stage` (ef, fccs, none), `drive`, `function`, and `pins` in CDL port order, each with
+`direction`, `level` (C = collector level, E = one Vbe lower, supply, bias), `role` and its
+`complement` / `complement_of`; a logic cell adds the outputs' Liberty `function` and
+`max_fanout`, `kit_cell` (the CMOS cell the datasheet compares with), `truth_table`,
+`vectors` (the post-layout logic check and the Verilog testbench), `timing` (arcs from -> to
+with their kind and sense or edge, one of them the `headline` delay; checks such as setup and
+hold with pin, clock and edge), `characterise` (Liberty slots and the arcs measured in them)
+and, if it stores a state, `state` (the Liberty latch group). `python3 -m nicel cells --check`
+reads every facts file and names what is missing; then `make`, `make views extract liberty
+datasheets` and `make test` take the cell up (build, DRC/LVS, symmetry, abutment array,
+extraction, benches, LEF, Liberty, datasheet). A class that has no bench yet (flip-flop, mux,
+clock gate) needs its bench in `postlayout/pl.py` and `views/liberty.py` first. For a trial
+outside the library, put the folder in another directory and name both in
+`NICEL_CELLS=cells:/my/cells` (what `tests/test_17_new_cell.py` does).
 
 ## Cells
 
