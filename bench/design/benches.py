@@ -363,8 +363,16 @@ def bench_stage(cells, subckts, dut, corner, cl, extra_sub="", dutcell=None, tag
     dl = delays(t, diff(data, "a", "an"), diff(data, "y", "yn"), 0.3e-9, 0.5e-9)
     hi, lo = 1.68e-9, 1.18e-9
     pk = max(v for tt, v in zip(t, ipd) if 1.7e-9 < tt < 2.0e-9)   # Y falls at 1.7 ns
+    # settling of Y after its fall: undershoot below the level at 2.19 ns and the time from the
+    # input edge until Y stays within 10 mV of that level
+    y = data["v(y)"]
+    yend = lib.at(t, y, 2.19e-9)
+    seg = [(tt, v) for tt, v in zip(t, y) if 1.7e-9 <= tt <= 2.19e-9]
+    under = yend - min(v for _, v in seg)
+    last_out = max((tt for tt, v in seg if abs(v - yend) > 0.010), default=1.7e-9)
+    settle = last_out - 1.7e-9
     return dict(tag=tag, rise=max(dl[1]) if dl[1] else None, fall=max(dl[-1]) if dl[-1] else None,
-                ipd_hi=lib.at(t, ipd, hi), ipd_lo=lib.at(t, ipd, lo), ipd_peak=pk,
+                ipd_hi=lib.at(t, ipd, hi), ipd_lo=lib.at(t, ipd, lo), ipd_peak=pk, under=under, settle=settle,
                 i=(-lib.at(t, data["i(vvccd)"], hi) - lib.at(t, data["i(vvccd)"], lo)) / 2)
 
 

@@ -266,24 +266,32 @@ def phase2(stg, n, kind):
     cell = f"nicel__{kind}_{stg}_{n}"
     devs, m = [], []
     if kind == "dlatr":
-        hdr = [f"D latch with asynchronous reset, drive {n}: tail {p['i_tail']} mA, reset current "
-               f"{2 * p['i_tail']} mA", *LEVELS,
+        hdr = [f"D latch with asynchronous reset, drive {n}: tail {p['i_tail']} mA, reset detector ~0.25 mA",
+               *LEVELS,
                "D/DN: C-level. CK/CKN, R/RN: E-level (control type). Transparent when CK > CKN;",
-               "R > RN forces Q = 0 in either phase: the reset pair steers 2 x the tail current out of",
-               "QC (QC at least one swing below QCN even while the data pair pulls QCN down); with",
-               "R low that current goes to VCC through a diode-connected HBT; a cascode (base VCC)",
-               "on the QC side; both keep the E-level-driven reset pair under Vce 1.5 V.",
-               "During reset QC can sit two swings low (hold pair regenerating with the reset).",
+               "R > RN forces Q = 0 in either phase by taking the latch's whole tail current into QC:",
+               "a cascoded E-level pair (QX1-QX4) makes node h (C-level, high while R is high); the",
+               "follower QX6 at ~0.13 mA puts it one small Vbe down, ~0.1 V over the clock's high level",
+               "while R is high and ~0.2 V under it while R is low; the stealer QX7 (Nx=4, emitter on",
+               "the tail node, cascode QX8 to QC) then wins over the clock pair: QC = one swing low,",
+               "QCN high, the data and hold pairs without current. Released, the latch holds 0.",
                "QC/QCN: C-level outputs. Q/QN: E-level outputs.", *stage_text(stg, n)]
         d, mm = latch_core("L", "D", "DN", "CK", "CKN", "QC", "QCN", p)
         devs += d
         m += mm
-        nr = 2 * p["tail_nx"]
-        devs += [f"QX1 kr R tr sub! {Q} Nx={nr} {NPN}", f"QX2 dmp RN tr sub! {Q} Nx={nr} {NPN}",
-                 f"QX4 QC VCC kr sub! {Q} Nx={nr} {NPN}", f"QX5 VCC VCC dmp sub! {Q} Nx={nr} {NPN}",
-                 f"QX3 tr VBIAS er sub! {Q} Nx={2 * p['tail_nx']} {NPN}",
-                 R("RX1", "er", "VEE", f"{2 * float(p['rt_w'][:-1]):.3f}u", "0.5u")]
-        m += [("QX1", "QX2")]
+        # reset: a small cascoded E-level pair makes a C-level node h (high while R is high),
+        # an emitter follower at low current puts it one small Vbe down (above the clock's
+        # high level while R is high, ~0.2 V under it while R is low), and the stealer QX8
+        # (Nx=4, on the latch's tail node) then takes the whole tail current into QC.
+        devs += [f"QX1 kh RN tr sub! {Q} Nx=1 {NPN}", f"QX2 dmp R tr sub! {Q} Nx=1 {NPN}",
+                 f"QX3 h VCC kh sub! {Q} Nx=1 {NPN}", f"QX4 VCC VCC dmp sub! {Q} Nx=1 {NPN}",
+                 f"QX5 tr VBIAS er sub! {Q} Nx=1 {NPN}", R("RX1", "er", "VEE", "0.5u", "2.7u"),
+                 R("RX2", "VCC", "h", "0.5u", "4.3u"),
+                 f"QX6 VCC h he sub! {Q} Nx=1 {NPN}", R("RX3", "he", "pe", "0.5u", "5.9u"),
+                 R("RX4", "pe", "pf", "0.5u", "5.9u"), R("RX5", "pf", "pg", "0.5u", "5.9u"),
+                 R("RX6", "pg", "VEE", "0.5u", "5.9u"),
+                 f"QX7 ks he Lt sub! {Q} Nx=4 {NPN}", f"QX8 QC VCC ks sub! {Q} Nx=4 {NPN}"]
+        m += [("QX1", "QX2"), ("QX3", "QX4")]
         ports = ["D", "DN", "CK", "CKN", "R", "RN", "Q", "QN", "QC", "QCN"]
         o, om = out_stage(stg, n, "QC", "QCN", "Q", "QN")
     elif kind == "dff":

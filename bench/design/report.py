@@ -228,7 +228,8 @@ def write(R, fails, cells):
           "within 5 %).", "",
           "| drive | corner | variant | static I mA (P mW) | EF-eq static I mA | pull-down Y high / Y low / peak on fall mA | "
           "burst / static (Y high) | delay 10 fF / 0.1 pF / 0.3 pF ps | EF-eq delay 0.1 / 0.3 pF ps | "
-          "slope FCCS / EF-eq ps/pF | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "slope FCCS / EF-eq ps/pF | ratio | Y undershoot 10 fF / 0.3 pF mV | Y settles (10 mV) 10 fF / 0.3 pF ps |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     ratios = {}
     for n in DRIVES:
         for c, var in [(c, "drawn") for c in lib.CORNERS] + [("typ", "nocap")]:
@@ -243,7 +244,9 @@ def write(R, fails, cells):
                      f"{r['i']*1e3:.2f} ({r['P']*1e3:.2f}) | {r['eq_i']*1e3:.2f} | "
                      f"{r['hi']*1e3:.3f} / {r['lo']*1e3:.3f} / {r['pk']*1e3:.3f} | {r['pk']/r['hi']:.1f} | "
                      f"{d['10f']*1e12:.1f} / {d['0.1p']*1e12:.1f} / {d['0.3p']*1e12:.1f} | "
-                     f"{de['0.1p']*1e12:.1f} / {de['0.3p']*1e12:.1f} | {r['sf']:.0f} / {r['se']:.0f} | {ratio:.2f} |")
+                     f"{de['0.1p']*1e12:.1f} / {de['0.3p']*1e12:.1f} | {r['sf']:.0f} / {r['se']:.0f} | {ratio:.2f} | "
+                     f"{r['under']['10f']*1e3:.0f} / {r['under']['0.3p']*1e3:.0f} | "
+                     f"{r['settle']['10f']*1e12:.0f} / {r['settle']['0.3p']*1e12:.0f} |")
     L += ["", "The drawn EF buffers (typ) for the static output current: "]
     for n in DRIVES:
         e = {ld: R[("stage", "ef", n, ld)] for ld in ("10f", "0.1p", "0.3p")}
@@ -364,5 +367,9 @@ FCCS_TEXT = [
     "swing and 0.7 V Vbe. The capacitor does not depend on the threshold, which is why it brings "
     "the burst to ~10x. Costs: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the "
     "outputs (slower than the EF at 10 fF: the FCCS is for heavy loads), and a MOS with drain and "
-    "source on one net (M5/M6), which the synthesiser and the kit LVS must accept.",
+    "source on one net (M5/M6), which the synthesiser and the kit LVS must accept. The kick "
+    "overshoots: after a falling edge Y dips under its static low level and the complementary "
+    "output rises over its static high level until the mirror node has relaxed (columns "
+    "'undershoot' and 'settles'); at clock rates whose half period is shorter than the settling "
+    "time the output levels depend on the pattern.",
 ]

@@ -48,6 +48,7 @@ def evaluate(tag, n, kw, corner="typ"):
     s_e = (de["0.3p"] - de["0.1p"]) / 0.2e-12
     r = fc["0.3p"]
     return tag, kw, dict(P=r["i"] * 2.5, i=r["i"], eq_i=eq["0.3p"]["i"], de=de, d=d,
+                         under={ld: x["under"] for ld, x in fc.items()}, settle={ld: x["settle"] for ld, x in fc.items()},
                          ef_hi=e10["ipd_hi"], ef_lo=e10["ipd_lo"], ef_i=e10["i"], hi=r["ipd_hi"], lo=r["ipd_lo"], pk=r["ipd_peak"], d10=d["10f"],
                          d3=d["0.3p"], sf=s_f, se=s_e)
 

@@ -1,12 +1,13 @@
-* nicel__dlatr_fccs_2: D latch with asynchronous reset, drive 2: tail 2.0 mA, reset current 4.0 mA
+* nicel__dlatr_fccs_2: D latch with asynchronous reset, drive 2: tail 2.0 mA, reset detector ~0.25 mA
 * Levels (VCC 0, VEE -2.5 V, swing 300 mV): C-level = collector level, high 0 V, low -0.3 V;
 * E-level = one Vbe lower (emitter-follower level), high ~-0.9 V, low ~-1.2 V.
 * D/DN: C-level. CK/CKN, R/RN: E-level (control type). Transparent when CK > CKN;
-* R > RN forces Q = 0 in either phase: the reset pair steers 2 x the tail current out of
-* QC (QC at least one swing below QCN even while the data pair pulls QCN down); with
-* R low that current goes to VCC through a diode-connected HBT; a cascode (base VCC)
-* on the QC side; both keep the E-level-driven reset pair under Vce 1.5 V.
-* During reset QC can sit two swings low (hold pair regenerating with the reset).
+* R > RN forces Q = 0 in either phase by taking the latch's whole tail current into QC:
+* a cascoded E-level pair (QX1-QX4) makes node h (C-level, high while R is high); the
+* follower QX6 at ~0.13 mA puts it one small Vbe down, ~0.1 V over the clock's high level
+* while R is high and ~0.2 V under it while R is low; the stealer QX7 (Nx=4, emitter on
+* the tail node, cascode QX8 to QC) then wins over the clock pair: QC = one swing low,
+* QCN high, the data and hold pairs without current. Released, the latch holds 0.
 * QC/QCN: C-level outputs. Q/QN: E-level outputs.
 * Output stage RC-FCCS-APD (per output, Y shown, YN mirrored): pull-up EF Q8 from the
 * collector; static pull-down only Rpd (R4 + 2 series segments, 9.4 kOhm,
@@ -25,6 +26,7 @@
 * match mirror: Q5 Q6
 * match mirror: R1 R2
 * match mirror: Q8 Q9
+* match mirror: Q10 Q11
 * match mirror: QO8 QO9
 * match mirror: QO12 QO13
 * match mirror: QO10 QO11
@@ -49,12 +51,20 @@ Q5 Ltd CK Lt sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q6 Lth CKN Lt sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q7 Lt VBIAS Le sub! npn13G2 Nx=2 le=0.9u we=0.07u
 R3 Le VEE sub! rppd w=2.63u l=0.5u
-Q8 kr R tr sub! npn13G2 Nx=4 le=0.9u we=0.07u
-Q9 dmp RN tr sub! npn13G2 Nx=4 le=0.9u we=0.07u
-Q10 QC VCC kr sub! npn13G2 Nx=4 le=0.9u we=0.07u
-Q11 VCC VCC dmp sub! npn13G2 Nx=4 le=0.9u we=0.07u
-Q12 tr VBIAS er sub! npn13G2 Nx=4 le=0.9u we=0.07u
-R4 er VEE sub! rppd w=5.260u l=0.5u
+Q8 kh RN tr sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q9 dmp R tr sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q10 h VCC kh sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q11 VCC VCC dmp sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q12 tr VBIAS er sub! npn13G2 Nx=1 le=0.9u we=0.07u
+R4 er VEE sub! rppd w=0.5u l=2.7u
+R5 VCC h sub! rppd w=0.5u l=4.3u
+Q13 VCC h he sub! npn13G2 Nx=1 le=0.9u we=0.07u
+R6 he pe sub! rppd w=0.5u l=5.9u
+R7 pe pf sub! rppd w=0.5u l=5.9u
+R8 pf pg sub! rppd w=0.5u l=5.9u
+R9 pg VEE sub! rppd w=0.5u l=5.9u
+Q14 ks he Lt sub! npn13G2 Nx=4 le=0.9u we=0.07u
+Q15 QC VCC ks sub! npn13G2 Nx=4 le=0.9u we=0.07u
 QO8 VCC QC Q sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QO12 Q QN x1 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 QO10 x1 nb1 e10 sub! npn13G2 Nx=4 le=0.9u we=0.07u
@@ -81,5 +91,5 @@ RO5 QN p11 sub! rppd w=0.5u l=5.9u
 RO5B p11 p11C sub! rppd w=0.5u l=5.9u
 RO5C p11C VEE sub! rppd w=0.5u l=5.9u
 MO6 nb2 Q nb2 sub! sg13_lv_nmos w=10u l=2u ng=2
-R5 VEE sub! ptap1 A=0.6084p P=3.12u
+R10 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS
