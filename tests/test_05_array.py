@@ -5,7 +5,7 @@ import json
 import pytest
 
 from conftest import BUILD
-from nicel import cells
+from nicel import cells as lib
 from verify._common import klayout
 from verify.drc import run_drc
 
@@ -45,7 +45,7 @@ def test_bias_continuous_across_every_abutment(array):
 def test_bias_gap_in_one_cell_is_caught(built_cells):
     """Fault: the bias track broken in one cell of the array (0.3 um gap cut in its Metal2): the
     first buffer (by its facts)."""
-    cell = cells.of_class("buffer")[0]
+    cell = lib.of_class("buffer")[0]
     bad = ARRAY / "damaged" / f"{cell}.gds"
     bad.parent.mkdir(parents=True, exist_ok=True)
     r = klayout("tests/cases/damage_bias_gap.rb", **{"in": built_cells[cell], "out": bad, "x": 2.0, "gap": 0.3})

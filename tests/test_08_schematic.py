@@ -22,10 +22,10 @@ from conftest import BUILD, ROOT
 
 sys.path.insert(0, str(ROOT / "bench"))
 import run_schematic as rs  # noqa: E402
-from nicel import cells  # noqa: E402
+from nicel import cells as lib  # noqa: E402
 
 OUT = BUILD / "schematic"
-BIAS = cells.bias()
+BIAS = lib.bias()
 SUBJECTS = list(rs.bufs() + rs.dlats()) + [BIAS]
 
 
@@ -78,12 +78,12 @@ def write_damaged(src: Path, dst: Path, edit) -> Path:
 
 
 def test_fault_latch_d_ck_swapped(tmp_path):
-    cell = cells.where(cls="latch", output_stage="ef")[0]      # the first EF latch
-    st = cells.facts(cell)["state"]
+    cell = lib.where(cls="latch", output_stage="ef")[0]        # the first EF latch
+    st = lib.facts(cell)["state"]
     swap = {st["data_in"]: st["enable"], st["enable"]: st["data_in"]}
-    bad = write_damaged(cells.cdl(cell), tmp_path / f"{cell}.cdl",
+    bad = write_damaged(lib.cdl(cell), tmp_path / f"{cell}.cdl",
                         lambda tok: [swap.get(t, t) for t in tok])
-    assert bad.read_text() != cells.cdl(cell).read_text()
+    assert bad.read_text() != lib.cdl(cell).read_text()
     res, fails, _ = rs.run([cell], [bad], corners=["typ"], bias=False, build=OUT / "fault_dlat")
     logic = [m for m in fails.get(cell, []) if "latch logic check failed" in m]
     print("\n".join(logic))
@@ -92,8 +92,8 @@ def test_fault_latch_d_ck_swapped(tmp_path):
 
 
 def test_fault_fccs_feedback_resistor_open(tmp_path):
-    cell = cells.where(cls="buffer", output_stage="fccs")[0]   # the first FCCS buffer
-    src = cells.cdl(cell)
+    cell = lib.where(cls="buffer", output_stage="fccs")[0]     # the first FCCS buffer
+    src = lib.cdl(cell)
     assert any(l.split()[:1] == ["RF1"] for l in src.read_text().splitlines())
     bad = write_damaged(src, tmp_path / f"{cell}.cdl",
                         lambda tok: None if tok[0] == "RF1" else tok)
