@@ -136,7 +136,8 @@ def to_ngspice(cell):
         elif kind == "M":
             d, g, s, b, model = nodes[1:6]
             out.append(f"X{name} {d} {g} {s} {b} {model} w={params['w']} "
-                       f"l={params['l']} ng={params.get('ng', '1')}")
+                       f"l={params['l']} ng={params.get('ng', '1')}"
+                       + (f" m={params['m']}" if "m" in params else ""))
         else:
             raise SystemExit(f"{cell.name}: unsupported device line {' '.join(tok)}")
     out.append(f".ends {cell.name}")

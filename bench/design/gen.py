@@ -103,6 +103,15 @@ FCCS = {
 }
 
 
+def nmos_units(w, ng):
+    """Total width w in ng fingers, drawn as ng single-finger units (m=ng, each w/ng): the
+    synthesiser lays out single-finger nmos only (klayout/nicel/devices.rb); the kit LVS
+    combines the parallel units back into one device."""
+    ng = int(ng)
+    wu = float(w.rstrip("u")) / ng
+    return f"w={wu:g}u" + (f" m={ng}" if ng > 1 else "")
+
+
 def fccs_stage(n, cpos, cneg, out, outn):
     """RC-FCCS-APD push-pull outputs with an AND-gated controlled current source (see the
     cell header). Devices for output `out` (pull-up Q8 from cpos); `outn` mirrored."""
@@ -117,8 +126,8 @@ def fccs_stage(n, cpos, cneg, out, outn):
                 R(re1, f"e{pd}", "VEE", f["re_w"], "0.5u", "rsil"),
                 npn(dio, nb, nb, f"e{dio}"),
                 R(re2, f"e{dio}", "VEE", "0.5u", "0.5u", "rsil"),
-                f"{mb} {on} {on} {m} sub! sg13_lv_nmos w={f['mw']} l={f['ml']} ng={f['mng']}",
-                f"{ma} {m} {g} {nb} sub! sg13_lv_nmos w={f['mw']} l={f['ml']} ng={f['mng']}",
+                f"{mb} {on} {on} {m} sub! sg13_lv_nmos {nmos_units(f['mw'], f['mng'])} l={f['ml']}",
+                f"{ma} {m} {g} {nb} sub! sg13_lv_nmos {nmos_units(f['mw'], f['mng'])} l={f['ml']}",
                 R(rf, o, g, "0.5u", f["rf_l"]),
                 R(rpd, o, f"p{pd}", "0.5u", f["rpd_l"])]
         segs = f.get("rpd_n", 2)
@@ -126,7 +135,7 @@ def fccs_stage(n, cpos, cneg, out, outn):
             last = "VEE" if k == segs - 1 else f"p{pd}{'BCD'[k]}"
             dev.append(R(rpd + "BCD"[k - 1], f"p{pd}" + ("" if k == 1 else "BCD"[k - 1]), last, "0.5u", f["rpd_l"]))
         if f.get("cw"):      # nmos capacitor: gate on the complementary output, channel on nb
-            dev.append(f"{'M5' if ma == 'M1' else 'M6'} {nb} {on} {nb} sub! sg13_lv_nmos w={f['cw']} l={f['cl']} ng={f.get('cng', 1)}")
+            dev.append(f"{'M5' if ma == 'M1' else 'M6'} {nb} {on} {nb} sub! sg13_lv_nmos {nmos_units(f['cw'], f.get('cng', 1))} l={f['cl']}")
     return dev
 
 

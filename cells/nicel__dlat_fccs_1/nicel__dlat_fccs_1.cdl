@@ -1,45 +1,80 @@
-* nicel__dlat_fccs_1: series-gated D latch, RC-FCCS-APD push-pull outputs
-* Logic part as nicel__dlat_ef_1 (D/DN at collector level, CK/CKN at EF level, transparent
-* when CK > CKN) except the collector resistors (0.6 um, see nicel__buf_fccs_1); output
-* stages identical to nicel__buf_fccs_1 (feedback resistors RF1/RF2, gates g1/g2).
+* nicel__dlat_fccs_1: series-gated D latch, drive 1: tail 1.0 mA, FCCS push-pull outputs
+* Levels (VCC 0, VEE -2.5 V, swing 300 mV): C-level = collector level, high 0 V, low -0.3 V;
+* E-level = one Vbe lower (emitter-follower level), high ~-0.9 V, low ~-1.2 V.
+* D/DN: C-level inputs. CK/CKN: E-level inputs; transparent when CK > CKN.
+* QC/QCN: C-level outputs (latch collectors). Q/QN: E-level outputs (FCCS).
+* Output stage RC-FCCS-APD (per output, Y shown, YN mirrored): pull-up EF Q8 from the
+* collector; static pull-down only Rpd (R4 + 3 series segments, 12.6 kOhm,
+* ~0.12 mA). Active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on YN,
+* so both stay under Vce 1.5 V) mirrors the diode Q14 (Nx=1). The mirror input is the
+* controlled current source: two series nmos from YN, M3 gated by YN (prompt) and M1 gated
+* by Y through RF1 (delayed by RF1 x M1's gate): it conducts while YN is already high and
+* Y's delayed copy still high, i.e. on Y's falling edge; statically one gate is low.
+* M5 is an nmos capacitor (gate on YN, drain and source on the mirror node nb1, Vgs
+* 0.55-0.85 V): the rising YN pushes charge into nb1 at once (AC-coupled kick, refs [5,6] of
+* the RC-FCCS paper), the rising Y pulls it down (no pull-down against the rising edge).
+* RF1 open: M1's gate floats (no controlled burst, or a stuck pull-down).
+* R6A/R6B: substrate ties beside the nmos (LU.b: every nmos within 20 um of a pSD-PWell tie);
+* library copy only, no circuit change (bench/design/cells has R6 alone).
 * match mirror: Q1 Q2
 * match mirror: Q3 Q4
 * match mirror: Q5 Q6
 * match mirror: R1 R2
 * match mirror: Q8 Q9
-* match mirror: Q14 Q15
-* match mirror: Q10 Q11
-* match mirror: R4 R5
 * match mirror: Q12 Q13
-* match mirror: R6 R7
+* match mirror: Q10 Q11
+* match mirror: R7 R8
+* match mirror: Q14 Q15
+* match mirror: R9 R10
 * match mirror: M1 M2
+* match mirror: M3 M4
+* match mirror: R6A R6B
 * match mirror: RF1 RF2
-.SUBCKT nicel__dlat_fccs_1 D DN CK CKN Q QN VBIAS VCC VEE
-Q1 cqn D td sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q2 cq DN td sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q3 cqn cq th sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q4 cq cqn th sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R1 VCC cqn sub! rppd w=0.5u l=0.6u
-R2 VCC cq sub! rppd w=0.5u l=0.6u
+* match mirror: R4 R5
+* match mirror: R4B R5B
+* match mirror: R4C R5C
+* match mirror: R4D R5D
+* match mirror: M5 M6
+.SUBCKT nicel__dlat_fccs_1 D DN CK CKN Q QN QC QCN VBIAS VCC VEE
+Q1 QCN D td sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q2 QC DN td sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q3 QCN QC th sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q4 QC QCN th sub! npn13G2 Nx=1 le=0.9u we=0.07u
+R1 VCC QCN sub! rppd w=0.625u l=0.5u
+R2 VCC QC sub! rppd w=0.625u l=0.5u
 Q5 td CK t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q6 th CKN t sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q7 t VBIAS e7 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R3 e7 VEE sub! rppd w=0.5u l=0.5u
-Q8 VCC cq Q sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q9 VCC cqn QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q14 Q QN x1 sub! npn13G2 Nx=4 le=0.9u we=0.07u
-Q15 QN Q x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
+R3 e7 VEE sub! rppd w=1.315u l=0.5u
+Q8 VCC QC Q sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q12 Q QN x1 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 Q10 x1 nb1 e10 sub! npn13G2 Nx=4 le=0.9u we=0.07u
+R7 e10 VEE sub! rsil w=2u l=0.5u
+Q14 nb1 nb1 e14 sub! npn13G2 Nx=1 le=0.9u we=0.07u
+R9 e14 VEE sub! rsil w=0.5u l=0.5u
+M3 QN QN m1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+M1 m1 g1 nb1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+RF1 Q g1 sub! rppd w=0.5u l=5.9u
+R4 Q p10 sub! rppd w=0.5u l=5.9u
+R4B p10 p10C sub! rppd w=0.5u l=5.9u
+R4C p10C p10D sub! rppd w=0.5u l=5.9u
+R4D p10D VEE sub! rppd w=0.5u l=5.9u
+M5 nb1 QN nb1 sub! sg13_lv_nmos w=5u m=2 l=2u
+Q9 VCC QCN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
+Q13 QN Q x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 Q11 x2 nb2 e11 sub! npn13G2 Nx=4 le=0.9u we=0.07u
-R4 e10 VEE sub! rsil w=0.5u l=0.5u
-R5 e11 VEE sub! rsil w=0.5u l=0.5u
-Q12 nb1 nb1 e12 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-Q13 nb2 nb2 e13 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-R6 e12 VEE sub! rppd w=0.5u l=0.5u
-R7 e13 VEE sub! rppd w=0.5u l=0.5u
-M1 QN g1 nb1 sub! sg13_lv_nmos w=1u l=0.25u ng=1
-M2 Q g2 nb2 sub! sg13_lv_nmos w=1u l=0.25u ng=1
-RF1 Q g1 sub! rppd w=0.5u l=5.5u
-RF2 QN g2 sub! rppd w=0.5u l=5.5u
-R13 VEE sub! ptap1 A=0.6084p P=3.12u
+R8 e11 VEE sub! rsil w=2u l=0.5u
+Q15 nb2 nb2 e15 sub! npn13G2 Nx=1 le=0.9u we=0.07u
+R10 e15 VEE sub! rsil w=0.5u l=0.5u
+M4 Q Q m2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+M2 m2 g2 nb2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+RF2 QN g2 sub! rppd w=0.5u l=5.9u
+R5 QN p11 sub! rppd w=0.5u l=5.9u
+R5B p11 p11C sub! rppd w=0.5u l=5.9u
+R5C p11C p11D sub! rppd w=0.5u l=5.9u
+R5D p11D VEE sub! rppd w=0.5u l=5.9u
+M6 nb2 Q nb2 sub! sg13_lv_nmos w=5u m=2 l=2u
+R6 VEE sub! ptap1 A=0.6084p P=3.12u
+R6A VEE sub! ptap1 A=0.6084p P=3.12u
+R6B VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS

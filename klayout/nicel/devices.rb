@@ -130,16 +130,19 @@ module Nicel
       a, b = b, a if %w(VEE VBIAS).include?(b) && !%w(VEE).include?(a)
       raise BuildError, "#{d.name}: both ends on VEE" if a == "VEE" && b == "VEE"
       needs_m1(d, "VEE", "the upper end") if b == "VEE"
+      # pad centres on the grid: a resistor of odd width has its pin centre on a half grid
+      # step, and a stub centred there would be drawn one grid step narrower (M2.a)
+      xl, xh = Nicel.snap(low.center.x), Nicel.snap(high.center.x)
       if a == "VEE"
         drop(d, low, a)
       elsif a == "VBIAS"
-        via1_pad(d, low.center.x, low.center.y, r)
-        d.access << Access.new(a, low.center.x, low.center.y, low.center.y, nil)
+        via1_pad(d, xl, low.center.y, r)
+        d.access << Access.new(a, xl, low.center.y, low.center.y, nil)
       else
         escape(d, low, -1, a, r)
       end
-      via1_pad(d, high.center.x, high.center.y, r)
-      d.access << Access.new(b, high.center.x, high.center.y, high.center.y, nil)
+      via1_pad(d, xh, high.center.y, r)
+      d.access << Access.new(b, xh, high.center.y, high.center.y, nil)
     end
 
     def self.build_rppd(d, nets, r) = build_res(d, nets, r)

@@ -41,7 +41,11 @@ module Nicel
         raise BuildError, "template track #{fixed[n]} for #{n} is outside the channel (#{ys.size} tracks)" if fixed[n] >= ys.size
         take.(n, fixed[n])
       end
-      free = (0...ys.size).reject { |k| fixed.values.include?(k) }
+      # tracks no pin of any cell holds first; then the fixed tracks this cell's pins leave
+      # unused (a cell's internal nets may take them; a cell using none of them is unchanged)
+      mine = spans.keys.select { |n| fixed.key?(n) }.map { |n| fixed[n] }
+      free = (0...ys.size).reject { |k| fixed.values.include?(k) } +
+             fixed.values.uniq.sort.reject { |k| mine.include?(k) || k >= ys.size }
       net_pairs.each do |a, b|
         next if out.key?(a) && out.key?(b)
         if out.key?(a) || out.key?(b)

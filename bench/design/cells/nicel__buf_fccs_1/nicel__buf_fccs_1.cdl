@@ -46,27 +46,27 @@ Q10 x1 nb1 e10 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 R7 e10 VEE sub! rsil w=2u l=0.5u
 Q14 nb1 nb1 e14 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 R9 e14 VEE sub! rsil w=0.5u l=0.5u
-M3 YN YN m1 sub! sg13_lv_nmos w=10u l=0.13u ng=4
-M1 m1 g1 nb1 sub! sg13_lv_nmos w=10u l=0.13u ng=4
+M3 YN YN m1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+M1 m1 g1 nb1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
 RF1 Y g1 sub! rppd w=0.5u l=5.9u
 R4 Y p10 sub! rppd w=0.5u l=5.9u
 R4B p10 p10C sub! rppd w=0.5u l=5.9u
 R4C p10C p10D sub! rppd w=0.5u l=5.9u
 R4D p10D VEE sub! rppd w=0.5u l=5.9u
-M5 nb1 YN nb1 sub! sg13_lv_nmos w=10u l=2u ng=2
+M5 nb1 YN nb1 sub! sg13_lv_nmos w=5u m=2 l=2u
 Q9 VCC YCN YN sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q13 YN Y x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 Q11 x2 nb2 e11 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 R8 e11 VEE sub! rsil w=2u l=0.5u
 Q15 nb2 nb2 e15 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 R10 e15 VEE sub! rsil w=0.5u l=0.5u
-M4 Y Y m2 sub! sg13_lv_nmos w=10u l=0.13u ng=4
-M2 m2 g2 nb2 sub! sg13_lv_nmos w=10u l=0.13u ng=4
+M4 Y Y m2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+M2 m2 g2 nb2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
 RF2 YN g2 sub! rppd w=0.5u l=5.9u
 R5 YN p11 sub! rppd w=0.5u l=5.9u
 R5B p11 p11C sub! rppd w=0.5u l=5.9u
 R5C p11C p11D sub! rppd w=0.5u l=5.9u
 R5D p11D VEE sub! rppd w=0.5u l=5.9u
-M6 nb2 Y nb2 sub! sg13_lv_nmos w=10u l=2u ng=2
+M6 nb2 Y nb2 sub! sg13_lv_nmos w=5u m=2 l=2u
 R6 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS

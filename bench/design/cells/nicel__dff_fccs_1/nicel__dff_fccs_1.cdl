@@ -65,27 +65,27 @@ QO10 x1 nb1 e10 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 RO7 e10 VEE sub! rsil w=2u l=0.5u
 QO14 nb1 nb1 e14 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RO9 e14 VEE sub! rsil w=0.5u l=0.5u
-MO3 QN QN m1 sub! sg13_lv_nmos w=10u l=0.13u ng=4
-MO1 m1 g1 nb1 sub! sg13_lv_nmos w=10u l=0.13u ng=4
+MO3 QN QN m1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+MO1 m1 g1 nb1 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
 ROF1 Q g1 sub! rppd w=0.5u l=5.9u
 RO4 Q p10 sub! rppd w=0.5u l=5.9u
 RO4B p10 p10C sub! rppd w=0.5u l=5.9u
 RO4C p10C p10D sub! rppd w=0.5u l=5.9u
 RO4D p10D VEE sub! rppd w=0.5u l=5.9u
-MO5 nb1 QN nb1 sub! sg13_lv_nmos w=10u l=2u ng=2
+MO5 nb1 QN nb1 sub! sg13_lv_nmos w=5u m=2 l=2u
 QO9 VCC QCN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QO13 QN Q x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 QO11 x2 nb2 e11 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 RO8 e11 VEE sub! rsil w=2u l=0.5u
 QO15 nb2 nb2 e15 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RO10 e15 VEE sub! rsil w=0.5u l=0.5u
-MO4 Q Q m2 sub! sg13_lv_nmos w=10u l=0.13u ng=4
-MO2 m2 g2 nb2 sub! sg13_lv_nmos w=10u l=0.13u ng=4
+MO4 Q Q m2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
+MO2 m2 g2 nb2 sub! sg13_lv_nmos w=2.5u m=4 l=0.13u
 ROF2 QN g2 sub! rppd w=0.5u l=5.9u
 RO5 QN p11 sub! rppd w=0.5u l=5.9u
 RO5B p11 p11C sub! rppd w=0.5u l=5.9u
 RO5C p11C p11D sub! rppd w=0.5u l=5.9u
 RO5D p11D VEE sub! rppd w=0.5u l=5.9u
-MO6 nb2 Q nb2 sub! sg13_lv_nmos w=10u l=2u ng=2
+MO6 nb2 Q nb2 sub! sg13_lv_nmos w=5u m=2 l=2u
 R7 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS
