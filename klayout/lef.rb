@@ -3,7 +3,8 @@
 #   klayout -zz -r klayout/lef.rb -rd gds=build/cells/X/X.gds -rd out=cells/X/X.lef -rd site=nicel_ecl
 # Size = prBoundary; pins = labelled pin shapes (Metal1/2/3 .pin with a .text label on the
 # same net name); VCC/VEE are POWER/GROUND, VBIAS a POWER pin joined by abutment; everything
-# else on Metal1..Metal3 is OBS.
+# else on Metal1..Metal3 is OBS. Each pin carries its level from the cell facts as a comment
+# line `# nicel_level C|E|supply|bias` (levels=PIN:LEVEL,...; LEF readers skip comments).
 
 require_relative "nicel/pins"
 
@@ -39,6 +40,8 @@ pins.keys.sort.each do |net|
   out << "    DIRECTION #{dir} ;"
   out << "    USE #{use} ;"
   out << "    SHAPE #{shape} ;" if shape
+  lv = $levels.to_s.split(",").map { |x| x.split(":") }.to_h[net]
+  out << "    # nicel_level #{lv}" if lv   # pin level (cell facts): C, E, supply, bias
   out << "    PORT"
   pins[net].group_by(&:first).each do |layer, boxes|
     out << "      LAYER #{layer} ;"

@@ -35,7 +35,10 @@ def site_lef(tpl: dict) -> str:
 def write_lef(gds: Path, cell_dir: Path, site: str, out: Path | None = None) -> Path:
     out = out or cell_dir / f"{cell_dir.name}.lef"
     tmp = out.with_suffix(".lef.tmp")
-    p = run_klayout("klayout/lef.rb", gds=gds, out=tmp, site=site, outputs=",".join(outputs(cell_dir)))
+    f = cells.facts(cell_dir.name)
+    levels = ",".join(f"{q}:{f.level(q)}" for q in f.ports())
+    p = run_klayout("klayout/lef.rb", gds=gds, out=tmp, site=site, outputs=",".join(outputs(cell_dir)),
+                    levels=levels)
     if p.returncode != 0 or not tmp.exists():
         tmp.unlink(missing_ok=True)
         raise ViewError(f"{gds}: LEF generation failed: {(p.stdout + p.stderr).strip()[-500:]}")

@@ -92,6 +92,14 @@ def blocks(data, key):
     return out
 
 
+def dut_inst(cell, dut_text=None, pex_dir=None):
+    """Xdut with every port on the node of its lower-case name, the substrate (last port of
+    the extracted subckt) on vee: the same deck serves latches with and without QC/QCN."""
+    text = dut_text if dut_text is not None else pl.pex_path(cell, pex_dir).read_text()
+    ports = pl.read_subckt(text)[1]
+    return "Xdut " + " ".join(p.lower() for p in ports[:-1]) + " vee dut"
+
+
 def lib_text(cell, dut_text=None, pex_dir=None):
     parts = [pl.pex_path(pl.lib_cells.bias(), pex_dir).read_text(),
              dut_text if dut_text is not None else pl.pex_path(cell, pex_dir).read_text()]
@@ -107,7 +115,7 @@ def offset_worker(cell, n, seed, mode, tag, pex_dir=None, dut_text=None):
                       f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
                       f"Vck ck 0 {pl.EF_HI}\nVckn ckn 0 {pl.EF_LO}",
                       f"Vd d 0 {CM_D}\nBdn dn 0 V={2 * CM_D}-v(d)",
-                      "Xdut d dn ck ckn q qn vbias vcc vee vee dut",
+                      dut_inst(cell, dut_text, pex_dir),
                       ".control\nset appendwrite\nlet k = 0",
                       f"while k < {n}",
                       f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
@@ -151,7 +159,7 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
                       f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
                       f"Vck ck 0 {P(ck)}\nVckn ckn 0 {P(ckn)}",
                       f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 d 400\nRdn dn0 dn 400",
-                      "Xdut d dn ck ckn q qn vbias vcc vee vee dut\nCq q 0 10f\nCqn qn 0 10f",
+                      dut_inst(cell, dut_text, pex_dir) + "\nCq q 0 10f\nCqn qn 0 10f",
                       ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
                       f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
                       "  tran 2p 1.9n", "  wrdata out.txt v(q)-v(qn)",

@@ -56,8 +56,34 @@ def kind(cell):
 
 
 def outputs(cell):
-    """(true output, complement output)."""
-    return tuple(facts(cell).outputs())
+    """(true output, complement output) of the output stage (E level: Y/YN, Q/QN)."""
+    f = facts(cell)
+    t = next(p for p in f.outputs() if f.level(p) == "E" and "complement" in f.pins[p])
+    return (t, f.complement(t))
+
+
+def c_outputs(cell):
+    """(true, complement) collector-level outputs (YC/YCN, QC/QCN), or None."""
+    f = facts(cell)
+    t = next((p for p in f.outputs() if f.level(p) == "C" and "complement" in f.pins[p]), None)
+    return (t, f.complement(t)) if t else None
+
+
+def inst(name, cell, nodes, sub="vee"):
+    """Instance line of an extracted cell: port -> node from `nodes` (by port name), supplies
+    and bias on vbias/vcc/vee, every other port on its own dangling node <name>_<port>."""
+    f = facts(cell)
+    std = {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"}
+    return f"{name} " + " ".join(nodes.get(p) or std.get(p) or f"{name.lower()}_{p.lower()}"
+                                 for p in f.ports()) + f" {sub} {cell}"
+
+
+def d_load_cell(cell):
+    """The latch whose D inputs load a collector-level output (2 per output, reports/design.md):
+    the EF latch of the cell's drive."""
+    dr = facts(cell)["drive"]
+    got = [c for c in lib_cells.where(cls="latch", output_stage="ef") if facts(c)["drive"] == dr]
+    return got[0]
 
 
 def levels(cell, pin):
@@ -113,29 +139,33 @@ def instrument(text, name=None):
 
 
 def scale_ef(text, k):
-    """EF output current scaled by k: pull-down npn (base VBIAS, collector an output port) and
-    its emitter resistor to VEE get m=k (parallel copies; k<1 is a proportionally smaller
-    device). Extracted wiring capacitance is left as drawn."""
+    """EF output current scaled by k: each pull-down from an output port to VEE gets m=k
+    (parallel copies; k<1 is a proportionally weaker device): the pull-down resistor (an rppd
+    between an output port and VEE), or in the older form an npn with base on VBIAS and
+    collector on an output port, with its emitter resistor. Wiring capacitance as extracted."""
     cname, ports, body = read_subckt(text)
     emit = set()
     for tok in body:
         if is_npn(tok) and tok[2] == "VBIAS" and tok[1] in ports:
             emit.add(tok[3])
-    assert emit, f"{cname}: no EF pull-down found"
-    out = []
+    out, hits = [], 0
     for tok in body:
+        ends = {tok[1], tok[2]} if len(tok) > 2 else set()
         hit = (is_npn(tok) and tok[2] == "VBIAS" and tok[1] in ports) or (
-            "rppd" in tok and {tok[1], tok[2]} & emit and "VEE" in (tok[1], tok[2]))
+            "rppd" in tok and "VEE" in ends and (ends & emit or ends & (set(ports) - {"VEE", "VCC", "VBIAS"})))
         if hit:
             tok = [t for t in tok if not t.startswith("m=")] + [f"m={k:g}"]
+            hits += 1
         out.append(tok)
+    assert hits, f"{cname}: no EF pull-down found"
     return write_subckt(cname, ports, out)
 
 
 def library(dut, dut_text=None, pex_dir=None):
     """Subckt text of every extracted cell the decks use, plus the DUT as `dut` (instrumented)."""
     parts = []
-    for c in (lib_cells.bias(), lib_cells.reference()):
+    for c in dict.fromkeys((lib_cells.bias(), lib_cells.reference()) +
+                           ((d_load_cell(dut),) if c_outputs(dut) else ())):
         parts.append(pex_path(c, pex_dir).read_text())
     text = dut_text if dut_text is not None else pex_path(dut, pex_dir).read_text()
     sub, ntail = instrument(text, "dut")
@@ -160,13 +190,28 @@ def supplies():
             f"Xbias vbias vcc vee vee {lib_cells.bias()}\n")
 
 
-def load_lines(out, load):
+def load_lines(out, load, cell=None):
+    """E-level output pair: FO4 (four extracted reference-buffer inputs) or a capacitor on each.
+    With `cell` given and a collector-level output pair on it: two extracted latch D inputs on
+    that pair as well (its stated load, reports/design.md), their clocks held transparent."""
     a, b = out
+    ref = lib_cells.reference()
+    fr = facts(ref)
+    ra = fr.true_inputs()[0]
     if load == FO4:
-        ref = lib_cells.reference()
-        return "\n".join(f"Xl{i}{j} {a} {b} l{i}{j} ln{i}{j} vbias vcc vee vee {ref}"
-                         for i in range(2) for j in range(2))
-    return f"Cl1 {a} 0 {load}\nCl2 {b} 0 {load}"
+        L = [inst(f"Xl{i}{j}", ref, {ra: a, fr.complement(ra): b}) for i in range(2) for j in range(2)]
+    else:
+        L = [f"Cl1 {a} 0 {load}", f"Cl2 {b} 0 {load}"]
+    co = c_outputs(cell) if cell else None
+    if co:
+        lat = d_load_cell(cell)
+        fl = facts(lat)
+        dp = fl["state"]["data_in"]
+        ck = fl["state"]["enable"]
+        L.append(f"Vldck ldck 0 {EF_HI}\nVldckn ldckn 0 {EF_LO}")
+        L += [inst(f"Xd{i}", lat, {dp: co[0].lower(), fl.complement(dp): co[1].lower(),
+                                   ck: "ldck", fl.complement(ck): "ldckn"}) for i in range(2)]
+    return "\n".join(L)
 
 
 def pwl(values, hi, lo, slot=SLOT, edge=EDGE):
@@ -184,6 +229,9 @@ def drive(cell, vec):
     (D) through 400 ohm + 5 fF (a logic-stage collector)."""
     L = []
     ref = lib_cells.reference()
+    ra = facts(ref).true_inputs()[0]
+    rn = facts(ref).complement(ra)
+    ro, ron = outputs(ref)
     for p in facts(cell).true_inputs():
         vals = [r[p] for r in vec]
         pl, nl = p.lower(), facts(cell).complement(p).lower()
@@ -194,8 +242,8 @@ def drive(cell, vec):
         else:
             L += [f"V{pl} {pl}0 0 {pwl(vals, EF_HI, EF_LO)}",
                   f"V{nl} {nl}0 0 {pwl([1 - v for v in vals], EF_HI, EF_LO)}",
-                  f"X{pl}1 {pl}0 {nl}0 {pl}1 {nl}1 vbias vcc vee vee {ref}",
-                  f"X{pl}2 {pl}1 {nl}1 {pl} {nl} vbias vcc vee vee {ref}"]
+                  inst(f"X{pl}1", ref, {ra: f"{pl}0", rn: f"{nl}0", ro: f"{pl}1", ron: f"{nl}1"}),
+                  inst(f"X{pl}2", ref, {ra: f"{pl}1", rn: f"{nl}1", ro: pl, ron: nl})]
     return "\n".join(L)
 
 
@@ -213,23 +261,29 @@ def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, v
     vec = vec or vectors(cell)
     lib, ntail = library(cell, dut_text, pex_dir)
     o = [x.lower() for x in outputs(cell)]
+    oc = [x.lower() for x in (c_outputs(cell) or ())]
     tstop = len(vec) * SLOT
     deck = "\n".join([f"* post-layout logic bench {cell} {corner} load {load}",
                       rs.header(corner, lib), supplies(), drive(cell, vec), dut_line(cell),
-                      load_lines(o, load)])
+                      load_lines(o, load, cell)])
     ins = input_nodes(cell)
-    vecs = [f"v({n})" for n in ins + o] + ["i(vvccd)"] + [f"i(v.xdut.vtail{i})" for i in range(ntail)]
+    vecs = [f"v({n})" for n in ins + o + oc] + ["i(vvccd)"] + [f"i(v.xdut.vtail{i})" for i in range(ntail)]
     deck += f"\n.control\ntran 1p {tstop:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
     tag = tag or f"logic_{cell}_{corner}_{load}"
     data = ngspice(tag, deck, vecs)
     t = data["time"]
     dq = [a - b for a, b in zip(data[f"v({o[0]})"], data[f"v({o[1]})"])]
     data["dq"] = dq
+    if oc:
+        data["dqc"] = [a - b for a, b in zip(data[f"v({oc[0]})"], data[f"v({oc[1]})"])]
     samples = []
     for k in range(len(vec)):
         ts = (k + 1) * SLOT - SAMPLE_BEFORE
         v = rs.at(data, "dq", ts)
+        vc = rs.at(data, "dqc", ts) if oc else None
         samples.append(dict(t=ts, dq=v, logic="1" if v > LOGIC_THR else "0" if v < -LOGIC_THR else "x",
+                            dqc=vc, logic_c=None if vc is None else
+                            "1" if vc > LOGIC_THR else "0" if vc < -LOGIC_THR else "x",
                             i=-rs.at(data, "i(vvccd)", ts),
                             tail=sum(rs.at(data, f"i(v.xdut.vtail{i})", ts) for i in range(ntail))))
     qc = rs.crossings(t, dq, 0.05e-9)
@@ -323,8 +377,16 @@ def compare(cell, corner, bench=None, vfile=None, **kw):
     tol = rs.SWING_TOL if corner == "typ" else rs.SWING_TOL_CORNER
     sw = [abs(s["dq"]) for s in r["samples"]]
     swing_ok = all(abs(x - SWING) <= tol * SWING for x in sw)
-    return dict(r, spice=spice, verilog=ver, logic_ok=(spice == ver and "x" not in ver),
-                swing_min=min(sw), swing_max=max(sw), swing_ok=swing_ok, tol=tol)
+    out = dict(r, spice=spice, verilog=ver, logic_ok=(spice == ver and "x" not in ver),
+               swing_min=min(sw), swing_max=max(sw), swing_ok=swing_ok, tol=tol)
+    if r["samples"] and r["samples"][0].get("dqc") is not None:
+        # the collector-level pair: the same logic (Verilog: QC = Q) and the stated swing
+        sc = "".join(s["logic_c"] for s in r["samples"])
+        swc = [abs(s["dqc"]) for s in r["samples"]]
+        out.update(spice_c=sc, swing_c_min=min(swc), swing_c_max=max(swc))
+        out["logic_ok"] = out["logic_ok"] and sc == ver
+        out["swing_ok"] = swing_ok and all(abs(x - SWING) <= tol * SWING for x in swc)
+    return out
 
 
 # ---------------------------------------------------------------- toggle rate / average power
@@ -353,7 +415,7 @@ def toggle_bench(cell, corner, f, load=FO4, dut_text=None, tag=None, periods=6):
                 f"V{dn} {dn}0 0 pulse({lo} {hi} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
                 f"R{d} {d}0 {d} 400\nR{dn} {dn}0 {dn} 400\nC{d} {d} 0 5f\nC{dn} {dn} 0 5f")
     deck = "\n".join([f"* toggle bench {cell} {corner} {f:.3e} Hz", rs.header(corner, lib), supplies(),
-                      src, dut_line(cell), load_lines(o, load)])
+                      src, dut_line(cell), load_lines(o, load, cell)])
     vecs = [f"v({o[0]})", f"v({o[1]})", "i(vvccd)"]
     step = T / 100
     deck += (f"\n.control\ntran {step:.3e} {periods * T:.4e} 0 {step:.3e}\n"

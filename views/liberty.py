@@ -61,6 +61,7 @@ CON_SLEW, CON_LOAD = 2, 1                # setup/hold measured at SLEWS[2] on CK
 CAPTURE_MIN = 0.5 * pl.SWING            # |Q-QN| with the captured sign at the end of the hold
 RESIM_LOAD = "40f"                       # re-simulation check: pl.logic_bench with 40 fF per output
 RESIM_TOL = 0.10
+C_MAX_CAP = 40.0                         # fF, max_capacitance of a collector-level output pin
 
 
 def libname(corner):
@@ -147,18 +148,27 @@ def slew_of(data, key, t0, t1):
     return None if a is None or b is None else abs(b - a)
 
 
-def tran_point(cell, corner, si, li, pex_dir=None, tag=None):
-    """One transient at (SLEWS[si], LOADS[li]); per arc (pin, out edge): delay, slews, energy."""
+def tran_point(cell, corner, si, li, pex_dir=None, tag=None, level="E"):
+    """One transient at (SLEWS[si], LOADS[li]); per arc (pin, out edge): delay, slews, energy.
+    level E: the output-stage pair (Y/YN, Q/QN) carries LOADS[li], a collector-level pair
+    (YC/YCN, QC/QCN) its stated load (two extracted latch D inputs, pl.load_lines).
+    level C: the collector-level pair carries LOADS[li], the E pair LOADS[CON_LOAD]."""
     vec, arcs = seq(cell)
     lib, _ = pl.library(cell, None, pex_dir)
-    o = [x.lower() for x in pl.outputs(cell)]
+    if level == "E":
+        o = [x.lower() for x in pl.outputs(cell)]
+        loads = pl.load_lines(o, f"{LOADS[li]}f", cell)
+    else:
+        o = [x.lower() for x in pl.c_outputs(cell)]
+        e = [x.lower() for x in pl.outputs(cell)]
+        loads = (f"Cl1 {e[0]} 0 {LOADS[CON_LOAD]}f\nCl2 {e[1]} 0 {LOADS[CON_LOAD]}f\n"
+                 f"Clc1 {o[0]} 0 {LOADS[li]}f\nClc2 {o[1]} 0 {LOADS[li]}f")
     src, edge = ramp_sources(cell, vec, SLEWS[si])
-    deck = "\n".join([f"* liberty {cell} {corner} slew {SLEWS[si]} ps load {LOADS[li]} fF",
-                      rs.header(corner, lib), pl.supplies(), src, pl.dut_line(cell),
-                      pl.load_lines(o, f"{LOADS[li]}f")])
+    deck = "\n".join([f"* liberty {cell} {corner} slew {SLEWS[si]} ps load {LOADS[li]} fF on the {level} pair",
+                      rs.header(corner, lib), pl.supplies(), src, pl.dut_line(cell), loads])
     vecs = [f"v({n.lower()})" for pq in pairs(cell) for n in pq] + [f"v({n})" for n in o] + ["i(vvccd)"]
     deck += f"\n.control\ntran 0.5p {len(vec) * SLOT:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
-    data = pl.ngspice(tag or f"tran_{cell}_{corner}_{si}_{li}", deck, vecs)
+    data = pl.ngspice(tag or f"tran{'' if level == 'E' else 'c'}_{cell}_{corner}_{si}_{li}", deck, vecs)
     t = data["time"]
     dq = [a - b for a, b in zip(data[vecs[-3]], data[vecs[-2]])]
     res = []
@@ -321,6 +331,8 @@ def jobs(cells, corners):
             for si in range(len(SLEWS)):
                 for li in range(len(LOADS)):
                     J[("tran", c, corner, si, li)] = (tran_point, (c, corner, si, li))
+                    if pl.c_outputs(c):
+                        J[("ctran", c, corner, si, li)] = (tran_point, (c, corner, si, li, None, None, "C"))
             for st in (0, 1):
                 J[("dc", c, corner, st)] = (dc_point, (c, corner, st))
     return J
@@ -349,11 +361,11 @@ def assemble(R, base=None):
             r1 = R[("dc", c, corner, 1)]
             d["leakage"] = 0.5 * (r["P"] + r1["P"])
             d["cap"] = {p: 0.5 * (r[p] + r1[p]) for p in r if p != "P"}
-        elif kind_ == "tran":
+        elif kind_ in ("tran", "ctran"):
             si, li = key[3:]
             for a in r:
                 e = "rise" if a["out_rise"] else "fall"
-                A = d.setdefault("arcs", {}).setdefault(a["pin"], {})
+                A = d.setdefault("arcs" if kind_ == "tran" else "carcs", {}).setdefault(a["pin"], {})
                 for k in ("delay", "tr_q", "tr_qn", "energy", "slew_in"):
                     A.setdefault(f"{k}_{e}", [[None] * len(LOADS) for _ in SLEWS])[si][li] = a[k]
         elif kind_ == "con":
@@ -383,7 +395,8 @@ def netlists_used(cell):
     deck) and, in the subckt library of every logic deck, the reference buffer."""
     if not is_logic(cell):
         return [cell]
-    return sorted({cell, lib_cells.bias(), lib_cells.reference()})
+    return sorted({cell, lib_cells.bias(), lib_cells.reference()}
+                  | ({pl.d_load_cell(cell)} if pl.c_outputs(cell) else set()))
 
 
 # device terminal roles: terminals with the same role are interchangeable (a resistor's two
@@ -441,7 +454,7 @@ def netlist_hash(text):
 # every point of a table, which the sampled re-simulation sees.
 CHAR_DEPS = (pl.library, pl.pex_path, pl.instrument, pl.read_subckt, pl.write_subckt, pl.is_npn,
              pl.ngspice, pl.supplies, pl.load_lines, pl.pwl, pl.dut_line, pl.kind, pl.outputs,
-             pl.facts, pl.levels, pl.input_nodes, pl.headline,
+             pl.facts, pl.levels, pl.input_nodes, pl.headline, pl.c_outputs, pl.inst, pl.d_load_cell,
              rs.header, rs.ngspice_run, rs.at, rs.crossings)
 
 
@@ -551,6 +564,7 @@ def cell_lines(cell, d):
     for p, pn in pairs(cell):
         for q in (p, pn):
             L += [f"    pin ({q}) {{", "      direction : input;", f"      capacitance : {cap[q] * 1e15:.3f};",
+                  f'      nicel_level : "{f.level(q)}";',
                   '      related_power_pin : "VCC";', '      related_ground_pin : "VEE";']
             for chk in checks(cell):
                 if chk["pin"] != q:
@@ -563,19 +577,25 @@ def cell_lines(cell, d):
                       f'          values ("{d["con"][k + "_fall"] * 1e12:.2f}");', "        }", "      }"]
             L.append("    }")
     flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
-    for which, q in zip(("q", "qn"), pl.outputs(cell)):
+    outs = [(w, q, "arcs") for w, q in zip(("q", "qn"), pl.outputs(cell))]
+    if pl.c_outputs(cell):
+        outs += [(w, q, "carcs") for w, q in zip(("q", "qn"), pl.c_outputs(cell))]
+    for which, q, ak in outs:
+        # collector-level pins: stated load 2 latch D inputs on local wiring (reports/design.md)
+        mc = LOADS[-1] if f.level(q) == "E" else C_MAX_CAP
         L += [f"    pin ({q}) {{", "      direction : output;", '      related_power_pin : "VCC";',
-              '      related_ground_pin : "VEE";', f"      max_capacitance : {LOADS[-1]:.1f};"]
+              '      related_ground_pin : "VEE";', f"      max_capacitance : {mc:.1f};",
+              f'      nicel_level : "{f.level(q)}";']
         # function from the facts; a latch's QN as !IQ: OpenSTA then times D->QN as a
         # negative-unate arc (with "IQN" it reports the D->QN latch arc as positive unate)
         L.append(f'      function : "{f.pins[q]["function"]}";')
         arcs = f.arcs()                        # the facts' arcs to the true output
         for arc in arcs:
             sense = arc["sense"] if which == "q" else flip[arc["sense"]]
-            L += arc_lines(arc["from"], sense, timing_type(arc), d["arcs"][arc["from"]], which)
-        if which == "q":
+            L += arc_lines(arc["from"], sense, timing_type(arc), d[ak][arc["from"]], which)
+        if which == "q" and ak == "arcs":
             for arc in arcs:
-                L += power_lines(arc["from"], d["arcs"][arc["from"]])
+                L += power_lines(arc["from"], d[ak][arc["from"]])
         L.append("    }")
     st = f.get("state")
     if st:
@@ -606,7 +626,12 @@ def liberty_text(corner, data, cells=None):
         "     the 50 % thresholds below stand for these crossings.",
         "   Slew (index_1 and transitions): single-ended, 20 % to 80 % of the pin's own swing",
         "     (inputs: ideal complementary linear ramps, A/CK at -0.85/-1.15 V, D at 0/-0.3 V).",
-        "   Load (index_2): capacitance on each output of the pair (both loaded alike).",
+        "   Load (index_2): capacitance on each output of the pair (both loaded alike). Output-stage",
+        "     pins (Y/YN, Q/QN, level E) are characterised with the collector-level pair (YC/YCN,",
+        "     QC/QCN, level C) on its stated load, two extracted latch D inputs; level-C pins with the",
+        f"     E pair on {LOADS[CON_LOAD]} fF each (their max_capacitance {C_MAX_CAP:g} fF: latch D inputs, local wiring).",
+        "   nicel_level (user-defined pin attribute): C = collector level, E = one Vbe lower; a net",
+        "     joins pins of one level only (python3 -m nicel levels).",
         "   Timing arcs on the true pin of each differential pair; complement inputs carry",
         "     capacitance only. Latch: transparent while CK is high, closes on CK falling;",
         f"     setup/hold (scalar) of D to CK falling at {SLEWS[CON_SLEW]} ps slew on both, {LOADS[CON_LOAD]} fF load,",
@@ -627,6 +652,7 @@ def liberty_text(corner, data, cells=None):
         '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1uW";',
         "  capacitive_load_unit (1, ff);",
         "  nom_process : 1;", f"  nom_temperature : {k['temp']};", "  nom_voltage : 2.5;",
+        "  define (nicel_level, pin, string);",
         "  voltage_map (VCC, 2.5);", "  voltage_map (VEE, 0);",
         f"  voltage_map (VBIAS, {data[bias]['vbias'] + 2.5:.3f});",
         f"  operating_conditions ({corner}) {{", "    process : 1;", f"    temperature : {k['temp']};",
@@ -720,18 +746,22 @@ def data_from_lib(text):
             d["vbias"] = L["vbias"] - 2.5
         if is_logic(c):
             d["cap"] = {p: v * 1e-15 for p, v in C["cap"].items()}
-            q, qn = pl.outputs(c)
-            d["arcs"] = {}
-            for pin in ins(c):
-                if (q, pin, "cell_rise") not in C["arcs"]:
+            for ak, pair in (("arcs", pl.outputs(c)), ("carcs", pl.c_outputs(c))):
+                if not pair:
                     continue
-                T = lambda o, k: P(C["arcs"][(o, pin, k)], 1e12)  # noqa: E731
-                d["arcs"][pin] = {
-                    "delay_rise": T(q, "cell_rise"), "delay_fall": T(q, "cell_fall"),
-                    "tr_q_rise": T(q, "rise_transition"), "tr_q_fall": T(q, "fall_transition"),
-                    "tr_qn_fall": T(qn, "rise_transition"), "tr_qn_rise": T(qn, "fall_transition"),
-                    "energy_rise": P(C["power"][(q, pin, "rise_power")], 1e15),
-                    "energy_fall": P(C["power"][(q, pin, "fall_power")], 1e15)}
+                q, qn = pair
+                d[ak] = {}
+                for pin in ins(c):
+                    if (q, pin, "cell_rise") not in C["arcs"]:
+                        continue
+                    T = lambda o, k: P(C["arcs"][(o, pin, k)], 1e12)  # noqa: E731
+                    d[ak][pin] = {
+                        "delay_rise": T(q, "cell_rise"), "delay_fall": T(q, "cell_fall"),
+                        "tr_q_rise": T(q, "rise_transition"), "tr_q_fall": T(q, "fall_transition"),
+                        "tr_qn_fall": T(qn, "rise_transition"), "tr_qn_rise": T(qn, "fall_transition")}
+                    if ak == "arcs":
+                        d[ak][pin].update(energy_rise=P(C["power"][(q, pin, "rise_power")], 1e15),
+                                          energy_fall=P(C["power"][(q, pin, "fall_power")], 1e15))
             if checks(c):
                 d["con"] = {f"{chk['kind']}_{e}": C["con"][(timing_type(chk), e)] * 1e-12
                             for chk in checks(c) for e in ("rise", "fall")}
