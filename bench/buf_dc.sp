@@ -9,8 +9,8 @@ Vvccl vccl 0 0
 Xbias vbias vcc vee vee {bias}
 Vhi hi 0 -0.85
 Vlo lo 0 -1.15
-Xh hi lo yh ynh vbias vcch vee vee {dut}
-Xl lo hi yl ynl vbias vccl vee vee {dut}
+Xh hi lo yh ynh yhc ynhc vbias vcch vee vee {dut}
+Xl lo hi yl ynl ylc ynlc vbias vccl vee vee {dut}
 .control
 op
 wrdata {out} {vectors}

@@ -10,15 +10,15 @@ Vvccd vccd 0 0
 Xbias vbias vcc vee vee {bias}
 Vck k0 0 pwl(0 -0.85 2n -0.85 2.015n -1.15 3n -1.15 3.015n -0.85 4n -0.85 4.015n -1.15 5n -1.15 5.015n -0.85)
 Vckn kn0 0 pwl(0 -1.15 2n -1.15 2.015n -0.85 3n -0.85 3.015n -1.15 4n -1.15 4.015n -0.85 5n -0.85 5.015n -1.15)
-X1 k0 kn0 k1 kn1 vbias vcc vee vee {ref}
-X2 k1 kn1 ck ckn vbias vcc vee vee {ref}
+X1 k0 kn0 k1 kn1 k1c k1cn vbias vcc vee vee {ref}
+X2 k1 kn1 ck ckn k2c k2cn vbias vcc vee vee {ref}
 Vd d0 0 pwl(0 0 1n 0 1.015n -0.3 2.5n -0.3 2.515n 0 4.5n 0 4.515n -0.3)
 Vdn dn0 0 pwl(0 -0.3 1n -0.3 1.015n 0 2.5n 0 2.515n -0.3 4.5n -0.3 4.515n 0)
 Rd d0 d 400
 Rdn dn0 dn 400
 Cd d 0 5f
 Cdn dn 0 5f
-Xdut d dn ck ckn q qn vbias vccd vee vee {dut}
+Xdut d dn ck ckn q qn qc qcn vbias vccd vee vee {dut}
 Cq q 0 {cl}
 Cqn qn 0 {cl}
 .control

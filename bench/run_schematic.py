@@ -259,8 +259,9 @@ def tail_source(cell):
 
 
 def ef_source(cell):
-    """The first emitter-follower pull-down: base on VBIAS, collector an output port."""
-    return next(q for q, c, b, e in cell.hbts if b == "VBIAS" and c in cell.ports).lower()
+    """The first emitter-follower pull-down source: base on VBIAS, collector an output port;
+    None when the pull-downs are resistors (no current source on VBIAS)."""
+    return next((q for q, c, b, e in cell.hbts if b == "VBIAS" and c in cell.ports), "").lower() or None
 
 
 # ---------------------------------------------------------------- benches
@@ -321,13 +322,17 @@ def bench_bias(n, corner, cells, subckts, build=None):
     tpl = (BENCH / "bias_dc.sp").read_text()
     loads = ["Va a 0 -0.85", "Van an 0 -1.15"]
     for i in range(n):
-        loads.append(f"Xl{i} a an y{i} yn{i} vbl vcc vee vee {lib.reference()}")
+        ref_ = cells[lib.reference()]
+        nodes = dict(zip(lib.facts(lib.reference()).true_inputs(), ["a"]))
+        nodes.update({lib.facts(lib.reference()).complement(p): "an" for p in list(nodes)})
+        loads.append(f"Xl{i} " + " ".join(nodes.get(p) or {"VBIAS": "vbl", "VCC": "vcc", "VEE": "vee"}.get(p)
+                                          or f"l{i}_{p.lower()}" for p in ref_.ports) + f" vee {lib.reference()}")
     tag = f"bias_{corner}_n{n}"
     data = run_deck(tag, tpl, dict(n=n, loads="\n".join(loads)), cells, subckts, corner,
                     ["v(vbias)", "i(vbl)"], build)
     ref = cells[lib.reference()]
     tails = [data[f"i(v.xl{i}.vamm{tail_source(ref)})"][0] for i in range(n)]
-    efs = [data[f"i(v.xl{i}.vamm{ef_source(ref)})"][0] for i in range(n)]
+    efs = [data[f"i(v.xl{i}.vamm{ef_source(ref)})"][0] for i in range(n)] if ef_source(ref) else [None]
     return dict(tag=tag, vbias=data["v(vbias)"][0], tail_first=tails[0], tail_last=tails[-1],
                 ef=efs[0], ibase=data["i(vbl)"][0] / n, vce=vce_max(data))
 
@@ -575,8 +580,12 @@ def report(res, fails):
                     continue
                 vm, _ = vce_check(lib.bias(), r)
                 L.append(f"| {corner} | {n} | {r['vbias']:.3f} | {r['tail_first']*1e3:.3f} | "
-                         f"{r['tail_last']*1e3:.3f} | {r['ef']*1e3:.3f} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
+                         f"{r['tail_last']*1e3:.3f} | {'-' if r['ef'] is None else f'{r_ef_ma(r):.3f}'} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
     return L
+
+
+def r_ef_ma(r):
+    return r["ef"] * 1e3
 
 
 def comparison(summary):

@@ -36,7 +36,7 @@ set_thread_count [expr {[info exists ::env(NICEL_THREADS)] ? $::env(NICEL_THREAD
 # (initialize_floorplan snaps the core's y to the row height).
 set site_w 0.48 ; set row_h 18.90
 # Row = [tap][bias][segment][tap][segment][tap], each segment holding the widest logic
-# cell plus 10 %; 4 rows (8 segments) for the 7 logic cells.
+# cell plus 10 %; 4 rows (8 segments) for the 8 logic cells.
 proc master_w {name} { return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]] }
 set wmax 0
 foreach c $logic_cells { set wmax [expr {max($wmax, [master_w $c])}] }

@@ -1,6 +1,7 @@
 # Post-layout benches (issue 4 items 2-5), included by the main Makefile. See postlayout/pl.py.
 #   make postlayout   logic vs Verilog, swing, tail, power, delay, max toggle -> reports/postlayout.md
 #   make ef-vs-fccs   delay vs load, slope, power, equal-delay power           -> reports/ef_vs_fccs.md
+#   make compat       every allowed level pair, extracted driver into receiver -> reports/compat.md
 #   make mc           >= 500 Monte Carlo samples per latch (offset, swing)     -> reports/mc.md
 #                     plain vs common-centroid study latches, gradient      -> reports/matching.md
 # All three run on the netlists of `make extract` (build/extract), made first if missing.
@@ -23,3 +24,8 @@ ef-vs-fccs: pl-extract
 mc: pl-extract $(VENV)/.ok
 	python3 postlayout/mc.py report -n $(MC_N) -j $(PL_JOBS)
 	$(PYTHON) postlayout/matching.py report -n $(MC_N) -j $(PL_JOBS)
+
+# Compatibility bench on the extracted cells (issue 10 item 3) -> reports/compat.md
+.PHONY: compat
+compat: pl-extract
+	python3 postlayout/compat.py -j $(PL_JOBS)

@@ -26,7 +26,7 @@ def block():
 
 def test_flow_ran(block):
     assert block["_rc"] == 0, block["_log"][-2000:]
-    assert int(block["logic_cells"]) == 7
+    assert int(block["logic_cells"]) == 8
 
 
 def test_router_violations_zero(block):

@@ -19,15 +19,16 @@ def test_block_verilog_passes():
 
 
 def test_latch_d_moved_to_an_e_level_output_is_caught(tmp_path):
-    """u_lat0's D/DN taken from lat1's E-level outputs (s1/s1n) instead of the C-level pins DIN/DINN."""
+    """u_lat1's D/DN taken from lat0's E-level outputs (s0/s0n) instead of its C-level QC/QCN."""
     text = BLOCK_V.read_text()
-    bad_text = re.sub(r"(u_lat0 \(\.D\()DIN\), \.DN\(DINN\)", r"\1s1), .DN(s1n)", text)
+    bad_text = re.sub(r"(u_lat1 \(\.D\()m0\), \.DN\(m0n\)", r"\1s0), .DN(s0n)", text)
     assert bad_text != text
     bad = tmp_path / "nicel_block.v"
     bad.write_text(bad_text)
     problems = levels.check(levels.read(bad))
-    assert "net s1: joins pins of 2 levels: C-level u_lat0/D; E-level u_lat1/Q, u_ob1/A" in problems, problems
-    assert len(problems) == 2, problems          # s1 and s1n
+    assert "net s0: joins pins of 2 levels: C-level u_lat1/D; E-level u_lat0/Q, u_ob0/A" in problems, problems
+    # s0 and s0n; m0/m0n now carry lat0's QC/QCN alone: outputs with no load are allowed
+    assert len(problems) == 2, problems
 
 
 def test_undriven_open_fanout_and_two_drivers_are_caught():

@@ -1,0 +1,65 @@
+"""Compatibility bench on extracted cells (issue 10 item 3, postlayout/compat.py): every
+(output level, input level) pair the pin-level plan allows, an extracted driver into an
+extracted receiver, in both output stages at typ, slow and fast: logic, swing, receiver
+levels and Vce; a latch drives a latch (QC into D) in every chain. A damaged chain with a pair
+the plan forbids (a buffer's E-level Y into a latch's D) must fail."""
+import concurrent.futures as cf
+import os
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT, build_and_extract
+
+sys.path.insert(0, str(ROOT / "postlayout"))
+import compat  # noqa: E402
+import pl  # noqa: E402
+from nicel import cells  # noqa: E402
+
+OUT = BUILD / "postlayout"            # the same extraction directory as test_09
+pl.BUILD = OUT / "sim"
+NEEDED = [cells.bias()] + cells.logic()
+
+
+@pytest.fixture(scope="module")
+def pex_dir():
+    """The cells the chains use, built and extracted from their CDL (reused when test_09 of
+    this run already extracted them)."""
+    def one(cell):
+        if not (OUT / "extract" / cell / f"{cell}.pex.sp").exists():
+            assert not build_and_extract(cell, OUT)["errors"]
+    with cf.ThreadPoolExecutor(len(NEEDED)) as ex:
+        list(ex.map(one, NEEDED))
+    pl.PEX_DIR = OUT / "extract"
+    return pl.PEX_DIR
+
+
+@pytest.fixture(scope="module")
+def chains(pex_dir):
+    with cf.ProcessPoolExecutor(os.cpu_count()) as ex:
+        J = {(s, c): ex.submit(compat.chain, s, c) for s in compat.stages() for c in pl.rs.CORNERS}
+        J[("damaged", "typ")] = ex.submit(compat.chain, "ef", "typ", "e-into-d")
+        return {k: f.result() for k, f in J.items()}
+
+
+def test_both_stages_every_corner(chains):
+    assert {s for s, _ in chains} >= {"ef", "fccs"}
+    assert {c for _, c in chains} >= set(pl.rs.CORNERS)
+
+
+@pytest.mark.parametrize("stage", ["ef", "fccs"])
+def test_every_allowed_pair_passes(chains, stage):
+    for corner in pl.rs.CORNERS:
+        r = chains[(stage, corner)]
+        kinds = {x["what"].split()[0] for x in r["rows"]}
+        assert kinds == {"E->E", "C->C"}, kinds
+        assert any("QC ->" in x["what"] and "D" in x["what"] for x in r["rows"])   # latch into latch
+        assert r["fails"] == [], r["fails"]
+
+
+def test_e_output_into_d_is_caught(chains):
+    r = chains[("damaged", "typ")]
+    assert r["fails"], "a buffer's E-level output on a latch D passed the bench"
+    # caught for the reason that names it: the D net outside the C-level window, Vce over the limit
+    assert any("YC -> " in f and "C-level window" in f for f in r["fails"]), r["fails"]
+    assert any("Vce" in f for f in r["fails"]), r["fails"]
