@@ -153,11 +153,17 @@ def logic_page(cell, LIB, PLR, kit):
          f"**Function:** {function(cell)}. Differential pins: each pair is complementary; "
          "the true pin (A, D, CK) carries the timing arcs, its complement capacitance only.", "",
          "## Function table", ""] + function_table(cell) + ["", "## Pins", "",
-         f"| pin | direction | use | input capacitance {' / '.join(CORNERS)} fF |", "|---|---|---|---|"]
+         f"| pin | direction | use | level | max fan-out | input capacitance {' / '.join(CORNERS)} fF |",
+         "|---|---|---|---|---|---|"]
     for p, d, u in pins:
         ct = LIB["typ"]["cells"][cell]["cap"].get(p)
         cap = per_corner(lambda c: fnum(LIB[c]["cells"][cell]["cap"].get(p), 2)) if ct else "-"
-        L.append(f"| {p} | {d.lower()} | {u.lower()} | {cap} |")
+        pf = pl.facts(cell).pins[p]
+        L.append(f"| {p} | {d.lower()} | {u.lower()} | {pf['level']} | {pf.get('max_fanout', '-')} | {cap} |")
+    L += ["", "Levels: C = collector level (high 0 V, low -0.3 V), E = one Vbe lower (an output "
+          "stage's emitter, ~-0.9 / -1.2 V). A net joins pins of one level only (`python3 -m nicel levels`): "
+          "C outputs (QC/QCN, YC/YCN) drive latch D inputs on local wiring, E outputs drive clock and "
+          "buffer inputs, long wires and heavy loads."]
     L += ["", "## Key figures", "",
           f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.1f} um2. Supply VCC = 0 V, VEE = -2.5 V; bias: "
           f"VBIAS line from {lib_cells.bias()} (shared by the row).", "",
@@ -242,8 +248,8 @@ def other_page(cell, LIB, DC):
          "reports/postlayout.md and the LEF view. Do not edit.", "",
          f"**Function:** {function(cell)}. No logic: in the Liberty with area and leakage only, "
          "dont_use and dont_touch (placed by the flow, never by synthesis).", "",
-         "## Pins", "", "| pin | direction | use |", "|---|---|---|"]
-    L += [f"| {p} | {d.lower()} | {u.lower()} |" for p, d, u in pins]
+         "## Pins", "", "| pin | direction | use | level |", "|---|---|---|---|"]
+    L += [f"| {p} | {d.lower()} | {u.lower()} | {pl.facts(cell).pins[p]['level']} |" for p, d, u in pins]
     L += ["", "## Key figures", "",
           f"Size (LEF): {w:.3f} x {h:.3f} um = {w * h:.2f} um2. Supply VCC = 0 V, VEE = -2.5 V.", "",
           "| figure | " + " | ".join(corner_head(c) for c in CORNERS) + " | source |",
