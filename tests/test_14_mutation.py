@@ -18,7 +18,8 @@ Budget (CI may have 2 cores, the file must stay under ~4 min there): every mutan
 nicel.synth.build (the classes that must error stop before KLayout, in milliseconds); mutants
 that do build are signed off with DRC and LVS, two runs at a time. To bound that, the classes
 whose mutants may build (BUILD_CLASSES) run on a seeded choice of cells (random.Random(SEED)):
-terminal moved on every cell (it found the silent bad cells), device deleted on two, ports
+terminal moved on one seeded cell of every facts class (it found the silent bad cells; the
+library has two drives and two output stages of each function), device deleted on two, ports
 swapped and very long line on one each (they built clean on every cell and three seeds during
 development); the other six classes run on every cell.
 
@@ -172,7 +173,9 @@ CLASSES = {f.__name__: f for f in (param_out_of_range, terminal_moved, device_de
                                    ports_swapped, duplicate_device_name, line_cut, non_ascii,
                                    long_line, unknown_model)}
 # classes whose mutants may build, and on how many seeded cells each runs (None: every cell)
-BUILD_CLASSES = {"terminal_moved": None, "device_deleted": 2, "ports_swapped": 1, "long_line": 1}
+# "class": one seeded cell of every facts class (buffer, latch, bias, tap ...): the library has
+# two drives and two output stages of each logic function, built by the same code
+BUILD_CLASSES = {"terminal_moved": "class", "device_deleted": 2, "ports_swapped": 1, "long_line": 1}
 
 
 @dataclass
@@ -198,7 +201,13 @@ def make_mutants(root: Path, seed: int = SEED, every_cell: bool = False) -> list
     out = []
     for name, fn in CLASSES.items():
         k = BUILD_CLASSES.get(name)
-        chosen = sorted(rng.sample(nets, k)) if k and not every_cell else nets
+        if k == "class" and not every_cell:
+            by_cls = {}
+            for n in nets:
+                by_cls.setdefault(cells.facts(n.stem).cls, []).append(n)
+            chosen = sorted(rng.choice(v) for _, v in sorted(by_cls.items()))
+        else:
+            chosen = sorted(rng.sample(nets, k)) if k and not every_cell else nets
         for n in chosen:
             c = cdl.parse(n)
             lines = n.read_text().split("\n")

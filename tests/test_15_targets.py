@@ -111,7 +111,7 @@ def test_known_values_read_from_the_reports():
     lef = cells.path(latch, "lef").read_text()
     w, h = map(float, re.search(r"SIZE (\S+) BY (\S+)", lef).groups())
     n = targets.cdl_devices(cells.cdl(latch))
-    assert n == 16  # 11 npn13G2 + 5 rppd; the ptap1 is not counted
+    assert n == 14  # 9 npn13G2 + 5 rppd (issue 10 netlist); the ptap1 is not counted
     r = targets.evaluate(next(x for x in ROWS if x.id == "latch_area_per_device"), ROOT)
     assert any(abs(v - w * h / n) < 1e-9 for v in r.values)
 

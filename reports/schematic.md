@@ -8,26 +8,42 @@ Static current = DUT current from VCC (all of it returns to VEE), power = I x 2.
 
 | cell | corner | swing V | tail mA | Istatic mA | P mW | delay 10 fF ps | delay 0.3 pF ps | max Vce V | logic |
 |---|---|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | typ | 0.293 | 0.750 | 1.73 | 4.33 | 6.1 | 33.4 | 1.350 (x1.Q9) | - |
-| nicel__buf_ef_1 | slow | 0.288 | 0.702 | 1.61 | 4.03 | 7.7 | 41.3 | 1.390 (x1.Q9) | - |
-| nicel__buf_ef_1 | fast | 0.296 | 0.792 | 1.84 | 4.61 | 4.8 | 25.9 | 1.315 (xdut.Q2) | - |
-| nicel__buf_fccs_1 | typ | 0.286 | 0.751 | 1.48 | 3.70 | 8.6 | 28.8 | 1.351 (x1.Q9) | - |
-| nicel__buf_fccs_1 | slow | 0.284 | 0.704 | 1.48 | 3.69 | 10.9 | 35.2 | 1.390 (x1.Q9) | - |
-| nicel__buf_fccs_1 | fast | 0.289 | 0.792 | 1.39 | 3.47 | 6.8 | 23.5 | 1.316 (xdut.Q2) | - |
-| nicel__dlat_ef_1 | typ | 0.293 | 0.750 | 1.73 | 4.33 | 9.2 | 38.8 | 1.361 (xdut.Q11) | ok |
-| nicel__dlat_ef_1 | slow | 0.287 | 0.702 | 1.61 | 4.02 | 11.6 | 47.0 | 1.401 (xdut.Q11) | ok |
-| nicel__dlat_ef_1 | fast | 0.295 | 0.792 | 1.84 | 4.61 | 7.2 | 30.9 | 1.316 (xdut.Q11) | ok |
-| nicel__dlat_fccs_1 | typ | 0.286 | 0.751 | 1.48 | 3.70 | 11.7 | 34.6 | 1.350 (x1.Q9) | ok |
-| nicel__dlat_fccs_1 | slow | 0.284 | 0.704 | 1.47 | 3.68 | 14.8 | 41.6 | 1.389 (x1.Q9) | ok |
-| nicel__dlat_fccs_1 | fast | 0.288 | 0.792 | 1.39 | 3.47 | 9.4 | 28.7 | 1.311 (xdut.Q6) | ok |
+| nicel__buf_ef_1 | typ | 0.302 | 0.990 | 1.95 | 4.87 | 5.2 | 31.4 | 1.275 (x1.Q2) | - |
+| nicel__buf_ef_1 | slow | 0.294 | 0.922 | 1.81 | 4.53 | 6.5 | 38.5 | 1.265 (x1.Q2) | - |
+| nicel__buf_ef_1 | fast | 0.309 | 1.055 | 2.08 | 5.21 | 4.1 | 24.3 | 1.347 (xdut.Q2) | - |
+| nicel__buf_ef_2 | typ | 0.305 | 1.972 | 3.82 | 9.55 | 3.9 | 22.5 | 1.275 (x1.Q2) | - |
+| nicel__buf_ef_2 | slow | 0.295 | 1.833 | 3.55 | 8.88 | 4.9 | 26.9 | 1.265 (x1.Q2) | - |
+| nicel__buf_ef_2 | fast | 0.313 | 2.105 | 4.08 | 10.21 | 3.1 | 18.0 | 1.337 (x2.Q2) | - |
+| nicel__buf_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.46 | 11.1 | 27.3 | 1.357 (xdut.Q8) | - |
+| nicel__buf_fccs_1 | slow | 0.299 | 0.922 | 2.07 | 5.17 | 13.3 | 31.6 | 1.321 (xdut.Q8) | - |
+| nicel__buf_fccs_1 | fast | 0.315 | 1.055 | 1.47 | 3.66 | 9.1 | 23.5 | 1.401 (xdut.Q8) | - |
+| nicel__buf_fccs_2 | typ | 0.313 | 1.972 | 2.80 | 7.00 | 9.7 | 25.5 | 1.347 (xdut.Q8) | - |
+| nicel__buf_fccs_2 | slow | 0.304 | 1.833 | 3.01 | 7.51 | 11.7 | 29.4 | 1.309 (xdut.Q8) | - |
+| nicel__buf_fccs_2 | fast | 0.323 | 2.105 | 2.57 | 6.44 | 7.9 | 22.1 | 1.390 (xdut.Q8) | - |
+| nicel__dlat_ef_1 | typ | 0.302 | 0.990 | 1.94 | 4.86 | 7.6 | 35.5 | 1.275 (x1.Q2) | ok |
+| nicel__dlat_ef_1 | slow | 0.294 | 0.922 | 1.81 | 4.52 | 9.6 | 42.9 | 1.265 (x1.Q2) | ok |
+| nicel__dlat_ef_1 | fast | 0.309 | 1.056 | 2.08 | 5.21 | 5.8 | 28.1 | 1.344 (xdut.Q6) | ok |
+| nicel__dlat_ef_2 | typ | 0.305 | 1.973 | 3.81 | 9.54 | 5.1 | 24.2 | 1.275 (x1.Q2) | ok |
+| nicel__dlat_ef_2 | slow | 0.295 | 1.833 | 3.54 | 8.86 | 6.4 | 28.5 | 1.265 (x1.Q2) | ok |
+| nicel__dlat_ef_2 | fast | 0.313 | 2.106 | 4.08 | 10.21 | 3.9 | 19.5 | 1.337 (x2.Q2) | ok |
+| nicel__dlat_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.47 | 13.8 | 31.0 | 1.346 (xdut.Q8) | ok |
+| nicel__dlat_fccs_1 | slow | 0.299 | 0.922 | 2.06 | 5.16 | 16.3 | 35.5 | 1.313 (xdut.Q8) | ok |
+| nicel__dlat_fccs_1 | fast | 0.313 | 1.056 | 1.48 | 3.71 | 11.4 | 26.1 | 1.384 (xdut.Q9) | ok |
+| nicel__dlat_fccs_2 | typ | 0.312 | 1.973 | 2.80 | 7.00 | 11.2 | 26.9 | 1.351 (xdut.Q8) | ok |
+| nicel__dlat_fccs_2 | slow | 0.303 | 1.833 | 3.00 | 7.49 | 13.3 | 30.9 | 1.315 (xdut.Q8) | ok |
+| nicel__dlat_fccs_2 | fast | 0.319 | 2.106 | 2.59 | 6.48 | 9.0 | 22.4 | 1.393 (xdut.Q9) | ok |
 
 Latch delay is clock-to-Q (max of Q rising and falling at the CK crossing). Latch D->Q (transparent, Q falling) at 10 fF / 0.3 pF, typ:
-- nicel__dlat_ef_1: 7.1 ps / 36.7 ps
-- nicel__dlat_fccs_1: 10.1 ps / 33.2 ps
+- nicel__dlat_ef_1: 6.1 ps / 34.1 ps
+- nicel__dlat_ef_2: 4.4 ps / 23.3 ps
+- nicel__dlat_fccs_1: 13.0 ps / 30.3 ps
+- nicel__dlat_fccs_2: 11.0 ps / 27.1 ps
 
 Latch logic check (Q-QN in V at the end of each slot; expected 1,0,0(hold),1,1(hold),0), typ 10 fF:
-- nicel__dlat_ef_1: +0.293, -0.296, -0.295, +0.294, +0.293, -0.295
-- nicel__dlat_fccs_1: +0.290, -0.286, -0.286, +0.290, +0.289, -0.287
+- nicel__dlat_ef_1: +0.302, -0.303, -0.303, +0.303, +0.302, -0.303
+- nicel__dlat_ef_2: +0.305, -0.306, -0.306, +0.305, +0.305, -0.306
+- nicel__dlat_fccs_1: +0.306, -0.307, -0.307, +0.307, +0.306, -0.307
+- nicel__dlat_fccs_2: +0.312, -0.313, -0.313, +0.313, +0.312, -0.313
 
 ## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)
 
@@ -35,23 +51,35 @@ Limits = stated static current +- 20 %, for the current in each input state at e
 
 | cell | corner | I (A high) mA | I (A low) mA | I avg mA | P mW | stated mA | limits mA | max Vce V |
 |---|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | typ | 1.736 | 1.736 | 1.736 | 4.34 | 1.75 | 1.40 - 2.10 | 1.335 |
-| nicel__buf_ef_1 | slow | 1.620 | 1.620 | 1.620 | 4.05 | 1.75 | 1.40 - 2.10 | 1.374 |
-| nicel__buf_ef_1 | fast | 1.845 | 1.845 | 1.845 | 4.61 | 1.75 | 1.40 - 2.10 | 1.292 |
-| nicel__buf_fccs_1 | typ | 1.484 | 1.484 | 1.484 | 3.71 | 1.50 | 1.20 - 1.80 | 1.150 |
-| nicel__buf_fccs_1 | slow | 1.481 | 1.481 | 1.481 | 3.70 | 1.50 | 1.20 - 1.80 | 1.150 |
-| nicel__buf_fccs_1 | fast | 1.391 | 1.391 | 1.391 | 3.48 | 1.50 | 1.20 - 1.80 | 1.183 |
+| nicel__buf_ef_1 | typ | 1.947 | 1.947 | 1.947 | 4.87 | 1.95 | 1.56 - 2.34 | 1.150 |
+| nicel__buf_ef_1 | slow | 1.812 | 1.812 | 1.812 | 4.53 | 1.95 | 1.56 - 2.34 | 1.150 |
+| nicel__buf_ef_1 | fast | 2.087 | 2.087 | 2.087 | 5.22 | 1.95 | 1.56 - 2.34 | 1.204 |
+| nicel__buf_ef_2 | typ | 3.818 | 3.818 | 3.818 | 9.55 | 3.80 | 3.04 - 4.56 | 1.184 |
+| nicel__buf_ef_2 | slow | 3.551 | 3.551 | 3.551 | 8.88 | 3.80 | 3.04 - 4.56 | 1.150 |
+| nicel__buf_ef_2 | fast | 4.089 | 4.089 | 4.089 | 10.22 | 3.80 | 3.04 - 4.56 | 1.232 |
+| nicel__buf_fccs_1 | typ | 1.791 | 1.791 | 1.791 | 4.48 | 1.70 | 1.36 - 2.04 | 1.150 |
+| nicel__buf_fccs_1 | slow | 2.069 | 2.069 | 2.069 | 5.17 | 1.70 | 1.36 - 2.04 | 1.150 |
+| nicel__buf_fccs_1 | fast | 1.505 | 1.505 | 1.505 | 3.76 | 1.70 | 1.36 - 2.04 | 1.182 |
+| nicel__buf_fccs_2 | typ | 2.809 | 2.809 | 2.809 | 7.02 | 2.95 | 2.36 - 3.54 | 1.153 |
+| nicel__buf_fccs_2 | slow | 3.006 | 3.006 | 3.006 | 7.51 | 2.95 | 2.36 - 3.54 | 1.150 |
+| nicel__buf_fccs_2 | fast | 2.616 | 2.616 | 2.616 | 6.54 | 2.95 | 2.36 - 3.54 | 1.193 |
 
 ## EF vs FCCS output stage
 
 | pair | corner | delay 0.3 pF ps FCCS / EF | delay 10 fF ps FCCS / EF | static P mW FCCS / EF |
 |---|---|---|---|---|
-| buf_fccs_1 vs buf_ef_1 | typ | 28.8 / 33.4 (-14 %) | 8.6 / 6.1 (+40 %) | 3.70 / 4.33 (-15 %) |
-| buf_fccs_1 vs buf_ef_1 | slow | 35.2 / 41.3 (-15 %) | 10.9 / 7.7 (+42 %) | 3.69 / 4.03 (-8 %) |
-| buf_fccs_1 vs buf_ef_1 | fast | 23.5 / 25.9 (-9 %) | 6.8 / 4.8 (+40 %) | 3.47 / 4.61 (-25 %) |
-| dlat_fccs_1 vs dlat_ef_1 | typ | 34.6 / 38.8 (-11 %) | 11.7 / 9.2 (+27 %) | 3.70 / 4.33 (-15 %) |
-| dlat_fccs_1 vs dlat_ef_1 | slow | 41.6 / 47.0 (-11 %) | 14.8 / 11.6 (+27 %) | 3.68 / 4.02 (-8 %) |
-| dlat_fccs_1 vs dlat_ef_1 | fast | 28.7 / 30.9 (-7 %) | 9.4 / 7.2 (+31 %) | 3.47 / 4.61 (-25 %) |
+| buf_fccs_1 vs buf_ef_1 | typ | 27.3 / 31.4 (-13 %) | 11.1 / 5.2 (+114 %) | 4.46 / 4.87 (-8 %) |
+| buf_fccs_1 vs buf_ef_1 | slow | 31.6 / 38.5 (-18 %) | 13.3 / 6.5 (+105 %) | 5.17 / 4.53 (+14 %) |
+| buf_fccs_1 vs buf_ef_1 | fast | 23.5 / 24.3 (-3 %) | 9.1 / 4.1 (+124 %) | 3.66 / 5.21 (-30 %) |
+| buf_fccs_2 vs buf_ef_2 | typ | 25.5 / 22.5 (+13 %) | 9.7 / 3.9 (+147 %) | 7.00 / 9.55 (-27 %) |
+| buf_fccs_2 vs buf_ef_2 | slow | 29.4 / 26.9 (+9 %) | 11.7 / 4.9 (+141 %) | 7.51 / 8.88 (-15 %) |
+| buf_fccs_2 vs buf_ef_2 | fast | 22.1 / 18.0 (+23 %) | 7.9 / 3.1 (+157 %) | 6.44 / 10.21 (-37 %) |
+| dlat_fccs_1 vs dlat_ef_1 | typ | 31.0 / 35.5 (-13 %) | 13.8 / 7.6 (+80 %) | 4.47 / 4.86 (-8 %) |
+| dlat_fccs_1 vs dlat_ef_1 | slow | 35.5 / 42.9 (-17 %) | 16.3 / 9.6 (+71 %) | 5.16 / 4.52 (+14 %) |
+| dlat_fccs_1 vs dlat_ef_1 | fast | 26.1 / 28.1 (-7 %) | 11.4 / 5.8 (+95 %) | 3.71 / 5.21 (-29 %) |
+| dlat_fccs_2 vs dlat_ef_2 | typ | 26.9 / 24.2 (+11 %) | 11.2 / 5.1 (+119 %) | 7.00 / 9.54 (-27 %) |
+| dlat_fccs_2 vs dlat_ef_2 | slow | 30.9 / 28.5 (+8 %) | 13.3 / 6.4 (+110 %) | 7.49 / 8.86 (-15 %) |
+| dlat_fccs_2 vs dlat_ef_2 | fast | 22.4 / 19.5 (+15 %) | 9.0 / 3.9 (+133 %) | 6.48 / 10.21 (-37 %) |
 
 What the FCCS stage does (nicel__buf_fccs_1 CDL header): the pull-down Q8 (Nx=4) is a current mirror output (diode Q10) fed by the nmos M1 from the complementary output; M1's gate follows the output through RF (RC with M1's gate). While the output is low M1 is off, so the pull-down does not fight the rising edge; the cascode Q12 (base on the complementary output) keeps Q8 and Q12 under Vce 1.5 V with Q8's emitter near VEE, so the mirror keeps its gain at the falling edge (the earlier version lifted the shared emitter node by 1.16 kOhm, which capped the pull-down current: 63.9 ps at 0.3 pF typ).
 What it does not do: the paper's drain gating (M1's drain on the complementary output) does not cut the pull-down off in the output-high state here. At VEE = -2.5 V with a 300 mV swing the mirror input sits one Vbe above VEE and M1's drain 0.5-0.6 V above it in both states, so M1 stays in saturation: measured at typ (DC bench / transient, 0.3 pF), Q8 carries 0.54 mA with the output high, 0.10 mA with it low, and peaks at 1.07 mA on the falling edge, a 2x burst, not the paper's order of magnitude. The gain over the EF stage comes mostly from turning the pull-down off in the output-low state (rising edges unopposed, less static pull-down power). The output stage still takes ~0.73 mA of the 1.48 mA (EF: ~0.98 of 1.74). At 10 fF the FCCS stage is slower than the EF stage (more capacitance on the outputs: cascode, nmos drain, feedback resistor, Nx=4 pull-down).
@@ -61,15 +89,15 @@ Feedback resistor open (tests/test_08_schematic.py): M1's gate keeps only its le
 
 | corner | N | VBIAS V | tail mA (first cell) | tail mA (last cell) | EF source mA | VBIAS load uA/cell | max Vce V |
 |---|---|---|---|---|---|---|---|
-| typ | 1 | -1.337 | 0.754 | 0.754 | 0.495 | 2.44 | 1.334 |
-| typ | 8 | -1.343 | 0.741 | 0.741 | 0.486 | 2.39 | 1.341 |
-| typ | 16 | -1.350 | 0.726 | 0.726 | 0.477 | 2.33 | 1.347 |
-| typ | 32 | -1.362 | 0.700 | 0.700 | 0.461 | 2.23 | 1.360 |
-| slow | 1 | -1.375 | 0.710 | 0.710 | 0.462 | 5.78 | 1.372 |
-| slow | 8 | -1.390 | 0.680 | 0.680 | 0.443 | 5.50 | 1.387 |
-| slow | 16 | -1.406 | 0.650 | 0.650 | 0.424 | 5.21 | 1.403 |
-| slow | 32 | -1.432 | 0.597 | 0.597 | 0.391 | 4.71 | 1.430 |
-| fast | 1 | -1.293 | 0.794 | 0.794 | 0.528 | 0.74 | 1.291 |
-| fast | 8 | -1.295 | 0.790 | 0.790 | 0.525 | 0.73 | 1.293 |
-| fast | 16 | -1.297 | 0.786 | 0.786 | 0.522 | 0.73 | 1.295 |
-| fast | 32 | -1.301 | 0.777 | 0.777 | 0.516 | 0.72 | 1.299 |
+| typ | 1 | -1.470 | 0.992 | 0.992 | - | 1.55 | 1.150 |
+| typ | 8 | -1.472 | 0.983 | 0.983 | - | 1.53 | 1.150 |
+| typ | 16 | -1.474 | 0.973 | 0.973 | - | 1.51 | 1.150 |
+| typ | 32 | -1.479 | 0.953 | 0.953 | - | 1.47 | 1.150 |
+| slow | 1 | -1.507 | 0.927 | 0.927 | - | 3.65 | 1.150 |
+| slow | 8 | -1.512 | 0.906 | 0.906 | - | 3.54 | 1.150 |
+| slow | 16 | -1.517 | 0.883 | 0.883 | - | 3.43 | 1.150 |
+| slow | 32 | -1.527 | 0.841 | 0.841 | - | 3.23 | 1.150 |
+| fast | 1 | -1.428 | 1.058 | 1.058 | - | 0.47 | 1.204 |
+| fast | 8 | -1.428 | 1.056 | 1.056 | - | 0.47 | 1.203 |
+| fast | 16 | -1.429 | 1.052 | 1.052 | - | 0.47 | 1.202 |
+| fast | 32 | -1.430 | 1.046 | 1.046 | - | 0.47 | 1.200 |
