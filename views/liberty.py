@@ -194,6 +194,11 @@ def tran_point(cell, corner, si, li, pex_dir=None, tag=None, level="E"):
     return res
 
 
+def tran_point_c(cell, corner, si, li, pex_dir=None, tag=None):
+    """tran_point with LOADS[li] on the collector-level output pair (QC/QCN, YC/YCN)."""
+    return tran_point(cell, corner, si, li, pex_dir, tag, level="C")
+
+
 # ---------------------------------------------------------------- setup / hold
 def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None, kind_="setup"):
     """The clock of the cell's check kind_ (facts; latch: CK, high = transparent) makes its
@@ -332,7 +337,7 @@ def jobs(cells, corners):
                 for li in range(len(LOADS)):
                     J[("tran", c, corner, si, li)] = (tran_point, (c, corner, si, li))
                     if pl.c_outputs(c):
-                        J[("ctran", c, corner, si, li)] = (tran_point, (c, corner, si, li, None, None, "C"))
+                        J[("ctran", c, corner, si, li)] = (tran_point_c, (c, corner, si, li))
             for st in (0, 1):
                 J[("dc", c, corner, st)] = (dc_point, (c, corner, st))
     return J
