@@ -102,6 +102,13 @@ def parse(path: str | Path) -> Circuit:
                 if len(names) < 2 or (kind == "mirror" and len(names) != 2):
                     raise CdlError(f"{where(no)}: 'match {kind}' needs {'two' if kind == 'mirror' else 'two or more'} device names")
                 matches.append((kind, names, no))
+            elif (m := re.match(r"\*\s*place\s+mirror\s*:\s*(.*)$", t)):
+                # placement only: two devices mirrored about the cell axis like a matched pair,
+                # for devices the kit LVS does not compare (substrate ties), so no matching claim
+                names = m.group(1).split()
+                if len(names) != 2:
+                    raise CdlError(f"{where(no)}: 'place mirror' needs two device names")
+                matches.append(("place", names, no))
             elif not title and name is None:
                 title = t.lstrip("* ").strip()
             continue

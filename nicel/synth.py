@@ -89,7 +89,7 @@ def placement_pairs(c: cdl.Circuit, units: dict[str, list[str]], placement: str)
         a, b = (units[n] for n in names)
         if len(a) != len(b):
             raise SynthError(f"{where}: match {kind} {' '.join(names)}: the devices have different m ({len(a)} vs {len(b)})")
-        if kind == "mirror" or placement == "plain":
+        if kind in ("mirror", "place") or placement == "plain":
             pairs += [[x, y] for x, y in zip(a, b)]
             continue
         if len(a) % 2:

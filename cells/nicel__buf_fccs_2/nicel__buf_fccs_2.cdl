@@ -14,7 +14,8 @@
 * 0.55-0.85 V): the rising YN pushes charge into nb1 at once (AC-coupled kick, refs [5,6] of
 * the RC-FCCS paper), the rising Y pulls it down (no pull-down against the rising edge).
 * RF1 open: M1's gate floats (no controlled burst, or a stuck pull-down).
-* R6A/R6B: substrate ties beside the nmos (LU.b: every nmos within 20 um of a pSD-PWell tie);
+* R6A/R6B: substrate ties beside the nmos (LU.b: every nmos within 20 um of a pSD-PWell tie),
+* placed as a mirror pair (`place mirror`: placement only, the kit LVS does not compare ties);
 * library copy only, no circuit change (bench/design/cells has R6 alone).
 * match mirror: Q1 Q2
 * match mirror: Q3 Q4
@@ -27,7 +28,7 @@
 * match mirror: R9 R10
 * match mirror: M1 M2
 * match mirror: M3 M4
-* match mirror: R6A R6B
+* place mirror: R6A R6B
 * match mirror: RF1 RF2
 * match mirror: R4 R5
 * match mirror: R4B R5B

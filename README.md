@@ -21,7 +21,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml`; `nicel/devrules.py` -> `rules/devices.yaml` | every rule value the synthesiser uses, read from the kit deck; every device parameter the synthesiser accepts with its kit limits (min, max, grid, or the one value the PCell draws), read from the kit's PCell code and `sg13g2_tech.json` | `make rules/sg13g2.yaml rules/devices.yaml` |
 | template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges, supply, swing | |
 | cells | `nicel/cells.py`, `cells/<cell>/` | one folder per cell is the whole description of it: the CDL and the cell facts `<cell>.yaml` (class, output stage, drive, every pin's direction, level C/E/supply/bias, role, complement and fan-out limit, truth table, test vectors, timing arcs and checks with their kind, Liberty characterisation slots, kit comparison cell); every stage finds the cells by folder (`cells/*/`, or the directories in `$NICEL_CELLS`) and asks their facts (`all_cells()`, `facts(cell)`, `logic()`, `of_class()`, `bias()`, `reference()`, `stage_pairs()`); no stage names a cell | `python3 -m nicel cells [--logic] [--class C] [--facts CELL] [--check]` |
-| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` / `* match centroid: A B` mark matched devices; `m=k` draws k parallel units | |
+| netlist | `nicel/cdl.py`, `cells/*/*.cdl` | hand-written CDL; `* match mirror: A B` / `* match centroid: A B` mark matched devices; `* place mirror: A B` places two devices as a mirror pair without a matching claim (substrate ties, which the kit LVS does not compare); `m=k` draws k parallel units | |
 | place | `nicel/synth.py` (units, pair order), `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis; centroid pairs B A \| A B (`--placement plain`: A A \| B B) | `python3 -m nicel build X.cdl [--placement plain]` |
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
 | driver | `nicel/synth.py` | checks input (file:line errors; every device parameter against `rules/devices.yaml` before drawing: out of range, off grid or ignored by the PCell is an error), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
