@@ -298,7 +298,7 @@ def test_a_silent_bad_cell_is_reported(monkeypatch):
     shutil.rmtree(d, ignore_errors=True)
     d.mkdir(parents=True)
     p = d / src.name
-    p.write_text(src.read_text().replace("R2 e1 VEE sub! rppd w=0.5u", "R2 e1 VEE sub! rppd w=0.05u"))
+    p.write_text(re.sub(r"(?m)^(R2 e1 VEE sub! rppd) w=\S+", r"\1 w=0.05u", src.read_text()))
     assert p.read_text() != src.read_text()
     (m,) = classify([Mutant("param_out_of_range", src.stem, p, d / "out")])
     print(f"\nproof: {m.outcome}: {m.detail}")

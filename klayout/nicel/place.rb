@@ -58,7 +58,27 @@ module Nicel
         shift = RBA::DVector.new(Nicel.snap(width / 2.0), Nicel.snap(y_bottom - y0))
         Placed.new(p.dev, RBA::DTrans.new(shift) * p.trans)
       end
+      latchup(out, r)
       [out, width]
+    end
+
+    # LU.b: every point of an nmos's N+ Activ within LU.b of a pSD-PWell tie, i.e. of a ptap1
+    # or of the substrate ring of an npn13G2 (its Activ ring is its PCell outline). The row is
+    # one-dimensional, so the distance is along x from the nmos's two ends to the nearest tie.
+    # A netlist whose placement breaks it is an error here, never a cell that fails DRC.
+    def self.latchup(placed, r)
+      lu = r["LU.b"] or return
+      xr = ->(p) { b = p.dev.cell.dbbox.transformed(p.trans); [b.left, b.right] }
+      ties = placed.select { |p| %w(ptap1 npn13G2).include?(p.dev.type) }.map(&xr)
+      placed.select { |p| p.dev.type == "sg13_lv_nmos" }.each do |p|
+        a, b = xr.(p)
+        far = [a, b].map { |x| ties.map { |t0, t1| x < t0 ? t0 - x : (x > t1 ? x - t1 : 0.0) }.min || Float::INFINITY }.max
+        if far > lu
+          raise BuildError, "#{p.dev.name}: its N+ reaches #{'%.2f' % far} um from the nearest substrate tie " \
+                            "(ptap1 or npn13G2 ring), over LU.b = #{lu} um: add a ptap1 beside it " \
+                            "(`* place mirror: T1 T2` for a pair of ties)"
+        end
+      end
     end
   end
 end
