@@ -118,14 +118,15 @@ proc rect {sw layer x0 y0 x1 y1} {
 set tech [$db getTech]
 foreach {k n} {M2 Metal2 M3 Metal3 M4 Metal4 V1 Via1 V2 Via2 V3 Via3} { set L($k) [$tech findLayer $n] }
 # EM rule (kit tech LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
-# Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Row current: logic cells draw up to
-# 1.84 mA (buf/dlat EF, fast corner, reports/schematic.md), FCCS 1.09 mA, bias ~0.5 mA, at
-# most 0.023 mA per um of row. Metal4 straps every ~$pitch um: a strap collects at most
-# 4 rows x pitch x 0.023 mA = 2.8 mA -> width >= 1.4 um; 1.60 used. The straps carry the
+# Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Row current (issue 10 currents): the
+# drive-2 EF cells draw up to 4.1 mA (fast corner) over 82-98 um, at most 0.045 mA per um of
+# row (drive 1 and FCCS less, bias 1 mA over 16.8 um in the bias column, not under a strap
+# segment of the logic). Metal4 straps every ~$pitch um: a strap collects at most
+# 4 rows x pitch x 0.045 mA = 2.8 mA -> width >= 1.4 um; 1.60 used. The straps carry the
 # current to the die edge (one block pin per supply on the first strap; a top level joins
 # all strap ends). Rails: cell rail + 1.6 um followpin = 1.6 um Metal1 -> 1.6 mA per
 # segment between straps (block/em_check.py estimates it from the placement).
-set pitch 30.72 ; set sw 1.60
+set pitch 15.36 ; set sw 1.60
 # first strap pair right of the bias column (the bias cell's VCC stub would veto its vias)
 set strap_off [expr {$tap_w + $bias_w + 2.0}]
 # A strap: Metal4 from die bottom to die top, with a stack
