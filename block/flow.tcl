@@ -122,11 +122,12 @@ foreach {k n} {M2 Metal2 M3 Metal3 M4 Metal4 V1 Via1 V2 Via2 V3 Via3} { set L($k
 # drive-2 EF cells draw up to 4.1 mA (fast corner) over 82-98 um, at most 0.045 mA per um of
 # row (drive 1 and FCCS less, bias 1 mA over 16.8 um in the bias column, not under a strap
 # segment of the logic). Metal4 straps every ~$pitch um: a strap collects at most
-# 4 rows x pitch x 0.045 mA = 2.8 mA -> width >= 1.4 um; 1.60 used. The straps carry the
+# 4 rows x pitch x 0.045 mA = 1.8 mA -> width >= 0.9 um; 1.60 used. (30.72 and 15.36 um gave
+# 2.38 and 1.67 mA rail segments, block/em_check.py, over the 1.6 mA limit.) The straps carry the
 # current to the die edge (one block pin per supply on the first strap; a top level joins
 # all strap ends). Rails: cell rail + 1.6 um followpin = 1.6 um Metal1 -> 1.6 mA per
 # segment between straps (block/em_check.py estimates it from the placement).
-set pitch 15.36 ; set sw 1.60
+set pitch 10.24 ; set sw 1.60
 # first strap pair right of the bias column (the bias cell's VCC stub would veto its vias)
 set strap_off [expr {$tap_w + $bias_w + 2.0}]
 # A strap: Metal4 from die bottom to die top, with a stack
