@@ -28,7 +28,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
-| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs mc` |
+| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `compat.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs compat mc` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS (pin directions from the facts); behavioural Verilog, hand-written, found by folder (its ports checked against the facts in test_10) | `make views` |
 | levels | `nicel/levels.py` | block netlist (structural Verilog or OpenROAD's CDL) against the pin levels in the cells' facts: one level per net, every input driven, fan-out within max_fanout, one driver | `python3 -m nicel levels block/nicel_block.v` |
 | readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
@@ -48,6 +48,7 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
 `15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive),
+`19_compat` (the compatibility bench on extracted cells: every allowed level pair in both output stages at typ/slow/fast, a latch into a latch; a damaged chain with an E output on a latch D caught),
 `18_levels` (the level check on the block and on damaged copies: a latch D on an E-level output, an open input, an undriven net, five loads on a fan-out-4 output, two drivers, unknown cell and pin),
 `16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught),
 `17_new_cell` (a copy of a library buffer's folder under another name in a temporary cells directory: built, DRC 0, LVS match, extracted, post-layout logic vs its Verilog, LEF, a 2 x 2 Liberty at typ read by liberty-parser and OpenSTA, datasheet; folders that are not a whole description refused).
@@ -80,11 +81,11 @@ outside the library, put the folder in another directory and name both in
 
 | cell | function |
 |---|---|
-| nicel__buf_ef_1 | ECL buffer / clock buffer, OR (Y) and NOR (YN) outputs, emitter followers |
-| nicel__buf_fccs_1 | same, RC-FCCS-APD-ECL push-pull outputs |
-| nicel__dlat_ef_1 | series-gated D latch, transparent for CK high, emitter followers |
-| nicel__dlat_fccs_1 | same, RC-FCCS-APD-ECL push-pull outputs |
-| nicel__bias_1 | generates VBIAS for the current sources on the bias line |
+| nicel__buf_ef_1, nicel__buf_ef_2 | ECL buffer / clock buffer, drive 1 (1 mA tail) and 2 (2 mA): Y/YN (E level, emitter followers), YC/YCN (C level) |
+| nicel__buf_fccs_1, nicel__buf_fccs_2 | same, RC-FCCS-APD push-pull Y/YN |
+| nicel__dlat_ef_1, nicel__dlat_ef_2 | series-gated D latch, transparent for CK high: D/DN (C level), CK/CKN (E), Q/QN (E, emitter followers), QC/QCN (C, latch into latch) |
+| nicel__dlat_fccs_1, nicel__dlat_fccs_2 | same, RC-FCCS-APD push-pull Q/QN |
+| nicel__bias_1 | generates VBIAS (1 mA per emitter reference) for the current sources on the bias line; one per 8 drive-2 cells (reports/design.md section 5) |
 | nicel__tap_1 | substrate (ptap1, VEE) and n-well (ntap1, VCC) taps |
 | nicel__fill_1 | one-site filler carrying the rails and the bias line |
 
@@ -94,8 +95,11 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
 
 ## Known limits
 
-- A latch's emitter-follower output cannot drive another latch's D input at VEE = -2.5 V
-  (D is at collector level); latches are clocked by buffers and drive buffers.
+- A latch drives another latch's D only from its collector-level QC/QCN (D is at collector
+  level); its E-level Q/QN drive clocks and buffers (the level check refuses anything else).
+- The FCCS output stage does not reach the stated swing at a 4 GHz clock after extraction
+  (reports/compat.md) and its buffers' falling arcs re-simulate 10-12 % off the Liberty: see the
+  issue-10 notes in reports/ef_vs_fccs.md.
 - Common-centroid placement needs pairs of even m (units mirrored onto each other, one row);
   the library latches use single-device pairs, mirror-placed. The comparison is made on
   study latches with two-unit pairs (`reports/matching.md`).

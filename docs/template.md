@@ -40,7 +40,17 @@ Wiring rules of the synthesiser (why no routing can short):
 
 Differential pairs sit on the same channel track in every cell (index from the bottom
 of the channel): inputs A/AN and D/DN on 0/1, clock CK/CKN on 2/3, outputs Y/YN and
-Q/QN on 4/5, S/SN on 6/7. A pin is a 1.44 um window (three Metal4 pitches) at the middle
+Q/QN on 4/5, S/SN on 6/7, the collector-level outputs QC/QCN and YC/YCN (issue 10) on 8/9.
+A pin needs a fixed track because a router reaches it on the same Metal3 track in every
+cell of its kind, and because a pair on adjacent tracks keeps its two trunks matched.
+
+Internal nets take the tracks no pin of any cell holds first, then the fixed tracks the
+cell's own pins leave unused (`klayout/nicel/wire.rb` `assign`): a latch has no A/AN, so its
+internal nets may run on tracks 0/1 only when the free tracks are taken. The order keeps
+every cell that fits in the free tracks (today's tap and fill, every EF cell) exactly as it
+was built before the QC/YC tracks existed. The FCCS cells (35-39 devices, 37-41 with their
+substrate ties) fit the 19 tracks of this height without a taller cell: their trunks are long
+but short nets share a track end to end (first fit by left end). A pin is a 1.44 um window (three Metal4 pitches) at the middle
 of its Metal3 trunk (Metal3.pin 30/2, Metal3.text 30/25); the rest of the trunk is an
 obstruction in the LEF, because OpenROAD's pin-access search did not finish on the 150 um
 output trunks of the FCCS cells; VCC/VEE are Metal1 pins on the rails, VBIAS a Metal2 pin on the bias line.
@@ -61,6 +71,20 @@ One supply: VCC = 0 V, VEE = -2.5 V. The stated HBT limit is Vce <= 1.5 V, below
 npn13G2 BVceo (~1.6 V, the model's vce_max). The series-gated latch is the tallest stack;
 its levels (see `reports/schematic.md`) keep every HBT under 1.5 V in every state at the
 typical, slow and fast corners; the schematic bench (`bench/run_schematic.py`) asserts it.
+
+## Pin levels (issue 10)
+
+Two levels, one supply (figures in `reports/design.md`, section 1):
+
+| level | high / low | pins |
+|---|---|---|
+| C (collector) | 0 V / -0.3 V | latch D/DN (inputs); latch QC/QCN and buffer YC/YCN (outputs, max fan-out 2 latch D inputs, local wiring) |
+| E (one Vbe lower) | ~-0.9 V / -1.2 V | buffer A/AN and latch CK/CKN (inputs); Y/YN, Q/QN (output stage, EF or FCCS; FO4 and 0.3 pF) |
+
+A net joins pins of one level only (`python3 -m nicel levels`; `tests/test_18_levels.py`);
+every pin's level is in its cell facts, LEF (`# nicel_level` comment line), Liberty
+(`nicel_level` user attribute), Verilog comment and datasheet. A latch drives a latch by
+QC/QCN into D/DN (`reports/compat.md`).
 
 ## Swing
 
