@@ -8,23 +8,23 @@ Statistics: local mismatch as in reports/mc.md (hbt_typ_mismatch, mos_tt_mismatc
 
 | cell | placement | width um | gradient | nominal offset mV | offset mean mV | offset sigma mV | swing Q high sigma mV | samples |
 |---|---|---|---|---|---|---|---|---|
-| nicel__dlat_ef_m2 | centroid | 158.40 | none | +0.0001 | +0.219 | 3.917 | 16.02 | 500 |
-| nicel__dlat_ef_m2 | centroid | 158.40 | 10 K/mm, every device | +0.1713 | +0.389 | 3.917 | 16.01 | 500 |
+| nicel__dlat_ef_m2 | centroid | 158.40 | none | +0.0000 | -0.160 | 3.601 | 10.90 | 500 |
+| nicel__dlat_ef_m2 | centroid | 158.40 | 10 K/mm, every device | +0.2572 | +0.098 | 3.601 | 10.88 | 500 |
 | nicel__dlat_ef_m2 | centroid | 158.40 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.0002 | - | - | - | nominal only |
-| nicel__dlat_ef_m2 | plain | 158.40 | none | +0.0001 | +0.219 | 3.917 | 16.02 | 500 |
-| nicel__dlat_ef_m2 | plain | 158.40 | 10 K/mm, every device | +0.3227 | +0.541 | 3.917 | 16.01 | 500 |
-| nicel__dlat_ef_m2 | plain | 158.40 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.1515 | - | - | - | nominal only |
-| nicel__dlat_fccs_m2 | centroid | 230.88 | none | +0.0001 | +0.091 | 3.757 | 17.06 | 500 |
-| nicel__dlat_fccs_m2 | centroid | 230.88 | 10 K/mm, every device | +0.1706 | +0.261 | 3.755 | 17.03 | 500 |
+| nicel__dlat_ef_m2 | plain | 158.40 | none | +0.0000 | -0.160 | 3.601 | 10.90 | 500 |
+| nicel__dlat_ef_m2 | plain | 158.40 | 10 K/mm, every device | +0.4155 | +0.255 | 3.601 | 10.88 | 500 |
+| nicel__dlat_ef_m2 | plain | 158.40 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.1585 | - | - | - | nominal only |
+| nicel__dlat_fccs_m2 | centroid | 230.88 | none | +0.0000 | -0.056 | 3.913 | 11.50 | 500 |
+| nicel__dlat_fccs_m2 | centroid | 230.88 | 10 K/mm, every device | +0.2597 | +0.203 | 3.917 | 11.48 | 500 |
 | nicel__dlat_fccs_m2 | centroid | 230.88 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.0002 | - | - | - | nominal only |
-| nicel__dlat_fccs_m2 | plain | 230.88 | none | +0.0001 | +0.091 | 3.757 | 17.06 | 500 |
-| nicel__dlat_fccs_m2 | plain | 230.88 | 10 K/mm, every device | +0.3219 | +0.412 | 3.756 | 17.03 | 500 |
-| nicel__dlat_fccs_m2 | plain | 230.88 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.1515 | - | - | - | nominal only |
+| nicel__dlat_fccs_m2 | plain | 230.88 | none | +0.0000 | -0.056 | 3.913 | 11.50 | 500 |
+| nicel__dlat_fccs_m2 | plain | 230.88 | 10 K/mm, every device | +0.4180 | +0.362 | 3.917 | 11.48 | 500 |
+| nicel__dlat_fccs_m2 | plain | 230.88 | 10 K/mm, centroid pairs (Q1-Q6) only | +0.1585 | - | - | - | nominal only |
 
 ## What the difference comes from
 
-- nicel__dlat_ef_m2: paired offset difference plain - centroid, no gradient: mean +0.0000 mV, sigma 0.0000 mV; with the gradient on every device: mean +0.1518 mV, sigma 0.0057 mV.
-- nicel__dlat_fccs_m2: paired offset difference plain - centroid, no gradient: mean +0.0000 mV, sigma 0.0000 mV; with the gradient on every device: mean +0.1511 mV, sigma 0.0124 mV.
+- nicel__dlat_ef_m2: paired offset difference plain - centroid, no gradient: mean +0.0000 mV, sigma 0.0000 mV; with the gradient on every device: mean +0.1579 mV, sigma 0.0059 mV.
+- nicel__dlat_fccs_m2: paired offset difference plain - centroid, no gradient: mean -0.0000 mV, sigma 0.0000 mV; with the gradient on every device: mean +0.1589 mV, sigma 0.0131 mV.
 
 Without a gradient the two placements give the same offset and swing statistics sample by sample: the mismatch draws are per instance and position-blind, and the only layout difference in the netlists is extracted wiring capacitance, which does not enter a DC offset (the C-only extraction carries no wire resistance; extract/README.md bounds it). With the gradient on the centroid pairs only, the common-centroid layout cancels it (nominal offset ~0) and the plain one does not. With the gradient on every device the common-centroid latch keeps a residual: the load resistors R1/R2 and the output followers are single devices mirrored about the axis, so they sit at +-x and see different temperatures; no placement of single devices can cancel that. The spread (sigma) does not change with a linear gradient, which shifts every sample alike. Common-centroid costs nothing in width here (the same units in another order).
 
