@@ -362,7 +362,7 @@ Vvcc vcc 0 0
 Xbias vbias vcc vee vee {bias_cell}
 Va a 0 pulse({hi} {lo} 0.2n 15p 15p 0.485n 1n)
 Van an 0 pulse({lo} {hi} 0.2n 15p 15p 0.485n 1n)
-Xdut a an y yn vbias vcc vee vee {buf_cell}
+Xdut a an y yn yc ycn vbias vcc vee vee {buf_cell}
 Cy y 0 {cl}
 Cyn yn 0 {cl}
 .control

@@ -63,8 +63,10 @@ def cells():
 
 
 def test_study_netlists_exist():
-    """One study latch (two-unit pairs, _m2) per library latch (_1, class latch in its facts)."""
-    assert sorted(c.replace("_m2", "_1") for c in cells()) == lib.of_class("latch")
+    """One study latch (two-unit pairs, _m2) per drive-1 library latch (class latch, drive 1 in
+    its facts; the study compares placements, not drives)."""
+    assert sorted(c.replace("_m2", "_1") for c in cells()) == [c for c in lib.of_class("latch")
+                                                               if lib.facts(c)["drive"] == 1]
 
 
 @pytest.mark.parametrize("placement", list(matching.PLACEMENTS))

@@ -82,10 +82,18 @@ def test_equal_power_slope_ratio_from_the_report(tmp_path):
     has none (not measured); a copy with the EF's static power set equal to the FCCS's gives
     the ratio of the two slopes."""
     row = next(r for r in ROWS if r.id == "fccs_slope_equal_power")
-    assert targets.evaluate(row, ROOT).reason.startswith("no equal-power comparison")
+    # the committed report measures the ratio at equal static power (its own column): read as is
+    full = (ROOT / row.source).read_text()
+    col = targets.table_column(ROOT, row.source, "slope ratio at equal static power")
+    assert col and sorted(targets.evaluate(row, ROOT).values) == sorted(col)
+    # without that table the delay table alone is not an equal-power comparison ...
     src = tmp_path / row.source
     src.parent.mkdir(parents=True)
-    text = (ROOT / row.source).read_text()
+    text = re.sub(r"## Equal static power.*?(?=\n## )", "", full, flags=re.S)
+    assert "slope ratio at equal static power" not in text
+    src.write_text(text)
+    assert targets.evaluate(row, tmp_path).reason.startswith("no equal-power comparison")
+    # ... unless the EF's static power is set equal to the FCCS's
     rows = {r["cell"]: r for t in targets.md_tables(text) if "slope ps/pF" in t["header"] for r in t["rows"]}
     fccs = {c: r for c, r in rows.items() if "_fccs_" in c}
     assert fccs

@@ -89,7 +89,10 @@ def signed_off(built):
         lvs = ex.submit(run_lvs, built, cells.cdl(NEW), OUT / "lvs", NEW)
         kpex.ensure_venv()
         new = ex.submit(kpex.extract_one, NEW, built, None, OUT / "extract" / NEW)
-        others = [ex.submit(build_and_extract, c, OUT) for c in (cells.bias(), cells.reference())]
+        # the benches also load a collector-level output pair with two latch D inputs (pl.d_load_cell)
+        others = [ex.submit(build_and_extract, c, OUT)
+                  for c in dict.fromkeys((cells.bias(), cells.reference(), pl.d_load_cell(NEW),
+                                          pl.d_load_cell(cells.reference())))]
         res = dict(drc=drc.result(), lvs=lvs.result(), extract=new.result())
         for f in others:
             assert not f.result()["errors"]
