@@ -389,7 +389,7 @@ def half_peaks(t, y, t0, t1):
     return cr, res
 
 
-def bench_compat(cells, subckts, stg, corner):
+def bench_compat(cells, subckts, stg, corner, tagx=""):
     """Every allowed (output level, input level) pair, driver cell into receiver cell, in one
     chain of stage stg, mixing drives (a drive-1 output into drive-2 inputs is the heavy case):
       E->E  ideal -> B1 (buf_1) -> B2 (buf_2)            buffer Y into buffer A
@@ -401,7 +401,7 @@ def bench_compat(cells, subckts, stg, corner):
       C->C  B4 (buf_1, data pattern) YC -> L3 (dlat_2) D  buffer YC into latch D, L3 clocked by B2
     Checks: D1 divides by 2, D2 by 4, B3 follows D2, L3 captures the data pattern; the swing of
     every driven net in the band; Vce."""
-    tag = f"compat_{stg}_{corner}"
+    tag = f"compat_{stg}_{corner}{tagx}"
     T = 1 / COMPAT_F
     D = Deck(cells)
     D += "Va a0 0 " + pulse(EL, EH, 0.0, T)

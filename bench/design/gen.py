@@ -97,9 +97,9 @@ def dlat_ef(n):
 # the two series nmos (w, l), feedback resistor RF (w=0.5u, l), static pull-down Rpd (w=0.5u, l)
 FCCS = {
     1: dict(pd_nx=4, mw="10u", mng=4, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", rpd_n=4, re_w="2u",
-            cw="10u", cl="2u", cng=2),
+            cw="5u", cl="0.5u", cng=1),
     2: dict(pd_nx=4, mw="10u", mng=4, ml="0.13u", rf_l="5.9u", rpd_l="5.9u", rpd_n=3, re_w="2u",
-            cw="10u", cl="2u", cng=2),
+            cw="5u", cl="0.5u", cng=1),
 }
 
 
@@ -125,6 +125,8 @@ def fccs_stage(n, cpos, cneg, out, outn):
         for k in range(1, segs):
             last = "VEE" if k == segs - 1 else f"p{pd}{'BCD'[k]}"
             dev.append(R(rpd + "BCD"[k - 1], f"p{pd}" + ("" if k == 1 else "BCD"[k - 1]), last, "0.5u", f["rpd_l"]))
+        if f.get("rb_l"):    # bleed: the mirror node back to rest after a kick
+            dev.append(R("RB1" if ma == "M1" else "RB2", nb, "VEE", "0.5u", f["rb_l"]))
         if f.get("cw"):      # nmos capacitor: gate on the complementary output, channel on nb
             dev.append(f"{'M5' if ma == 'M1' else 'M6'} {nb} {on} {nb} sub! sg13_lv_nmos w={f['cw']} l={f['cl']} ng={f.get('cng', 1)}")
     return dev
@@ -171,6 +173,8 @@ def fccs_match(n):
     m += [("R4" + "BCD"[k], "R5" + "BCD"[k]) for k in range(f["rpd_n"] - 1)]
     if f.get("cw"):
         m.append(("M5", "M6"))
+    if f.get("rb_l"):
+        m.append(("RB1", "RB2"))
     return m
 
 

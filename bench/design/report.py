@@ -232,7 +232,7 @@ def write(R, fails, cells):
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     ratios = {}
     for n in DRIVES:
-        for c, var in [(c, "drawn") for c in lib.CORNERS] + [("typ", "nocap")]:
+        for c, var in [(c, "drawn") for c in lib.CORNERS] + [("typ", "nocap"), ("typ", "bigcap")]:
             tag, kw, r = R[("fccs", n, c, var)]
             if abs(r["eq_i"] / r["i"] - 1) > 0.05:
                 fails.append(f"FCCS drive {n} {c} {var}: EF-eq static current {r['eq_i']*1e3:.3f} mA is not "
@@ -240,7 +240,9 @@ def write(R, fails, cells):
             ratio = r["sf"] / r["se"]
             ratios[(n, c, var)] = (ratio, r)
             d, de = r["d"], r["de"]
-            L.append(f"| {n} | {c} | {'as drawn' if var == 'drawn' else 'without nmos capacitor M5/M6'} | "
+            vname = {"drawn": "as drawn", "nocap": "without nmos capacitor M5/M6",
+                     "bigcap": "capacitor 10u x 2u (study, not drawn)"}[var]
+            L.append(f"| {n} | {c} | {vname} | "
                      f"{r['i']*1e3:.2f} ({r['P']*1e3:.2f}) | {r['eq_i']*1e3:.2f} | "
                      f"{r['hi']*1e3:.3f} / {r['lo']*1e3:.3f} / {r['pk']*1e3:.3f} | {r['pk']/r['hi']:.1f} | "
                      f"{d['10f']*1e12:.1f} / {d['0.1p']*1e12:.1f} / {d['0.3p']*1e12:.1f} | "
@@ -271,12 +273,19 @@ def write(R, fails, cells):
                  f"{r['pk']/r['hi']:.1f}x the static pull-down current (Y high); slope at equal static "
                  f"power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET}): {'met' if met else 'NOT met'}; "
                  f"worst corner {worst:.2f}x; without the nmos capacitor "
-                 f"{ratios[(n, 'typ', 'nocap')][0]:.2f}x.")
+                 f"{ratios[(n, 'typ', 'nocap')][0]:.2f}x; with the 8x larger capacitor "
+                 f"{ratios[(n, 'typ', 'bigcap')][0]:.2f}x.")
         if not met:
             NOT_MET.append(f"FCCS drive {n}: slope at equal static power {ratio:.2f}x the EF's (target <= {FCCS_SLOPE_TARGET})")
         if worst > FCCS_SLOPE_TARGET:
             NOT_MET.append(f"FCCS drive {n}: worst-corner slope ratio {worst:.2f}x (target <= {FCCS_SLOPE_TARGET})")
-    L += ["", *FCCS_TEXT, ""]
+    cb = R[("compat_bigcap",)]
+    L += ["", "The larger capacitor meets the slope target but its kick outlasts a 4 GHz half period: "
+          "the compatibility chain with it (FCCS buffers and latches, typ) gives "
+          + "; ".join(f"{w}: {a*1e3:.0f}-{b*1e3:.0f} mV" for w, a, b in cb["rows"])
+          + f" ({len(cb['fails'])} failed checks: {'; '.join(x.split(': ', 1)[1] for x in cb['fails'][:3])}). "
+          "The drawn capacitor is the largest of the study that passes the chain at every corner.",
+          "", *FCCS_TEXT, ""]
 
     # ------------------------------------------------------------ phase 2
     L += ["## 7. Phase-2 cells (issue 12), schematic function check", "",
@@ -332,17 +341,18 @@ P2_TEXT = [
     "latch's collectors (C-level) drive the upper pair of a series-gated AND whose lower pair is "
     "CK; the CKN branch reaches YC through a cascode (base on VCC), else that HBT sees a C-level "
     "collector over an E-level base (1.8 V).",
-    "Latch with reset: the two-level tree has no level left for a reset that overrides both the "
-    "data and the hold pair (a third level does not fit VEE = -2.5 V; a reset at the top level "
-    "ties with D's high level, 0 V; at the clock level it ties with CK's high level). The cell "
-    "steers a second current, 2 x the tail, out of QC through an E-level pair R/RN (cascoded, "
-    "its other side into a diode to VCC): QC then sits a full swing under QCN even while the "
-    "data pair pulls QCN down. Its cost: while reset is held with the clock low, the hold pair "
-    "regenerates onto QC too and QC falls to -0.9 V, so the output emitter follower sees Vce "
-    "~1.7 V (over the 1.5 V limit), and the reset current doubles the cell's static current. "
-    "The bench reports this as a failed check; a fix needs either a reset that also removes "
-    "the latch's tail current (a switch on the tail source's base, driven by a level-shifted "
-    "R) or an output stage that tolerates the deeper QC; not done here.",
+    "Latch with reset: the two-level tree has no level left for a reset pair (a third level "
+    "does not fit VEE = -2.5 V; a reset transistor at the top level ties with D's high level, "
+    "0 V; an E-level one at the clock level ties with CK's high level). The reset therefore "
+    "takes the latch's own tail: a small cascoded E-level pair (R/RN, ~0.13 mA) makes a C-level "
+    "node that an emitter follower at ~0.13 mA brings one small Vbe down, about 0.1 V over the "
+    "clock's high level (a follower at 1 mA) while R is high and 0.2 V under it while R is "
+    "low; a stealer HBT (Nx=4) on the tail node then takes the whole tail current into QC "
+    "through a cascode: Q = 0 at the stated swing in either clock phase, data and hold pairs "
+    "without current; released, the latch holds 0. A first version that added 2 x the tail "
+    "current into QC put the output follower at Vce 1.7 V during reset (QC two swings low) and "
+    "was dropped. Remaining margin: during reset the clock HBT of the hold side has no current "
+    "and its collector floats up, Vce up to ~1.48 V at the fast corner (table).",
 ]
 
 FCCS_TEXT = [
@@ -355,21 +365,23 @@ FCCS_TEXT = [
     "state, delayed by RF x M1's gate). It conducts only on a falling edge. The paper gates one "
     "input by the gate and one by the drain; here the drain of that nmos stays in saturation in "
     "both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both "
-    "inputs gate. The nmos capacitor M5 (gate on the complementary output, channel on the mirror "
-    "node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the paper's refs "
-    "[5,6]: the rising complementary output pushes charge into the mirror node at once, the "
-    "falling one pulls it out, so the pull-down is off during rising edges.",
-    "Why the controlled current source alone stays at a few times the static current (row "
-    "'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above "
-    "the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V). An nmos cannot be well off at the low "
-    "level and strongly on at the high level across 0.3 V at this threshold: the high level gives "
-    "~0.2-0.3 V of overdrive, the low level leaks through the 10 um device. The paper had 500 mV "
-    "swing and 0.7 V Vbe. The capacitor does not depend on the threshold, which is why it brings "
-    "the burst to ~10x. Costs: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the "
-    "outputs (slower than the EF at 10 fF: the FCCS is for heavy loads), and a MOS with drain and "
-    "source on one net (M5/M6), which the synthesiser and the kit LVS must accept. The kick "
-    "overshoots: after a falling edge Y dips under its static low level and the complementary "
-    "output rises over its static high level until the mirror node has relaxed (columns "
-    "'undershoot' and 'settles'); at clock rates whose half period is shorter than the settling "
-    "time the output levels depend on the pattern.",
+    "inputs gate. The nmos capacitor M5 (5 x 0.5 um, gate on the complementary output, channel on "
+    "the mirror node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the "
+    "paper's refs [5,6]: the rising complementary output pushes charge into the mirror node at "
+    "once, the falling one pulls it out (no pull-down against a rising edge).",
+    "Why the target is not reached: the controlled current source alone stays at ~3x its static "
+    "current (row 'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and "
+    "~0.8 V above the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V); an nmos cannot be well "
+    "off at the low level and strongly on at the high level across 0.3 V at this threshold (the "
+    "paper had 500 mV swing and 0.7 V Vbe). A capacitive kick does not depend on the threshold "
+    "and reaches the slope target with a 20 um2 capacitor (row 'capacitor 10u x 2u'), but the "
+    "mirror node then relaxes through the diode at its small static current for ~300 ps, the "
+    "output dips ~0.2 V under its low level meanwhile, and the compatibility chain fails at "
+    "4 GHz (above). The drawn 2.5 um2 capacitor settles in ~120 ps and passes every check, at "
+    "~0.7x the EF's slope. Closing the gap needs a kick that ends when the output has fallen "
+    "(an active discharge of the mirror node, gated by the delayed output), a larger swing for "
+    "the output stage, or a higher supply; not done here. Costs of the stage: 35-39 devices per "
+    "FCCS cell (EF: 13-15), more capacitance on the outputs (slower than the EF at 10 fF: FCCS "
+    "is for heavy loads), and an nmos with drain and source on one net (M5/M6), which the "
+    "synthesiser and the kit LVS must accept.",
 ]

@@ -27,6 +27,7 @@ LOADS = ("fo4", "0.3p")
 BIAS_N = (1, 8, 16, 32)
 BIAS_TOL = 0.05        # tail within 5 % of the one-cell value at every corner: sets N
 STAGE_LOADS = ("10f", "0.1p", "0.3p")
+BIGCAP = dict(cw="10u", cl="2u", cng=2)   # the larger nmos capacitor of the study (report section 6)
 FCCS_SLOPE_TARGET = 0.6
 
 
@@ -65,6 +66,7 @@ def main():
                 J[("compat", stg, c)] = ex.submit(B.bench_compat, cells, sub, stg, c)
                 for k in ("E->C", "C->E"):
                     J[("forbid", stg, c, k)] = ex.submit(B.bench_forbidden, cells, sub, stg, c, k)
+        J[("compat_bigcap",)] = ex.submit(compat_variant, "bigcap", BIGCAP, "typ")
         for kind in B.P2:
             for stg in STAGES:
                 for n in DRIVES:
@@ -79,6 +81,7 @@ def main():
             for c in lib.CORNERS:
                 J[("fccs", n, c, "drawn")] = ex.submit(S.evaluate, f"drawn{n}_{c}", n, {}, c)
             J[("fccs", n, "typ", "nocap")] = ex.submit(S.evaluate, f"nocap{n}", n, {"cw": None}, "typ")
+            J[("fccs", n, "typ", "bigcap")] = ex.submit(S.evaluate, f"bigcap{n}", n, BIGCAP, "typ")
             for ld in STAGE_LOADS:
                 J[("stage", "ef", n, ld)] = ex.submit(B.bench_stage, cells, sub, cellname("buf", "ef", n), "typ", ld)
         R = {}
@@ -94,6 +97,27 @@ def main():
         print("\nFAILED CHECKS:\n  " + "\n  ".join(fails))
         sys.exit(1)
     print("\nall checks passed")
+
+
+def compat_variant(tag, kw, corner):
+    """bench_compat on FCCS cells (buffers and latches, both drives) with the sizes kw."""
+    import copy
+    import gen
+    base = copy.deepcopy(gen.FCCS)
+    d = lib.BUILD / f"cv_{tag}"
+    gen.HERE = d
+    for n in DRIVES:
+        gen.FCCS[n] = dict(base[n], **kw)
+        gen.buf_fccs(n)
+        gen.dlat_fccs(n)
+    cells = {}
+    for p in lib.cell_paths():
+        if "fccs" not in p.stem:
+            cells.update(lib.rs.parse_cdl(p))
+    for p in d.glob("cells/*/*.cdl"):
+        cells.update(lib.rs.parse_cdl(p))
+    sub = "\n\n".join(lib.rs.to_ngspice(c) for c in cells.values())
+    return B.bench_compat(cells, sub, "fccs", corner, "_" + tag)
 
 
 def f1(x, s=1.0, nd=1):

@@ -53,7 +53,7 @@ R4 Y p10 sub! rppd w=0.5u l=5.9u
 R4B p10 p10C sub! rppd w=0.5u l=5.9u
 R4C p10C p10D sub! rppd w=0.5u l=5.9u
 R4D p10D VEE sub! rppd w=0.5u l=5.9u
-M5 nb1 YN nb1 sub! sg13_lv_nmos w=10u l=2u ng=2
+M5 nb1 YN nb1 sub! sg13_lv_nmos w=5u l=0.5u ng=1
 Q9 VCC YCN YN sub! npn13G2 Nx=1 le=0.9u we=0.07u
 Q13 YN Y x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 Q11 x2 nb2 e11 sub! npn13G2 Nx=4 le=0.9u we=0.07u
@@ -67,6 +67,6 @@ R5 YN p11 sub! rppd w=0.5u l=5.9u
 R5B p11 p11C sub! rppd w=0.5u l=5.9u
 R5C p11C p11D sub! rppd w=0.5u l=5.9u
 R5D p11D VEE sub! rppd w=0.5u l=5.9u
-M6 nb2 Y nb2 sub! sg13_lv_nmos w=10u l=2u ng=2
+M6 nb2 Y nb2 sub! sg13_lv_nmos w=5u l=0.5u ng=1
 R6 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS

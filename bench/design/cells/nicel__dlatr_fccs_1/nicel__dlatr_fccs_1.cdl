@@ -79,7 +79,7 @@ RO4 Q p10 sub! rppd w=0.5u l=5.9u
 RO4B p10 p10C sub! rppd w=0.5u l=5.9u
 RO4C p10C p10D sub! rppd w=0.5u l=5.9u
 RO4D p10D VEE sub! rppd w=0.5u l=5.9u
-MO5 nb1 QN nb1 sub! sg13_lv_nmos w=10u l=2u ng=2
+MO5 nb1 QN nb1 sub! sg13_lv_nmos w=5u l=0.5u ng=1
 QO9 VCC QCN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QO13 QN Q x2 sub! npn13G2 Nx=4 le=0.9u we=0.07u
 QO11 x2 nb2 e11 sub! npn13G2 Nx=4 le=0.9u we=0.07u
@@ -93,6 +93,6 @@ RO5 QN p11 sub! rppd w=0.5u l=5.9u
 RO5B p11 p11C sub! rppd w=0.5u l=5.9u
 RO5C p11C p11D sub! rppd w=0.5u l=5.9u
 RO5D p11D VEE sub! rppd w=0.5u l=5.9u
-MO6 nb2 Q nb2 sub! sg13_lv_nmos w=10u l=2u ng=2
+MO6 nb2 Q nb2 sub! sg13_lv_nmos w=5u l=0.5u ng=1
 R10 VEE sub! ptap1 A=0.6084p P=3.12u
 .ENDS
