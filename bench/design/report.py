@@ -31,7 +31,7 @@ def write(R, fails, cells):
     ctext = "; ".join(lib.rs.corner_text(c) for c in lib.CORNERS)
     L = ["# Nicel design study (issue 10): pin levels, currents and drives, latch into latch, FCCS",
          "",
-         "Regenerate: `python3 bench/design/run.py` (about 10 min with -j 4; decks in build/design/, not "
+         "Regenerate: `python3 bench/design/run.py` (about 20 min with -j 4; decks in build/design/, not "
          "committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal "
          "capacitors, no layout.",
          f"Supply VCC = 0 V, VEE = {lib.VEE} V. Corners (from bench/run_schematic.py CORNERS): {ctext}.",

@@ -1,6 +1,6 @@
 # Nicel design study (issue 10): pin levels, currents and drives, latch into latch, FCCS
 
-Regenerate: `python3 bench/design/run.py` (about 10 min with -j 4; decks in build/design/, not committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal capacitors, no layout.
+Regenerate: `python3 bench/design/run.py` (about 20 min with -j 4; decks in build/design/, not committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal capacitors, no layout.
 Supply VCC = 0 V, VEE = -2.5 V. Corners (from bench/run_schematic.py CORNERS): typ = hbt_typ/res_typ/mos_tt 27 C; slow = hbt_wcs/res_wcs/mos_ss 85 C; fast = hbt_bcs/res_bcs/mos_ff -40 C.
 Stated swing 300 mV single-ended, band +-10 % typ, +-25 % slow/fast. Vce limit 1.5 V, checked on every HBT of every deck (cells under test, drivers and loads) over the whole transient. Proposed netlists: bench/design/cells/<cell>/<cell>.cdl (written by bench/design/gen.py from one table of drives).
 
@@ -44,7 +44,7 @@ Choice: fast drive _2 = 2 mA per tail (at typ within 1 % of the peak at Vce 0.5 
 
 ## 3. Cells, drives and figures
 
-Currents (one reference density: 1 mA per emitter (Nx) with 150 ohm per emitter, from nicel__bias_1): drive _1 = tail Nx=1 (1 mA), EF pull-down 3.1 kOhm (~0.5 mA per output); drive _2 = tail Nx=2 (2 mA), EF pull-down 1.5 kOhm (~1 mA per output). Collector loads 300/150 ohm for 300 mV. FCCS outputs: static pull-down 6.3 kOhm (~0.25 mA) plus the controlled current source (section 6). EF pull-downs are resistors: no HBT has its collector on an E-level output, so the output-high state does not put a current-source HBT near the Vce limit.
+Currents (one reference density: 1 mA per emitter (Nx) with 150 ohm per emitter, from nicel__bias_1): drive _1 = tail Nx=1 (1 mA), EF pull-down 3.1 kOhm (~0.5 mA per output); drive _2 = tail Nx=2 (2 mA), EF pull-down 1.5 kOhm (~1 mA per output). Collector loads 300/150 ohm for 300 mV. FCCS outputs: static pull-down resistor only (12.6 / 9.4 kOhm, ~0.12 / 0.15 mA) plus the controlled current source (section 6). EF pull-downs are resistors: no HBT has its collector on an E-level output, so the output-high state does not put a current-source HBT near the Vce limit.
 
 Buffer delay: A to Y at the differential crossing (driver: a buffer of the same stage and drive). Latch delay: rising CK to Q (clock through a buffer; D from a buffer's YC). FO4 = four A inputs of buffers of the same drive on Y/YN (Q/QN); QC/QCN and YC/YCN carry 2 latch D inputs in every run. Static P = cell current from VCC x 2.5 V, averaged over the states of the run. Toggle: latch = divide-by-two maximum input frequency (section 4, no wiring C); buffer = highest sine frequency (ideal E-level source, 300 mV p-p per side) at which the FO4-loaded output still reaches 270 mV (90 %) / 150 mV (50 %).
 
@@ -52,34 +52,34 @@ Buffer delay: A to Y at the differential crossing (driver: a buffer of the same 
 |---|---|---|---|---|---|---|---|---|---|---|
 | nicel__buf_ef_1 | typ | 0.98 | 300 | 309 | 8.1 | 35.6 | 4.87 | 28.1 / 50.0 | 1.327 (xdrv.Q1) | 13 |
 | nicel__buf_ef_1 | slow | 0.91 | 286 | 297 | 10.7 | 43.0 | 4.53 | 19.8 / 38.7 | 1.316 (xdrv.Q1) | 13 |
-| nicel__buf_ef_1 | fast | 1.05 | 309 | 317 | 5.9 | 28.1 | 5.21 | - | 1.380 (xl0.Q1) | 13 |
+| nicel__buf_ef_1 | fast | 1.05 | 309 | 317 | 5.9 | 28.1 | 5.21 | 38.7 / 66.7 | 1.380 (xl0.Q1) | 13 |
 | nicel__buf_ef_2 | typ | 1.94 | 299 | 312 | 6.0 | 24.1 | 9.51 | 42.6 / 75.8 | 1.298 (xdrv.Q1) | 13 |
 | nicel__buf_ef_2 | slow | 1.76 | 279 | 294 | 7.8 | 28.4 | 8.82 | 28.1 / 56.9 | 1.284 (xdrv.Q1) | 13 |
-| nicel__buf_ef_2 | fast | 2.09 | 311 | 323 | 4.3 | 19.4 | 10.20 | - | 1.363 (xl0.Q1) | 13 |
-| nicel__buf_fccs_1 | typ | 0.98 | 303 | 309 | 12.6 | 42.1 | 4.24 | 19.2 / 37.5 | 1.327 (xdrv.Q1) | 31 |
-| nicel__buf_fccs_1 | slow | 0.91 | 290 | 297 | 14.5 | 46.3 | 4.42 | 17.4 / 33.0 | 1.316 (xdrv.Q1) | 31 |
-| nicel__buf_fccs_1 | fast | 1.05 | 311 | 317 | 11.1 | 37.2 | 4.10 | - | 1.342 (xdrv.Q1) | 31 |
-| nicel__buf_fccs_2 | typ | 1.94 | 305 | 313 | 10.6 | 31.2 | 7.37 | 24.7 / 42.6 | 1.298 (xdrv.Q1) | 31 |
-| nicel__buf_fccs_2 | slow | 1.76 | 286 | 295 | 11.8 | 32.9 | 7.87 | 21.8 / 37.5 | 1.284 (xdrv.Q1) | 31 |
-| nicel__buf_fccs_2 | fast | 2.10 | 317 | 323 | 10.0 | 29.7 | 6.92 | - | 1.317 (xdrv.Q1) | 31 |
+| nicel__buf_ef_2 | fast | 2.09 | 311 | 323 | 4.3 | 19.4 | 10.20 | 62.6 / 97.9 | 1.363 (xl0.Q1) | 13 |
+| nicel__buf_fccs_1 | typ | 0.98 | 304 | 309 | 13.0 | 33.8 | 4.50 | 21.1 / 32.0 | 1.327 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | slow | 0.91 | 292 | 297 | 14.9 | 36.9 | 5.24 | 19.2 / 29.0 | 1.316 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | fast | 1.05 | 312 | 317 | 11.8 | 30.9 | 3.76 | 20.4 / 32.0 | 1.342 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_2 | typ | 1.94 | 306 | 313 | 11.1 | 29.8 | 7.04 | 20.4 / 33.0 | 1.298 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | slow | 1.76 | 287 | 295 | 12.5 | 32.4 | 7.59 | 18.6 / 30.0 | 1.284 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | fast | 2.10 | 318 | 323 | 9.7 | 27.1 | 6.53 | 20.4 / 33.0 | 1.317 (xdrv.Q1) | 35 |
 | nicel__dlat_ef_1 | typ | 0.98 | 291 | 308 | 11.7 | 40.5 | 4.86 | 80.0 | 1.328 (xckb.Q2) | 15 |
 | nicel__dlat_ef_1 | slow | 0.90 | 272 | 296 | 15.2 | 48.8 | 4.52 | 60.1 | 1.318 (xckb.Q2) | 15 |
-| nicel__dlat_ef_1 | fast | 1.05 | 306 | 316 | 8.7 | 32.6 | 5.21 | - | 1.380 (xl0.Q2) | 15 |
+| nicel__dlat_ef_1 | fast | 1.05 | 306 | 316 | 8.7 | 32.6 | 5.21 | 107.5 | 1.380 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | typ | 1.93 | 297 | 311 | 7.6 | 26.3 | 9.50 | 113.4 | 1.309 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | slow | 1.75 | 277 | 293 | 9.8 | 31.1 | 8.79 | 82.5 | 1.286 (xckb.Q2) | 15 |
-| nicel__dlat_ef_2 | fast | 2.09 | 311 | 322 | 5.6 | 21.5 | 10.19 | - | 1.386 (xl0.Q2) | 15 |
-| nicel__dlat_fccs_1 | typ | 0.98 | 289 | 309 | 16.6 | 46.4 | 4.23 | 69.7 | 1.328 (xckb.Q2) | 33 |
-| nicel__dlat_fccs_1 | slow | 0.90 | 286 | 296 | 19.1 | 51.6 | 4.42 | 54.1 | 1.318 (xckb.Q2) | 33 |
-| nicel__dlat_fccs_1 | fast | 1.05 | 269 | 317 | 14.6 | 40.6 | 4.10 | - | 1.343 (xckb.Q2) | 33 |
-| nicel__dlat_fccs_2 | typ | 1.94 | 303 | 312 | 12.6 | 33.2 | 7.37 | 86.1 | 1.299 (xckb.Q2) | 33 |
-| nicel__dlat_fccs_2 | slow | 1.75 | 283 | 293 | 13.9 | 35.5 | 7.87 | 67.5 | 1.286 (xckb.Q2) | 33 |
-| nicel__dlat_fccs_2 | fast | 2.10 | 315 | 323 | 11.6 | 31.1 | 6.93 | - | 1.319 (xckb.Q2) | 33 |
+| nicel__dlat_ef_2 | fast | 2.09 | 311 | 322 | 5.6 | 21.5 | 10.19 | 159.0 | 1.386 (xl0.Q2) | 15 |
+| nicel__dlat_fccs_1 | typ | 0.98 | 303 | 309 | 17.6 | 39.1 | 4.50 | 58.2 | 1.328 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | slow | 0.90 | 289 | 296 | 19.8 | 42.9 | 5.25 | 47.1 | 1.318 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | fast | 1.05 | 312 | 316 | 15.7 | 35.5 | 3.76 | 62.7 | 1.343 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_2 | typ | 1.94 | 304 | 312 | 13.4 | 32.2 | 7.03 | 69.0 | 1.299 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | slow | 1.75 | 284 | 293 | 14.9 | 35.1 | 7.58 | 59.5 | 1.286 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | fast | 2.10 | 317 | 323 | 11.7 | 29.0 | 6.52 | 71.2 | 1.318 (xckb.Q2) | 37 |
 
 Latch logic (Q-QN at each slot end, typ FO4; slots CK,D = 11, 10, 01, 11, 00, 10, 01, 11; expected Q = 10011001):
 - nicel__dlat_ef_1: +0.299, -0.299, -0.300, +0.299, +0.299, -0.299, -0.300, +0.299
 - nicel__dlat_ef_2: +0.297, -0.299, -0.299, +0.297, +0.298, -0.299, -0.299, +0.298
-- nicel__dlat_fccs_1: +0.302, -0.302, -0.303, +0.302, +0.302, -0.303, -0.303, +0.302
-- nicel__dlat_fccs_2: +0.303, -0.304, -0.305, +0.303, +0.304, -0.305, -0.305, +0.303
+- nicel__dlat_fccs_1: +0.303, -0.304, -0.304, +0.303, +0.303, -0.304, -0.304, +0.303
+- nicel__dlat_fccs_2: +0.304, -0.306, -0.306, +0.304, +0.305, -0.305, -0.306, +0.304
 
 ## 4. Latch drives latch
 
@@ -93,10 +93,10 @@ Input: ideal sine, E-level, 300 mV p-p per side, into a library clock buffer (ni
 | nicel__dlat_ef_1 | slow | 60.1 | - | 1.191 |
 | nicel__dlat_ef_2 | typ | 113.4 | 95.7 | 1.219 |
 | nicel__dlat_ef_2 | slow | 82.5 | 71.9 | 1.192 |
-| nicel__dlat_fccs_1 | typ | 69.7 | - | 1.210 |
-| nicel__dlat_fccs_1 | slow | 54.1 | - | 1.191 |
-| nicel__dlat_fccs_2 | typ | 86.1 | 77.5 | 1.223 |
-| nicel__dlat_fccs_2 | slow | 67.5 | 60.7 | 1.193 |
+| nicel__dlat_fccs_1 | typ | 58.2 | - | 1.233 |
+| nicel__dlat_fccs_1 | slow | 47.1 | - | 1.202 |
+| nicel__dlat_fccs_2 | typ | 69.0 | 64.0 | 1.246 |
+| nicel__dlat_fccs_2 | slow | 59.5 | 54.6 | 1.216 |
 
 ### Compatibility of every allowed pair
 
@@ -107,26 +107,26 @@ One chain per stage and corner (bench_compat in bench/design/benches.py), clock 
 | ef | typ | 297-298 | 300-301 | 312-313 | 300-300 | 305-305 | 295-296 | 304-310 | ok | 1.326 |
 | ef | slow | 282-282 | 282-283 | 295-296 | 281-282 | 290-290 | 280-280 | 293-297 | ok | 1.317 |
 | ef | fast | 308-308 | 312-313 | 323-323 | 312-312 | 314-314 | 306-306 | 318-326 | ok | 1.341 |
-| fccs | typ | 297-298 | 302-303 | 314-314 | 306-306 | 305-306 | 299-299 | 309-319 | ok | 1.326 |
-| fccs | slow | 281-283 | 287-289 | 296-296 | 289-289 | 290-290 | 284-284 | 296-302 | ok | 1.317 |
-| fccs | fast | 308-309 | 309-310 | 324-324 | 316-316 | 315-315 | 309-309 | 319-327 | ok | 1.341 |
+| fccs | typ | 304-305 | 312-314 | 311-311 | 305-305 | 305-306 | 300-300 | 309-311 | ok | 1.326 |
+| fccs | slow | 278-280 | 283-285 | 291-291 | 284-284 | 287-287 | 280-280 | 292-297 | ok | 1.317 |
+| fccs | fast | 320-321 | 326-327 | 323-323 | 321-321 | 315-315 | 310-311 | 314-323 | ok | 1.341 |
 
-Forbidden pairs (a drive-2 buffer into a drive-2 latch, 1 GHz clock): the bench must catch them (wrong samples, Vce over the limit or a saturated receiver HBT, Vce < 0.2 V).
+Forbidden pairs (a drive-2 buffer into a drive-2 latch, DC in both driver states: a transient of these decks does not converge, the forward-biased junctions carry mA and the self-heating model reaches NaN). The bench must catch them: wrong logic (E->C: latch held transparent, Q must follow A), a Vce over the limit, or a receiver HBT saturated (Vce < 0.2 V with its base-collector junction forward biased > 0.4 V).
 
-| stage | corner | pair | wrong samples of 6 | max Vce V | min Vce in the receiver V | caught |
+| stage | corner | pair | wrong states of 2 | max Vce V | saturated receiver HBT: Vce V | caught |
 |---|---|---|---|---|---|---|
-| ef | typ | E output into D | 3 | 1.816 (xl.Q2) | 0.064 (xl.Q5) | yes |
-| ef | typ | C output into CK | 3 | 1.259 (xl.Q7) | 0.168 (xl.Q6) | yes |
-| ef | slow | E output into D | 0 | 1.740 (xl.Q2) | 0.069 (xl.Q5) | yes |
-| ef | slow | C output into CK | 3 | 1.288 (xl.Q7) | 0.178 (xl.Q6) | yes |
-| ef | fast | E output into D | 1 | 1.886 (xl.Q2) | 0.046 (xl.Q5) | yes |
-| ef | fast | C output into CK | 3 | 1.241 (xl.Q7) | 0.147 (xl.Q6) | yes |
-| fccs | typ | E output into D | 0 | 1.760 (xl.Q2) | 0.068 (xl.Q5) | yes |
-| fccs | typ | C output into CK | 3 | 1.259 (xl.Q7) | 0.168 (xl.Q6) | yes |
-| fccs | slow | E output into D | 0 | 1.705 (xl.Q2) | 0.080 (xl.Q5) | yes |
-| fccs | slow | C output into CK | 3 | 1.288 (xl.Q7) | 0.178 (xl.Q6) | yes |
-| fccs | fast | E output into D | 3 | 1.831 (xl.Q2) | 0.053 (xl.Q5) | yes |
-| fccs | fast | C output into CK | 3 | 1.241 (xl.Q7) | 0.147 (xl.Q6) | yes |
+| ef | typ | E output into D | 0 | 1.782 (xl.Q2) | 0.164 (xl.Q5 (Vbc 0.88 V)) | yes |
+| ef | typ | C output into CK | 0 | 1.258 (xl.Q7) | 0.169 (xl.Q6 (Vbc 0.88 V)) | yes |
+| ef | slow | E output into D | 0 | 1.721 (xl.Q2) | 0.187 (xl.Q5 (Vbc 0.82 V)) | yes |
+| ef | slow | C output into CK | 0 | 1.286 (xl.Q7) | 0.179 (xl.Q6 (Vbc 0.83 V)) | yes |
+| ef | fast | E output into D | 0 | 1.851 (xl.Q2) | 0.133 (xl.Q5 (Vbc 0.95 V)) | yes |
+| ef | fast | C output into CK | 0 | 1.241 (xl.Q7) | 0.147 (xl.Q6 (Vbc 0.93 V)) | yes |
+| fccs | typ | E output into D | 0 | 1.749 (xl.Q2) | 0.176 (xl.Q5 (Vbc 0.85 V)) | yes |
+| fccs | typ | C output into CK | 0 | 1.258 (xl.Q7) | 0.169 (xl.Q6 (Vbc 0.88 V)) | yes |
+| fccs | slow | E output into D | 0 | 1.699 (xl.Q2) | 0.196 (xl.Q5 (Vbc 0.80 V)) | yes |
+| fccs | slow | C output into CK | 0 | 1.287 (xl.Q7) | 0.179 (xl.Q6 (Vbc 0.83 V)) | yes |
+| fccs | fast | E output into D | 0 | 1.812 (xl.Q2) | 0.147 (xl.Q5 (Vbc 0.91 V)) | yes |
+| fccs | fast | C output into CK | 0 | 1.241 (xl.Q7) | 0.147 (xl.Q6 (Vbc 0.93 V)) | yes |
 
 ## 5. Bias cell and the rule of one bias cell per N cells
 
@@ -151,35 +151,122 @@ Rule: one nicel__bias_1 per 8 drive-2 cells (or 16 drive-1 cells; per 16 mA of t
 
 ## 6. FCCS vs EF (issue 10 item 5)
 
-Output-stage probe (bench_stage): the buffer under test driven by nicel__buf_ef_2, C on Y and YN, typ. Pull-down current of Y = current in the pull-down resistor plus (FCCS) the active pull-down Q10: static with Y high, with Y low, and the peak on Y's falling edge. Delay = max(rise, fall) at the differential crossing. Slope = (delay 0.3 pF - delay 0.1 pF) / 0.2 pF. EF at equal power = the EF cell of the same drive with its pull-down resistors lengthened to the FCCS cell's static current (a comparison device, not a cell).
+Output-stage probe (bench_stage in benches.py, driven through sweep_fccs.evaluate): the buffer under test driven by nicel__buf_ef_2, the same C on Y and YN. Pull-down current of Y = current in its pull-down resistor plus (FCCS) in the active pull-down Q10: static with Y high, with Y low, and the peak on Y's falling edge. Delay = max(rise, fall) at the differential crossing. Slope = (delay 0.3 pF - delay 0.1 pF) / 0.2 pF. EF at equal power = the EF buffer of the same drive with its pull-down resistors lengthened to the FCCS buffer's static current (a comparison device, not a cell; its current is checked equal within 5 %).
 
-| cell | static I mA (P mW) | pull-down static Y high / low mA | peak on fall mA | burst / static | delay 10 fF ps | delay 0.1 pF ps | delay 0.3 pF ps | slope ps/pF |
-|---|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | 1.94 (4.86) | 0.527 / 0.431 | 0.527 | 1.0 | 4.9 | 13.5 | 31.2 | 89 |
-| EF at FCCS power (drive 1) | 1.72 (4.30) | 0.403 / 0.330 | 0.403 | 1.0 | 5.1 | 14.6 | 35.5 | 104 |
-| nicel__buf_fccs_1 | 1.69 (4.23) | 0.343 / 0.286 | 0.591 | 1.7 | 7.9 | 16.7 | 37.3 | 103 |
-| nicel__buf_ef_2 | 3.82 (9.54) | 1.021 / 0.829 | 1.021 | 1.0 | 3.8 | 9.7 | 22.4 | 63 |
-| EF at FCCS power (drive 2) | 2.97 (7.43) | 0.554 / 0.451 | 0.554 | 1.0 | 4.1 | 11.8 | 29.9 | 90 |
-| nicel__buf_fccs_2 | 2.94 (7.35) | 0.476 / 0.399 | 1.307 | 2.7 | 7.4 | 14.0 | 29.2 | 76 |
+| drive | corner | variant | static I mA (P mW) | EF-eq static I mA | pull-down Y high / Y low / peak on fall mA | burst / static (Y high) | delay 10 fF / 0.1 pF / 0.3 pF ps | EF-eq delay 0.1 / 0.3 pF ps | slope FCCS / EF-eq ps/pF | ratio | Y undershoot 10 fF / 0.3 pF mV | Y settles (10 mV) 10 fF / 0.3 pF ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | typ | as drawn | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.692 | 4.5 | 9.3 / 15.5 / 29.4 | 14.0 / 33.3 | 69 / 96 | 0.72 | 112 / 22 | 122 / 198 |
+| 1 | slow | as drawn | 2.07 (5.18) | 2.02 | 0.510 / 0.457 / 1.673 | 3.3 | 11.0 / 17.8 / 32.6 | 15.5 / 34.6 | 74 / 96 | 0.77 | 115 / 31 | 118 / 205 |
+| 1 | fast | as drawn | 1.50 (3.76) | 1.55 | 0.227 / 0.185 / 1.724 | 7.6 | 7.8 / 13.3 / 26.2 | 12.9 / 33.8 | 65 / 105 | 0.62 | 98 / 6 | 117 / 140 |
+| 1 | typ | without nmos capacitor M5/M6 | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.230 | 3.3 | 8.9 / 16.1 / 32.1 | 14.0 / 33.3 | 80 / 96 | 0.83 | 72 / 14 | 107 / 185 |
+| 1 | typ | capacitor 10u x 2u (study, not drawn) | 1.64 (4.11) | 1.70 | 0.293 / 0.289 / 3.459 | 11.8 | 11.0 / 16.4 / 28.5 | 14.8 / 36.0 | 60 / 106 | 0.57 | 212 / 88 | 337 / 381 |
+| 2 | typ | as drawn | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.726 | 4.3 | 8.0 / 13.9 / 27.8 | 12.4 / 32.1 | 69 / 99 | 0.70 | 99 / 21 | 124 / 196 |
+| 2 | slow | as drawn | 3.01 (7.52) | 2.96 | 0.534 / 0.473 / 1.702 | 3.2 | 9.5 / 15.9 / 30.4 | 13.5 / 32.8 | 72 / 96 | 0.75 | 103 / 30 | 120 / 204 |
+| 2 | fast | as drawn | 2.61 (6.53) | 2.67 | 0.263 / 0.214 / 1.771 | 6.7 | 6.6 / 11.8 / 24.9 | 11.3 / 32.2 | 66 / 105 | 0.63 | 86 / 5 | 106 / 140 |
+| 2 | typ | without nmos capacitor M5/M6 | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.251 | 3.1 | 7.7 / 14.5 / 30.6 | 12.4 / 32.1 | 80 / 99 | 0.82 | 62 / 13 | 105 / 180 |
+| 2 | typ | capacitor 10u x 2u (study, not drawn) | 2.67 (6.67) | 2.71 | 0.308 / 0.321 / 3.469 | 11.3 | 9.7 / 14.9 / 26.9 | 13.1 / 34.8 | 60 / 109 | 0.55 | 191 / 84 | 337 / 372 |
 
-- drive 1: static output (pull-down) current FCCS 0.63 mA vs EF 0.96 mA (0.66x); falling-edge burst 1.7x the static pull-down current of the high state; slope at equal static power 0.99x the EF's (target <= 0.6): NOT met.
-- drive 2: static output (pull-down) current FCCS 0.88 mA vs EF 1.85 mA (0.47x); falling-edge burst 2.7x the static pull-down current of the high state; slope at equal static power 0.84x the EF's (target <= 0.6): NOT met.
+The drawn EF buffers (typ) for the static output current: 
+- nicel__buf_ef_1: static 1.94 mA, pull-down Y high / low 0.527 / 0.431 mA, delay 10 fF / 0.1 pF / 0.3 pF 4.9 / 13.5 / 31.2 ps, slope 89 ps/pF.
+- nicel__buf_ef_2: static 3.82 mA, pull-down Y high / low 1.021 / 0.829 mA, delay 10 fF / 0.1 pF / 0.3 pF 3.8 / 9.7 / 22.4 ps, slope 63 ps/pF.
 
-How the FCCS stage works here (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the collector; the static pull-down is only a 6.3 kOhm resistor (~0.25 mA); the active pull-down Q10 (Nx=2/4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under Vce 1.5 V) mirrors a diode (Q14) whose current flows through two series nmos from the complementary output: M3 gated by that output (prompt) and M1 gated by the own output through RF (delayed by RF x M1's gate capacitance). The paper's controlled current source is the AND of the logic's new state (complementary output high) and the delayed old output (still high): it is on only during a falling edge. The paper gates one nmos with the gate and the other input with the drain; at VEE = -2.5 V and 300 mV swing the drain of that nmos stays in saturation in both states (the previous cell measured 2x burst), so both inputs gate here.
-Why the burst stays a few times, not the paper's order of magnitude: both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE so Vsb ~0.85 V). An nmos cannot be well off at the low level (static current) and strongly on at the high level (burst) across 0.3 V at this threshold: the high state gives only ~0.2-0.3 V of overdrive, the low state leaks through the 10 um wide device. The paper had 500 mV swing and VEE = -2.2 V with 0.7 V Vbe (two gates of ~0.5 V overdrive range). Ways out, each outside this study's plan: a larger swing for the FCCS output stage only (a third level), a capacitive (MIM) coupling of the complementary collector into the pull-down base (the synthesiser reads no capacitor today), or a higher supply (which the Vce limit forbids for the EF-free stacks).
+- drive 1 (typ): static output (pull-down) current FCCS 0.69 mA vs EF 0.96 mA (0.72x); falling-edge burst 1.69 mA = 4.5x the static pull-down current (Y high); slope at equal static power 0.72x the EF's (target <= 0.6): NOT met; worst corner 0.77x; without the nmos capacitor 0.83x; with the 8x larger capacitor 0.57x.
+- drive 2 (typ): static output (pull-down) current FCCS 0.74 mA vs EF 1.85 mA (0.40x); falling-edge burst 1.73 mA = 4.3x the static pull-down current (Y high); slope at equal static power 0.70x the EF's (target <= 0.6): NOT met; worst corner 0.75x; without the nmos capacitor 0.82x; with the 8x larger capacitor 0.55x.
 
-## 7. New pin names and template tracks needed
+The larger capacitor meets the slope target but its kick outlasts a 4 GHz half period: the compatibility chain with it (FCCS buffers and latches, typ) gives E->E buf_1 Y -> buf_2 A: 242-247 mV; E->E buf_2 Y -> dlat_2 CK: 207-221 mV; C->C dlat_2 QC -> dlat_2 D: 316-317 mV; E->E dlat_2 Q -> dlat_1 CK: 345-345 mV; C->C dlat_1 QC -> dlat_1 D: 305-306 mV; E->E dlat_1 Q -> buf_2 A: 304-305 mV; C->C buf_1 YC -> dlat_2 D: 307-309 mV (3 failed checks: E->E buf_1 Y -> buf_2 A: settled swing 242-247 mV outside 300 mV +-10 %; E->E buf_2 Y -> dlat_2 CK: settled swing 207-221 mV outside 300 mV +-10 %; E->E dlat_2 Q -> dlat_1 CK: settled swing 345-345 mV outside 300 mV +-10 %). The drawn capacitor is the largest of the study that passes the chain at every corner.
+
+How the FCCS stage works (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the collector; the static pull-down is only a resistor (9.4 kOhm drive 2, 12.6 kOhm drive 1); the active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under Vce 1.5 V) mirrors the diode Q14. Its input is the paper's controlled current source, made an AND: two series nmos from the complementary output, M3 gated by that output (the logic's new state, prompt) and M1 gated by the own output through RF (the old state, delayed by RF x M1's gate). It conducts only on a falling edge. The paper gates one input by the gate and one by the drain; here the drain of that nmos stays in saturation in both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both inputs gate. The nmos capacitor M5 (5 x 0.5 um, gate on the complementary output, channel on the mirror node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the paper's refs [5,6]: the rising complementary output pushes charge into the mirror node at once, the falling one pulls it out (no pull-down against a rising edge).
+Why the target is not reached: the controlled current source alone stays at ~3x its static current (row 'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V); an nmos cannot be well off at the low level and strongly on at the high level across 0.3 V at this threshold (the paper had 500 mV swing and 0.7 V Vbe). A capacitive kick does not depend on the threshold and reaches the slope target with a 20 um2 capacitor (row 'capacitor 10u x 2u'), but the mirror node then relaxes through the diode at its small static current for ~300 ps, the output dips ~0.2 V under its low level meanwhile, and the compatibility chain fails at 4 GHz (above). The drawn 2.5 um2 capacitor settles in ~120 ps and passes every check, at ~0.7x the EF's slope. Closing the gap needs a kick that ends when the output has fallen (an active discharge of the mirror node, gated by the delayed output), a larger swing for the output stage, or a higher supply; not done here. Costs of the stage: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the outputs (slower than the EF at 10 fF: FCCS is for heavy loads), and an nmos with drain and source on one net (M5/M6), which the synthesiser and the kit LVS must accept.
+
+## 7. Phase-2 cells (issue 12), schematic function check
+
+Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mux2_*, nicel__cgate_*; EF and FCCS; drives 1 and 2), built from the same current-switch trees and level plan. Bench (bench_p2): every input pair from a nicel__buf_ef_2 fed by an ideal E-level source (E-level pins from its Y, C-level pins from its YC); clock-type inputs change at slot starts, data/reset/enable mid-slot (0.5 ns slots); outputs loaded with FO4 buffer inputs and 2 latch D inputs. Q-QN and QC-QCN at every slot end against a Python model of the function; swing band; Vce of every HBT; the clock gate also must not move its output inside a clock-high slot while EN changes (glitch).
+
+- dlatr: inputs CK (E-level, slot start), D (C-level, mid-slot), R (E-level, mid-slot); slots 111 110 000 001 010 110 111 110 000 100; expected 0110010110
+- dff: inputs CK (E-level, slot start), D (C-level, mid-slot); slots 01 10 00 11 01 11 00 10 01 11; expected x110011001
+- mux2: inputs S (E-level, slot start), A0 (C-level, slot start), A1 (C-level, slot start); slots 001 010 101 110 011 100 000 111; expected 01101001
+- cgate: inputs CK (E-level, slot start), EN (C-level, mid-slot); slots 01 10 00 11 01 11 00 10 01 10; expected 0100010001
+
+| cell | corner | output at slot ends (Q-QN sign) | swing mV | max Vce V | devices | result |
+|---|---|---|---|---|---|---|
+| nicel__dlatr_ef_1 | typ | 0110010110 | 288 | 1.449 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_ef_1 | slow | 0110010110 | 272 | 1.391 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_ef_1 | fast | 0110010110 | 298 | 1.484 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_ef_2 | typ | 0110010110 | 285 | 1.419 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_ef_2 | slow | 0110010110 | 265 | 1.300 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_ef_2 | fast | 0110010110 | 297 | 1.479 (xdut.Q6) | 29 | ok |
+| nicel__dlatr_fccs_1 | typ | 0110010110 | 291 | 1.448 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | slow | 0110010110 | 277 | 1.390 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | fast | 0110010110 | 302 | 1.483 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_2 | typ | 0110010110 | 291 | 1.418 (xdut.Q6) | 51 | ok |
+| nicel__dlatr_fccs_2 | slow | 0110010110 | 272 | 1.300 (xdut.Q6) | 51 | ok |
+| nicel__dlatr_fccs_2 | fast | 0110010110 | 306 | 1.478 (xdut.Q6) | 51 | ok |
+| nicel__dff_ef_1 | typ | 1110011001 | 298 | 1.321 (xdut.Q6) | 25 | ok |
+| nicel__dff_ef_1 | slow | 1110011001 | 282 | 1.284 (xbck.Q1) | 25 | ok |
+| nicel__dff_ef_1 | fast | 1110011001 | 308 | 1.393 (xdut.Q6) | 25 | ok |
+| nicel__dff_ef_2 | typ | 1110011001 | 297 | 1.310 (xl0.Q2) | 25 | ok |
+| nicel__dff_ef_2 | slow | 1110011001 | 275 | 1.286 (xbck.Q1) | 25 | ok |
+| nicel__dff_ef_2 | fast | 1110011001 | 311 | 1.400 (xl0.Q2) | 25 | ok |
+| nicel__dff_fccs_1 | typ | 1110011001 | 302 | 1.321 (xdut.Q6) | 49 | ok |
+| nicel__dff_fccs_1 | slow | 1110011001 | 286 | 1.284 (xbck.Q1) | 49 | ok |
+| nicel__dff_fccs_1 | fast | 1110011001 | 311 | 1.393 (xdut.Q6) | 49 | ok |
+| nicel__dff_fccs_2 | typ | 1110011001 | 303 | 1.300 (xbck.Q1) | 47 | ok |
+| nicel__dff_fccs_2 | slow | 1110011001 | 283 | 1.286 (xbck.Q1) | 47 | ok |
+| nicel__dff_fccs_2 | fast | 1110011001 | 316 | 1.363 (xc0.Q5) | 47 | ok |
+| nicel__mux2_ef_1 | typ | 01101001 | 297 | 1.329 (xc0.Q5) | 15 | ok |
+| nicel__mux2_ef_1 | slow | 01101001 | 280 | 1.284 (xba1.Q2) | 15 | ok |
+| nicel__mux2_ef_1 | fast | 01101001 | 307 | 1.400 (xc0.Q5) | 15 | ok |
+| nicel__mux2_ef_2 | typ | 01101001 | 297 | 1.299 (xba0.Q1) | 15 | ok |
+| nicel__mux2_ef_2 | slow | 01101001 | 274 | 1.286 (xba1.Q2) | 15 | ok |
+| nicel__mux2_ef_2 | fast | 01101001 | 311 | 1.369 (xl0.Q1) | 15 | ok |
+| nicel__mux2_fccs_1 | typ | 01101001 | 300 | 1.328 (xc0.Q5) | 39 | ok |
+| nicel__mux2_fccs_1 | slow | 01101001 | 285 | 1.284 (xba1.Q2) | 39 | ok |
+| nicel__mux2_fccs_1 | fast | 01101001 | 311 | 1.399 (xc0.Q5) | 39 | ok |
+| nicel__mux2_fccs_2 | typ | 01101001 | 303 | 1.299 (xba0.Q1) | 37 | ok |
+| nicel__mux2_fccs_2 | slow | 01101001 | 281 | 1.286 (xba1.Q2) | 37 | ok |
+| nicel__mux2_fccs_2 | fast | 01101001 | 316 | 1.362 (xc0.Q5) | 37 | ok |
+| nicel__cgate_ef_1 | typ | 0100010001 | 297 | 1.326 (xl0.Q1) | 24 | ok |
+| nicel__cgate_ef_1 | slow | 0100010001 | 282 | 1.284 (xbck.Q1) | 24 | ok |
+| nicel__cgate_ef_1 | fast | 0100010001 | 308 | 1.405 (xl0.Q1) | 24 | ok |
+| nicel__cgate_ef_2 | typ | 0100010001 | 297 | 1.318 (xl0.Q1) | 24 | ok |
+| nicel__cgate_ef_2 | slow | 0100010001 | 275 | 1.286 (xbck.Q1) | 24 | ok |
+| nicel__cgate_ef_2 | fast | 0100010001 | 311 | 1.407 (xl0.Q1) | 24 | ok |
+| nicel__cgate_fccs_1 | typ | 0100010001 | 301 | 1.321 (xdut.Q10) | 48 | ok |
+| nicel__cgate_fccs_1 | slow | 0100010001 | 286 | 1.284 (xbck.Q1) | 48 | ok |
+| nicel__cgate_fccs_1 | fast | 0100010001 | 311 | 1.393 (xdut.Q10) | 48 | ok |
+| nicel__cgate_fccs_2 | typ | 0100010001 | 303 | 1.300 (xbck.Q1) | 46 | ok |
+| nicel__cgate_fccs_2 | slow | 0100010001 | 282 | 1.286 (xbck.Q1) | 46 | ok |
+| nicel__cgate_fccs_2 | fast | 0100010001 | 316 | 1.362 (xc0.Q5) | 46 | ok |
+
+Flip-flop: master transparent while CK is low, slave while CK is high (rising-edge); the master's collectors drive the slave's data pair inside the cell (C-level into C-level). Mux: select pair at the lower level (E-level S/SN), two data pairs on top (C-level A0/A1): a clock mux takes its clocks from a buffer's YC or a latch's QC. Clock gate: the enable latch's collectors (C-level) drive the upper pair of a series-gated AND whose lower pair is CK; the CKN branch reaches YC through a cascode (base on VCC), else that HBT sees a C-level collector over an E-level base (1.8 V).
+Latch with reset: the two-level tree has no level left for a reset pair (a third level does not fit VEE = -2.5 V; a reset transistor at the top level ties with D's high level, 0 V; an E-level one at the clock level ties with CK's high level). The reset therefore takes the latch's own tail: a small cascoded E-level pair (R/RN, ~0.13 mA) makes a C-level node that an emitter follower at ~0.13 mA brings one small Vbe down, about 0.1 V over the clock's high level (a follower at 1 mA) while R is high and 0.2 V under it while R is low; a stealer HBT (Nx=4) on the tail node then takes the whole tail current into QC through a cascode: Q = 0 at the stated swing in either clock phase, data and hold pairs without current; released, the latch holds 0. A first version that added 2 x the tail current into QC put the output follower at Vce 1.7 V during reset (QC two swings low) and was dropped. Remaining margin: during reset the clock HBT of the hold side has no current and its collector floats up, Vce up to ~1.48 V at the fast corner (table).
+
+## 8. New pin names and template tracks needed
 
 The template (template/ecl_row.yaml channel.fixed_tracks) has A/AN, D/DN 0/1, CK/CKN 2/3, Y/YN, Q/QN 4/5, S/SN 6/7. The plan adds (not edited here):
 
 | pin | proposed track | note |
 |---|---|---|
-| QC | 8 | latch C-level output (collector), pairs with QCN |
+| QC | 8 | latch / flip-flop / reset latch C-level output (collector), pairs with QCN |
 | QCN | 9 |  |
-| YC | 8 | buffer C-level output (collector), pairs with YCN; same tracks as QC/QCN |
+| YC | 8 | buffer / mux / clock gate C-level output; same tracks as QC/QCN (never in one cell) |
 | YCN | 9 |  |
+| R | 6 | reset (E-level), dlatr; shares tracks 6/7 with S/SN (never in one cell) |
+| RN | 7 |  |
+| A0 | 0 | mux data 0 (C-level); the tracks of A/AN and D/DN |
+| A0N | 1 |  |
+| A1 | 10 | mux data 1 (C-level) |
+| A1N | 11 |  |
+| EN | 0 | clock-gate enable (C-level); the tracks of D/DN |
+| ENN | 1 |  |
 
 Internal nets of the FCCS cells (x1, nb1, m1, g1, p10, e.. per output) take channel tracks as today; the FCCS cells have 27-29 devices (EF: 13-15), so their trunks are the longest of the library.
 
+## 8. Figures not met
 
-Run time: 403 s wall with -j 4.
+- FCCS drive 1: slope at equal static power 0.72x the EF's (target <= 0.6)
+- FCCS drive 1: worst-corner slope ratio 0.77x (target <= 0.6)
+- FCCS drive 2: slope at equal static power 0.70x the EF's (target <= 0.6)
+- FCCS drive 2: worst-corner slope ratio 0.75x (target <= 0.6)
+
+Run time: 1314 s wall with -j 4.
