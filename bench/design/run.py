@@ -89,7 +89,7 @@ def main():
             R[k] = f.result()
     lines = report(R, fails, cells)
     import report as rep
-    lines += ["## 8. Figures not met", ""] + ([f"- {m}" for m in rep.NOT_MET] or ["- none"])
+    lines += ["## 9. Figures not met", ""] + ([f"- {m}" for m in rep.NOT_MET] or ["- none"])
     lines.append(f"\nRun time: {time.time() - t_start:.0f} s wall with -j {args.j}.")
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
