@@ -262,11 +262,11 @@ The template (template/ecl_row.yaml channel.fixed_tracks) has A/AN, D/DN 0/1, CK
 
 Internal nets of the FCCS cells (x1, nb1, m1, g1, p10, e.. per output) take channel tracks as today; the FCCS cells have 27-29 devices (EF: 13-15), so their trunks are the longest of the library.
 
-## 8. Figures not met
+## 9. Figures not met
 
 - FCCS drive 1: slope at equal static power 0.72x the EF's (target <= 0.6)
 - FCCS drive 1: worst-corner slope ratio 0.77x (target <= 0.6)
 - FCCS drive 2: slope at equal static power 0.70x the EF's (target <= 0.6)
 - FCCS drive 2: worst-corner slope ratio 0.75x (target <= 0.6)
 
-Run time: 1314 s wall with -j 4.
+Run time: 1151 s wall with -j 4.
