@@ -4,9 +4,7 @@ the proposed CDLs converted by the library's own converter, waveform measurement
 Corners, the CDL reader/converter and the ngspice runner come from bench/run_schematic.py
 (CORNERS is the one definition of the corners); nothing here retypes them.
 """
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,37 +37,20 @@ def load(names=None):
 
 
 def run(tag, body, vectors, corner="typ", subckts="", analysis="", timeout=1800):
-    """Write and run one deck; body = circuit lines, analysis = control lines before wrdata.
-    Returns {time, vector: list}."""
+    """Write and run one deck through the schematic bench's runner (rs.ngspice_run);
+    body = circuit lines, analysis = control lines before wrdata. An aborted run is an
+    error here, not a silent operating point. Returns {time, vector (lower case): list}."""
     d = BUILD / tag
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, d / ".spiceinit")
-    deck = (f"* {tag}\n{rs.header(corner, subckts)}\n{body}\n.control\nset wr_singlescale\n"
+    deck = (f"* {tag}\n{rs.header(corner, subckts)}\n{body}\n.control\n"
             f"{analysis}\nwrdata out.txt {' '.join(vectors)}\n.endc\n.end\n")
-    (d / "out.txt").unlink(missing_ok=True)
-    (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rs.PDK_ROOT),
-               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
-    if not (d / "out.txt").exists():
-        raise RuntimeError(f"{tag}: ngspice produced no output, see {d}/ngspice.log")
-    bad = [m for m in ("simulation(s) aborted", "Timestep too small", "no simulations run")
-           if m in p.stdout + p.stderr]
+    data = rs.ngspice_run(d, deck, vectors, timeout=timeout)
+    log = (d / "ngspice.log").read_text()
+    bad = [m for m in ("simulation(s) aborted", "Timestep too small", "no simulations run") if m in log]
     if bad:
         raise RuntimeError(f"{tag}: ngspice: {bad[0]}, see {d}/ngspice.log")
-    rows = []
-    for line in (d / "out.txt").read_text().splitlines():
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            continue
-    data = {"time": [r[0] for r in rows]}   # wr_singlescale: x, then one column per vector
-    for i, v in enumerate(vectors):
-        data[v.lower()] = [r[i + 1] for r in rows]
-    data["_stdout"] = p.stdout
-    return data
+    return {k.lower(): v for k, v in data.items()}
 
 
 def hbt_nodes(cells, inst_map):
