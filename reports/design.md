@@ -1,6 +1,6 @@
 # Nicel design study (issue 10): pin levels, currents and drives, latch into latch, FCCS
 
-Regenerate: `python3 bench/design/run.py` (about 10 min with -j 4; decks in build/design/, not committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal capacitors, no layout.
+Regenerate: `python3 bench/design/run.py` (about 20 min with -j 4; decks in build/design/, not committed). Exit status non-zero if a check fails. Schematic level: kit models, ideal capacitors, no layout.
 Supply VCC = 0 V, VEE = -2.5 V. Corners (from bench/run_schematic.py CORNERS): typ = hbt_typ/res_typ/mos_tt 27 C; slow = hbt_wcs/res_wcs/mos_ss 85 C; fast = hbt_bcs/res_bcs/mos_ff -40 C.
 Stated swing 300 mV single-ended, band +-10 % typ, +-25 % slow/fast. Vce limit 1.5 V, checked on every HBT of every deck (cells under test, drivers and loads) over the whole transient. Proposed netlists: bench/design/cells/<cell>/<cell>.cdl (written by bench/design/gen.py from one table of drives).
 
@@ -56,30 +56,30 @@ Buffer delay: A to Y at the differential crossing (driver: a buffer of the same 
 | nicel__buf_ef_2 | typ | 1.94 | 299 | 312 | 6.0 | 24.1 | 9.51 | 42.6 / 75.8 | 1.298 (xdrv.Q1) | 13 |
 | nicel__buf_ef_2 | slow | 1.76 | 279 | 294 | 7.8 | 28.4 | 8.82 | 28.1 / 56.9 | 1.284 (xdrv.Q1) | 13 |
 | nicel__buf_ef_2 | fast | 2.09 | 311 | 323 | 4.3 | 19.4 | 10.20 | 62.6 / 97.9 | 1.363 (xl0.Q1) | 13 |
-| nicel__buf_fccs_1 | typ | 0.98 | 308 | 309 | 15.6 | 34.4 | 4.15 | 15.3 / 24.0 | 1.359 (xdrv.Q9) | 37 |
-| nicel__buf_fccs_1 | slow | 0.91 | 288 | 297 | 17.3 | 36.5 | 5.00 | 13.9 / 21.1 | 1.320 (xdrv.Q9) | 37 |
-| nicel__buf_fccs_1 | fast | 1.05 | 328 | 317 | 16.6 | 34.2 | 3.67 | 15.3 / 24.0 | 1.405 (xdrv.Q9) | 37 |
-| nicel__buf_fccs_2 | typ | 1.94 | 312 | 312 | 13.2 | 30.3 | 6.70 | 15.3 / 24.0 | 1.347 (xdrv.Q9) | 35 |
-| nicel__buf_fccs_2 | slow | 1.76 | 284 | 295 | 14.6 | 31.9 | 7.36 | 13.5 / 21.8 | 1.305 (xdrv.Q9) | 35 |
-| nicel__buf_fccs_2 | fast | 2.10 | 331 | 323 | 13.8 | 30.4 | 6.48 | 15.3 / 24.7 | 1.396 (xdrv.Q9) | 35 |
+| nicel__buf_fccs_1 | typ | 0.98 | 304 | 309 | 13.0 | 33.8 | 4.50 | 21.1 / 32.0 | 1.327 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | slow | 0.91 | 292 | 297 | 14.9 | 36.9 | 5.24 | 19.2 / 29.0 | 1.316 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | fast | 1.05 | 312 | 317 | 11.8 | 30.9 | 3.76 | 20.4 / 32.0 | 1.342 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_2 | typ | 1.94 | 306 | 313 | 11.1 | 29.8 | 7.04 | 20.4 / 33.0 | 1.298 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | slow | 1.76 | 287 | 295 | 12.5 | 32.4 | 7.59 | 18.6 / 30.0 | 1.284 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | fast | 2.10 | 318 | 323 | 9.7 | 27.1 | 6.53 | 20.4 / 33.0 | 1.317 (xdrv.Q1) | 35 |
 | nicel__dlat_ef_1 | typ | 0.98 | 291 | 308 | 11.7 | 40.5 | 4.86 | 80.0 | 1.328 (xckb.Q2) | 15 |
 | nicel__dlat_ef_1 | slow | 0.90 | 272 | 296 | 15.2 | 48.8 | 4.52 | 60.1 | 1.318 (xckb.Q2) | 15 |
 | nicel__dlat_ef_1 | fast | 1.05 | 306 | 316 | 8.7 | 32.6 | 5.21 | 107.5 | 1.380 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | typ | 1.93 | 297 | 311 | 7.6 | 26.3 | 9.50 | 113.4 | 1.309 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | slow | 1.75 | 277 | 293 | 9.8 | 31.1 | 8.79 | 82.5 | 1.286 (xckb.Q2) | 15 |
 | nicel__dlat_ef_2 | fast | 2.09 | 311 | 322 | 5.6 | 21.5 | 10.19 | 159.0 | 1.386 (xl0.Q2) | 15 |
-| nicel__dlat_fccs_1 | typ | 0.98 | 302 | 308 | 19.4 | 36.8 | 4.37 | 44.2 | 1.353 (xdb.Q8) | 39 |
-| nicel__dlat_fccs_1 | slow | 0.90 | 285 | 296 | 22.2 | 41.8 | 5.12 | 37.7 | 1.318 (xdb.Q2) | 39 |
-| nicel__dlat_fccs_1 | fast | 1.05 | 312 | 317 | 17.8 | 34.0 | 3.75 | 47.1 | 1.392 (xckb.Q8) | 39 |
-| nicel__dlat_fccs_2 | typ | 1.94 | 304 | 311 | 14.7 | 30.0 | 6.90 | 48.6 | 1.350 (xdb.Q9) | 37 |
-| nicel__dlat_fccs_2 | slow | 1.75 | 282 | 293 | 16.7 | 34.0 | 7.45 | 41.5 | 1.306 (xdb.Q9) | 37 |
-| nicel__dlat_fccs_2 | fast | 2.10 | 317 | 323 | 13.2 | 27.9 | 6.53 | 51.3 | 1.394 (xdb.Q8) | 37 |
+| nicel__dlat_fccs_1 | typ | 0.98 | 303 | 309 | 17.6 | 39.1 | 4.50 | 58.2 | 1.328 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | slow | 0.90 | 289 | 296 | 19.8 | 42.9 | 5.25 | 47.1 | 1.318 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | fast | 1.05 | 312 | 316 | 15.7 | 35.5 | 3.76 | 62.7 | 1.343 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_2 | typ | 1.94 | 304 | 312 | 13.4 | 32.2 | 7.03 | 69.0 | 1.299 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | slow | 1.75 | 284 | 293 | 14.9 | 35.1 | 7.58 | 59.5 | 1.286 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | fast | 2.10 | 317 | 323 | 11.7 | 29.0 | 6.52 | 71.2 | 1.318 (xckb.Q2) | 37 |
 
 Latch logic (Q-QN at each slot end, typ FO4; slots CK,D = 11, 10, 01, 11, 00, 10, 01, 11; expected Q = 10011001):
 - nicel__dlat_ef_1: +0.299, -0.299, -0.300, +0.299, +0.299, -0.299, -0.300, +0.299
 - nicel__dlat_ef_2: +0.297, -0.299, -0.299, +0.297, +0.298, -0.299, -0.299, +0.298
-- nicel__dlat_fccs_1: +0.303, -0.350, -0.303, +0.307, +0.302, -0.307, -0.303, +0.306
-- nicel__dlat_fccs_2: +0.304, -0.347, -0.305, +0.309, +0.304, -0.310, -0.305, +0.309
+- nicel__dlat_fccs_1: +0.303, -0.304, -0.304, +0.303, +0.303, -0.304, -0.304, +0.303
+- nicel__dlat_fccs_2: +0.304, -0.306, -0.306, +0.304, +0.305, -0.305, -0.306, +0.304
 
 ## 4. Latch drives latch
 
@@ -93,10 +93,10 @@ Input: ideal sine, E-level, 300 mV p-p per side, into a library clock buffer (ni
 | nicel__dlat_ef_1 | slow | 60.1 | - | 1.191 |
 | nicel__dlat_ef_2 | typ | 113.4 | 95.7 | 1.219 |
 | nicel__dlat_ef_2 | slow | 82.5 | 71.9 | 1.192 |
-| nicel__dlat_fccs_1 | typ | 44.2 | - | 1.275 |
-| nicel__dlat_fccs_1 | slow | 37.7 | - | 1.242 |
-| nicel__dlat_fccs_2 | typ | 48.6 | 44.7 | 1.283 |
-| nicel__dlat_fccs_2 | slow | 41.5 | 39.4 | 1.252 |
+| nicel__dlat_fccs_1 | typ | 58.2 | - | 1.233 |
+| nicel__dlat_fccs_1 | slow | 47.1 | - | 1.202 |
+| nicel__dlat_fccs_2 | typ | 69.0 | 64.0 | 1.246 |
+| nicel__dlat_fccs_2 | slow | 59.5 | 54.6 | 1.216 |
 
 ### Compatibility of every allowed pair
 
@@ -107,9 +107,9 @@ One chain per stage and corner (bench_compat in bench/design/benches.py), clock 
 | ef | typ | 297-298 | 300-301 | 312-313 | 300-300 | 305-305 | 295-296 | 304-310 | ok | 1.326 |
 | ef | slow | 282-282 | 282-283 | 295-296 | 281-282 | 290-290 | 280-280 | 293-297 | ok | 1.317 |
 | ef | fast | 308-308 | 312-313 | 323-323 | 312-312 | 314-314 | 306-306 | 318-326 | ok | 1.341 |
-| fccs | typ | 241-246 | 205-219 | 316-317 | 345-345 | 305-306 | 306-306 | 308-309 | ok | 1.360 |
-| fccs | slow | 215-218 | 188-198 | 298-299 | 344-344 | 293-293 | 290-290 | 293-297 | ok | 1.317 |
-| fccs | fast | 269-274 | 215-232 | 326-327 | 340-340 | 314-314 | 326-326 | 313-319 | ok | 1.403 |
+| fccs | typ | 304-305 | 312-314 | 311-311 | 305-305 | 305-306 | 300-300 | 309-311 | ok | 1.326 |
+| fccs | slow | 278-280 | 283-285 | 291-291 | 284-284 | 287-287 | 280-280 | 292-297 | ok | 1.317 |
+| fccs | fast | 320-321 | 326-327 | 323-323 | 321-321 | 315-315 | 310-311 | 314-323 | ok | 1.341 |
 
 Forbidden pairs (a drive-2 buffer into a drive-2 latch, DC in both driver states: a transient of these decks does not converge, the forward-biased junctions carry mA and the self-heating model reaches NaN). The bench must catch them: wrong logic (E->C: latch held transparent, Q must follow A), a Vce over the limit, or a receiver HBT saturated (Vce < 0.2 V with its base-collector junction forward biased > 0.4 V).
 
@@ -155,24 +155,28 @@ Output-stage probe (bench_stage in benches.py, driven through sweep_fccs.evaluat
 
 | drive | corner | variant | static I mA (P mW) | EF-eq static I mA | pull-down Y high / Y low / peak on fall mA | burst / static (Y high) | delay 10 fF / 0.1 pF / 0.3 pF ps | EF-eq delay 0.1 / 0.3 pF ps | slope FCCS / EF-eq ps/pF | ratio | Y undershoot 10 fF / 0.3 pF mV | Y settles (10 mV) 10 fF / 0.3 pF ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | typ | as drawn | 1.64 (4.11) | 1.69 | 0.282 / 0.297 / 3.419 | 12.1 | 11.3 / 16.8 / 29.1 | 14.8 / 36.3 | 62 / 107 | 0.57 | 205 / 84 | 348 / 385 |
-| 1 | slow | as drawn | 1.93 (4.82) | 1.94 | 0.514 / 0.355 / 3.080 | 6.0 | 13.2 / 19.1 / 31.5 | 15.9 / 35.9 | 62 / 100 | 0.62 | 203 / 101 | 283 / 382 |
-| 1 | fast | as drawn | 1.50 (3.74) | 1.50 | 0.148 / 0.239 / 3.223 | 21.8 | 11.1 / 16.4 / 28.7 | 13.2 / 35.4 | 62 / 111 | 0.55 | 155 / 48 | 290 / 324 |
-| 1 | typ | without nmos capacitor M5/M6 | 1.80 (4.49) | 1.83 | 0.374 / 0.320 / 1.235 | 3.3 | 9.1 / 16.3 / 32.3 | 14.0 / 33.3 | 80 / 96 | 0.83 | 70 / 18 | 124 / 204 |
-| 2 | typ | as drawn | 2.67 (6.67) | 2.71 | 0.298 / 0.328 / 3.421 | 11.5 | 10.0 / 15.2 / 27.5 | 13.1 / 35.0 | 61 / 109 | 0.56 | 184 / 81 | 347 / 374 |
-| 2 | slow | as drawn | 2.86 (7.15) | 2.86 | 0.525 / 0.382 / 3.127 | 6.0 | 11.6 / 17.2 / 29.4 | 13.9 / 34.2 | 61 / 101 | 0.61 | 187 / 97 | 290 / 379 |
-| 2 | fast | as drawn | 2.61 (6.54) | 2.64 | 0.195 / 0.268 / 3.114 | 16.0 | 9.8 / 14.9 / 27.4 | 11.4 / 33.0 | 62 / 108 | 0.58 | 134 / 45 | 280 / 316 |
-| 2 | typ | without nmos capacitor M5/M6 | 2.81 (7.03) | 2.84 | 0.401 / 0.339 / 1.255 | 3.1 | 7.9 / 14.7 / 30.9 | 12.4 / 32.1 | 81 / 98 | 0.82 | 61 / 17 | 122 / 200 |
+| 1 | typ | as drawn | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.692 | 4.5 | 9.3 / 15.5 / 29.4 | 14.0 / 33.3 | 69 / 96 | 0.72 | 112 / 22 | 122 / 198 |
+| 1 | slow | as drawn | 2.07 (5.18) | 2.02 | 0.510 / 0.457 / 1.673 | 3.3 | 11.0 / 17.8 / 32.6 | 15.5 / 34.6 | 74 / 96 | 0.77 | 115 / 31 | 118 / 205 |
+| 1 | fast | as drawn | 1.50 (3.76) | 1.55 | 0.227 / 0.185 / 1.724 | 7.6 | 7.8 / 13.3 / 26.2 | 12.9 / 33.8 | 65 / 105 | 0.62 | 98 / 6 | 117 / 140 |
+| 1 | typ | without nmos capacitor M5/M6 | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.230 | 3.3 | 8.9 / 16.1 / 32.1 | 14.0 / 33.3 | 80 / 96 | 0.83 | 72 / 14 | 107 / 185 |
+| 1 | typ | capacitor 10u x 2u (study, not drawn) | 1.64 (4.11) | 1.70 | 0.293 / 0.289 / 3.459 | 11.8 | 11.0 / 16.4 / 28.5 | 14.8 / 36.0 | 60 / 106 | 0.57 | 212 / 88 | 337 / 381 |
+| 2 | typ | as drawn | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.726 | 4.3 | 8.0 / 13.9 / 27.8 | 12.4 / 32.1 | 69 / 99 | 0.70 | 99 / 21 | 124 / 196 |
+| 2 | slow | as drawn | 3.01 (7.52) | 2.96 | 0.534 / 0.473 / 1.702 | 3.2 | 9.5 / 15.9 / 30.4 | 13.5 / 32.8 | 72 / 96 | 0.75 | 103 / 30 | 120 / 204 |
+| 2 | fast | as drawn | 2.61 (6.53) | 2.67 | 0.263 / 0.214 / 1.771 | 6.7 | 6.6 / 11.8 / 24.9 | 11.3 / 32.2 | 66 / 105 | 0.63 | 86 / 5 | 106 / 140 |
+| 2 | typ | without nmos capacitor M5/M6 | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.251 | 3.1 | 7.7 / 14.5 / 30.6 | 12.4 / 32.1 | 80 / 99 | 0.82 | 62 / 13 | 105 / 180 |
+| 2 | typ | capacitor 10u x 2u (study, not drawn) | 2.67 (6.67) | 2.71 | 0.308 / 0.321 / 3.469 | 11.3 | 9.7 / 14.9 / 26.9 | 13.1 / 34.8 | 60 / 109 | 0.55 | 191 / 84 | 337 / 372 |
 
 The drawn EF buffers (typ) for the static output current: 
 - nicel__buf_ef_1: static 1.94 mA, pull-down Y high / low 0.527 / 0.431 mA, delay 10 fF / 0.1 pF / 0.3 pF 4.9 / 13.5 / 31.2 ps, slope 89 ps/pF.
 - nicel__buf_ef_2: static 3.82 mA, pull-down Y high / low 1.021 / 0.829 mA, delay 10 fF / 0.1 pF / 0.3 pF 3.8 / 9.7 / 22.4 ps, slope 63 ps/pF.
 
-- drive 1 (typ): static output (pull-down) current FCCS 0.58 mA vs EF 0.96 mA (0.60x); falling-edge burst 3.42 mA = 12.1x the static pull-down current (Y high); slope at equal static power 0.57x the EF's (target <= 0.6): met; worst corner 0.62x; without the nmos capacitor 0.83x.
-- drive 2 (typ): static output (pull-down) current FCCS 0.63 mA vs EF 1.85 mA (0.34x); falling-edge burst 3.42 mA = 11.5x the static pull-down current (Y high); slope at equal static power 0.56x the EF's (target <= 0.6): met; worst corner 0.61x; without the nmos capacitor 0.82x.
+- drive 1 (typ): static output (pull-down) current FCCS 0.69 mA vs EF 0.96 mA (0.72x); falling-edge burst 1.69 mA = 4.5x the static pull-down current (Y high); slope at equal static power 0.72x the EF's (target <= 0.6): NOT met; worst corner 0.77x; without the nmos capacitor 0.83x; with the 8x larger capacitor 0.57x.
+- drive 2 (typ): static output (pull-down) current FCCS 0.74 mA vs EF 1.85 mA (0.40x); falling-edge burst 1.73 mA = 4.3x the static pull-down current (Y high); slope at equal static power 0.70x the EF's (target <= 0.6): NOT met; worst corner 0.75x; without the nmos capacitor 0.82x; with the 8x larger capacitor 0.55x.
 
-How the FCCS stage works (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the collector; the static pull-down is only a resistor (9.4 kOhm drive 2, 12.6 kOhm drive 1); the active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under Vce 1.5 V) mirrors the diode Q14. Its input is the paper's controlled current source, made an AND: two series nmos from the complementary output, M3 gated by that output (the logic's new state, prompt) and M1 gated by the own output through RF (the old state, delayed by RF x M1's gate). It conducts only on a falling edge. The paper gates one input by the gate and one by the drain; here the drain of that nmos stays in saturation in both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both inputs gate. The nmos capacitor M5 (gate on the complementary output, channel on the mirror node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the paper's refs [5,6]: the rising complementary output pushes charge into the mirror node at once, the falling one pulls it out, so the pull-down is off during rising edges.
-Why the controlled current source alone stays at a few times the static current (row 'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V). An nmos cannot be well off at the low level and strongly on at the high level across 0.3 V at this threshold: the high level gives ~0.2-0.3 V of overdrive, the low level leaks through the 10 um device. The paper had 500 mV swing and 0.7 V Vbe. The capacitor does not depend on the threshold, which is why it brings the burst to ~10x. Costs: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the outputs (slower than the EF at 10 fF: the FCCS is for heavy loads), and a MOS with drain and source on one net (M5/M6), which the synthesiser and the kit LVS must accept. The kick overshoots: after a falling edge Y dips under its static low level and the complementary output rises over its static high level until the mirror node has relaxed (columns 'undershoot' and 'settles'); at clock rates whose half period is shorter than the settling time the output levels depend on the pattern.
+The larger capacitor meets the slope target but its kick outlasts a 4 GHz half period: the compatibility chain with it (FCCS buffers and latches, typ) gives E->E buf_1 Y -> buf_2 A: 242-247 mV; E->E buf_2 Y -> dlat_2 CK: 207-221 mV; C->C dlat_2 QC -> dlat_2 D: 316-317 mV; E->E dlat_2 Q -> dlat_1 CK: 345-345 mV; C->C dlat_1 QC -> dlat_1 D: 305-306 mV; E->E dlat_1 Q -> buf_2 A: 304-305 mV; C->C buf_1 YC -> dlat_2 D: 307-309 mV (3 failed checks: E->E buf_1 Y -> buf_2 A: settled swing 242-247 mV outside 300 mV +-10 %; E->E buf_2 Y -> dlat_2 CK: settled swing 207-221 mV outside 300 mV +-10 %; E->E dlat_2 Q -> dlat_1 CK: settled swing 345-345 mV outside 300 mV +-10 %). The drawn capacitor is the largest of the study that passes the chain at every corner.
+
+How the FCCS stage works (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the collector; the static pull-down is only a resistor (9.4 kOhm drive 2, 12.6 kOhm drive 1); the active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under Vce 1.5 V) mirrors the diode Q14. Its input is the paper's controlled current source, made an AND: two series nmos from the complementary output, M3 gated by that output (the logic's new state, prompt) and M1 gated by the own output through RF (the old state, delayed by RF x M1's gate). It conducts only on a falling edge. The paper gates one input by the gate and one by the drain; here the drain of that nmos stays in saturation in both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both inputs gate. The nmos capacitor M5 (5 x 0.5 um, gate on the complementary output, channel on the mirror node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of the paper's refs [5,6]: the rising complementary output pushes charge into the mirror node at once, the falling one pulls it out (no pull-down against a rising edge).
+Why the target is not reached: the controlled current source alone stays at ~3x its static current (row 'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V); an nmos cannot be well off at the low level and strongly on at the high level across 0.3 V at this threshold (the paper had 500 mV swing and 0.7 V Vbe). A capacitive kick does not depend on the threshold and reaches the slope target with a 20 um2 capacitor (row 'capacitor 10u x 2u'), but the mirror node then relaxes through the diode at its small static current for ~300 ps, the output dips ~0.2 V under its low level meanwhile, and the compatibility chain fails at 4 GHz (above). The drawn 2.5 um2 capacitor settles in ~120 ps and passes every check, at ~0.7x the EF's slope. Closing the gap needs a kick that ends when the output has fallen (an active discharge of the mirror node, gated by the delayed output), a larger swing for the output stage, or a higher supply; not done here. Costs of the stage: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the outputs (slower than the EF at 10 fF: FCCS is for heavy loads), and an nmos with drain and source on one net (M5/M6), which the synthesiser and the kit LVS must accept.
 
 ## 7. Phase-2 cells (issue 12), schematic function check
 
@@ -191,11 +195,11 @@ Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mu
 | nicel__dlatr_ef_2 | typ | 0110010110 | 285 | 1.419 (xdut.Q6) | 29 | ok |
 | nicel__dlatr_ef_2 | slow | 0110010110 | 265 | 1.300 (xdut.Q6) | 29 | ok |
 | nicel__dlatr_ef_2 | fast | 0110010110 | 297 | 1.479 (xdut.Q6) | 29 | ok |
-| nicel__dlatr_fccs_1 | typ | 0110010110 | 293 | 1.448 (xdut.Q6) | 53 | ok |
-| nicel__dlatr_fccs_1 | slow | 0110010110 | 278 | 1.390 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | typ | 0110010110 | 291 | 1.448 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | slow | 0110010110 | 277 | 1.390 (xdut.Q6) | 53 | ok |
 | nicel__dlatr_fccs_1 | fast | 0110010110 | 302 | 1.483 (xdut.Q6) | 53 | ok |
-| nicel__dlatr_fccs_2 | typ | 0110010110 | 293 | 1.419 (xdut.Q6) | 51 | ok |
-| nicel__dlatr_fccs_2 | slow | 0110010110 | 270 | 1.301 (xdut.Q6) | 51 | ok |
+| nicel__dlatr_fccs_2 | typ | 0110010110 | 291 | 1.418 (xdut.Q6) | 51 | ok |
+| nicel__dlatr_fccs_2 | slow | 0110010110 | 272 | 1.300 (xdut.Q6) | 51 | ok |
 | nicel__dlatr_fccs_2 | fast | 0110010110 | 306 | 1.478 (xdut.Q6) | 51 | ok |
 | nicel__dff_ef_1 | typ | 1110011001 | 298 | 1.321 (xdut.Q6) | 25 | ok |
 | nicel__dff_ef_1 | slow | 1110011001 | 282 | 1.284 (xbck.Q1) | 25 | ok |
@@ -203,39 +207,39 @@ Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mu
 | nicel__dff_ef_2 | typ | 1110011001 | 297 | 1.310 (xl0.Q2) | 25 | ok |
 | nicel__dff_ef_2 | slow | 1110011001 | 275 | 1.286 (xbck.Q1) | 25 | ok |
 | nicel__dff_ef_2 | fast | 1110011001 | 311 | 1.400 (xl0.Q2) | 25 | ok |
-| nicel__dff_fccs_1 | typ | 1110011001 | 301 | 1.321 (xdut.Q6) | 49 | ok |
-| nicel__dff_fccs_1 | slow | 1110011001 | 283 | 1.284 (xbck.Q1) | 49 | ok |
-| nicel__dff_fccs_1 | fast | 1110011001 | 311 | 1.392 (xdut.Q6) | 49 | ok |
-| nicel__dff_fccs_2 | typ | 1110011001 | 303 | 1.322 (xdut.QO9) | 47 | ok |
-| nicel__dff_fccs_2 | slow | 1110011001 | 280 | 1.286 (xbck.Q1) | 47 | ok |
-| nicel__dff_fccs_2 | fast | 1110011001 | 316 | 1.363 (xdut.QO8) | 47 | ok |
+| nicel__dff_fccs_1 | typ | 1110011001 | 302 | 1.321 (xdut.Q6) | 49 | ok |
+| nicel__dff_fccs_1 | slow | 1110011001 | 286 | 1.284 (xbck.Q1) | 49 | ok |
+| nicel__dff_fccs_1 | fast | 1110011001 | 311 | 1.393 (xdut.Q6) | 49 | ok |
+| nicel__dff_fccs_2 | typ | 1110011001 | 303 | 1.300 (xbck.Q1) | 47 | ok |
+| nicel__dff_fccs_2 | slow | 1110011001 | 283 | 1.286 (xbck.Q1) | 47 | ok |
+| nicel__dff_fccs_2 | fast | 1110011001 | 316 | 1.363 (xc0.Q5) | 47 | ok |
 | nicel__mux2_ef_1 | typ | 01101001 | 297 | 1.329 (xc0.Q5) | 15 | ok |
 | nicel__mux2_ef_1 | slow | 01101001 | 280 | 1.284 (xba1.Q2) | 15 | ok |
 | nicel__mux2_ef_1 | fast | 01101001 | 307 | 1.400 (xc0.Q5) | 15 | ok |
 | nicel__mux2_ef_2 | typ | 01101001 | 297 | 1.299 (xba0.Q1) | 15 | ok |
 | nicel__mux2_ef_2 | slow | 01101001 | 274 | 1.286 (xba1.Q2) | 15 | ok |
 | nicel__mux2_ef_2 | fast | 01101001 | 311 | 1.369 (xl0.Q1) | 15 | ok |
-| nicel__mux2_fccs_1 | typ | 01101001 | 301 | 1.328 (xc0.Q5) | 39 | ok |
-| nicel__mux2_fccs_1 | slow | 01101001 | 282 | 1.291 (xdut.QO9) | 39 | ok |
-| nicel__mux2_fccs_1 | fast | 01101001 | 311 | 1.398 (xc0.Q5) | 39 | ok |
-| nicel__mux2_fccs_2 | typ | 01101001 | 304 | 1.323 (xdut.QO9) | 37 | ok |
-| nicel__mux2_fccs_2 | slow | 01101001 | 278 | 1.286 (xba1.Q2) | 37 | ok |
-| nicel__mux2_fccs_2 | fast | 01101001 | 317 | 1.366 (xdut.QO9) | 37 | ok |
+| nicel__mux2_fccs_1 | typ | 01101001 | 300 | 1.328 (xc0.Q5) | 39 | ok |
+| nicel__mux2_fccs_1 | slow | 01101001 | 285 | 1.284 (xba1.Q2) | 39 | ok |
+| nicel__mux2_fccs_1 | fast | 01101001 | 311 | 1.399 (xc0.Q5) | 39 | ok |
+| nicel__mux2_fccs_2 | typ | 01101001 | 303 | 1.299 (xba0.Q1) | 37 | ok |
+| nicel__mux2_fccs_2 | slow | 01101001 | 281 | 1.286 (xba1.Q2) | 37 | ok |
+| nicel__mux2_fccs_2 | fast | 01101001 | 316 | 1.362 (xc0.Q5) | 37 | ok |
 | nicel__cgate_ef_1 | typ | 0100010001 | 297 | 1.326 (xl0.Q1) | 24 | ok |
 | nicel__cgate_ef_1 | slow | 0100010001 | 282 | 1.284 (xbck.Q1) | 24 | ok |
 | nicel__cgate_ef_1 | fast | 0100010001 | 308 | 1.405 (xl0.Q1) | 24 | ok |
 | nicel__cgate_ef_2 | typ | 0100010001 | 297 | 1.318 (xl0.Q1) | 24 | ok |
 | nicel__cgate_ef_2 | slow | 0100010001 | 275 | 1.286 (xbck.Q1) | 24 | ok |
 | nicel__cgate_ef_2 | fast | 0100010001 | 311 | 1.407 (xl0.Q1) | 24 | ok |
-| nicel__cgate_fccs_1 | typ | 0100010001 | 301 | 1.324 (xdut.QO9) | 48 | ok |
-| nicel__cgate_fccs_1 | slow | 0100010001 | 284 | 1.290 (xdut.QO8) | 48 | ok |
+| nicel__cgate_fccs_1 | typ | 0100010001 | 301 | 1.321 (xdut.Q10) | 48 | ok |
+| nicel__cgate_fccs_1 | slow | 0100010001 | 286 | 1.284 (xbck.Q1) | 48 | ok |
 | nicel__cgate_fccs_1 | fast | 0100010001 | 311 | 1.393 (xdut.Q10) | 48 | ok |
-| nicel__cgate_fccs_2 | typ | 0100010001 | 303 | 1.319 (xdut.QO9) | 46 | ok |
-| nicel__cgate_fccs_2 | slow | 0100010001 | 279 | 1.286 (xbck.Q1) | 46 | ok |
-| nicel__cgate_fccs_2 | fast | 0100010001 | 317 | 1.364 (xdut.QO9) | 46 | ok |
+| nicel__cgate_fccs_2 | typ | 0100010001 | 303 | 1.300 (xbck.Q1) | 46 | ok |
+| nicel__cgate_fccs_2 | slow | 0100010001 | 282 | 1.286 (xbck.Q1) | 46 | ok |
+| nicel__cgate_fccs_2 | fast | 0100010001 | 316 | 1.362 (xc0.Q5) | 46 | ok |
 
 Flip-flop: master transparent while CK is low, slave while CK is high (rising-edge); the master's collectors drive the slave's data pair inside the cell (C-level into C-level). Mux: select pair at the lower level (E-level S/SN), two data pairs on top (C-level A0/A1): a clock mux takes its clocks from a buffer's YC or a latch's QC. Clock gate: the enable latch's collectors (C-level) drive the upper pair of a series-gated AND whose lower pair is CK; the CKN branch reaches YC through a cascode (base on VCC), else that HBT sees a C-level collector over an E-level base (1.8 V).
-Latch with reset: the two-level tree has no level left for a reset that overrides both the data and the hold pair (a third level does not fit VEE = -2.5 V; a reset at the top level ties with D's high level, 0 V; at the clock level it ties with CK's high level). The cell steers a second current, 2 x the tail, out of QC through an E-level pair R/RN (cascoded, its other side into a diode to VCC): QC then sits a full swing under QCN even while the data pair pulls QCN down. Its cost: while reset is held with the clock low, the hold pair regenerates onto QC too and QC falls to -0.9 V, so the output emitter follower sees Vce ~1.7 V (over the 1.5 V limit), and the reset current doubles the cell's static current. The bench reports this as a failed check; a fix needs either a reset that also removes the latch's tail current (a switch on the tail source's base, driven by a level-shifted R) or an output stage that tolerates the deeper QC; not done here.
+Latch with reset: the two-level tree has no level left for a reset pair (a third level does not fit VEE = -2.5 V; a reset transistor at the top level ties with D's high level, 0 V; an E-level one at the clock level ties with CK's high level). The reset therefore takes the latch's own tail: a small cascoded E-level pair (R/RN, ~0.13 mA) makes a C-level node that an emitter follower at ~0.13 mA brings one small Vbe down, about 0.1 V over the clock's high level (a follower at 1 mA) while R is high and 0.2 V under it while R is low; a stealer HBT (Nx=4) on the tail node then takes the whole tail current into QC through a cascode: Q = 0 at the stated swing in either clock phase, data and hold pairs without current; released, the latch holds 0. A first version that added 2 x the tail current into QC put the output follower at Vce 1.7 V during reset (QC two swings low) and was dropped. Remaining margin: during reset the clock HBT of the hold side has no current and its collector floats up, Vce up to ~1.48 V at the fast corner (table).
 
 ## 8. New pin names and template tracks needed
 
@@ -258,9 +262,11 @@ The template (template/ecl_row.yaml channel.fixed_tracks) has A/AN, D/DN 0/1, CK
 
 Internal nets of the FCCS cells (x1, nb1, m1, g1, p10, e.. per output) take channel tracks as today; the FCCS cells have 27-29 devices (EF: 13-15), so their trunks are the longest of the library.
 
-## 8. Figures not met
+## 9. Figures not met
 
-- FCCS drive 1: worst-corner slope ratio 0.62x (target <= 0.6)
-- FCCS drive 2: worst-corner slope ratio 0.61x (target <= 0.6)
+- FCCS drive 1: slope at equal static power 0.72x the EF's (target <= 0.6)
+- FCCS drive 1: worst-corner slope ratio 0.77x (target <= 0.6)
+- FCCS drive 2: slope at equal static power 0.70x the EF's (target <= 0.6)
+- FCCS drive 2: worst-corner slope ratio 0.75x (target <= 0.6)
 
-Run time: 1605 s wall with -j 4.
+Run time: 1151 s wall with -j 4.
