@@ -4,7 +4,8 @@
 #   make compat       every allowed level pair, extracted driver into receiver -> reports/compat.md
 #   make mc           >= 500 Monte Carlo samples per latch (offset, swing)     -> reports/mc.md
 #                     plain vs common-centroid study latches, gradient      -> reports/matching.md
-# All three run on the netlists of `make extract` (build/extract), made first if missing.
+# All run on the netlists of `make extract` (build/extract), made first if missing or older
+# than the cell's GDS (a stale netlist would report the previous layout).
 PL_JOBS ?= $(shell nproc)
 # every cell (cells/*/ or $NICEL_CELLS, python3 -m nicel cells)
 PL_PEX = $(foreach c,$(shell python3 -m nicel cells),build/extract/$(c)/$(c).pex.sp)
@@ -12,8 +13,8 @@ MC_N ?= 500
 
 .PHONY: postlayout ef-vs-fccs mc pl-extract
 pl-extract:
-	@for f in $(PL_PEX); do \
-	  test -f $$f || { $(MAKE) extract; break; }; done
+	@for f in $(PL_PEX); do c=$$(basename $$f .pex.sp); \
+	  test -f $$f -a ! build/cells/$$c/$$c.gds -nt $$f || { $(MAKE) extract; break; }; done
 
 postlayout: pl-extract
 	python3 postlayout/pl.py report -j $(PL_JOBS)
