@@ -64,6 +64,10 @@ LOGIC_MARGIN = 0.1
 # facts (static_current_mA); the margin the DC bench allows either way, in each input state,
 # at every corner.
 STATIC_MARGIN = 0.20
+# A buffer's two differential edges (Y rising / Y falling) differ only by the mismatch of its two
+# halves: a larger ratio is one output's pull-down or pull-up damaged (e.g. an FCCS feedback
+# resistor open leaves Y without its burst: 0.3 pF fall 104 ps vs rise 28 ps, typ).
+EDGE_RATIO_MAX = 1.25
 BIAS_FANOUT = [1, 8, 16, 32]
 
 
@@ -524,6 +528,17 @@ def report(res, fails):
             d10, d3 = dly(r10), dly(r3)
             if d10 is None or d3 is None:
                 fail(dut, f"{corner}: no output transition")
+            elif kind == "buf":
+                for r in (r10, r3):
+                    if not (r["tp"][1] and r["tp"][-1]):
+                        fail(dut, f"{r['tag']}: an output edge missing (Y rising {len(r['tp'][1])}, "
+                                  f"Y falling {len(r['tp'][-1])} edges)")
+                        continue
+                    up, dn = max(r["tp"][1]), max(r["tp"][-1])
+                    if max(up, dn) > EDGE_RATIO_MAX * min(up, dn):
+                        fail(dut, f"{r['tag']}: edges not symmetric: Y rising {up*1e12:.1f} ps, Y falling "
+                                  f"{dn*1e12:.1f} ps (ratio over {EDGE_RATIO_MAX}: one output's pull-up or "
+                                  "pull-down damaged?)")
             summary[(dut, corner)] = dict(i=ist, d10=d10, d3=d3, vmax=vmax, swing=swing)
             L.append(f"| {dut} | {corner} | {swing:.3f} | {tail*1e3:.3f} | {ist*1e3:.2f} | "
                      f"{ist*2.5e3:.2f} | {fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {logic} |")

@@ -2,16 +2,15 @@
 the bench simulates a cell from a given CDL file (--cdl), so damaged copies are caught:
 - the latch with D and CK swapped on its devices fails the latch logic check, and the message
   names the wrong sample;
-- the FCCS buffer with its feedback resistor RF1 opened: the DC bench's static current leaves the
-  stated band.
+- the FCCS buffer with its feedback resistor RF1 opened: the two differential edges of the buffer
+  bench are no longer symmetric (Y's falling edge loses its pull-down burst).
 
 How "opened" is modelled: RF1 is removed and M1's gate keeps only its own gate leakage (the
-kit's PSP model), which is what an open via/contact leaves. The gate then settles between M1's
-drain and source (about -1.5 V, M1 off), so the pull-down of Y never turns on: the static
-current in the A-high state drops (typ 1.48 -> 0.89 mA), it does not rise. Replacing RF1 by
-1 GOhm instead is invisible at DC (no gate current, the gate still sits at Y: measured
-1.469/1.483 mA vs 1.484 mA), so a DC bench could not catch that model at all. Excess current
-would need the floating gate charged high, which nothing in the cell does.
+kit's PSP model), which is what an open via/contact leaves. The gate then settles low (M1 off),
+so the controlled current source of Y never conducts: Y falls through its resistor alone
+(measured, bench/design probe, drive 1 typ 0.3 pF: fall 104 ps vs rise 28 ps; good cell 29.6 /
+29.6 ps). The static current drops only ~13 % (1.79 -> 1.56 mA), inside the stated +-20 % band,
+so the DC bench alone cannot catch it.
 """
 import sys
 from pathlib import Path
@@ -98,17 +97,7 @@ def test_fault_fccs_feedback_resistor_open(tmp_path):
     bad = write_damaged(src, tmp_path / f"{cell}.cdl",
                         lambda tok: None if tok[0] == "RF1" else tok)
     assert "RF1" not in [l.split()[0] for l in bad.read_text().splitlines() if l.strip()]
-    cells, subckts = rs.load_cells()
-    good = rs.bench_static(cell, "typ", cells, subckts, OUT / "fault_rf_good")
-    cells, subckts = rs.load_cells([bad])
-    dmg = rs.bench_static(cell, "typ", cells, subckts, OUT / "fault_rf_open")
-    lo, hi = rs.static_limits(cell)
-    print(f"\n{cell} typ DC static current (A high / A low): good {good['i_hi']*1e3:.3f} / "
-          f"{good['i_lo']*1e3:.3f} mA, RF1 open {dmg['i_hi']*1e3:.3f} / {dmg['i_lo']*1e3:.3f} mA; "
-          f"limits {lo*1e3:.3f} - {hi*1e3:.3f} mA (stated {rs.stated_static_ma(cell)} mA "
-          f"+- {rs.STATIC_MARGIN*100:.0f} %)")
-    assert lo < good["i_hi"] < hi and lo < good["i_lo"] < hi
-    assert min(dmg["i_hi"], dmg["i_lo"]) < lo
-    # and the bench's own check reports it
     _, fails, _ = rs.run([cell], [bad], corners=["typ"], bias=False, build=OUT / "fault_rf_bench")
-    assert any("static current too low" in m for m in fails.get(cell, [])), fails.get(cell)
+    sym = [m for m in fails.get(cell, []) if "edges not symmetric" in m]
+    print("\n".join(sym))
+    assert sym, fails.get(cell)
