@@ -32,6 +32,9 @@ any latch folder):
     characterise   Liberty benches: {slots: [input values per slot], measure: {slot: pin}}
     bench_reference  true on the one buffer the benches use as driver and load (FO4)
     static_current_mA  the stated static supply current (typ, DC) the schematic bench checks
+    offset_overdrive_mV  (latches) the D overdrive every Monte Carlo sample resolves: at least
+                   3.5 x the worst offset sigma of the 500-sample run (reports/mc.md), checked
+                   by tests/test_09_postlayout.py against that report and by the CI-sized MC
 
 Command line (for make and Tcl):  python3 -m nicel cells [--class C ...] [--logic]
 [--reference] [--dirs] [--paths EXT] [--facts CELL]

@@ -96,9 +96,9 @@ def runs(pex_dir):
         for c in mc.LATCHES:
             for i, m in enumerate(per):
                 J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + 100 * i, "global",
-                                            f"t_mc_{c}_{i}", None, pex_dir)
+                                            f"t_mc_{c}_{i}", None, pex_dir, mc.stated_overdrive(c))
         J["dmg_mc"] = ex.submit(mc.resolve_worker, LATCH, 6, 2000, "global", "t_mc_dmg",
-                                set_m(rd(LATCH), d_input, 4), pex_dir)
+                                set_m(rd(LATCH), d_input, 4), pex_dir, mc.stated_overdrive(LATCH))
         return {k: f.result() for k, f in J.items()}
 
 
@@ -141,6 +141,34 @@ def test_mc_resolves_overdrive(runs, cell):
     assert len(s) == MC_N
     assert len(set(s)) == MC_N, "samples not redrawn"
     assert all(mc.resolved(s))
+
+
+def mc_sigmas(text, cell):
+    """The offset sigmas (mV) of a latch in the reports/mc.md table (every statistics row)."""
+    head = next(l for l in text.splitlines() if l.startswith("| cell | statistics"))
+    col = [h.strip() for h in head.strip("|").split("|")].index("offset sigma mV")
+    return [float(l.strip("|").split("|")[col]) for l in text.splitlines()
+            if l.startswith(f"| {cell} |")]
+
+
+@pytest.mark.parametrize("cell", mc.LATCHES)
+def test_stated_overdrive_covers_long_mc(cell):
+    """The overdrive a latch states covers SIGMAS x its offset sigma of the 500-sample run."""
+    sig = mc_sigmas((ROOT / "reports" / "mc.md").read_text(), cell)
+    assert sig, f"{cell} not in reports/mc.md (make mc)"
+    assert mc.stated_overdrive(cell) * 1e3 >= mc.SIGMAS * max(sig), (cell, sig)
+
+
+def test_stated_overdrive_check_can_fail():
+    """A report with a larger sigma than the stated overdrive covers is caught."""
+    cell = mc.LATCHES[0]
+    text = (ROOT / "reports" / "mc.md").read_text()
+    big = mc.stated_overdrive(cell) * 1e3 / mc.SIGMAS + 1
+    bad = "\n".join(l if not l.startswith(f"| {cell} | local") else
+                     "|".join(x if i != 5 else f" {big:.2f} " for i, x in enumerate(l.split("|")))
+                     for l in text.splitlines())
+    assert max(mc_sigmas(bad, cell)) == pytest.approx(big, abs=0.01)
+    assert mc.stated_overdrive(cell) * 1e3 < mc.SIGMAS * max(mc_sigmas(bad, cell))
 
 
 def test_mc_damaged_offset_caught(runs):
