@@ -32,7 +32,8 @@ rs = pl.rs
 MODELS = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 LATCHES = pl.lib_cells.of_class("latch")    # the cells that store a state, from their facts
 OVERDRIVE = 0.020          # V, the library's target overdrive (issue 4; targets.yaml mc_* rows)
-SIGMAS = 3.5               # a cell's stated overdrive covers this many offset sigmas
+SIGMAS = 3.5               # a cell's stated overdrive covers this many offset sigmas and the
+                           # largest offset of its long run
 
 
 def stated_overdrive(cell):
@@ -265,8 +266,8 @@ def cmd_report(a):
          f"{CM_D} V from -300 to +300 mV (2 mV steps, linear interpolation); offset = D-DN at which Q = QN. Swing: Q-QN with "
          "D-DN = +-300 mV (Q high / Q low).", "",
          "| cell | statistics | samples | offset mean mV | offset sigma mV | swing Q high mean / sigma mV "
-         "| swing Q low mean / sigma mV | VBIAS sigma mV | abs(offset) >= 20 mV | stated overdrive mV "
-         "| abs(offset) >= stated |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| swing Q low mean / sigma mV | VBIAS sigma mV | abs(offset) >= 20 mV | max abs(offset) mV | stated overdrive mV "
+         "| abs(offset) >= stated |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell in LATCHES:
         for mode in ("local", "global"):
             xs = [r for i in range(a.j) for r in R[(cell, mode, i)]]
@@ -278,7 +279,8 @@ def cmd_report(a):
             L.append(f"| {cell} | {'local' if mode == 'local' else 'global+local'} | {len(xs)}"
                      f"{f' ({nmiss} no crossing)' if nmiss else ''} | {mo*1e3:.2f} | {so*1e3:.2f} | "
                      f"{mh*1e3:.1f} / {sh*1e3:.2f} | {ml*1e3:.1f} / {sl*1e3:.2f} | {st.stdev([r['vbias'] for r in xs])*1e3:.2f} | "
-                     f"{sum(abs(o) >= OVERDRIVE for o in offs)} | {stated_overdrive(cell)*1e3:.0f} | "
+                     f"{sum(abs(o) >= OVERDRIVE for o in offs)} | {max(abs(o) for o in offs)*1e3:.1f} | "
+                     f"{stated_overdrive(cell)*1e3:.0f} | "
                      f"{sum(abs(o) >= stated_overdrive(cell) for o in offs)} |")
     allo = [r["off"] for k, v in R.items() if len(k) == 3 for r in v if r["off"] is not None]
     so_all = st.pstdev(allo)
@@ -301,8 +303,9 @@ def cmd_report(a):
         ok = resolved(res30[c])
         worst = min(min(x, -y) for x, y in res30[c])
         L.append(f"- {c}: {sum(ok)}/{len(ok)} resolved both polarities; smallest |Q-QN| {worst*1e3:.0f} mV")
-    L += ["", f"At each latch's stated overdrive (its facts offset_overdrive_mV, >= {SIGMAS} x its worst "
-          "offset sigma above; what tests/test_09_postlayout.py checks, every sample):", ""]
+    L += ["", f"At each latch's stated overdrive (its facts offset_overdrive_mV: above every offset of "
+          f"its long run and >= {SIGMAS} x its worst offset sigma; what tests/test_09_postlayout.py "
+          "checks, every sample):", ""]
     for c in LATCHES:
         ok = resolved(res30s[c])
         L.append(f"- {c}: od {stated_overdrive(c)*1e3:.0f} mV: {sum(ok)}/{len(ok)} samples resolve both polarities")

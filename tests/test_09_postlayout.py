@@ -143,32 +143,42 @@ def test_mc_resolves_overdrive(runs, cell):
     assert all(mc.resolved(s))
 
 
-def mc_sigmas(text, cell):
-    """The offset sigmas (mV) of a latch in the reports/mc.md table (every statistics row)."""
+def mc_rows(text, cell):
+    """(offset sigma, max abs offset) in mV of a latch's rows of the reports/mc.md table."""
     head = next(l for l in text.splitlines() if l.startswith("| cell | statistics"))
-    col = [h.strip() for h in head.strip("|").split("|")].index("offset sigma mV")
-    return [float(l.strip("|").split("|")[col]) for l in text.splitlines()
-            if l.startswith(f"| {cell} |")]
+    cols = [h.strip() for h in head.strip("|").split("|")]
+    i, j = cols.index("offset sigma mV"), cols.index("max abs(offset) mV")
+    rows = [l.strip("|").split("|") for l in text.splitlines() if l.startswith(f"| {cell} |")]
+    return [(float(r[i]), float(r[j])) for r in rows]
+
+
+def overdrive_problems(text, cell):
+    rows = mc_rows(text, cell)
+    if not rows:
+        return [f"{cell} not in reports/mc.md (make mc)"]
+    od = mc.stated_overdrive(cell) * 1e3
+    return ([f"stated {od:g} mV < {mc.SIGMAS} x sigma {s:g} mV" for s, _ in rows if od < mc.SIGMAS * s]
+            + [f"stated {od:g} mV <= largest offset {m:g} mV" for _, m in rows if od <= m])
 
 
 @pytest.mark.parametrize("cell", mc.LATCHES)
 def test_stated_overdrive_covers_long_mc(cell):
-    """The overdrive a latch states covers SIGMAS x its offset sigma of the 500-sample run."""
-    sig = mc_sigmas((ROOT / "reports" / "mc.md").read_text(), cell)
-    assert sig, f"{cell} not in reports/mc.md (make mc)"
-    assert mc.stated_overdrive(cell) * 1e3 >= mc.SIGMAS * max(sig), (cell, sig)
+    """The overdrive a latch states is above every offset of its 500-sample runs and covers
+    SIGMAS x its offset sigma (reports/mc.md)."""
+    assert overdrive_problems((ROOT / "reports" / "mc.md").read_text(), cell) == []
 
 
 def test_stated_overdrive_check_can_fail():
-    """A report with a larger sigma than the stated overdrive covers is caught."""
+    """A report row with a larger offset than the stated overdrive is caught."""
     cell = mc.LATCHES[0]
     text = (ROOT / "reports" / "mc.md").read_text()
-    big = mc.stated_overdrive(cell) * 1e3 / mc.SIGMAS + 1
+    head = next(l for l in text.splitlines() if l.startswith("| cell | statistics"))
+    k = [h.strip() for h in head.split("|")].index("max abs(offset) mV")
+    big = mc.stated_overdrive(cell) * 1e3 + 1
     bad = "\n".join(l if not l.startswith(f"| {cell} | local") else
-                     "|".join(x if i != 5 else f" {big:.2f} " for i, x in enumerate(l.split("|")))
+                     "|".join(x if i != k else f" {big:.1f} " for i, x in enumerate(l.split("|")))
                      for l in text.splitlines())
-    assert max(mc_sigmas(bad, cell)) == pytest.approx(big, abs=0.01)
-    assert mc.stated_overdrive(cell) * 1e3 < mc.SIGMAS * max(mc_sigmas(bad, cell))
+    assert overdrive_problems(bad, cell) and not overdrive_problems(text, cell)
 
 
 def test_mc_damaged_offset_caught(runs):

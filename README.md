@@ -97,9 +97,16 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
 
 - A latch drives another latch's D only from its collector-level QC/QCN (D is at collector
   level); its E-level Q/QN drive clocks and buffers (the level check refuses anything else).
-- The FCCS output stage does not reach the stated swing at a 4 GHz clock after extraction
-  (reports/compat.md) and its buffers' falling arcs re-simulate 10-12 % off the Liberty: see the
-  issue-10 notes in reports/ef_vs_fccs.md.
+- The FCCS buffers are slower than the EF ones at light loads (their output node carries the
+  pull-down devices): in the compatibility chain at a 4 GHz clock their settled swing is
+  243 mV (reports/compat.md, 'At 4 GHz'; targets row compat_settled_4ghz); the chain is checked
+  at 2 GHz, where every pair of both stages settles. The FCCS slope target (0.6x the EF's at
+  equal power) is not met: reports/ef_vs_fccs.md.
+- Latch input offset: sigma 6-7 mV (drive 1) and 8.5-9.5 mV (drive 2) after extraction
+  (reports/mc.md); each latch states the overdrive every sample resolves (30 / 40 mV, its facts: above every offset of 1000 samples),
+  so the library target of 20 mV is in the list of figures not yet met.
+- The fast Liberty corner is not the fastest at every table point of the FCCS cells (their nmos
+  current source is weaker at -40 C); the block STA times hold at every corner.
 - Common-centroid placement needs pairs of even m (units mirrored onto each other, one row);
   the library latches use single-device pairs, mirror-placed. The comparison is made on
   study latches with two-unit pairs (`reports/matching.md`).

@@ -28,4 +28,4 @@ Statistics: local mismatch as in reports/mc.md (hbt_typ_mismatch, mos_tt_mismatc
 
 Without a gradient the two placements give the same offset and swing statistics sample by sample: the mismatch draws are per instance and position-blind, and the only layout difference in the netlists is extracted wiring capacitance, which does not enter a DC offset (the C-only extraction carries no wire resistance; extract/README.md bounds it). With the gradient on the centroid pairs only, the common-centroid layout cancels it (nominal offset ~0) and the plain one does not. With the gradient on every device the common-centroid latch keeps a residual: the load resistors R1/R2 and the output followers are single devices mirrored about the axis, so they sit at +-x and see different temperatures; no placement of single devices can cancel that. The spread (sigma) does not change with a linear gradient, which shifts every sample alike. Common-centroid costs nothing in width here (the same units in another order).
 
-Run time: 255 s wall with -j 8.
+Run time: 187 s wall with -j 8.

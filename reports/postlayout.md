@@ -23,18 +23,18 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__buf_ef_2 | slow | 0.3p |  | 0110010 | 0110010 | yes | 288-289 | ok |
 | nicel__buf_ef_2 | fast | fo4 |  | 0110010 | 0110010 | yes | 312-313 | ok |
 | nicel__buf_ef_2 | fast | 0.3p |  | 0110010 | 0110010 | yes | 312-314 | ok |
-| nicel__buf_fccs_1 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 302-318 | ok |
-| nicel__buf_fccs_1 | typ | 0.3p |  | 0110010 | 0110010 | yes | 304-336 | FAIL |
-| nicel__buf_fccs_1 | slow | fo4 |  | 0110010 | 0110010 | yes | 286-291 | ok |
-| nicel__buf_fccs_1 | slow | 0.3p |  | 0110010 | 0110010 | yes | 294-313 | ok |
-| nicel__buf_fccs_1 | fast | fo4 |  | 0110010 | 0110010 | yes | 311-329 | ok |
-| nicel__buf_fccs_1 | fast | 0.3p |  | 0110010 | 0110010 | yes | 312-331 | ok |
-| nicel__buf_fccs_2 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 307-324 | ok |
-| nicel__buf_fccs_2 | typ | 0.3p |  | 0110010 | 0110010 | yes | 309-339 | FAIL |
-| nicel__buf_fccs_2 | slow | fo4 |  | 0110010 | 0110010 | yes | 290-293 | ok |
-| nicel__buf_fccs_2 | slow | 0.3p |  | 0110010 | 0110010 | yes | 296-314 | ok |
-| nicel__buf_fccs_2 | fast | fo4 |  | 0110010 | 0110010 | yes | 318-333 | ok |
-| nicel__buf_fccs_2 | fast | 0.3p |  | 0110010 | 0110010 | yes | 319-335 | ok |
+| nicel__buf_fccs_1 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 302-303 | ok |
+| nicel__buf_fccs_1 | typ | 0.3p |  | 0110010 | 0110010 | yes | 305-306 | ok |
+| nicel__buf_fccs_1 | slow | fo4 |  | 0110010 | 0110010 | yes | 289-291 | ok |
+| nicel__buf_fccs_1 | slow | 0.3p |  | 0110010 | 0110010 | yes | 294-297 | ok |
+| nicel__buf_fccs_1 | fast | fo4 |  | 0110010 | 0110010 | yes | 311-312 | ok |
+| nicel__buf_fccs_1 | fast | 0.3p |  | 0110010 | 0110010 | yes | 312-313 | ok |
+| nicel__buf_fccs_2 | typ | fo4 | 0,1,1,0,0,1,0 | 0110010 | 0110010 | yes | 307-309 | ok |
+| nicel__buf_fccs_2 | typ | 0.3p |  | 0110010 | 0110010 | yes | 310-311 | ok |
+| nicel__buf_fccs_2 | slow | fo4 |  | 0110010 | 0110010 | yes | 291-293 | ok |
+| nicel__buf_fccs_2 | slow | 0.3p |  | 0110010 | 0110010 | yes | 296-299 | ok |
+| nicel__buf_fccs_2 | fast | fo4 |  | 0110010 | 0110010 | yes | 317-318 | ok |
+| nicel__buf_fccs_2 | fast | 0.3p |  | 0110010 | 0110010 | yes | 318-319 | ok |
 | nicel__dlat_ef_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 298-300 | ok |
 | nicel__dlat_ef_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 300-302 | ok |
 | nicel__dlat_ef_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 283-286 | ok |
@@ -47,18 +47,18 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__dlat_ef_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 286-290 | ok |
 | nicel__dlat_ef_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 312-313 | ok |
 | nicel__dlat_ef_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 312-314 | ok |
-| nicel__dlat_fccs_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 302-319 | ok |
-| nicel__dlat_fccs_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 304-336 | FAIL |
-| nicel__dlat_fccs_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 286-290 | ok |
-| nicel__dlat_fccs_1 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 293-315 | ok |
-| nicel__dlat_fccs_1 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 311-329 | ok |
-| nicel__dlat_fccs_1 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 312-332 | ok |
-| nicel__dlat_fccs_2 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 307-324 | ok |
-| nicel__dlat_fccs_2 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 309-338 | FAIL |
-| nicel__dlat_fccs_2 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 289-292 | ok |
-| nicel__dlat_fccs_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 294-314 | ok |
-| nicel__dlat_fccs_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 318-333 | ok |
-| nicel__dlat_fccs_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 318-335 | ok |
+| nicel__dlat_fccs_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 302-304 | ok |
+| nicel__dlat_fccs_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 304-306 | ok |
+| nicel__dlat_fccs_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 288-291 | ok |
+| nicel__dlat_fccs_1 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 293-297 | ok |
+| nicel__dlat_fccs_1 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 311-312 | ok |
+| nicel__dlat_fccs_1 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 312-313 | ok |
+| nicel__dlat_fccs_2 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 307-308 | ok |
+| nicel__dlat_fccs_2 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 309-311 | ok |
+| nicel__dlat_fccs_2 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 289-293 | ok |
+| nicel__dlat_fccs_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 294-299 | ok |
+| nicel__dlat_fccs_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 317-318 | ok |
+| nicel__dlat_fccs_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 318-319 | ok |
 
 Vector columns: buffer A; latch CK,D per slot (alphabetical).
 
@@ -72,24 +72,24 @@ Vector columns: buffer A; latch CK,D per slot (alphabetical).
 | nicel__buf_ef_2 | typ | 301 | 1.952 | 9.53 | 8.7 | 28.4 | 17.2 | 42.4 |
 | nicel__buf_ef_2 | slow | 284 | 1.787 | 8.85 | 10.8 | 33.3 | 10.8 | 32.2 |
 | nicel__buf_ef_2 | fast | 312 | 2.099 | 10.21 | 6.9 | 23.6 | 23.6 | 55.7 |
-| nicel__buf_fccs_1 | typ | 302 | 0.982 | 4.30 | 26.5 | 46.2 | 8.2 | 12.6 |
-| nicel__buf_fccs_1 | slow | 286 | 0.904 | 5.09 | 28.5 | 48.3 | 7.6 | 11.6 |
-| nicel__buf_fccs_1 | fast | 311 | 1.053 | 3.72 | 28.9 | 47.5 | 7.6 | 12.6 |
-| nicel__buf_fccs_2 | typ | 307 | 1.951 | 6.84 | 21.3 | 39.5 | 8.9 | 14.7 |
-| nicel__buf_fccs_2 | slow | 290 | 1.786 | 7.41 | 23.4 | 41.2 | 8.2 | 13.6 |
-| nicel__buf_fccs_2 | fast | 318 | 2.099 | 6.50 | 22.7 | 40.5 | 8.2 | 14.2 |
+| nicel__buf_fccs_1 | typ | 302 | 0.982 | 4.53 | 25.6 | 47.4 | 10.0 | 15.9 |
+| nicel__buf_fccs_1 | slow | 289 | 0.904 | 5.28 | 27.5 | 50.4 | 9.2 | 14.7 |
+| nicel__buf_fccs_1 | fast | 311 | 1.053 | 3.79 | 24.4 | 45.2 | 8.9 | 14.7 |
+| nicel__buf_fccs_2 | typ | 307 | 1.952 | 7.06 | 20.7 | 40.8 | 10.8 | 17.9 |
+| nicel__buf_fccs_2 | slow | 291 | 1.787 | 7.59 | 22.5 | 43.4 | 10.4 | 17.2 |
+| nicel__buf_fccs_2 | fast | 317 | 2.099 | 6.56 | 19.1 | 38.4 | 10.0 | 17.2 |
 | nicel__dlat_ef_1 | typ | 298 | 0.982 | 4.87 | 18.5 | 51.4 | 31.0 | - |
 | nicel__dlat_ef_1 | slow | 283 | 0.904 | 4.53 | 23.0 | 59.9 | 24.5 | - |
 | nicel__dlat_ef_1 | fast | 308 | 1.053 | 5.21 | 14.4 | 42.9 | 37.7 | - |
 | nicel__dlat_ef_2 | typ | 300 | 1.952 | 9.53 | 11.3 | 32.2 | 49.6 | - |
 | nicel__dlat_ef_2 | slow | 281 | 1.787 | 8.84 | 13.9 | 37.1 | 39.2 | - |
 | nicel__dlat_ef_2 | fast | 312 | 2.099 | 10.21 | 8.9 | 27.0 | 62.7 | - |
-| nicel__dlat_fccs_1 | typ | 302 | 0.982 | 4.40 | 31.2 | 50.1 | 12.1 | - |
-| nicel__dlat_fccs_1 | slow | 286 | 0.904 | 5.17 | 34.7 | 55.1 | 12.1 | - |
-| nicel__dlat_fccs_1 | fast | 311 | 1.053 | 3.73 | 27.9 | 44.7 | 11.2 | - |
-| nicel__dlat_fccs_2 | typ | 307 | 1.951 | 6.93 | 23.9 | 40.2 | 13.6 | - |
-| nicel__dlat_fccs_2 | slow | 289 | 1.786 | 7.48 | 26.8 | 44.6 | 13.6 | - |
-| nicel__dlat_fccs_2 | fast | 318 | 2.099 | 6.50 | 20.7 | 35.0 | 12.6 | - |
+| nicel__dlat_fccs_1 | typ | 302 | 0.982 | 4.52 | 31.8 | 55.5 | 17.2 | - |
+| nicel__dlat_fccs_1 | slow | 288 | 0.904 | 5.26 | 33.9 | 58.4 | 17.2 | - |
+| nicel__dlat_fccs_1 | fast | 311 | 1.053 | 3.78 | 30.8 | 53.6 | 16.6 | - |
+| nicel__dlat_fccs_2 | typ | 307 | 1.952 | 7.04 | 24.3 | 44.8 | 20.1 | - |
+| nicel__dlat_fccs_2 | slow | 289 | 1.787 | 7.57 | 26.0 | 47.2 | 20.1 | - |
+| nicel__dlat_fccs_2 | fast | 317 | 2.099 | 6.54 | 22.7 | 42.3 | 18.6 | - |
 
 Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): buffer = highest frequency of a sine input of the stated swing at which the output differential still reaches 270 mV both ways (300 mV - 10 %, at every corner); latch = highest clock frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN at the end of every hold phase has the captured sign and >= 150 mV (the last passing frequency of the bisection is given). Last column: buffer output reaching 150 mV both ways (50 % of the swing, the latch's criterion).
 
@@ -107,6 +107,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 564 s wall with -j 8.
-
-FAILED: nicel__buf_fccs_1 typ 0.3p: swing 0.304-0.336 V; nicel__buf_fccs_2 typ 0.3p: swing 0.309-0.339 V; nicel__dlat_fccs_1 typ 0.3p: swing 0.304-0.336 V; nicel__dlat_fccs_2 typ 0.3p: swing 0.309-0.338 V
+Run time: 125 s wall with -j 8.

@@ -14,36 +14,36 @@ Static current = DUT current from VCC (all of it returns to VEE), power = I x 2.
 | nicel__buf_ef_2 | typ | 0.305 | 1.972 | 3.82 | 9.55 | 3.9 | 22.5 | 1.275 (x1.Q2) | - |
 | nicel__buf_ef_2 | slow | 0.295 | 1.833 | 3.55 | 8.88 | 4.9 | 26.9 | 1.265 (x1.Q2) | - |
 | nicel__buf_ef_2 | fast | 0.313 | 2.105 | 4.08 | 10.21 | 3.1 | 18.0 | 1.337 (x2.Q2) | - |
-| nicel__buf_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.46 | 11.1 | 27.3 | 1.357 (xdut.Q8) | - |
-| nicel__buf_fccs_1 | slow | 0.299 | 0.922 | 2.07 | 5.17 | 13.3 | 31.6 | 1.321 (xdut.Q8) | - |
-| nicel__buf_fccs_1 | fast | 0.315 | 1.055 | 1.47 | 3.66 | 9.1 | 23.5 | 1.401 (xdut.Q8) | - |
-| nicel__buf_fccs_2 | typ | 0.313 | 1.972 | 2.80 | 7.00 | 9.7 | 25.5 | 1.347 (xdut.Q8) | - |
-| nicel__buf_fccs_2 | slow | 0.304 | 1.833 | 3.01 | 7.51 | 11.7 | 29.4 | 1.309 (xdut.Q8) | - |
-| nicel__buf_fccs_2 | fast | 0.323 | 2.105 | 2.57 | 6.44 | 7.9 | 22.1 | 1.390 (xdut.Q8) | - |
+| nicel__buf_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.48 | 9.7 | 29.9 | 1.275 (x1.Q2) | - |
+| nicel__buf_fccs_1 | slow | 0.299 | 0.922 | 2.07 | 5.17 | 11.5 | 33.1 | 1.265 (x1.Q2) | - |
+| nicel__buf_fccs_1 | fast | 0.313 | 1.055 | 1.50 | 3.76 | 8.1 | 26.7 | 1.347 (xdut.Q2) | - |
+| nicel__buf_fccs_2 | typ | 0.313 | 1.972 | 2.81 | 7.02 | 8.4 | 28.2 | 1.275 (x1.Q2) | - |
+| nicel__buf_fccs_2 | slow | 0.303 | 1.833 | 3.01 | 7.52 | 10.0 | 31.0 | 1.265 (x1.Q2) | - |
+| nicel__buf_fccs_2 | fast | 0.319 | 2.105 | 2.61 | 6.53 | 6.9 | 25.3 | 1.337 (x2.Q2) | - |
 | nicel__dlat_ef_1 | typ | 0.302 | 0.990 | 1.94 | 4.86 | 7.6 | 35.5 | 1.275 (x1.Q2) | ok |
 | nicel__dlat_ef_1 | slow | 0.294 | 0.922 | 1.81 | 4.52 | 9.6 | 42.9 | 1.265 (x1.Q2) | ok |
 | nicel__dlat_ef_1 | fast | 0.309 | 1.056 | 2.08 | 5.21 | 5.8 | 28.1 | 1.344 (xdut.Q6) | ok |
 | nicel__dlat_ef_2 | typ | 0.305 | 1.973 | 3.81 | 9.54 | 5.1 | 24.2 | 1.275 (x1.Q2) | ok |
 | nicel__dlat_ef_2 | slow | 0.295 | 1.833 | 3.54 | 8.86 | 6.4 | 28.5 | 1.265 (x1.Q2) | ok |
 | nicel__dlat_ef_2 | fast | 0.313 | 2.106 | 4.08 | 10.21 | 3.9 | 19.5 | 1.337 (x2.Q2) | ok |
-| nicel__dlat_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.47 | 13.8 | 31.0 | 1.346 (xdut.Q8) | ok |
-| nicel__dlat_fccs_1 | slow | 0.299 | 0.922 | 2.06 | 5.16 | 16.3 | 35.5 | 1.313 (xdut.Q8) | ok |
-| nicel__dlat_fccs_1 | fast | 0.313 | 1.056 | 1.48 | 3.71 | 11.4 | 26.1 | 1.384 (xdut.Q9) | ok |
-| nicel__dlat_fccs_2 | typ | 0.312 | 1.973 | 2.80 | 7.00 | 11.2 | 26.9 | 1.351 (xdut.Q8) | ok |
-| nicel__dlat_fccs_2 | slow | 0.303 | 1.833 | 3.00 | 7.49 | 13.3 | 30.9 | 1.315 (xdut.Q8) | ok |
-| nicel__dlat_fccs_2 | fast | 0.319 | 2.106 | 2.59 | 6.48 | 9.0 | 22.4 | 1.393 (xdut.Q9) | ok |
+| nicel__dlat_fccs_1 | typ | 0.306 | 0.990 | 1.79 | 4.47 | 12.5 | 33.8 | 1.275 (x1.Q2) | ok |
+| nicel__dlat_fccs_1 | slow | 0.299 | 0.922 | 2.07 | 5.16 | 14.6 | 37.3 | 1.265 (x1.Q2) | ok |
+| nicel__dlat_fccs_1 | fast | 0.313 | 1.056 | 1.50 | 3.76 | 10.8 | 30.4 | 1.343 (xdut.Q6) | ok |
+| nicel__dlat_fccs_2 | typ | 0.312 | 1.973 | 2.80 | 7.01 | 10.0 | 29.8 | 1.275 (x1.Q2) | ok |
+| nicel__dlat_fccs_2 | slow | 0.303 | 1.833 | 3.00 | 7.49 | 11.7 | 32.5 | 1.265 (x1.Q2) | ok |
+| nicel__dlat_fccs_2 | fast | 0.319 | 2.106 | 2.61 | 6.53 | 8.4 | 26.7 | 1.337 (x2.Q2) | ok |
 
 Latch delay is clock-to-Q (max of Q rising and falling at the CK crossing). Latch D->Q (transparent, Q falling) at 10 fF / 0.3 pF, typ:
 - nicel__dlat_ef_1: 6.1 ps / 34.1 ps
 - nicel__dlat_ef_2: 4.4 ps / 23.3 ps
-- nicel__dlat_fccs_1: 13.0 ps / 30.3 ps
-- nicel__dlat_fccs_2: 11.0 ps / 27.1 ps
+- nicel__dlat_fccs_1: 11.6 ps / 33.0 ps
+- nicel__dlat_fccs_2: 9.6 ps / 29.7 ps
 
 Latch logic check (Q-QN in V at the end of each slot; expected 1,0,0(hold),1,1(hold),0), typ 10 fF:
 - nicel__dlat_ef_1: +0.302, -0.303, -0.303, +0.303, +0.302, -0.303
 - nicel__dlat_ef_2: +0.305, -0.306, -0.306, +0.305, +0.305, -0.306
 - nicel__dlat_fccs_1: +0.306, -0.307, -0.307, +0.307, +0.306, -0.307
-- nicel__dlat_fccs_2: +0.312, -0.313, -0.313, +0.313, +0.312, -0.313
+- nicel__dlat_fccs_2: +0.312, -0.314, -0.313, +0.313, +0.312, -0.313
 
 ## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)
 
@@ -68,18 +68,18 @@ Limits = stated static current +- 20 %, for the current in each input state at e
 
 | pair | corner | delay 0.3 pF ps FCCS / EF | delay 10 fF ps FCCS / EF | static P mW FCCS / EF |
 |---|---|---|---|---|
-| buf_fccs_1 vs buf_ef_1 | typ | 27.3 / 31.4 (-13 %) | 11.1 / 5.2 (+114 %) | 4.46 / 4.87 (-8 %) |
-| buf_fccs_1 vs buf_ef_1 | slow | 31.6 / 38.5 (-18 %) | 13.3 / 6.5 (+105 %) | 5.17 / 4.53 (+14 %) |
-| buf_fccs_1 vs buf_ef_1 | fast | 23.5 / 24.3 (-3 %) | 9.1 / 4.1 (+124 %) | 3.66 / 5.21 (-30 %) |
-| buf_fccs_2 vs buf_ef_2 | typ | 25.5 / 22.5 (+13 %) | 9.7 / 3.9 (+147 %) | 7.00 / 9.55 (-27 %) |
-| buf_fccs_2 vs buf_ef_2 | slow | 29.4 / 26.9 (+9 %) | 11.7 / 4.9 (+141 %) | 7.51 / 8.88 (-15 %) |
-| buf_fccs_2 vs buf_ef_2 | fast | 22.1 / 18.0 (+23 %) | 7.9 / 3.1 (+157 %) | 6.44 / 10.21 (-37 %) |
-| dlat_fccs_1 vs dlat_ef_1 | typ | 31.0 / 35.5 (-13 %) | 13.8 / 7.6 (+80 %) | 4.47 / 4.86 (-8 %) |
-| dlat_fccs_1 vs dlat_ef_1 | slow | 35.5 / 42.9 (-17 %) | 16.3 / 9.6 (+71 %) | 5.16 / 4.52 (+14 %) |
-| dlat_fccs_1 vs dlat_ef_1 | fast | 26.1 / 28.1 (-7 %) | 11.4 / 5.8 (+95 %) | 3.71 / 5.21 (-29 %) |
-| dlat_fccs_2 vs dlat_ef_2 | typ | 26.9 / 24.2 (+11 %) | 11.2 / 5.1 (+119 %) | 7.00 / 9.54 (-27 %) |
-| dlat_fccs_2 vs dlat_ef_2 | slow | 30.9 / 28.5 (+8 %) | 13.3 / 6.4 (+110 %) | 7.49 / 8.86 (-15 %) |
-| dlat_fccs_2 vs dlat_ef_2 | fast | 22.4 / 19.5 (+15 %) | 9.0 / 3.9 (+133 %) | 6.48 / 10.21 (-37 %) |
+| buf_fccs_1 vs buf_ef_1 | typ | 29.9 / 31.4 (-5 %) | 9.7 / 5.2 (+87 %) | 4.48 / 4.87 (-8 %) |
+| buf_fccs_1 vs buf_ef_1 | slow | 33.1 / 38.5 (-14 %) | 11.5 / 6.5 (+76 %) | 5.17 / 4.53 (+14 %) |
+| buf_fccs_1 vs buf_ef_1 | fast | 26.7 / 24.3 (+10 %) | 8.1 / 4.1 (+99 %) | 3.76 / 5.21 (-28 %) |
+| buf_fccs_2 vs buf_ef_2 | typ | 28.2 / 22.5 (+26 %) | 8.4 / 3.9 (+114 %) | 7.02 / 9.55 (-26 %) |
+| buf_fccs_2 vs buf_ef_2 | slow | 31.0 / 26.9 (+15 %) | 10.0 / 4.9 (+105 %) | 7.52 / 8.88 (-15 %) |
+| buf_fccs_2 vs buf_ef_2 | fast | 25.3 / 18.0 (+40 %) | 6.9 / 3.1 (+124 %) | 6.53 / 10.21 (-36 %) |
+| dlat_fccs_1 vs dlat_ef_1 | typ | 33.8 / 35.5 (-5 %) | 12.5 / 7.6 (+64 %) | 4.47 / 4.86 (-8 %) |
+| dlat_fccs_1 vs dlat_ef_1 | slow | 37.3 / 42.9 (-13 %) | 14.6 / 9.6 (+52 %) | 5.16 / 4.52 (+14 %) |
+| dlat_fccs_1 vs dlat_ef_1 | fast | 30.4 / 28.1 (+8 %) | 10.8 / 5.8 (+84 %) | 3.76 / 5.21 (-28 %) |
+| dlat_fccs_2 vs dlat_ef_2 | typ | 29.8 / 24.2 (+23 %) | 10.0 / 5.1 (+96 %) | 7.01 / 9.54 (-26 %) |
+| dlat_fccs_2 vs dlat_ef_2 | slow | 32.5 / 28.5 (+14 %) | 11.7 / 6.4 (+83 %) | 7.49 / 8.86 (-15 %) |
+| dlat_fccs_2 vs dlat_ef_2 | fast | 26.7 / 19.5 (+37 %) | 8.4 / 3.9 (+116 %) | 6.53 / 10.21 (-36 %) |
 
 What the FCCS stage does: see the header of the nicel__buf_fccs_1 CDL (the RC-FCCS-APD output stage of issue 10: EF pull-up, a weak static pull-down resistor, an active pull-down mirror fed by two series nmos gated by the complementary output and by the own output through RF, and an nmos capacitor kick). Its design figures are in reports/design.md section 6, its figures after extraction (output-stage static current, pull-down burst, slope at equal static power) in reports/ef_vs_fccs.md; this table gives the schematic delays and static power only.
 

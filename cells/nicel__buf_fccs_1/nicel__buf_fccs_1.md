@@ -30,18 +30,18 @@ Levels: C = collector level (high 0 V, low -0.3 V), E = one Vbe lower (an output
 
 ## Key figures
 
-Size (LEF): 264.480 x 18.900 um = 4998.7 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
+Size (LEF): 250.560 x 18.900 um = 4735.6 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
 
 | figure | typ (27 C) | slow (85 C) | fast (-40 C) | source |
 |---|---|---|---|---|
-| swing (min over the logic run) mV | 302 | 286 | 311 | reports/postlayout.md |
+| swing (min over the logic run) mV | 302 | 289 | 311 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
-| static power mW | 4.30 | 5.09 | 3.72 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 26.5 | 28.5 | 28.9 | reports/postlayout.md |
-| delay at 0.3 pF (A to Y) ps | 46.2 | 48.3 | 47.5 | reports/postlayout.md |
-| max toggle rate GHz | 8.2 | 7.6 | 7.6 | reports/postlayout.md |
-| delay vs load slope (A to Y, 20 ps slew) ps/pF | 78.3 | 83.7 | 70.1 | Liberty, fit over 5, 15, 40, 100, 300 fF |
-| delay at zero load (fit intercept) ps | 26.8 | 26.6 | 29.6 | Liberty |
+| static power mW | 4.53 | 5.28 | 3.79 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 25.6 | 27.5 | 24.4 | reports/postlayout.md |
+| delay at 0.3 pF (A to Y) ps | 47.4 | 50.4 | 45.2 | reports/postlayout.md |
+| max toggle rate GHz | 10.0 | 9.2 | 8.9 | reports/postlayout.md |
+| delay vs load slope (A to Y, 20 ps slew) ps/pF | 79.8 | 85.1 | 75.5 | Liberty, fit over 5, 15, 40, 100, 300 fF |
+| delay at zero load (fit intercept) ps | 24.2 | 25.3 | 23.7 | Liberty |
 
 Delay vs load figure: build/datasheets/nicel__buf_fccs_1_delay.svg (`make datasheets`).
 
@@ -49,7 +49,7 @@ Delay vs load figure: build/datasheets/nicel__buf_fccs_1_delay.svg (`make datash
 
 | cell | area um2 | delay 20 ps / 40 fF ps | delay 20 ps / 0.3 pF ps | power at 1 GHz mW | max toggle GHz |
 |---|---|---|---|---|---|
-| nicel__buf_fccs_1 (typ, 2.5 V) | 4998.7 | 30.0 | 50.2 | 4.477 | 8.2 |
+| nicel__buf_fccs_1 (typ, 2.5 V) | 4735.6 | 27.6 | 48.0 | 4.477 | 10.0 |
 | sg13g2_buf_4 (typ 1.2 V 25 C) | 14.5 | 103.5 | 291.5 | 0.095 | 4.8 |
 
 Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at 20 ps input slew and 40 fF / 0.3 pF load (A to Y / A to X; the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on the toggle rate, internal energies are within noise); kit = leakage + 1 GHz x (rise + fall internal energy at the same table point) + 1 GHz x 40 fF x (1.2 V)^2. Max toggle: ours from reports/postlayout.md (FO4, bisection); kit 1/(2 x delay). Kit file: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.

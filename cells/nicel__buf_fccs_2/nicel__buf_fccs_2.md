@@ -30,18 +30,18 @@ Levels: C = collector level (high 0 V, low -0.3 V), E = one Vbe lower (an output
 
 ## Key figures
 
-Size (LEF): 263.520 x 18.900 um = 4980.5 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
+Size (LEF): 250.080 x 18.900 um = 4726.5 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
 
 | figure | typ (27 C) | slow (85 C) | fast (-40 C) | source |
 |---|---|---|---|---|
-| swing (min over the logic run) mV | 307 | 290 | 318 | reports/postlayout.md |
-| tail current mA | 1.951 | 1.786 | 2.099 | reports/postlayout.md |
-| static power mW | 6.84 | 7.41 | 6.50 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 21.3 | 23.4 | 22.7 | reports/postlayout.md |
-| delay at 0.3 pF (A to Y) ps | 39.5 | 41.2 | 40.5 | reports/postlayout.md |
-| max toggle rate GHz | 8.9 | 8.2 | 8.2 | reports/postlayout.md |
-| delay vs load slope (A to Y, 20 ps slew) ps/pF | 72.8 | 75.5 | 67.6 | Liberty, fit over 5, 15, 40, 100, 300 fF |
-| delay at zero load (fit intercept) ps | 21.5 | 21.7 | 23.1 | Liberty |
+| swing (min over the logic run) mV | 307 | 291 | 317 | reports/postlayout.md |
+| tail current mA | 1.952 | 1.787 | 2.099 | reports/postlayout.md |
+| static power mW | 7.06 | 7.59 | 6.56 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 20.7 | 22.5 | 19.1 | reports/postlayout.md |
+| delay at 0.3 pF (A to Y) ps | 40.8 | 43.4 | 38.4 | reports/postlayout.md |
+| max toggle rate GHz | 10.8 | 10.4 | 10.0 | reports/postlayout.md |
+| delay vs load slope (A to Y, 20 ps slew) ps/pF | 73.2 | 77.2 | 69.4 | Liberty, fit over 5, 15, 40, 100, 300 fF |
+| delay at zero load (fit intercept) ps | 19.6 | 20.6 | 18.8 | Liberty |
 
 Delay vs load figure: build/datasheets/nicel__buf_fccs_2_delay.svg (`make datasheets`).
 
@@ -49,7 +49,7 @@ Delay vs load figure: build/datasheets/nicel__buf_fccs_2_delay.svg (`make datash
 
 | cell | area um2 | delay 20 ps / 40 fF ps | delay 20 ps / 0.3 pF ps | power at 1 GHz mW | max toggle GHz |
 |---|---|---|---|---|---|
-| nicel__buf_fccs_2 (typ, 2.5 V) | 4980.5 | 24.4 | 43.3 | 7.027 | 8.9 |
+| nicel__buf_fccs_2 (typ, 2.5 V) | 4726.5 | 22.6 | 41.5 | 7.027 | 10.8 |
 | sg13g2_buf_8 (typ 1.2 V 25 C) | 23.6 | 77.4 | 169.1 | 0.132 | 6.5 |
 
 Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at 20 ps input slew and 40 fF / 0.3 pF load (A to Y / A to X; the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on the toggle rate, internal energies are within noise); kit = leakage + 1 GHz x (rise + fall internal energy at the same table point) + 1 GHz x 40 fF x (1.2 V)^2. Max toggle: ours from reports/postlayout.md (FO4, bisection); kit 1/(2 x delay). Kit file: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.

@@ -33,18 +33,18 @@ Levels: C = collector level (high 0 V, low -0.3 V), E = one Vbe lower (an output
 
 ## Key figures
 
-Size (LEF): 280.800 x 18.900 um = 5307.1 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
+Size (LEF): 266.880 x 18.900 um = 5044.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bias: VBIAS line from nicel__bias_1 (shared by the row).
 
 | figure | typ (27 C) | slow (85 C) | fast (-40 C) | source |
 |---|---|---|---|---|
-| swing (min over the logic run) mV | 302 | 286 | 311 | reports/postlayout.md |
+| swing (min over the logic run) mV | 302 | 288 | 311 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
-| static power mW | 4.40 | 5.17 | 3.73 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 31.2 | 34.7 | 27.9 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 50.1 | 55.1 | 44.7 | reports/postlayout.md |
-| max toggle rate GHz | 12.1 | 12.1 | 11.2 | reports/postlayout.md |
-| delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 69.3 | 76.0 | 61.6 | Liberty, fit over 5, 15, 40, 100, 300 fF |
-| delay at zero load (fit intercept) ps | 28.5 | 31.4 | 26.7 | Liberty |
+| static power mW | 4.52 | 5.26 | 3.78 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 31.8 | 33.9 | 30.8 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 55.5 | 58.4 | 53.6 | reports/postlayout.md |
+| max toggle rate GHz | 17.2 | 17.2 | 16.6 | reports/postlayout.md |
+| delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 86.3 | 90.7 | 81.9 | Liberty, fit over 5, 15, 40, 100, 300 fF |
+| delay at zero load (fit intercept) ps | 28.7 | 30.4 | 28.2 | Liberty |
 | setup D to CK falling (D rise / fall) ps | 2.64 / 2.64 | 2.64 / 2.34 | 2.93 / 2.93 | Liberty |
 | hold D to CK falling (D rise / fall) ps | -2.34 / -2.34 | -2.05 / -2.34 | -2.64 / -2.64 | Liberty |
 
@@ -54,7 +54,7 @@ Delay vs load figure: build/datasheets/nicel__dlat_fccs_1_delay.svg (`make datas
 
 | cell | area um2 | delay 20 ps / 40 fF ps | delay 20 ps / 0.3 pF ps | power at 1 GHz mW | max toggle GHz |
 |---|---|---|---|---|---|
-| nicel__dlat_fccs_1 (typ, 2.5 V) | 5307.1 | 31.4 | 49.2 | 5.154 | 12.1 |
+| nicel__dlat_fccs_1 (typ, 2.5 V) | 5044.0 | 32.4 | 54.4 | 5.154 | 17.2 |
 | sg13g2_dlhq_1 (typ 1.2 V 25 C) | 30.8 | 264.0 | 984.4 | 0.084 | 6.3 |
 
 Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at 20 ps input slew and 40 fF / 0.3 pF load (CK rising to Q / GATE rising to Q; the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on the toggle rate, internal energies are within noise); kit = leakage + 1 GHz x (rise + fall internal energy at the same table point) + 1 GHz x 40 fF x (1.2 V)^2. Max toggle: ours from reports/postlayout.md (FO4, bisection); kit 1/(2 x min_pulse_width of GATE). Kit file: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib.
