@@ -34,10 +34,27 @@ module Nicel
         rest.delete(tap)
         rest.insert(rest.index(nmos) + 1, tap)
       end
+      # Side of each outboard device: the side its placed neighbours (devices sharing a signal
+      # net) lie on, so chains such as a split resistor or a reset detector stay on one side
+      # and their nets stay short; the shorter side when the pull is even or when following it
+      # would make one side longer than the other by more than the widest outboard device (the cell is
+      # symmetric about its axis, so imbalance is width).
+      frame = tpl["rails"].keys + [tpl["bias"]["net"], "sub!"]
+      nets = ->(d) { d.access.map(&:net).compact - frame }
+      slack = gap + rest.map { |d| f = d.footprint; f[2] - f[0] }.max.to_f
+      centre = {}
+      out.each { |p| centre[p.dev.name] = p.trans.disp.x }
       side = nil
       rest.each do |d|
         x0, _, x1, _ = d.footprint
-        side = (d.equal?(tap) && nmos) ? side : (ext_l <= ext_r ? :l : :r)
+        unless d.equal?(tap) && nmos
+          mine = nets.(d)
+          pull = out.sum { |p| (nets.(p.dev) & mine).size * (centre[p.dev.name] <=> 0) }
+          short = ext_l <= ext_r ? :l : :r
+          want = pull < 0 ? :l : (pull > 0 ? :r : short)
+          grow = (want == :l ? ext_l - ext_r : ext_r - ext_l) + gap + (x1 - x0)
+          side = grow > slack ? short : want
+        end
         if side == :l
           out << Placed.new(d, RBA::DTrans.new(RBA::DVector.new(Nicel.snap(-(ext_l + gap) - x1), 0)))
           ext_l += gap + (x1 - x0)
@@ -45,6 +62,7 @@ module Nicel
           out << Placed.new(d, RBA::DTrans.new(RBA::DVector.new(Nicel.snap(ext_r + gap - x0), 0)))
           ext_r += gap + (x1 - x0)
         end
+        centre[d.name] = out.last.trans.disp.x
       end
       half = [ext_l, ext_r, 0].max + gap / 2.0
       grid = tpl["width_grid"]

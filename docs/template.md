@@ -41,6 +41,10 @@ Wiring rules of the synthesiser (why no routing can short):
 Differential pairs sit on the same channel track in every cell (index from the bottom
 of the channel): inputs A/AN and D/DN on 0/1, clock CK/CKN on 2/3, outputs Y/YN and
 Q/QN on 4/5, S/SN on 6/7, the collector-level outputs QC/QCN and YC/YCN (issue 10) on 8/9.
+The phase-2 pins share these tracks with pins of the same type that never meet them in one
+cell: the clock gate's enable EN/ENN with D/DN on 0/1; the mux data A0/A0N on 0/1 and A1/A1N
+on 2/3 (a mux has no A, D or CK); the reset R/RN with S/SN on 6/7 (no cell has both). So no
+track is taken from the internal nets and every earlier cell is built as before.
 A pin needs a fixed track because a router reaches it on the same Metal3 track in every
 cell of its kind, and because a pair on adjacent tracks keeps its two trunks matched.
 
