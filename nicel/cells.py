@@ -13,7 +13,8 @@ temporary folder after the library's), else <repo>/cells. Every folder <d>/<cell
 Facts file (every key explained in README "Adding a cell"; one example:
 any latch folder):
 
-    class          buffer | latch | flip-flop | mux | clock gate | bias | tap | fill
+    class          buffer | latch | latch with reset | flip-flop | mux | clock gate | bias | tap |
+                   fill
     output_stage   ef | fccs | none
     drive          1, 2, ... (relative current)
     function       one line for the datasheet ("<short name>: <what it does>")
@@ -23,13 +24,18 @@ any latch folder):
                    clock, select, enable, reset, output, power, ground, bias), complement
                    (on the true pin of a differential pair) or complement_of (on the other),
                    function (outputs: Liberty function), max_fanout (outputs)
-    state          a storage element for the Liberty: {kind: latch, enable, data_in, names}
+    state          a storage element for the Liberty: {kind: latch, enable, data_in, [clear],
+                   names}, {kind: ff, clocked_on, next_state, names} or {kind: clock gate,
+                   enable, data_in, names} (a latch_posedge integrated clock gate)
     truth_table    datasheet function table: header row, then rows
     vectors        post-layout logic check and Verilog model: one slot per row, true inputs
     timing         arcs: {from, to (a true output), kind, sense | edge, headline}; checks:
                    {kind: setup | hold | recovery | removal | clock gating setup/hold,
                    pin, clock, edge}; kinds in TIMING_KINDS
     characterise   Liberty benches: {slots: [input values per slot], measure: {slot: pin}}
+    held_inputs    the inputs held (pin: 0 | 1) while the max-toggle and Monte Carlo benches
+                   drive the headline or stored input (a mux's other data and select, a
+                   latch's reset, a clock gate's enable)
     bench_reference  true on the one buffer the benches use as driver and load (FO4)
     static_current_mA  the stated static supply current (typ, DC) the schematic bench checks
     offset_overdrive_mV  (latches) the D overdrive every Monte Carlo sample resolves: at least
@@ -50,15 +56,16 @@ import yaml
 
 from .kit import ROOT
 
-CLASSES = ("buffer", "latch", "flip-flop", "mux", "clock gate", "bias", "tap", "fill")
-LOGIC_CLASSES = ("buffer", "latch", "flip-flop", "mux", "clock gate")
+CLASSES = ("buffer", "latch", "latch with reset", "flip-flop", "mux", "clock gate", "bias", "tap", "fill")
+LOGIC_CLASSES = ("buffer", "latch", "latch with reset", "flip-flop", "mux", "clock gate")
 STAGES = ("ef", "fccs", "none")
 DIRECTIONS = ("input", "output", "inout")
 LEVELS = ("C", "E", "supply", "bias")
 ROLES = ("data", "clock", "select", "enable", "reset", "output", "power", "ground", "bias")
 # arc kinds (from -> to) and check kinds (pin against clock), with their Liberty timing_type
 ARC_KINDS = {"combinational": "combinational", "latch D->Q": "combinational",
-             "latch CK->Q": "{edge}_edge", "edge-triggered CK->Q": "{edge}_edge"}
+             "latch CK->Q": "{edge}_edge", "edge-triggered CK->Q": "{edge}_edge",
+             "clear": "clear"}         # clear: an asynchronous reset arc (the output falls only)
 CHECK_KINDS = {"setup": "setup_{edge}", "hold": "hold_{edge}", "recovery": "recovery_{edge}",
                "removal": "removal_{edge}", "clock gating setup": "setup_{edge}",
                "clock gating hold": "hold_{edge}"}

@@ -30,7 +30,9 @@ import pl  # noqa: E402
 
 rs = pl.rs
 MODELS = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-LATCHES = pl.lib_cells.of_class("latch")    # the cells that store a state, from their facts
+LATCHES = pl.lib_cells.of_class("latch")    # plain latches: the DC offset runs (transparent sweep)
+STORING = [c for c in pl.LOGIC if pl.facts(c).get("state")]   # every cell that stores a state
+                                            # (latches, flip-flops, clock gates): the resolve runs
 OVERDRIVE = 0.020          # V, the library's target overdrive (issue 4; targets.yaml mc_* rows)
 SIGMAS = 3.5               # a cell's stated overdrive covers this many offset sigmas and the
                            # largest offset of its long run
@@ -149,30 +151,54 @@ def offset_worker(cell, n, seed, mode, tag, pex_dir=None, dut_text=None):
     return res
 
 
+def capture_pins(cell):
+    """(stored input, its clock, clock level while the input passes) of a cell that stores a
+    state, from its facts: a latch passes D while CK is high (captures as CK falls); a
+    flip-flop's master and a clock gate's enable latch pass while CK is low (capture as it rises)."""
+    f = pl.facts(cell)
+    st_ = f["state"]
+    if st_["kind"] == "ff":
+        return st_["next_state"], st_["clocked_on"], 0
+    return st_["data_in"], st_["enable"], 1 if st_["kind"] == "latch" else 0
+
+
 def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVERDRIVE):
-    """n transient samples: Q preset to the opposite value, D set to +-od/2 around the common
-    mode while transparent, CK falls; Q-QN in hold must have the sign of D and > 0.1 V."""
+    """n transient samples: the output preset to the opposite value, the stored input (D, EN)
+    set to +-od/2 around the common mode while it passes, the clock makes its capturing edge
+    (a latch's CK falls, a flip-flop's or clock gate's CK rises, so the output shows the stored
+    value after it); the output difference must then have the sign of the input and > 0.1 V.
+    The cell's held inputs (facts held_inputs: a reset released) are static."""
     h, l = CM_D + od / 2, CM_D - od / 2
     e = 15e-12
     d_pts = [(0, -0.3), (0.3e-9, -0.3), (0.3e-9 + e, h), (0.9e-9, h), (0.9e-9 + e, 0.0),
              (1.3e-9, 0.0), (1.3e-9 + e, l)]
-    ck_pts = [(0, 1), (0.6e-9, 1), (0.6e-9 + e, 0), (1.0e-9, 0), (1.0e-9 + e, 1), (1.6e-9, 1),
-              (1.6e-9 + e, 0)]
+    dpin, cpin, passing = capture_pins(cell)
+    ck_pts = [(t, v if passing else 1 - v) for t, v in
+              [(0, 1), (0.6e-9, 1), (0.6e-9 + e, 0), (1.0e-9, 0), (1.0e-9 + e, 1), (1.6e-9, 1), (1.6e-9 + e, 0)]]
 
     def P(pts):
         return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
+    f = pl.facts(cell)
+    c, cn = cpin.lower(), f.complement(cpin).lower()
+    d, dn_ = dpin.lower(), f.complement(dpin).lower()
+    q, qn = (x.lower() for x in pl.outputs(cell))
     ck = [(t, pl.EF_HI if v else pl.EF_LO) for t, v in ck_pts]
     ckn = [(t, pl.EF_LO if v else pl.EF_HI) for t, v in ck_pts]
     dn = [(t, 2 * CM_D - v) for t, v in d_pts]
+    held = []
+    for p, v in (f.get("held_inputs") or {}).items():
+        hi, lo = pl.levels(cell, p)
+        held.append(f"Vh{p.lower()} {p.lower()} 0 {hi if v else lo}\n"
+                    f"Vh{f.complement(p).lower()} {f.complement(p).lower()} 0 {lo if v else hi}")
     deck = "\n".join([f"* MC resolve {cell} {mode}", header(mode, seed=seed),
                       lib_text(cell, dut_text, pex_dir),
                       f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
-                      f"Vck ck 0 {P(ck)}\nVckn ckn 0 {P(ckn)}",
-                      f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 d 400\nRdn dn0 dn 400",
-                      dut_inst(cell, dut_text, pex_dir) + "\nCq q 0 10f\nCqn qn 0 10f",
+                      f"Vck {c} 0 {P(ck)}\nVckn {cn} 0 {P(ckn)}", *held,
+                      f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 {d} 400\nRdn dn0 {dn_} 400",
+                      dut_inst(cell, dut_text, pex_dir) + f"\nCq {q} 0 10f\nCqn {qn} 0 10f",
                       ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
                       f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
-                      "  tran 2p 1.9n", "  wrdata out.txt v(q)-v(qn)",
+                      "  tran 2p 1.9n", f"  wrdata out.txt v({q})-v({qn})",
                       "  let k = k + 1\nend\n.endc\n.end\n"])
     d = pl.ngspice(tag, deck, ["dq"], timeout=3600)
     out = []
@@ -251,8 +277,8 @@ def cmd_report(a):
         R = {k: f.result() for k, f in jobs.items()}
         rc = rc.result()
     t_off = time.time() - t0
-    res30 = {c: resolve(c, 30, a.j, "global") for c in LATCHES}
-    res30s = {c: resolve(c, 30, a.j, "global", tagp="mcst", od=stated_overdrive(c)) for c in LATCHES}
+    res30 = {c: resolve(c, 30, a.j, "global") for c in STORING}
+    res30s = {c: resolve(c, 30, a.j, "global", tagp="mcst", od=stated_overdrive(c)) for c in STORING}
     el = time.time() - t0
     L = ["# Monte Carlo on the extracted latches", "",
          "Generated by `make mc` (`python3 postlayout/mc.py report`): kpex netlists "
@@ -296,17 +322,20 @@ def cmd_report(a):
     L += ["", "Nominal (no variation) extracted netlists, same sweep: " + "; ".join(
         f"{c}: offset {R[(c, 'nom')][0]['off']*1e3:+.3f} mV, swing {R[(c, 'nom')][0]['sw_hi']*1e3:.1f} / "
         f"{R[(c, 'nom')][0]['sw_lo']*1e3:.1f} mV" for c in LATCHES) + "."]
-    L += ["", f"CI-sized runs (global+local, 30 samples per latch): Q preset opposite, D at +-od "
-          "differential while transparent, CK falls, Q-QN in hold must have D's sign and exceed 0.1 V. "
+    L += ["", f"CI-sized runs (global+local, 30 samples per cell that stores a state): output preset "
+          "opposite, the stored input (D, EN) at +-od differential while it passes, the clock makes its "
+          "capturing edge (latch: CK falls; flip-flop, clock gate: CK rises), the output difference "
+          "after it must have the input's sign and exceed 0.1 V. "
           f"At the library target od = {OVERDRIVE*1e3:.0f} mV (targets.yaml):", ""]
-    for c in LATCHES:
+    for c in STORING:
         ok = resolved(res30[c])
         worst = min(min(x, -y) for x, y in res30[c])
         L.append(f"- {c}: {sum(ok)}/{len(ok)} resolved both polarities; smallest |Q-QN| {worst*1e3:.0f} mV")
-    L += ["", f"At each latch's stated overdrive (its facts offset_overdrive_mV: above every offset of "
-          f"its long run and >= {SIGMAS} x its worst offset sigma; what tests/test_09_postlayout.py "
-          "checks, every sample):", ""]
-    for c in LATCHES:
+    L += ["", f"At each cell's stated overdrive (its facts offset_overdrive_mV: a latch's is above every "
+          f"offset of its long run and >= {SIGMAS} x its worst offset sigma; a flip-flop's master, a reset "
+          "latch's and a clock gate's enable latch have the data pair of the drive-1 latch and state its "
+          "overdrive; what tests/test_09_postlayout.py checks, every sample):", ""]
+    for c in STORING:
         ok = resolved(res30s[c])
         L.append(f"- {c}: od {stated_overdrive(c)*1e3:.0f} mV: {sum(ok)}/{len(ok)} samples resolve both polarities")
     nom = rc["nominal"][0]

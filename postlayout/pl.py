@@ -38,6 +38,7 @@ SLOT = 0.5e-9                        # one test vector per slot
 SAMPLE_BEFORE = 20e-12               # sample this long before the end of each slot
 EDGE = 15e-12
 LOGIC_THR = 0.1                      # |Q-QN| above this gives a logic value, else 'x'
+PRE_X_MAX = 1                        # model slots before a flip-flop's first edge, not compared
 FO4 = "fo4"                          # load: 4 extracted reference-buffer inputs on each output
 
 
@@ -53,6 +54,13 @@ def vectors(cell):
 def kind(cell):
     """'buf' (class buffer) or 'dlat' (class latch): which benches a cell gets."""
     return facts(cell).kind
+
+
+def stored_input(cell):
+    """The input a latch or flip-flop stores (its facts' state: data_in / next_state), or None
+    for a cell whose toggle bench is combinational (buffer, mux, clock gate)."""
+    st = facts(cell).get("state") or {}
+    return st.get("data_in") if st.get("kind") == "latch" else st.get("next_state")
 
 
 def outputs(cell):
@@ -374,41 +382,52 @@ def compare(cell, corner, bench=None, vfile=None, **kw):
     r = bench or logic_bench(cell, corner, **kw)
     spice = "".join(s["logic"] for s in r["samples"])
     ver = verilog_sequence(cell, vfile=vfile, tag=f"verilog_{cell}_{corner}_{os.getpid()}")
+    # a flip-flop's power-up state is undefined in the model and the circuit alike: the slots
+    # before its first clock edge (an X prefix of the model's sequence, at most one slot) are
+    # not compared; an X anywhere else fails
+    pre = min(len(ver) - len(ver.lstrip("x")), PRE_X_MAX)
     tol = rs.SWING_TOL if corner == "typ" else rs.SWING_TOL_CORNER
-    sw = [abs(s["dq"]) for s in r["samples"]]
+    sw = [abs(s["dq"]) for s in r["samples"][pre:]]
     swing_ok = all(abs(x - SWING) <= tol * SWING for x in sw)
-    out = dict(r, spice=spice, verilog=ver, logic_ok=(spice == ver and "x" not in ver),
-               swing_min=min(sw), swing_max=max(sw), swing_ok=swing_ok, tol=tol)
+    out = dict(r, spice=spice, verilog=ver, logic_ok=(spice[pre:] == ver[pre:] and "x" not in ver[pre:]),
+               swing_min=min(sw), swing_max=max(sw), swing_ok=swing_ok, tol=tol, pre=pre)
     if r["samples"] and r["samples"][0].get("dqc") is not None:
         # the collector-level pair: the same logic (Verilog: QC = Q) and the stated swing
         sc = "".join(s["logic_c"] for s in r["samples"])
-        swc = [abs(s["dqc"]) for s in r["samples"]]
+        swc = [abs(s["dqc"]) for s in r["samples"][pre:]]
         out.update(spice_c=sc, swing_c_min=min(swc), swing_c_max=max(swc))
-        out["logic_ok"] = out["logic_ok"] and sc == ver
+        out["logic_ok"] = out["logic_ok"] and sc[pre:] == ver[pre:]
         out["swing_ok"] = swing_ok and all(abs(x - SWING) <= tol * SWING for x in swc)
     return out
 
 
 # ---------------------------------------------------------------- toggle rate / average power
 def toggle_bench(cell, corner, f, load=FO4, dut_text=None, tag=None, periods=6):
-    """Buffer: ideal sine at EF level, stated swing, straight into the DUT; passes if the output
-    differential peaks both ways reach 270 mV (the typ tolerance, at every corner) over the last
-    2 periods.
-    Latch: ideal sine clock at EF level (transparent in the first half period), D at collector
-    level toggling every clock cycle at 3/4 of the period (mid-hold); passes if Q-QN at the end
-    of every hold phase (periods 2..) has the sign of the D captured and >= 50 % of 300 mV.
+    """Combinational (buffer, mux, clock gate): ideal sine of the stated swing on the headline
+    input, at its level, straight into the DUT, the other inputs held (facts held_inputs);
+    passes if the output differential peaks both ways reach 270 mV (the typ tolerance, at every
+    corner) over the last 2 periods.
+    Latch, flip-flop: ideal sine clock at EF level (high in the first half period), the stored
+    input at collector level toggling every clock cycle at 3/4 of the period (mid-hold; a latch
+    transparent while CK is high captures it at the next falling edge, a rising-edge flip-flop
+    at the next rising edge: the same D either way); passes if Q-QN at the end of every period
+    (periods 2..) has the sign of the D captured and >= 50 % of 300 mV.
     Also returns the DUT's average supply power over the last 2 periods."""
     lib, ntail = library(cell, dut_text)
     o = [x.lower() for x in outputs(cell)]
     T = 1.0 / f
     amp = SWING / 2
-    mid = (EF_HI + EF_LO) / 2
-    pin = headline(cell)[0]                        # buffer: A; latch: the clock CK
+    pin = headline(cell)[0]                        # buffer: A; latch, flip-flop: the clock CK
+    mid = sum(levels(cell, pin)) / 2
     a, an = pin.lower(), facts(cell).complement(pin).lower()
     src = (f"V{a} {a} 0 sin({mid} {amp} {f:.6e})\nV{an} {an} 0 sin({mid} {-amp} {f:.6e})")
-    if kind(cell) != "buf":
+    for p, v in (facts(cell).get("held_inputs") or {}).items():
+        hi, lo = levels(cell, p)
+        src += (f"\nV{p.lower()} {p.lower()} 0 {hi if v else lo}"
+                f"\nV{facts(cell).complement(p).lower()} {facts(cell).complement(p).lower()} 0 {lo if v else hi}")
+    dp = stored_input(cell)
+    if dp:
         tr = max(0.05 * T, 2e-12)
-        dp = facts(cell)["state"]["data_in"]
         d, dn = dp.lower(), facts(cell).complement(dp).lower()
         hi, lo = levels(cell, dp)
         src += (f"\nV{d} {d}0 0 pulse({hi} {lo} {0.75 * T:.4e} {tr:.3e} {tr:.3e} {T - tr:.4e} {2 * T:.4e})\n"
@@ -429,7 +448,7 @@ def toggle_bench(cell, corner, f, load=FO4, dut_text=None, tag=None, periods=6):
     e = sum(0.5 * (data["i(vvccd)"][i] + data["i(vvccd)"][i - 1]) * (t[i] - t[i - 1])
             for i in range(1, len(t)) if t[i - 1] >= t0)
     pavg = -e / (t[-1] - t0) * abs(VEE)
-    if kind(cell) == "buf":
+    if not dp:
         win = [v for tt, v in zip(t, dq) if tt >= t0]
         ok = min(max(win), -min(win)) >= (1 - rs.SWING_TOL) * SWING   # 270 mV at every corner
         metric = min(max(win), -min(win))

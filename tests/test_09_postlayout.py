@@ -93,7 +93,7 @@ def runs(pex_dir):
         J["dmg_swing"] = ex.submit(pl.logic_bench, BUF, "typ", pl.FO4,
                                    set_m(rd(BUF), load_resistors, 0.5), "t_dmg_swing", pex_dir)
         per = [MC_N // MC_J + (1 if i < MC_N % MC_J else 0) for i in range(MC_J)]
-        for c in mc.LATCHES:
+        for c in mc.STORING:
             for i, m in enumerate(per):
                 J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + 100 * i, "global",
                                             f"t_mc_{c}_{i}", None, pex_dir, mc.stated_overdrive(c))
@@ -107,8 +107,11 @@ def runs(pex_dir):
 def test_logic_vs_verilog_and_swing(runs, cell, corner):
     r = pl.compare(cell, corner, bench=runs[("logic", cell, corner)])
     print(cell, corner, r["spice"], r["verilog"], f"swing {r['swing_min']:.3f}-{r['swing_max']:.3f}")
-    assert r["spice"] == r["verilog"], "extracted netlist disagrees with the Verilog model"
-    assert "x" not in r["verilog"]
+    # only a flip-flop's power-up slot (before its first clock edge) is left uncompared
+    assert r["pre"] == (1 if cells.facts(cell).cls == "flip-flop" else 0)
+    assert r["spice"][r["pre"]:] == r["verilog"][r["pre"]:], "extracted netlist disagrees with the Verilog model"
+    assert "x" not in r["verilog"][r["pre"]:]
+    assert r["logic_ok"]
     assert r["swing_ok"], f"swing outside 300 mV +-{r['tol']*100:.0f} %"
     assert r["delay"] is not None
 
@@ -128,13 +131,24 @@ def test_damaged_verilog_fails_logic(runs, cell, tmp_path):
     assert not r["logic_ok"]
 
 
+def test_unknown_model_slots_fail(runs, tmp_path):
+    """The power-up exception covers one slot: a model that stays X for two slots fails."""
+    ff = next(c for c in pl.LOGIC if cells.facts(c).cls == "flip-flop")
+    src = cells.path(ff, "v").read_text()
+    bad = tmp_path / f"{ff}.v"
+    bad.write_text(src.replace("always @(posedge CK)", "always @(posedge CK) if ($time > 600)"))
+    r = pl.compare(ff, "typ", bench=runs[("logic", ff, "typ")], vfile=bad)
+    print(r["spice"], r["verilog"])
+    assert r["verilog"].startswith("xx") and not r["logic_ok"]
+
+
 def test_damaged_swing_caught(runs):
     r = pl.compare(BUF, "typ", bench=runs["dmg_swing"])
     print(r["spice"], r["swing_min"], r["swing_max"])
     assert r["logic_ok"] and not r["swing_ok"]
 
 
-@pytest.mark.parametrize("cell", mc.LATCHES)
+@pytest.mark.parametrize("cell", mc.STORING)
 def test_mc_resolves_overdrive(runs, cell):
     s = [x for i in range(MC_J) for x in runs[("mc", cell, i)]]
     print(cell, [f"{a*1e3:+.0f}/{b*1e3:+.0f}" for a, b in s])
