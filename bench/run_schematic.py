@@ -60,6 +60,18 @@ LATCH_SAMPLES = [(0.95e-9, 1, "CK=1 D=1 transparent"), (1.95e-9, 0, "CK=1 D=0 tr
                  (2.95e-9, 0, "CK=0 D->1 hold 0"), (3.95e-9, 1, "CK=1 takes D=1"),
                  (4.95e-9, 1, "CK=0 D->0 hold 1"), (5.95e-9, 0, "CK=1 takes D=0")]
 LOGIC_MARGIN = 0.1
+# Slot-vector bench (bench_vec: every logic cell that is neither a buffer nor a latch): one row
+# of the cell's facts `vectors` per slot, Q - QN (and QC - QCN) sampled SAMPLE_BEFORE before the
+# end of each slot and read as 1 / 0 beyond +-LOGIC_MARGIN, else x; compared with the cell's
+# Verilog model run on the same vectors in Icarus. A flip-flop's power-up state is undefined:
+# the model's leading X slots (at most PRE_X_MAX, the slots before the first clock edge) are
+# not compared; any other X fails. Values as postlayout/pl.py's slot benches.
+VEC_SLOT = 0.5e-9
+VEC_SAMPLE_BEFORE = 20e-12
+VEC_EDGE = 15e-12
+PRE_X_MAX = 1
+EF_HI, EF_LO = -0.85, -1.15      # E-level ideal source levels (into the reference buffers)
+COL_HI, COL_LO = 0.0, -0.3       # C-level source levels (through 400 ohm + 5 fF)
 # Stated static supply current (mA, typ, DC: average of the two input states): the cell's
 # facts (static_current_mA); the margin the DC bench allows either way, in each input state,
 # at every corner.
@@ -322,6 +334,228 @@ def bench_dlat(dut, corner, load, cells, subckts, build=None):
     return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), logic=logic, logic_ok=ok)
 
 
+# ---------------------------------------------------------------- slot-vector bench
+def pin_pair(dut, level):
+    """(true, complement) output pair of a cell at a level (E: the output stage, C: the
+    collectors), from its facts; None if it has none."""
+    f = lib.facts(dut)
+    t = next((p for p in f.outputs() if f.level(p) == level and "complement" in f.pins[p]), None)
+    return (t, f.complement(t)) if t else None
+
+
+def inst_line(name, cell, nodes):
+    """Instance of a library cell: port -> node from nodes (by port name), supplies and bias on
+    vbias/vcc/vee, any other port on its own node <name>_<port>; substrate on vee."""
+    std = {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"}
+    return f"{name} " + " ".join(nodes.get(p) or std.get(p) or f"{name.lower()}_{p.lower()}"
+                                 for p in lib.facts(cell).ports()) + f" vee {cell}"
+
+
+def pwl(values, hi, lo, slot=VEC_SLOT, edge=VEC_EDGE):
+    """PWL source text: values[k] (1 = hi) from the start of slot k, edges of `edge`."""
+    pts = [(0.0, hi if values[0] else lo)]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            t = i * slot
+            pts += [(t, hi if values[i - 1] else lo), (t + edge, hi if values[i] else lo)]
+    return "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in pts) + ")"
+
+
+def vec_sources(dut, vec):
+    """Input sources of the slot-vector bench: for each true input (port order) and its
+    complement (opposite), E-level pins through two reference buffers in series from an ideal
+    source, C-level pins through 400 ohm + 5 fF. The DUT pin nodes are the pins' lower-case
+    names."""
+    f, ref = lib.facts(dut), lib.reference()
+    fr = lib.facts(ref)
+    ra = fr.true_inputs()[0]
+    rn = fr.complement(ra)
+    ro, ron = pin_pair(ref, "E")
+    L = []
+    for p in f.true_inputs():
+        vals = [row[p] for row in vec]
+        inv = [1 - v for v in vals]
+        pl, nl = p.lower(), f.complement(p).lower()
+        if f.level(p) == "C":
+            L += [f"V{pl} {pl}0 0 {pwl(vals, COL_HI, COL_LO)}",
+                  f"V{nl} {nl}0 0 {pwl(inv, COL_HI, COL_LO)}",
+                  f"R{pl} {pl}0 {pl} 400", f"R{nl} {nl}0 {nl} 400",
+                  f"C{pl} {pl} 0 5f", f"C{nl} {nl} 0 5f"]
+        elif f.level(p) == "E":
+            L += [f"V{pl} {pl}0 0 {pwl(vals, EF_HI, EF_LO)}",
+                  f"V{nl} {nl}0 0 {pwl(inv, EF_HI, EF_LO)}",
+                  inst_line(f"X{pl}1", ref, {ra: f"{pl}0", rn: f"{nl}0", ro: f"{pl}1", ron: f"{nl}1"}),
+                  inst_line(f"X{pl}2", ref, {ra: f"{pl}1", rn: f"{nl}1", ro: pl, ron: nl})]
+        else:
+            raise ValueError(f"{dut}: input {p} has level {f.level(p)}: no source for it")
+    return "\n".join(L)
+
+
+def vec_dut_line(dut):
+    """The DUT: every port on the node of its lower-case name, VCC on vccd (its own ammeter)."""
+    nodes = {"VCC": "vccd", "VBIAS": "vbias", "VEE": "vee"}
+    return "Xdut " + " ".join(nodes.get(p, p.lower()) for p in lib.facts(dut).ports()) + f" vee {dut}"
+
+
+def sources(cell):
+    """The current sources of a cell that are not output pull-downs: HBTs with base on VBIAS
+    whose collector is not a port (every tail, a reset detector's source, ...)."""
+    return [q.lower() for q, c, b, e in cell.hbts if b == "VBIAS" and c not in cell.ports]
+
+
+def logic_value(v):
+    return "1" if v > LOGIC_MARGIN else "0" if v < -LOGIC_MARGIN else "x"
+
+
+def bench_vec(dut, corner, load, cells, subckts, build=None, vfile=None):
+    """Slot-vector bench of any logic cell (its facts' vectors, bench/vec_tran.sp): samples of
+    the E-level and C-level output pairs at the end of every slot, the cell's Verilog model on
+    the same vectors, delays of the headline arc, static current and tails at the sample
+    times, max Vce of every HBT of the deck over the whole run."""
+    f = lib.facts(dut)
+    vec = f["vectors"]
+    tstop = len(vec) * VEC_SLOT
+    tpl = (BENCH / "vec_tran.sp").read_text()
+    tag = f"vec_{dut}_{corner}_{load}"
+    y, yn = (p.lower() for p in pin_pair(dut, "E"))
+    cp = pin_pair(dut, "C")
+    yc, ycn = (p.lower() for p in cp) if cp else (None, None)
+    srcs = sources(cells[dut])
+    ins = [p.lower() for p in f.inputs()]
+    vecs = [f"v({n})" for n in ins + [y, yn] + ([yc, ycn] if cp else [])] + ["i(vvccd)"]
+    vecs += [f"i(v.xdut.vamm{q})" for q in srcs]
+    data = run_deck(tag, tpl, dict(dut=dut, cl=LOADS[load], slot=f"{VEC_SLOT * 1e9:g} ns",
+                                   sources=vec_sources(dut, vec), dut_line=vec_dut_line(dut),
+                                   y=y, yn=yn, tstop=f"{tstop:.4e}"),
+                    cells, subckts, corner, vecs, build)
+    t = data["time"]
+    d = Path(build or BUILD) / tag
+    model = verilog_sequence(dut, vec, vfile, d / "verilog")
+    out = dict(tag=tag, vec=vec, model=model, t_end=t[-1] if t else 0.0, tstop=tstop,
+               vce=vce_max(data), sources=srcs)
+    if not t or t[-1] < tstop * (1 - 1e-6):
+        # an aborted transient (ngspice keeps what it had): no sample is a measurement
+        out.update(aborted=True, samples=[], tp={1: [], -1: []}, st=[])
+        return out
+    data["__dq"] = diff(data, y, yn)
+    if cp:
+        data["__dqc"] = diff(data, yc, ycn)
+    samples = []
+    for k in range(len(vec)):
+        ts = (k + 1) * VEC_SLOT - VEC_SAMPLE_BEFORE
+        v = at(data, "__dq", ts)
+        vc = at(data, "__dqc", ts) if cp else None
+        samples.append(dict(t=ts, dq=v, dqc=vc, i=-at(data, "i(vvccd)", ts),
+                            tails=[at(data, f"i(v.xdut.vamm{q})", ts) for q in srcs]))
+    # headline arc: every slot in which its input alone changes (with the stated edge) and the
+    # model's output changes; delay from the DUT input crossing to the next output crossing
+    h = f.headline()
+    pin, edge = h["from"], h.get("edge")
+    others = [p for p in f.true_inputs() if p != pin]
+    din = crossings(t, diff(data, pin.lower(), f.complement(pin).lower()), 0.0)
+    dout = crossings(t, data["__dq"], 0.0)
+    tp = {1: [], -1: []}
+    for k in range(1, len(vec)):
+        a, b = vec[k - 1], vec[k]
+        if a[pin] == b[pin] or any(a[o] != b[o] for o in others):
+            continue
+        if edge and b[pin] != (1 if edge == "rise" else 0):
+            continue
+        m0, m1 = model[k - 1], model[k]
+        if "x" in (m0, m1) or m0 == m1:
+            continue
+        s_in, s_out = (1 if b[pin] else -1), (1 if m1 == "1" else -1)
+        tin = next((tc for tc, s in din if s == s_in and k * VEC_SLOT <= tc < (k + 1) * VEC_SLOT), None)
+        if tin is None:
+            continue
+        tq = next((tc for tc, s in dout if s == s_out and tin < tc < (k + 1) * VEC_SLOT), None)
+        if tq is not None:
+            tp[s_out].append(tq - tin)
+    out.update(aborted=False, samples=samples, tp=tp, arc=h)
+    return out
+
+
+# ---------------------------------------------------------------- Verilog model (Icarus)
+def verilog_ports(vfile, module):
+    """[(direction, name)] of a Verilog module's ANSI port list."""
+    text = Path(vfile).read_text()
+    m = re.search(r"module\s+" + re.escape(module) + r"\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise ValueError(f"{vfile}: no module {module}")
+    return [(w[0], w[-1]) for w in (part.split() for part in m.group(1).split(","))]
+
+
+def testbench(cell, vec, vfile, slot_ps=int(round(VEC_SLOT * 1e12)),
+              before_ps=int(round(VEC_SAMPLE_BEFORE * 1e12))):
+    """Icarus testbench: each slot sets every true input of the row and its complement
+    (opposite), waits until `before_ps` before the slot's end and prints 'S <k> <out0> <out1>'
+    (the model's first two outputs: the true output and its complement)."""
+    f = lib.facts(cell)
+    ports = verilog_ports(vfile, cell)
+    ins = [n for d, n in ports if d == "input"]
+    outs = [n for d, n in ports if d == "output"]
+    comp = {p: f.complement(p) for p in f.true_inputs()}
+    L = ["`timescale 1ps/1fs", "module tb;"]
+    L += [f"  reg {n};" for n in ins] + [f"  wire {n};" for n in outs]
+    L.append(f"  {cell} dut(" + ", ".join(f".{n}({n})" for n in ins + outs) + ");")
+    L.append("  initial begin")
+    for k, row in enumerate(vec):
+        for n in ins:
+            if n in row:
+                L.append(f"    {{{n}, {comp[n]}}} = 2'b{row[n]}{1 - row[n]};")
+        L.append(f"    #{slot_ps - before_ps} $display(\"S {k} %b %b\", {outs[0]}, {outs[1]});")
+        L.append(f"    #{before_ps};")
+    L += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def verilog_sequence(cell, vec=None, vfile=None, d=None):
+    """The cell's Verilog model (cells/<cell>/<cell>.v, or vfile) in Icarus on the slot vectors
+    (default: its facts' vectors): one '0' / '1' / 'x' per slot ('x' also when the two outputs
+    are not complementary). Testbench and build files go to d."""
+    vec = vec or lib.facts(cell)["vectors"]
+    vfile = Path(vfile or lib.path(cell, "v"))
+    d = Path(d or BUILD / f"verilog_{cell}")
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "tb.v").write_text(testbench(cell, vec, vfile))
+    subprocess.run(["iverilog", "-g2012", "-o", str(d / "tb.vvp"), str(vfile), str(d / "tb.v")],
+                   check=True, capture_output=True, text=True)
+    p = subprocess.run(["vvp", "-n", str(d / "tb.vvp")], check=True, capture_output=True, text=True)
+    seq = {}
+    for line in p.stdout.splitlines():
+        if line.startswith("S "):
+            _, k, a, b = line.split()
+            seq[int(k)] = a if (a, b) in (("1", "0"), ("0", "1")) else "x"
+    return "".join(seq.get(k, "?") for k in range(len(vec)))
+
+
+def vec_logic_failures(r, dut):
+    """Wrong slots of one slot-vector run against the Verilog model, as text naming the slot,
+    its inputs, the output pair, the sampled value and the model's value. The model's leading
+    X slots (at most PRE_X_MAX) are not compared; every other X fails."""
+    model = r["model"]
+    pre = min(len(model) - len(model.lstrip("x")), PRE_X_MAX)
+    E, C = pin_pair(dut, "E"), pin_pair(dut, "C")
+    out = []
+    for k, s in enumerate(r["samples"]):
+        if k < pre:
+            continue
+        row = " ".join(f"{p}={v}" for p, v in r["vec"][k].items())
+        m = model[k]
+        if m not in "01":
+            out.append(f"{r['tag']}: slot {k + 1} ({row}): model gives {m.upper()} (only the first "
+                       f"{PRE_X_MAX} slot before the first clock edge may be X)")
+            continue
+        for pair, v in ((E, s["dq"]), (C, s["dqc"])):
+            if pair is None or v is None:
+                continue
+            got = logic_value(v)
+            if got != m:
+                out.append(f"{r['tag']}: slot {k + 1} ({row}): {pair[0]}-{pair[1]} = {v:+.3f} V "
+                           f"reads {got.upper()}, model {pair[0]}={m}")
+    return out
+
+
 def bench_bias(n, corner, cells, subckts, build=None):
     tpl = (BENCH / "bias_dc.sp").read_text()
     loads = ["Va a 0 -0.85", "Van an 0 -1.15"]
@@ -374,24 +608,39 @@ def dlats():
     return tuple(lib.of_class("latch"))
 
 
+def vec_cells():
+    """Every other logic cell (flip-flop, latch with reset, mux, clock gate, ...), by name: the
+    slot-vector bench (bench_vec), generic from the facts."""
+    return tuple(c for c in lib.logic() if lib.facts(c).kind not in ("buf", "dlat"))
+
+
+def bench_cells():
+    """Every logic cell, in report order: buffers, latches, then the slot-vector cells."""
+    return bufs() + dlats() + vec_cells()
+
+
 def kind(dut):
-    """'buf' or 'dlat': which bench a cell gets, from its facts (class buffer or latch)."""
-    k = lib.facts(dut).kind
-    if k not in ("buf", "dlat"):
-        raise ValueError(f"{dut}: class {lib.facts(dut).cls}: no schematic bench for it")
-    return k
+    """'buf', 'dlat' or 'vec': which bench a cell gets, from its facts (class buffer, latch, or
+    any other logic class: the slot-vector bench)."""
+    f = lib.facts(dut)
+    if not f.logic:
+        raise ValueError(f"{dut}: class {f.cls}: no schematic bench for it (not a logic cell)")
+    return f.kind if f.kind in ("buf", "dlat") else "vec"
+
+
+BENCHES = {"buf": bench_buf, "dlat": bench_dlat, "vec": bench_vec}
 
 
 def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=None):
-    """Submit the benches of duts (default: every buffer and latch) to executor ex."""
+    """Submit the benches of duts (default: every logic cell) to executor ex."""
     jobs = {}
-    duts = [d for d in (duts or bufs() + dlats()) if d in cells]
+    duts = [d for d in (duts or bench_cells()) if d in cells]
     for corner in (corners or CORNERS):
         for dut in duts:
             for load in LOADS:
                 k = kind(dut)
-                fn = bench_buf if k == "buf" else bench_dlat
-                jobs[(k, dut, corner, load)] = ex.submit(fn, dut, corner, load, cells, subckts, build)
+                jobs[(k, dut, corner, load)] = ex.submit(BENCHES[k], dut, corner, load, cells,
+                                                         subckts, build)
             if stated_static_ma(dut) is not None:
                 jobs[("static", dut, corner)] = ex.submit(bench_static, dut, corner, cells,
                                                           subckts, build)
@@ -431,10 +680,10 @@ def main():
     partial = bool(args.cdl or args.only)
     duts = None
     if partial:
-        given = [c for p in args.cdl for c in parse_cdl(Path(p))] if args.cdl else list(bufs() + dlats())
-        duts = [c for c in given if args.only in c and c in bufs() + dlats()]
+        given = [c for p in args.cdl for c in parse_cdl(Path(p))] if args.cdl else list(bench_cells())
+        duts = [c for c in given if args.only in c and c in bench_cells()]
         if not duts:
-            raise SystemExit("no buffer or latch cell to simulate")
+            raise SystemExit("no logic cell to simulate")
     res, fails, lines = run(duts, args.cdl, [args.corner] if args.corner and partial else None,
                             bias=not partial, build=args.build or None, jobs=args.j)
     if not partial:
@@ -503,7 +752,7 @@ def report(res, fails):
              "delay 0.3 pF ps | max Vce V | logic |")
     L.append("|---|---|---|---|---|---|---|---|---|---|")
     summary = {}
-    BUFS, DLATS = bufs(), dlats()
+    BUFS, DLATS, VECS = bufs(), dlats(), vec_cells()
     for kind, dut in [("buf", d) for d in BUFS] + [("dlat", d) for d in DLATS]:
         for corner in CORNERS:
             r10 = res.get((kind, dut, corner, "10f"))
@@ -542,6 +791,15 @@ def report(res, fails):
             summary[(dut, corner)] = dict(i=ist, d10=d10, d3=d3, vmax=vmax, swing=swing)
             L.append(f"| {dut} | {corner} | {swing:.3f} | {tail*1e3:.3f} | {ist*1e3:.2f} | "
                      f"{ist*2.5e3:.2f} | {fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {logic} |")
+    for dut in VECS:
+        for corner in CORNERS:
+            r10, r3 = res.get(("vec", dut, corner, "10f")), res.get(("vec", dut, corner, "0.3p"))
+            if r10 is None:
+                continue
+            line, summ = vec_row(dut, corner, r10, r3, fail, vce_check)
+            L.append(line)
+            if summ:
+                summary[(dut, corner)] = summ
     if any(k[0] == "dlat" for k in res):
         L += ["", "Latch delay is clock-to-Q (max of Q rising and falling at the CK crossing). "
               "Latch D->Q (transparent, Q falling) at 10 fF / 0.3 pF, typ:"]
@@ -555,6 +813,7 @@ def report(res, fails):
             a = res.get(("dlat", dut, "typ", "10f"))
             if a:
                 L.append(f"- {dut}: " + ", ".join(f"{v:+.3f}" for _, _, v in a["logic"]))
+    L += vec_details(res, VECS)
     st_keys = [k for k in res if k[0] == "static"]
     if st_keys:
         L += ["", "## Static supply current, DC (op point, no load, ideal inputs -0.85/-1.15 V)", "",
@@ -597,6 +856,99 @@ def report(res, fails):
                 L.append(f"| {corner} | {n} | {r['vbias']:.3f} | {r['tail_first']*1e3:.3f} | "
                          f"{r['tail_last']*1e3:.3f} | {'-' if r['ef'] is None else f'{r_ef_ma(r):.3f}'} | {r['ibase']*1e6:.2f} | {vm:.3f} |")
     return L
+
+
+def vec_pre(r):
+    """Slots not compared in a slot-vector run: the model's leading X slots, at most PRE_X_MAX."""
+    m = r["model"]
+    return min(len(m) - len(m.lstrip("x")), PRE_X_MAX)
+
+
+def vec_delay(r):
+    v = r["tp"][1] + r["tp"][-1]
+    return max(v) if v else None
+
+
+def vec_row(dut, corner, r10, r3, fail, vce_check):
+    """Main-table row of a slot-vector cell at one corner (both loads), its failed checks, and
+    its summary entry for the EF vs FCCS comparison (None if a run aborted)."""
+    vmax, worst = max(vce_check(dut, r) for r in (r10, r3))
+    aborted = [r for r in (r10, r3) if r["aborted"]]
+    for r in aborted:
+        fail(dut, f"{r['tag']}: transient aborted at {r['t_end'] * 1e9:.3f} ns of "
+                  f"{r['tstop'] * 1e9:.3f} ns (see its ngspice.log): no logic, swing or delay measured")
+    if aborted:
+        return (f"| {dut} | {corner} | n/a | n/a | n/a | n/a | n/a | n/a | {vmax:.3f} ({worst}) | "
+                f"aborted |"), None
+    tol = SWING_TOL if corner == "typ" else SWING_TOL_CORNER
+    for r in (r10, r3):
+        sw = [abs(s["dq"]) for s in r["samples"][vec_pre(r):]]
+        lo, hi = min(sw), max(sw)
+        for what, x in (("smallest", lo), ("largest", hi)):
+            if abs(x - SWING_NOM) > tol * SWING_NOM:
+                fail(dut, f"{r['tag']}: {what} sampled swing {x:.3f} V off {SWING_NOM} V by "
+                          f"> {tol*100:.0f} %")
+    bad = [m for r in (r10, r3) for m in vec_logic_failures(r, dut)]
+    for m in bad:
+        fail(dut, "logic check failed (vs Verilog model): " + m)
+    samp = r10["samples"][vec_pre(r10):]
+    swing = min(abs(s["dq"]) for s in samp)
+    tail = sum(sum(s["tails"]) for s in samp) / len(samp)
+    ist = sum(s["i"] for s in samp) / len(samp)
+    d10, d3 = vec_delay(r10), vec_delay(r3)
+    if d10 is None or d3 is None:
+        arc = r10["arc"]
+        fail(dut, f"{corner}: no output transition of the headline arc {arc['from']} -> {arc['to']}")
+    line = (f"| {dut} | {corner} | {swing:.3f} | {tail*1e3:.3f} | {ist*1e3:.2f} | {ist*2.5e3:.2f} | "
+            f"{fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {'FAIL' if bad else 'ok'} |")
+    return line, dict(i=ist, d10=d10, d3=d3, vmax=vmax, swing=swing)
+
+
+def vec_details(res, vecs):
+    """Report section of the slot-vector benches: what they drive, per run the headline-arc
+    edges, the current sources and the sampled sequences against the model."""
+    rows = []
+    for dut in vecs:
+        for corner in CORNERS:
+            for load in LOADS:
+                r = res.get(("vec", dut, corner, load))
+                if r is None:
+                    continue
+                if r["aborted"]:
+                    rows.append(f"| {dut} | {corner} | {load} | - | n/a | n/a | n/a | aborted | "
+                                f"{r['model']} | aborted |")
+                    continue
+                arc = r["arc"]
+                pre = vec_pre(r)
+                seq = "".join(logic_value(s["dq"]) for s in r["samples"])
+                seqc = "".join(logic_value(s["dqc"]) for s in r["samples"]) if r["samples"][0]["dqc"] is not None else "-"
+                up = max(r["tp"][1]) if r["tp"][1] else None
+                dn = max(r["tp"][-1]) if r["tp"][-1] else None
+                tails = " + ".join(f"{sum(s['tails'][i] for s in r['samples'][pre:]) / len(r['samples'][pre:]) * 1e3:.3f}"
+                                   for i in range(len(r["sources"])))
+                ok = "FAIL" if vec_logic_failures(r, dut) else "ok"
+                rows.append(f"| {dut} | {corner} | {load} | {arc['from']} -> {arc['to']}"
+                            f"{' (' + arc['edge'] + ')' if arc.get('edge') else ''} | {fmt(up, 1e12)} | "
+                            f"{fmt(dn, 1e12)} | {tails} | {seq} / {seqc} | {r['model']} | {ok} |")
+    if not rows:
+        return []
+    return ["", "## Slot-vector benches (every logic cell that is not a buffer or a latch)", "",
+            f"Each cell's facts `vectors`, one row per {VEC_SLOT * 1e9:g} ns slot (bench/vec_tran.sp): "
+            f"true inputs and their complements opposite, E-level pins through two {lib.reference()} "
+            f"from an ideal {EF_HI}/{EF_LO} V source, C-level pins {COL_HI:g}/{COL_LO} V through "
+            "400 ohm + 5 fF; the load on each E-level output. Q-QN (E pair) and QC-QCN (C pair, "
+            f"unloaded) sampled {VEC_SAMPLE_BEFORE * 1e12:.0f} ps before each slot's end "
+            f"(1 / 0 beyond +-{LOGIC_MARGIN} V, else x) and compared with the cell's Verilog model "
+            "on the same vectors (Icarus); the model's leading X slots (a flip-flop before its "
+            f"first clock edge, at most {PRE_X_MAX}) are not compared, every other X fails. Swing, "
+            "static current and tails in the table above: at the compared sample times, 10 fF; "
+            "tail = sum of the cell's current sources (base on VBIAS, collector inside the cell; "
+            "each listed below). Delay = the headline arc of the facts, max over the edges "
+            "below: every slot where its input alone changes (with the arc's edge) and the model's "
+            "output changes, from the DUT input crossing to the output crossing.", "",
+            "| cell | corner | load | headline arc | Q rise ps | Q fall ps | sources mA | "
+            "sampled E / C | model | logic |",
+            "|---|---|---|---|---|---|---|---|---|---|"] + rows
 
 
 def r_ef_ma(r):

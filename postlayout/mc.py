@@ -187,6 +187,8 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
     dn = [(t, 2 * CM_D - v) for t, v in d_pts]
     held = []
     for p, v in (f.get("held_inputs") or {}).items():
+        if p == dpin:
+            continue                      # the stored input is this bench's stimulus
         hi, lo = pl.levels(cell, p)
         held.append(f"Vh{p.lower()} {p.lower()} 0 {hi if v else lo}\n"
                     f"Vh{f.complement(p).lower()} {f.complement(p).lower()} 0 {lo if v else hi}")

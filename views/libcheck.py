@@ -22,14 +22,15 @@ pl = lb.pl
 ROOT = lb.ROOT
 
 SAMPLE_TRAN = ("delay", "transition", "power")   # one seeded (slew, load) point per table kind
-# and one seeded data edge per constraint kind of the cell's facts (a latch: setup, hold)
+# and one seeded edge of the checked pin per check kind of the cell's facts
 
 
 def sample(corner, seed):
     """Job keys (as in lb.jobs()) re-simulated by check() for one corner: per logic cell, one
     seeded (slew, load) point per transient table kind (delay, transition, power; each transient
     gives every arc's delay, transitions and energy at its point, so all of them are compared
-    there) and, per latch, one seeded data edge for setup and one for hold; in full: every
+    there) and, per check kind of the cell's facts (setup, hold, recovery, removal, clock
+    gating setup / hold), one seeded edge of the checked pin; in full: every
     cell's DC runs (input capacitance, leakage; static power and VBIAS of bias/tap/fill)."""
     rng = random.Random(f"nicel-liberty:{seed}:{corner}")
     keys = []
@@ -40,8 +41,9 @@ def sample(corner, seed):
         keys += [("dc", c, corner, 0), ("dc", c, corner, 1)]
         for _ in SAMPLE_TRAN:
             keys.append(("tran", c, corner, rng.randrange(len(lb.SLEWS)), rng.randrange(len(lb.LOADS))))
-        for k in [chk["kind"] for chk in lb.checks(c)]:      # latch: setup, hold (the facts)
-            keys.append(("con", c, corner, k, rng.randrange(2)))
+        for chk in lb.checks(c):          # every check kind of the facts, one of its edges
+            vals = lb.con_values(c, chk)
+            keys.append(("con", c, corner, chk["kind"], vals[rng.randrange(len(vals))]))
     return list(dict.fromkeys(keys))
 
 
@@ -135,12 +137,13 @@ def check(corners, seed, ncpu, pex_dir=None, texts=None):
     (3) the hashes are right but F itself differs from what the hashes name: an input the hash
         misses, another ngspice build, nondeterminism. Such a cause acts on the simulations, not
         on one table entry, so it shows at every point of a table kind; the sample re-simulates,
-        for every cell and corner, a point of every transient table kind, a setup and a hold
-        bisection and every DC run, and requires the printed values to be equal.
+        for every cell and corner, a point of every transient table kind, one edge of every check
+        kind (its bisection) and every DC run, and requires the printed values to be equal.
     The one thing outside (1)-(3) is a deliberate forgery: values changed and the content hash
     recomputed by hand. Against that the sample is a random audit: a forged transient point is
     re-simulated with probability up to 3/25 per run (the seed differs per run and is printed),
-    a forged setup or hold value with 1/2, a forged DC value (capacitance, leakage, VBIAS)
+    a forged setup or hold value with 1/2 (a recovery or removal value, one edge only, always),
+    a forged DC value (capacitance, leakage, VBIAS)
     always; a forged table (all its points) at once. check_values also
     requires the file to be exactly what the writer makes of its own values (format, area from
     the current LEF, every value parsed back), so nothing in it escapes the parse."""

@@ -98,13 +98,92 @@ def checks(cell):
 
 
 def check_of(cell, kind_):
-    return next(c for c in checks(cell) if c["kind"] == kind_)
+    got = [c for c in checks(cell) if c["kind"] == kind_]
+    if len(got) != 1:
+        raise ValueError(f"{cell}: {len(got)} checks of kind {kind_!r} in the facts (one expected)")
+    return got[0]
 
 
 def timing_type(t):
     """Liberty timing_type of a facts arc or check."""
     k = {**lib_cells.ARC_KINDS, **lib_cells.CHECK_KINDS}[t["kind"]]
     return k.format(edge=lib_cells.EDGES.get(t.get("edge"), ""))
+
+
+# ---------------------------------------------------------------- arcs and checks, from the facts
+# A single-edge arc: the Liberty timing types whose output moves one way only (clear: to 0,
+# preset: to 1); the complement output of a differential pair takes the other type.
+SINGLE_EDGE = {"clear": "fall", "preset": "rise"}
+COMPLEMENT_TYPE = {"clear": "preset", "preset": "clear"}
+FLIP_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
+def arc_edges(arc):
+    """The true output's edges an arc has ('rise', 'fall'): both, or the one of a single-edge
+    (clear / preset) arc. Data keys delay_<edge>, tr_q_<edge>, tr_qn_<edge>, energy_<edge>."""
+    tt = timing_type(arc)
+    return (SINGLE_EDGE[tt],) if tt in SINGLE_EDGE else ("rise", "fall")
+
+
+def check_before(chk):
+    """True: the checked pin changes before the clock edge (setup, recovery, clock gating setup);
+    False: after it (hold, removal, clock gating hold)."""
+    tt = timing_type(chk)
+    if tt.startswith(("setup_", "recovery_")):
+        return True
+    if tt.startswith(("hold_", "removal_")):
+        return False
+    raise ValueError(f"check {chk}: timing_type {tt} is neither a setup- nor a hold-like check")
+
+
+def check_async(chk):
+    """recovery / removal: the release of an asynchronous input, one edge only."""
+    return timing_type(chk).startswith(("recovery_", "removal_"))
+
+
+def check_out(chk, v):
+    """The true output's value that the checked pin's value v leaves (facts sense: positive, the
+    default, Q = v; negative, Q = not v)."""
+    sense = chk.get("sense", "positive")
+    if sense not in ("positive", "negative"):
+        raise ValueError(f"check {chk}: sense {sense!r} is not positive or negative")
+    return v if sense == "positive" else 1 - v
+
+
+def stored_pin(cell):
+    """The input whose value the cell's state stores (latch / clock gate data_in, ff next_state)."""
+    st = pl.facts(cell).get("state") or {}
+    p = st.get("next_state") if st.get("kind") == "ff" else st.get("data_in")
+    if p not in pl.facts(cell).pins:
+        raise ValueError(f"{cell}: state {st} names no stored input pin")
+    return p
+
+
+def con_values(cell, chk):
+    """The new values (after its edge) of the checked pin that the check is characterised at:
+    0 and 1 (a data check: both edges), or for a recovery / removal check the one release value:
+    the value v at which the cell takes the stored input held by the check's others (its sense:
+    the output = v or not v equals the held stored value). The constraint keys are named by
+    this edge of the checked pin ('rise' for 1, 'fall' for 0) for every check kind."""
+    if not check_async(chk):
+        return [0, 1]
+    d = stored_pin(cell)
+    held = (chk.get("others") or {}).get(d)
+    if held not in (0, 1):
+        raise ValueError(f"{cell}: {chk['kind']} of {chk['pin']}: the stored input {d} must be held "
+                         "(others) so that the release shows at the output")
+    v = next(x for x in (0, 1) if check_out(chk, x) == held)
+    return [v]
+
+
+def con_edge(v):
+    """The constraint name of the checked pin's own edge to the new value v."""
+    return "rise" if v else "fall"
+
+
+def check_edges(cell, chk):
+    """The edges of the checked pin ('rise' / 'fall') its constraint is characterised at."""
+    return [con_edge(v) for v in con_values(cell, chk)]
 
 
 def template():
@@ -199,34 +278,47 @@ def tran_point_c(cell, corner, si, li, pex_dir=None, tag=None):
     return tran_point(cell, corner, si, li, pex_dir, tag, level="C")
 
 
-# ---------------------------------------------------------------- setup / hold
+# ---------------------------------------------------------------- timing checks
 def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None, kind_="setup"):
-    """The clock of the cell's check kind_ (facts; latch: CK, high = transparent) makes its
-    edge (latch: falls) at tf; the checked pin (D) = d_before, switching to d_after at
-    tf + t_change (negative: before the clock edge). Returns signed Q-QN at the end of the hold
-    phase, multiplied by +1 if D after is 1."""
+    """The capture bench of the cell's check kind_ (facts: pin, clock, edge, others): the clock
+    makes its edge (rise: low to high, fall: high to low) at tf; the checked pin = d_before,
+    switching to d_after at tf + t_change (negative: before the clock edge); every other input
+    held at its value in the check's others (levels from pl.levels; an input neither clock,
+    checked pin nor in others is refused, never left floating). Returns the true output pair's
+    differential (Q-QN, V) at the end of the phase after the edge (tf + SLOT)."""
     chk = check_of(cell, kind_)
+    f = pl.facts(cell)
     slot = SLOT
     s = SLEWS[CON_SLEW]
     edge = s * 1e-12 / (THR[1] - THR[0])
     tf = 2 * slot                          # the clock edge at tf (ramp starts there)
     tch = tf + t_change
+    others = dict(chk.get("others") or {})
+    loose = [p for p in ins(cell) if p not in others and p not in (chk["clock"], chk["pin"])]
+    if loose:
+        raise ValueError(f"{cell}: {kind_} bench: input(s) {', '.join(loose)} neither clock, checked pin "
+                         "nor held by the check's others (facts)")
     hi, lo = pl.levels(cell, chk["clock"])
     if chk["edge"] == "rise":
         hi, lo = lo, hi                    # from low to high
     ck = f"pwl(0 {hi} {tf:.5e} {hi} {tf + edge:.5e} {lo})"
     ckn = f"pwl(0 {lo} {tf:.5e} {lo} {tf + edge:.5e} {hi})"
     dh, dl = pl.levels(cell, chk["pin"])
-    c, cn = chk["clock"].lower(), pl.facts(cell).complement(chk["clock"]).lower()
-    dp, dpn = chk["pin"].lower(), pl.facts(cell).complement(chk["pin"]).lower()
+    c, cn = chk["clock"].lower(), f.complement(chk["clock"]).lower()
+    dp, dpn = chk["pin"].lower(), f.complement(chk["pin"]).lower()
     v = lambda b: dh if b else dl  # noqa: E731
     d = f"pwl(0 {v(d_before)} {tch:.5e} {v(d_before)} {tch + edge:.5e} {v(d_after)})"
     dn = f"pwl(0 {v(1 - d_before)} {tch:.5e} {v(1 - d_before)} {tch + edge:.5e} {v(1 - d_after)})"
+    held = []
+    for p, val in others.items():
+        ph, plo = pl.levels(cell, p)
+        pn = f.complement(p).lower()
+        held.append(f"V{p.lower()} {p.lower()} 0 {ph if val else plo}\nV{pn} {pn} 0 {plo if val else ph}")
     lib, _ = pl.library(cell, None, pex_dir)
     o = [x.lower() for x in pl.outputs(cell)]
-    deck = "\n".join([f"* liberty capture {cell} {corner}", rs.header(corner, lib), pl.supplies(),
+    deck = "\n".join([f"* liberty capture {cell} {corner} {kind_}", rs.header(corner, lib), pl.supplies(),
                       f"V{c} {c} 0 {ck}\nV{cn} {cn} 0 {ckn}\nV{dp} {dp} 0 {d}\nV{dpn} {dpn} 0 {dn}",
-                      pl.dut_line(cell), pl.load_lines(o, f"{LOADS[CON_LOAD]}f")])
+                      *held, pl.dut_line(cell), pl.load_lines(o, f"{LOADS[CON_LOAD]}f")])
     vecs = [f"v({o[0]})", f"v({o[1]})"]
     tend = tf + slot
     deck += f"\n.control\ntran 0.5p {tend:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
@@ -236,22 +328,31 @@ def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None, k
 
 
 def constraint(cell, corner, kind_, d_new, pex_dir=None, steps=10):
-    """kind_ 'setup': D changes from !d_new to d_new at tf - s; smallest s capturing d_new.
-    kind_ 'hold': D changes from d_new to !d_new at tf + h; smallest h keeping d_new.
-    Times relative to the clock's differential crossing (its ramp mid-point)."""
-    edge = SLEWS[CON_SLEW] * 1e-12 / (THR[1] - THR[0])
-    want = 1 if d_new else -1
-    tag = f"con_{cell}_{corner}_{kind_}_{d_new}"
+    """The constraint of the check kind_ (facts) for the checked pin's edge to the new value
+    d_new (con_values: 0, 1; a recovery / removal its release value only).
+    Before-edge checks (setup, recovery, clock gating setup): the pin changes from !d_new to
+    d_new at tf - s; smallest s for which the output takes what d_new gives (check_out: the
+    captured D; a released reset lets the held D in).
+    After-edge checks (hold, removal, clock gating hold): the pin changes from !d_new to d_new
+    at tf + h; smallest h for which the output keeps what !d_new gave (the D captured before;
+    the reset state).
+    Pass: the output pair's differential has the wanted sign and |Q-QN| >= CAPTURE_MIN at the
+    end of the phase after the clock edge. Times relative to the clock's differential crossing
+    (both ramps have the same slew: the offset of their starts)."""
+    chk = check_of(cell, kind_)
+    if d_new not in con_values(cell, chk):
+        raise ValueError(f"{cell}: {kind_} is not characterised for {chk['pin']} {con_edge(d_new)}ing")
+    before = check_before(chk)
+    want = 1 if check_out(chk, d_new if before else 1 - d_new) else -1
+    tag = f"con_{cell}_{corner}_{kind_.replace(' ', '_')}_{d_new}"
 
     def ok(x):                              # x = setup s or hold h in seconds
-        if kind_ == "setup":
-            q = capture(cell, corner, 1 - d_new, d_new, -x, pex_dir, tag, kind_)
-        else:
-            q = capture(cell, corner, d_new, 1 - d_new, x, pex_dir, tag, kind_)
+        q = capture(cell, corner, 1 - d_new, d_new, -x if before else x, pex_dir, tag, kind_)
         return want * q >= CAPTURE_MIN
     lo, hi = -150e-12, 150e-12              # ok(hi) must hold, ok(lo) must not
     if not ok(hi) or ok(lo):
-        raise RuntimeError(f"{cell} {corner} {kind_} {d_new}: no pass/fail bracket in +-150 ps")
+        raise RuntimeError(f"{cell} {corner} {kind_} {chk['pin']} {con_edge(d_new)}: no pass/fail "
+                           "bracket in +-150 ps")
     for _ in range(steps):
         m = 0.5 * (lo + hi)
         if ok(m):
@@ -319,15 +420,15 @@ def passive_static(cell, corner, pex_dir=None):
 def jobs(cells, corners):
     """Every simulation of a full characterisation: {key: (function, args)}. Keys:
     ("static", cell, corner), ("dc", cell, corner, state), ("tran", cell, corner, si, li),
-    ("con", cell, corner, setup|hold, d_new). The constraint bisections (12 sequential runs each)
-    come first so that they start first in the pool."""
+    ("con", cell, corner, check kind, new value of the checked pin: con_values). The constraint
+    bisections (12 sequential runs each) come first so that they start first in the pool."""
     J = {}
     for corner in corners:
         for c in cells:
             if is_logic(c):
-                for k in [chk["kind"] for chk in checks(c)]:
-                    for dn in (0, 1):
-                        J[("con", c, corner, k, dn)] = (constraint, (c, corner, k, dn))
+                for chk in checks(c):
+                    for dn in con_values(c, chk):
+                        J[("con", c, corner, chk["kind"], dn)] = (constraint, (c, corner, chk["kind"], dn))
     for corner in corners:
         for c in cells:
             if not is_logic(c):
@@ -375,7 +476,7 @@ def assemble(R, base=None):
                     A.setdefault(f"{k}_{e}", [[None] * len(LOADS) for _ in SLEWS])[si][li] = a[k]
         elif kind_ == "con":
             k, dn = key[3:]
-            d.setdefault("con", {})[f"{k}_{'rise' if dn else 'fall'}"] = r
+            d.setdefault("con", {})[f"{k}_{con_edge(dn)}"] = r     # the checked pin's own edge
     return out
 
 
@@ -521,27 +622,30 @@ def table(name, tmpl, tbl, s=1e12, nd=2):
     return [f"        {name} ({tmpl}) {{", f"          values ( \\\n{vals(tbl, s, nd)} \\\n          );", "        }"]
 
 
-def arc_lines(related, sense, ttype, A, which):
+OPP = {"rise": "fall", "fall": "rise"}
+
+
+def arc_lines(related, sense, ttype, A, which, edges=("rise", "fall")):
     """which: 'q' (true output) or 'qn'. Output rise/fall of the true output = *_rise/_fall;
-    the complement output's edges are the opposite ones at the same crossing."""
+    the complement output's edges are the opposite ones at the same crossing. edges: the true
+    output's edges the arc has (arc_edges); a single-edge arc gets the tables of its edge only
+    (clear: Q cell_fall / fall_transition, QN cell_rise / rise_transition)."""
     L = ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
          f"        timing_type : {ttype};"]
-    if which == "q":
-        r, f = "rise", "fall"
-    else:
-        r, f = "fall", "rise"     # QN rises when Q falls
-    L += table("cell_rise", f"delay_{template()}", A[f"delay_{r}"])
-    L += table("rise_transition", f"delay_{template()}", A[f"tr_{which}_{r}"])
-    L += table("cell_fall", f"delay_{template()}", A[f"delay_{f}"])
-    L += table("fall_transition", f"delay_{template()}", A[f"tr_{which}_{f}"])
+    for e in ("rise", "fall"):                 # this pin's edge
+        qe = e if which == "q" else OPP[e]     # the true output's edge at the same crossing
+        if qe in edges:
+            L += table(f"cell_{e}", f"delay_{template()}", A[f"delay_{qe}"])
+            L += table(f"{e}_transition", f"delay_{template()}", A[f"tr_{which}_{qe}"])
     L.append("      }")
     return L
 
 
-def power_lines(related, A):
+def power_lines(related, A, edges=("rise", "fall")):
     L = ["      internal_power () {", f'        related_pin : "{related}";']
-    L += table("rise_power", f"energy_{template()}", A["energy_rise"], 1e15, 3)
-    L += table("fall_power", f"energy_{template()}", A["energy_fall"], 1e15, 3)
+    for e in ("rise", "fall"):
+        if e in edges:
+            L += table(f"{e}_power", f"energy_{template()}", A[f"energy_{e}"], 1e15, 3)
     L.append("      }")
     return L
 
@@ -550,6 +654,45 @@ def pg_lines():
     return ['    pg_pin (VCC) {', '      voltage_name : VCC;', '      pg_type : primary_power;', '    }',
             '    pg_pin (VEE) {', '      voltage_name : VEE;', '      pg_type : primary_ground;', '    }',
             '    pg_pin (VBIAS) {', '      voltage_name : VBIAS;', '      pg_type : internal_power;', '    }']
+
+
+def arc_data(cell, d, ak, arc):
+    """The characterised tables of one facts arc (d[ak][from]); refuses data that lacks an edge
+    the arc has or holds one it cannot have (characterise slots that measure the wrong edges)."""
+    A = d.get(ak, {}).get(arc["from"])
+    have = {e for e in ("rise", "fall") if A and f"delay_{e}" in A}
+    if have != set(arc_edges(arc)):
+        raise ValueError(f"{cell}: arc {arc['from']} -> {arc['to']} ({timing_type(arc)}) has output "
+                         f"edges {sorted(arc_edges(arc))}, the characterisation ({ak}) measured "
+                         f"{sorted(have) or 'none'}: see the facts' characterise slots")
+    return A
+
+
+def is_clock_gate(cell):
+    return (pl.facts(cell).get("state") or {}).get("kind") == "clock gate"
+
+
+STATE_ATTRS = {"latch": ("enable", "data_in", "clear", "preset"),
+               "ff": ("clocked_on", "next_state", "clear", "preset")}
+
+
+def state_lines(cell):
+    """The storage element of the facts' state: a latch or ff group (with clear / preset when the
+    facts give them), or for a clock gate (latch_posedge integrated clock gate, as the kit's
+    sg13g2_lgcp_1) the statetable of its enable latch, transparent while the clock is low."""
+    st = pl.facts(cell).get("state")
+    if not st:
+        return []
+    if st["kind"] == "clock gate":
+        node = st["names"][0]
+        return [f'    statetable ("{st["enable"]} {st["data_in"]}", "{node}") {{',
+                '      table : "L L : - : L ,\\', '               L H : - : H ,\\',
+                '               H - : - : N ";', "    }",
+                f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
+    if st["kind"] not in STATE_ATTRS:
+        raise ValueError(f"{cell}: state kind {st['kind']!r} is not latch, ff or clock gate")
+    return ([f'    {st["kind"]} ({", ".join(st["names"])}) {{']
+            + [f'      {a} : "{st[a]}";' for a in STATE_ATTRS[st["kind"]] if a in st] + ["    }"])
 
 
 def cell_lines(cell, d):
@@ -563,25 +706,39 @@ def cell_lines(cell, d):
             L.append("    is_tap_cell : true;")
         L += pg_lines() + ["  }"]
         return L
-    L += pg_lines()
-    cap = d["cap"]
     f = pl.facts(cell)
+    st = f.get("state") or {}
+    cg = is_clock_gate(cell)
+    if cg:
+        L.append('    clock_gating_integrated_cell : "latch_posedge";')
+    L += pg_lines()
+    if cg:
+        L += state_lines(cell)
+    cap = d["cap"]
     for p, pn in pairs(cell):
         for q in (p, pn):
             L += [f"    pin ({q}) {{", "      direction : input;", f"      capacitance : {cap[q] * 1e15:.3f};",
                   f'      nicel_level : "{f.level(q)}";',
                   '      related_power_pin : "VCC";', '      related_ground_pin : "VEE";']
+            if q == p and f.pins[q]["role"] == "clock":
+                L.append("      clock : true;")
+            if cg and q == st["enable"]:
+                L.append("      clock_gate_clock_pin : true;")
+            if cg and q == st["data_in"]:
+                L.append("      clock_gate_enable_pin : true;")
             for chk in checks(cell):
                 if chk["pin"] != q:
                     continue
                 k = chk["kind"]
                 L += ["      timing () {", f'        related_pin : "{chk["clock"]}";',
-                      f"        timing_type : {timing_type(chk)};",
-                      "        rise_constraint (scalar) {", f'          values ("{d["con"][k + "_rise"] * 1e12:.2f}");',
-                      "        }", "        fall_constraint (scalar) {",
-                      f'          values ("{d["con"][k + "_fall"] * 1e12:.2f}");', "        }", "      }"]
+                      f"        timing_type : {timing_type(chk)};"]
+                for e in [x for x in ("rise", "fall") if x in check_edges(cell, chk)]:
+                    if f"{k}_{e}" not in d.get("con", {}):
+                        raise ValueError(f"{cell}: {k} of {q} ({e}) not characterised")
+                    L += [f"        {e}_constraint (scalar) {{", f'          values ("{d["con"][k + "_" + e] * 1e12:.2f}");',
+                          "        }"]
+                L.append("      }")
             L.append("    }")
-    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
     outs = [(w, q, "arcs") for w, q in zip(("q", "qn"), pl.outputs(cell))]
     if pl.c_outputs(cell):
         outs += [(w, q, "carcs") for w, q in zip(("q", "qn"), pl.c_outputs(cell))]
@@ -592,20 +749,28 @@ def cell_lines(cell, d):
               '      related_ground_pin : "VEE";', f"      max_capacitance : {mc:.1f};",
               f'      nicel_level : "{f.level(q)}";']
         # function from the facts; a latch's QN as !IQ: OpenSTA then times D->QN as a
-        # negative-unate arc (with "IQN" it reports the D->QN latch arc as positive unate)
-        L.append(f'      function : "{f.pins[q]["function"]}";')
+        # negative-unate arc (with "IQN" it reports the D->QN latch arc as positive unate).
+        # A clock gate's outputs: state_function of the clock and the enable latch's node (as
+        # the kit's integrated clock gate), the true ones its clock_gate_out_pin.
+        if cg:
+            if which == "q":
+                L.append("      clock_gate_out_pin : true;")
+            L.append(f'      state_function : "{f.pins[q]["function"]}";')
+        else:
+            L.append(f'      function : "{f.pins[q]["function"]}";')
         arcs = f.arcs()                        # the facts' arcs to the true output
         for arc in arcs:
-            sense = arc["sense"] if which == "q" else flip[arc["sense"]]
-            L += arc_lines(arc["from"], sense, timing_type(arc), d[ak][arc["from"]], which)
+            tt = timing_type(arc)
+            sense = arc["sense"] if which == "q" else FLIP_SENSE[arc["sense"]]
+            if which == "qn":
+                tt = COMPLEMENT_TYPE.get(tt, tt)   # QN rises on a clear: a preset arc
+            L += arc_lines(arc["from"], sense, tt, arc_data(cell, d, ak, arc), which, arc_edges(arc))
         if which == "q" and ak == "arcs":
             for arc in arcs:
-                L += power_lines(arc["from"], d[ak][arc["from"]])
+                L += power_lines(arc["from"], arc_data(cell, d, ak, arc), arc_edges(arc))
         L.append("    }")
-    st = f.get("state")
-    if st:
-        L += [f'    {st["kind"]} ({", ".join(st["names"])}) {{', f'      enable : "{st["enable"]}";',
-              f'      data_in : "{st["data_in"]}";', '    }']
+    if not cg:
+        L += state_lines(cell)
     L.append("  }")
     return L
 
@@ -638,9 +803,15 @@ def liberty_text(corner, data, cells=None):
         "   nicel_level (user-defined pin attribute): C = collector level, E = one Vbe lower; a net",
         "     joins pins of one level only (python3 -m nicel levels).",
         "   Timing arcs on the true pin of each differential pair; complement inputs carry",
-        "     capacitance only. Latch: transparent while CK is high, closes on CK falling;",
-        f"     setup/hold (scalar) of D to CK falling at {SLEWS[CON_SLEW]} ps slew on both, {LOADS[CON_LOAD]} fF load,",
-        f"     pass = captured sign with |Q-QN| >= {CAPTURE_MIN * 1e3:.0f} mV at the end of the hold phase.",
+        "     capacitance only. A clear arc (reset) has the edge it makes only: Q falls (cell_fall),",
+        "     QN rises (its preset arc, cell_rise).",
+        "   Timing checks (scalar), each against the clock edge its timing_type names, the other inputs",
+        f"     held as the cell's facts state, at {SLEWS[CON_SLEW]} ps slew on the clock and the checked pin, {LOADS[CON_LOAD]} fF load;",
+        "     rise_constraint / fall_constraint = the checked pin's own edge. setup (clock gating",
+        "     setup): the pin's new value reaches the output; hold (clock gating hold): the output",
+        "     keeps the value from before the pin's edge; recovery / removal (one edge: the release",
+        "     of the asynchronous input): the released cell takes the held data / stays reset.",
+        f"     Pass = the wanted sign with |Q-QN| >= {CAPTURE_MIN * 1e3:.0f} mV at the end of the clock phase after the edge.",
         "   Input capacitance: AC at 1 GHz, mean of the pin's two logic states.",
         "   Leakage = static power (DC current from VCC x 2.5 V, mean of the input states), 1 uW.",
         "   Internal power: supply energy per output transition above the static current (fJ),",
@@ -726,7 +897,11 @@ def parse_lib(text):
                     if tm.group(1) == "internal_power":
                         c["power"][(pin, rel, xm.group(1))] = nums
                     elif xm.group(2) == "scalar":
-                        c["con"][(tt.group(1), xm.group(1).split("_")[0])] = nums[0][0]
+                        key = (tt.group(1), xm.group(1).split("_")[0])
+                        if key in c["con"]:
+                            raise ValueError(f"{name}: two {key[0]} {key[1]}_constraint values (pins "
+                                             "of one cell must differ in their check kinds)")
+                        c["con"][key] = nums[0][0]
                     else:
                         c["arcs"][(pin, rel, xm.group(1))] = nums
         cells[name] = c
@@ -756,20 +931,22 @@ def data_from_lib(text):
                     continue
                 q, qn = pair
                 d[ak] = {}
-                for pin in ins(c):
-                    if (q, pin, "cell_rise") not in C["arcs"]:
-                        continue
+                for arc in pl.facts(c).arcs():
+                    pin = arc["from"]
                     T = lambda o, k: P(C["arcs"][(o, pin, k)], 1e12)  # noqa: E731
-                    d[ak][pin] = {
-                        "delay_rise": T(q, "cell_rise"), "delay_fall": T(q, "cell_fall"),
-                        "tr_q_rise": T(q, "rise_transition"), "tr_q_fall": T(q, "fall_transition"),
-                        "tr_qn_fall": T(qn, "rise_transition"), "tr_qn_rise": T(qn, "fall_transition")}
-                    if ak == "arcs":
-                        d[ak][pin].update(energy_rise=P(C["power"][(q, pin, "rise_power")], 1e15),
-                                          energy_fall=P(C["power"][(q, pin, "fall_power")], 1e15))
+                    A = {}
+                    for e in ("rise", "fall"):          # the true output's edge e, QN's opposite
+                        if (q, pin, f"cell_{e}") in C["arcs"]:
+                            A.update({f"delay_{e}": T(q, f"cell_{e}"), f"tr_q_{e}": T(q, f"{e}_transition")})
+                        if (qn, pin, f"{OPP[e]}_transition") in C["arcs"]:
+                            A[f"tr_qn_{e}"] = T(qn, f"{OPP[e]}_transition")
+                        if ak == "arcs" and (q, pin, f"{e}_power") in C["power"]:
+                            A[f"energy_{e}"] = P(C["power"][(q, pin, f"{e}_power")], 1e15)
+                    if A:
+                        d[ak][pin] = A
             if checks(c):
                 d["con"] = {f"{chk['kind']}_{e}": C["con"][(timing_type(chk), e)] * 1e-12
-                            for chk in checks(c) for e in ("rise", "fall")}
+                            for chk in checks(c) for e in check_edges(c, chk)}
         out[c] = d
     return out
 
