@@ -41,6 +41,15 @@ class Device:
 
 
 @dataclass
+class Instance:
+    """An X line: an instance of a library cell (array netlists: two latches of a divider)."""
+    name: str
+    cell: str
+    nodes: list[str]
+    line: int
+
+
+@dataclass
 class Circuit:
     name: str
     ports: list[str]
@@ -49,6 +58,7 @@ class Circuit:
     path: str = ""
     title: str = ""
     line: int = 0  # of the .SUBCKT line
+    instances: list[Instance] = field(default_factory=list)
 
     def device(self, name: str) -> Device:
         return next(d for d in self.devices if d.name == name)
@@ -81,6 +91,7 @@ def parse(path: str | Path) -> Circuit:
     name = None
     ports: list[str] = []
     devices: list[Device] = []
+    instances: list[Instance] = []
     matches = []
     title = ""
     ended = False
@@ -126,6 +137,12 @@ def parse(path: str | Path) -> Circuit:
             continue
         if name is None or ended:
             raise CdlError(f"{where(no)}: device line outside .SUBCKT ... .ENDS: '{t}'")
+        if key.startswith("X"):
+            # an instance of a library cell: X<name> <nodes in the cell's port order> <cell>
+            if len(words) < 3 or any("=" in w for w in words):
+                raise CdlError(f"{where(no)}: '{words[0]}': an instance is X<name> <nodes...> <cell>, no parameters")
+            instances.append(Instance(words[0], words[-1], words[1:-1], no))
+            continue
         devices.append(_device(words, where(no), no))
     if name is None:
         raise CdlError(f"{path}:1: no .SUBCKT found")
@@ -134,8 +151,11 @@ def parse(path: str | Path) -> Circuit:
     for i, p in enumerate(ports):
         if p in ports[:i]:
             raise CdlError(f"{where(subckt_line)}: port {p} listed twice")
+    if devices and instances:
+        raise CdlError(f"{where(instances[0].line)}: {name} mixes devices and cell instances; a cell "
+                       f"netlist holds devices, an array netlist instances only")
     seen = {}
-    for d in devices:
+    for d in list(devices) + list(instances):
         if d.name in seen:
             raise CdlError(f"{where(d.line)}: device {d.name} already defined at line {seen[d.name]}")
         seen[d.name] = d.line
@@ -162,14 +182,15 @@ def parse(path: str | Path) -> Circuit:
                 raise CdlError(f"{where(d.line)}: {d.name}: {well} node {n} is the {d.type}'s own n-well; "
                                f"it connects to nothing else"
                                + (f" (also on {other.name}, line {other.line})" if other else ""))
-    return Circuit(name, ports, devices, matches, str(path), title, subckt_line)
+    return Circuit(name, ports, devices, matches, str(path), title, subckt_line, instances)
 
 
 def _device(words: list[str], where: str, no: int) -> Device:
     inst = words[0]
     prefix = inst[0].upper()
     if prefix not in PREFIX:
-        raise CdlError(f"{where}: '{inst}': unknown element prefix '{prefix}' (Nicel reads Q, R and M lines)")
+        raise CdlError(f"{where}: '{inst}': unknown element prefix '{prefix}' (Nicel reads Q, R and M lines, "
+                       f"and X lines in array netlists)")
     pos = [w for w in words[1:] if "=" not in w]
     params = {}
     for w in words[1:]:

@@ -141,6 +141,9 @@ def build(netlist: Path, out_dir: Path, rules_file: Path = RULES, template: Path
           placement: str = "declared", device_table: Path = DEVICE_TABLE) -> Path:
     """Build one cell; returns the GDS path. Raises SynthError / CdlError with file:line."""
     c = cdl.parse(netlist)
+    if c.instances:
+        raise SynthError(f"{c.path}:{c.instances[0].line}: {c.name} instantiates cells: an array "
+                         f"netlist, built with `python3 -m nicel array`")
     try:
         table = devrules.load(device_table)
     except devrules.DeviceRuleError as e:

@@ -143,6 +143,32 @@ def content_problems(lvsdb: pathlib.Path, top: str) -> list[str]:
     return out
 
 
+SUB_NET = "nicel_sub"
+
+
+def hierarchical_netlist(cell_cdls, top_text: str) -> str:
+    """The LVS netlist of a layout made of library cells (a block, an array): every cell's
+    hand CDL with sub! appended as its last port, then the top netlist with every X instance
+    on the top-internal net nicel_sub there.
+
+    Every cell's ptap ties VEE to the substrate net sub!, local to the cell's .SUBCKT. In the
+    layout the substrate is one net under all the cells, so the extractor gives every cell a
+    substrate port; this gives the schematic the same one substrate net, internal to the top
+    as in the layout (.GLOBAL sub! made it a top port and failed the strict port check)."""
+    parts = []
+    for p in cell_cdls:
+        parts.append("\n".join(l + " sub!" if l.upper().startswith(".SUBCKT") else l
+                               for l in pathlib.Path(p).read_text().splitlines()))
+    top = []
+    for l in re.sub(r"\n\+", " ", top_text).splitlines():   # continuation lines joined
+        if l[:1].upper() == "X":
+            *nets, master = l.split()
+            l = " ".join(nets + [SUB_NET, master])
+        top.append(l)
+    parts.append("\n".join(top))
+    return "\n".join(parts) + "\n"
+
+
 def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str] | None = None) -> LvsResult:
     gds = pathlib.Path(gds).resolve()
     cdl = pathlib.Path(cdl).resolve()

@@ -10,6 +10,8 @@ module Nicel
     "Metal2" => [10, 0], "Metal2.pin" => [10, 2], "Metal2.text" => [10, 25],
     "Via2" => [29, 0],
     "Metal3" => [30, 0], "Metal3.pin" => [30, 2], "Metal3.text" => [30, 25],
+    "Via3" => [49, 0], "Metal4" => [50, 0], "Via4" => [66, 0],
+    "Metal5" => [67, 0], "Metal5.pin" => [67, 2], "Metal5.text" => [67, 25],
     "TEXT" => [63, 0], "prBoundary" => [189, 0],
   }
   GRID = 0.005
