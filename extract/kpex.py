@@ -160,7 +160,7 @@ def kit_params(model: str) -> set[str]:
 
 
 # ------------------------------------------------------------------ post-processing
-def post(raw: Path, cdl: Path, out: Path, cell: str | None = None) -> list[str]:
+def post(raw: Path, cdl: Path, out: Path, cell: str | None = None, inner_ports: bool = False) -> list[str]:
     """Write `out` from kpex's netlist `raw`; returns notes on what was changed.
 
     - .subckt ports reordered to the hand CDL's order, then sub! last (as
@@ -175,8 +175,12 @@ def post(raw: Path, cdl: Path, out: Path, cell: str | None = None) -> list[str]:
     pex = read_cell(raw, cell)
     notes: list[str] = []
     extra = [p for p in pex.ports if p not in hand.ports and p != SUB]
-    if extra:
+    if extra and not inner_ports:
         raise ValueError(f"{cell}: kpex ports not in the CDL: {extra}")
+    if extra:
+        # an array: kpex makes a port of every labelled sub-cell pin the top leaves open (the
+        # master latch's unused Q/QN); they stay internal nodes of the subckt
+        notes.append(f"sub-cell pins left open in the array, kept as internal nodes: {extra}")
     missing = [p for p in hand.ports if p not in pex.ports]
     if missing:
         notes.append(f"ports absent from the layout, left floating: {missing}")
@@ -278,15 +282,17 @@ def run_kpex(gds: Path, cell: str, cdl: Path, out_dir: Path, mode: str = "CC",
     return raws[0], dt, lvs
 
 
-def extract_one(cell: str, gds: Path, cdl: Path | None = None, d: Path | None = None) -> dict:
-    """kpex + post + check of one built cell into d (default build/extract/<cell>)."""
+def extract_one(cell: str, gds: Path, cdl: Path | None = None, d: Path | None = None,
+                inner_ports: bool = False) -> dict:
+    """kpex + post + check of one built cell into d (default build/extract/<cell>); an array
+    (inner_ports) may leave sub-cell pins open."""
     d = d or OUT / cell
     cdl = cdl or cdl_of(cell)
     raw, dt, lvs = run_kpex(gds, cell, cdl, d)
     res = {"cell": cell, "seconds": round(dt, 1), "lvs": lvs, "raw": str(raw)}
     if cdl.exists():
         out = d / f"{cell}.pex.sp"
-        res["notes"] = post(raw, cdl, out, cell)
+        res["notes"] = post(raw, cdl, out, cell, inner_ports)
         res["errors"] = check(out, cdl, cell)
         res["pex"] = str(out)
         res["caps"] = len(read_cell(out, cell).caps)
@@ -481,6 +487,25 @@ def cmd_rc(a) -> int:
     return 0
 
 
+def extract_array(name: str, root: Path = BUILD / "arrays") -> dict:
+    """kpex on a built array (nicel.array): compared with its flattened netlist; the sub-cell
+    pins it leaves open stay internal nodes."""
+    d = root / name
+    return extract_one(name, d / f"{name}.gds", d / f"{name}.flat.cdl", d / "extract", inner_ports=True)
+
+
+def cmd_array(a) -> int:
+    ensure_venv()
+    rc = 0
+    for n in a.names:
+        r = extract_array(n)
+        bad = r.get("errors") or r["lvs"] != "LVS match"
+        print(f"{'FAIL' if bad else 'ok  '} {n}: {r['seconds']} s, {r['lvs']}, {r.get('caps')} caps -> {r.get('pex')}"
+              + "".join(f"\n     {x}" for x in r.get("errors", []) + r.get("notes", [])))
+        rc |= bool(bad)
+    return rc
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sp = ap.add_subparsers(dest="cmd", required=True)
@@ -498,9 +523,13 @@ def main(argv=None) -> int:
     s.add_argument("buf", nargs="?")
     s.add_argument("bias", nargs="?")
     sp.add_parser("rc")
+    ar = sp.add_parser("array", help="extract built arrays (build/arrays/<name>, python3 -m nicel array)")
+    ar.add_argument("names", nargs="+")
     a = ap.parse_args(argv)
     if a.cmd == "extract":
         return cmd_extract(a)
+    if a.cmd == "array":
+        return cmd_array(a)
     if a.cmd == "post":
         for n in post(a.raw, a.cdl, a.out):
             print(n)

@@ -152,7 +152,7 @@ def parse(path: str | Path) -> Circuit:
         if p in ports[:i]:
             raise CdlError(f"{where(subckt_line)}: port {p} listed twice")
     if devices and instances:
-        raise CdlError(f"{where(instances[0].line)}: {name} mixes devices and cell instances; a cell "
+        raise CdlError(f"{where(devices[0].line)}: {name} mixes devices and cell instances; a cell "
                        f"netlist holds devices, an array netlist instances only")
     seen = {}
     for d in list(devices) + list(instances):

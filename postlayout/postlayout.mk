@@ -30,3 +30,14 @@ mc: pl-extract $(VENV)/.ok
 .PHONY: compat
 compat: pl-extract
 	python3 postlayout/compat.py -j $(PL_JOBS)
+
+# The divide-by-two after extraction (issue 13 items 1-3) -> reports/divider.md, build/divider/*.svg:
+# the arrays of arrays/*/ built by the array builder, extracted, swept at every corner.
+ARRAY_NAMES = $(notdir $(wildcard arrays/*))
+.PHONY: arrays divider
+arrays: $(VENV)/.ok $(KPEX_OK) | build/cells
+	$(PYTHON) -m nicel array $(foreach a,$(ARRAY_NAMES),arrays/$(a)/$(a).cdl)
+	python3 extract/kpex.py array $(ARRAY_NAMES)
+
+divider: pl-extract arrays
+	python3 postlayout/divider.py report -j $(PL_JOBS)

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""The divide-by-two after extraction (issue 13, items 1-3): the arrays of arrays/*/ built by
+the synthesiser's array builder (nicel.array), extracted with kpex, driven at speed.
+
+Bench: a differential sine of the stated swing (300 mV, at E level) into the library clock
+buffer (the fastest buffer: EF, drive 2, extracted), its Y/YN on the divider's CK/CKN; the
+divider's Q/QN loaded by the A/AN inputs of one extracted library buffer (the same one);
+VBIAS from the extracted bias cell; every corner of bench/run_schematic.py.
+
+Divides correctly at f: over the last SETTLED input periods the output difference Q-QN
+crosses zero exactly once per input period (every output half-period is one input period
+long, within 25 %: no extra or missing crossing) and reaches the stated swing in every
+half-period (300 mV - 10 % at typ, -25 % at slow/fast). The range is found by bisection on
+a log scale: the highest input frequency between F_MID and F_HI, the lowest between F_LO and
+F_MID. Self-oscillation: no clock (the sine's amplitude 0), the output's frequency.
+
+    python3 postlayout/divider.py report [-j N]   -> reports/divider.md, build/divider/*.svg
+    python3 postlayout/divider.py check ARRAY CORNER F_GHZ   (exit 0 if it divides)
+
+Array facts (arrays/<name>/<name>.yaml): `stated` gives, per corner, the input frequencies
+the datasheet promises ([low, high] GHz); tests/test_20_divider.py checks the divider at both.
+"""
+import argparse
+import concurrent.futures as cf
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import yaml
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pl  # noqa: E402
+
+from nicel import array as arr  # noqa: E402
+
+rs = pl.rs
+ROOT = pl.ROOT
+ARRAYS = ROOT / "arrays"
+OUT = ROOT / "build" / "divider"
+F_LO, F_MID, F_HI = 0.2e9, 20e9, 300e9      # bisection bounds (Hz)
+STEPS = 6
+PERIODS, SETTLED = 20, 12                   # input periods simulated, of which checked
+HALF_TOL = 0.25                             # output half-period = one input period +-25 %
+LOGIC_SWING = 0.5                           # logic division: half the stated swing per half-period
+MAX_STEP = 2e-12                            # longer steps stall ngspice on the slow clock edges
+
+
+def arrays():
+    """Every array netlist under arrays/ (one folder per array, as cells/)."""
+    return sorted(p.name for p in ARRAYS.iterdir() if (p / f"{p.name}.cdl").is_file())
+
+
+def facts(name):
+    f = ARRAYS / name / f"{name}.yaml"
+    return yaml.safe_load(f.read_text()) if f.is_file() else {}
+
+
+def pex(name, root=None):
+    return Path(root or arr.OUT) / name / "extract" / f"{name}.pex.sp"
+
+
+def clock_buffer():
+    """The library's fastest clock buffer: EF output stage, highest drive (from the facts)."""
+    bufs = pl.lib_cells.where(cls="buffer", output_stage="ef")
+    return max(bufs, key=lambda c: pl.facts(c)["drive"])
+
+
+def deck(name, corner, f, pex_path, amp=None):
+    buf = clock_buffer()
+    fb = pl.facts(buf)
+    a = fb.true_inputs()[0]
+    y, yn = pl.outputs(buf)
+    lib = "\n\n".join(pl.pex_path(c).read_text() for c in (pl.lib_cells.bias(), buf)) + "\n\n" \
+        + Path(pex_path).read_text()
+    mid = sum(pl.levels(buf, a)) / 2
+    amp = pl.SWING / 2 if amp is None else amp
+    return "\n".join([
+        f"* divider {name} {corner} {f:.4e} Hz", rs.header(corner, lib), pl.supplies(),
+        f"Vin in 0 sin({mid} {amp} {f:.6e})\nVinn inn 0 sin({mid} {-amp} {f:.6e})",
+        pl.inst("Xck", buf, {a: "in", fb.complement(a): "inn", y: "ck", yn: "ckn"}),
+        f"Xdiv ck ckn q qn vbias vccd vee vee {name}",
+        pl.inst("Xload", buf, {a: "q", fb.complement(a): "qn"})])
+
+
+def run(name, corner, f, pex_path=None, tag=None, amp=None, periods=PERIODS):
+    """Transient of the divider at input frequency f; returns (data, T)."""
+    T = 1.0 / f
+    step = min(T / 80, MAX_STEP)
+    d = deck(name, corner, f, pex_path or pex(name), amp)
+    vecs = ["v(ck)", "v(ckn)", "v(q)", "v(qn)", "i(vvccd)"]
+    d += (f"\n.control\ntran {step:.3e} {periods * T:.4e} 0 {step:.3e}\n"
+          f"wrdata out.txt {' '.join(vecs)}\n.endc\n.end\n")
+    tag = tag or f"div_{name}_{corner}_{f / 1e9:.3f}G"
+    data = pl.ngspice(tag, d, vecs, timeout=1800)
+    if data["time"][-1] < 0.999 * periods * T:   # an aborted transient is no measurement
+        raise RuntimeError(f"{name} {corner} {f / 1e9:g} GHz: the transient stopped at "
+                           f"{data['time'][-1]:.3e} s of {periods * T:.3e} s (build/postlayout/{tag}/ngspice.log)")
+    data["dq"] = [a - b for a, b in zip(data["v(q)"], data["v(qn)"])]
+    return data, T
+
+
+def judge(data, T, corner, periods=PERIODS, logic=False):
+    """(divides, smallest half-period swing V, crossings in the window, power W). logic: the
+    half-periods need only half the stated swing (the latches' toggle criterion), not all of it."""
+    t = data["time"]
+    t0 = (periods - SETTLED) * T
+    xs = [tc for tc, _ in rs.crossings(t, data["dq"], t0)]
+    tol = rs.SWING_TOL if corner == "typ" else rs.SWING_TOL_CORNER
+    need = LOGIC_SWING * pl.SWING if logic else (1 - tol) * pl.SWING
+    halves = list(zip(xs, xs[1:]))
+    peaks = [max(abs(v) for tt, v in zip(t, data["dq"]) if a <= tt <= b) for a, b in halves]
+    ok = (len(xs) in (SETTLED - 1, SETTLED, SETTLED + 1)
+          and all(abs((b - a) - T) <= HALF_TOL * T for a, b in halves)
+          and bool(peaks) and min(peaks) >= need)
+    e = sum(0.5 * (data["i(vvccd)"][i] + data["i(vvccd)"][i - 1]) * (t[i] - t[i - 1])
+            for i in range(1, len(t)) if t[i - 1] >= t0)
+    p = -e / (t[-1] - t0) * abs(pl.VEE)
+    return ok, (min(peaks) if peaks else 0.0), len(xs), p
+
+
+def divides(name, corner, f, pex_path=None, tag=None, logic=False):
+    data, T = run(name, corner, f, pex_path, tag)
+    return judge(data, T, corner, logic=logic)
+
+
+def bisect(name, corner, lo, hi, want_high, logic=False):
+    """Highest (want_high) or lowest passing input frequency in [lo, hi], log bisection.
+    Returns (f, bound): bound is None inside the range, or the side of the range it sits at."""
+    ok = lambda f: divides(name, corner, f, logic=logic)[0]  # noqa: E731
+    inner, outer = (lo, hi) if want_high else (hi, lo)
+    if not ok(inner):
+        return None, "none"
+    if ok(outer):
+        return outer, ("at or above" if want_high else "at or below")
+    for _ in range(STEPS):
+        m = math.sqrt(inner * outer)
+        if ok(m):
+            inner = m
+        else:
+            outer = m
+    return inner, None
+
+
+def self_oscillation(name, corner):
+    """No clock (sine amplitude 0, CK = CKN through the buffer): the output frequency (Hz)."""
+    data, _ = run(name, corner, 10e9, amp=0.0, periods=40, tag=f"div_{name}_{corner}_selfosc")
+    t = data["time"]
+    xs = [tc for tc, _ in rs.crossings(t, data["dq"], t[-1] / 2)]
+    return (len(xs) - 1) / (2 * (xs[-1] - xs[0])) if len(xs) > 2 else 0.0
+
+
+SWEEP = [2e9, 5e9, 10e9, 20e9, 30e9, 40e9, 50e9, 60e9, 70e9, 80e9, 100e9]
+
+
+def cmd_report(a):
+    t0 = time.time()
+    names = arrays()
+    corners = list(rs.CORNERS)
+    with cf.ProcessPoolExecutor(a.j) as ex:
+        J = {}
+        for n in names:
+            for c in corners:
+                J[("hi", n, c)] = ex.submit(bisect, n, c, F_MID, F_HI, True)
+                J[("hil", n, c)] = ex.submit(bisect, n, c, F_MID, F_HI, True, True)
+                J[("lo", n, c)] = ex.submit(bisect, n, c, F_LO, F_MID, False)
+                J[("osc", n, c)] = ex.submit(self_oscillation, n, c)
+                for f in SWEEP:
+                    J[("sw", n, c, f)] = ex.submit(divides, n, c, f)
+        R = {k: v.result() for k, v in J.items()}
+    el = time.time() - t0
+    OUT.mkdir(parents=True, exist_ok=True)
+    for n in names:
+        pl.svg_plot(OUT / f"{n}_swing.svg",
+                    {c: [(f / 1e9, R[("sw", n, c, f)][1] * 1e3) for f in SWEEP] for c in corners},
+                    "input frequency GHz", "smallest output half-period swing mV (270 typ / 225 slow, fast needed)")
+    buf = clock_buffer()
+
+    def fr(res):
+        f, bound = res
+        if f is None:
+            return "does not divide in range"
+        return f"{bound} {f / 1e9:.1f}" if bound else f"{f / 1e9:.1f}"
+    L = ["# Divide-by-two after extraction", "",
+         "Generated by `make divider` (`python3 postlayout/divider.py report`; decks and data in "
+         "build/postlayout/, plots in build/divider/). The dividers are arrays/<name>/<name>.cdl, "
+         "hand-written netlists of two abutted library latches, built by `python3 -m nicel array` "
+         "(kit DRC 0 and kit LVS match in tests/test_20_divider.py), extracted with kpex 2.5D "
+         "(capacitance only, extract/README.md).",
+         f"Bench: sine of the stated swing (300 mV differential, E level) into the extracted library "
+         f"clock buffer {buf}, its Y/YN on CK/CKN; Q/QN loaded by the inputs of one extracted {buf}; "
+         f"VBIAS from the extracted {pl.lib_cells.bias()}. Corners: {rs.corners_text()[0]}.",
+         f"Divides correctly: over the last {SETTLED} of {PERIODS} input periods, Q-QN crosses zero "
+         f"once per input period (each half-period one input period +-{HALF_TOL * 100:.0f} %) and "
+         "reaches the stated swing in every half-period (270 mV typ, 225 mV slow/fast). "
+         f"Highest and lowest frequency by log bisection ({STEPS} steps) in "
+         f"[{F_MID / 1e9:g}, {F_HI / 1e9:g}] and [{F_LO / 1e9:g}, {F_MID / 1e9:g}] GHz. Self-oscillation: "
+         "no clock (both buffer inputs at the mid level). 'Half swing': the highest input frequency at which it "
+         f"divides with {LOGIC_SWING * 100:.0f} % of the stated swing per half-period (the latches' toggle criterion), "
+         "for comparison with a divider's logic limit. Power: the divider's supply current x 2.5 V "
+         "at 20 GHz (both latches, their output stages; not the buffers).", "",
+         "| divider | corner | max fin GHz | min fin GHz | max fin GHz, half swing | self-oscillation GHz | power mW (20 GHz) | swing at 20 GHz mV |",
+         "|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        for c in corners:
+            ok20, sw20, _, p20 = R[("sw", n, c, 20e9)]
+            L.append(f"| {n} | {c} | {fr(R[('hi', n, c)])} | {fr(R[('lo', n, c)])} | {fr(R[('hil', n, c)])} | "
+                     f"{R[('osc', n, c)] / 1e9:.1f} | {p20 * 1e3:.2f} | {sw20 * 1e3:.0f}{'' if ok20 else ' (fails)'} |")
+    L += ["", "## Swing vs input frequency", "",
+          "Smallest output half-period swing (mV) at each input frequency; `no` where it does not "
+          "divide correctly (plots: build/divider/<divider>_swing.svg).", "",
+          "| divider | corner | " + " | ".join(f"{f / 1e9:g} GHz" for f in SWEEP) + " |",
+          "|---|---|" + "---|" * len(SWEEP)]
+    for n in names:
+        for c in corners:
+            L.append(f"| {n} | {c} | " + " | ".join(
+                f"{R[('sw', n, c, f)][1] * 1e3:.0f}{'' if R[('sw', n, c, f)][0] else ' no'}" for f in SWEEP) + " |")
+    L += ["", "What limits the speed: the latches are the library's one-row cells; their collector "
+          "and tail nets carry 10-15 fF of wiring each (kpex), which a schematic study puts at "
+          "about a third of the loop's speed (reports/design.md: 113/83 GHz typ/slow without "
+          "wiring, 96/72 with 5/3 fF per node). The compact placement of issue 11 is the remedy.",
+          "", f"Run time: {el:.0f} s wall with -j {a.j}."]
+    (ROOT / "reports" / "divider.md").write_text("\n".join(L) + "\n")
+    print("\n".join(L))
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", choices=["report", "check"])
+    ap.add_argument("args", nargs="*")
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
+    a = ap.parse_args(argv)
+    if a.cmd == "check":
+        n, c, f = a.args
+        ok, sw, nx, p = divides(n, c, float(f) * 1e9)
+        print(f"{n} {c} {f} GHz: {'divides' if ok else 'FAILS'} (swing {sw * 1e3:.0f} mV, {nx} crossings, {p * 1e3:.2f} mW)")
+        return 0 if ok else 1
+    return cmd_report(a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
