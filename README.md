@@ -25,10 +25,12 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | place | `nicel/synth.py` (units, pair order), `klayout/nicel/devices.rb`, `place.rb` | PCells + pin escapes; one row, matched pairs mirror-symmetric about the cell axis; centroid pairs B A \| A B (`--placement plain`: A A \| B B) | `python3 -m nicel build X.cdl [--placement plain]` |
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
 | driver | `nicel/synth.py` | checks input (file:line errors; every device parameter against `rules/devices.yaml` before drawing: out of range, off grid or ignored by the PCell is an error), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
+| array | `nicel/array.py`, `klayout/build_array.rb`, `arrays/<array>/` | library cells abutted in one row from a hand-written array netlist (X instances of library cells, left to right), every other net wired over the cells: a Via3 on each pin window, a Metal4 stub, one Metal5 line per net; rails and bias line join by abutment; the kit LVS compares the hierarchical hand netlist (one substrate net under all cells) | `python3 -m nicel array arrays/nicel_div2_ef/nicel_div2_ef.cdl`, `make arrays` |
 | verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
 | post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `compat.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs compat mc` |
+| divider | `postlayout/divider.py` -> `reports/divider.md`, `build/divider/*.svg` | the divide-by-two arrays after extraction, driven by the extracted library clock buffer from a sine, loaded by a library buffer: highest and lowest input frequency at typ/slow/fast, self-oscillation, power, swing vs frequency | `make divider` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS (pin directions from the facts); behavioural Verilog, hand-written, found by folder (its ports checked against the facts in test_10) | `make views` |
 | levels | `nicel/levels.py` | block netlist (structural Verilog or OpenROAD's CDL) against the pin levels in the cells' facts: one level per net, every input driven, fan-out within max_fanout, one driver | `python3 -m nicel levels block/nicel_block.v` |
 | readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
@@ -49,6 +51,7 @@ symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_a
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
 `15_targets` (the figures list on the real and damaged reports, no skipped test, release refusal and archive),
 `19_compat` (the compatibility bench on extracted cells: every allowed level pair in both output stages at typ/slow/fast, a latch into a latch; a damaged chain with an E output on a latch D caught),
+`20_divider` (the divide-by-two arrays: DRC, LVS against the hand netlist, kpex, dividing at the stated low and high frequency at typ and slow; a divider with non-inverted feedback caught; bad array netlists named by file and line),
 `18_levels` (the level check on the block and on damaged copies: a latch D on an E-level output, an open input, an undriven net, five loads on a fan-out-4 output, two drivers, unknown cell and pin),
 `16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught),
 `17_new_cell` (a copy of a library buffer's folder under another name in a temporary cells directory: built, DRC 0, LVS match, extracted, post-layout logic vs its Verilog, LEF, a 2 x 2 Liberty at typ read by liberty-parser and OpenSTA, datasheet; folders that are not a whole description refused).
@@ -85,6 +88,10 @@ outside the library, put the folder in another directory and name both in
 | nicel__buf_fccs_1, nicel__buf_fccs_2 | same, RC-FCCS-APD push-pull Y/YN |
 | nicel__dlat_ef_1, nicel__dlat_ef_2 | series-gated D latch, transparent for CK high: D/DN (C level), CK/CKN (E), Q/QN (E, emitter followers), QC/QCN (C, latch into latch) |
 | nicel__dlat_fccs_1, nicel__dlat_fccs_2 | same, RC-FCCS-APD push-pull Q/QN |
+| nicel__dlatr_ef_1, nicel__dlatr_fccs_1 | D latch with reset, transparent for CK high; R/RN (E level) forces Q low in either phase (a reset detector steals the latch tail); Q/QN (E), QC/QCN (C) |
+| nicel__dff_ef_1, nicel__dff_fccs_1 | master-slave D flip-flop, rising-edge triggered (two series-gated latches): D/DN (C), CK/CKN (E), Q/QN (E), QC/QCN (C, the slave collectors) |
+| nicel__mux2_ef_1, nicel__mux2_fccs_1 | 2:1 clock mux, series-gated: A0/A0N, A1/A1N (C level, upper pairs), S/SN (E level, the lower pair); Y = S ? A1 : A0 on Y/YN (E) and YC/YCN (C) |
+| nicel__cgate_ef_1, nicel__cgate_fccs_1 | glitch-free clock gate: an enable latch (transparent while CK is low) and a series-gated AND: Y = CK AND EN; EN/ENN (C), CK/CKN (E), Y/YN (E), YC/YCN (C) |
 | nicel__bias_1 | generates VBIAS (1 mA per emitter reference) for the current sources on the bias line; one per 8 drive-2 cells (reports/design.md section 5) |
 | nicel__tap_1 | substrate (ptap1, VEE) and n-well (ntap1, VCC) taps |
 | nicel__fill_1 | one-site filler carrying the rails and the bias line |
