@@ -14,12 +14,15 @@
 * Library copy: the follower Q13 is Nx=4 (bench/design has Nx=1): its smaller Vbe lifts the
 * stealer's base 36 mV further over the clock's high level, so in reset while transparent the
 * clock pair leaks less of the tail (post-layout swing there 267 -> stated 270+ mV).
+* Q10/Q11, the reset pair's cascodes, are placed as a mirror pair without a matching claim:
+* Q10's collector goes to the trunk of h, Q11's to the VCC rail, so their routes differ by
+* construction, and the full-swing reset steering needs no matched cascodes.
 * match mirror: Q1 Q2
 * match mirror: Q3 Q4
 * match mirror: Q5 Q6
 * match mirror: R1 R2
 * match mirror: Q8 Q9
-* match mirror: Q10 Q11
+* place mirror: Q10 Q11
 * match mirror: QO8 QO9
 * match mirror: RO4 RO5
 .SUBCKT nicel__dlatr_ef_1 D DN CK CKN R RN Q QN QC QCN VBIAS VCC VEE
