@@ -7,6 +7,11 @@ port), fills the deck templates in bench/*.sp and runs all corners in parallel.
 Results (decks, raw columns) go to build/bench/; the summary goes to
 reports/schematic.md. Exit status is non-zero if a check fails.
 
+Benches by facts class: buffers (buf_tran.sp, buf_dc.sp), latches (dlat_tran.sp), every other
+logic cell (flip-flop, latch with reset, mux, clock gate, ...) on the slot-vector bench
+(vec_tran.sp: its facts' vectors, logic against its Verilog model run in Icarus on the same
+vectors: verilog_sequence / testbench here), the bias cell (bias_dc.sp).
+
 Usage: python3 bench/run_schematic.py [-j N]
 """
 import argparse
@@ -72,6 +77,7 @@ VEC_EDGE = 15e-12
 PRE_X_MAX = 1
 EF_HI, EF_LO = -0.85, -1.15      # E-level ideal source levels (into the reference buffers)
 COL_HI, COL_LO = 0.0, -0.3       # C-level source levels (through 400 ohm + 5 fF)
+VEC_TSTEP = "1p"                 # transient step (also ngspice's largest time step)
 # Stated static supply current (mA, typ, DC: average of the two input states): the cell's
 # facts (static_current_mA); the margin the DC bench allows either way, in each input state,
 # at every corner.
@@ -225,8 +231,62 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=N
     deck = deck0.replace("{header}", header(corner, subckts)).replace(
         "{out}", "out.txt").replace("{vectors}", " ".join(vecs))
     data = ngspice_run(d, deck, vecs)
+    # A transient that stops short of its end (ngspice: "Timestep too small ... simulation(s)
+    # aborted") keeps the points it had: no figure of it is a measurement. It is run once more
+    # from a zero state (uic: the supplies and sources applied at t = 0, a power-up), its log
+    # kept as ngspice_op_start.log; data["_start"] says which start the data is from and
+    # data["_aborted"] whether it still stopped short. Both are failed checks (run_failures).
+    tstop = tran_stop(deck)
+    data["_start"], data["_tstop"] = "op", tstop
+    if tstop and not reached(data, tstop):
+        (d / "ngspice_op_start.log").write_text((d / "ngspice.log").read_text())
+        deck = re.sub(r"(?m)^(tran\s.*?)\s*$", r"\1 uic", deck, count=1)
+        data = ngspice_run(d, deck, vecs)
+        data["_start"], data["_tstop"] = "uic", tstop
+    data["_aborted"] = bool(tstop) and not reached(data, tstop)
+    data["_t_end"] = data["time"][-1] if data["time"] else 0.0
     data["_hbt"] = hbt_nodes
     return data
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(x):
+    """A SPICE number with an optional scale suffix ('6n', '6.0000e-09', '1meg') as a float."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", x.lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {x}")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
+def tran_stop(deck):
+    """The stop time of a deck's `tran <step> <stop> ...` line, or None (no transient)."""
+    m = re.search(r"(?m)^\s*tran\s+(\S+)\s+(\S+)", deck)
+    return spice_number(m.group(2)) if m else None
+
+
+def reached(data, tstop):
+    """True if a transient's data reach its stop time."""
+    return bool(data["time"]) and data["time"][-1] >= tstop * (1 - 1e-6)
+
+
+def run_info(data):
+    """How a transient ran: start ('op' or 'uic'), aborted, end time and stop time."""
+    return dict(start=data["_start"], aborted=data["_aborted"], t_end=data["_t_end"],
+                tstop=data["_tstop"])
+
+
+def run_failures(r):
+    """Failed checks of how one transient run ran (a result dict holding run_info)."""
+    out = []
+    if r.get("start") == "uic":
+        out.append(f"{r['tag']}: transient from the operating point aborted (see its "
+                   "ngspice_op_start.log); the figures are from a zero-state start (uic)")
+    if r.get("aborted"):
+        out.append(f"{r['tag']}: transient aborted at {r['t_end'] * 1e9:.3f} ns of "
+                   f"{r['tstop'] * 1e9:.3f} ns (see its ngspice.log): its figures are not measured")
+    return out
 
 
 def col(data, n):
@@ -300,7 +360,7 @@ def bench_buf(dut, corner, load, cells, subckts, build=None):
         st[name] = dict(y=at(data, "v(y)", ts), yn=at(data, "v(yn)", ts),
                         i=-at(data, "i(vvccd)", ts),
                         tail=at(data, f"i(v.xdut.vamm{tail_source(cells[dut])})", ts))
-    return dict(tag=tag, tp=tp, st=st, vce=vce_max(data))
+    return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), **run_info(data))
 
 
 def bench_dlat(dut, corner, load, cells, subckts, build=None):
@@ -331,7 +391,7 @@ def bench_dlat(dut, corner, load, cells, subckts, build=None):
     for name, ts in (("Qhigh", 0.95e-9), ("Qlow", 1.95e-9)):
         st[name] = dict(y=at(data, "v(q)", ts), yn=at(data, "v(qn)", ts),
                         i=-at(data, "i(vvccd)", ts), tail=at(data, f"i(v.xdut.vamm{tail_source(cells[dut])})", ts))
-    return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), logic=logic, logic_ok=ok)
+    return dict(tag=tag, tp=tp, st=st, vce=vce_max(data), logic=logic, logic_ok=ok, **run_info(data))
 
 
 # ---------------------------------------------------------------- slot-vector bench
@@ -423,19 +483,17 @@ def bench_vec(dut, corner, load, cells, subckts, build=None, vfile=None):
     srcs = sources(cells[dut])
     ins = [p.lower() for p in f.inputs()]
     vecs = [f"v({n})" for n in ins + [y, yn] + ([yc, ycn] if cp else [])] + ["i(vvccd)"]
-    vecs += [f"i(v.xdut.vamm{q})" for q in srcs]
     data = run_deck(tag, tpl, dict(dut=dut, cl=LOADS[load], slot=f"{VEC_SLOT * 1e9:g} ns",
                                    sources=vec_sources(dut, vec), dut_line=vec_dut_line(dut),
-                                   y=y, yn=yn, tstop=f"{tstop:.4e}"),
+                                   y=y, yn=yn, tstop=f"{tstop:.4e}", tstep=VEC_TSTEP),
                     cells, subckts, corner, vecs, build)
     t = data["time"]
     d = Path(build or BUILD) / tag
     model = verilog_sequence(dut, vec, vfile, d / "verilog")
-    out = dict(tag=tag, vec=vec, model=model, t_end=t[-1] if t else 0.0, tstop=tstop,
-               vce=vce_max(data), sources=srcs)
-    if not t or t[-1] < tstop * (1 - 1e-6):
-        # an aborted transient (ngspice keeps what it had): no sample is a measurement
-        out.update(aborted=True, samples=[], tp={1: [], -1: []}, st=[])
+    out = dict(tag=tag, vec=vec, model=model, vce=vce_max(data), sources=srcs, **run_info(data))
+    if out["aborted"]:
+        # ngspice kept the points it had: no sample is a measurement
+        out.update(samples=[], tp={1: [], -1: []}, arc=f.headline())
         return out
     data["__dq"] = diff(data, y, yn)
     if cp:
@@ -631,13 +689,14 @@ def kind(dut):
 BENCHES = {"buf": bench_buf, "dlat": bench_dlat, "vec": bench_vec}
 
 
-def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=None):
-    """Submit the benches of duts (default: every logic cell) to executor ex."""
+def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=None, loads=None):
+    """Submit the benches of duts (default: every logic cell) to executor ex, at the corners
+    and loads given (default: every one of CORNERS and LOADS)."""
     jobs = {}
     duts = [d for d in (duts or bench_cells()) if d in cells]
     for corner in (corners or CORNERS):
         for dut in duts:
-            for load in LOADS:
+            for load in (loads or LOADS):
                 k = kind(dut)
                 jobs[(k, dut, corner, load)] = ex.submit(BENCHES[k], dut, corner, load, cells,
                                                          subckts, build)
@@ -650,14 +709,17 @@ def submit_all(ex, cells, subckts, duts=None, corners=None, bias=True, build=Non
     return jobs
 
 
-def run(duts=None, cdl_overrides=(), corners=None, bias=True, build=None, jobs=8):
+def run(duts=None, cdl_overrides=(), corners=None, bias=True, build=None, jobs=8, loads=None):
     """Run the benches; returns (results, {subject: [failed check, ...]}, report lines).
     Subjects are cell names (the bias cell for the fan-out test); a subject with no
     failed check has an empty list."""
     cells, subckts = load_cells(cdl_overrides)
+    if loads and set(loads) != set(LOADS) and any(kind(d) != "vec" for d in (duts or bench_cells())):
+        raise ValueError("a buffer or latch row needs every load (LOADS); loads= is for "
+                         "slot-vector cells only")
     Path(build or BUILD).mkdir(parents=True, exist_ok=True)
     with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = submit_all(ex, cells, subckts, duts, corners, bias, build)
+        futs = submit_all(ex, cells, subckts, duts, corners, bias, build, loads)
         res = {k: f.result() for k, f in futs.items()}
     fails = {}
     lines = report(res, fails)
@@ -734,7 +796,8 @@ def report(res, fails):
             if v > vmax:
                 vmax, worst = v, f"{inst}.{q}"
             if v >= VCE_LIMIT:
-                fail(subject, f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V >= {VCE_LIMIT} V")
+                fail(subject, f"{r['tag']}: {cname} {inst}.{q} Vce {v:.3f} V >= {VCE_LIMIT} V"
+                     + (" (zero-state start: the run includes the power-up)" if r.get("start") == "uic" else ""))
         return vmax, worst
 
     ctext, others = corners_text()
@@ -745,7 +808,9 @@ def report(res, fails):
          f"at typ and +-{SWING_TOL_CORNER*100:.0f} % at {others}. Vce limit {VCE_LIMIT} V "
          "(every HBT of the deck, DUT and drivers, over the whole run).",
          f"Delay = max(tpLH, tpHL) at the differential crossing, DUT driven by two {lib.reference()} "
-         "(buffers, clock) or a 400 ohm collector-level source (latch data); load on each output.",
+         "(buffers, clock) or a 400 ohm collector-level source (latch data); load on each output. "
+         "Every other logic cell: the delay of its headline arc on the slot-vector bench (section "
+         "'Slot-vector benches').",
          "Static current = DUT current from VCC (all of it returns to VEE), power = I x 2.5 V, "
          "average of the two static states of the transient run.", ""]
     L.append("| cell | corner | swing V | tail mA | Istatic mA | P mW | delay 10 fF ps | "
@@ -765,6 +830,8 @@ def report(res, fails):
             ist = sum(s["i"] for s in sts) / len(sts)
             dly = buf_delay if kind == "buf" else dlat_delay
             vmax, worst = max(vce_check(dut, r) for r in (r10, r3))
+            for m in (m for r in (r10, r3) for m in run_failures(r)):
+                fail(dut, m)
             tol = SWING_TOL if corner == "typ" else SWING_TOL_CORNER
             if abs(swing - SWING_NOM) > tol * SWING_NOM:
                 fail(dut, f"{corner}: swing {swing:.3f} V off {SWING_NOM} V by > {tol*100:.0f} %")
@@ -870,37 +937,39 @@ def vec_delay(r):
 
 
 def vec_row(dut, corner, r10, r3, fail, vce_check):
-    """Main-table row of a slot-vector cell at one corner (both loads), its failed checks, and
-    its summary entry for the EF vs FCCS comparison (None if a run aborted)."""
-    vmax, worst = max(vce_check(dut, r) for r in (r10, r3))
-    aborted = [r for r in (r10, r3) if r["aborted"]]
-    for r in aborted:
-        fail(dut, f"{r['tag']}: transient aborted at {r['t_end'] * 1e9:.3f} ns of "
-                  f"{r['tstop'] * 1e9:.3f} ns (see its ngspice.log): no logic, swing or delay measured")
-    if aborted:
+    """Main-table row of a slot-vector cell at one corner (the loads that ran: r3 is None in a
+    10 fF-only run), its failed checks, and its summary entry for the EF vs FCCS comparison
+    (None if a run aborted)."""
+    runs = [r for r in (r10, r3) if r is not None]
+    vmax, worst = max(vce_check(dut, r) for r in runs)
+    for m in (m for r in runs for m in run_failures(r)):
+        fail(dut, m)
+    if any(r["aborted"] for r in runs):
         return (f"| {dut} | {corner} | n/a | n/a | n/a | n/a | n/a | n/a | {vmax:.3f} ({worst}) | "
                 f"aborted |"), None
     tol = SWING_TOL if corner == "typ" else SWING_TOL_CORNER
-    for r in (r10, r3):
+    for r in runs:
         sw = [abs(s["dq"]) for s in r["samples"][vec_pre(r):]]
         lo, hi = min(sw), max(sw)
         for what, x in (("smallest", lo), ("largest", hi)):
             if abs(x - SWING_NOM) > tol * SWING_NOM:
                 fail(dut, f"{r['tag']}: {what} sampled swing {x:.3f} V off {SWING_NOM} V by "
                           f"> {tol*100:.0f} %")
-    bad = [m for r in (r10, r3) for m in vec_logic_failures(r, dut)]
+    bad = [m for r in runs for m in vec_logic_failures(r, dut)]
     for m in bad:
         fail(dut, "logic check failed (vs Verilog model): " + m)
     samp = r10["samples"][vec_pre(r10):]
     swing = min(abs(s["dq"]) for s in samp)
     tail = sum(sum(s["tails"]) for s in samp) / len(samp)
     ist = sum(s["i"] for s in samp) / len(samp)
-    d10, d3 = vec_delay(r10), vec_delay(r3)
-    if d10 is None or d3 is None:
-        arc = r10["arc"]
-        fail(dut, f"{corner}: no output transition of the headline arc {arc['from']} -> {arc['to']}")
+    d10, d3 = vec_delay(r10), (vec_delay(r3) if r3 else None)
+    for r in runs:
+        if vec_delay(r) is None:
+            fail(dut, f"{r['tag']}: no output transition of the headline arc "
+                      f"{r['arc']['from']} -> {r['arc']['to']}")
+    logic = ("FAIL" if bad else "ok") + (" (uic start)" if any(r["start"] == "uic" for r in runs) else "")
     line = (f"| {dut} | {corner} | {swing:.3f} | {tail*1e3:.3f} | {ist*1e3:.2f} | {ist*2.5e3:.2f} | "
-            f"{fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {'FAIL' if bad else 'ok'} |")
+            f"{fmt(d10, 1e12)} | {fmt(d3, 1e12)} | {vmax:.3f} ({worst}) | {logic} |")
     return line, dict(i=ist, d10=d10, d3=d3, vmax=vmax, swing=swing)
 
 
@@ -926,7 +995,7 @@ def vec_details(res, vecs):
                 dn = max(r["tp"][-1]) if r["tp"][-1] else None
                 tails = " + ".join(f"{sum(s['tails'][i] for s in r['samples'][pre:]) / len(r['samples'][pre:]) * 1e3:.3f}"
                                    for i in range(len(r["sources"])))
-                ok = "FAIL" if vec_logic_failures(r, dut) else "ok"
+                ok = ("FAIL" if vec_logic_failures(r, dut) else "ok") + (" (uic start)" if r["start"] == "uic" else "")
                 rows.append(f"| {dut} | {corner} | {load} | {arc['from']} -> {arc['to']}"
                             f"{' (' + arc['edge'] + ')' if arc.get('edge') else ''} | {fmt(up, 1e12)} | "
                             f"{fmt(dn, 1e12)} | {tails} | {seq} / {seqc} | {r['model']} | {ok} |")
