@@ -16,7 +16,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -34,11 +33,11 @@ VEE = rs.VEE
 SWING = rs.SWING_NOM
 EF_HI, EF_LO = -0.85, -1.15          # E-level inputs (facts level E: buffer A, latch CK)
 COL_HI, COL_LO = 0.0, -0.3           # collector-level inputs (facts level C: latch D)
-SLOT = 0.5e-9                        # one test vector per slot
-SAMPLE_BEFORE = 20e-12               # sample this long before the end of each slot
-EDGE = 15e-12
+SLOT = rs.VEC_SLOT                   # one test vector per slot (the schematic bench's slots)
+SAMPLE_BEFORE = rs.VEC_SAMPLE_BEFORE # sample this long before the end of each slot
+EDGE = rs.VEC_EDGE
 LOGIC_THR = 0.1                      # |Q-QN| above this gives a logic value, else 'x'
-PRE_X_MAX = 1                        # model slots before a flip-flop's first edge, not compared
+PRE_X_MAX = rs.PRE_X_MAX             # model slots before a flip-flop's first edge, not compared
 FO4 = "fo4"                          # load: 4 extracted reference-buffer inputs on each output
 
 
@@ -77,13 +76,7 @@ def c_outputs(cell):
     return (t, f.complement(t)) if t else None
 
 
-def inst(name, cell, nodes, sub="vee"):
-    """Instance line of an extracted cell: port -> node from `nodes` (by port name), supplies
-    and bias on vbias/vcc/vee, every other port on its own dangling node <name>_<port>."""
-    f = facts(cell)
-    std = {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"}
-    return f"{name} " + " ".join(nodes.get(p) or std.get(p) or f"{name.lower()}_{p.lower()}"
-                                 for p in f.ports()) + f" {sub} {cell}"
+inst = rs.inst_line   # instance line of an extracted cell by port name (one definition)
 
 
 def d_load_cell(cell):
@@ -222,13 +215,7 @@ def load_lines(out, load, cell=None):
     return "\n".join(L)
 
 
-def pwl(values, hi, lo, slot=SLOT, edge=EDGE):
-    pts = [(0.0, hi if values[0] else lo)]
-    for i in range(1, len(values)):
-        if values[i] != values[i - 1]:
-            t = i * slot
-            pts += [(t, hi if values[i - 1] else lo), (t + edge, hi if values[i] else lo)]
-    return "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in pts) + ")"
+pwl = rs.pwl                         # PWL source text of slot values (one definition)
 
 
 def drive(cell, vec):
@@ -314,52 +301,13 @@ def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, v
 
 
 # ---------------------------------------------------------------- Verilog side
-def verilog_ports(vfile, module):
-    text = Path(vfile).read_text()
-    m = re.search(r"module\s+" + module + r"\s*\((.*?)\);", text, re.S)
-    ports = []
-    for part in m.group(1).split(","):
-        w = part.split()
-        ports.append((w[0], w[-1]))
-    return ports
-
-
-def testbench(cell, vec, vfile, slot_ps=int(SLOT * 1e12), before_ps=int(SAMPLE_BEFORE * 1e12)):
-    ports = verilog_ports(vfile, cell)
-    ins = [n for d, n in ports if d == "input"]
-    outs = [n for d, n in ports if d == "output"]
-    comp = {p: facts(cell).complement(p) for p in facts(cell).true_inputs()}
-    L = ["`timescale 1ps/1fs", "module tb;"]
-    L += [f"  reg {n};" for n in ins] + [f"  wire {n};" for n in outs]
-    L.append(f"  {cell} dut(" + ", ".join(f".{n}({n})" for n in ins + outs) + ");")
-    L.append("  initial begin")
-    for k, row in enumerate(vec):
-        for n in ins:
-            if n in row:
-                L.append(f"    {{{n}, {comp[n]}}} = 2'b{row[n]}{1 - row[n]};")
-        L.append(f"    #{slot_ps - before_ps} $display(\"S {k} %b %b\", {outs[0]}, {outs[1]});")
-        L.append(f"    #{before_ps};")
-    L += ["    $finish;", "  end", "endmodule", ""]
-    return "\n".join(L)
+verilog_ports = rs.verilog_ports      # the Icarus testbench and run: one definition, shared
+testbench = rs.testbench              # with the schematic slot-vector bench
 
 
 def verilog_sequence(cell, vec=None, vfile=None, tag=None):
-    """Run the Verilog model in Icarus with the slot vectors; one '0'/'1'/'x' per slot
-    ('x' also when the two outputs are not complementary)."""
-    vec = vec or vectors(cell)
-    vfile = Path(vfile or lib_cells.path(cell, "v"))
-    d = BUILD / (tag or f"verilog_{cell}")
-    d.mkdir(parents=True, exist_ok=True)
-    (d / "tb.v").write_text(testbench(cell, vec, vfile))
-    subprocess.run(["iverilog", "-g2012", "-o", str(d / "tb.vvp"), str(vfile), str(d / "tb.v")],
-                   check=True, capture_output=True, text=True)
-    p = subprocess.run(["vvp", "-n", str(d / "tb.vvp")], check=True, capture_output=True, text=True)
-    seq = {}
-    for line in p.stdout.splitlines():
-        if line.startswith("S "):
-            _, k, a, b = line.split()
-            seq[int(k)] = a if (a, b) in (("1", "0"), ("0", "1")) else "x"
-    return "".join(seq.get(k, "?") for k in range(len(vec)))
+    """The Verilog model in Icarus on the slot vectors: one '0'/'1'/'x' per slot."""
+    return rs.verilog_sequence(cell, vec, vfile, BUILD / (tag or f"verilog_{cell}"))
 
 
 def inverted_model(cell, vfile, out):
