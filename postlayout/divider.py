@@ -10,9 +10,8 @@ VBIAS from the extracted bias cell; every corner of bench/run_schematic.py.
 Divides correctly at f: over the last SETTLED input periods the output difference Q-QN
 crosses zero exactly once per input period (every output half-period is one input period
 long, within 25 %: no extra or missing crossing) and reaches the stated swing in every
-half-period (300 mV - 10 % at typ, -25 % at slow/fast). The range is found by bisection on
-a log scale: the highest input frequency between F_MID and F_HI, the lowest between F_LO and
-F_MID. Self-oscillation: no clock (the sine's amplitude 0), the output's frequency.
+half-period (300 mV - 10 % at typ, -25 % at slow/fast). The range: a sweep (SWEEP), then a
+log bisection between the extreme passing points and their failing neighbours. Self-oscillation: no clock (the sine's amplitude 0), the output's frequency.
 
     python3 postlayout/divider.py report [-j N]   -> reports/divider.md, build/divider/*.svg
     python3 postlayout/divider.py check ARRAY CORNER F_GHZ   (exit 0 if it divides)
@@ -40,7 +39,6 @@ rs = pl.rs
 ROOT = pl.ROOT
 ARRAYS = ROOT / "arrays"
 OUT = ROOT / "build" / "divider"
-F_LO, F_MID, F_HI = 0.2e9, 20e9, 300e9      # bisection bounds (Hz)
 STEPS = 6
 PERIODS, SETTLED = 20, 12                   # input periods simulated, of which checked
 HALF_TOL = 0.25                             # output half-period = one input period +-25 %
@@ -102,42 +100,52 @@ def run(name, corner, f, pex_path=None, tag=None, amp=None, periods=PERIODS):
     return data, T
 
 
-def judge(data, T, corner, periods=PERIODS, logic=False):
-    """(divides, smallest half-period swing V, crossings in the window, power W). logic: the
-    half-periods need only half the stated swing (the latches' toggle criterion), not all of it."""
+def judge(data, T, corner, periods=PERIODS):
+    """{ok: divides with the stated swing, ok_logic: with half of it (the latches' toggle
+    criterion), swing: smallest half-period swing V, crossings in the window, power W}."""
     t = data["time"]
     t0 = (periods - SETTLED) * T
     xs = [tc for tc, _ in rs.crossings(t, data["dq"], t0)]
     tol = rs.SWING_TOL if corner == "typ" else rs.SWING_TOL_CORNER
-    need = LOGIC_SWING * pl.SWING if logic else (1 - tol) * pl.SWING
     halves = list(zip(xs, xs[1:]))
     peaks = [max(abs(v) for tt, v in zip(t, data["dq"]) if a <= tt <= b) for a, b in halves]
-    ok = (len(xs) in (SETTLED - 1, SETTLED, SETTLED + 1)
-          and all(abs((b - a) - T) <= HALF_TOL * T for a, b in halves)
-          and bool(peaks) and min(peaks) >= need)
+    timing = (len(xs) in (SETTLED - 1, SETTLED, SETTLED + 1)
+              and all(abs((b - a) - T) <= HALF_TOL * T for a, b in halves) and bool(peaks))
+    sw = min(peaks) if peaks else 0.0
     e = sum(0.5 * (data["i(vvccd)"][i] + data["i(vvccd)"][i - 1]) * (t[i] - t[i - 1])
             for i in range(1, len(t)) if t[i - 1] >= t0)
-    p = -e / (t[-1] - t0) * abs(pl.VEE)
-    return ok, (min(peaks) if peaks else 0.0), len(xs), p
+    return dict(ok=timing and sw >= (1 - tol) * pl.SWING, ok_logic=timing and sw >= LOGIC_SWING * pl.SWING,
+                swing=sw, crossings=len(xs), power=-e / (t[-1] - t0) * abs(pl.VEE))
 
 
-def divides(name, corner, f, pex_path=None, tag=None, logic=False):
+def measure(name, corner, f, pex_path=None, tag=None):
     data, T = run(name, corner, f, pex_path, tag)
-    return judge(data, T, corner, logic=logic)
+    return judge(data, T, corner)
 
 
-def bisect(name, corner, lo, hi, want_high, logic=False):
-    """Highest (want_high) or lowest passing input frequency in [lo, hi], log bisection.
-    Returns (f, bound): bound is None inside the range, or the side of the range it sits at."""
-    ok = lambda f: divides(name, corner, f, logic=logic)[0]  # noqa: E731
-    inner, outer = (lo, hi) if want_high else (hi, lo)
-    if not ok(inner):
+def divides(name, corner, f, pex_path=None, tag=None):
+    """(divides with the stated swing, smallest half-period swing V, crossings, power W)."""
+    m = measure(name, corner, f, pex_path, tag)
+    return m["ok"], m["swing"], m["crossings"], m["power"]
+
+
+def edge(name, corner, sweep, key, want_high):
+    """The highest (want_high) or lowest input frequency passing `key` (ok or ok_logic), from
+    the sweep {f: measure} refined by log bisection between the extreme passing point and its
+    failing neighbour. Returns (f, bound): bound None inside the sweep, or the side it sits at;
+    (None, 'none') if no sweep point passes."""
+    fs = sorted(sweep)
+    good = [f for f in fs if sweep[f][key]]
+    if not good:
         return None, "none"
-    if ok(outer):
-        return outer, ("at or above" if want_high else "at or below")
+    inner = good[-1] if want_high else good[0]
+    k = fs.index(inner) + (1 if want_high else -1)
+    if not 0 <= k < len(fs):
+        return inner, ("at or above" if want_high else "at or below")
+    outer = fs[k]
     for _ in range(STEPS):
         m = math.sqrt(inner * outer)
-        if ok(m):
+        if measure(name, corner, m)[key]:
             inner = m
         else:
             outer = m
@@ -152,7 +160,7 @@ def self_oscillation(name, corner):
     return (len(xs) - 1) / (2 * (xs[-1] - xs[0])) if len(xs) > 2 else 0.0
 
 
-SWEEP = [2e9, 5e9, 10e9, 20e9, 30e9, 40e9, 50e9, 60e9, 70e9, 80e9, 100e9]
+SWEEP = [0.2e9, 0.5e9, 1e9, 2e9, 5e9, 10e9, 20e9, 30e9, 40e9, 50e9, 60e9, 70e9, 80e9, 100e9, 150e9]
 
 
 def cmd_report(a):
@@ -160,22 +168,20 @@ def cmd_report(a):
     names = arrays()
     corners = list(rs.CORNERS)
     with cf.ProcessPoolExecutor(a.j) as ex:
-        J = {}
-        for n in names:
-            for c in corners:
-                J[("hi", n, c)] = ex.submit(bisect, n, c, F_MID, F_HI, True)
-                J[("hil", n, c)] = ex.submit(bisect, n, c, F_MID, F_HI, True, True)
-                J[("lo", n, c)] = ex.submit(bisect, n, c, F_LO, F_MID, False)
-                J[("osc", n, c)] = ex.submit(self_oscillation, n, c)
-                for f in SWEEP:
-                    J[("sw", n, c, f)] = ex.submit(divides, n, c, f)
-        R = {k: v.result() for k, v in J.items()}
+        S = {(n, c, f): ex.submit(measure, n, c, f) for n in names for c in corners for f in SWEEP}
+        O = {(n, c): ex.submit(self_oscillation, n, c) for n in names for c in corners}
+        sweep = {(n, c): {f: S[(n, c, f)].result() for f in SWEEP} for n in names for c in corners}
+        E = {(k, n, c): ex.submit(edge, n, c, sweep[(n, c)], key, hi)
+             for n in names for c in corners
+             for k, key, hi in (("hi", "ok", True), ("lo", "ok", False), ("hil", "ok_logic", True))}
+        R = {k: v.result() for k, v in E.items()}
+        R.update({("osc",) + k: v.result() for k, v in O.items()})
     el = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
     for n in names:       # a picture of each layout beside the plots
         run_klayout("klayout/snapshot.rb", gds=arr.OUT / n / f"{n}.gds", out=OUT / f"{n}.png", width=2400)
         pl.svg_plot(OUT / f"{n}_swing.svg",
-                    {c: [(f / 1e9, R[("sw", n, c, f)][1] * 1e3) for f in SWEEP] for c in corners},
+                    {c: [(f / 1e9, sweep[(n, c)][f]["swing"] * 1e3) for f in SWEEP] for c in corners},
                     "input frequency GHz", "smallest output half-period swing mV (270 typ / 225 slow, fast needed)")
     buf = clock_buffer()
 
@@ -196,8 +202,8 @@ def cmd_report(a):
          f"Divides correctly: over the last {SETTLED} of {PERIODS} input periods, Q-QN crosses zero "
          f"once per input period (each half-period one input period +-{HALF_TOL * 100:.0f} %) and "
          "reaches the stated swing in every half-period (270 mV typ, 225 mV slow/fast). "
-         f"Highest and lowest frequency by log bisection ({STEPS} steps) in "
-         f"[{F_MID / 1e9:g}, {F_HI / 1e9:g}] and [{F_LO / 1e9:g}, {F_MID / 1e9:g}] GHz. Self-oscillation: "
+         f"Highest and lowest frequency: the sweep below ({SWEEP[0] / 1e9:g} to {SWEEP[-1] / 1e9:g} GHz), refined by "
+         f"log bisection ({STEPS} steps) between the extreme passing point and its failing neighbour. Self-oscillation: "
          "no clock (both buffer inputs at the mid level). 'Half swing': the highest input frequency at which it "
          f"divides with {LOGIC_SWING * 100:.0f} % of the stated swing per half-period (the latches' toggle criterion), "
          "for comparison with a divider's logic limit. Power: the divider's supply current x 2.5 V "
@@ -206,9 +212,10 @@ def cmd_report(a):
          "|---|---|---|---|---|---|---|---|"]
     for n in names:
         for c in corners:
-            ok20, sw20, _, p20 = R[("sw", n, c, 20e9)]
+            m20 = sweep[(n, c)][20e9]
             L.append(f"| {n} | {c} | {fr(R[('hi', n, c)])} | {fr(R[('lo', n, c)])} | {fr(R[('hil', n, c)])} | "
-                     f"{R[('osc', n, c)] / 1e9:.1f} | {p20 * 1e3:.2f} | {sw20 * 1e3:.0f}{'' if ok20 else ' (fails)'} |")
+                     f"{R[('osc', n, c)] / 1e9:.1f} | {m20['power'] * 1e3:.2f} | "
+                     f"{m20['swing'] * 1e3:.0f}{'' if m20['ok'] else ' (fails)'} |")
     L += ["", "## Swing vs input frequency", "",
           "Smallest output half-period swing (mV) at each input frequency; `no` where it does not "
           "divide correctly (plots: build/divider/<divider>_swing.svg).", "",
@@ -217,7 +224,7 @@ def cmd_report(a):
     for n in names:
         for c in corners:
             L.append(f"| {n} | {c} | " + " | ".join(
-                f"{R[('sw', n, c, f)][1] * 1e3:.0f}{'' if R[('sw', n, c, f)][0] else ' no'}" for f in SWEEP) + " |")
+                f"{sweep[(n, c)][f]['swing'] * 1e3:.0f}{'' if sweep[(n, c)][f]['ok'] else ' no'}" for f in SWEEP) + " |")
     L += ["", "What limits the speed: the latches are the library's one-row cells; their collector "
           "and tail nets carry 10-15 fF of wiring each (kpex), which a schematic study puts at "
           "about a third of the loop's speed (reports/design.md: 113/83 GHz typ/slow without "
