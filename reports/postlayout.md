@@ -35,6 +35,30 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__buf_fccs_2 | slow | 0.3p |  | 0110010 | 0110010 | yes | 296-299 | ok |
 | nicel__buf_fccs_2 | fast | fo4 |  | 0110010 | 0110010 | yes | 317-318 | ok |
 | nicel__buf_fccs_2 | fast | 0.3p |  | 0110010 | 0110010 | yes | 318-319 | ok |
+| nicel__cgate_ef_1 | typ | fo4 | 01,11,10,00,10,11,01,11,01,00,10,00 | 011000010000 | 011000010000 | yes | 298-299 | ok |
+| nicel__cgate_ef_1 | typ | 0.3p |  | 011000010000 | 011000010000 | yes | 300-301 | ok |
+| nicel__cgate_ef_1 | slow | fo4 |  | 011000010000 | 011000010000 | yes | 283-284 | ok |
+| nicel__cgate_ef_1 | slow | 0.3p |  | 011000010000 | 011000010000 | yes | 288-289 | ok |
+| nicel__cgate_ef_1 | fast | fo4 |  | 011000010000 | 011000010000 | yes | 308-309 | ok |
+| nicel__cgate_ef_1 | fast | 0.3p |  | 011000010000 | 011000010000 | yes | 308-310 | ok |
+| nicel__cgate_fccs_1 | typ | fo4 | 01,11,10,00,10,11,01,11,01,00,10,00 | 011000010000 | 011000010000 | yes | 302-303 | ok |
+| nicel__cgate_fccs_1 | typ | 0.3p |  | 011000010000 | 011000010000 | yes | 304-305 | ok |
+| nicel__cgate_fccs_1 | slow | fo4 |  | 011000010000 | 011000010000 | yes | 288-290 | ok |
+| nicel__cgate_fccs_1 | slow | 0.3p |  | 011000010000 | 011000010000 | yes | 293-295 | ok |
+| nicel__cgate_fccs_1 | fast | fo4 |  | 011000010000 | 011000010000 | yes | 311-312 | ok |
+| nicel__cgate_fccs_1 | fast | 0.3p |  | 011000010000 | 011000010000 | yes | 311-312 | ok |
+| nicel__dff_ef_1 | typ | fo4 | 01,11,10,00,01,00,10,11,01,11,00,10 | 011111000110 | x11111000110 | yes | 297-299 | ok |
+| nicel__dff_ef_1 | typ | 0.3p |  | 111111000110 | x11111000110 | yes | 299-302 | ok |
+| nicel__dff_ef_1 | slow | fo4 |  | 111111000110 | x11111000110 | yes | 282-285 | ok |
+| nicel__dff_ef_1 | slow | 0.3p |  | 111111000110 | x11111000110 | yes | 287-291 | ok |
+| nicel__dff_ef_1 | fast | fo4 |  | 111111000110 | x11111000110 | yes | 308-309 | ok |
+| nicel__dff_ef_1 | fast | 0.3p |  | 111111000110 | x11111000110 | yes | 309-310 | ok |
+| nicel__dff_fccs_1 | typ | fo4 | 01,11,10,00,01,00,10,11,01,11,00,10 | 111111000110 | x11111000110 | yes | 301-303 | ok |
+| nicel__dff_fccs_1 | typ | 0.3p |  | 111111000110 | x11111000110 | yes | 303-306 | ok |
+| nicel__dff_fccs_1 | slow | fo4 |  | 111111000110 | x11111000110 | yes | 286-291 | ok |
+| nicel__dff_fccs_1 | slow | 0.3p |  | 111111000110 | x11111000110 | yes | 291-297 | ok |
+| nicel__dff_fccs_1 | fast | fo4 |  | 111111000110 | x11111000110 | yes | 311-312 | ok |
+| nicel__dff_fccs_1 | fast | 0.3p |  | 111111000110 | x11111000110 | yes | 311-313 | ok |
 | nicel__dlat_ef_1 | typ | fo4 | 11,10,11,01,00,01,00,10,00,01,00,01,11,01 | 10111110000011 | 10111110000011 | yes | 298-300 | ok |
 | nicel__dlat_ef_1 | typ | 0.3p |  | 10111110000011 | 10111110000011 | yes | 300-302 | ok |
 | nicel__dlat_ef_1 | slow | fo4 |  | 10111110000011 | 10111110000011 | yes | 283-286 | ok |
@@ -59,6 +83,30 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__dlat_fccs_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 294-299 | ok |
 | nicel__dlat_fccs_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 317-318 | ok |
 | nicel__dlat_fccs_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 318-319 | ok |
+| nicel__dlatr_ef_1 | typ | fo4 | 011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 00101110001110 | 00101110001110 | yes | 292-300 | ok |
+| nicel__dlatr_ef_1 | typ | 0.3p |  | 00101110001110 | 00101110001110 | yes | 294-303 | ok |
+| nicel__dlatr_ef_1 | slow | fo4 |  | 00101110001110 | 00101110001110 | yes | 277-285 | ok |
+| nicel__dlatr_ef_1 | slow | 0.3p |  | 00101110001110 | 00101110001110 | yes | 281-291 | ok |
+| nicel__dlatr_ef_1 | fast | fo4 |  | 00101110001110 | 00101110001110 | yes | 302-310 | ok |
+| nicel__dlatr_ef_1 | fast | 0.3p |  | 00101110001110 | 00101110001110 | yes | 302-311 | ok |
+| nicel__dlatr_fccs_1 | typ | fo4 | 011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 00101110001110 | 00101110001110 | yes | 292-312 | ok |
+| nicel__dlatr_fccs_1 | typ | 0.3p |  | 00101110001110 | 00101110001110 | yes | 294-318 | ok |
+| nicel__dlatr_fccs_1 | slow | fo4 |  | 00101110001110 | 00101110001110 | yes | 276-303 | ok |
+| nicel__dlatr_fccs_1 | slow | 0.3p |  | 00101110001110 | 00101110001110 | yes | 279-311 | ok |
+| nicel__dlatr_fccs_1 | fast | fo4 |  | 00101110001110 | 00101110001110 | yes | 302-317 | ok |
+| nicel__dlatr_fccs_1 | fast | 0.3p |  | 00101110001110 | 00101110001110 | yes | 303-321 | ok |
+| nicel__mux2_ef_1 | typ | fo4 | 010,110,100,101,111,011,010,000,001,101,100,000 | 011011000010 | 011011000010 | yes | 298-300 | ok |
+| nicel__mux2_ef_1 | typ | 0.3p |  | 011011000010 | 011011000010 | yes | 300-302 | ok |
+| nicel__mux2_ef_1 | slow | fo4 |  | 011011000010 | 011011000010 | yes | 284-285 | ok |
+| nicel__mux2_ef_1 | slow | 0.3p |  | 011011000010 | 011011000010 | yes | 289-291 | ok |
+| nicel__mux2_ef_1 | fast | fo4 |  | 011011000010 | 011011000010 | yes | 308-309 | ok |
+| nicel__mux2_ef_1 | fast | 0.3p |  | 011011000010 | 011011000010 | yes | 309-310 | ok |
+| nicel__mux2_fccs_1 | typ | fo4 | 010,110,100,101,111,011,010,000,001,101,100,000 | 011011000010 | 011011000010 | yes | 302-304 | ok |
+| nicel__mux2_fccs_1 | typ | 0.3p |  | 011011000010 | 011011000010 | yes | 304-306 | ok |
+| nicel__mux2_fccs_1 | slow | fo4 |  | 011011000010 | 011011000010 | yes | 289-291 | ok |
+| nicel__mux2_fccs_1 | slow | 0.3p |  | 011011000010 | 011011000010 | yes | 294-297 | ok |
+| nicel__mux2_fccs_1 | fast | fo4 |  | 011011000010 | 011011000010 | yes | 311-312 | ok |
+| nicel__mux2_fccs_1 | fast | 0.3p |  | 011011000010 | 011011000010 | yes | 312-313 | ok |
 
 Vector columns: buffer A; latch CK,D per slot (alphabetical).
 
@@ -78,6 +126,18 @@ Vector columns: buffer A; latch CK,D per slot (alphabetical).
 | nicel__buf_fccs_2 | typ | 307 | 1.952 | 7.06 | 20.7 | 40.8 | 10.8 | 17.9 |
 | nicel__buf_fccs_2 | slow | 291 | 1.787 | 7.59 | 22.5 | 43.4 | 10.4 | 17.2 |
 | nicel__buf_fccs_2 | fast | 317 | 2.099 | 6.56 | 19.1 | 38.4 | 10.0 | 17.2 |
+| nicel__cgate_ef_1 | typ | 298 | 1.962 | 7.31 | 19.8 | 53.0 | 6.2 | - |
+| nicel__cgate_ef_1 | slow | 283 | 1.802 | 6.77 | 23.8 | 61.2 | 4.2 | - |
+| nicel__cgate_ef_1 | fast | 308 | 2.105 | 7.84 | 16.3 | 45.3 | 7.9 | - |
+| nicel__cgate_fccs_1 | typ | 302 | 1.962 | 6.97 | 35.7 | 60.4 | 7.9 | - |
+| nicel__cgate_fccs_1 | slow | 288 | 1.802 | 7.51 | 37.2 | 62.8 | 7.3 | - |
+| nicel__cgate_fccs_1 | fast | 311 | 2.105 | 6.41 | 35.7 | 59.6 | 7.0 | - |
+| nicel__dff_ef_1 | typ | 297 | 1.961 | 7.31 | 26.2 | 58.3 | 20.9 | - |
+| nicel__dff_ef_1 | slow | 282 | 1.802 | 6.77 | 29.1 | 67.5 | 17.2 | - |
+| nicel__dff_ef_1 | fast | 308 | 2.105 | 7.84 | 19.4 | 49.3 | 23.6 | - |
+| nicel__dff_fccs_1 | typ | 301 | 1.961 | 6.96 | 39.2 | 64.0 | 15.3 | - |
+| nicel__dff_fccs_1 | slow | 286 | 1.802 | 7.51 | 41.4 | 66.9 | 14.7 | - |
+| nicel__dff_fccs_1 | fast | 311 | 2.105 | 6.41 | 38.6 | 62.7 | 14.2 | - |
 | nicel__dlat_ef_1 | typ | 298 | 0.982 | 4.87 | 18.5 | 51.4 | 31.0 | - |
 | nicel__dlat_ef_1 | slow | 283 | 0.904 | 4.53 | 23.0 | 59.9 | 24.5 | - |
 | nicel__dlat_ef_1 | fast | 308 | 1.053 | 5.21 | 14.4 | 42.9 | 37.7 | - |
@@ -90,6 +150,18 @@ Vector columns: buffer A; latch CK,D per slot (alphabetical).
 | nicel__dlat_fccs_2 | typ | 307 | 1.952 | 7.04 | 24.3 | 44.8 | 20.1 | - |
 | nicel__dlat_fccs_2 | slow | 289 | 1.787 | 7.57 | 26.0 | 47.2 | 20.1 | - |
 | nicel__dlat_fccs_2 | fast | 317 | 2.099 | 6.54 | 22.7 | 42.3 | 18.6 | - |
+| nicel__dlatr_ef_1 | typ | 292 | 1.133 | 5.54 | 22.1 | 58.9 | 26.5 | - |
+| nicel__dlatr_ef_1 | slow | 277 | 1.042 | 5.15 | 26.9 | 68.3 | 15.9 | - |
+| nicel__dlatr_ef_1 | fast | 302 | 1.212 | 5.92 | 17.8 | 50.1 | 32.2 | - |
+| nicel__dlatr_fccs_1 | typ | 292 | 1.133 | 5.24 | 39.8 | 66.9 | 15.3 | - |
+| nicel__dlatr_fccs_1 | slow | 276 | 1.043 | 5.97 | 41.8 | 70.3 | 14.2 | - |
+| nicel__dlatr_fccs_1 | fast | 302 | 1.212 | 4.52 | 39.9 | 65.6 | 14.7 | - |
+| nicel__mux2_ef_1 | typ | 298 | 0.982 | 4.87 | 12.3 | 43.4 | 8.2 | - |
+| nicel__mux2_ef_1 | slow | 284 | 0.904 | 4.53 | 15.0 | 50.5 | 5.8 | - |
+| nicel__mux2_ef_1 | fast | 308 | 1.053 | 5.21 | 9.9 | 36.4 | 10.4 | - |
+| nicel__mux2_fccs_1 | typ | 302 | 0.982 | 4.52 | 25.9 | 48.3 | 9.2 | - |
+| nicel__mux2_fccs_1 | slow | 289 | 0.904 | 5.27 | 26.8 | 50.2 | 8.5 | - |
+| nicel__mux2_fccs_1 | fast | 311 | 1.053 | 3.78 | 25.9 | 47.3 | 8.5 | - |
 
 Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): buffer = highest frequency of a sine input of the stated swing at which the output differential still reaches 270 mV both ways (300 mV - 10 %, at every corner); latch = highest clock frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN at the end of every hold phase has the captured sign and >= 150 mV (the last passing frequency of the bisection is given). Last column: buffer output reaching 150 mV both ways (50 % of the swing, the latch's criterion).
 
@@ -107,4 +179,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 125 s wall with -j 8.
+Run time: 4934 s wall with -j 3.
