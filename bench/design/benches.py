@@ -169,13 +169,7 @@ LATCH_SLOTS = [(1, 1, 1), (1, 0, 0), (0, 1, 0), (1, 1, 1), (0, 0, 1), (1, 0, 0),
 SLOT = 0.5e-9
 
 
-def pwl(values, hi, lo, slot=SLOT, tr=15e-12):
-    pts = [(0.0, hi if values[0] else lo)]
-    for i in range(1, len(values)):
-        if values[i] != values[i - 1]:
-            t = i * slot
-            pts += [(t, hi if values[i - 1] else lo), (t + tr, hi if values[i] else lo)]
-    return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in pts) + ")"
+pwl = lib.rs.pwl          # slot values as PWL text (the schematic bench's, one definition)
 
 
 def bench_dlat(cells, subckts, dut, corner, load):
