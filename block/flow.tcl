@@ -1,9 +1,11 @@
-# Nicel block flow (issue 6): floorplan, taps/bias, power grid, place, fill, route.
+# Nicel block flow (issues 6, 13): floorplan, taps/bias, power grid, place, fill, route.
 #   openroad -exit block/flow.tcl        (run from the repo root; block/block.mk does it)
 # Environment: PDK_ROOT (kit), NICEL_OUT (output dir, default build/block); the cells, from
 # their facts (block/run.py sets them: python3 -m nicel cells): NICEL_LOGIC_CELLS (the logic
 # cells, space-separated), NICEL_TAP_CELL, NICEL_BIAS_CELL, NICEL_FILL_CELL, NICEL_CELL_LEFS and
 # NICEL_CELL_CDLS (every cell's LEF and CDL, space-separated paths).
+# Also: NICEL_BIAS_NEEDED (bias cells the bias rule asks for), NICEL_SEGMENTS, NICEL_UTIL (row
+# plan, below), NICEL_THREADS.
 # Writes NICEL_OUT/nicel_block.{def,odb,v,cdl}, drt.rpt and flow_summary.txt
 # (key=value lines read by tests/test_11_block.py and block/run.py).
 
@@ -35,19 +37,43 @@ set_thread_count [expr {[info exists ::env(NICEL_THREADS)] ? $::env(NICEL_THREAD
 # row orientations. Core origin (10.08, 18.90): x on the 0.48 grid, y one row height
 # (initialize_floorplan snaps the core's y to the row height).
 set site_w 0.48 ; set row_h 18.90
-# Row = [tap][bias][segment][tap][segment][tap], each segment holding the widest logic
-# cell plus 10 %; 4 rows (8 segments) for the 8 logic cells.
+# Row = [tap][segment][tap]...[segment][tap] and its bias cells next to one tap column (below):
+# NICEL_SEGMENTS segments (default 3) per row, each holding the widest logic cell of the block
+# plus 10 %, a tap column between segments and at both ends. Rows: as many as hold the logic cells of the netlist at
+# a row utilisation of at most NICEL_UTIL (default 0.70; the segments must also take the wide
+# FCCS cells whole, so the packing needs the slack).
 proc master_w {name} { return [ord::dbu_to_microns [[[ord::get_db] findMaster $name] getWidth]] }
-set wmax 0
-foreach c $logic_cells { set wmax [expr {max($wmax, [master_w $c])}] }
+set wmax 0 ; set wsum 0
+foreach i [[ord::get_db_block] getInsts] {
+  set w [ord::dbu_to_microns [[$i getMaster] getWidth]]
+  set wmax [expr {max($wmax, $w)}] ; set wsum [expr {$wsum + $w}]
+}
+# every logic cell of the library (NICEL_LOGIC_CELLS, from the facts) must be used
+set used {}
+foreach i [[ord::get_db_block] getInsts] { dict incr used [[$i getMaster] getName] }
+set unused [lmap c $logic_cells { expr {[dict exists $used $c] ? [continue] : $c} }]
+say logic_masters [llength [lmap c $logic_cells { expr {[dict exists $used $c] ? $c : [continue]} }]]
+say unused_logic_cells [expr {[llength $unused] ? [join $unused ,] : "none"}]
 set seg_sites [expr {int(ceil(1.10 * $wmax / $site_w))}]
 set tap_w [master_w $tap_cell] ; set bias_w [master_w $bias_cell]
 set tap_sites [expr {round($tap_w / $site_w)}] ; set bias_sites [expr {round($bias_w / $site_w)}]
-set nrows 4 ; set nsites [expr {3 * $tap_sites + $bias_sites + 2 * $seg_sites}]
+set nseg [expr {[info exists ::env(NICEL_SEGMENTS)] ? $::env(NICEL_SEGMENTS) : 3}]
+set util [expr {[info exists ::env(NICEL_UTIL)] ? $::env(NICEL_UTIL) : 0.70}]
+set nrows [expr {int(ceil($wsum / ($nseg * $seg_sites * $site_w * $util)))}]
+# Bias rule (reports/design.md section 5): one bias cell per 16 mA of tail current (8 drive-2
+# cells); NICEL_BIAS_NEEDED = the block's tail current / 16 mA, rounded up (block/run.py counts
+# the Nx of every current source on VBIAS in the cells' CDL). Every row gets the same number,
+# at least one.
+set bias_needed [expr {[info exists ::env(NICEL_BIAS_NEEDED)] ? $::env(NICEL_BIAS_NEEDED) : 1}]
+set bias_per_row [expr {max(1, int(ceil(double($bias_needed) / $nrows)))}]
+set nsites [expr {($nseg + 1) * $tap_sites + $bias_per_row * $bias_sites + $nseg * $seg_sites}]
 set m 10.08 ; set my $row_h
 set core_w [expr {$nsites * $site_w}]
 set core_h [expr {$nrows * $row_h}]
 set die_w [expr {$core_w + 2*$m}] ; set die_h [expr {$core_h + 2*$my}]
+say logic_width_um [format "%.1f" $wsum]
+say segments [expr {$nrows * $nseg}]
+say row_utilisation [format "%.2f" [expr {$wsum / ($nrows * $nseg * $seg_sites * $site_w)}]]
 initialize_floorplan -site nicel_ecl \
   -die_area  [list 0 0 $die_w $die_h] \
   -core_area [list $m $my [expr {$m + $core_w}] [expr {$my + $core_h}]]
@@ -56,11 +82,11 @@ say die_um [format "%.2fx%.2f" $die_w $die_h]
 say rows $nrows
 
 # ---------------------------------------------------------------- taps and bias (fixed)
-# Tap rule: a tap cell at both ends of every row and one column in the middle, so no
-# point of a row is more than one segment (1.1 x widest logic cell, ~200 um) from a tap. Every cell has its own ptap; the taps add
-# the n-well tie (ntap1 to VCC) and extra substrate ties.
-# Bias rule: one bias cell in every row (<= 8 logic cells per bias cell), abutting the
-# left tap column; the row's VBIAS line is joined by abutment through every cell, tap and
+# Tap rule: a tap cell at both ends of every row and between its segments, so no point of a
+# row is more than one segment (1.1 x widest logic cell) from a tap. Every cell has its own
+# ptap; the taps add the n-well tie (ntap1 to VCC) and extra substrate ties.
+# Bias rule: $bias_per_row bias cells in every row (>= NICEL_BIAS_NEEDED in all), next to a
+# tap column (below); the row's VBIAS line is joined by abutment through every cell, tap and
 # filler, and the rows' lines are joined by a Metal4 VBIAS strap over the left tap column
 # (Via2+Via3 stacks on each bias line), which runs to the VBIAS block pin on the bottom edge.
 set block [ord::get_db_block]
@@ -73,16 +99,33 @@ proc fixed_inst {name master x y orient} {
   $inst setPlacementStatus FIRM
   return $inst
 }
-set mid_x [expr {$m + ($tap_sites + $bias_sites + $seg_sites) * $site_w}]
-set tap_cols [list $m $mid_x [expr {$m + $core_w - $tap_w}]]
+# Row r: [tap][seg][tap]..[seg][tap] with its bias cells next to tap column r mod (nseg + 1)
+# (on its right; on its left for the last column). A bias cell draws 1 mA on one spot: stacked
+# in one column, the bias cells of 8 rows put 4.3 mA into the straps beside it, and two rows
+# that share a rail put 2.15 mA into its 1.6 mA end segment (block/em_check.py, first with the
+# one bias column at the left end); spread over the columns, rows sharing a rail have theirs in
+# different columns.
+set kb [expr {$bias_per_row * $bias_w}]
 for {set r 0} {$r < $nrows} {incr r} {
   set y [expr {$my + $r * $row_h}]
   # rows alternate R0 / MX (flipped rows share the doubled rail)
   set o [expr {$r % 2 ? "MX" : "R0"}]
-  set c 0
-  foreach x $tap_cols { fixed_inst tap_r${r}_c$c $tap_cell $x $y $o ; incr c }
-  fixed_inst bias_r$r $bias_cell [expr {$m + $tap_w}] $y $o
+  set bc [expr {$r % ($nseg + 1)}]
+  set x $m
+  for {set c 0} {$c <= $nseg} {incr c} {
+    if {$c == $nseg && $bc == $nseg} {
+      for {set k 0} {$k < $bias_per_row} {incr k} { fixed_inst bias_r${r}_$k $bias_cell $x $y $o ; set x [expr {$x + $bias_w}] }
+    }
+    fixed_inst tap_r${r}_c$c $tap_cell $x $y $o
+    set x [expr {$x + $tap_w}]
+    if {$c == $bc && $bc < $nseg} {
+      for {set k 0} {$k < $bias_per_row} {incr k} { fixed_inst bias_r${r}_$k $bias_cell $x $y $o ; set x [expr {$x + $bias_w}] }
+    }
+    set x [expr {$x + $seg_sites * $site_w}]
+  }
 }
+say bias_cells [expr {$nrows * $bias_per_row}]
+if {$nrows * $bias_per_row < $bias_needed} { error "bias rule: [expr {$nrows * $bias_per_row}] bias cells < $bias_needed" }
 
 # ---------------------------------------------------------------- rails
 add_global_connection -net VCC   -pin_pattern {^VCC$}   -power
@@ -99,6 +142,7 @@ add_pdn_stripe -grid core -layer Metal1 -width 1.60 -followpins
 pdngen
 
 # ---------------------------------------------------------------- pins, placement
+set t_place [clock milliseconds]
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 4 -corner_avoidance 15 \
   -exclude left:* -exclude right:*
 global_placement -skip_initial_place -density 0.7 -pad_left 0 -pad_right 0
@@ -107,6 +151,7 @@ check_placement -verbose
 filler_placement $fill_cell
 global_connect
 check_placement -verbose
+say place_seconds [format "%.1f" [expr {([clock milliseconds] - $t_place) / 1000.0}]]
 
 # ---------------------------------------------------------------- power straps, VBIAS
 # place_pins gave the supply bterms pins too: the straps below make their pins instead
@@ -116,50 +161,57 @@ proc rect {sw layer x0 y0 x1 y1} {
     [ord::microns_to_dbu $x1] [ord::microns_to_dbu $y1] STRIPE
 }
 set tech [$db getTech]
-foreach {k n} {M2 Metal2 M3 Metal3 M4 Metal4 V1 Via1 V2 Via2 V3 Via3} { set L($k) [$tech findLayer $n] }
+foreach {k n} {M2 Metal2 M3 Metal3 M4 Metal4 M5 Metal5 V1 Via1 V2 Via2 V3 Via3 V4 Via4} { set L($k) [$tech findLayer $n] }
 # EM rule (kit tech LEF sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um,
-# Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Row current (issue 10 currents): the
-# drive-2 EF cells draw up to 4.1 mA (fast corner) over 82-98 um, at most 0.045 mA per um of
-# row (drive 1 and FCCS less, bias 1 mA over 16.8 um in the bias column, not under a strap
-# segment of the logic). Metal4 straps every ~$pitch um: a strap collects at most
-# 4 rows x pitch x 0.045 mA = 1.8 mA -> width >= 0.9 um; 1.60 used. (30.72 and 15.36 um gave
-# 2.38 and 1.67 mA rail segments, block/em_check.py, over the 1.6 mA limit.) The straps carry the
-# current to the die edge (one block pin per supply on the first strap; a top level joins
-# all strap ends). Rails: cell rail + 1.6 um followpin = 1.6 um Metal1 -> 1.6 mA per
-# segment between straps (block/em_check.py estimates it from the placement).
-set pitch 10.24 ; set sw 1.60
-# first strap pair right of the bias column (the bias cell's VCC stub would veto its vias)
-set strap_off [expr {$tap_w + $bias_w + 2.0}]
-# A strap: Metal4 from die bottom to die top, with a stack
-# Via1/Via2/Via3 (3x3 cuts of 0.19 at 0.48 pitch, Metal2/Metal3 pads 1.6 x 1.6) on each
-# crossing with its own rails. 9 cuts x 0.4 mA = 3.6 mA per level.
-proc draw_strap {net x} {
-  global sw rail L die_h
+# Metal2..Metal5 2 mA/um, Via1..Via4 0.4 mA per cut. Cell currents (Liberty static current,
+# largest corner): the drive-2 EF cells draw up to 4.1 mA over 82-98 um, 0.05 mA per um of row;
+# the block (41 logic cells, 8 bias cells) ~130 mA from VCC to VEE. Straps carry it to the die
+# edge (one block pin per supply on the first strap; a top level joins all strap ends), each
+# at most 2 mA/um x its width; rails: cell rail + 1.6 um followpin = 1.6 um Metal1 -> 1.6 mA.
+# block/em_check.py checks rails, straps and via stacks from the placement.
+# The straps are on Metal5, above the router's layers (Metal2-Metal4): on Metal4 a strap over a
+# cell's pin window (a Metal3 window reached by a Via3 from Metal4; the rest of the cell's
+# Metal3 and Metal2 is obstruction) took the router's only way in and the detailed router
+# ended with a Metal4 short against the strap; keeping Metal4 straps off every pin left gaps of
+# 60 um between straps in the 8-row block. On Metal5 only the via stacks (at the rails, below
+# the cells' pin channel) are in the router's layers.
+# Width $sw um (2.4: 4.8 mA), VEE/VCC pairs every ~$pitch um.
+set pitch [expr {[info exists ::env(NICEL_STRAP_PITCH)] ? $::env(NICEL_STRAP_PITCH) : 10.24}]
+set sw [expr {[info exists ::env(NICEL_STRAP_W)] ? $::env(NICEL_STRAP_W) : 2.40}]
+set pw 1.60
+# first strap pair right of the left tap column (the VBIAS strap); a bias cell's VCC stub
+# vetoes the vias of a strap over it (clear_rails below)
+set strap_off [expr {$tap_w + 2.0}]
+# A strap: Metal5 from die bottom to die top, with a stack Via1/Via2/Via3/Via4 (3x3 cuts of
+# 0.19 at 0.48 pitch, Metal2/Metal3/Metal4 pads $pw x $pw centred under the strap) on each
+# crossing with its own rails that is clear (below). 9 cuts x 0.4 mA = 3.6 mA per level.
+proc draw_strap {net x rails} {
+  global sw pw L die_h
   set n [[ord::get_db_block] findNet $net]
   set w [odb::dbSWire_create $n ROUTED]
-  rect $w $L(M4) $x 0 [expr {$x + $sw}] $die_h
-  foreach yb $rail($net) {
-    set y0 [expr {$yb - 0.8}] ; set y1 [expr {$yb + 0.8}]
-    rect $w $L(M2) $x $y0 [expr {$x + $sw}] $y1
-    rect $w $L(M3) $x $y0 [expr {$x + $sw}] $y1
+  rect $w $L(M5) $x 0 [expr {$x + $sw}] $die_h
+  set px [expr {$x + ($sw - $pw) / 2}]
+  foreach yb $rails {
+    set y0 [expr {$yb - $pw / 2}] ; set y1 [expr {$yb + $pw / 2}]
+    foreach l {M2 M3 M4} { rect $w $L($l) $px $y0 [expr {$px + $pw}] $y1 }
     foreach i {0 1 2} { foreach j {0 1 2} {
-      set cx [expr {$x + 0.225 + $i * 0.48}] ; set cy [expr {$y0 + 0.225 + $j * 0.48}]
-      foreach v {V1 V2 V3} { rect $w $L($v) $cx $cy [expr {$cx + 0.19}] [expr {$cy + 0.19}] }
+      set cx [expr {$px + 0.225 + $i * 0.48}] ; set cy [expr {$y0 + 0.225 + $j * 0.48}]
+      foreach v {V1 V2 V3 V4} { rect $w $L($v) $cx $cy [expr {$cx + 0.19}] [expr {$cy + 0.19}] }
     } }
   }
   # one block pin per supply (TritonRoute takes one pin per bterm): on the first strap
   set bt [[ord::get_db_block] findBTerm $net]
   if {[llength [$bt getBPins]] > 0} return
-  foreach {py0 py1} [list 0 0.8] {
-    set bp [odb::dbBPin_create $bt]
-    odb::dbBox_create $bp $L(M4) [ord::microns_to_dbu $x] [ord::microns_to_dbu $py0] \
-      [ord::microns_to_dbu [expr {$x + $sw}]] [ord::microns_to_dbu $py1]
-    $bp setPlacementStatus FIRM
-  }
+  set bp [odb::dbBPin_create $bt]
+  odb::dbBox_create $bp $L(M5) [ord::microns_to_dbu $x] 0 [ord::microns_to_dbu [expr {$x + $sw}]] [ord::microns_to_dbu 0.8]
+  $bp setPlacementStatus FIRM
 }
 # Strap positions: near a regular pitch, each moved (0.48 steps, <= 12 um) to an x where the
 # strap's via stacks at all of its rail crossings keep 0.30 um from every cell Metal2 OBS
-# (the cells' VCC stubs end in the VCC rail with a Via1; pdngen does not see them).
+# (the cells' VCC stubs end in the VCC rail with a Via1; pdngen does not see them). With 8
+# rows of wide cells no such x may exist within 12 um: then the x with the most clear
+# crossings is taken and the stacks are drawn on those only (block/em_check.py reads the
+# stacks per rail from the DEF and checks the longer rail segments).
 proc inst_m2_rects {} {
   set rects {}
   foreach inst [[ord::get_db_block] getInsts] {
@@ -177,53 +229,65 @@ proc inst_m2_rects {} {
   }
   return $rects
 }
-# only the OBS near a rail matter (a stack spans the boundary +- 0.8, plus 0.30)
-set m2obs {}
-foreach r [inst_m2_rects] {
-  lassign $r x0 y0 x1 y1
-  for {set k 0} {$k <= $nrows} {incr k} {
-    set yb [ord::microns_to_dbu [expr {$my + $k * $row_h}]]
-    if {$y0 < $yb + 1200 && $y1 > $yb - 1200} { lappend m2obs $r ; break }
-  }
-}
 # rail y (um) per net: row r boundary y = my + r*row_h; r even rows are R0 (VEE at bottom)
 set rail(VEE) {} ; set rail(VCC) {}
 for {set r 0} {$r <= $nrows} {incr r} {
   set yb [expr {$my + $r * $row_h}]
   lappend rail([expr {$r % 2 ? "VCC" : "VEE"}]) $yb
 }
-proc clear_at {x net} {
-  global m2obs rail sw
-  set g 0.30
-  set bx0 [ord::microns_to_dbu [expr {$x - $g}]] ; set bx1 [ord::microns_to_dbu [expr {$x + $sw + $g}]]
-  foreach yb $rail($net) {
-    set by0 [ord::microns_to_dbu [expr {$yb - 0.8 - $g}]] ; set by1 [ord::microns_to_dbu [expr {$yb + 0.8 + $g}]]
-    foreach r $m2obs {
-      lassign $r x0 y0 x1 y1
-      if {$x0 < $bx1 && $x1 > $bx0 && $y0 < $by1 && $y1 > $by0} { return 0 }
+# only the OBS near a rail matter (a stack spans the boundary +- pw/2, plus 0.30): their x
+# ranges, per rail
+set g_obs 0.30
+foreach r [inst_m2_rects] {
+  lassign $r x0 y0 x1 y1
+  foreach net {VEE VCC} {
+    foreach yb $rail($net) {
+      set b [ord::microns_to_dbu $yb] ; set h [ord::microns_to_dbu [expr {$pw / 2 + $g_obs}]]
+      if {$y0 < $b + $h && $y1 > $b - $h} { lappend m2obs($yb) [list $x0 $x1] }
     }
   }
-  return 1
 }
+proc clear_rails {x net} {
+  global m2obs rail sw pw g_obs
+  set px [expr {$x + ($sw - $pw) / 2}]
+  set bx0 [ord::microns_to_dbu [expr {$px - $g_obs}]] ; set bx1 [ord::microns_to_dbu [expr {$px + $pw + $g_obs}]]
+  set clear {}
+  foreach yb $rail($net) {
+    set ok 1
+    if {[info exists m2obs($yb)]} {
+      foreach r $m2obs($yb) { lassign $r x0 x1 ; if {$x0 < $bx1 && $x1 > $bx0} { set ok 0 ; break } }
+    }
+    if {$ok} { lappend clear $yb }
+  }
+  return $clear
+}
+set t_straps [clock milliseconds]
 set straps {}
+set skipped 0
 set xmax [expr {$m + $core_w - $sw}]
 for {set t [expr {$m + $strap_off}]} {$t < $xmax - 4} {set t [expr {$t + $pitch}]} {
   foreach {net want} [list VEE $t VCC [expr {$t + $sw + 2.0}]] {
-    set found ""
-    for {set k 0} {$k <= 25 && $found eq ""} {incr k} {
+    set best "" ; set best_n 0
+    for {set k 0} {$k <= 25 && $best_n < [llength $rail($net)]} {incr k} {
       foreach d [list $k [expr {-$k}]] {
         set x [expr {$want + $d * 0.48}]
         if {$x < $m + $strap_off - 2 || $x > $xmax} continue
-        set ok [clear_at $x $net]
+        set ok 1
         foreach {n2 x2} $straps { if {abs($x2 - $x) < $sw + 2.0} { set ok 0 } }
-        if {$ok} { set found $x ; break }
+        if {!$ok} continue
+        set cr [clear_rails $x $net]
+        if {[llength $cr] > $best_n} { set best $x ; set best_n [llength $cr] ; set best_r $cr }
+        if {$best_n == [llength $rail($net)]} break
       }
     }
-    if {$found eq ""} { error "no clear $net strap position near x=$want" }
-    lappend straps $net $found
-    draw_strap $net $found
+    if {$best eq ""} { puts "NICEL no $net strap near x=$want: no clear crossing" ; continue }
+    incr skipped [expr {[llength $rail($net)] - $best_n}]
+    lappend straps $net $best
+    draw_strap $net $best $best_r
   }
 }
+say strap_crossings_without_stack $skipped
+say strap_seconds [format "%.1f" [expr {([clock milliseconds] - $t_straps) / 1000.0}]]
 say straps [expr {[llength $straps] / 2}]
 set ninst 0 ; set nlogic 0
 foreach i [$block getInsts] { incr ninst ; if {[string match "u_*" [$i getName]]} { incr nlogic } }

@@ -1,38 +1,65 @@
-"""Block flow driver (issue 6): cells -> OpenROAD -> merged GDS -> DRC, LVS -> STA.
+"""Block flow driver (issues 6, 13): cells -> OpenROAD -> merged GDS -> DRC, LVS, bias line -> STA.
 
-    python3 block/run.py [--out build/block] [--skip-cells] [--damage]
+    python3 block/run.py [--out build/block] [--skip-cells | --cells DIR] [--damage [--damage-lvs]]
 
 Steps (each result is a line `key=value` in OUT/summary.txt, also printed):
-  cells   python -m nicel build --out OUT/cells (the block uses its own GDS copy)
-  flow    openroad -exit block/flow.tcl  -> OUT/nicel_block.{def,cdl,v}, route_violations
+  levels  python -m nicel levels block/nicel_block.v (one level per net, fan-out) -> levels
+  cells   python -m nicel build --out OUT/cells (the block uses its own GDS copy; --cells DIR
+          takes a library build instead)
+  flow    openroad -exit block/flow.tcl  -> OUT/nicel_block.{def,cdl,v}, route_violations,
+          rows, die, logic cells and masters (every logic cell of the library must be used),
+          bias cells against the bias rule (bias_needed from the cells' tail currents)
+  em      block/em_check.py: rail and strap currents from the Liberty static currents
   merge   block/merge.sh -> OUT/nicel_block.gds (DEF + cells' GDS, KLayout)
+  bias    klayout/bias_continuity.rb on the merged GDS, rows and cells from the DEF -> bias
   drc     python -m verify.drc (kit run_drc.py --no_density) -> drc_errors
   lvs     python -m verify.lvs (kit run_lvs.py) against OUT/nicel_block_lvs.cdl
           (cells' hand CDL + the block netlist from write_cdl) -> lvs
-  sta     openroad block/sta.tcl, only when lib/nicel_typ_*.lib exists -> sta_*
---damage: also merge a copy of the DEF with one routed signal wire removed and run LVS on
-it (lvs_damaged=, expected MISMATCH).
+  sta     openroad block/sta.tcl, when lib/nicel_{typ,slow,fast}_*.lib hold every cell of the
+          block -> sta, sta_ws_setup/hold, sta_<corner>_setup/hold; else sta=pending (a failure)
+DRC runs beside the rest (LVS, damaged copies, STA): two jobs, one core each.
+--damage: two damaged copies, each must be caught:
+  * the DEF with one routed signal wire removed, merged: LVS -> lvs_damaged (MISMATCH expected);
+  * the merged GDS with the VBIAS Metal2 line of one logic instance cut (block/damage_bias.rb):
+    the bias continuity check -> bias_damaged (BREAK naming the instance expected); with
+    --damage-lvs also LVS -> lvs_bias_damaged (MISMATCH expected).
+Threads: NICEL_THREADS (default: the CPUs this process may run on) for OpenROAD and the cells build.
 """
 from __future__ import annotations
 
 import argparse
+import json
+import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
 
+from nicel import cdl as cdlmod  # noqa: E402
 from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and their facts)
+from nicel import levels  # noqa: E402
+from nicel.views import read_lef  # noqa: E402
 from verify.drc import run_drc  # noqa: E402
 from verify.lvs import run_lvs  # noqa: E402
 
 TOP = "nicel_block"
+NETLIST = ROOT / "block" / f"{TOP}.v"
+BIAS_MA_PER_CELL = 16      # reports/design.md section 5: one bias cell per 16 mA of tail current
+BIAS_BAND = (1.10, 1.50)   # the bias line in cell coordinates (docs/template.md)
+ROW_H = 18.90
+
+
+def threads() -> int:
+    return int(os.environ.get("NICEL_THREADS") or len(os.sched_getaffinity(0)))
 
 
 class Summary:
@@ -48,11 +75,34 @@ class Summary:
         print(f"BLOCK {k}={v}", flush=True)
 
 
+def cpu() -> float:
+    """CPU seconds (user + system) of every finished child process so far: the steps' own CPU
+    time, which, unlike the wall time, does not grow when other jobs share the cores."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def sh(cmd, log: pathlib.Path, **kw) -> tuple[int, float]:
     t0 = time.time()
     with log.open("w") as f:
         rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=ROOT, **kw).returncode
     return rc, time.time() - t0
+
+
+def block_instances(netlist: pathlib.Path = NETLIST) -> dict[str, str]:
+    """{instance: cell} of the block's structural Verilog (as the level check reads it)."""
+    b = levels.read(netlist)
+    return {p.inst: p.cell for pins in b.nets.values() for p in pins}
+
+
+def tail_ma(cell: str) -> int:
+    """Tail current of a cell in mA: the Nx of every current source on VBIAS (npn with its base
+    on VBIAS, collector elsewhere; 1 mA per unit, the bias cell's reference density)."""
+    n = 0
+    for d in cdlmod.parse(lib.cdl(cell)).devices:
+        if d.type.startswith("npn") and d.nets.get("B") == "VBIAS" and d.nets.get("C") != "VBIAS":
+            n += int(d.params.get("Nx", "1"))
+    return n
 
 
 def lvs_netlist(out: pathlib.Path) -> pathlib.Path:
@@ -108,49 +158,145 @@ def damage_def(src: pathlib.Path, dst: pathlib.Path) -> str:
     return victim
 
 
+def def_components(def_file: pathlib.Path) -> tuple[int, list[tuple[str, str, float, float, str]]]:
+    """(dbu per um, [(instance, master, x, y, orient)]) of the placed components of a DEF."""
+    text = def_file.read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    comps = text[text.index("\nCOMPONENTS"):text.index("END COMPONENTS")]
+    out = [(n, m, int(x) / dbu, int(y) / dbu, o) for n, m, x, y, o in
+           re.findall(r"- (\S+) (\S+)\s.*?\+ (?:PLACED|FIRM|FIXED|COVER) \( (-?\d+) (-?\d+) \) (\S+)", comps)]
+    return dbu, out
+
+
+def bias_spec(def_file: pathlib.Path, dst: pathlib.Path) -> pathlib.Path:
+    """The rows of the placed block as klayout/bias_continuity.rb reads them (the JSON
+    klayout/abut_array.rb writes for its array): per row its x range, the bias band (template
+    y 1.10..1.50, mirrored in a flipped row), every instance by x (name 'inst/master') and every
+    abutment between neighbours."""
+    r3 = lambda v: round(v, 3)
+    _, comps = def_components(def_file)
+    width = {}
+    rows: dict[float, list] = {}
+    for name, master, x, y, o in comps:
+        if master not in width:
+            width[master] = read_lef(master)[0]
+        rows.setdefault(round(y, 3), []).append((x, name, master, o))
+    rows_json = []
+    for ri, y0 in enumerate(sorted(rows)):
+        cells = sorted(rows[y0])
+        flipped = cells[0][3] in ("FS", "MX")
+        placed = [{"name": f"{n}/{m}", "x0": r3(x), "x1": r3(x + width[m]), "mirrored": False}
+                  for x, n, m, _ in cells]
+        abuts = [{"x": a["x1"], "left": a["name"], "left_mirrored": False, "right": b["name"],
+                  "right_mirrored": False} for a, b in zip(placed, placed[1:])]
+        by = (y0 + ROW_H - BIAS_BAND[1], y0 + ROW_H - BIAS_BAND[0]) if flipped else (y0 + BIAS_BAND[0], y0 + BIAS_BAND[1])
+        rows_json.append({"index": ri, "y0": r3(y0), "y1": r3(y0 + ROW_H), "flipped": flipped,
+                          "x0": placed[0]["x0"], "x1": placed[-1]["x1"], "bias_y0": r3(by[0]),
+                          "bias_y1": r3(by[1]), "cells": placed, "abutments": abuts})
+    dst.write_text(json.dumps({"top": TOP, "rows": rows_json}, indent=1) + "\n")
+    return dst
+
+
+def bias_check(gds: pathlib.Path, spec: pathlib.Path, log: pathlib.Path) -> tuple[int, list[str]]:
+    """klayout/bias_continuity.rb on a merged block: (exit status, its OK/BREAK lines)."""
+    rc, _ = sh(["klayout", "-b", "-r", str(ROOT / "klayout" / "bias_continuity.rb"), "-rd", f"gds={gds}",
+                "-rd", f"json={spec}"], log)
+    lines = [l for l in log.read_text().splitlines() if re.match(r"(OK|BREAK) row|bias continuity", l)]
+    return rc, lines
+
+
+def bias_victim(inst: dict[str, str]) -> tuple[str, str]:
+    """(instance, cell) whose bias line the damaged copy cuts: the first instance (by name) of
+    a logic cell used once in the block, so cutting the line in that cell's layout cuts it
+    in one placed instance only."""
+    count: dict[str, int] = {}
+    for c in inst.values():
+        count[c] = count.get(c, 0) + 1
+    name = sorted(n for n, c in inst.items() if count[c] == 1)[0]
+    return name, inst[name]
+
+
 def flow_env() -> dict[str, str]:
-    """The cells block/flow.tcl places, from their facts: the logic cells (the row segments are
-    sized for the widest), the tap, bias and filler cells, every cell's LEF and CDL."""
+    """The cells block/flow.tcl places, from their facts: the logic cells (every one must be
+    used), the tap, bias and filler cells, every cell's LEF and CDL; the bias cells the
+    block's tail current needs."""
+    tail = sum(tail_ma(c) for c in block_instances().values())
     return {"NICEL_LOGIC_CELLS": " ".join(lib.logic()), "NICEL_TAP_CELL": lib.one("tap"),
             "NICEL_BIAS_CELL": lib.bias(), "NICEL_FILL_CELL": lib.one("fill"),
             "NICEL_CELL_LEFS": " ".join(str(lib.path(c, "lef")) for c in lib.all_cells()),
-            "NICEL_CELL_CDLS": " ".join(str(lib.cdl(c)) for c in lib.all_cells())}
+            "NICEL_CELL_CDLS": " ".join(str(lib.cdl(c)) for c in lib.all_cells()),
+            "NICEL_TAIL_MA": str(tail), "NICEL_BIAS_NEEDED": str(math.ceil(tail / BIAS_MA_PER_CELL)),
+            "NICEL_THREADS": str(threads())}
+
+
+def liberty_missing(cells: set[str]) -> list[str]:
+    """The block's cells that a corner's Liberty (lib/nicel_<corner>_*.lib) does not hold."""
+    miss = set()
+    for corner in ("typ", "slow", "fast"):
+        libs = sorted(ROOT.glob(f"lib/nicel_{corner}_*.lib"))
+        have = set(re.findall(r"^\s*cell \((\S+)\)", "".join(p.read_text() for p in libs), re.M))
+        miss |= {f"{c} ({corner})" for c in cells if c not in have} if libs else {f"lib/nicel_{corner}_*.lib"}
+    return sorted(miss)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="block/run.py")
     ap.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "block")
     ap.add_argument("--skip-cells", action="store_true", help="reuse OUT/cells")
+    ap.add_argument("--cells", type=pathlib.Path,
+                    help="take the cells' GDS from DIR/<cell>/<cell>.gds (a library build, e.g. the "
+                         "tests' build/test/cells) instead of building them into OUT/cells")
     ap.add_argument("--damage", action="store_true")
+    ap.add_argument("--damage-lvs", action="store_true",
+                    help="with --damage: also run LVS on the copy with the cut bias line")
     a = ap.parse_args(argv)
     out = a.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     s = Summary(out / "summary.txt")
     py = str(ROOT / ".venv" / "bin" / "python") if (ROOT / ".venv/bin/python").exists() else sys.executable
+    t_all = time.time()
 
-    cells = out / "cells"
-    if not a.skip_cells:
-        rc, t = sh([py, "-m", "nicel", "build", "--out", str(cells), "-j", str(os.cpu_count())], out / "cells.log")
+    problems = levels.check(levels.read(NETLIST))
+    s["levels"] = "ok" if not problems else f"FAILED {len(problems)}: {problems[0]}"
+    if problems:
+        return 1
+
+    cells = a.cells.resolve() if a.cells else out / "cells"
+    if not a.skip_cells and not a.cells:
+        rc, t = sh([py, "-m", "nicel", "build", "--out", str(cells), "-j", str(threads())], out / "cells.log")
         s["cells_seconds"] = f"{t:.1f}"
         if rc:
             s["cells"] = f"FAILED rc={rc} (see {out}/cells.log)"
             return 1
 
-    env = dict(os.environ, NICEL_OUT=str(out), **flow_env())
+    fenv = flow_env()
+    env = dict(os.environ, NICEL_OUT=str(out), **fenv)
+    (out / "flow_summary.txt").unlink(missing_ok=True)
+    c0 = cpu()
     rc, t = sh(["openroad", "-exit", "-no_init", str(ROOT / "block" / "flow.tcl")], out / "flow.log", env=env)
-    flow = dict(l.split("=", 1) for l in (out / "flow_summary.txt").read_text().split())
-    for k in ("die_um", "rows", "instances", "logic_cells", "route_seconds", "route_violations"):
+    fs = out / "flow_summary.txt"
+    flow = dict(l.split("=", 1) for l in fs.read_text().splitlines() if "=" in l) if fs.exists() else {}
+    for k in ("die_um", "rows", "segments", "row_utilisation", "instances", "logic_cells", "logic_masters",
+              "unused_logic_cells", "bias_cells", "straps", "strap_crossings_without_stack", "place_seconds",
+              "route_seconds", "route_violations"):
         s[k] = flow.get(k, "?")
+    s["tail_mA"] = fenv["NICEL_TAIL_MA"]
+    s["bias_needed"] = fenv["NICEL_BIAS_NEEDED"]
     s["flow_seconds"] = f"{t:.1f}"
+    s["flow_cpu_seconds"] = f"{cpu() - c0:.1f}"
     if rc:
         s["flow"] = f"FAILED rc={rc} (see {out}/flow.log)"
         return 1
 
+    _, comps = def_components(out / f"{TOP}.def")
+    for cls, cell in (("bias", lib.bias()), ("tap", lib.one("tap")), ("fill", lib.one("fill"))):
+        s[f"placed_{cls}"] = sum(1 for _, m, *_ in comps if m == cell)
+
     em = subprocess.run([sys.executable, str(ROOT / "block" / "em_check.py"), str(out / f"{TOP}.def")],
                         capture_output=True, text=True)
-    s["em"] = ("ok " if em.returncode == 0 else "OVER ") + em.stdout.strip()
+    s["em"] = {0: "ok ", 1: "OVER "}.get(em.returncode, "NOT MEASURED ") + " ".join((em.stdout + em.stderr).split())
 
-    menv = dict(os.environ, NICEL_GDS_DIR=str(cells), **flow_env())
+    menv = dict(os.environ, NICEL_GDS_DIR=str(cells), **fenv)
 
     def merge(def_file, gds):
         rc, t = sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)],
@@ -164,53 +310,96 @@ def main(argv=None) -> int:
         s["merge"] = f"FAILED rc={rc} (see {out}/{TOP}.merge.log)"
         return 1
 
-    r = run_drc(gds, out / "drc", topcell=TOP)
-    if r.errors == 1 and any(k.startswith("<DRC run failed") for k in r.by_rule):
-        # a KLayout crash after the deck finished (seen once: exit 11 in sg13g2_maximal with
-        # empty reports) is a tool failure, not a result: run the same check once more
-        s["drc_retry"] = f"{r.by_rule}"
-        r = run_drc(gds, out / "drc", topcell=TOP)
-    s["drc_errors"] = r.errors
-    s["drc_seconds"] = f"{r.seconds:.1f}"
-    if r.errors:
-        s["drc_rules"] = ",".join(f"{k}:{v}" for k, v in sorted(r.by_rule.items()))
+    spec = bias_spec(out / f"{TOP}.def", out / f"{TOP}_bias.json")
+    rc, lines = bias_check(gds, spec, out / "bias_continuity.log")
+    s["bias"] = "ok" if rc == 0 and lines and lines[-1] == "bias continuity: OK" else \
+        "BROKEN " + "; ".join(l for l in lines if l.startswith("BREAK"))[:300]
 
     cdl = lvs_netlist(out)
-    r = run_lvs(gds, cdl, out / "lvs", topcell=TOP)
-    s["lvs"] = "match" if r.match else "MISMATCH"
-    s["lvs_seconds"] = f"{r.seconds:.1f}"
-    if not r.match:
-        s["lvs_summary"] = r.summary[:300]
 
-    if a.damage:
-        bad_def = out / f"{TOP}_damaged.def"
-        s["damaged_net"] = damage_def(out / f"{TOP}.def", bad_def)
-        bad = out / "damaged" / f"{TOP}.gds"
-        bad.parent.mkdir(exist_ok=True)
-        rc, _ = merge(bad_def, bad)
-        s["damaged_merge_rc"] = rc
-        r = run_lvs(bad, cdl, out / "lvs_damaged", topcell=TOP)
-        s["lvs_damaged"] = "match" if r.match else "MISMATCH"
+    # Two jobs side by side (the kit DRC keeps one core busy for minutes; LVS, the damaged
+    # copies and STA run on the other); their results are written in this order afterwards.
+    def drc_job() -> list[tuple[str, object]]:
+        res = []
+        r = run_drc(gds, out / "drc", topcell=TOP)
+        if r.errors == 1 and any(k.startswith("<DRC run failed") for k in r.by_rule):
+            # a KLayout crash after the deck finished (seen once: exit 11 in sg13g2_maximal with
+            # empty reports) is a tool failure, not a result: run the same check once more
+            res.append(("drc_retry", f"{r.by_rule}"))
+            r = run_drc(gds, out / "drc", topcell=TOP)
+        res += [("drc_errors", r.errors), ("drc_seconds", f"{r.seconds:.1f}")]
+        if r.errors:
+            res.append(("drc_rules", ",".join(f"{k}:{v}" for k, v in sorted(r.by_rule.items()))))
+        return res
 
-    libs = sorted(ROOT.glob("lib/nicel_typ_*.lib"))
-    if libs:
+    def lvs_job() -> list[tuple[str, object]]:
+        res = []
+        r = run_lvs(gds, cdl, out / "lvs", topcell=TOP)
+        res += [("lvs", "match" if r.match else "MISMATCH"), ("lvs_seconds", f"{r.seconds:.1f}")]
+        if not r.match:
+            res.append(("lvs_summary", r.summary[:300]))
+        if a.damage:
+            # 1. one routed wire removed from the DEF
+            bad_def = out / f"{TOP}_damaged.def"
+            res.append(("damaged_net", damage_def(out / f"{TOP}.def", bad_def)))
+            bad = out / "damaged" / f"{TOP}.gds"
+            bad.parent.mkdir(exist_ok=True)
+            rc, _ = merge(bad_def, bad)
+            res.append(("damaged_merge_rc", rc))
+            r = run_lvs(bad, cdl, out / "lvs_damaged", topcell=TOP)
+            res += [("lvs_damaged", "match" if r.match else "MISMATCH"), ("lvs_damaged_seconds", f"{r.seconds:.1f}")]
+            # 2. one instance's bias line cut in the merged GDS
+            inst, cell = bias_victim(block_instances())
+            res.append(("bias_damaged_instance", f"{inst}/{cell}"))
+            bad = out / "damaged_bias" / f"{TOP}.gds"
+            bad.parent.mkdir(exist_ok=True)
+            rc, _ = sh(["klayout", "-b", "-r", str(ROOT / "block" / "damage_bias.rb"), "-rd", f"in={gds}",
+                        "-rd", f"out={bad}", "-rd", f"cell={cell}", "-rd", f"top={TOP}"], out / "damage_bias.log")
+            res.append(("bias_damaged_rc", rc))
+            rc, lines = bias_check(bad, spec, out / "bias_continuity_damaged.log")
+            brk = [l for l in lines if l.startswith("BREAK")]
+            res.append(("bias_damaged", "; ".join(brk)[:400] if rc and brk else "not caught: " + "; ".join(lines)[-200:]))
+            if a.damage_lvs:
+                # LVS catches it too (the row's line right of the cut is a second VBIAS net); one
+                # more block LVS, so only on request
+                r = run_lvs(bad, cdl, out / "lvs_bias_damaged", topcell=TOP)
+                res.append(("lvs_bias_damaged", "match" if r.match else "MISMATCH"))
+        return res + sta_job()
+
+    def sta_job() -> list[tuple[str, object]]:
+        res = []
+        (ROOT / "block" / "reports").mkdir(exist_ok=True)
+        missing = liberty_missing(set(block_instances().values()))
+        if missing:
+            # no timing of this block: its report is removed (a missing source is a figure not
+            # measured in targets.yaml, where a report of another netlist would be read as met)
+            (out / "sta.txt").write_text(
+                "nicel_block STA: pending. The Liberty files do not hold every cell of the block yet:\n  "
+                + "\n  ".join(missing) + "\nblock/sta.tcl runs once they do (reads lib/nicel_{typ,slow,fast}_*.lib, "
+                "OUT/nicel_block.odb, block/nicel_block.sdc; times in ps).\n")
+            (ROOT / "block" / "reports" / "sta.txt").unlink(missing_ok=True)
+            return [("sta", "pending: the Liberty lacks " + ", ".join(missing))]
         rc, t = sh(["openroad", "-exit", "-no_init", str(ROOT / "block" / "sta.tcl")], out / "sta.log", env=env)
         txt = (out / "sta.txt").read_text() if (out / "sta.txt").exists() else ""
-        ws = re.findall(r"worst slack (max|min) (-?[\d.]+)", txt)
-        for k, v in ws:
-            s[f"sta_ws_{'setup' if k == 'max' else 'hold'}"] = v
-        s["sta"] = "met" if ws and all(float(v) >= 0 for _, v in ws) else "VIOLATED"
-        (ROOT / "block" / "reports").mkdir(exist_ok=True)
+        m = re.search(r"clock ck ([\d.]+) ps", txt)
+        res.append(("sta_period_ps", m.group(1) if m else "?"))
+        ws = re.findall(r"^worst slack (max|min) (-?[\d.]+)", txt, re.M)
+        res += [(f"sta_ws_{'setup' if k == 'max' else 'hold'}", v) for k, v in ws]
+        res += [(f"sta_{c}_{'setup' if k == 'max' else 'hold'}", v)
+                for c, k, v in re.findall(r"^corner (\w+) worst slack (max|min) (-?[\d.]+)", txt, re.M)]
+        ok = len(ws) == 2 and all(float(v) >= 0 for _, v in ws)
+        res += [("sta", f"FAILED rc={rc} (see {out}/sta.log)" if rc else "met" if ok else "VIOLATED"),
+                ("sta_seconds", f"{t:.1f}")]
         (ROOT / "block" / "reports" / "sta.txt").write_text(txt)
-        if rc:
-            s["sta"] = f"FAILED rc={rc} (see {out}/sta.log)"
-    else:
-        s["sta"] = "pending: no lib/nicel_typ_*.lib"
-        (ROOT / "block" / "reports").mkdir(exist_ok=True)
-        (ROOT / "block" / "reports" / "sta.txt").write_text(
-            "nicel_block STA: pending. No lib/nicel_typ_*.lib yet; block/sta.tcl runs once it lands\n"
-            "(reads lib/nicel_{typ,slow,fast}_*.lib, OUT/nicel_block.odb, block/nicel_block.sdc;\n"
-            "clock ck 100 ps = 10 GHz, times in ps).\n")
+        return res
+
+    with ThreadPoolExecutor(2) as ex:
+        jobs = [ex.submit(drc_job), ex.submit(lvs_job)]
+        for j in jobs:
+            for k, v in j.result():
+                s[k] = v
+    s["total_seconds"] = f"{time.time() - t_all:.1f}"
+    s["total_cpu_seconds"] = f"{cpu():.1f}"
     return 0
 
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from conftest import ROOT
+from nicel import cells as lib
 from nicel import levels
 
 BLOCK_V = ROOT / "block" / "nicel_block.v"
@@ -18,16 +19,38 @@ def test_block_verilog_passes():
     assert sum(len(p) for p in b.nets.values()) > 40
 
 
-def test_latch_d_moved_to_an_e_level_output_is_caught(tmp_path):
-    """u_lat1's D/DN taken from lat0's E-level outputs (s0/s0n) instead of its C-level QC/QCN."""
+def test_block_uses_every_logic_cell_and_40_of_them():
+    """The clocking block (issue 13 item 4): at least 40 logic cells, every logic cell of the
+    library among them (bias, tap and fill are placed by the flow)."""
+    b = levels.read(BLOCK_V)
+    inst = {p.inst: p.cell for pins in b.nets.values() for p in pins}
+    assert len(inst) >= 40, len(inst)
+    assert set(lib.logic()) <= set(inst.values()), set(lib.logic()) - set(inst.values())
+
+
+def _damaged(tmp_path, pattern, repl):
     text = BLOCK_V.read_text()
-    bad_text = re.sub(r"(u_lat1 \(\.D\()m0\), \.DN\(m0n\)", r"\1s0), .DN(s0n)", text)
-    assert bad_text != text
+    bad_text = re.sub(pattern, repl, text)
+    assert bad_text != text, pattern
     bad = tmp_path / "nicel_block.v"
     bad.write_text(bad_text)
-    problems = levels.check(levels.read(bad))
-    assert "net s0: joins pins of 2 levels: C-level u_lat1/D; E-level u_lat0/Q, u_ob0/A" in problems, problems
-    # s0 and s0n; m0/m0n now carry lat0's QC/QCN alone: outputs with no load are allowed
+    return levels.check(levels.read(bad))
+
+
+def test_latch_d_moved_to_an_e_level_output_is_caught(tmp_path):
+    """u_sm01b's D/DN taken from the E-level divide-by-8 clock (u_div8's Q/QN) instead of the
+    first latch's C-level QC/QCN."""
+    problems = _damaged(tmp_path, r"(u_sm01b \(\.D\()em01a\), \.DN\(em01an\)", r"\1c8), .DN(c8n)")
+    assert "net c8: joins pins of 2 levels: C-level u_sm01b/D; E-level u_div8/Q, u_ofr/A" in problems, problems
+    # c8 and c8n; em01a/em01an now carry u_sm01a's QC/QCN alone: outputs with no load are allowed
+    assert len(problems) == 2, problems
+
+
+def test_third_load_on_a_divider_qc_is_caught(tmp_path):
+    """The W mux's A0/A0N moved from the f/4 buffer's YC/YCN to u_div2's QC/QCN, which already
+    feed its own D/DN and the M mux: three loads on a collector-level output (max fan-out 2)."""
+    problems = _damaged(tmp_path, r"(u_mux_w \(\.A0\()c4c\), \.A0N\(c4cn\)", r"\1d2), .A0N(d2n)")
+    assert any(re.match(r"net d2: 3 loads on u_div2/QC \(nicel__dff_ef_1, max_fanout 2\)", p) for p in problems), problems
     assert len(problems) == 2, problems
 
 
