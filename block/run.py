@@ -49,7 +49,7 @@ from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and t
 from nicel import levels  # noqa: E402
 from nicel.views import read_lef  # noqa: E402
 from verify.drc import run_drc  # noqa: E402
-from verify.lvs import run_lvs  # noqa: E402
+from verify.lvs import hierarchical_netlist, run_lvs  # noqa: E402
 
 TOP = "nicel_block"
 NETLIST = ROOT / "block" / f"{TOP}.v"
@@ -106,34 +106,10 @@ def tail_ma(cell: str) -> int:
 
 
 def lvs_netlist(out: pathlib.Path) -> pathlib.Path:
-    """Cells' hand CDL + the block netlist written by OpenROAD (write_cdl), with sub! made
-    an explicit port.
-
-    Every cell's ptap ties VEE to the substrate net sub!, local to the cell's .SUBCKT. In the
-    layout the substrate is one net through the whole block, so the extractor gives every
-    cell a substrate port. Here each cell .SUBCKT gets sub! appended as its last port and
-    every instance in the block gets the block-internal net nicel_sub there, so the
-    schematic has the same one substrate net; it stays internal (no block port), as in
-    the layout. (.GLOBAL sub! made it a block port and failed the strict port check.)"""
-    parts = []
-    for p in lib.netlists():
-        lines = []
-        for l in p.read_text().splitlines():
-            if l.upper().startswith(".SUBCKT"):
-                l += " sub!"
-            lines.append(l)
-        parts.append("\n".join(lines))
-    text = (out / f"{TOP}.cdl").read_text()
-    text = re.sub(r"\n\+", " ", text)                       # join continuation lines
-    block = []
-    for l in text.splitlines():
-        if l.startswith("X"):
-            *nets, master = l.split()
-            l = " ".join(nets + ["nicel_sub", master])
-        block.append(l)
-    parts.append("\n".join(block))
+    """Cells' hand CDL + the block netlist written by OpenROAD (write_cdl), one substrate net
+    under all cells (verify.lvs.hierarchical_netlist, as for the arrays)."""
     dst = out / f"{TOP}_lvs.cdl"
-    dst.write_text("\n".join(parts) + "\n")
+    dst.write_text(hierarchical_netlist(lib.netlists(), (out / f"{TOP}.cdl").read_text()))
     return dst
 
 
