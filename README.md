@@ -36,7 +36,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | readers | `nicel/readers.py`, `klayout/read_lef.rb` | the views read by readers we did not write: every Liberty by liberty-parser (PyPI) with table shapes checked, every LEF by KLayout's LEF reader (OpenROAD's in test_10) | `python3 -m nicel readers` |
 | characterise | `views/liberty.py` -> `lib/nicel_typ_2p50V_27C.lib`, `lib/nicel_slow_2p50V_85C.lib`, `lib/nicel_fast_2p50V_m40C.lib`; `views/libcheck.py` | NLDM Liberty from the extracted netlists, in full, each file stating the hashes of the netlists and characteriser inputs it came from; re-simulation check; regeneration check (hashes against fresh extractions + a seeded re-simulated sample) | `make liberty`, `make resim`, `make liberty-check` |
 | datasheets | `views/datasheet.py` -> `cells/*/<cell>.md`, `docs/index.md` | one page per cell, library index, CMOS comparison | `make datasheets` |
-| block | `block/` (OpenROAD flow, merge, DRC/LVS, STA, rail EM) | a routed block using every row cell (`block/run.py` hands the flow the logic, tap, bias and filler cells from their facts; the EM estimate takes each cell's static current from the Liberty files) | `make block` |
+| block | `block/` (OpenROAD flow, merge, DRC/LVS, STA, rail EM) | `block/nicel_block.v`, a hand-written clock-generation block of 41 logic cells using every logic cell (input clock buffer, divide-by-2/4/8 flip-flop chain, two clock muxes, nine clock gates, 15 output buffers in both drives and stages), placed and routed by OpenROAD in 8 rows (`block/run.py` hands the flow the logic, tap, bias and filler cells from their facts), kit DRC and LVS of the merged GDS, STA with the divided clocks as generated clocks at every corner; rail, strap and via EM from the Liberty static currents | `make block` |
 | targets | `targets.yaml`, `nicel/targets.py` | every stated figure: target, source file, named extractor; the value is read at run time; missing source = not measured = not met; printed at the end of every CI run (`build/ci_time.txt` holds the run's time and cores); `make resim-report` writes the re-simulation figures | `make targets` |
 | release | `nicel/release.py`, `VERSION` | refuses, naming the rows, while a figure is not met; else `make`, `make test`, then `build/release/nicel-<version>.tar.gz` (LEF, Verilog, datasheets, CDL, Liberty, rule table, README with supply and pin levels) | `make release` |
 
@@ -45,7 +45,7 @@ Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
 symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_array`
 (abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
-`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block`,
+`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block` (the clocking block: >= 40 logic cells and every library cell, router violations 0, DRC 0, LVS match, level check, bias rule and continuity, EM, STA per corner; a removed wire and a cut bias pin caught),
 `12_liberty` (Liberty regeneration check: netlist, input and content hashes, seeded re-simulated sample; OpenSTA read of typ/slow/fast; re-simulation; datasheets), `13_matching`
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
