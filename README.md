@@ -75,8 +75,7 @@ hold with pin, clock and edge), `characterise` (Liberty slots and the arcs measu
 and, if it stores a state, `state` (the Liberty latch group). `python3 -m nicel cells --check`
 reads every facts file and names what is missing; then `make`, `make views extract liberty
 datasheets` and `make test` take the cell up (build, DRC/LVS, symmetry, abutment array,
-extraction, benches, LEF, Liberty, datasheet). A class that has no bench yet (flip-flop, mux,
-clock gate) needs its bench in `postlayout/pl.py` and `views/liberty.py` first. For a trial
+extraction, benches, LEF, Liberty, datasheet). Every logic class (buffer, latch, latch with reset, flip-flop, mux, clock gate) has its benches: the schematic and post-layout benches run the facts' vectors against the Verilog model, the toggle and Monte Carlo benches take the held inputs (`held_inputs`) and the stored input from the facts, the Liberty writer the arcs, checks and state. For a trial
 outside the library, put the folder in another directory and name both in
 `NICEL_CELLS=cells:/my/cells` (what `tests/test_17_new_cell.py` does).
 
