@@ -84,10 +84,21 @@ def test_opensta_reads_liberty_without_warnings(corner):
     for c in lb.ALL:
         assert f"Cell {c}" in text, text
     assert "Latch En to Q" in text and "setup" in text and "hold" in text
+    # every check kind and arc kind of the facts is an OpenSTA timing arc role
+    roles = {lb.timing_type(t).split("_")[0] for c in LOGIC for t in lb.checks(c)}
+    for r in roles:                                   # setup, hold, recovery, removal
+        assert f"\n  {r}\n" in text, r
+    kinds = {lb.timing_type(a) for c in LOGIC for a in lb.pl.facts(c).arcs()}
+    if "clear" in kinds:
+        assert "Reg Set/Clr" in text
+    if any(k.endswith("_edge") for k in kinds):
+        assert "Reg Clk to Q" in text or "Latch En to Q" in text
 
 
 def test_fast_corner_hold_checks():
-    """The fast file carries the hold (and setup) checks of every latch. Fast is not the fastest
+    """The fast file carries the checks of every cell with checks (latch, flip-flop, clock gate:
+    setup and hold at least; each constraint of its facts, named by the checked pin's own edge:
+    both edges of a data pin, the release edge of a reset). Fast is not the fastest
     corner at every table point (the FCCS cells' nmos current source is weaker at -40 C: their
     largest-slew points are slower than typ), so hold is not timed at fast alone: the block STA
     defines every corner and reports the worst min-delay slack over all of them."""
@@ -101,8 +112,9 @@ def test_fast_corner_hold_checks():
                              if not v < arcs["typ"][key][i][j]]
         if lb.checks(cell):
             con = L["fast"]["cells"][cell]["con"]
-            assert {k for k in con} == {(t, e) for t in ("setup_falling", "hold_falling")
-                                        for e in ("rise", "fall")}
+            assert {k for k in con} == {(lb.timing_type(chk), e) for chk in lb.checks(cell)
+                                        for e in lb.check_edges(cell, chk)}
+            assert {t.split("_")[0] for t, _ in con} >= {"setup", "hold"}, con
     print(f"table points where fast is not faster than typ: {len(inverted)}",
           sorted({c for c, *_ in inverted}))
     sta = (ROOT / "block" / "sta.tcl").read_text()
@@ -218,11 +230,12 @@ def test_resealed_value_at_sampled_point_caught(fresh, corner):
         cases.append((cell, lb.seal(bad_text)))
     con = next(k for k in lc.sample(corner, fresh["seed"]) if k[0] == "con")
     cell, kind_, dn = con[1], con[3], con[4]
+    chk = lb.check_of(cell, kind_)
     lines = text.splitlines()
-    i = lines.index(f"  cell ({cell}) {{")
-    i = next(k for k in range(i, len(lines)) if f"timing_type : {kind_}_falling;" in lines[k])
+    i = lines.index(f"    pin ({chk['pin']}) {{", lines.index(f"  cell ({cell}) {{"))
+    i = next(k for k in range(i, len(lines)) if f"timing_type : {lb.timing_type(chk)};" in lines[k])
     i = next(k for k in range(i, len(lines)) if lines[k].strip().startswith(
-        f"{'rise' if dn else 'fall'}_constraint"))
+        f"{lb.con_edge(dn)}_constraint"))
     v = float(re.search(r'"([-\d.]+)"', lines[i + 1]).group(1))
     lines[i + 1] = lines[i + 1].replace(f'"{v:.2f}"', f'"{v + 0.01:.2f}"')
     cases.append((cell, lb.seal("\n".join(lines) + "\n")))
@@ -344,3 +357,152 @@ def test_datasheets_and_index_are_regenerated(tmp_path):
     assert len(res) == len(lb.ALL) + 1
     for rel, text in res.items():
         assert (ROOT / rel).read_text() == text, f"{rel} differs from the regenerated one: run make datasheets"
+
+
+# ---------------------------------------------------------------- checks, single-edge arcs, clock gate
+def test_constraint_edges_and_names(monkeypatch):
+    """Every check of the facts, on an ideal cell (the output takes the checked pin's value 5 ps
+    before the clock edge; no simulation): the bench moves the pin from !v to v (v: the new
+    value, both for a data pin, the release value for a recovery / removal), the bisection
+    finds +5 ps for a before-edge check (setup, recovery, clock gating setup) and -5 ps for an
+    after-edge one (hold, removal, clock gating hold), and the constraint is named by the
+    checked pin's own edge (a hold of D falling is hold fall_constraint)."""
+    W = 5e-12
+    got = []
+    for cell in [c for c in LOGIC if lb.checks(c)]:
+        for chk in lb.checks(cell):
+            calls = []
+
+            def ideal(c, corner, before, after, t, pex_dir=None, tag=None, kind_=None, chk=chk, calls=calls):
+                calls.append((before, after))
+                v = after if t <= -W else before
+                return 0.3 if lb.check_out(chk, v) else -0.3
+            monkeypatch.setattr(lb, "capture", ideal)
+            vals = lb.con_values(cell, chk)
+            assert vals == [0, 1] or (lb.check_async(chk) and len(vals) == 1), (cell, chk, vals)
+            for v in vals:
+                calls.clear()
+                x = lb.constraint(cell, "typ", chk["kind"], v)
+                assert set(calls) == {(1 - v, v)}, (cell, chk, calls)
+                assert abs(x - (W if lb.check_before(chk) else -W)) < 0.5e-12, (cell, chk, x)
+                d = lb.assemble({("con", cell, "typ", chk["kind"], v): x})["typ"][cell]["con"]
+                assert d == {f"{chk['kind']}_{'rise' if v else 'fall'}": x}
+                got.append((cell, chk["kind"], v))
+    kinds = {k for _, k, _ in got}
+    assert {"setup", "hold"} <= kinds, kinds
+    # a recovery / removal check: one edge, the release (the held stored input reaches the output)
+    for cell, k, v in got:
+        chk = lb.check_of(cell, k)
+        if lb.check_async(chk):
+            assert lb.con_values(cell, chk) == [v]
+            assert lb.check_out(chk, v) == chk["others"][lb.stored_pin(cell)]
+
+
+def test_capture_refuses_a_floating_input(monkeypatch):
+    """A check whose bench would leave an input floating (its others dropped) is refused before
+    any simulation, naming the input."""
+    cell, chk = next((c, t) for c in LOGIC for t in lb.checks(c) if t.get("others"))
+    bare = [dict(t, others={}) if t is chk else t for t in lb.checks(cell)]
+    monkeypatch.setattr(lb, "checks", lambda c: bare if c == cell else lb.pl.facts(c).checks())
+    with pytest.raises(ValueError, match="neither clock, checked pin nor held") as e:
+        lb.capture(cell, "typ", 0, 1, -10e-12, kind_=chk["kind"])
+    assert all(p in str(e.value) for p in chk["others"])
+
+
+@pytest.mark.parametrize("corner", lb.CORNERS)
+def test_single_edge_arcs_have_their_edge_only(corner):
+    """A clear arc (facts) has the true output's fall tables only and the complement output's
+    rise tables only (a preset arc there); every other arc both."""
+    L = lb.parse_lib(committed(corner))
+    text = committed(corner)
+    n = 0
+    for cell in LOGIC:
+        arcs = L["cells"][cell]["arcs"]
+        for pair in (lb.pl.outputs(cell), lb.pl.c_outputs(cell)):
+            if not pair:
+                continue
+            q, qn = pair
+            for arc in lb.pl.facts(cell).arcs():
+                es = lb.arc_edges(arc)
+                for pin, mine in ((q, es), (qn, [lb.OPP[e] for e in es])):
+                    have = {e for e in ("rise", "fall") if (pin, arc["from"], f"cell_{e}") in arcs}
+                    trans = {e for e in ("rise", "fall") if (pin, arc["from"], f"{e}_transition") in arcs}
+                    assert have == trans == set(mine), (cell, pin, arc, have, trans)
+                n += len(es) == 1
+    if any(lb.timing_type(a) == "clear" for c in LOGIC for a in lb.pl.facts(c).arcs()):
+        assert n and "timing_type : clear;" in text and "timing_type : preset;" in text
+
+
+def clock_gate_design(tmp_path):
+    """A flip-flop whose collector-level output drives a clock gate's enable, both clocked by the
+    port ck (cells, pins and levels from the facts): structural Verilog in tmp_path."""
+    cg = cells.where(cls="clock gate")[0]
+    ff = cells.where(cls="flip-flop")[0]
+    fg, fd = lb.pl.facts(cg), lb.pl.facts(ff)
+    ck, en = fg["state"]["enable"], fg["state"]["data_in"]
+    fck, d = fd["state"]["clocked_on"], fd["state"]["next_state"]
+    q, qn = lb.pl.c_outputs(ff)
+    assert fg.level(en) == fd.level(q)                # a net joins pins of one level only
+    y, yn = lb.pl.outputs(cg)
+    v = tmp_path / "gate.v"
+    v.write_text(
+        "module gate (ck, ckn, d, dn, y, yn);\n  input ck, ckn, d, dn;\n  output y, yn;\n  wire en, enn;\n"
+        f"  {ff} ff (.{d}(d), .{fd.complement(d)}(dn), .{fck}(ck), .{fd.complement(fck)}(ckn), "
+        f".{q}(en), .{qn}(enn));\n"
+        f"  {cg} cg (.{en}(en), .{fg.complement(en)}(enn), .{ck}(ck), .{fg.complement(ck)}(ckn), "
+        f".{y}(y), .{yn}(yn));\nendmodule\n")
+    return v, cg, en
+
+
+def sta_gate(tmp_path, lib, v, en):
+    tcl = tmp_path / "gate.tcl"
+    tcl.write_text(f"read_liberty {lib}\nread_verilog {v}\nlink_design gate\n"
+                   "create_clock -name clk -period 1000 [get_ports ck]\n"
+                   "set_input_delay 0 -clock clk [get_ports {d dn}]\n"
+                   f"report_checks -to cg/{en} -path_delay max\nputs ====\n"
+                   f"report_checks -to cg/{en} -path_delay min\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = p.stdout + p.stderr
+    assert not [l for l in out.splitlines() if "warning" in l.lower() or "error" in l.lower()], out
+    return out.split("====")
+
+
+def test_opensta_times_the_clock_gate_enable(tmp_path):
+    """OpenSTA on the typ Liberty: the clock gate's enable, driven by a flip-flop on the same
+    clock, is a clock gating check end-point with the library's setup (max) and hold (min) time
+    on EN against CK rising; in a copy of the Liberty without the enable's timing checks the
+    check is gone (no path to EN)."""
+    v, cg, en = clock_gate_design(tmp_path)
+    mx, mn = sta_gate(tmp_path, lb.lib_path("typ"), v, en)
+    for part, what in ((mx, "library setup time"), (mn, "library hold time")):
+        assert f"cg/{en} ({cg})" in part and what in part, part
+        assert "clock gating-check end-point" in part and "Startpoint: ff" in part, part
+    con = lb.parse_lib(committed("typ"))["cells"][cg]["con"]
+    assert re.search(r"(-?[\d.]+)\s+[-\d.]+\s+library setup time", mx).group(1) in \
+        {f"{-x:.2f}" for (t, _), x in con.items() if t.startswith("setup_")}, (con, mx)
+    # damaged copy: the enable's timing groups dropped
+    text = committed("typ")
+    i = text.index(f"  cell ({cg}) {{")
+    j = text.index(f"    pin ({en}) {{", i)
+    k = text.index("\n    }\n", j)
+    pin = re.sub(r"\n      timing \(\) \{.*?\n      \}", "", text[j:k], flags=re.S)
+    assert pin != text[j:k] and "timing ()" not in pin
+    bad = tmp_path / "no_enable_check.lib"
+    bad.write_text(text[:j] + pin + text[k:])
+    mx, mn = sta_gate(tmp_path, bad, v, en)
+    for part in (mx, mn):
+        assert "No paths found" in part and "library setup time" not in part \
+            and "library hold time" not in part, part
+
+
+def test_kit_comparison_by_role():
+    """The datasheet compares each logic cell's headline arc with the kit cell's arc from the
+    input of the same role (clock: GATE / CLK; data: A, A0; ...) to its true output."""
+    for cell in LOGIC:
+        name = ds.kit_name(cell)
+        k = ds.kit_cell(name, cell)
+        node = ds.parse_groups(ds.block(ds.kit_text(), f"cell ({name})"))
+        h = lb.pl.facts(cell).headline()
+        assert ds.kit_roles(node)[k["kin"]] == lb.pl.facts(cell).pins[h["from"]]["role"], (cell, k)
+        assert {"cell_rise", "cell_fall", "rise_power", "fall_power"} <= set(k["tables"]), (cell, k)

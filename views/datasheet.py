@@ -7,6 +7,7 @@ Figures (delay vs load, SVG) go to build/datasheets/, not committed.
     python3 views/datasheet.py [--out DIR]   # DIR defaults to the repository (cells/, docs/)
 """
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -79,31 +80,128 @@ def block(text, head):
     return text[j + 1:k - 1]
 
 
-def kit_cell(name):
-    text = (Path(lb.rs.PDK_ROOT) / KIT_LIB).read_text()
-    b = block(text, f"cell ({name})")
+_TOK = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*\{'          # group head: name (args) {
+                  r'|(\w+)\s*:\s*("[^"]*"|[^;]*?)\s*;'           # simple attribute: name : value ;
+                  r'|(\w+)\s*\(([^)]*)\)\s*;'                    # complex attribute: name (args) ;
+                  r'|(\}))', re.S)
 
-    def tables(pat):
-        res = {}
-        for m in re.finditer(pat, b, re.S):
-            i1 = [float(x) for x in m.group(2).split(",")]
-            i2 = [float(x) for x in m.group(3).split(",")] if m.group(3) else None
-            rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(4))]
-            res.setdefault(m.group(1), []).append((i1, i2, rows))
-        return res
-    T = tables(r'(cell_rise|cell_fall|rise_power|fall_power|rise_constraint) \(\w+\) \{\s*index_1 \("([^"]*)"\);'
-               r'\s*(?:index_2 \("([^"]*)"\);)?\s*values \((.*?)\);')
-    leak = float(re.search(r"cell_leakage_power : ([\d.]+);", b).group(1))
-    area = float(re.search(r"area : ([\d.]+);", b).group(1))
+
+def parse_groups(text):
+    """A Liberty group body as nested dicts: {'attrs': {name: value}, 'complex': {name: args},
+    'groups': [(name, args, body)]} (comments and line continuations removed, quotes kept off)."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+
+    def body(pos):
+        node = dict(attrs={}, complex={}, groups=[])
+        while True:
+            m = _TOK.match(text, pos)
+            if not m:
+                if text[pos:].strip():
+                    raise ValueError(f"Liberty: cannot read {text[pos:pos + 60]!r}")
+                return node, len(text)
+            pos = m.end()
+            if m.group(1):
+                sub, pos = body(pos)
+                node["groups"].append((m.group(1), m.group(2).strip().strip('"'), sub))
+            elif m.group(3):
+                node["attrs"][m.group(3)] = m.group(4).strip('"')
+            elif m.group(5):
+                node["complex"][m.group(5)] = m.group(6)
+            else:
+                return node, pos
+    return body(0)[0]
+
+
+def groups(node, name):
+    return [(a, b) for n, a, b in node["groups"] if n == name]
+
+
+def kit_table(g):
+    """(index_1, index_2, rows) of a kit table group (its own index_1 / index_2)."""
+    fl = lambda s: [float(x) for x in s.replace('"', "").split(",")]  # noqa: E731
+    rows = [fl(r) for r in re.findall(r'"([^"]*)"', g["complex"]["values"])]
+    i2 = g["complex"].get("index_2")
+    return fl(g["complex"]["index_1"]), fl(i2) if i2 else None, rows
+
+
+def kit_roles(cell_node):
+    """{input pin: role} of a kit cell, from its Liberty: clock (clock / clock_gate_clock_pin),
+    enable (clock_gate_enable_pin), reset (named in the ff / latch group's clear or preset),
+    select (in an output function both plain and negated), else data; in the file's pin order."""
+    pins = {n: b for n, b in groups(cell_node, "pin")}
+    ctl = " ".join(b["attrs"].get(k, "") for g in ("ff", "latch") for _, b in groups(cell_node, g)
+                   for k in ("clear", "preset"))
+    funcs = " ".join(b["attrs"].get(k, "") for b in pins.values() for k in ("function", "state_function"))
+    out = {}
+    for n, b in pins.items():
+        if b["attrs"].get("direction") != "input":
+            continue
+        word = r"(?<![\w])" + re.escape(n) + r"(?![\w])"
+        neg = re.search(r"!\s*" + word + r"|" + word + r"'", funcs)
+        plain = re.search(r"(?<![!\w])" + re.escape(n) + r"(?![\w'])", funcs)
+        if b["attrs"].get("clock") == "true" or b["attrs"].get("clock_gate_clock_pin") == "true":
+            out[n] = "clock"
+        elif b["attrs"].get("clock_gate_enable_pin") == "true":
+            out[n] = "enable"
+        elif re.search(word, ctl):
+            out[n] = "reset"
+        elif neg and plain:
+            out[n] = "select"
+        else:
+            out[n] = "data"
+    return out
+
+
+@functools.lru_cache(maxsize=None)
+def kit_text():
+    return (Path(lb.rs.PDK_ROOT) / KIT_LIB).read_text()
+
+
+def kit_cell(name, cell):
+    """The kit cell `name` against our `cell`: its arc that plays our headline arc's part, found
+    by the role of our headline input in the facts (the kit input of that role, the same rank
+    among the inputs of that role, e.g. our CK -> the kit's clock pin GATE / CLK, our A0 -> the
+    kit's first data input), the kit output with a timing arc of the same timing_type from it
+    (its true output: the first in the file), that arc's delay tables, the output's internal
+    power from that input and the input's min_pulse_width."""
+    node = parse_groups(block(kit_text(), f"cell ({name})"))
+    f = pl.facts(cell)
+    h = f.headline()
+    role = f.pins[h["from"]]["role"]
+    rank = [p for p in f.true_inputs() if f.pins[p]["role"] == role].index(h["from"])
+    roles = kit_roles(node)
+    cand = [p for p, r in roles.items() if r == role]
+    if rank >= len(cand):
+        raise ValueError(f"{name}: no kit input plays the part of {cell}'s {h['from']} (role {role}; "
+                         f"kit roles {roles})")
+    kin = cand[rank]
+    want = lb.timing_type(h)
+    for kout, pb in groups(node, "pin"):
+        if pb["attrs"].get("direction") != "output":
+            continue
+        arc = next((t for _, t in groups(pb, "timing") if t["attrs"].get("related_pin") == kin
+                    and t["attrs"].get("timing_type", "combinational") == want), None)
+        if arc:
+            break
+    else:
+        raise ValueError(f"{name}: no {want} arc from {kin} (our {h['from']}) to an output")
+    T = {g: kit_table(b) for g in ("cell_rise", "cell_fall") for _, b in groups(arc, g)}
+    pw = next((b for _, b in groups(pb, "internal_power") if b["attrs"].get("related_pin") == kin), None)
+    for g in ("rise_power", "fall_power"):
+        T.update({g: kit_table(b) for _, b in groups(pw, g)} if pw else {})
     mpw = None
-    m = re.search(r"timing_type : min_pulse_width;.*?values \(\s*\\?\s*\"([^\"]*)\"", b, re.S)
-    if m:
-        mpw = float(m.group(1).split(",")[0])
-    return dict(area=area, leak_pw=leak, tables=T, mpw_ns=mpw)
+    kb = dict(groups(node, "pin"))[kin]
+    for _, t in groups(kb, "timing"):
+        if t["attrs"].get("timing_type") == "min_pulse_width":
+            mpw = kit_table(next(b for _, b in groups(t, "rise_constraint") + groups(t, "fall_constraint")))[2][0][0]
+            break
+    edge = f"{lib_cells.EDGES[h['edge']]} " if h.get("edge") else ""
+    return dict(area=float(node["attrs"]["area"]), leak_pw=float(node["attrs"]["cell_leakage_power"]),
+                tables=T, mpw_ns=mpw, kin=kin, arc=f"{kin} {edge}to {kout}")
 
 
-def kit_point(t, key, x, y, which=0):
-    i1, i2, rows = t[key][which]
+def kit_point(t, key, x, y):
+    i1, i2, rows = t[key]
     return lb.interp(i1, i2, rows, x, y)
 
 
@@ -151,7 +249,7 @@ def logic_page(cell, LIB, PLR, kit):
          "Generated by `make datasheets` (`python3 views/datasheet.py`) from lib/nicel_*.lib, "
          "reports/postlayout.md, the LEF/Verilog views and the kit's CMOS Liberty. Do not edit.", "",
          f"**Function:** {function(cell)}. Differential pins: each pair is complementary; "
-         "the true pin (A, D, CK) carries the timing arcs, its complement capacitance only.", "",
+         f"the true pin of each pair ({', '.join(lb.ins(cell))}) carries the timing arcs, its complement capacitance only.", "",
          "## Function table", ""] + function_table(cell) + ["", "## Pins", "",
          f"| pin | direction | use | level | max fan-out | input capacitance {' / '.join(CORNERS)} fF |",
          "|---|---|---|---|---|---|"]
@@ -169,6 +267,10 @@ def logic_page(cell, LIB, PLR, kit):
           f"VBIAS line from {lib_cells.bias()} (shared by the row).", "",
           "| figure | " + " | ".join(corner_head(c) for c in CORNERS) + " | source |",
           "|---|" + "---|" * len(CORNERS) + "---|"]
+    missing = [c for c in CORNERS if (cell, c) not in PLR]
+    if missing:
+        raise KeyError(f"reports/postlayout.md has no measurements of {cell} at {', '.join(missing)}: "
+                       "run make postlayout")
     P = {c: PLR[(cell, c)] for c in CORNERS}
     S = {c: slope_and_points(LIB[c], cell, rel) for c in CORNERS}
     rows = [("swing (min over the logic run) mV", "swing", "reports/postlayout.md"),
@@ -185,11 +287,14 @@ def logic_page(cell, LIB, PLR, kit):
     L.append("| delay at zero load (fit intercept) ps | " + " | ".join(f"{S[c][1]:.1f}" for c in CORNERS)
              + " | Liberty |")
     for chk in pl.facts(cell).checks():
+        # setup, hold, recovery, removal, clock gating setup / hold: each constraint named by
+        # the checked pin's own edge (a recovery / removal: its release edge only)
         k = lb.timing_type(chk)
+        es = [e for e in ("rise", "fall") if e in lb.check_edges(cell, chk)]
         t = f"{chk['kind']} {chk['pin']} to {chk['clock']} {lib_cells.EDGES[chk['edge']]}"
         v = {c: LIB[c]["cells"][cell]["con"] for c in CORNERS}
-        L.append(f"| {t} ({chk['pin']} rise / fall) ps | "
-                 + " | ".join(f"{v[c][(k, 'rise')]:.2f} / {v[c][(k, 'fall')]:.2f}" for c in CORNERS)
+        L.append(f"| {t} ({chk['pin']} {' / '.join(es)}) ps | "
+                 + " | ".join(" / ".join(f"{v[c][(k, e)]:.2f}" for e in es) for c in CORNERS)
                  + " | Liberty |")
     L += ["", f"Delay vs load figure: build/datasheets/{cell}_delay.svg (`make datasheets`).", ""]
     pl.svg_plot(FIG / f"{cell}_delay.svg", {c: S[c][2] for c in CORNERS}, "load fF", "delay ps")
@@ -206,20 +311,19 @@ def ours_cmp(cell, LIB, PLR, rel):
     return dict(area=c["area"], d=d, d3=d3, p=c["leakage"] * 1e-3, tog=PLR[(cell, "typ")]["toggle"])
 
 
-def kit_cmp(name):
-    k = kit_cell(name)
+def kit_cmp(name, cell):
+    k = kit_cell(name, cell)
     T = k["tables"]
     x, y = CMP_SLEW * 1e-3, CMP_LOAD * 1e-3       # ns, pF
-    # clock-to-output arcs: buffer A->X; latch the GATE rising_edge arc (second timing group)
-    which = 1 if name.startswith("sg13g2_dlhq") else 0
-    d = max(kit_point(T, "cell_rise", x, y, which), kit_point(T, "cell_fall", x, y, which)) * 1e3
-    d3 = max(kit_point(T, "cell_rise", x, 0.3, which), kit_point(T, "cell_fall", x, 0.3, which)) * 1e3
-    e = (kit_point(T, "rise_power", x, y, which) + kit_point(T, "fall_power", x, y, which)) * 1e-12  # J
+    # the kit arc that plays our headline arc's part (kit_cell: by the role of our input pin)
+    d = max(kit_point(T, "cell_rise", x, y), kit_point(T, "cell_fall", x, y)) * 1e3
+    d3 = max(kit_point(T, "cell_rise", x, 0.3), kit_point(T, "cell_fall", x, 0.3)) * 1e3
+    e = (kit_point(T, "rise_power", x, y) + kit_point(T, "fall_power", x, y)) * 1e-12  # J
     vdd = 1.2
     p = k["leak_pw"] * 1e-12 + F_CMP * e + F_CMP * CMP_LOAD * 1e-15 * vdd ** 2
     tog = 1 / (2 * k["mpw_ns"] * 1e-9) if k["mpw_ns"] else 1 / (2 * d * 1e-12)
-    return dict(area=k["area"], d=d, d3=d3, p=p * 1e3, tog=f"{tog / 1e9:.1f}",
-                togm="1/(2 x min_pulse_width of GATE)" if k["mpw_ns"] else "1/(2 x delay)")
+    return dict(area=k["area"], d=d, d3=d3, p=p * 1e3, tog=f"{tog / 1e9:.1f}", arc=k["arc"],
+                togm=f"1/(2 x min_pulse_width of {k['kin']})" if k["mpw_ns"] else "1/(2 x delay)")
 
 
 def comparison(cell, LIB, PLR, kit, rel):
@@ -232,7 +336,7 @@ def comparison(cell, LIB, PLR, kit, rel):
             f"| {name} (typ 1.2 V 25 C) | {k['area']:.1f} | {k['d']:.1f} | {k['d3']:.1f} | {k['p']:.3f} | {k['tog']} |",
             "",
             f"Method: delays = max(cell_rise, cell_fall) interpolated in each Liberty at {CMP_SLEW:g} ps input "
-            f"slew and {CMP_LOAD:g} fF / 0.3 pF load ({'A to Y / A to X' if pl.facts(cell).cls == 'buffer' else 'CK rising to Q / GATE rising to Q'}; "
+            f"slew and {CMP_LOAD:g} fF / 0.3 pF load ({headline(cell)[1]} / {k['arc']}; "
             "the kit's slew index is 20-80 % like ours, its delay at 50 % of VDD, ours at the differential crossing). "
             f"Power: ours = static power (cell_leakage_power; the ECL cell's supply current does not depend on "
             f"the toggle rate, internal energies are within noise); kit = leakage + {F_CMP / 1e9:g} GHz x "
@@ -263,12 +367,22 @@ def other_page(cell, LIB, DC):
     return "\n".join(L)
 
 
+def delay_arcs(cells):
+    """'buffer A to Y, latch CK rising to Q, ...': the headline arc of each logic class among the
+    cells (the facts; in the order of the classes), the arcs of one class joined by ' or '."""
+    out = []
+    for k in lib_cells.LOGIC_CLASSES:
+        arcs = list(dict.fromkeys(headline(c)[1] for c in cells if lib_cells.facts(c).cls == k))
+        if arcs:
+            out.append(f"{k} {' or '.join(arcs)}")
+    return ", ".join(out)
+
+
 def index_page(LIB, PLR, cells):
     L = ["# Nicel cell library index", "",
          "Generated by `make datasheets` (`python3 views/datasheet.py`). Typ corner (27 C, VEE = -2.5 V) "
          f"unless stated; corners {lb.rs.corners_text()[0]}. Sources: lib/nicel_*.lib, "
-         "reports/postlayout.md, LEF. Delay: buffers A to Y, latches CK rising to Q, at the "
-         "differential crossing.", "",
+         f"reports/postlayout.md, LEF. Delay: {delay_arcs(cells)}, at the differential crossing.", "",
          f"| cell | function | size um | P static mW | delay FO4 {' / '.join(CORNERS)} ps | "
          f"delay 0.3 pF {' / '.join(CORNERS)} ps | slope ps/pF | max toggle GHz | true-input cap fF | datasheet |",
          "|---|---|---|---|---|---|---|---|---|---|"]
@@ -280,12 +394,12 @@ def index_page(LIB, PLR, cells):
             P = PLR[(cell, "typ")]
             rel = headline(cell)[0]
             s = slope_and_points(LIB["typ"], cell, rel)[0]
-            L.append(f"| {cell} | {function(cell).split(':')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
+            L.append(f"| {cell} | {function(cell).split(': ')[0]} | {w:.2f} x {h:.2f} | {P['p']} | "
                      f"{per_corner(lambda c: PLR[(cell, c)]['fo4'])} | "
                      f"{per_corner(lambda c: PLR[(cell, c)]['d300'])} | {s:.0f} | {P['toggle']} | "
                      f"{c['cap'][rel]:.2f} | {link} |")
         else:
-            L.append(f"| {cell} | {function(cell).split(':')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
+            L.append(f"| {cell} | {function(cell).split(': ')[0]} | {w:.2f} x {h:.2f} | {c['leakage'] * 1e-3:.3f} "
                      f"| - | - | - | - | - | {link} |")
     L.append("")
     return "\n".join(L)
@@ -302,16 +416,13 @@ def generate(out_root=None, cells=None, libs=None, report=None):
     LIB, PLR, DC = lib_data(libs), postlayout_table(report), postlayout_dc(report)
     saved, CORNERS = CORNERS, list(LIB)
     try:
-        kits = {}
         res = {}
         where = {}
         for cell in cells:
             key = f"cells/{cell}/{cell}.md"
             where[key] = lib_cells.folder(cell) / f"{cell}.md"
             if cell in lib_cells.logic():
-                if kit_name(cell) not in kits:
-                    kits[kit_name(cell)] = kit_cmp(kit_name(cell))
-                res[key] = logic_page(cell, LIB, PLR, kits[kit_name(cell)])
+                res[key] = logic_page(cell, LIB, PLR, kit_cmp(kit_name(cell), cell))
             else:
                 res[key] = other_page(cell, LIB, DC)
         res["docs/index.md"] = index_page(LIB, PLR, cells)

@@ -57,8 +57,13 @@ SLEWS = [5, 10, 20, 40, 80]              # ps, 20-80 % single-ended input slew (
 LOADS = [5, 15, 40, 100, 300]            # fF per output pin (table index_2)
 SLOT = 0.4e-9
 THR = (0.2, 0.8)
+# ngspice's largest internal step: its error control still shortens the steps on every edge;
+# against a 0.5 ps cap the output crossings moved by 0.01 ps on a flip-flop, 2.5x faster
+TMAX = "2p"
 CON_SLEW, CON_LOAD = 2, 1                # setup/hold measured at SLEWS[2] on CK and D, LOADS[1]
 CAPTURE_MIN = 0.5 * pl.SWING            # |Q-QN| with the captured sign at the end of the hold
+CON_SPAN = (150e-12, 600e-12)           # constraint bisection: first and widest +- bracket (the
+                                        # pin's edge stays after t = 0: 2 SLOT before the clock's)
 RESIM_LOAD = "40f"                       # re-simulation check: pl.logic_bench with 40 fF per output
 RESIM_TOL = 0.10
 C_MAX_CAP = 40.0                         # fF, max_capacitance of a collector-level output pin
@@ -246,7 +251,7 @@ def tran_point(cell, corner, si, li, pex_dir=None, tag=None, level="E"):
     deck = "\n".join([f"* liberty {cell} {corner} slew {SLEWS[si]} ps load {LOADS[li]} fF on the {level} pair",
                       rs.header(corner, lib), pl.supplies(), src, pl.dut_line(cell), loads])
     vecs = [f"v({n.lower()})" for pq in pairs(cell) for n in pq] + [f"v({n})" for n in o] + ["i(vvccd)"]
-    deck += f"\n.control\ntran 0.5p {len(vec) * SLOT:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
+    deck += f"\n.control\ntran 0.5p {len(vec) * SLOT:.4e} 0 {TMAX}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
     data = pl.ngspice(tag or f"tran{'' if level == 'E' else 'c'}_{cell}_{corner}_{si}_{li}", deck, vecs)
     t = data["time"]
     dq = [a - b for a, b in zip(data[vecs[-3]], data[vecs[-2]])]
@@ -321,7 +326,7 @@ def capture(cell, corner, d_before, d_after, t_change, pex_dir=None, tag=None, k
                       *held, pl.dut_line(cell), pl.load_lines(o, f"{LOADS[CON_LOAD]}f")])
     vecs = [f"v({o[0]})", f"v({o[1]})"]
     tend = tf + slot
-    deck += f"\n.control\ntran 0.5p {tend:.4e}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
+    deck += f"\n.control\ntran 0.5p {tend:.4e} 0 {TMAX}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"
     data = pl.ngspice(tag, deck, vecs)
     q = rs.at(data, vecs[0], tend - 10e-12) - rs.at(data, vecs[1], tend - 10e-12)
     return q
@@ -349,10 +354,15 @@ def constraint(cell, corner, kind_, d_new, pex_dir=None, steps=10):
     def ok(x):                              # x = setup s or hold h in seconds
         q = capture(cell, corner, 1 - d_new, d_new, -x if before else x, pex_dir, tag, kind_)
         return want * q >= CAPTURE_MIN
-    lo, hi = -150e-12, 150e-12              # ok(hi) must hold, ok(lo) must not
-    if not ok(hi) or ok(lo):
-        raise RuntimeError(f"{cell} {corner} {kind_} {chk['pin']} {con_edge(d_new)}: no pass/fail "
-                           "bracket in +-150 ps")
+    span = CON_SPAN[0]                      # ok(hi) must hold, ok(lo) must not: +-150 ps, wider
+    while True:                             # (one more step each doubling) if the check needs it
+        lo, hi = -span, span
+        if ok(hi) and not ok(lo):
+            break
+        if span >= CON_SPAN[1]:
+            raise RuntimeError(f"{cell} {corner} {kind_} {chk['pin']} {con_edge(d_new)}: no pass/fail "
+                               f"bracket in +-{span * 1e12:.0f} ps")
+        span, steps = 2 * span, steps + 1
     for _ in range(steps):
         m = 0.5 * (lo + hi)
         if ok(m):
