@@ -258,7 +258,12 @@ def tran_point(cell, corner, si, li, pex_dir=None, tag=None, level="E"):
     res = []
     for k, pin in arcs.items():
         p, pn = pin.lower(), pl.facts(cell).complement(pin).lower()
-        t0, t1 = k * SLOT, (k + 1) * SLOT - 10e-12
+        # the window runs to the end of the slot, and on over the idle slots after it (inputs
+        # unchanged): a slow arc (the reset latch's R -> Q at -40 C) is given one there
+        end = k + 1
+        while end < len(vec) and vec[end] == vec[k]:
+            end += 1
+        t0, t1 = k * SLOT, end * SLOT - 10e-12
         din = [a - b for a, b in zip(data[f"v({p})"], data[f"v({pn})"])]
         tin = rs.crossings(t, din, t0)[0][0]
         oc = [x for x in rs.crossings(t, dq, t0) if x[0] < t1]
