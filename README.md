@@ -101,14 +101,10 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
 
 ## Known limits
 
-- The Liberty files (lib/*.lib) still hold the 11 cells before the phase-2 cells and were
-  characterised with the previous characteriser: `make liberty` (about 45 minutes on 8 cores) must
-  be run and its files committed before the Liberty regeneration check (test_12) and the block STA
-  and EM (test_11) can pass. The last full run stopped at nicel__dlatr_fccs_1, fast corner: its
-  reset R -> Q is slow at -40 C with an ideal clock at the full E-level high (-0.85 V): Q crosses
-  about 350 ps after R at 5 fF, longer than the Liberty bench's 400 ps slot at the larger loads
-  (the reset detector's 0.15 mA tail charges node h through 2.3 kOhm with the Nx=4 follower and
-  stealer on it). The reset detector needs more current, or the arc a longer slot.
+- The reset latch's reset is slow at -40 C with an ideal clock at the full E-level high (-0.85 V):
+  Q crosses about 350 ps after R at 5 fF (the reset detector's 0.15 mA tail charges node h through
+  2.3 kOhm with the Nx=4 follower and stealer on it); the Liberty bench measures R -> Q over an
+  idle slot after R rises. The reset detector needs more current.
 - The divide-by-two after extraction reaches 27.8 GHz typ / 28.2 slow (EF, stated swing in every
   half-period; 45 / 36 GHz with half the swing) and 17 GHz with FCCS latches (reports/divider.md),
   far from the 110 / 85 GHz target: the one-row latches' wiring (issue 11) and the E-level output
