@@ -18,6 +18,9 @@
 # Rows are stacked as in a placed block: row 0 as is, row 1 mirrored about x (MX) on top of
 # it so that the two VCC rails meet, row 2 as is again (VEE meets VEE), and so on; with
 # fewer than 3 cells the rows repeat (cell r mod n) so both rail sharings are always there.
+# -rd rows=i,j,...: only the rows whose first cell is ci, cj, ... (in that order), so that
+# the array can be split into chips under the kit's emitter count per chip (npn13G2.bR);
+# the row pattern (flipped or not) follows the position in this chip.
 require 'json'
 require 'fileutils'
 
@@ -84,8 +87,9 @@ n = cells.size
 y = 0.0
 # at least 3 rows so that both shared rails (VCC rows 0/1, VEE rows 1/2) are exercised;
 # with fewer than 3 cells the rows repeat cyclically
-[n, 3].max.times do |ri|
-  i = ri % n
+firsts = $rows ? $rows.split(",").map { |v| Integer(v.strip) } : ([n, 3].max.times.map { |r| r % n })
+firsts.each { |i| raise "rows: #{i} is not a cell index 0..#{n - 1}" unless (0...n).include?(i) }
+firsts.each_with_index do |i, ri|
   seq = []
   (i...n).each { |j| seq << [i, false] << [j, false] }
   (i...n).each { |j| seq << [i, false] << [j, true] }

@@ -177,6 +177,8 @@ def _concrete(desc: str, rule: str) -> str:
 
 
 def _unit(desc: str, block: list[str] | None = None) -> str:
+    if "number of" in desc.lower():       # chip-level counts (npn13G2.bR: emitters per chip)
+        return "count"
     if "area" in desc.lower() or (block and any(".um2" in b for b in block)):
         return "um2"
     return "um"

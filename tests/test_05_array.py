@@ -1,12 +1,14 @@
-"""Every library cell abutted to every other (both orientations, flipped rows): kit DRC
-clean, and the bias line continuous across every abutment; a cut bias line is caught."""
+"""Every library cell abutted to every other (both orientations, flipped rows), in test chips
+under the kit's emitter count per chip (verify/abutment.py): kit DRC clean, and the bias line
+continuous across every abutment; a cut bias line is caught."""
 import json
 
 import pytest
 
-from conftest import BUILD
+from conftest import BUILD, library_netlists
 from nicel import cells as lib
-from verify._common import klayout
+from verify import abutment
+from verify._common import klayout, parallel
 from verify.drc import run_drc
 
 ARRAY = BUILD / "array"
@@ -18,28 +20,56 @@ def make_array(cells: list, out):
     return out
 
 
+NETS = {n.stem: n for n in library_netlists()}
+
+
 @pytest.fixture(scope="module")
-def array(built_cells):
-    return make_array([built_cells[c] for c in sorted(built_cells)], ARRAY / "nicel_abut_array.gds")
+def arrays(built_cells):
+    names = sorted(built_cells)
+    return abutment.make_chips([built_cells[c] for c in names], [NETS[c] for c in names], ARRAY)
 
 
-def test_array_drc_clean(array):
-    r = run_drc(array, ARRAY / "drc", "nicel_abut_array")
-    print(f"DRC abutment array: {r.errors} errors ({r.seconds:.1f} s)")
-    assert r.errors == 0, f"{r.by_rule} (report {r.report})"
+def test_array_drc_clean(arrays):
+    res = list(parallel(lambda g: run_drc(g, ARRAY / "drc" / g.stem, "nicel_abut_array"), arrays, None))
+    for g, r in zip(arrays, res):
+        print(f"DRC abutment array {g.stem}: {r.errors} errors ({r.seconds:.1f} s)")
+    assert all(r.errors == 0 for r in res), [(r.by_rule, str(r.report)) for r in res if r.errors]
 
 
-def test_array_has_every_cell_both_ways(array, built_cells):
-    spec = json.loads(array.with_suffix(".json").read_text())
-    text = json.dumps(spec)
-    for c in built_cells:
-        assert c in text
+def test_chips_cover_every_pair_under_the_emitter_limit(arrays, built_cells):
+    """Every row of the whole array in exactly one chip; each chip under npn13G2.bR (the kit
+    DRC above would flag a chip over it); every ordered pair of cells abutted, both ways."""
+    names = sorted(built_cells)
+    chips = abutment.split_rows([NETS[c] for c in names])
+    assert sorted(i for ch in chips for i in ch) == list(range(len(names)))
+    limit = abutment.rules.load(abutment.REPO / "rules" / "sg13g2.yaml").get("npn13G2.bR")
+    e = [abutment.emitters(NETS[c]) for c in names]
+    assert all(sum(abutment.row_emitters(e, i) for i in ch) <= limit for ch in chips)
+    assert any(len(ch) >= abutment.MIN_ROWS for ch in chips)
+    pairs = set()
+    for g in arrays:
+        for row in json.loads(g.with_suffix(".json").read_text())["rows"]:
+            pairs |= {(a["left"], a["left_mirrored"], a["right"], a["right_mirrored"]) for a in row["abutments"]}
+    for a in names:
+        for b in names:
+            assert (a, False, b, False) in pairs or (b, False, a, False) in pairs
+            assert {(a, False, b, True), (b, True, a, False)} & pairs or \
+                   {(b, False, a, True), (a, True, b, False)} & pairs
 
 
-def test_bias_continuous_across_every_abutment(array):
-    r = klayout("klayout/bias_continuity.rb", gds=array)
-    print(r.stdout.strip().splitlines()[-1] if r.stdout.strip() else "")
-    assert r.returncode == 0, r.stdout + r.stderr
+def test_emitter_limit_splits_a_damaged_copy():
+    """A limit below one row is refused by name; a small limit gives more chips."""
+    nets = [NETS[c] for c in sorted(NETS)]
+    with pytest.raises(ValueError, match="npn13G2.bR"):
+        abutment.split_rows(nets, limit=10)
+    assert len(abutment.split_rows(nets, limit=2000)) > len(abutment.split_rows(nets))
+
+
+def test_bias_continuous_across_every_abutment(arrays):
+    for g in arrays:
+        r = klayout("klayout/bias_continuity.rb", gds=g)
+        print(g.stem, r.stdout.strip().splitlines()[-1] if r.stdout.strip() else "")
+        assert r.returncode == 0, r.stdout + r.stderr
 
 
 def test_bias_gap_in_one_cell_is_caught(built_cells):

@@ -118,7 +118,8 @@ def test_fast_corner_hold_checks():
     print(f"table points where fast is not faster than typ: {len(inverted)}",
           sorted({c for c, *_ in inverted}))
     sta = (ROOT / "block" / "sta.tcl").read_text()
-    assert "define_corners {*}$corners" in sta and "foreach c {typ slow fast}" in sta
+    assert "define_corners {*}$corners" in sta and f"set corners {{{' '.join(lb.CORNERS)}}}" in sta
+    assert "foreach c $corners" in sta
     assert "report_worst_slack -min" in sta and "read_liberty -corner $c" in sta
 
 
