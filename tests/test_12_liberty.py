@@ -298,6 +298,22 @@ def test_stale_inputs_caught(fresh):
     assert lb.inputs_hash("fast", other) != lb.inputs_hash("fast")
 
 
+def test_inputs_hash_follows_the_characterised_facts(monkeypatch):
+    """A cell's characterised facts (here its timing arcs) are in the inputs hash; what no
+    characterisation reads (its post-layout test vectors, its stated MC overdrive) is not."""
+    cell, h0 = LOGIC[0], lb.inputs_hash("typ")
+    real = lb.lib_cells.facts
+
+    def changed(key, value):
+        return lambda c: cells.Facts({**real(c), key: value}) if c == cell else real(c)
+    for key, value in (("vectors", []), ("offset_overdrive_mV", 99), ("kit_cell", "x")):
+        assert key in lb.NOT_CHARACTERISED
+        monkeypatch.setattr(lb.lib_cells, "facts", changed(key, value))
+        assert lb.inputs_hash("typ") == h0, key
+    monkeypatch.setattr(lb.lib_cells, "facts", changed("timing", []))
+    assert lb.inputs_hash("typ") != h0
+
+
 def test_changed_area_caught(fresh):
     """A resealed file with one cell's area changed is not what the writer writes."""
     text = committed("slow")
@@ -349,7 +365,7 @@ def test_resim_catches_halved_delay(resim_runs, cell, pex_dir):
     r = resim_runs[cell]
     bad = damage(lb.lib_path("typ").read_text(), cell, r["slew"], r["load"])
     assert bad != lb.lib_path("typ").read_text()
-    r2 = lb.resim(cell, bad, pex_dir, tag=f"resim_damaged_{cell}")
+    r2 = lb.resim_compare(cell, r["bench"], bad)    # the same simulation, the damaged table
     assert not r2["ok"], r2
 
 

@@ -584,9 +584,12 @@ def ngspice_version():
     return "\n".join(l for l in (p.stdout + p.stderr).splitlines() if "ngspice-" in l or "Compiled" in l)
 
 
+NOT_CHARACTERISED = ("vectors", "truth_table", "offset_overdrive_mV", "kit_cell")
+
+
 def inputs_hash(corner, settings=None):
     """sha256 of the characteriser inputs of one corner: this file, the source of CHAR_DEPS, the
-    bench constants, the corner's model settings (settings, default rs.CORNERS[corner]), the
+    cells' facts (but NOT_CHARACTERISED), the bench constants, the corner's model settings (settings, default rs.CORNERS[corner]), the
     kit's ngspice models, OSDI files and .spiceinit, and the ngspice version."""
     h = hashlib.sha256()
 
@@ -594,7 +597,10 @@ def inputs_hash(corner, settings=None):
         h.update(tag.encode() + b"\0" + (data if isinstance(data, bytes) else data.encode()) + b"\0")
     add("views/liberty.py", Path(__file__).read_bytes())
     add("nicel/cells.py", Path(lib_cells.__file__).read_bytes())     # how the facts are read
-    add("cell facts", lib_cells.facts_text())                     # every cell's facts file
+    # every cell's facts but those no characterisation reads (changing a cell's post-layout
+    # test vectors or its stated MC overdrive does not make its Liberty stale)
+    add("cell facts", json.dumps({c: {k: v for k, v in lib_cells.facts(c).items() if k not in NOT_CHARACTERISED}
+                                  for c in lib_cells.all_cells()}, sort_keys=True, default=str))
     for f in CHAR_DEPS:
         add(f"{f.__module__}.{f.__qualname__}", inspect.getsource(f))
     add("constants", json.dumps(dict(VEE=pl.VEE, SWING=pl.SWING, EF=[pl.EF_HI, pl.EF_LO],
@@ -979,36 +985,51 @@ def interp(i1, i2, rows, x, y):
 
 
 # ---------------------------------------------------------------- re-simulation check
-def resim(cell, lib_text, pex_dir=None, tag=None):
+def resim_bench(cell, pex_dir=None, tag=None):
     """Fresh pl.logic_bench at typ (real drive through two extracted buffers, RESIM_LOAD on each
-    output): its measured rise and fall delays (A->Y; latch CK rising->Q) against the Liberty
-    table interpolated at the measured input slew (20-80 % of A / CK) and the load."""
+    output): {tp: its measured delays by output edge (A->Y; latch CK rising->Q), slews: the
+    headline input's 20-80 % transitions by its own edge}."""
     r = pl.logic_bench(cell, "typ", load=RESIM_LOAD, pex_dir=pex_dir,
                        tag=tag or f"resim_{cell}")
     d = pl.BUILD / (tag or f"resim_{cell}") / "out.txt"
     rows = [[float(x) for x in l.split()] for l in d.read_text().splitlines() if l.strip()]
-    pin = pl.headline(cell)[0]              # buffer A; latch CK (rising edge: r["tp"])
-    trig = pin.lower()
+    pin = pl.headline(cell)[0]
     col = pl.input_nodes(cell)
-    data = {"time": [x[0] for x in rows], "v": [x[2 * col.index(trig) + 1] for x in rows]}
-    slews = []
+    data = {"time": [x[0] for x in rows], "v": [x[2 * col.index(pin.lower()) + 1] for x in rows]}
+    slews = {1: [], -1: []}
     mid = sum(pl.levels(cell, pin)) / 2
     for tc, s in rs.crossings(data["time"], [v - mid for v in data["v"]], 0.05e-9):
         sl = slew_of(data, "v", tc - 40e-12, tc + 40e-12)
         if sl:
-            slews.append(sl)
-    slew = sum(slews) / len(slews) * 1e12
+            slews[s].append(sl)
+    return dict(tp=r["tp"], slews=slews)
+
+
+def resim_compare(cell, bench, lib_text):
+    """resim_bench's delays against the Liberty table interpolated at the measured input slew
+    and RESIM_LOAD: per output edge sim, lib, err; ok if every |err| <= RESIM_TOL."""
+    pin, clk_edge = pl.headline(cell)
     L = parse_lib(lib_text)
     c = L["cells"][cell]
-    out, rel = pl.outputs(cell)[0], pin
+    out = pl.outputs(cell)[0]
     load = float(RESIM_LOAD[:-1])
+    negative = pl.facts(cell).headline().get("sense") == "negative_unate"
     res = {}
     for edge, key in ((1, "cell_rise"), (-1, "cell_fall")):
-        sim = sum(r["tp"][edge]) / len(r["tp"][edge]) * 1e12
-        tab = interp(L["index_1"], L["index_2"], c["arcs"][(out, rel, key)], slew, load)
-        res[key] = dict(sim=sim, lib=tab, err=(tab - sim) / sim)
-    return dict(cell=cell, slew=slew, load=load, arcs=res,
+        # the table's index_1 is the related pin's transition on the edge that starts the arc:
+        # a clock's stated edge, else the input edge that gives this output edge
+        e_in = (1 if clk_edge == "rise" else -1) if clk_edge else (-edge if negative else edge)
+        slew = sum(bench["slews"][e_in]) / len(bench["slews"][e_in]) * 1e12
+        sim = sum(bench["tp"][edge]) / len(bench["tp"][edge]) * 1e12
+        tab = interp(L["index_1"], L["index_2"], c["arcs"][(out, pin, key)], slew, load)
+        res[key] = dict(sim=sim, lib=tab, err=(tab - sim) / sim, slew=slew)
+    return dict(cell=cell, slew=res["cell_rise"]["slew"], load=load, arcs=res,
                 ok=all(abs(v["err"]) <= RESIM_TOL for v in res.values()))
+
+
+def resim(cell, lib_text, pex_dir=None, tag=None):
+    """The re-simulation check of one cell: resim_compare of a fresh resim_bench."""
+    return dict(resim_compare(cell, b := resim_bench(cell, pex_dir, tag), lib_text), bench=b)
 
 
 # ---------------------------------------------------------------- command line
@@ -1051,7 +1072,7 @@ def main(argv=None):
     for r in R:
         for k, v in r["arcs"].items():
             print(f"{r['cell']} {k}: sim {v['sim']:.2f} ps, Liberty {v['lib']:.2f} ps at "
-                  f"{r['slew']:.1f} ps / {r['load']:g} fF ({v['err'] * 100:+.1f} %)")
+                  f"{v['slew']:.1f} ps / {r['load']:g} fF ({v['err'] * 100:+.1f} %)")
         bad += not r["ok"]
     return 1 if bad else 0
 
