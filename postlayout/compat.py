@@ -150,7 +150,7 @@ def chain(stage, corner, damage=None, tag=None, f=F):
     tstop = len(DATA) * T
     deck = "\n".join([f"* compat {stage} {corner} {damage or ''}", rs.header(corner, "\n\n".join(s[0] for s in sub.values())),
                       "\n".join(lines),
-                      f".control\ntran 0.5p {tstop:.5e} 0 1p\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"])
+                      f".control\ntran 0.5p {tstop:.5e} 0 {pl.TMAX}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"])
     tag = tag or f"compat_{stage}_{corner}{'_' + damage if damage else ''}"
     fails = []
     try:

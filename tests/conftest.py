@@ -34,6 +34,21 @@ def built_cells() -> dict[str, Path]:
     return {n.stem: g for n, g in zip(nets, gds)}
 
 
+@pytest.fixture(scope="session")
+def library_pex(built_cells) -> Path:
+    """Every library cell of built_cells extracted once with kpex (post-processed and checked)
+    into build/test/pex/<cell>: the directory, the one pex_dir of every later stage."""
+    kpex.ensure_venv()
+    out = BUILD / "pex"
+
+    def one(cell):
+        r = kpex.extract_one(cell, built_cells[cell], None, out / cell)
+        assert not r["errors"], (cell, r["errors"])
+    with ThreadPoolExecutor(os.cpu_count()) as ex:
+        list(ex.map(one, sorted(built_cells)))
+    return out
+
+
 def build_and_extract(cell: str, out: Path) -> dict:
     """A library cell built afresh from its CDL into out/cells/<cell>, extracted with kpex
     (post-processed and checked) into out/extract/<cell>: kpex.extract_one's result."""

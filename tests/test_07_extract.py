@@ -1,16 +1,15 @@
 """Extraction stage (extract/): kpex 2.5D on the reference buffer and the bias cell (picked by
-their facts), rebuilt from their
-CDLs; the post-processed netlist has the hand CDL's ports (same order, then sub!) and device
+their facts), from the library's one extraction of the cells built from their CDLs
+(conftest library_pex); the post-processed netlist has the hand CDL's ports (same order, then sub!) and device
 count per model; the extracted buffer simulates in ngspice (DC op, outputs switch on a
 differential step); a damaged netlist is caught by the check."""
-import subprocess
+import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 from nicel import cells
 
 sys.path.insert(0, str(ROOT / "extract"))
@@ -22,15 +21,13 @@ OUT = BUILD / "extract"
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    """{cell: (pex netlist, hand CDL, notes)}: build, kpex, post, for both cells in parallel."""
+def extracted(library_pex):
+    """{cell: (pex netlist, hand CDL, notes)} of both cells, from the library's one extraction."""
     def one(cell):
-        r = build_and_extract(cell, OUT)
+        r = json.loads((library_pex / cell / "result.json").read_text())
         print(f"kpex {cell}: {r['seconds']:.1f} s, {r['lvs']}; {r['notes']}")
         return cell, (Path(r["pex"]), kpex.cdl_of(cell), r["notes"])
-
-    with ThreadPoolExecutor(len(CELLS)) as ex:
-        return dict(ex.map(one, CELLS))
+    return dict(map(one, CELLS))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -74,9 +71,9 @@ def test_damaged_netlist_caught(extracted, tmp_path):
     assert any("ports" in e for e in kpex.check(tmp_path / "ports.sp", cdl))
 
 
-def test_post_rejects_unknown_parameter(extracted, tmp_path):
+def test_post_rejects_unknown_parameter(library_pex, tmp_path):
     cell = BIAS
-    raw = next((OUT / "extract" / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
+    raw = next((library_pex / cell / "kpex").glob("*/*_k25d_pex_netlist.spice"))
     bad = tmp_path / "raw.spice"
     bad.write_text(raw.read_text().replace(" npn13G2 ", " npn13G2 foo=1 ", 1))
     with pytest.raises(ValueError, match="foo"):

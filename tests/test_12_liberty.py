@@ -24,7 +24,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 
 from views import datasheet as ds  # noqa: E402  (views/ is a package: PyPI's `liberty` stays importable)
 from views import libcheck as lc  # noqa: E402
@@ -48,13 +48,10 @@ def rel_pin(cell):
 
 
 @pytest.fixture(scope="module")
-def pex_dir():
-    """Every library cell built and extracted afresh from its CDL (in parallel)."""
-    def one(cell):
-        assert not build_and_extract(cell, OUT)["errors"]
-    with cf.ThreadPoolExecutor(len(lb.ALL)) as ex:
-        list(ex.map(one, lb.ALL))
-    return OUT / "extract"
+def pex_dir(library_pex):
+    """Every library cell, from the library's one extraction of the cells built afresh from
+    their CDLs (conftest)."""
+    return library_pex
 
 
 def sta_report(lib):
@@ -155,19 +152,30 @@ def test_committed_liberty_is_regenerated(fresh, corner):
 
 
 def test_sample_covers_every_cell_and_table_kind(seed):
-    for corner in lb.CORNERS:
-        keys = lc.sample(corner, seed)
-        assert keys == lc.sample(corner, seed)                     # the seed fixes the sample
-        for c in lb.ALL:
-            mine = [k for k in keys if k[1] == c]
-            if c not in LOGIC:
-                assert mine == [("static", c, corner)]
-                continue
-            assert {("dc", c, corner, 0), ("dc", c, corner, 1)} <= set(mine)
-            assert 1 <= sum(k[0] == "tran" for k in mine) <= len(lc.SAMPLE_TRAN)
-            if lb.checks(c):
-                assert {k[3] for k in mine if k[0] == "con"} == {k["kind"] for k in lb.checks(c)}
+    """Per corner every cell's DC runs and one transient point; per cell with checks one check
+    in one of the corners, every corner some; over seeds every check kind and corner is drawn."""
+    drawn = set()
+    for s in range(seed, seed + 40):
+        con = {}
+        for corner in lb.CORNERS:
+            keys = lc.sample(corner, s)
+            assert keys == lc.sample(corner, s)                    # the seed fixes the sample
+            for c in lb.ALL:
+                mine = [k for k in keys if k[1] == c]
+                if c not in LOGIC:
+                    assert mine == [("static", c, corner)]
+                    continue
+                assert {("dc", c, corner, 0), ("dc", c, corner, 1)} <= set(mine)
+                assert sum(k[0] == "tran" for k in mine) == 1
+                con.setdefault(c, []).extend(k for k in mine if k[0] == "con")
+        for c in LOGIC:
+            assert len(con.get(c, [])) == (1 if lb.checks(c) else 0), (c, con.get(c))
+            drawn |= {(c, k[2], k[3]) for k in con.get(c, [])}
+    assert {(c, k["kind"]) for c in LOGIC for k in lb.checks(c)} == {(c, kd) for c, _, kd in drawn}
+    assert {co for _, co, _ in drawn} == set(lb.CORNERS)
     assert any(lc.sample("typ", s) != lc.sample("typ", seed) for s in range(seed + 1, seed + 5))
+    for corner in lb.CORNERS:                 # every corner re-simulates some check
+        assert any(k[0] == "con" for k in lc.sample(corner, seed))
 
 
 # ---------------------------------------------------------------- damaged copies

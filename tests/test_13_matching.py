@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 from nicel import cells as lib
 from verify.drc import run_drc
 from verify.lvs import run_lvs
@@ -19,7 +19,6 @@ from verify.symmetry import run_symmetry
 
 sys.path.insert(0, str(ROOT / "postlayout"))
 sys.path.insert(0, str(ROOT / "extract"))
-import kpex  # noqa: E402
 import matching  # noqa: E402
 import pl  # noqa: E402
 
@@ -35,10 +34,9 @@ def builds():
 
 
 @pytest.fixture(scope="module")
-def bias_pex_dir():
-    """The extracted bias cell the offset bench instantiates, made afresh for this module."""
-    assert not build_and_extract(lib.bias(), OUT)["errors"]
-    return OUT / "extract"
+def bias_pex_dir(library_pex):
+    """The extracted bias cell the offset bench instantiates (the library's one extraction)."""
+    return library_pex
 
 
 @pytest.fixture(scope="module")

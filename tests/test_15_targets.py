@@ -244,9 +244,9 @@ def test_damaged_source_puts_row_in_not_met(row, tmp_path):
     assert before.status == targets.evaluate(row, ROOT).status  # the copy reads like the original
     if before.met:
         _damage(row, tmp_path)
-    after = targets.not_met(tmp_path)
-    assert row.id in [r.row.id for r in after]
-    assert row.id in targets.format_not_met(after)
+    after = targets.evaluate(row, tmp_path)       # (the other rows: test_damage_touches_only_its_row)
+    assert not after.met
+    assert row.id in targets.format_not_met([after])
 
 
 def test_damage_touches_only_its_row(tmp_path):

@@ -9,28 +9,20 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 
 sys.path.insert(0, str(ROOT / "postlayout"))
 import compat  # noqa: E402
 import pl  # noqa: E402
-from nicel import cells  # noqa: E402
 
 OUT = BUILD / "postlayout"            # the same extraction directory as test_09
 pl.BUILD = OUT / "sim"
-NEEDED = [cells.bias()] + cells.logic()
 
 
 @pytest.fixture(scope="module")
-def pex_dir():
-    """The cells the chains use, built and extracted from their CDL (reused when test_09 of
-    this run already extracted them)."""
-    def one(cell):
-        if not (OUT / "extract" / cell / f"{cell}.pex.sp").exists():
-            assert not build_and_extract(cell, OUT)["errors"]
-    with cf.ThreadPoolExecutor(len(NEEDED)) as ex:
-        list(ex.map(one, NEEDED))
-    pl.PEX_DIR = OUT / "extract"
+def pex_dir(library_pex):
+    """The cells the chains use, from the library's one extraction (conftest)."""
+    pl.PEX_DIR = library_pex
     return pl.PEX_DIR
 
 

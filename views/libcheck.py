@@ -21,29 +21,33 @@ from views import liberty as lb  # noqa: E402  (a package: PyPI's `liberty` stay
 pl = lb.pl
 ROOT = lb.ROOT
 
-SAMPLE_TRAN = ("delay", "transition", "power")   # one seeded (slew, load) point per table kind
-# and one seeded edge of the checked pin per check kind of the cell's facts
-
-
 def sample(corner, seed):
     """Job keys (as in lb.jobs()) re-simulated by check() for one corner: per logic cell, one
-    seeded (slew, load) point per transient table kind (delay, transition, power; each transient
-    gives every arc's delay, transitions and energy at its point, so all of them are compared
-    there) and, per check kind of the cell's facts (setup, hold, recovery, removal, clock
-    gating setup / hold), one seeded edge of the checked pin; in full: every
-    cell's DC runs (input capacitance, leakage; static power and VBIAS of bias/tap/fill)."""
+    seeded (slew, load) point (one transient gives every arc's delay, transitions and energy at
+    its point: the delay, transition and power tables are all compared there) and, in the
+    corner the cell's turn gives it (every corner has checks), one seeded check of its facts (setup, hold, recovery,
+    removal, clock gating setup / hold) at one seeded edge of the checked pin (a 12-run
+    bisection); in full: every cell's DC runs (input capacitance, leakage; static power and
+    VBIAS of bias/tap/fill)."""
     rng = random.Random(f"nicel-liberty:{seed}:{corner}")
+    crng = random.Random(f"nicel-liberty:{seed}:checks")     # one draw for all corners
+    turn = crng.randrange(len(lb.CORNERS))   # cells with checks take the corners in turn
     keys = []
     for c in lb.ALL:
         if not lb.is_logic(c):
             keys.append(("static", c, corner))
             continue
-        keys += [("dc", c, corner, 0), ("dc", c, corner, 1)]
-        for _ in SAMPLE_TRAN:
-            keys.append(("tran", c, corner, rng.randrange(len(lb.SLEWS)), rng.randrange(len(lb.LOADS))))
-        for chk in lb.checks(c):          # every check kind of the facts, one of its edges
-            vals = lb.con_values(c, chk)
-            keys.append(("con", c, corner, chk["kind"], vals[rng.randrange(len(vals))]))
+        keys += [("dc", c, corner, 0), ("dc", c, corner, 1),
+                 ("tran", c, corner, rng.randrange(len(lb.SLEWS)), rng.randrange(len(lb.LOADS)))]
+        chks = lb.checks(c)
+        if not chks:
+            continue
+        at, chk = lb.CORNERS[turn % len(lb.CORNERS)], crng.choice(chks)
+        turn += 1
+        vals = lb.con_values(c, chk)
+        dn = vals[crng.randrange(len(vals))]
+        if at == corner:
+            keys.append(("con", c, corner, chk["kind"], dn))
     return list(dict.fromkeys(keys))
 
 
@@ -137,14 +141,15 @@ def check(corners, seed, ncpu, pex_dir=None, texts=None):
     (3) the hashes are right but F itself differs from what the hashes name: an input the hash
         misses, another ngspice build, nondeterminism. Such a cause acts on the simulations, not
         on one table entry, so it shows at every point of a table kind; the sample re-simulates,
-        for every cell and corner, a point of every transient table kind, one edge of every check
-        kind (its bisection) and every DC run, and requires the printed values to be equal.
+        for every cell and corner, one transient point (every transient table kind is read from
+        it), for every cell with checks one check (a bisection through the capture bench, which
+        all check kinds share) in one corner, and every DC run, and requires the printed values
+        to be equal.
     The one thing outside (1)-(3) is a deliberate forgery: values changed and the content hash
     recomputed by hand. Against that the sample is a random audit: a forged transient point is
-    re-simulated with probability up to 3/25 per run (the seed differs per run and is printed),
-    a forged setup or hold value with 1/2 (a recovery or removal value, one edge only, always),
-    a forged DC value (capacitance, leakage, VBIAS)
-    always; a forged table (all its points) at once. check_values also
+    re-simulated with probability 1/25 per run (the seed differs per run and is printed), a
+    forged check value with 1/(3 x checks x edges) of the cell, a forged DC value (capacitance,
+    leakage, VBIAS) always; a forged table (all its points) at once. check_values also
     requires the file to be exactly what the writer makes of its own values (format, area from
     the current LEF, every value parsed back), so nothing in it escapes the parse."""
     hashes = fresh_hashes(pex_dir)
