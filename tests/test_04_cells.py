@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from conftest import BUILD, ROOT, has_devices, library_netlists
-from nicel import cdl, cells, synth
+from nicel import cdl, cells, rules, synth
 from verify._common import parallel
-from verify.drc import run_drc
+from verify.drc import apart_gap, run_drc, run_drc_apart
 from verify.lvs import run_lvs
 
 NETLISTS = {n.stem: n for n in library_netlists()}
@@ -25,8 +25,9 @@ def tail_source(cell):
 
 @pytest.fixture(scope="module")
 def drc(built_cells):
-    res = parallel(lambda c: run_drc(built_cells[c], BUILD / "drc" / c, c), sorted(built_cells), None)
-    return {r.cell: r for r in res}
+    """Every cell alone: one kit DRC run with the cells far apart (per cell when it fails)."""
+    names = sorted(built_cells)
+    return dict(zip(names, run_drc_apart([built_cells[c] for c in names], BUILD / "drc")))
 
 
 @pytest.fixture(scope="module")
@@ -108,9 +109,25 @@ def damaged(built_cells, cell, mode, tmp_path):
 
 
 def test_drc_catches_a_spacing_cut_below_its_rule(built_cells, tmp_path):
+    """The damaged buffer among clean cells in the one-run check: it alone is named, by rule."""
     cell = BUFFER
-    r = run_drc(damaged(built_cells, cell, "spacing", tmp_path), BUILD / "drc_damaged" / cell, cell)
-    assert r.by_rule.get("M1.b", 0) >= 1, r.by_rule
+    bad = damaged(built_cells, cell, "spacing", tmp_path)
+    good, worse = run_drc_apart([built_cells[LATCH], bad], BUILD / "drc_damaged")
+    assert worse.cell == cell and worse.by_rule.get("M1.b", 0) >= 1, worse.by_rule
+    assert good.cell == LATCH and good.errors == 0, good.by_rule
+
+
+def test_cells_apart_are_checked_alone(built_cells, tmp_path):
+    """The layout of the one-run check holds every cell, apart by more than LU.b."""
+    import json
+    from verify._common import klayout
+    out = tmp_path / "apart.gds"
+    assert klayout("klayout/apart.rb", cells=",".join(str(built_cells[c]) for c in sorted(built_cells)),
+                   out=out, gap=apart_gap()).returncode == 0
+    spec = json.loads(out.with_suffix(".json").read_text())
+    assert [c["name"] for c in spec["cells"]] == sorted(built_cells)
+    lu = rules.load(ROOT / "rules" / "sg13g2.yaml").get("LU.b")
+    assert all(b["x0"] - a["x1"] > lu for a, b in zip(spec["cells"], spec["cells"][1:]))
 
 
 def test_lvs_catches_a_removed_contact(built_cells, tmp_path):

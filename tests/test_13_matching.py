@@ -13,7 +13,7 @@ import pytest
 
 from conftest import BUILD, ROOT
 from nicel import cells as lib
-from verify.drc import run_drc
+from verify.drc import run_drc_apart
 from verify.lvs import run_lvs
 from verify.symmetry import run_symmetry
 
@@ -42,10 +42,11 @@ def bias_pex_dir(library_pex):
 @pytest.fixture(scope="module")
 def checks(builds):
     """DRC, LVS and the symmetry deck (each placement read both ways), in parallel."""
-    jobs = {}
+    keys = list(builds)                # every build alone in one kit DRC run (per build on errors)
+    jobs = {("drc",) + k: lambda r=r: r for k, r in
+            zip(keys, run_drc_apart([builds[k]["gds"] for k in keys], OUT / "verify" / "drc"))}
     for (cell, p), b in builds.items():
         run = OUT / "verify" / p / cell
-        jobs[("drc", cell, p)] = lambda b=b, run=run: run_drc(b["gds"], run / "drc")
         jobs[("lvs", cell, p)] = lambda b=b, run=run: run_lvs(b["gds"], b["cdl"], run / "lvs")
         for as_ in ("declared", "plain"):
             extra = {"placement": "plain"} if as_ == "plain" else None

@@ -44,7 +44,7 @@ import pytest
 
 from nicel import cdl, cells, devrules, synth
 from verify._common import parallel
-from verify.drc import run_drc
+from verify.drc import run_drc_apart
 from verify.lvs import run_lvs
 
 SEED = 15
@@ -241,8 +241,7 @@ def build_one(m: Mutant) -> Mutant:
     return m
 
 
-def sign_off(m: Mutant) -> Mutant:
-    drc = run_drc(m.gds, m.out / "drc", m.cell)
+def sign_off(m: Mutant, drc) -> Mutant:
     lvs = run_lvs(m.gds, m.path, m.out / "lvs", m.cell)
     if drc.errors == 0 and lvs.match:
         m.outcome, m.detail = "clean", f"DRC 0, LVS match ({drc.seconds + lvs.seconds:.0f} s)"
@@ -255,7 +254,9 @@ def sign_off(m: Mutant) -> Mutant:
 def classify(mutants: list[Mutant], jobs: int = JOBS) -> list[Mutant]:
     mutants = list(parallel(build_one, mutants, jobs))
     built = [m for m in mutants if m.gds is not None and not m.outcome]
-    list(parallel(sign_off, built, jobs))
+    if built:                      # kit DRC of every built mutant alone, in one run when clean
+        drc = run_drc_apart([m.gds for m in built], OUT / "drc", jobs)
+        list(parallel(lambda md: sign_off(*md), list(zip(built, drc)), jobs))
     return mutants
 
 

@@ -82,6 +82,31 @@ def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | No
                      cell=topcell or gds.stem, returncode=rc, log=log)
 
 
+def apart_gap() -> float:
+    """Gap (um) between cells checked alone in one layout: twice the longest interaction our
+    layers meet in the kit deck (LU.b, the latch-up distance to a substrate tie)."""
+    from nicel import rules
+    return 2 * rules.load(REPO / "rules" / "sg13g2.yaml").get("LU.b")
+
+
+def run_drc_apart(gds_files, run_dir, jobs: int | None = None) -> list[DrcResult]:
+    """Kit DRC of many cells, each alone: one run on a layout holding them side by side, far
+    apart (klayout/apart.rb); clean, every cell is clean. Any error there, and each cell is run
+    on its own (in parallel) so that the result names the cell. Results in the order of
+    gds_files, each named by its file stem."""
+    from ._common import klayout
+    gds_files = [pathlib.Path(g) for g in gds_files]
+    run_dir = pathlib.Path(run_dir)
+    apart = run_dir / "nicel_apart.gds"
+    r = klayout("klayout/apart.rb", cells=",".join(str(g) for g in gds_files), out=apart, gap=apart_gap())
+    if r.returncode == 0:
+        res = run_drc(apart, run_dir / "nicel_apart", "nicel_apart")
+        if res.errors == 0:
+            return [dataclasses.replace(res, cell=g.stem) for g in gds_files]
+    return list(parallel(lambda ig: run_drc(ig[1], run_dir / f"{ig[0]}_{ig[1].stem}", ig[1].stem),
+                         list(enumerate(gds_files)), jobs))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m verify.drc", description=__doc__.split("\n\n")[0])
     ap.add_argument("gds", nargs="+")
