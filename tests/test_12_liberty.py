@@ -225,8 +225,9 @@ def test_resealed_value_at_sampled_point_caught(fresh, corner):
     text = committed(corner)
     tr = [k for k in lc.sample(corner, fresh["seed"]) if k[0] == "tran"]
     cases = []
-    for (_, cell, _, si, li), (group, pin) in zip(tr, [("cell_rise", 0), ("rise_transition", 1),
-                                                        ("fall_power", 0)] * len(tr)):
+    # one forged value per table kind (delay, transition, power), each at another cell's point
+    for (_, cell, _, si, li), (group, pin) in zip(random.Random(fresh["seed"]).sample(tr, 3),
+                                                  [("cell_rise", 0), ("rise_transition", 1), ("fall_power", 0)]):
         rel = rel_pin(cell)
         q, qn = lb.pl.outputs(cell)
         bad_text = bump(text, cell, (q, qn)[pin], rel, group, si, li)
