@@ -8,6 +8,7 @@ from conftest import BUILD, ROOT, library_netlists
 from nicel import cells, views
 from nicel.kit import pdk_root
 from nicel.synth import load_template
+from verify._common import parallel
 
 CELLS = sorted(n.stem for n in library_netlists())
 
@@ -21,7 +22,14 @@ def fresh_lefs(built_cells):
     out = BUILD / "views"
     out.mkdir(parents=True, exist_ok=True)
     site = load_template()["site"]["name"]
-    return {c: views.write_lef(built_cells[c], cells.folder(c), site, out / f"{c}.lef") for c in CELLS}
+    lefs = parallel(lambda c: views.write_lef(built_cells[c], cells.folder(c), site, out / f"{c}.lef"), CELLS, None)
+    return dict(zip(CELLS, lefs))
+
+
+@pytest.fixture(scope="module")
+def pin_problems(built_cells):
+    """views.check_lef_pins of every committed LEF against its built GDS (one KLayout run each)."""
+    return dict(zip(CELLS, parallel(lambda c: views.check_lef_pins(committed_lef(c), built_cells[c]), CELLS, None)))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -47,8 +55,8 @@ def test_openroad_reads_lefs_without_warnings(tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lef_pins_on_gds_pin_shapes(built_cells, cell):
-    assert views.check_lef_pins(committed_lef(cell), built_cells[cell]) == []
+def test_lef_pins_on_gds_pin_shapes(pin_problems, cell):
+    assert pin_problems[cell] == []
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(built_cells, tmp_path):
