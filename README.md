@@ -26,7 +26,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | wire | `klayout/nicel/wire.rb` | rails, bias line, Metal2 stubs, Metal3 trunks (matched nets on adjacent tracks) | |
 | driver | `nicel/synth.py` | checks input (file:line errors; every device parameter against `rules/devices.yaml` before drawing: out of range, off grid or ignored by the PCell is an error), runs `klayout/build_cell.rb`, writes atomically | `make cells` |
 | array | `nicel/array.py`, `klayout/build_array.rb`, `arrays/<array>/` | library cells abutted in one row from a hand-written array netlist (X instances of library cells, left to right), every other net wired over the cells: a Via3 on each pin window, a Metal4 stub, one Metal5 line per net; rails and bias line join by abutment; the kit LVS compares the hierarchical hand netlist (one substrate net under all cells) | `python3 -m nicel array arrays/nicel_div2_ef/nicel_div2_ef.cdl`, `make arrays` |
-| verify | `verify/drc.py`, `verify/lvs.py`, `klayout/abut_array.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS, abutment array, bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
+| verify | `verify/drc.py`, `verify/lvs.py`, `verify/abutment.py`, `klayout/abut_array.rb`, `klayout/apart.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS; many cells each alone in one DRC run (side by side, twice LU.b apart; per cell only to name a failing one); abutment array of every ordered pair both ways, split into test chips under the kit's npn13G2 emitter count per chip (npn13G2.bR); bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
 | post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `compat.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs compat mc` |
@@ -42,8 +42,8 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 
 Tests are numbered bottom-up, one file per stage: `tests/test_01_rules.py`,
 `02_verify` (the checkers on small drawn cases), `03_synth` (bad input, arrangement,
-symmetry of placement), `04_cells` (every cell: DRC, LVS; damaged copies), `05_array`
-(abutment array DRC, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
+symmetry of placement), `04_cells` (every cell: DRC alone, LVS; damaged copies), `05_array`
+(abutment array chips: DRC, every pair covered, emitter count per chip, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
 `07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
 `10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block` (the clocking block: >= 40 logic cells and every library cell, router violations 0, DRC 0, LVS match, level check, bias rule and continuity, EM, STA per corner; a removed wire and a cut bias pin caught),
 `12_liberty` (Liberty regeneration check: netlist, input and content hashes, seeded re-simulated sample; OpenSTA read of typ/slow/fast; re-simulation; datasheets), `13_matching`
