@@ -52,7 +52,7 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__dff_ef_1 | slow | fo4 |  | 111111000110 | x11111000110 | yes | 282-285 | ok |
 | nicel__dff_ef_1 | slow | 0.3p |  | 111111000110 | x11111000110 | yes | 287-291 | ok |
 | nicel__dff_ef_1 | fast | fo4 |  | 111111000110 | x11111000110 | yes | 308-309 | ok |
-| nicel__dff_ef_1 | fast | 0.3p |  | 111111000110 | x11111000110 | yes | 309-310 | ok |
+| nicel__dff_ef_1 | fast | 0.3p |  | 111111000110 | x11111000110 | yes | 308-310 | ok |
 | nicel__dff_fccs_1 | typ | fo4 | 01,11,10,00,01,00,10,11,01,11,00,10 | 111111000110 | x11111000110 | yes | 301-303 | ok |
 | nicel__dff_fccs_1 | typ | 0.3p |  | 111111000110 | x11111000110 | yes | 303-306 | ok |
 | nicel__dff_fccs_1 | slow | fo4 |  | 111111000110 | x11111000110 | yes | 286-291 | ok |
@@ -83,18 +83,18 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__dlat_fccs_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 294-299 | ok |
 | nicel__dlat_fccs_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 317-318 | ok |
 | nicel__dlat_fccs_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 318-319 | ok |
-| nicel__dlatr_ef_1 | typ | fo4 | 011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 00101110001110 | 00101110001110 | yes | 292-300 | ok |
-| nicel__dlatr_ef_1 | typ | 0.3p |  | 00101110001110 | 00101110001110 | yes | 294-303 | ok |
-| nicel__dlatr_ef_1 | slow | fo4 |  | 00101110001110 | 00101110001110 | yes | 277-285 | ok |
-| nicel__dlatr_ef_1 | slow | 0.3p |  | 00101110001110 | 00101110001110 | yes | 281-291 | ok |
-| nicel__dlatr_ef_1 | fast | fo4 |  | 00101110001110 | 00101110001110 | yes | 302-310 | ok |
-| nicel__dlatr_ef_1 | fast | 0.3p |  | 00101110001110 | 00101110001110 | yes | 302-311 | ok |
-| nicel__dlatr_fccs_1 | typ | fo4 | 011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 00101110001110 | 00101110001110 | yes | 292-312 | ok |
-| nicel__dlatr_fccs_1 | typ | 0.3p |  | 00101110001110 | 00101110001110 | yes | 294-318 | ok |
-| nicel__dlatr_fccs_1 | slow | fo4 |  | 00101110001110 | 00101110001110 | yes | 276-303 | ok |
-| nicel__dlatr_fccs_1 | slow | 0.3p |  | 00101110001110 | 00101110001110 | yes | 279-311 | ok |
-| nicel__dlatr_fccs_1 | fast | fo4 |  | 00101110001110 | 00101110001110 | yes | 302-317 | ok |
-| nicel__dlatr_fccs_1 | fast | 0.3p |  | 00101110001110 | 00101110001110 | yes | 303-321 | ok |
+| nicel__dlatr_ef_1 | typ | fo4 | 110,011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 100101110001110 | 100101110001110 | yes | 289-299 | ok |
+| nicel__dlatr_ef_1 | typ | 0.3p |  | 100101110001110 | 100101110001110 | yes | 291-302 | ok |
+| nicel__dlatr_ef_1 | slow | fo4 |  | 100101110001110 | 100101110001110 | yes | 275-284 | ok |
+| nicel__dlatr_ef_1 | slow | 0.3p |  | 100101110001110 | 100101110001110 | yes | 279-290 | ok |
+| nicel__dlatr_ef_1 | fast | fo4 |  | 100101110001110 | 100101110001110 | yes | 298-309 | ok |
+| nicel__dlatr_ef_1 | fast | 0.3p |  | 100101110001110 | 100101110001110 | yes | 298-310 | ok |
+| nicel__dlatr_fccs_1 | typ | fo4 | 110,011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 100101110001110 | 100101110001110 | yes | 288-310 | ok |
+| nicel__dlatr_fccs_1 | typ | 0.3p |  | 100101110001110 | 100101110001110 | yes | 290-316 | ok |
+| nicel__dlatr_fccs_1 | slow | fo4 |  | 100101110001110 | 100101110001110 | yes | 274-301 | ok |
+| nicel__dlatr_fccs_1 | slow | 0.3p |  | 100101110001110 | 100101110001110 | yes | 275-310 | ok |
+| nicel__dlatr_fccs_1 | fast | fo4 |  | 100101110001110 | 100101110001110 | yes | 297-315 | ok |
+| nicel__dlatr_fccs_1 | fast | 0.3p |  | 100101110001110 | 100101110001110 | yes | 298-319 | ok |
 | nicel__mux2_ef_1 | typ | fo4 | 010,110,100,101,111,011,010,000,001,101,100,000 | 011011000010 | 011011000010 | yes | 298-300 | ok |
 | nicel__mux2_ef_1 | typ | 0.3p |  | 011011000010 | 011011000010 | yes | 300-302 | ok |
 | nicel__mux2_ef_1 | slow | fo4 |  | 011011000010 | 011011000010 | yes | 284-285 | ok |
@@ -114,54 +114,54 @@ Vector columns: buffer A; latch CK,D per slot (alphabetical).
 
 | cell | corner | swing mV | tail mA | P static mW | delay FO4 ps | delay 0.3 pF ps | max toggle GHz | buffer: 150 mV at GHz |
 |---|---|---|---|---|---|---|---|---|
-| nicel__buf_ef_1 | typ | 298 | 0.982 | 4.87 | 13.2 | 43.1 | 9.6 | 25.5 |
-| nicel__buf_ef_1 | slow | 284 | 0.904 | 4.53 | 16.4 | 51.0 | 6.2 | 19.4 |
-| nicel__buf_ef_1 | fast | 308 | 1.053 | 5.21 | 10.4 | 35.5 | 12.6 | 32.2 |
-| nicel__buf_ef_2 | typ | 301 | 1.952 | 9.53 | 8.7 | 28.4 | 17.2 | 42.4 |
-| nicel__buf_ef_2 | slow | 284 | 1.787 | 8.85 | 10.8 | 33.3 | 10.8 | 32.2 |
-| nicel__buf_ef_2 | fast | 312 | 2.099 | 10.21 | 6.9 | 23.6 | 23.6 | 55.7 |
-| nicel__buf_fccs_1 | typ | 302 | 0.982 | 4.53 | 25.6 | 47.4 | 10.0 | 15.9 |
-| nicel__buf_fccs_1 | slow | 289 | 0.904 | 5.28 | 27.5 | 50.4 | 9.2 | 14.7 |
+| nicel__buf_ef_1 | typ | 298 | 0.982 | 4.87 | 13.3 | 43.1 | 9.6 | 25.5 |
+| nicel__buf_ef_1 | slow | 284 | 0.904 | 4.53 | 16.5 | 51.0 | 6.2 | 19.4 |
+| nicel__buf_ef_1 | fast | 308 | 1.053 | 5.21 | 10.5 | 35.5 | 12.6 | 32.2 |
+| nicel__buf_ef_2 | typ | 301 | 1.952 | 9.53 | 8.8 | 28.4 | 17.2 | 42.4 |
+| nicel__buf_ef_2 | slow | 284 | 1.787 | 8.85 | 10.9 | 33.2 | 10.8 | 32.2 |
+| nicel__buf_ef_2 | fast | 312 | 2.099 | 10.21 | 6.9 | 23.5 | 23.6 | 55.7 |
+| nicel__buf_fccs_1 | typ | 302 | 0.982 | 4.53 | 25.7 | 47.4 | 10.0 | 15.9 |
+| nicel__buf_fccs_1 | slow | 289 | 0.904 | 5.28 | 27.4 | 50.4 | 9.2 | 14.7 |
 | nicel__buf_fccs_1 | fast | 311 | 1.053 | 3.79 | 24.4 | 45.2 | 8.9 | 14.7 |
-| nicel__buf_fccs_2 | typ | 307 | 1.952 | 7.06 | 20.7 | 40.8 | 10.8 | 17.9 |
-| nicel__buf_fccs_2 | slow | 291 | 1.787 | 7.59 | 22.5 | 43.4 | 10.4 | 17.2 |
-| nicel__buf_fccs_2 | fast | 317 | 2.099 | 6.56 | 19.1 | 38.4 | 10.0 | 17.2 |
+| nicel__buf_fccs_2 | typ | 307 | 1.952 | 7.06 | 20.7 | 40.7 | 10.8 | 17.9 |
+| nicel__buf_fccs_2 | slow | 291 | 1.787 | 7.59 | 22.4 | 43.3 | 10.4 | 17.2 |
+| nicel__buf_fccs_2 | fast | 317 | 2.099 | 6.56 | 19.0 | 38.3 | 10.0 | 17.2 |
 | nicel__cgate_ef_1 | typ | 298 | 1.962 | 7.31 | 19.8 | 53.0 | 6.2 | - |
-| nicel__cgate_ef_1 | slow | 283 | 1.802 | 6.77 | 23.8 | 61.2 | 4.2 | - |
-| nicel__cgate_ef_1 | fast | 308 | 2.105 | 7.84 | 16.3 | 45.3 | 7.9 | - |
+| nicel__cgate_ef_1 | slow | 283 | 1.802 | 6.77 | 23.9 | 61.1 | 4.2 | - |
+| nicel__cgate_ef_1 | fast | 308 | 2.105 | 7.84 | 16.3 | 45.2 | 7.9 | - |
 | nicel__cgate_fccs_1 | typ | 302 | 1.962 | 6.97 | 35.7 | 60.4 | 7.9 | - |
 | nicel__cgate_fccs_1 | slow | 288 | 1.802 | 7.51 | 37.2 | 62.8 | 7.3 | - |
 | nicel__cgate_fccs_1 | fast | 311 | 2.105 | 6.41 | 35.7 | 59.6 | 7.0 | - |
-| nicel__dff_ef_1 | typ | 297 | 1.961 | 7.31 | 26.2 | 58.3 | 20.9 | - |
-| nicel__dff_ef_1 | slow | 282 | 1.802 | 6.77 | 29.1 | 67.5 | 17.2 | - |
-| nicel__dff_ef_1 | fast | 308 | 2.105 | 7.84 | 19.4 | 49.3 | 23.6 | - |
-| nicel__dff_fccs_1 | typ | 301 | 1.961 | 6.96 | 39.2 | 64.0 | 15.3 | - |
+| nicel__dff_ef_1 | typ | 297 | 1.961 | 7.31 | 26.2 | 58.2 | 20.9 | - |
+| nicel__dff_ef_1 | slow | 282 | 1.802 | 6.77 | 29.1 | 67.4 | 17.2 | - |
+| nicel__dff_ef_1 | fast | 308 | 2.105 | 7.84 | 19.3 | 49.2 | 23.6 | - |
+| nicel__dff_fccs_1 | typ | 301 | 1.961 | 6.96 | 39.1 | 63.9 | 15.3 | - |
 | nicel__dff_fccs_1 | slow | 286 | 1.802 | 7.51 | 41.4 | 66.9 | 14.7 | - |
 | nicel__dff_fccs_1 | fast | 311 | 2.105 | 6.41 | 38.6 | 62.7 | 14.2 | - |
-| nicel__dlat_ef_1 | typ | 298 | 0.982 | 4.87 | 18.5 | 51.4 | 31.0 | - |
+| nicel__dlat_ef_1 | typ | 298 | 0.982 | 4.87 | 18.6 | 51.3 | 31.0 | - |
 | nicel__dlat_ef_1 | slow | 283 | 0.904 | 4.53 | 23.0 | 59.9 | 24.5 | - |
-| nicel__dlat_ef_1 | fast | 308 | 1.053 | 5.21 | 14.4 | 42.9 | 37.7 | - |
-| nicel__dlat_ef_2 | typ | 300 | 1.952 | 9.53 | 11.3 | 32.2 | 49.6 | - |
-| nicel__dlat_ef_2 | slow | 281 | 1.787 | 8.84 | 13.9 | 37.1 | 39.2 | - |
-| nicel__dlat_ef_2 | fast | 312 | 2.099 | 10.21 | 8.9 | 27.0 | 62.7 | - |
-| nicel__dlat_fccs_1 | typ | 302 | 0.982 | 4.52 | 31.8 | 55.5 | 17.2 | - |
+| nicel__dlat_ef_1 | fast | 308 | 1.053 | 5.21 | 14.5 | 42.9 | 37.7 | - |
+| nicel__dlat_ef_2 | typ | 300 | 1.952 | 9.53 | 11.3 | 32.1 | 49.6 | - |
+| nicel__dlat_ef_2 | slow | 281 | 1.787 | 8.84 | 14.0 | 37.1 | 39.2 | - |
+| nicel__dlat_ef_2 | fast | 312 | 2.099 | 10.21 | 9.0 | 27.0 | 62.7 | - |
+| nicel__dlat_fccs_1 | typ | 302 | 0.982 | 4.52 | 31.8 | 55.4 | 17.2 | - |
 | nicel__dlat_fccs_1 | slow | 288 | 0.904 | 5.26 | 33.9 | 58.4 | 17.2 | - |
 | nicel__dlat_fccs_1 | fast | 311 | 1.053 | 3.78 | 30.8 | 53.6 | 16.6 | - |
-| nicel__dlat_fccs_2 | typ | 307 | 1.952 | 7.04 | 24.3 | 44.8 | 20.1 | - |
+| nicel__dlat_fccs_2 | typ | 307 | 1.952 | 7.04 | 24.3 | 44.7 | 20.1 | - |
 | nicel__dlat_fccs_2 | slow | 289 | 1.787 | 7.57 | 26.0 | 47.2 | 20.1 | - |
 | nicel__dlat_fccs_2 | fast | 317 | 2.099 | 6.54 | 22.7 | 42.3 | 18.6 | - |
-| nicel__dlatr_ef_1 | typ | 292 | 1.133 | 5.54 | 22.1 | 58.9 | 26.5 | - |
-| nicel__dlatr_ef_1 | slow | 277 | 1.042 | 5.15 | 26.9 | 68.3 | 15.9 | - |
-| nicel__dlatr_ef_1 | fast | 302 | 1.212 | 5.92 | 17.8 | 50.1 | 32.2 | - |
-| nicel__dlatr_fccs_1 | typ | 292 | 1.133 | 5.24 | 39.8 | 66.9 | 15.3 | - |
-| nicel__dlatr_fccs_1 | slow | 276 | 1.043 | 5.97 | 41.8 | 70.3 | 14.2 | - |
-| nicel__dlatr_fccs_1 | fast | 302 | 1.212 | 4.52 | 39.9 | 65.6 | 14.7 | - |
-| nicel__mux2_ef_1 | typ | 298 | 0.982 | 4.87 | 12.3 | 43.4 | 8.2 | - |
-| nicel__mux2_ef_1 | slow | 284 | 0.904 | 4.53 | 15.0 | 50.5 | 5.8 | - |
+| nicel__dlatr_ef_1 | typ | 289 | 1.128 | 5.53 | 21.6 | 57.3 | 26.5 | - |
+| nicel__dlatr_ef_1 | slow | 275 | 1.038 | 5.14 | 26.4 | 66.5 | 15.9 | - |
+| nicel__dlatr_ef_1 | fast | 298 | 1.208 | 5.91 | 17.4 | 48.8 | 32.2 | - |
+| nicel__dlatr_fccs_1 | typ | 288 | 1.128 | 5.26 | 39.0 | 65.7 | 15.3 | - |
+| nicel__dlatr_fccs_1 | slow | 274 | 1.038 | 6.00 | 40.8 | 69.0 | 14.2 | - |
+| nicel__dlatr_fccs_1 | fast | 297 | 1.208 | 4.53 | 39.2 | 64.4 | 14.7 | - |
+| nicel__mux2_ef_1 | typ | 298 | 0.982 | 4.87 | 12.2 | 43.3 | 8.2 | - |
+| nicel__mux2_ef_1 | slow | 284 | 0.904 | 4.53 | 15.1 | 50.5 | 5.8 | - |
 | nicel__mux2_ef_1 | fast | 308 | 1.053 | 5.21 | 9.9 | 36.4 | 10.4 | - |
-| nicel__mux2_fccs_1 | typ | 302 | 0.982 | 4.52 | 25.9 | 48.3 | 9.2 | - |
-| nicel__mux2_fccs_1 | slow | 289 | 0.904 | 5.27 | 26.8 | 50.2 | 8.5 | - |
-| nicel__mux2_fccs_1 | fast | 311 | 1.053 | 3.78 | 25.9 | 47.3 | 8.5 | - |
+| nicel__mux2_fccs_1 | typ | 302 | 0.982 | 4.52 | 25.9 | 48.2 | 9.2 | - |
+| nicel__mux2_fccs_1 | slow | 289 | 0.904 | 5.27 | 26.7 | 50.2 | 8.5 | - |
+| nicel__mux2_fccs_1 | fast | 311 | 1.053 | 3.78 | 25.8 | 47.2 | 8.5 | - |
 
 Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): buffer = highest frequency of a sine input of the stated swing at which the output differential still reaches 270 mV both ways (300 mV - 10 %, at every corner); latch = highest clock frequency (ideal sine clock at EF level, D toggling every cycle mid-hold) at which Q-QN at the end of every hold phase has the captured sign and >= 150 mV (the last passing frequency of the bisection is given). Last column: buffer output reaching 150 mV both ways (50 % of the swing, the latch's criterion).
 
@@ -179,4 +179,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 4934 s wall with -j 3.
+Run time: 461 s wall with -j 4.
