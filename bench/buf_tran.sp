@@ -13,7 +13,7 @@ Xdut a2 an2 y yn yc ycn vbias vccd vee vee {dut}
 Cy y 0 {cl}
 Cyn yn 0 {cl}
 .control
-tran 1p 4.5n
+tran 1p 4.5n 0 {tmax}
 wrdata {out} {vectors}
 .endc
 .end

@@ -22,7 +22,7 @@ Xdut d dn ck ckn q qn qc qcn vbias vccd vee vee {dut}
 Cq q 0 {cl}
 Cqn qn 0 {cl}
 .control
-tran 1p 6n
+tran 1p 6n 0 {tmax}
 wrdata {out} {vectors}
 .endc
 .end

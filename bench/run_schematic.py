@@ -77,7 +77,11 @@ VEC_EDGE = 15e-12
 PRE_X_MAX = 1
 EF_HI, EF_LO = -0.85, -1.15      # E-level ideal source levels (into the reference buffers)
 COL_HI, COL_LO = 0.0, -0.3       # C-level source levels (through 400 ohm + 5 fF)
-VEC_TSTEP = "1p"                 # transient step (also ngspice's largest time step)
+VEC_TSTEP = "1p"                 # transient step
+# ngspice's largest internal step in every transient bench (here and postlayout/): its error
+# control still shortens the steps on every edge; against a 1 ps cap the delays moved by
+# <= 0.05 ps, 1.8x faster
+TMAX = "2p"
 # Stated static supply current (mA, typ, DC: average of the two input states): the cell's
 # facts (static_current_mA); the margin the DC bench allows either way, in each input state,
 # at every corner.
@@ -214,7 +218,7 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=N
     d = Path(build or BUILD) / tag
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, d / ".spiceinit")
-    fill = dict(dict(bias=lib.bias(), ref=lib.reference()), **fill)
+    fill = dict(dict(bias=lib.bias(), ref=lib.reference(), tmax=TMAX), **fill)
     deck0 = template.format(header="{header}", out="{out}", vectors="{vectors}", **fill)
     insts = instances(deck0, cells)
     vecs = list(extra_vectors)

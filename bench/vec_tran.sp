@@ -15,7 +15,7 @@ Xbias vbias vcc vee vee {bias}
 Cy {y} 0 {cl}
 Cyn {yn} 0 {cl}
 .control
-tran {tstep} {tstop}
+tran {tstep} {tstop} 0 {tmax}
 wrdata {out} {vectors}
 .endc
 .end

@@ -36,9 +36,7 @@ COL_HI, COL_LO = 0.0, -0.3           # collector-level inputs (facts level C: la
 SLOT = rs.VEC_SLOT                   # one test vector per slot (the schematic bench's slots)
 SAMPLE_BEFORE = rs.VEC_SAMPLE_BEFORE # sample this long before the end of each slot
 EDGE = rs.VEC_EDGE
-# ngspice's largest internal step in the slot benches: its error control still shortens the
-# steps on every edge; against a 1 ps cap the delays moved by <= 0.05 ps, 1.8x faster
-TMAX = "2p"
+TMAX = rs.TMAX                       # ngspice's largest internal step (the schematic bench's)
 LOGIC_THR = 0.1                      # |Q-QN| above this gives a logic value, else 'x'
 PRE_X_MAX = rs.PRE_X_MAX             # model slots before a flip-flop's first edge, not compared
 FO4 = "fo4"                          # load: 4 extracted reference-buffer inputs on each output
