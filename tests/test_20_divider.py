@@ -12,7 +12,7 @@ import pytest
 
 from conftest import BUILD, ROOT
 from nicel import array as arr
-from verify.drc import run_drc
+from verify.drc import run_drc_apart
 from verify.lvs import run_lvs
 
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -44,9 +44,15 @@ def test_arrays_exist():
     assert len(NAMES) >= 2 and all(n.startswith("nicel_div2_") for n in NAMES), NAMES
 
 
+@pytest.fixture(scope="module")
+def drc(built):
+    """Every divider alone, in one kit DRC run (per divider when it has errors)."""
+    return dict(zip(NAMES, run_drc_apart([built[0][n] for n in NAMES], OUT / "drc")))
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_drc_clean(built, name):
-    r = run_drc(built[0][name], OUT / "drc" / name, name)
+def test_drc_clean(drc, name):
+    r = drc[name]
     print(f"DRC {name}: {r.errors} errors ({r.seconds:.1f} s)")
     assert r.errors == 0, r.by_rule
 

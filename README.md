@@ -105,6 +105,13 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
   Q crosses about 350 ps after R at 5 fF (the reset detector's 0.15 mA tail charges node h through
   2.3 kOhm with the Nx=4 follower and stealer on it); the Liberty bench measures R -> Q over an
   idle slot after R rises. The reset detector needs more current.
+- The reset latch's CK -> Q depends on how long CK was low: about +0.17 ps per doubling of
+  the hold time, and the first CK edge out of the power-up state in reset is 1.6 ps (7 %)
+  slower than the Liberty table (a data-pair emitter node floats while CK is low; the reset
+  detector lifts it). The reset latch's tail node carries 29 fF of wiring (the plain latch's
+  13 fF), so a real buffer's edge costs it 1.5 ps more than the ideal ramp of the table: the
+  re-simulation check reads -7 % (limit 10 %). R rising together with CK glitches Q for about
+  100 ps before the reset wins.
 - The divide-by-two after extraction reaches 27.8 GHz typ / 28.2 slow (EF, stated swing in every
   half-period; 45 / 36 GHz with half the swing) and 17 GHz with FCCS latches (reports/divider.md),
   far from the 110 / 85 GHz target: the one-row latches' wiring (issue 11) and the E-level output
