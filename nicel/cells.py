@@ -85,19 +85,16 @@ def dirs() -> list[Path]:
     return [ROOT / "cells"]
 
 
-def _folders() -> dict[str, str]:
-    # asked thousands of times per Liberty file: os.scandir and strings, not pathlib
-    out: dict[str, str] = {}
+def _folders() -> dict[str, Path]:
+    out: dict[str, Path] = {}
     for d in dirs():
         if not d.is_dir():
             raise FactsError(f"{d}: cell directory does not exist (NICEL_CELLS?)")
-        with os.scandir(d) as it:
-            names = sorted(e.name for e in it if e.is_dir())
-        for name in names:
-            if os.path.isfile(os.path.join(d, name, name + ".cdl")):
-                if name in out:
-                    raise FactsError(f"cell {name} in two directories: {out[name]} and {d / name}")
-                out[name] = os.path.join(d, name)
+        for f in sorted(d.iterdir()):
+            if (f / f"{f.name}.cdl").is_file():
+                if f.name in out:
+                    raise FactsError(f"cell {f.name} in two directories: {out[f.name]} and {f}")
+                out[f.name] = f
     return out
 
 
@@ -110,7 +107,7 @@ def folder(cell: str) -> Path:
     f = _folders().get(cell)
     if f is None:
         raise FactsError(f"no cell {cell} in {os.pathsep.join(map(str, dirs()))}")
-    return Path(f)
+    return f
 
 
 def path(cell: str, ext: str) -> Path:
