@@ -83,18 +83,18 @@ Each cell is driven by its slot vectors (0.5 ns per slot, sampled 20 ps before t
 | nicel__dlat_fccs_2 | slow | 0.3p |  | 10111110000011 | 10111110000011 | yes | 294-299 | ok |
 | nicel__dlat_fccs_2 | fast | fo4 |  | 10111110000011 | 10111110000011 | yes | 317-318 | ok |
 | nicel__dlat_fccs_2 | fast | 0.3p |  | 10111110000011 | 10111110000011 | yes | 318-319 | ok |
-| nicel__dlatr_ef_1 | typ | fo4 | 110,011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 100101110001110 | 100101110001110 | yes | 289-299 | ok |
-| nicel__dlatr_ef_1 | typ | 0.3p |  | 100101110001110 | 100101110001110 | yes | 291-302 | ok |
-| nicel__dlatr_ef_1 | slow | fo4 |  | 100101110001110 | 100101110001110 | yes | 275-284 | ok |
-| nicel__dlatr_ef_1 | slow | 0.3p |  | 100101110001110 | 100101110001110 | yes | 279-290 | ok |
-| nicel__dlatr_ef_1 | fast | fo4 |  | 100101110001110 | 100101110001110 | yes | 298-309 | ok |
-| nicel__dlatr_ef_1 | fast | 0.3p |  | 100101110001110 | 100101110001110 | yes | 298-310 | ok |
-| nicel__dlatr_fccs_1 | typ | fo4 | 110,011,010,110,100,110,010,000,001,010,111,110,010,000,100 | 100101110001110 | 100101110001110 | yes | 288-310 | ok |
-| nicel__dlatr_fccs_1 | typ | 0.3p |  | 100101110001110 | 100101110001110 | yes | 290-316 | ok |
-| nicel__dlatr_fccs_1 | slow | fo4 |  | 100101110001110 | 100101110001110 | yes | 274-301 | ok |
-| nicel__dlatr_fccs_1 | slow | 0.3p |  | 100101110001110 | 100101110001110 | yes | 275-310 | ok |
-| nicel__dlatr_fccs_1 | fast | fo4 |  | 100101110001110 | 100101110001110 | yes | 297-315 | ok |
-| nicel__dlatr_fccs_1 | fast | 0.3p |  | 100101110001110 | 100101110001110 | yes | 298-319 | ok |
+| nicel__dlatr_ef_1 | typ | fo4 | 011,010,000,100,000,010,110,100,110,010,000,001,010,111,110,010,000,100 | 000000101110001110 | 000000101110001110 | yes | 292-300 | ok |
+| nicel__dlatr_ef_1 | typ | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 294-303 | ok |
+| nicel__dlatr_ef_1 | slow | fo4 |  | 000000101110001110 | 000000101110001110 | yes | 277-285 | ok |
+| nicel__dlatr_ef_1 | slow | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 281-291 | ok |
+| nicel__dlatr_ef_1 | fast | fo4 |  | 000000101110001110 | 000000101110001110 | yes | 301-310 | ok |
+| nicel__dlatr_ef_1 | fast | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 302-311 | ok |
+| nicel__dlatr_fccs_1 | typ | fo4 | 011,010,000,100,000,010,110,100,110,010,000,001,010,111,110,010,000,100 | 000000101110001110 | 000000101110001110 | yes | 291-312 | ok |
+| nicel__dlatr_fccs_1 | typ | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 294-318 | ok |
+| nicel__dlatr_fccs_1 | slow | fo4 |  | 000000101110001110 | 000000101110001110 | yes | 276-303 | ok |
+| nicel__dlatr_fccs_1 | slow | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 279-311 | ok |
+| nicel__dlatr_fccs_1 | fast | fo4 |  | 000000101110001110 | 000000101110001110 | yes | 301-317 | ok |
+| nicel__dlatr_fccs_1 | fast | 0.3p |  | 000000101110001110 | 000000101110001110 | yes | 302-321 | ok |
 | nicel__mux2_ef_1 | typ | fo4 | 010,110,100,101,111,011,010,000,001,101,100,000 | 011011000010 | 011011000010 | yes | 298-300 | ok |
 | nicel__mux2_ef_1 | typ | 0.3p |  | 011011000010 | 011011000010 | yes | 300-302 | ok |
 | nicel__mux2_ef_1 | slow | fo4 |  | 011011000010 | 011011000010 | yes | 284-285 | ok |
@@ -150,12 +150,12 @@ Vector columns: buffer A; latch CK,D per slot (alphabetical).
 | nicel__dlat_fccs_2 | typ | 307 | 1.952 | 7.04 | 24.3 | 44.7 | 20.1 | - |
 | nicel__dlat_fccs_2 | slow | 289 | 1.787 | 7.57 | 26.0 | 47.2 | 20.1 | - |
 | nicel__dlat_fccs_2 | fast | 317 | 2.099 | 6.54 | 22.7 | 42.3 | 18.6 | - |
-| nicel__dlatr_ef_1 | typ | 289 | 1.128 | 5.53 | 21.6 | 57.3 | 26.5 | - |
-| nicel__dlatr_ef_1 | slow | 275 | 1.038 | 5.14 | 26.4 | 66.5 | 15.9 | - |
-| nicel__dlatr_ef_1 | fast | 298 | 1.208 | 5.91 | 17.4 | 48.8 | 32.2 | - |
-| nicel__dlatr_fccs_1 | typ | 288 | 1.128 | 5.26 | 39.0 | 65.7 | 15.3 | - |
-| nicel__dlatr_fccs_1 | slow | 274 | 1.038 | 6.00 | 40.8 | 69.0 | 14.2 | - |
-| nicel__dlatr_fccs_1 | fast | 297 | 1.208 | 4.53 | 39.2 | 64.4 | 14.7 | - |
+| nicel__dlatr_ef_1 | typ | 292 | 1.132 | 5.53 | 22.0 | 57.1 | 26.5 | - |
+| nicel__dlatr_ef_1 | slow | 277 | 1.042 | 5.15 | 26.8 | 66.3 | 15.9 | - |
+| nicel__dlatr_ef_1 | fast | 301 | 1.211 | 5.92 | 17.7 | 48.6 | 32.2 | - |
+| nicel__dlatr_fccs_1 | typ | 291 | 1.132 | 5.22 | 38.1 | 64.2 | 15.3 | - |
+| nicel__dlatr_fccs_1 | slow | 276 | 1.042 | 5.94 | 39.3 | 66.4 | 14.2 | - |
+| nicel__dlatr_fccs_1 | fast | 301 | 1.211 | 4.50 | 38.7 | 63.7 | 14.7 | - |
 | nicel__mux2_ef_1 | typ | 298 | 0.982 | 4.87 | 12.2 | 43.3 | 8.2 | - |
 | nicel__mux2_ef_1 | slow | 284 | 0.904 | 4.53 | 15.1 | 50.5 | 5.8 | - |
 | nicel__mux2_ef_1 | fast | 308 | 1.053 | 5.21 | 9.9 | 36.4 | 10.4 | - |
@@ -179,4 +179,4 @@ Max toggle (bisection on a log scale between 2 and 300 GHz, 7 steps, FO4 load): 
 | nicel__tap_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! 262.8 ohm |
 | nicel__fill_1 | fast | 1 V across each port pair (DC resistance) | VBIAS-VCC open, VBIAS-VEE open, VBIAS-sub! open, VCC-VEE open, VCC-sub! open, VEE-sub! open |
 
-Run time: 461 s wall with -j 4.
+Run time: 329 s wall with -j 6.
