@@ -49,14 +49,6 @@ def library_pex(built_cells) -> Path:
     return out
 
 
-def build_and_extract(cell: str, out: Path) -> dict:
-    """A library cell built afresh from its CDL into out/cells/<cell>, extracted with kpex
-    (post-processed and checked) into out/extract/<cell>: kpex.extract_one's result."""
-    kpex.ensure_venv()
-    gds = synth.build(kpex.cdl_of(cell), out / "cells" / cell)
-    return kpex.extract_one(cell, gds, None, out / "extract" / cell)
-
-
 # Time per stage (test module, numbered bottom-up), printed at the end of every run.
 _STAGE_TIME: dict[str, float] = {}
 

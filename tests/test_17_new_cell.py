@@ -19,7 +19,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 
 sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -81,21 +81,20 @@ def built(cell_dir):
 
 
 @pytest.fixture(scope="module")
-def signed_off(built):
-    """Kit DRC and LVS of the new cell, and kpex of it and of the cells its benches use, in
-    parallel; {drc, lvs, pex_dir}."""
-    with cf.ThreadPoolExecutor(4) as ex:
+def signed_off(built, library_pex):
+    """Kit DRC and LVS of the new cell and kpex of it, in parallel, beside the library's
+    extracted cells its benches use; {drc, lvs, extract, pex_dir}."""
+    with cf.ThreadPoolExecutor(3) as ex:
         drc = ex.submit(run_drc, built, OUT / "drc", NEW)
         lvs = ex.submit(run_lvs, built, cells.cdl(NEW), OUT / "lvs", NEW)
         kpex.ensure_venv()
         new = ex.submit(kpex.extract_one, NEW, built, None, OUT / "extract" / NEW)
-        # the benches also load a collector-level output pair with two latch D inputs (pl.d_load_cell)
-        others = [ex.submit(build_and_extract, c, OUT)
-                  for c in dict.fromkeys((cells.bias(), cells.reference(), pl.d_load_cell(NEW),
-                                          pl.d_load_cell(cells.reference())))]
         res = dict(drc=drc.result(), lvs=lvs.result(), extract=new.result())
-        for f in others:
-            assert not f.result()["errors"]
+    # the benches also use the bias cell, the reference buffer and the latches that load a
+    # collector-level output pair (pl.d_load_cell): the library's one extraction of them
+    for c in dict.fromkeys((cells.bias(), cells.reference(), pl.d_load_cell(NEW), pl.d_load_cell(cells.reference()))):
+        (OUT / "extract" / c).mkdir(parents=True, exist_ok=True)
+        shutil.copy2(library_pex / c / f"{c}.pex.sp", OUT / "extract" / c / f"{c}.pex.sp")
     res["pex_dir"] = OUT / "extract"
     return res
 
