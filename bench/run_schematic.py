@@ -238,13 +238,15 @@ def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=N
     # A transient that stops short of its end (ngspice: "Timestep too small ... simulation(s)
     # aborted") keeps the points it had: no figure of it is a measurement. It is run once more
     # from a zero state (uic: the supplies and sources applied at t = 0, a power-up), its log
-    # kept as ngspice_op_start.log; data["_start"] says which start the data is from and
-    # data["_aborted"] whether it still stopped short. Both are failed checks (run_failures).
+    # kept as ngspice_op_start.log, and with the largest step capped at the step itself (a
+    # damaged cell's transient can stop short under the TMAX cap); data["_start"] says which
+    # start the data is from and data["_aborted"] whether it still stopped short. Both are
+    # failed checks (run_failures).
     tstop = tran_stop(deck)
     data["_start"], data["_tstop"] = "op", tstop
     if tstop and not reached(data, tstop):
         (d / "ngspice_op_start.log").write_text((d / "ngspice.log").read_text())
-        deck = re.sub(r"(?m)^(tran\s.*?)\s*$", r"\1 uic", deck, count=1)
+        deck = re.sub(r"(?m)^tran\s+(\S+)\s+(\S+)(?:\s+0\s+\S+)?\s*$", r"tran \1 \2 0 \1 uic", deck, count=1)
         data = ngspice_run(d, deck, vecs)
         data["_start"], data["_tstop"] = "uic", tstop
     data["_aborted"] = bool(tstop) and not reached(data, tstop)
