@@ -98,8 +98,9 @@ def run_drc_apart(gds_files, run_dir, jobs: int | None = None) -> list[DrcResult
     gds_files = [pathlib.Path(g) for g in gds_files]
     run_dir = pathlib.Path(run_dir)
     apart = run_dir / "nicel_apart.gds"
-    r = klayout("klayout/apart.rb", cells=",".join(str(g) for g in gds_files), out=apart, gap=apart_gap())
-    if r.returncode == 0:
+    r = klayout("klayout/apart.rb", cells=",".join(str(g) for g in gds_files), out=apart,
+                gap=apart_gap()) if len(gds_files) > 1 else None
+    if r is not None and r.returncode == 0:
         res = run_drc(apart, run_dir / "nicel_apart", "nicel_apart")
         if res.errors == 0:
             return [dataclasses.replace(res, cell=g.stem) for g in gds_files]
