@@ -12,7 +12,8 @@ nsmm_rsh/nsmm_w/nsmm_l as gauss(1, 1, 1), i.e. mean 1 sigma, not 0: every resist
 by +1 sigma (rsh +1.5 %, w +0.01 um, l +0.01 um) besides varying. `resistor_check()` measures
 it; the benches use a copy under build/postlayout/models with agauss(0, 1, 1).
 
-  python3 postlayout/mc.py report [-n 500] [-j 8]   -> reports/mc.md
+  python3 postlayout/mc.py report [-n 500] [--nthr 100] [-j 8]   -> reports/mc.md (offsets of
+                                    the latches; resolve threshold of every cell storing a state)
   python3 postlayout/mc.py resolve CELL [-n 30]      CI check (20 mV overdrive)
 """
 import argparse
@@ -34,8 +35,9 @@ LATCHES = pl.lib_cells.of_class("latch")    # plain latches: the DC offset runs 
 STORING = [c for c in pl.LOGIC if pl.facts(c).get("state")]   # every cell that stores a state
                                             # (latches, flip-flops, clock gates): the resolve runs
 OVERDRIVE = 0.020          # V, the library's target overdrive (issue 4; targets.yaml mc_* rows)
-SIGMAS = 3.5               # a cell's stated overdrive covers this many offset sigmas and the
-                           # largest offset of its long run
+CI_J = 4                   # the CI-sized runs' sample blocks (seeds), any number of processes
+SIGMAS = 3.5               # a cell's stated overdrive covers this many resolve threshold (a plain
+                           # latch's also offset) sigmas and the largest of its long run
 
 
 def stated_overdrive(cell):
@@ -45,6 +47,11 @@ def stated_overdrive(cell):
         raise SystemExit(f"{pl.lib_cells.path(cell, 'yaml')}: latch without offset_overdrive_mV")
     return f["offset_overdrive_mV"] * 1e-3
 CM_D = -0.15               # D common mode (collector level 0 / -0.3 V)
+SAMPLE_T = (0.85e-9, 1.85e-9)   # the resolve bench samples Q-QN after capturing +od, then -od
+RESOLVE_V = 0.1            # V: |Q-QN| a resolved sample exceeds
+THR_MAX, THR_STEPS = 0.128, 9   # resolve threshold bisection: range (V), halvings (0.25 mV)
+THR_N = 100                # resolve threshold samples per storing cell (report default; each a 10-run
+                           # bisection; they include the 30 CI samples)
 HBT_NORM = ["vbic_cje", "vbic_cjc", "vbic_cjcp", "vbic_is", "vbic_ibei", "vbic_re", "vbic_rcx",
             "vbic_rbx", "sgp_mpa_cje", "sgp_mpa_cjc", "sgp_mpa_is", "sgp_mpa_bf", "sgp_mpa_re",
             "sgp_mpa_rb", "sgp_mpa_rc"]
@@ -162,16 +169,18 @@ def capture_pins(cell):
     return st_["data_in"], st_["enable"], 1 if st_["kind"] == "latch" else 0
 
 
-def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVERDRIVE):
-    """n transient samples: the output preset to the opposite value, the stored input (D, EN)
-    set to +-od/2 around the common mode while it passes, the clock makes its capturing edge
-    (a latch's CK falls, a flip-flop's or clock gate's CK rises, so the output shows the stored
-    value after it); the output difference must then have the sign of the input and > 0.1 V.
-    The cell's held inputs (facts held_inputs: a reset released) are static."""
-    h, l = CM_D + od / 2, CM_D - od / 2
+def resolve_deck(cell, n, seed, mode, body, dut_text=None, pex_dir=None, od=OVERDRIVE):
+    """The resolve bench for n samples drawn from seed, `body` the .control lines run on each
+    ({q}, {qn}: the output nodes):
+    the output preset to the opposite value, the stored input (D, EN) set to +-od/2 around the
+    common mode while it passes, the clock makes its capturing edge (a latch's CK falls, a
+    flip-flop's or clock gate's CK rises, so the output shows the stored value after it); the
+    output difference must then have the sign of the input and > RESOLVE_V at SAMPLE_T. od is
+    the DC source Vod (node mc_od), which body may alter. The cell's held inputs (facts
+    held_inputs: a reset released) are static."""
     e = 15e-12
-    d_pts = [(0, -0.3), (0.3e-9, -0.3), (0.3e-9 + e, h), (0.9e-9, h), (0.9e-9 + e, 0.0),
-             (1.3e-9, 0.0), (1.3e-9 + e, l)]
+    d_pts = [(0, -0.3, 0), (0.3e-9, -0.3, 0), (0.3e-9 + e, CM_D, .5), (0.9e-9, CM_D, .5),
+             (0.9e-9 + e, 0.0, 0), (1.3e-9, 0.0, 0), (1.3e-9 + e, CM_D, -.5)]   # (t, V at od 0, dV/dod)
     dpin, cpin, passing = capture_pins(cell)
     ck_pts = [(t, v if passing else 1 - v) for t, v in
               [(0, 1), (0.6e-9, 1), (0.6e-9 + e, 0), (1.0e-9, 0), (1.0e-9 + e, 1), (1.6e-9, 1), (1.6e-9 + e, 0)]]
@@ -184,7 +193,6 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
     q, qn = (x.lower() for x in pl.outputs(cell))
     ck = [(t, pl.EF_HI if v else pl.EF_LO) for t, v in ck_pts]
     ckn = [(t, pl.EF_LO if v else pl.EF_HI) for t, v in ck_pts]
-    dn = [(t, 2 * CM_D - v) for t, v in d_pts]
     held = []
     for p, v in (f.get("held_inputs") or {}).items():
         if p == dpin:
@@ -192,35 +200,69 @@ def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVE
         hi, lo = pl.levels(cell, p)
         held.append(f"Vh{p.lower()} {p.lower()} 0 {hi if v else lo}\n"
                     f"Vh{f.complement(p).lower()} {f.complement(p).lower()} 0 {lo if v else hi}")
-    deck = "\n".join([f"* MC resolve {cell} {mode}", header(mode, seed=seed),
+    return "\n".join([f"* MC resolve {cell} {mode}", header(mode, seed=seed),
                       lib_text(cell, dut_text, pex_dir),
                       f"Vvee vee 0 -2.5\nVvcc vcc 0 0\nXbias vbias vcc vee vee {pl.lib_cells.bias()}",
                       f"Vck {c} 0 {P(ck)}\nVckn {cn} 0 {P(ckn)}", *held,
-                      f"Vd d0 0 {P(d_pts)}\nVdn dn0 0 {P(dn)}\nRd d0 {d} 400\nRdn dn0 {dn_} 400",
+                      f"Vod mc_od 0 {od}\nVda mc_a 0 {P([(t, v) for t, v, _ in d_pts])}\n"
+                      f"Vdb mc_b 0 {P([(t, k) for t, _, k in d_pts])}\nBd d0 0 V=v(mc_a)+v(mc_od)*v(mc_b)\n"
+                      f"Bdn dn0 0 V={2 * CM_D}-v(d0)\nRd d0 {d} 400\nRdn dn0 {dn_} 400",
                       dut_inst(cell, dut_text, pex_dir) + f"\nCq {q} 0 10f\nCqn {qn} 0 10f",
                       ".control\nset appendwrite\nlet k = 0", f"while k < {n}",
-                      f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source",
-                      "  tran 2p 1.9n", f"  wrdata out.txt v({q})-v({qn})",
+                      f"  let sd = {seed} + k\n  setseed $&sd\n  mc_source", body.format(q=q, qn=qn),
                       "  let k = k + 1\nend\n.endc\n.end\n"])
+
+
+def resolve_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None, od=OVERDRIVE):
+    """n samples of the resolve bench (resolve_deck) at od: [(Q-QN at SAMPLE_T)]."""
+    deck = resolve_deck(cell, n, seed, mode, "  tran 2p 1.9n\n  wrdata out.txt v({q})-v({qn})", dut_text, pex_dir, od)
     d = pl.ngspice(tag, deck, ["dq"], timeout=3600)
     out = []
     for blk in blocks(d, "dq"):
         data = {"time": [x for x, _ in blk], "dq": [y for _, y in blk]}
-        out.append((rs.at(data, "dq", 0.85e-9), rs.at(data, "dq", 1.85e-9)))
+        out.append(tuple(rs.at(data, "dq", t) for t in SAMPLE_T))
     return out
 
 
-def resolve(cell, n=30, j=4, mode="global", dut_text=None, tagp="mcres", pex_dir=None, od=OVERDRIVE):
-    """[(dq sampled after resolving +od, after -od)] for n samples over j processes."""
+def threshold_worker(cell, n, seed, mode, tag, dut_text=None, pex_dir=None):
+    """n samples: the resolve threshold, the smallest overdrive the resolve bench resolves in
+    both polarities, by bisection in ngspice: one transient at THR_MAX, then THR_STEPS halvings
+    of [0, THR_MAX] (monotonic resolution assumed); the smallest resolving od found (V), inf
+    if THR_MAX does not resolve."""
+    body = "\n".join(["  save {q} {qn}\n  let lo = 0\n  let hi = " + str(THR_MAX) + "\n  let od = hi\n  let i = 0",
+                      f"  while i <= {THR_STEPS}", "    alter vod dc = $&od\n    tran 2p 1.9n",
+                      "    let dq = v({q}) - v({qn})\n    let a = 0\n    let b = 0",
+                      *(f"    meas tran {x} find dq at={t:.3e}" for x, t in zip("ab", SAMPLE_T)),
+                      f"    if a > {RESOLVE_V} & b < -{RESOLVE_V}\n      let hi = od\n    else\n      let lo = od\n    end",
+                      "    let od = (lo + hi) / 2\n    let i = i + 1\n  end", "  wrdata out.txt hi lo"])
+    d = pl.ngspice(tag, resolve_deck(cell, n, seed, mode, body, dut_text, pex_dir), ["hi", "lo"], timeout=7200)
+    return [h if l < h else math.inf for h, l in zip(d["hi"], d["lo"])]
+
+
+def split(n, j):
+    """n samples over j workers: [(index of the worker's first sample, its sample count)]."""
     per = [n // j + (1 if i < n % j else 0) for i in range(j)]
+    return [(sum(per[:i]), m) for i, m in enumerate(per)]
+
+
+def ci_seeds(n, chunks=1):
+    """[(first seed, samples)] of n samples in CI_J blocks, block i drawn from seed 1000 + 100 * i
+    on (tests/test_09_postlayout.py's 30 samples are the first of each block), each block cut
+    into chunks runs."""
+    assert n <= 100 * CI_J, "blocks of 100 seeds"
+    return [(1000 + 100 * i + k, c) for i, (_, m) in enumerate(split(n, CI_J)) for k, c in split(m, chunks) if c]
+
+
+def resolve(cell, n=30, j=4, mode="global", dut_text=None, tagp="mcres", pex_dir=None, od=OVERDRIVE):
+    """[(dq sampled after resolving +od, after -od)] for n samples (ci_seeds) over j processes."""
     with cf.ProcessPoolExecutor(j) as ex:
-        fs = [ex.submit(resolve_worker, cell, m, 1000 + 100 * i, mode, f"{tagp}_{cell}_{i}", dut_text, pex_dir, od)
-              for i, m in enumerate(per) if m]
+        fs = [ex.submit(resolve_worker, cell, m, sd, mode, f"{tagp}_{cell}_{i}", dut_text, pex_dir, od)
+              for i, (sd, m) in enumerate(ci_seeds(n))]
         return [x for f in fs for x in f.result()]
 
 
 def resolved(samples):
-    return [a > 0.1 and b < -0.1 for a, b in samples]
+    return [a > RESOLVE_V and b < -RESOLVE_V for a, b in samples]
 
 
 def resistor_check(n=400):
@@ -266,13 +308,16 @@ def cmd_report(a):
     pl.BUILD.mkdir(parents=True, exist_ok=True)
     fixed_res_lib()
     jobs = {}
-    per = [a.n // a.j + (1 if i < a.n % a.j else 0) for i in range(a.j)]
     with cf.ProcessPoolExecutor(a.j) as ex:
         for cell in LATCHES:
             for mode in ("local", "global"):
-                for i, m in enumerate(per):
-                    jobs[(cell, mode, i)] = ex.submit(offset_worker, cell, m, 7000 + 97 * i, mode,
+                for i, (k, m) in enumerate(split(a.n, a.j)):     # seeds 7000 + sample index, any -j
+                    jobs[(cell, mode, i)] = ex.submit(offset_worker, cell, m, 7000 + k, mode,
                                                       f"mcoff_{cell}_{mode}_{i}")
+        for cell in STORING:
+            for i, (sd, m) in enumerate(ci_seeds(a.nthr, a.j)):      # the CI-sized runs' samples and more
+                jobs[(cell, "thr", i)] = ex.submit(threshold_worker, cell, m, sd, "global", f"mcthr_{cell}_{i}")
+            jobs[(cell, "thrnom")] = ex.submit(threshold_worker, cell, 1, 1, "nom", f"mcthr_{cell}_nom")
         rc = ex.submit(resistor_check)
         for cell in LATCHES:
             jobs[(cell, "nom")] = ex.submit(offset_worker, cell, 1, 1, "nom", f"mcoff_{cell}_nom")
@@ -310,7 +355,7 @@ def cmd_report(a):
                      f"{sum(abs(o) >= OVERDRIVE for o in offs)} | {max(abs(o) for o in offs)*1e3:.1f} | "
                      f"{stated_overdrive(cell)*1e3:.0f} | "
                      f"{sum(abs(o) >= stated_overdrive(cell) for o in offs)} |")
-    allo = [r["off"] for k, v in R.items() if len(k) == 3 for r in v if r["off"] is not None]
+    allo = [r["off"] for k, v in R.items() if k[1] in ("local", "global") for r in v if r["off"] is not None]
     so_all = st.pstdev(allo)
     nbig = sum(abs(o) >= OVERDRIVE for o in allo)
     L += ["", f"{OVERDRIVE*1e3:.0f} mV is {OVERDRIVE/so_all:.1f} sigma of the pooled offset "
@@ -333,13 +378,34 @@ def cmd_report(a):
         ok = resolved(res30[c])
         worst = min(min(x, -y) for x, y in res30[c])
         L.append(f"- {c}: {sum(ok)}/{len(ok)} resolved both polarities; smallest |Q-QN| {worst*1e3:.0f} mV")
-    L += ["", f"At each cell's stated overdrive (its facts offset_overdrive_mV: a latch's is above every "
-          f"offset of its long run and >= {SIGMAS} x its worst offset sigma; a flip-flop's master, a reset "
-          "latch's and a clock gate's enable latch have the data pair of the drive-1 latch and state its "
-          "overdrive; what tests/test_09_postlayout.py checks, every sample):", ""]
+    L += ["", f"At each cell's stated overdrive (its facts offset_overdrive_mV: above every resolve "
+          f"threshold of its long run and >= {SIGMAS} x its threshold sigma, section 'Resolve threshold'; "
+          f"a plain latch's also above every offset and >= {SIGMAS} x its offset sigma above; what "
+          "tests/test_09_postlayout.py checks, every sample):", ""]
     for c in STORING:
         ok = resolved(res30s[c])
         L.append(f"- {c}: od {stated_overdrive(c)*1e3:.0f} mV: {sum(ok)}/{len(ok)} samples resolve both polarities")
+    L += ["", "## Resolve threshold", "",
+          f"Every cell that stores a state, global+local, {a.nthr} samples ({CI_J} blocks, block i from seed "
+          "1000 + 100 i on: the CI-sized runs' samples above and more): the "
+          "resolve threshold of a sample is the smallest overdrive the CI-sized bench above resolves in "
+          f"both polarities (Q-QN beyond +-{RESOLVE_V*1e3:.0f} mV after each capture), found by bisection "
+          f"in ngspice: one transient at {THR_MAX*1e3:.0f} mV, then {THR_STEPS} halvings of "
+          f"[0, {THR_MAX*1e3:.0f}] mV, the smallest resolving overdrive found reported "
+          f"({THR_MAX/2**THR_STEPS*1e3:.2f} mV steps; inf: {THR_MAX*1e3:.0f} mV does not resolve). It "
+          "includes what the DC offset above does not: the capture's hold pair, the clock pair, the "
+          "regeneration within the sampling time, and a flip-flop's slave and a clock gate's AND. "
+          "Nominal: the same bench without variation.", "",
+          "| cell | samples | threshold mean mV | threshold sigma mV | max threshold mV | nominal threshold mV "
+          f"| stated overdrive mV | every threshold below stated | stated >= {SIGMAS} sigma |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for c in STORING:
+        th = [x for i in range(len(ci_seeds(a.nthr, a.j))) for x in R[(c, "thr", i)]]
+        od = stated_overdrive(c)
+        mt, stt = sig(th) if all(map(math.isfinite, th)) else (math.inf, math.inf)
+        L.append(f"| {c} | {len(th)} | {mt*1e3:.2f} | {stt*1e3:.2f} | {max(th)*1e3:.2f} | "
+                 f"{R[(c, 'thrnom')][0]*1e3:.2f} | {od*1e3:.0f} | {'yes' if max(th) < od else 'no'} | "
+                 f"{'yes' if od >= SIGMAS * stt else 'no'} |")
     nom = rc["nominal"][0]
     L += ["", "## Kit resistor mismatch section: mean shifted", "",
           f"rppd w=0.5u l=2u, typ, {400} samples each: nominal {nom:.1f} ohm; kit "
@@ -364,7 +430,7 @@ def cmd_report(a):
           "resistance is bounded in extract/README.md) and through a gradient, which the kit does "
           "not model: reports/matching.md applies a stated linear temperature gradient by device "
           "position.",
-          "", f"Run time: {el:.0f} s wall with -j {a.j} (offset runs {t_off:.0f} s)."]
+          "", f"Run time: {el:.0f} s wall with -j {a.j} (offset and threshold runs {t_off:.0f} s)."]
     (pl.ROOT / "reports" / "mc.md").write_text("\n".join(L) + "\n")
     print("\n".join(L))
     return 0
@@ -376,6 +442,7 @@ def main(argv=None):
     ap.add_argument("cell", nargs="?")
     ap.add_argument("-n", type=int, default=500)
     ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--nthr", type=int, default=THR_N, help="resolve threshold samples per storing cell")
     a = ap.parse_args(argv)
     pl.BUILD.mkdir(parents=True, exist_ok=True)
     if a.cmd == "resolve":

@@ -12,7 +12,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, build_and_extract
+from conftest import BUILD, ROOT
 
 sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -28,17 +28,13 @@ LATCH = cells.where(cls="latch", output_stage="ef")[0]
 DATA = cells.facts(LATCH)["state"]["data_in"]
 CELLS = [cells.bias(), BUF] + [c for c in pl.LOGIC if c != BUF]
 MC_N = 30
-MC_J = 4
+MC_J = mc.CI_J                                 # the report's CI-sized runs draw the same samples
 
 
 @pytest.fixture(scope="module")
-def pex_dir():
-    """Every cell the benches use, built and extracted afresh from its CDL (in parallel)."""
-    def one(cell):
-        assert not build_and_extract(cell, OUT)["errors"]
-    with cf.ThreadPoolExecutor(len(CELLS)) as ex:
-        list(ex.map(one, CELLS))
-    return OUT / "extract"
+def pex_dir(library_pex):
+    """Every cell the benches use, from the library's one extraction (conftest)."""
+    return library_pex
 
 
 def swap_ports(text, a, b):
@@ -157,42 +153,85 @@ def test_mc_resolves_overdrive(runs, cell):
     assert all(mc.resolved(s))
 
 
-def mc_rows(text, cell):
-    """(offset sigma, max abs offset) in mV of a latch's rows of the reports/mc.md table."""
-    head = next(l for l in text.splitlines() if l.startswith("| cell | statistics"))
-    cols = [h.strip() for h in head.strip("|").split("|")]
-    i, j = cols.index("offset sigma mV"), cols.index("max abs(offset) mV")
-    rows = [l.strip("|").split("|") for l in text.splitlines() if l.startswith(f"| {cell} |")]
-    return [(float(r[i]), float(r[j])) for r in rows]
+OFFSETS, THRESHOLDS = "| cell | statistics |", "| cell | samples | threshold"   # reports/mc.md tables
+
+
+def mc_rows(text, head, cell):
+    """A cell's rows ({column: text}) of the reports/mc.md table whose header starts with head."""
+    lines = text.splitlines()
+    i = next((k for k, l in enumerate(lines) if l.startswith(head)), None)
+    if i is None:
+        return []
+    cols = [h.strip() for h in lines[i].strip("|").split("|")]
+    rows = []
+    for l in lines[i + 2:]:
+        if not l.startswith("|"):
+            break
+        rows.append(dict(zip(cols, (x.strip() for x in l.strip("|").split("|")))))
+    return [r for r in rows if r["cell"] == cell]
 
 
 def overdrive_problems(text, cell):
-    rows = mc_rows(text, cell)
-    if not rows:
-        return [f"{cell} not in reports/mc.md (make mc)"]
+    """The stated overdrive against reports/mc.md: above every offset of a plain latch's long runs
+    and >= SIGMAS x its offset sigma; above every resolve threshold of each storing cell's long
+    run (>= THR_N samples) and >= SIGMAS x its threshold sigma."""
     od = mc.stated_overdrive(cell) * 1e3
-    return ([f"stated {od:g} mV < {mc.SIGMAS} x sigma {s:g} mV" for s, _ in rows if od < mc.SIGMAS * s]
-            + [f"stated {od:g} mV <= largest offset {m:g} mV" for _, m in rows if od <= m])
+    off, thr = mc_rows(text, OFFSETS, cell), mc_rows(text, THRESHOLDS, cell)
+    P = [f"{cell} not in the offset table of reports/mc.md (make mc)"] if cell in mc.LATCHES and not off else []
+    P += [] if thr else [f"{cell} not in the resolve threshold table of reports/mc.md (make mc)"]
+    for what, rows, sd, mx in (("offset", off, "offset sigma mV", "max abs(offset) mV"),
+                               ("threshold", thr, "threshold sigma mV", "max threshold mV")):
+        for r in rows:
+            s, m = float(r[sd]), float(r[mx])
+            P += [f"stated {od:g} mV < {mc.SIGMAS} x {what} sigma {s:g} mV"] if not od >= mc.SIGMAS * s else []
+            P += [f"stated {od:g} mV <= largest {what} {m:g} mV"] if not od > m else []
+    P += [f"{cell}: {r['samples']} threshold samples < {mc.THR_N}" for r in thr if int(r["samples"]) < mc.THR_N]
+    return P
 
 
-@pytest.mark.parametrize("cell", mc.LATCHES)
+@pytest.mark.parametrize("cell", mc.STORING)
 def test_stated_overdrive_covers_long_mc(cell):
-    """The overdrive a latch states is above every offset of its 500-sample runs and covers
-    SIGMAS x its offset sigma (reports/mc.md)."""
+    """The overdrive a cell that stores a state states is above every resolve threshold of its
+    long run and covers SIGMAS x the threshold sigma; a plain latch's also above every offset of
+    its 500-sample runs and SIGMAS x its offset sigma (reports/mc.md)."""
     assert overdrive_problems((ROOT / "reports" / "mc.md").read_text(), cell) == []
 
 
-def test_stated_overdrive_check_can_fail():
-    """A report row with a larger offset than the stated overdrive is caught."""
-    cell = mc.LATCHES[0]
+FF = next(c for c in mc.STORING if cells.facts(c).cls == "flip-flop")
+
+
+def damaged(text, head, cell, col, value):
+    """reports/mc.md with column col of cell's rows of the table under head set to value."""
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith(head))
+    k = [h.strip() for h in lines[i].split("|")].index(col)
+    for j in range(i + 2, len(lines)):
+        if not lines[j].startswith("|"):
+            break
+        if lines[j].startswith(f"| {cell} |"):
+            lines[j] = "|".join(x if n != k else f" {value} " for n, x in enumerate(lines[j].split("|")))
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("head,cell,col,value", [
+    (OFFSETS, LATCH, "max abs(offset) mV", lambda od: f"{od + 1:.1f}"),
+    (THRESHOLDS, FF, "max threshold mV", lambda od: f"{od + 0.25:.2f}"),
+    (THRESHOLDS, LATCH, "max threshold mV", lambda od: f"{od:.2f}"),
+    (THRESHOLDS, FF, "threshold sigma mV", lambda od: f"{od / mc.SIGMAS + 0.01:.2f}"),
+    (THRESHOLDS, FF, "samples", lambda od: "30")])
+def test_stated_overdrive_check_can_fail(head, cell, col, value):
+    """A report row with an offset or a resolve threshold at or above the stated overdrive, a
+    threshold sigma above its SIGMAS share, or a short threshold run is caught."""
     text = (ROOT / "reports" / "mc.md").read_text()
-    head = next(l for l in text.splitlines() if l.startswith("| cell | statistics"))
-    k = [h.strip() for h in head.split("|")].index("max abs(offset) mV")
-    big = mc.stated_overdrive(cell) * 1e3 + 1
-    bad = "\n".join(l if not l.startswith(f"| {cell} | local") else
-                     "|".join(x if i != k else f" {big:.1f} " for i, x in enumerate(l.split("|")))
-                     for l in text.splitlines())
-    assert overdrive_problems(bad, cell) and not overdrive_problems(text, cell)
+    bad = damaged(text, head, cell, col, value(mc.stated_overdrive(cell) * 1e3))
+    assert bad != text and overdrive_problems(bad, cell) and not overdrive_problems(text, cell)
+
+
+def test_stated_overdrive_missing_threshold_caught():
+    """A report without the resolve threshold table fails every cell that stores a state."""
+    text = (ROOT / "reports" / "mc.md").read_text()
+    bad = "\n".join(l for l in text.splitlines() if not l.startswith(THRESHOLDS))
+    assert all(overdrive_problems(bad, c) for c in mc.STORING)
 
 
 def test_mc_damaged_offset_caught(runs):

@@ -29,7 +29,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | verify | `verify/drc.py`, `verify/lvs.py`, `verify/abutment.py`, `klayout/abut_array.rb`, `klayout/apart.rb`, `klayout/bias_continuity.rb`, `klayout/symmetry.drc`, `klayout/kit_xor.rb` | kit DRC/LVS; many cells each alone in one DRC run (side by side, twice LU.b apart; per cell only to name a failing one); abutment array of every ordered pair both ways, split into test chips under the kit's npn13G2 emitter count per chip (npn13G2.bR); bias continuity, symmetry deck, no-kit-cell XOR | `python3 -m verify.drc|lvs|symmetry X.gds` |
 | schematic | `bench/run_schematic.py` -> `reports/schematic.md` | sizing benches: swing, tail, delay, Vce limit at typ/slow/fast (`CORNERS` there: the one definition of the corners, read by every stage) | `python3 bench/run_schematic.py` |
 | extract | `extract/` (kpex 2.5D, own venv) | post-layout netlists in build/extract | `make extract` |
-| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `compat.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo; plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs compat mc` |
+| post-layout | `postlayout/` -> `reports/postlayout.md`, `ef_vs_fccs.md`, `compat.md`, `mc.md`, `matching.md` | logic vs Verilog and measurements at typ/slow/fast, EF vs FCCS, Monte Carlo (latch offsets; the resolve threshold of every cell that stores a state); plain vs common-centroid study latches (`postlayout/matching/`) under a stated gradient | `make postlayout ef-vs-fccs compat mc` |
 | divider | `postlayout/divider.py` -> `reports/divider.md`, `build/divider/*.svg` | the divide-by-two arrays after extraction, driven by the extracted library clock buffer from a sine, loaded by a library buffer: highest and lowest input frequency at typ/slow/fast, self-oscillation, power, swing vs frequency | `make divider` |
 | views | `nicel/views.py`, `klayout/lef.rb` -> `cells/*/*.lef`, `lib/nicel_site.lef`; `cells/*/*.v` | LEF from the GDS (pin directions from the facts); behavioural Verilog, hand-written, found by folder (its ports checked against the facts in test_10) | `make views` |
 | levels | `nicel/levels.py` | block netlist (structural Verilog or OpenROAD's CDL) against the pin levels in the cells' facts: one level per net, every input driven, fan-out within max_fanout, one driver | `python3 -m nicel levels block/nicel_block.v` |
@@ -124,9 +124,13 @@ The filler has no devices: KLayout extracts no circuit from it, so it is checked
   243 mV (reports/compat.md, 'At 4 GHz'; targets row compat_settled_4ghz); the chain is checked
   at 2 GHz, where every pair of both stages settles. The FCCS slope target (0.6x the EF's at
   equal power) is not met: reports/ef_vs_fccs.md.
-- Latch input offset: sigma 6-7 mV (drive 1) and 8.5-9.5 mV (drive 2) after extraction
-  (reports/mc.md); each latch states the overdrive every sample resolves (30 / 40 mV, its facts: above every offset of 1000 samples),
-  so the library target of 20 mV is in the list of figures not yet met.
+- Latch input offset: sigma 6-7 mV (drive 1) and 8.5-9 mV (drive 2) after extraction
+  (reports/mc.md). What a capture resolves is more than the DC offset (the hold pair, the clock
+  pair, a flip-flop's slave): reports/mc.md measures each storing cell's resolve threshold per
+  Monte Carlo sample (bisection, 100 samples, the CI samples among them), and each cell states
+  the overdrive above every threshold and 3.5 sigma of them (its facts: 30-40 mV; 65 mV for
+  nicel__dlat_ef_2, one sample of which needs 61 mV), so the library target of 20 mV is in the
+  list of figures not yet met.
 - The fast Liberty corner is not the fastest at every table point of the FCCS cells (their nmos
   current source is weaker at -40 C); the block STA times hold at every corner.
 - Common-centroid placement needs pairs of even m (units mirrored onto each other, one row);

@@ -8,32 +8,61 @@ Offset: latch transparent (CK = -0.85, CKN = -1.15 V), D/DN swept differentially
 
 | cell | statistics | samples | offset mean mV | offset sigma mV | swing Q high mean / sigma mV | swing Q low mean / sigma mV | VBIAS sigma mV | abs(offset) >= 20 mV | max abs(offset) mV | stated overdrive mV | abs(offset) >= stated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nicel__dlat_ef_1 | local | 500 | 0.25 | 6.27 | 304.6 / 16.28 | 304.2 / 16.54 | 6.56 | 0 | 18.8 | 30 | 0 |
-| nicel__dlat_ef_1 | global+local | 500 | 0.32 | 6.44 | 303.9 / 16.58 | 303.7 / 16.13 | 7.28 | 4 | 26.4 | 30 | 0 |
-| nicel__dlat_ef_2 | local | 500 | 0.23 | 8.97 | 306.3 / 15.39 | 307.6 / 16.05 | 6.55 | 13 | 28.3 | 40 | 0 |
-| nicel__dlat_ef_2 | global+local | 500 | 0.56 | 8.60 | 306.0 / 14.74 | 306.3 / 15.55 | 7.26 | 15 | 28.5 | 40 | 0 |
-| nicel__dlat_fccs_1 | local | 500 | -0.16 | 6.44 | 308.9 / 16.33 | 308.7 / 17.50 | 6.57 | 0 | 19.3 | 30 | 0 |
-| nicel__dlat_fccs_1 | global+local | 500 | 0.31 | 6.83 | 307.1 / 16.84 | 308.5 / 16.19 | 7.28 | 3 | 25.1 | 30 | 0 |
-| nicel__dlat_fccs_2 | local | 500 | -0.01 | 8.77 | 314.4 / 16.10 | 314.2 / 15.39 | 6.55 | 13 | 34.3 | 40 | 0 |
-| nicel__dlat_fccs_2 | global+local | 500 | -0.30 | 8.89 | 313.9 / 14.82 | 312.7 / 15.75 | 7.26 | 13 | 37.0 | 40 | 0 |
+| nicel__dlat_ef_1 | local | 500 | 0.15 | 5.96 | 305.5 / 15.80 | 304.6 / 16.27 | 6.39 | 0 | 18.8 | 30 | 0 |
+| nicel__dlat_ef_1 | global+local | 500 | 0.22 | 6.71 | 303.6 / 15.89 | 302.8 / 16.02 | 7.37 | 4 | 26.4 | 30 | 0 |
+| nicel__dlat_ef_2 | local | 500 | 0.42 | 9.09 | 306.1 / 15.26 | 307.6 / 15.87 | 6.38 | 17 | 26.0 | 65 | 0 |
+| nicel__dlat_ef_2 | global+local | 500 | 0.61 | 8.85 | 306.1 / 15.84 | 306.3 / 16.15 | 7.34 | 18 | 31.4 | 65 | 0 |
+| nicel__dlat_fccs_1 | local | 500 | -0.45 | 6.58 | 308.7 / 17.01 | 307.5 / 17.06 | 6.39 | 0 | 19.3 | 35 | 0 |
+| nicel__dlat_fccs_1 | global+local | 500 | 0.30 | 6.52 | 307.1 / 17.16 | 307.9 / 16.07 | 7.37 | 4 | 24.0 | 35 | 0 |
+| nicel__dlat_fccs_2 | local | 500 | 0.13 | 8.40 | 314.3 / 15.14 | 314.2 / 15.73 | 6.38 | 8 | 34.3 | 40 | 0 |
+| nicel__dlat_fccs_2 | global+local | 500 | 0.11 | 8.47 | 313.7 / 15.42 | 312.9 / 16.31 | 7.34 | 11 | 27.6 | 40 | 0 |
 
-20 mV is 2.6 sigma of the pooled offset (7.74 mV); 61 of 4000 DC samples above exceed it. So the 20 mV overdrive is resolved with about that yield, not guaranteed; the CI check below uses fixed seeds (reproducible). The swing sigma (~5.5 %) is the tail current's and the load resistors': VBIAS varies with the bias cell's own mismatch (sigma column) and ~0.3 V sits across the tail emitter resistor, so 9 mV of VBIAS alone is ~3 % of the tail current; the rest is tail HBT, tail and load resistor mismatch (estimate, not separated by runs).
+20 mV is 2.6 sigma of the pooled offset (7.66 mV); 62 of 4000 DC samples above exceed it. So the 20 mV overdrive is resolved with about that yield, not guaranteed; the CI check below uses fixed seeds (reproducible). The swing sigma (~5.5 %) is the tail current's and the load resistors': VBIAS varies with the bias cell's own mismatch (sigma column) and ~0.3 V sits across the tail emitter resistor, so 9 mV of VBIAS alone is ~3 % of the tail current; the rest is tail HBT, tail and load resistor mismatch (estimate, not separated by runs).
 
 Nominal (no variation) extracted netlists, same sweep: nicel__dlat_ef_1: offset +0.001 mV, swing 303.1 / 303.1 mV; nicel__dlat_ef_2: offset +0.000 mV, swing 306.0 / 306.0 mV; nicel__dlat_fccs_1: offset +0.001 mV, swing 307.2 / 307.2 mV; nicel__dlat_fccs_2: offset +0.000 mV, swing 313.3 / 313.3 mV.
 
-CI-sized runs (global+local, 30 samples per latch): Q preset opposite, D at +-od differential while transparent, CK falls, Q-QN in hold must have D's sign and exceed 0.1 V. At the library target od = 20 mV (targets.yaml):
+CI-sized runs (global+local, 30 samples per cell that stores a state): output preset opposite, the stored input (D, EN) at +-od differential while it passes, the clock makes its capturing edge (latch: CK falls; flip-flop, clock gate: CK rises), the output difference after it must have the input's sign and exceed 0.1 V. At the library target od = 20 mV (targets.yaml):
 
-- nicel__dlat_ef_1: 30/30 resolved both polarities; smallest |Q-QN| 265 mV
-- nicel__dlat_ef_2: 25/30 resolved both polarities; smallest |Q-QN| -331 mV
-- nicel__dlat_fccs_1: 27/30 resolved both polarities; smallest |Q-QN| -325 mV
-- nicel__dlat_fccs_2: 21/30 resolved both polarities; smallest |Q-QN| -333 mV
+- nicel__cgate_ef_1: 29/30 resolved both polarities; smallest |Q-QN| -316 mV
+- nicel__cgate_fccs_1: 30/30 resolved both polarities; smallest |Q-QN| 262 mV
+- nicel__dff_ef_1: 29/30 resolved both polarities; smallest |Q-QN| -317 mV
+- nicel__dff_fccs_1: 30/30 resolved both polarities; smallest |Q-QN| 271 mV
+- nicel__dlat_ef_1: 30/30 resolved both polarities; smallest |Q-QN| 268 mV
+- nicel__dlat_ef_2: 26/30 resolved both polarities; smallest |Q-QN| -331 mV
+- nicel__dlat_fccs_1: 29/30 resolved both polarities; smallest |Q-QN| -288 mV
+- nicel__dlat_fccs_2: 23/30 resolved both polarities; smallest |Q-QN| -333 mV
+- nicel__dlatr_ef_1: 28/30 resolved both polarities; smallest |Q-QN| -315 mV
+- nicel__dlatr_fccs_1: 30/30 resolved both polarities; smallest |Q-QN| 253 mV
 
-At each latch's stated overdrive (its facts offset_overdrive_mV: above every offset of its long run and >= 3.5 x its worst offset sigma; what tests/test_09_postlayout.py checks, every sample):
+At each cell's stated overdrive (its facts offset_overdrive_mV: above every resolve threshold of its long run and >= 3.5 x its threshold sigma, section 'Resolve threshold'; a plain latch's also above every offset and >= 3.5 x its offset sigma above; what tests/test_09_postlayout.py checks, every sample):
 
+- nicel__cgate_ef_1: od 30 mV: 30/30 samples resolve both polarities
+- nicel__cgate_fccs_1: od 30 mV: 30/30 samples resolve both polarities
+- nicel__dff_ef_1: od 35 mV: 30/30 samples resolve both polarities
+- nicel__dff_fccs_1: od 35 mV: 30/30 samples resolve both polarities
 - nicel__dlat_ef_1: od 30 mV: 30/30 samples resolve both polarities
-- nicel__dlat_ef_2: od 40 mV: 30/30 samples resolve both polarities
-- nicel__dlat_fccs_1: od 30 mV: 30/30 samples resolve both polarities
+- nicel__dlat_ef_2: od 65 mV: 30/30 samples resolve both polarities
+- nicel__dlat_fccs_1: od 35 mV: 30/30 samples resolve both polarities
 - nicel__dlat_fccs_2: od 40 mV: 30/30 samples resolve both polarities
+- nicel__dlatr_ef_1: od 30 mV: 30/30 samples resolve both polarities
+- nicel__dlatr_fccs_1: od 30 mV: 30/30 samples resolve both polarities
+
+## Resolve threshold
+
+Every cell that stores a state, global+local, 100 samples (4 blocks, block i from seed 1000 + 100 i on: the CI-sized runs' samples above and more): the resolve threshold of a sample is the smallest overdrive the CI-sized bench above resolves in both polarities (Q-QN beyond +-100 mV after each capture), found by bisection in ngspice: one transient at 128 mV, then 9 halvings of [0, 128] mV, the smallest resolving overdrive found reported (0.25 mV steps; inf: 128 mV does not resolve). It includes what the DC offset above does not: the capture's hold pair, the clock pair, the regeneration within the sampling time, and a flip-flop's slave and a clock gate's AND. Nominal: the same bench without variation.
+
+| cell | samples | threshold mean mV | threshold sigma mV | max threshold mV | nominal threshold mV | stated overdrive mV | every threshold below stated | stated >= 3.5 sigma |
+|---|---|---|---|---|---|---|---|---|
+| nicel__cgate_ef_1 | 100 | 9.61 | 5.75 | 26.25 | 8.50 | 30 | yes | yes |
+| nicel__cgate_fccs_1 | 100 | 9.67 | 5.58 | 22.50 | 8.50 | 30 | yes | yes |
+| nicel__dff_ef_1 | 100 | 8.62 | 5.70 | 31.50 | 8.00 | 35 | yes | yes |
+| nicel__dff_fccs_1 | 100 | 9.15 | 5.40 | 34.25 | 8.25 | 35 | yes | yes |
+| nicel__dlat_ef_1 | 100 | 7.47 | 4.43 | 17.75 | 5.50 | 30 | yes | yes |
+| nicel__dlat_ef_2 | 100 | 12.48 | 8.92 | 61.25 | 12.00 | 65 | yes | yes |
+| nicel__dlat_fccs_1 | 100 | 8.61 | 5.56 | 25.75 | 5.50 | 35 | yes | yes |
+| nicel__dlat_fccs_2 | 100 | 13.03 | 7.68 | 30.25 | 12.00 | 40 | yes | yes |
+| nicel__dlatr_ef_1 | 100 | 7.39 | 5.19 | 22.50 | 4.25 | 30 | yes | yes |
+| nicel__dlatr_fccs_1 | 100 | 6.61 | 4.80 | 23.25 | 3.75 | 30 | yes | yes |
 
 ## Kit resistor mismatch section: mean shifted
 
@@ -54,4 +83,4 @@ Reported above: the library latches, whose matched pairs are single devices mirr
 
 The mismatch draws are per instance and independent of position (HBT area factor agauss(1, 0.1) regardless of size or place; resistor sigma from w, l; MOS Pelgrom in W*L). So in simulation plain and common-centroid placements differ only through the extracted parasitics (wiring capacitance, which does not enter a DC offset; wire resistance is bounded in extract/README.md) and through a gradient, which the kit does not model: reports/matching.md applies a stated linear temperature gradient by device position.
 
-Run time: 312 s wall with -j 8 (offset runs 282 s).
+Run time: 1282 s wall with -j 8 (offset and threshold runs 1168 s).

@@ -37,7 +37,7 @@ Size (LEF): 76.320 x 18.900 um = 1442.4 um2. Supply VCC = 0 V, VEE = -2.5 V; bia
 | swing (min over the logic run) mV | 298 | 284 | 308 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.87 | 4.53 | 5.21 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 13.2 | 16.4 | 10.4 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 13.3 | 16.5 | 10.5 | reports/postlayout.md |
 | delay at 0.3 pF (A to Y) ps | 43.1 | 51.0 | 35.5 | reports/postlayout.md |
 | max toggle rate GHz | 9.6 | 6.2 | 12.6 | reports/postlayout.md |
 | delay vs load slope (A to Y, 20 ps slew) ps/pF | 108.7 | 128.6 | 89.2 | Liberty, fit over 5, 15, 40, 100, 300 fF |

@@ -37,8 +37,8 @@ Size (LEF): 81.600 x 18.900 um = 1542.2 um2. Supply VCC = 0 V, VEE = -2.5 V; bia
 | swing (min over the logic run) mV | 301 | 284 | 312 | reports/postlayout.md |
 | tail current mA | 1.952 | 1.787 | 2.099 | reports/postlayout.md |
 | static power mW | 9.53 | 8.85 | 10.21 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 8.7 | 10.8 | 6.9 | reports/postlayout.md |
-| delay at 0.3 pF (A to Y) ps | 28.4 | 33.3 | 23.6 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 8.8 | 10.9 | 6.9 | reports/postlayout.md |
+| delay at 0.3 pF (A to Y) ps | 28.4 | 33.2 | 23.5 | reports/postlayout.md |
 | max toggle rate GHz | 17.2 | 10.8 | 23.6 | reports/postlayout.md |
 | delay vs load slope (A to Y, 20 ps slew) ps/pF | 70.5 | 81.8 | 59.0 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 8.0 | 9.3 | 6.8 | Liberty |

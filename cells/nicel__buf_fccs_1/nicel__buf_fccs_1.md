@@ -37,7 +37,7 @@ Size (LEF): 250.560 x 18.900 um = 4735.6 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 302 | 289 | 311 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.53 | 5.28 | 3.79 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 25.6 | 27.5 | 24.4 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 25.7 | 27.4 | 24.4 | reports/postlayout.md |
 | delay at 0.3 pF (A to Y) ps | 47.4 | 50.4 | 45.2 | reports/postlayout.md |
 | max toggle rate GHz | 10.0 | 9.2 | 8.9 | reports/postlayout.md |
 | delay vs load slope (A to Y, 20 ps slew) ps/pF | 79.8 | 85.1 | 75.4 | Liberty, fit over 5, 15, 40, 100, 300 fF |

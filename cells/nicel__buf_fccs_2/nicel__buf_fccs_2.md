@@ -37,8 +37,8 @@ Size (LEF): 250.080 x 18.900 um = 4726.5 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 307 | 291 | 317 | reports/postlayout.md |
 | tail current mA | 1.952 | 1.787 | 2.099 | reports/postlayout.md |
 | static power mW | 7.06 | 7.59 | 6.56 | reports/postlayout.md |
-| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 20.7 | 22.5 | 19.1 | reports/postlayout.md |
-| delay at 0.3 pF (A to Y) ps | 40.8 | 43.4 | 38.4 | reports/postlayout.md |
+| delay at FO4 (A to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 20.7 | 22.4 | 19.0 | reports/postlayout.md |
+| delay at 0.3 pF (A to Y) ps | 40.7 | 43.3 | 38.3 | reports/postlayout.md |
 | max toggle rate GHz | 10.8 | 10.4 | 10.0 | reports/postlayout.md |
 | delay vs load slope (A to Y, 20 ps slew) ps/pF | 73.1 | 77.1 | 69.3 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 19.6 | 20.7 | 18.8 | Liberty |

@@ -41,8 +41,8 @@ Size (LEF): 154.560 x 18.900 um = 2921.2 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 298 | 283 | 308 | reports/postlayout.md |
 | tail current mA | 1.962 | 1.802 | 2.105 | reports/postlayout.md |
 | static power mW | 7.31 | 6.77 | 7.84 | reports/postlayout.md |
-| delay at FO4 (CK to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 19.8 | 23.8 | 16.3 | reports/postlayout.md |
-| delay at 0.3 pF (CK to Y) ps | 53.0 | 61.2 | 45.3 | reports/postlayout.md |
+| delay at FO4 (CK to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 19.8 | 23.9 | 16.3 | reports/postlayout.md |
+| delay at 0.3 pF (CK to Y) ps | 53.0 | 61.1 | 45.2 | reports/postlayout.md |
 | max toggle rate GHz | 6.2 | 4.2 | 7.9 | reports/postlayout.md |
 | delay vs load slope (CK to Y, 20 ps slew) ps/pF | 121.8 | 140.5 | 103.4 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 17.3 | 19.7 | 15.2 | Liberty |

@@ -40,8 +40,8 @@ Size (LEF): 160.800 x 18.900 um = 3039.1 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 297 | 282 | 308 | reports/postlayout.md |
 | tail current mA | 1.961 | 1.802 | 2.105 | reports/postlayout.md |
 | static power mW | 7.31 | 6.77 | 7.84 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 26.2 | 29.1 | 19.4 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 58.3 | 67.5 | 49.3 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 26.2 | 29.1 | 19.3 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 58.2 | 67.4 | 49.2 | reports/postlayout.md |
 | max toggle rate GHz | 20.9 | 17.2 | 23.6 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 127.7 | 145.6 | 109.2 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 19.9 | 23.3 | 16.8 | Liberty |

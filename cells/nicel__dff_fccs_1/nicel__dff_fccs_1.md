@@ -40,8 +40,8 @@ Size (LEF): 335.040 x 18.900 um = 6332.3 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 301 | 286 | 311 | reports/postlayout.md |
 | tail current mA | 1.961 | 1.802 | 2.105 | reports/postlayout.md |
 | static power mW | 6.96 | 7.51 | 6.41 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 39.2 | 41.4 | 38.6 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 64.0 | 66.9 | 62.7 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 39.1 | 41.4 | 38.6 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 63.9 | 66.9 | 62.7 | reports/postlayout.md |
 | max toggle rate GHz | 15.3 | 14.7 | 14.2 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 90.8 | 94.0 | 87.9 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 36.0 | 37.7 | 35.9 | Liberty |

@@ -40,8 +40,8 @@ Size (LEF): 93.120 x 18.900 um = 1760.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bia
 | swing (min over the logic run) mV | 298 | 283 | 308 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.87 | 4.53 | 5.21 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 18.5 | 23.0 | 14.4 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 51.4 | 59.9 | 42.9 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 18.6 | 23.0 | 14.5 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 51.3 | 59.9 | 42.9 | reports/postlayout.md |
 | max toggle rate GHz | 31.0 | 24.5 | 37.7 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 119.5 | 138.6 | 100.5 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 15.5 | 18.3 | 12.8 | Liberty |

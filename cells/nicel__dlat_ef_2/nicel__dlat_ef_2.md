@@ -40,8 +40,8 @@ Size (LEF): 97.920 x 18.900 um = 1850.7 um2. Supply VCC = 0 V, VEE = -2.5 V; bia
 | swing (min over the logic run) mV | 300 | 281 | 312 | reports/postlayout.md |
 | tail current mA | 1.952 | 1.787 | 2.099 | reports/postlayout.md |
 | static power mW | 9.53 | 8.84 | 10.21 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 11.3 | 13.9 | 8.9 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 32.2 | 37.1 | 27.0 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 11.3 | 14.0 | 9.0 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 32.1 | 37.1 | 27.0 | reports/postlayout.md |
 | max toggle rate GHz | 49.6 | 39.2 | 62.7 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 73.2 | 84.0 | 62.0 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 9.0 | 11.0 | 7.2 | Liberty |

@@ -41,7 +41,7 @@ Size (LEF): 266.880 x 18.900 um = 5044.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.52 | 5.26 | 3.78 | reports/postlayout.md |
 | delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 31.8 | 33.9 | 30.8 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 55.5 | 58.4 | 53.6 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 55.4 | 58.4 | 53.6 | reports/postlayout.md |
 | max toggle rate GHz | 17.2 | 17.2 | 16.6 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 86.3 | 90.7 | 81.9 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 28.7 | 30.4 | 28.2 | Liberty |

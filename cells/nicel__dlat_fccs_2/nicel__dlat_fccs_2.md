@@ -41,7 +41,7 @@ Size (LEF): 266.400 x 18.900 um = 5035.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | tail current mA | 1.952 | 1.787 | 2.099 | reports/postlayout.md |
 | static power mW | 7.04 | 7.57 | 6.54 | reports/postlayout.md |
 | delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 24.3 | 26.0 | 22.7 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 44.8 | 47.2 | 42.3 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 44.7 | 47.2 | 42.3 | reports/postlayout.md |
 | max toggle rate GHz | 20.1 | 20.1 | 18.6 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 73.9 | 77.8 | 69.5 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 21.2 | 22.8 | 20.1 | Liberty |

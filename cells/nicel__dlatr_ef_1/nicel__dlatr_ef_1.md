@@ -40,11 +40,11 @@ Size (LEF): 191.040 x 18.900 um = 3610.7 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 
 | figure | typ (27 C) | slow (85 C) | fast (-40 C) | source |
 |---|---|---|---|---|
-| swing (min over the logic run) mV | 292 | 277 | 302 | reports/postlayout.md |
-| tail current mA | 1.133 | 1.042 | 1.212 | reports/postlayout.md |
-| static power mW | 5.54 | 5.15 | 5.92 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 22.1 | 26.9 | 17.8 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 58.9 | 68.3 | 50.1 | reports/postlayout.md |
+| swing (min over the logic run) mV | 292 | 277 | 301 | reports/postlayout.md |
+| tail current mA | 1.132 | 1.042 | 1.211 | reports/postlayout.md |
+| static power mW | 5.53 | 5.15 | 5.92 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 22.0 | 26.8 | 17.7 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 57.1 | 66.3 | 48.6 | reports/postlayout.md |
 | max toggle rate GHz | 26.5 | 15.9 | 32.2 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 130.3 | 158.2 | 111.5 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 17.1 | 20.1 | 14.2 | Liberty |

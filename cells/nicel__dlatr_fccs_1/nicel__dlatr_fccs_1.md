@@ -40,11 +40,11 @@ Size (LEF): 365.280 x 18.900 um = 6903.8 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 
 | figure | typ (27 C) | slow (85 C) | fast (-40 C) | source |
 |---|---|---|---|---|
-| swing (min over the logic run) mV | 292 | 276 | 302 | reports/postlayout.md |
-| tail current mA | 1.133 | 1.043 | 1.212 | reports/postlayout.md |
-| static power mW | 5.24 | 5.97 | 4.52 | reports/postlayout.md |
-| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 39.8 | 41.8 | 39.9 | reports/postlayout.md |
-| delay at 0.3 pF (CK rising to Q) ps | 66.9 | 70.3 | 65.6 | reports/postlayout.md |
+| swing (min over the logic run) mV | 291 | 276 | 301 | reports/postlayout.md |
+| tail current mA | 1.132 | 1.042 | 1.211 | reports/postlayout.md |
+| static power mW | 5.22 | 5.94 | 4.50 | reports/postlayout.md |
+| delay at FO4 (CK rising to Q, 4 x nicel__buf_ef_1 inputs per output) ps | 38.1 | 39.3 | 38.7 | reports/postlayout.md |
+| delay at 0.3 pF (CK rising to Q) ps | 64.2 | 66.4 | 63.7 | reports/postlayout.md |
 | max toggle rate GHz | 15.3 | 14.2 | 14.7 | reports/postlayout.md |
 | delay vs load slope (CK rising to Q, 20 ps slew) ps/pF | 95.5 | 102.7 | 90.8 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 33.4 | 35.0 | 34.2 | Liberty |

@@ -43,8 +43,8 @@ Size (LEF): 93.120 x 18.900 um = 1760.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bia
 | swing (min over the logic run) mV | 298 | 284 | 308 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.87 | 4.53 | 5.21 | reports/postlayout.md |
-| delay at FO4 (A0 to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 12.3 | 15.0 | 9.9 | reports/postlayout.md |
-| delay at 0.3 pF (A0 to Y) ps | 43.4 | 50.5 | 36.4 | reports/postlayout.md |
+| delay at FO4 (A0 to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 12.2 | 15.1 | 9.9 | reports/postlayout.md |
+| delay at 0.3 pF (A0 to Y) ps | 43.3 | 50.5 | 36.4 | reports/postlayout.md |
 | max toggle rate GHz | 8.2 | 5.8 | 10.4 | reports/postlayout.md |
 | delay vs load slope (A0 to Y, 20 ps slew) ps/pF | 110.4 | 129.6 | 91.7 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 10.8 | 12.3 | 9.4 | Liberty |

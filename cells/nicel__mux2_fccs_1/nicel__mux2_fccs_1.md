@@ -43,8 +43,8 @@ Size (LEF): 266.880 x 18.900 um = 5044.0 um2. Supply VCC = 0 V, VEE = -2.5 V; bi
 | swing (min over the logic run) mV | 302 | 289 | 311 | reports/postlayout.md |
 | tail current mA | 0.982 | 0.904 | 1.053 | reports/postlayout.md |
 | static power mW | 4.52 | 5.27 | 3.78 | reports/postlayout.md |
-| delay at FO4 (A0 to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 25.9 | 26.8 | 25.9 | reports/postlayout.md |
-| delay at 0.3 pF (A0 to Y) ps | 48.3 | 50.2 | 47.3 | reports/postlayout.md |
+| delay at FO4 (A0 to Y, 4 x nicel__buf_ef_1 inputs per output) ps | 25.9 | 26.7 | 25.8 | reports/postlayout.md |
+| delay at 0.3 pF (A0 to Y) ps | 48.2 | 50.2 | 47.2 | reports/postlayout.md |
 | max toggle rate GHz | 9.2 | 8.5 | 8.5 | reports/postlayout.md |
 | delay vs load slope (A0 to Y, 20 ps slew) ps/pF | 81.7 | 86.4 | 77.6 | Liberty, fit over 5, 15, 40, 100, 300 fF |
 | delay at zero load (fit intercept) ps | 24.4 | 25.0 | 24.7 | Liberty |
