@@ -417,6 +417,14 @@ def inst_line(name, cell, nodes):
                                  for p in lib.facts(cell).ports()) + f" vee {cell}"
 
 
+def headline_alone(f, vec, k):
+    """Slot k of vec changes the headline input of facts f and no other input: the slots a
+    headline delay is measured in (here and in postlayout/pl.py)."""
+    pin = f.headline()["from"]
+    a, b = vec[k - 1], vec[k]
+    return a[pin] != b[pin] and all(a[p] == b[p] for p in f.true_inputs() if p != pin)
+
+
 def pwl(values, hi, lo, slot=VEC_SLOT, edge=VEC_EDGE):
     """PWL source text: values[k] (1 = hi) from the start of slot k, edges of `edge`."""
     pts = [(0.0, hi if values[0] else lo)]
@@ -515,13 +523,12 @@ def bench_vec(dut, corner, load, cells, subckts, build=None, vfile=None):
     # model's output changes; delay from the DUT input crossing to the next output crossing
     h = f.headline()
     pin, edge = h["from"], h.get("edge")
-    others = [p for p in f.true_inputs() if p != pin]
     din = crossings(t, diff(data, pin.lower(), f.complement(pin).lower()), 0.0)
     dout = crossings(t, data["__dq"], 0.0)
     tp = {1: [], -1: []}
     for k in range(1, len(vec)):
-        a, b = vec[k - 1], vec[k]
-        if a[pin] == b[pin] or any(a[o] != b[o] for o in others):
+        b = vec[k]
+        if not headline_alone(f, vec, k):
             continue
         if edge and b[pin] != (1 if edge == "rise" else 0):
             continue

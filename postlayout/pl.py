@@ -290,15 +290,13 @@ def logic_bench(cell, corner, load=FO4, dut_text=None, tag=None, pex_dir=None, v
     tp = {1: [], -1: []}
     pin, edge = headline(cell)          # buffer A -> Y; latch CK rising -> Q
     trig, trign = pin.lower(), facts(cell).complement(pin).lower()
-    others = [p for p in facts(cell).true_inputs() if p != pin]
     for tc, s in rs.crossings(t, [x - y for x, y in zip(data[f"v({trig})"], data[f"v({trign})"])], 0.05e-9):
         if edge and s != (1 if edge == "rise" else -1):
             continue            # clock-to-Q: the stated (opening) clock edge only
         # an arc event only where the headline input alone changes and the output changes (as
         # the schematic slot bench): a slot where another input (a reset) changes with it is not
         k = int(tc // SLOT)
-        if not (1 <= k < len(vec)) or vec[k][pin] == vec[k - 1][pin] or \
-                any(vec[k][o] != vec[k - 1][o] for o in others) or \
+        if not (1 <= k < len(vec)) or not rs.headline_alone(facts(cell), vec, k) or \
                 samples[k]["logic"] == samples[k - 1]["logic"]:
             continue
         dt, qs = after(tc)

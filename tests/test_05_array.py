@@ -42,7 +42,7 @@ def test_chips_cover_every_pair_under_the_emitter_limit(arrays, built_cells):
     names = sorted(built_cells)
     chips = abutment.split_rows([NETS[c] for c in names])
     assert sorted(i for ch in chips for i in ch) == list(range(len(names)))
-    limit = abutment.rules.load(abutment.REPO / "rules" / "sg13g2.yaml").get("npn13G2.bR")
+    limit = abutment.emitter_limit()
     e = [abutment.emitters(NETS[c]) for c in names]
     assert all(sum(abutment.row_emitters(e, i) for i in ch) <= limit for ch in chips)
     assert any(len(ch) >= abutment.MIN_ROWS for ch in chips)

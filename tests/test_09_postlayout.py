@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "postlayout"))
 import kpex  # noqa: E402
 import mc  # noqa: E402
 import pl  # noqa: E402
-from nicel import cells  # noqa: E402
+from nicel import cells, targets  # noqa: E402
 
 OUT = BUILD / "postlayout"
 pl.BUILD = OUT / "sim"
@@ -28,7 +28,7 @@ LATCH = cells.where(cls="latch", output_stage="ef")[0]
 DATA = cells.facts(LATCH)["state"]["data_in"]
 CELLS = [cells.bias(), BUF] + [c for c in pl.LOGIC if c != BUF]
 MC_N = 30
-MC_J = mc.CI_J                                 # the report's CI-sized runs draw the same samples
+MC_SEEDS = mc.ci_seeds(MC_N)                   # the report's CI-sized runs draw the same samples
 
 
 @pytest.fixture(scope="module")
@@ -88,10 +88,9 @@ def runs(pex_dir):
                                   "t_dmg_swap", pex_dir)
         J["dmg_swing"] = ex.submit(pl.logic_bench, BUF, "typ", pl.FO4,
                                    set_m(rd(BUF), load_resistors, 0.5), "t_dmg_swing", pex_dir)
-        per = [MC_N // MC_J + (1 if i < MC_N % MC_J else 0) for i in range(MC_J)]
         for c in mc.STORING:
-            for i, m in enumerate(per):
-                J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, 1000 + 100 * i, "global",
+            for i, (sd, m) in enumerate(MC_SEEDS):
+                J[("mc", c, i)] = ex.submit(mc.resolve_worker, c, m, sd, "global",
                                             f"t_mc_{c}_{i}", None, pex_dir, mc.stated_overdrive(c))
         J["dmg_mc"] = ex.submit(mc.resolve_worker, LATCH, 6, 2000, "global", "t_mc_dmg",
                                 set_m(rd(LATCH), d_input, 4), pex_dir, mc.stated_overdrive(LATCH))
@@ -146,7 +145,7 @@ def test_damaged_swing_caught(runs):
 
 @pytest.mark.parametrize("cell", mc.STORING)
 def test_mc_resolves_overdrive(runs, cell):
-    s = [x for i in range(MC_J) for x in runs[("mc", cell, i)]]
+    s = [x for i in range(len(MC_SEEDS)) for x in runs[("mc", cell, i)]]
     print(cell, [f"{a*1e3:+.0f}/{b*1e3:+.0f}" for a, b in s])
     assert len(s) == MC_N
     assert len(set(s)) == MC_N, "samples not redrawn"
@@ -157,18 +156,9 @@ OFFSETS, THRESHOLDS = "| cell | statistics |", "| cell | samples | threshold"   
 
 
 def mc_rows(text, head, cell):
-    """A cell's rows ({column: text}) of the reports/mc.md table whose header starts with head."""
-    lines = text.splitlines()
-    i = next((k for k, l in enumerate(lines) if l.startswith(head)), None)
-    if i is None:
-        return []
-    cols = [h.strip() for h in lines[i].strip("|").split("|")]
-    rows = []
-    for l in lines[i + 2:]:
-        if not l.startswith("|"):
-            break
-        rows.append(dict(zip(cols, (x.strip() for x in l.strip("|").split("|")))))
-    return [r for r in rows if r["cell"] == cell]
+    """A cell's rows ({column: text}) of the reports/mc.md table whose header line starts with head."""
+    return [r for t in targets.md_tables(text) if ("| " + " | ".join(t["header"])).startswith(head)
+            for r in t["rows"] if r["cell"] == cell]
 
 
 def overdrive_problems(text, cell):

@@ -30,10 +30,15 @@ def row_emitters(e: list[int], i: int) -> int:
     return (2 * (n - i) + 1) * e[i] + 2 * sum(e[i:])
 
 
+def emitter_limit() -> float:
+    """The kit's recommended npn13G2 emitters per chip (npn13G2.bR of the rule table)."""
+    return rules.load(REPO / "rules" / "sg13g2.yaml").get("npn13G2.bR")
+
+
 def split_rows(netlists: list, limit: float | None = None) -> list[list[int]]:
     """Rows of the array (by first-cell index, cells in the given order) grouped into chips,
-    consecutive rows, each chip's emitters <= limit (default: npn13G2.bR of the rule table)."""
-    limit = limit if limit is not None else rules.load(REPO / "rules" / "sg13g2.yaml").get("npn13G2.bR")
+    consecutive rows, each chip's emitters <= limit (default: emitter_limit())."""
+    limit = limit if limit is not None else emitter_limit()
     e = [emitters(n) for n in netlists]
     n = len(e)
     rows = list(range(n)) if n >= MIN_ROWS else [r % n for r in range(MIN_ROWS)]

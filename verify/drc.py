@@ -15,7 +15,8 @@ import re
 import sys
 import xml.etree.ElementTree as ET
 
-from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, run_logged, parallel
+from nicel import rules
+from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, klayout, run_logged, parallel
 
 
 DRC_TIMEOUT = 600  # s; the abutment array takes ~40 s, a cell ~15 s
@@ -85,7 +86,6 @@ def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | No
 def apart_gap() -> float:
     """Gap (um) between cells checked alone in one layout: twice the longest interaction our
     layers meet in the kit deck (LU.b, the latch-up distance to a substrate tie)."""
-    from nicel import rules
     return 2 * rules.load(REPO / "rules" / "sg13g2.yaml").get("LU.b")
 
 
@@ -94,7 +94,6 @@ def run_drc_apart(gds_files, run_dir, jobs: int | None = None) -> list[DrcResult
     apart (klayout/apart.rb); clean, every cell is clean. Any error there, and each cell is run
     on its own (in parallel) so that the result names the cell. Results in the order of
     gds_files, each named by its file stem."""
-    from ._common import klayout
     gds_files = [pathlib.Path(g) for g in gds_files]
     run_dir = pathlib.Path(run_dir)
     apart = run_dir / "nicel_apart.gds"
