@@ -1,6 +1,6 @@
 """Block flow driver (spec §12): cells -> OpenROAD -> merged GDS -> DRC, LVS, bias line -> STA.
 
-    python3 block/run.py [--out build/block] [--skip-cells | --cells DIR] [--damage [--damage-lvs]]
+    python3 block/run.py [--out build/block] [--skip-cells | --cells DIR]
 
 Steps (each result is a line `key=value` in OUT/summary.txt, also printed):
   levels  python -m nicel levels block/nicel_block.v (one level per net, fan-out) -> levels
@@ -16,13 +16,11 @@ Steps (each result is a line `key=value` in OUT/summary.txt, also printed):
   lvs     python -m verify.lvs (kit run_lvs.py) against OUT/nicel_block_lvs.cdl
           (cells' hand CDL + the block netlist from write_cdl) -> lvs
   sta     openroad block/sta.tcl, when lib/nicel_{typ,slow,fast}_*.lib hold every cell of the
-          block -> sta, sta_ws_setup/hold, sta_<corner>_setup/hold; else sta=pending (a failure)
-DRC runs beside the rest (LVS, damaged copies, STA): two jobs, one core each.
---damage: two damaged copies, each must be caught:
-  * the DEF with one routed signal wire removed, merged: LVS -> lvs_damaged (MISMATCH expected);
-  * the merged GDS with the VBIAS Metal2 line of one logic instance cut (block/damage_bias.rb):
-    the bias continuity check -> bias_damaged (BREAK naming the instance expected); with
-    --damage-lvs also LVS -> lvs_bias_damaged (MISMATCH expected).
+          block -> OUT/sta.txt, sta, sta_ws_setup/hold, sta_<corner>_setup/hold; else sta=pending
+          (a failure)
+DRC runs beside the rest (LVS, STA): two jobs, one core each. Every file the run writes is
+under OUT. merge() and bias_check() are the steps tests/test_11_block.py calls again on the
+damaged copies it makes itself.
 Threads: NICEL_THREADS (default: the CPUs this process may run on) for OpenROAD and the cells build.
 """
 from __future__ import annotations
@@ -116,27 +114,6 @@ def lvs_netlist(out: pathlib.Path) -> pathlib.Path:
     return dst
 
 
-def damage_def(src: pathlib.Path, dst: pathlib.Path) -> str:
-    """Copy of the DEF with the routed wiring of one signal net removed; returns the net.
-
-    The net chosen is the first one in the NETS section that has ROUTED wiring and whose
-    name is a block-internal signal (ck0 if present)."""
-    text = src.read_text()
-    m = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", text, re.S | re.M)
-    body = m.group(1)
-    nets = re.findall(r"^\s*- (\S+)(.*?);\s*$", body, re.S | re.M)
-    names = [n for n, b in nets if "ROUTED" in b]
-    victim = "ck0" if "ck0" in names else names[0]
-    start = re.search(rf"^\s*- {re.escape(victim)} ", body, re.M).start()
-    end = body.index(";\n", start) + 2
-    net = body[start:end]
-    cut = net.index("+ ROUTED")
-    new_net = net[:cut].rstrip() + " ;\n"
-    text = text.replace(net, new_net, 1)
-    dst.write_text(text)
-    return victim
-
-
 def def_components(def_file: pathlib.Path) -> tuple[int, list[tuple[str, str, float, float, str]]]:
     """(dbu per um, [(instance, master, x, y, orient)]) of the placed components of a DEF."""
     text = def_file.read_text()
@@ -176,23 +153,24 @@ def bias_spec(def_file: pathlib.Path, dst: pathlib.Path) -> pathlib.Path:
     return dst
 
 
+def cell_lefs() -> str:
+    """Every library cell's LEF, as block/flow.tcl and block/merge.sh read them."""
+    return " ".join(str(lib.path(c, "lef")) for c in lib.all_cells())
+
+
+def merge(def_file: pathlib.Path, gds: pathlib.Path, cells: pathlib.Path, log: pathlib.Path) -> tuple[int, float]:
+    """block/merge.sh: a routed DEF with the cells' GDS (cells/<cell>/<cell>.gds) -> gds;
+    (exit status, seconds)."""
+    env = dict(os.environ, NICEL_GDS_DIR=str(cells), NICEL_CELL_LEFS=cell_lefs())
+    return sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)], log, env=env)
+
+
 def bias_check(gds: pathlib.Path, spec: pathlib.Path, log: pathlib.Path) -> tuple[int, list[str]]:
     """klayout/bias_continuity.rb on a merged block: (exit status, its OK/BREAK lines)."""
     rc, _ = sh(["klayout", "-b", "-r", str(ROOT / "klayout" / "bias_continuity.rb"), "-rd", f"gds={gds}",
                 "-rd", f"json={spec}"], log)
     lines = [l for l in log.read_text().splitlines() if re.match(r"(OK|BREAK) row|bias continuity", l)]
     return rc, lines
-
-
-def bias_victim(inst: dict[str, str]) -> tuple[str, str]:
-    """(instance, cell) whose bias line the damaged copy cuts: the first instance (by name) of
-    a logic cell used once in the block, so cutting the line in that cell's layout cuts it
-    in one placed instance only."""
-    count: dict[str, int] = {}
-    for c in inst.values():
-        count[c] = count.get(c, 0) + 1
-    name = sorted(n for n, c in inst.items() if count[c] == 1)[0]
-    return name, inst[name]
 
 
 def flow_env() -> dict[str, str]:
@@ -202,7 +180,7 @@ def flow_env() -> dict[str, str]:
     tail = sum(tail_ma(c) for c in block_instances().values())
     return {"NICEL_LOGIC_CELLS": " ".join(lib.logic()), "NICEL_TAP_CELL": lib.one("tap"),
             "NICEL_BIAS_CELL": lib.bias(), "NICEL_FILL_CELL": lib.one("fill"),
-            "NICEL_CELL_LEFS": " ".join(str(lib.path(c, "lef")) for c in lib.all_cells()),
+            "NICEL_CELL_LEFS": cell_lefs(),
             "NICEL_CELL_CDLS": " ".join(str(lib.cdl(c)) for c in lib.all_cells()),
             "NICEL_TAIL_MA": str(tail), "NICEL_BIAS_NEEDED": str(math.ceil(tail / BIAS_MA_PER_CELL)),
             "NICEL_THREADS": str(threads())}
@@ -225,9 +203,6 @@ def main(argv=None) -> int:
     ap.add_argument("--cells", type=pathlib.Path,
                     help="take the cells' GDS from DIR/<cell>/<cell>.gds (a library build, e.g. the "
                          "tests' build/test/cells) instead of building them into OUT/cells")
-    ap.add_argument("--damage", action="store_true")
-    ap.add_argument("--damage-lvs", action="store_true",
-                    help="with --damage: also run LVS on the copy with the cut bias line")
     a = ap.parse_args(argv)
     out = a.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -275,15 +250,8 @@ def main(argv=None) -> int:
                         capture_output=True, text=True)
     s["em"] = {0: "ok ", 1: "OVER "}.get(em.returncode, "NOT MEASURED ") + " ".join((em.stdout + em.stderr).split())
 
-    menv = dict(os.environ, NICEL_GDS_DIR=str(cells), **fenv)
-
-    def merge(def_file, gds):
-        rc, t = sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)],
-                   out / f"{gds.stem}.merge.log", env=menv)
-        return rc, t
-
     gds = out / f"{TOP}.gds"
-    rc, t = merge(out / f"{TOP}.def", gds)
+    rc, t = merge(out / f"{TOP}.def", gds, cells, out / f"{TOP}.merge.log")
     s["merge_seconds"] = f"{t:.1f}"
     if rc:
         s["merge"] = f"FAILED rc={rc} (see {out}/{TOP}.merge.log)"
@@ -296,8 +264,8 @@ def main(argv=None) -> int:
 
     cdl = lvs_netlist(out)
 
-    # Two jobs side by side (the kit DRC keeps one core busy for minutes; LVS, the damaged
-    # copies and STA run on the other); their results are written in this order afterwards.
+    # Two jobs side by side (the kit DRC keeps one core busy for minutes; LVS and STA run on
+    # the other); their results are written in this order afterwards.
     def drc_job() -> list[tuple[str, object]]:
         res = []
         r = run_drc(gds, out / "drc", topcell=TOP)
@@ -317,46 +285,18 @@ def main(argv=None) -> int:
         res += [("lvs", "match" if r.match else "MISMATCH"), ("lvs_seconds", f"{r.seconds:.1f}")]
         if not r.match:
             res.append(("lvs_summary", r.summary[:300]))
-        if a.damage:
-            # 1. one routed wire removed from the DEF
-            bad_def = out / f"{TOP}_damaged.def"
-            res.append(("damaged_net", damage_def(out / f"{TOP}.def", bad_def)))
-            bad = out / "damaged" / f"{TOP}.gds"
-            bad.parent.mkdir(exist_ok=True)
-            rc, _ = merge(bad_def, bad)
-            res.append(("damaged_merge_rc", rc))
-            r = run_lvs(bad, cdl, out / "lvs_damaged", topcell=TOP)
-            res += [("lvs_damaged", "match" if r.match else "MISMATCH"), ("lvs_damaged_seconds", f"{r.seconds:.1f}")]
-            # 2. one instance's bias line cut in the merged GDS
-            inst, cell = bias_victim(block_instances())
-            res.append(("bias_damaged_instance", f"{inst}/{cell}"))
-            bad = out / "damaged_bias" / f"{TOP}.gds"
-            bad.parent.mkdir(exist_ok=True)
-            rc, _ = sh(["klayout", "-b", "-r", str(ROOT / "block" / "damage_bias.rb"), "-rd", f"in={gds}",
-                        "-rd", f"out={bad}", "-rd", f"cell={cell}", "-rd", f"top={TOP}"], out / "damage_bias.log")
-            res.append(("bias_damaged_rc", rc))
-            rc, lines = bias_check(bad, spec, out / "bias_continuity_damaged.log")
-            brk = [l for l in lines if l.startswith("BREAK")]
-            res.append(("bias_damaged", "; ".join(brk)[:400] if rc and brk else "not caught: " + "; ".join(lines)[-200:]))
-            if a.damage_lvs:
-                # LVS catches it too (the row's line right of the cut is a second VBIAS net); one
-                # more block LVS, so only on request
-                r = run_lvs(bad, cdl, out / "lvs_bias_damaged", topcell=TOP)
-                res.append(("lvs_bias_damaged", "match" if r.match else "MISMATCH"))
         return res + sta_job()
 
     def sta_job() -> list[tuple[str, object]]:
         res = []
-        (ROOT / "block" / "reports").mkdir(exist_ok=True)
         missing = liberty_missing(set(block_instances().values()))
         if missing:
-            # no timing of this block: its report is removed (a missing source is a figure not
-            # measured in targets.yaml, where a report of another netlist would be read as met)
+            # no timing of this block: the report says why (targets.yaml reads no slack from it:
+            # a figure not measured, never one of another netlist read as met)
             (out / "sta.txt").write_text(
                 "nicel_block STA: pending. The Liberty files do not hold every cell of the block yet:\n  "
                 + "\n  ".join(missing) + "\nblock/sta.tcl runs once they do (reads lib/nicel_{typ,slow,fast}_*.lib, "
                 "OUT/nicel_block.odb, block/nicel_block.sdc; times in ps).\n")
-            (ROOT / "block" / "reports" / "sta.txt").unlink(missing_ok=True)
             return [("sta", "pending: the Liberty lacks " + ", ".join(missing))]
         constraints.write_corners_tcl(out / "corners.tcl")   # the spec §4.1 pairs block/sta.tcl sources
         rc, t = sh(["openroad", "-exit", "-no_init", str(ROOT / "block" / "sta.tcl")], out / "sta.log", env=env)
@@ -370,7 +310,6 @@ def main(argv=None) -> int:
         ok = len(ws) == 2 and all(float(v) >= 0 for _, v in ws)
         res += [("sta", f"FAILED rc={rc} (see {out}/sta.log)" if rc else "met" if ok else "VIOLATED"),
                 ("sta_seconds", f"{t:.1f}")]
-        (ROOT / "block" / "reports" / "sta.txt").write_text(txt)
         return res
 
     with ThreadPoolExecutor(2) as ex:

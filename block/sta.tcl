@@ -13,7 +13,7 @@
 # derates OpenSTA holds (its write_sdc), then the worst setup and hold slack over the corners
 # ('worst slack max|min', read by block/run.py and targets.yaml), each corner's ('corner <c>
 # worst slack max|min'), the setup checks (check_setup), the worst path of each corner, both
-# ways; block/run.py copies it to block/reports/sta.txt.
+# ways. Nothing is written outside OUT.
 set root [file normalize [file dirname [file normalize [info script]]]/..]
 set out  [expr {[info exists ::env(NICEL_OUT)] ? $::env(NICEL_OUT) : "$root/build/block"}]
 set libdir [expr {[info exists ::env(NICEL_LIB_DIR)] ? $::env(NICEL_LIB_DIR) : "$root/lib"}]

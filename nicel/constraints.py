@@ -17,7 +17,7 @@ Every value is compared with docs/spec.yaml (never with a number written here):
            pin max_capacitance and max_fanout of the pin's nicel_level (spec §6), and
            default_max_transition (spec §6 max_transition); units 1ps and 1ff.
   corners  the 'corner <c> liberty <file> rc <layer>' lines block/sta.tcl writes near the top
-           of its report (block/reports/sta.txt): every corner of spec §4.1 once, each with its
+           of its report (OUT/sta.txt; default build/block/sta.txt, `make block`): every corner of spec §4.1 once, each with its
            own Liberty and RC, none else.
   applied  the clock uncertainty and derates OpenSTA held (its write_sdc, copied into the same
            report): each stated, every value as spec §12.1 and §12.2 state.
@@ -39,7 +39,7 @@ from .kit import ROOT
 SDC = ROOT / "block" / "nicel_block.sdc"
 NETLIST = ROOT / "block" / "nicel_block.v"
 LIB_DIR = ROOT / "lib"
-STA_REPORT = ROOT / "block" / "reports" / "sta.txt"
+STA_REPORT = ROOT / "build" / "block" / "sta.txt"     # block/run.py --out build/block (make block)
 ENF = "ENF*"                      # the F lane enables (spec §12.3 input_delay_enf)
 
 

@@ -3,7 +3,8 @@
 Every Nicel pin has a level in its cell's facts (cells/<cell>/<cell>.yaml): C (collector
 level), E (one Vbe lower: an output stage's emitter), supply or bias. A C-level input driven
 from an E-level output saturates the receiver, and the reverse puts its pair over the Vce
-limit (reports/design.md, section 4), so a net may join pins of one level only.
+limit (tests/test_08_schematic.py::test_forbidden_level_pairs_fail measures both), so a net
+may join pins of one level only.
 
     python3 -m nicel levels BLOCK.v|BLOCK.cdl [--top NAME]
 

@@ -25,14 +25,16 @@ Checks (each a failure of the chain):
   Vce     every HBT of every extracted cell in the deck at or under the Vce limit (spec §2.2)
           over the whole run.
 
-    python3 postlayout/compat.py [-j N] [--damage e-into-d]  -> reports/compat.md (damage: to stdout)
+    python3 postlayout/compat.py [-j N]                -> reports/compat.md
+    python3 postlayout/compat.py --stage S [--corner C] -> one chain's failures, or "pass"
     make compat
 
---damage e-into-d: L3's D/DN taken from B4's E-level Y/YN instead of its C-level YC/YCN (a pair
-the plan forbids); the bench must fail it (tests/test_19_compat.py).
+A chain is data (build()) until run() writes its deck: tests/test_19_compat.py reconnects a
+copy (L3's D/DN on B4's E-level Y/YN, a pair the plan forbids) and the bench must fail it.
 """
 import argparse
 import concurrent.futures as cf
+import dataclasses
 import os
 import sys
 import time
@@ -97,12 +99,24 @@ def pwl(values, hi, lo, slot, shift=0.0, tr=15e-12):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in pts) + ")"
 
 
-def chain(stage, corner, damage=None, tag=None, f=F):
+@dataclasses.dataclass
+class Chain:
+    """One chain as data: its sources (deck lines), its instances (name, cell, {pin: net}) and
+    the pairs it judges (what, true net, complement net, level of the receiving input pins).
+    run() writes the deck from it, so a test can edit a copy (reconnect an input) and run that."""
+    stage: str
+    corner: str
+    f: float
+    sources: list[str]
+    insts: list[tuple[str, str, dict[str, str]]]
+    pairs: list[tuple[str, str, str, str]]
+
+
+def build(stage, corner, f=F) -> Chain:
+    """The chain of the module docstring for one output stage and corner, clock f."""
     T = 1 / f
     b1, b2 = pick("buffer", stage, 1), pick("buffer", stage, 2)
     l1, l2 = pick("latch", stage, 1), pick("latch", stage, 2)
-    used = [cells.bias(), b1, b2, l1, l2]
-    sub = {c: renamed(c) for c in dict.fromkeys(used)}
     lines = ["Vvee vee 0 -2.5", "Vvcc vcc 0 0", f"Xbias vbias vcc vee vee {cells.bias()}",
              f"Va a0 0 pulse({EL} {EH} 0 15p 15p {T / 2 - 15e-12:.5e} {T:.5e})",
              f"Van an0 0 pulse({EH} {EL} 0 15p 15p {T / 2 - 15e-12:.5e} {T:.5e})",
@@ -110,24 +124,17 @@ def chain(stage, corner, damage=None, tag=None, f=F):
              f"Vdn dn0 0 {pwl([1 - x for x in DATA], EH, EL, T, 0.75 * T)}",
              # a start kick on each divider (the symmetric state is an equilibrium)
              "Ik1 0 u1c pulse(0 0.5m 0 2p 2p 20p 1)", "Ik2 0 w1c pulse(0 0.5m 0 2p 2p 20p 1)"]
-    insts = []
-
-    def add(name, cell, nodes):
-        insts.append((name.lower(), cell, nodes))
-        lines.append(pl.inst(name, cell, nodes))
     B = lambda a, an, y, yn, yc, ycn: dict(A=a, AN=an, Y=y, YN=yn, YC=yc, YCN=ycn)  # noqa: E731
     L = lambda d, dn, ck, ckn, q, qn, qc, qcn: dict(D=d, DN=dn, CK=ck, CKN=ckn, Q=q, QN=qn, QC=qc, QCN=qcn)  # noqa: E731
-    add("Xb1", b1, B("a0", "an0", "y1", "yn1", "yc1", "ycn1"))
-    add("Xb2", b2, B("y1", "yn1", "ck", "ckn", "yc2", "ycn2"))
-    add("Xd1a", l2, L("u2cn", "u2c", "ck", "ckn", "u1", "u1n", "u1c", "u1cn"))
-    add("Xd1b", l2, L("u1c", "u1cn", "ckn", "ck", "u2", "u2n", "u2c", "u2cn"))
-    add("Xd2a", l1, L("w2cn", "w2c", "u2", "u2n", "w1", "w1n", "w1c", "w1cn"))
-    add("Xd2b", l1, L("w1c", "w1cn", "u2n", "u2", "w2", "w2n", "w2c", "w2cn"))
-    add("Xb3", b2, B("w2", "w2n", "y3", "yn3", "yc3", "ycn3"))
-    add("Xb4", b1, B("d0", "dn0", "y4", "yn4", "yc4", "ycn4"))
-    dsrc = ("y4", "yn4") if damage == "e-into-d" else ("yc4", "ycn4")
-    add("Xl3", l2, L(dsrc[0], dsrc[1], "ck", "ckn", "q3", "q3n", "q3c", "q3cn"))
-    # pairs: (what, true net, complement net, level of the receiving input pins)
+    insts = [("xb1", b1, B("a0", "an0", "y1", "yn1", "yc1", "ycn1")),
+             ("xb2", b2, B("y1", "yn1", "ck", "ckn", "yc2", "ycn2")),
+             ("xd1a", l2, L("u2cn", "u2c", "ck", "ckn", "u1", "u1n", "u1c", "u1cn")),
+             ("xd1b", l2, L("u1c", "u1cn", "ckn", "ck", "u2", "u2n", "u2c", "u2cn")),
+             ("xd2a", l1, L("w2cn", "w2c", "u2", "u2n", "w1", "w1n", "w1c", "w1cn")),
+             ("xd2b", l1, L("w1c", "w1cn", "u2n", "u2", "w2", "w2n", "w2c", "w2cn")),
+             ("xb3", b2, B("w2", "w2n", "y3", "yn3", "yc3", "ycn3")),
+             ("xb4", b1, B("d0", "dn0", "y4", "yn4", "yc4", "ycn4")),
+             ("xl3", l2, L("yc4", "ycn4", "ck", "ckn", "q3", "q3n", "q3c", "q3cn"))]
     sh = cells.short
     pairs = [(f"E->E {sh(b1)} Y -> {sh(b2)} A", "y1", "yn1", "E"),
              (f"E->E {sh(b2)} Y -> {sh(l2)} CK", "ck", "ckn", "E"),
@@ -135,7 +142,18 @@ def chain(stage, corner, damage=None, tag=None, f=F):
              (f"E->E {sh(l2)} Q -> {sh(l1)} CK", "u2", "u2n", "E"),
              (f"C->C {sh(l1)} QC -> {sh(l1)} D", "w1c", "w1cn", "C"),
              (f"E->E {sh(l1)} Q -> {sh(b2)} A", "w2", "w2n", "E"),
-             (f"C->C {sh(b1)} YC -> {sh(l2)} D", dsrc[0], dsrc[1], "C")]
+             (f"C->C {sh(b1)} YC -> {sh(l2)} D", "yc4", "ycn4", "C")]
+    return Chain(stage, corner, f, lines, insts, pairs)
+
+
+def run(ch: Chain, tag=None) -> dict:
+    """Simulate a chain and judge it (logic, swing, levels, Vce): a result dict, its failures
+    in 'fails'."""
+    stage, corner, f, pairs = ch.stage, ch.corner, ch.f, ch.pairs
+    T = 1 / f
+    insts = ch.insts
+    sub = {c: renamed(c) for c in dict.fromkeys([cells.bias()] + [c for _, c, _ in insts])}
+    lines = ch.sources + [pl.inst(name, cell, nodes) for name, cell, nodes in insts]
     vce = []
     for name, cell, nodes in insts:
         ports = sub[cell][1]
@@ -150,10 +168,10 @@ def chain(stage, corner, damage=None, tag=None, f=F):
     vnodes = sorted({x for _, c, e in vce for x in (c, e)} - {"vcc", "vee"})
     vecs = [f"v({n})" for n in nets] + [f"v({n})" for n in vnodes if n not in nets]
     tstop = len(DATA) * T
-    deck = "\n".join([f"* compat {stage} {corner} {damage or ''}", rs.header(corner, "\n\n".join(s[0] for s in sub.values())),
+    deck = "\n".join([f"* compat {stage} {corner}", rs.header(corner, "\n\n".join(s[0] for s in sub.values())),
                       "\n".join(lines),
                       f".control\ntran 0.5p {tstop:.5e} 0 {pl.TMAX}\nwrdata out.txt {' '.join(vecs)}\n.endc\n.end\n"])
-    tag = tag or f"compat_{stage}_{corner}{'_' + damage if damage else ''}"
+    tag = tag or f"compat_{stage}_{corner}"
     fails = []
     try:
         data = pl.ngspice(tag, deck, vecs, timeout=3600)
@@ -211,6 +229,11 @@ def chain(stage, corner, damage=None, tag=None, f=F):
                 vce_who=who, counts=(c1, c2, c3, periods), bad=bad)
 
 
+def chain(stage, corner, tag=None, f=F) -> dict:
+    """build() and run() the chain of one output stage and corner."""
+    return run(build(stage, corner, f), tag)
+
+
 def stages():
     return sorted({cells.facts(c)["output_stage"] for c in cells.logic()})
 
@@ -219,7 +242,7 @@ def report(j):
     t0 = time.time()
     with cf.ProcessPoolExecutor(j) as ex:
         J = {(s, c): ex.submit(chain, s, c) for s in stages() for c in rs.CORNERS}
-        JF = {s: ex.submit(chain, s, "typ", None, f"compat_{s}_typ_4ghz", F_FAST) for s in stages()}
+        JF = {s: ex.submit(chain, s, "typ", f"compat_{s}_typ_4ghz", F_FAST) for s in stages()}
         R = {k: f.result() for k, f in J.items()}
         RF = {k: f.result() for k, f in JF.items()}
     fails = [x for r in R.values() for x in r["fails"]]
@@ -260,13 +283,12 @@ def report(j):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=os.cpu_count())
-    ap.add_argument("--damage", choices=["e-into-d"], default=None)
     ap.add_argument("--stage", default=None)
     ap.add_argument("--corner", default="typ")
     a = ap.parse_args(argv)
     pl.BUILD.mkdir(parents=True, exist_ok=True)
-    if a.damage or a.stage:
-        r = chain(a.stage or "ef", a.corner, a.damage)
+    if a.stage:
+        r = chain(a.stage, a.corner)
         print("\n".join(r["fails"]) or "pass")
         return 1 if r["fails"] else 0
     return report(a.j)

@@ -14,7 +14,6 @@ import argparse
 import concurrent.futures as cf
 import math
 import os
-import re
 import shutil
 import sys
 import time
@@ -315,21 +314,6 @@ testbench = rs.testbench              # with the schematic slot-vector bench
 def verilog_sequence(cell, vec=None, vfile=None, tag=None):
     """The Verilog model in Icarus on the slot vectors: one '0'/'1'/'x' per slot."""
     return rs.verilog_sequence(cell, vec, vfile, BUILD / (tag or f"verilog_{cell}"))
-
-
-def inverted_model(cell, vfile, out):
-    """Damaged copy of a Verilog model: the cell's outputs swapped (wrapper around the original)."""
-    text = Path(vfile).read_text()
-    ports = verilog_ports(vfile, cell)
-    o = [n for d, n in ports if d == "output"]
-    inner = re.sub(r"module\s+" + cell + r"\b", f"module {cell}__inner", text)
-    conn = {n: n for _, n in ports}
-    conn[o[0]], conn[o[1]] = o[1], o[0]
-    wrap = (f"module {cell} (" + ", ".join(f"{'output' if d == 'output' else d} {n}" for d, n in ports)
-            + ");\n  " + f"{cell}__inner i(" + ", ".join(f".{n}({conn[n]})" for _, n in ports)
-            + ");\nendmodule\n")
-    Path(out).write_text(inner + "\n" + wrap)
-    return Path(out)
 
 
 def compare(cell, corner, bench=None, vfile=None, **kw):

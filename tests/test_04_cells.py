@@ -1,11 +1,17 @@
 """Every library cell, rebuilt from netlist + rules: kit DRC 0 errors, kit LVS match
-against its hand-written CDL; and LVS catches a damaged netlist."""
+against its hand-written CDL; and LVS catches a damaged layout or netlist, among them the two
+damages only LVS can catch (spec §10, §11.2): one device's size just past the deck's parameter
+tolerance (and just inside it, a match), and two ports swapped on a cell's .SUBCKT line, seen in
+a parent that instantiates the cell by position."""
+import os
+import re
 from pathlib import Path
 
 import pytest
 
 from conftest import BUILD, ROOT, has_devices, library_netlists
-from nicel import cdl, cells, rules, synth
+from nicel import array as arr
+from nicel import cdl, cells, rules, spec, synth
 from verify._common import parallel
 from verify.drc import apart_gap, run_drc, run_drc_apart
 from verify.lvs import run_lvs
@@ -166,3 +172,131 @@ def test_lvs_guard_fails_an_empty_layout_netlist_the_deck_matched(lvs, tmp_path)
     ports = text[:j] + re.sub(rf"^  P\(\d+ I\({out}\)\)\n", "", layout, flags=re.M) + text[h:]
     bad.write_text(ports)
     assert any(f"layout lacks port(s) {out}" in p for p in content_problems(bad, cell)), content_problems(bad, cell)
+
+
+# ---------------------------------------------------------------- faults only LVS can catch
+# spec §11.2: the kit deck compares every primary device parameter with a relative tolerance
+# (lvs_param_tolerance). One device's size is scaled in a copy of the hand CDL just past it
+# (x (1 + 2 tol): must mismatch) and just inside it (x (1 + tol / 2): must still match), and the
+# layout is compared with the copy by LVS alone. The cell: the first FCCS buffer (by its facts),
+# which holds every device model of the library.
+TOL = spec.value("lvs_param_tolerance")
+SIZE_CELL = cells.where(cls="buffer", output_stage="fccs")[0]
+SIZES = [("rppd", "w"), ("rsil", "l"), ("sg13_lv_nmos", "w"), ("sg13_lv_nmos", "l")]
+SIDES = {"past": 1 + 2 * TOL, "inside": 1 + TOL / 2}
+
+
+def jobs() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def resized(netlist: Path, model: str, param: str, change, out: Path) -> tuple[str, Path]:
+    """Copy of netlist with param of the first device of model changed to change(old value);
+    returns (device, copy). The value keeps its unit suffix, written to 12 significant digits."""
+    lines = netlist.read_text().splitlines()
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) > 2 and w[0][0] in "QRM" and model in w:
+            for j, x in enumerate(w):
+                m = re.fullmatch(rf"({param})=([0-9.eE+-]+)([a-zA-Z]*)", x)
+                if m:
+                    w[j] = f"{m.group(1)}={change(float(m.group(2))):.12g}{m.group(3)}"
+                    lines[i] = " ".join(w)
+                    out.write_text("\n".join(lines) + "\n")
+                    return w[0], out
+    raise AssertionError(f"no {model} with {param}= in {netlist}")
+
+
+@pytest.fixture(scope="module")
+def size_runs(built_cells, tmp_path_factory):
+    """LVS of the cell's layout against every resized copy: {(model, param, side): (device, result)}."""
+    src, gds = NETLISTS[SIZE_CELL], built_cells[SIZE_CELL]
+    cases = {(m, p, s): (lambda v, k=k: v * k) for m, p in SIZES for s, k in SIDES.items()}
+    cases[("npn13G2", "Nx", "past")] = lambda v: v + 1        # an integer: no "inside"
+    tmp = tmp_path_factory.mktemp("resized")
+
+    def run(key):
+        d = tmp / "_".join(key)
+        d.mkdir()
+        dev, bad = resized(src, key[0], key[1], cases[key], d / f"{SIZE_CELL}.cdl")
+        return key, (dev, run_lvs(gds, bad, BUILD / "lvs_resized" / "_".join(key), SIZE_CELL))
+    return dict(parallel(run, list(cases), jobs()))
+
+
+@pytest.mark.parametrize("model,param", SIZES + [("npn13G2", "Nx")])
+def test_lvs_catches_a_device_size_past_tolerance(size_runs, model, param):
+    dev, r = size_runs[(model, param, "past")]
+    print(f"LVS {SIZE_CELL} with {dev}'s {param} past the tolerance: {r.summary}")
+    assert not r.match, f"LVS matched {SIZE_CELL} with {dev}'s {param} changed past spec §11.2's tolerance"
+
+
+@pytest.mark.parametrize("model,param", SIZES)
+def test_lvs_matches_a_device_size_just_inside_tolerance(size_runs, model, param):
+    """The other side of the tolerance: the copy above fails for its size, not for being a copy."""
+    dev, r = size_runs[(model, param, "inside")]
+    print(f"LVS {SIZE_CELL} with {dev}'s {param} x (1 + {TOL / 2:g}): {r.summary}")
+    assert r.match, r.summary
+
+
+# Two ports swapped on a cell's .SUBCKT line. KLayout's LVS pairs the pins of the circuit it
+# compares by their nets' topology and names, never by their order on the .SUBCKT line, so the
+# cell's own LVS cannot see this damage (its layout and the damaged netlist still match: shown
+# below). The order matters where a parent instantiates the cell by position (an X line): the
+# parent's LVS, against the cells' hand CDL with the damaged .SUBCKT line, must fail. The parent:
+# the first divide-by-two array (arrays/), built here from its hand netlist.
+PORT_SWAPS = [("CK", "CKN"),      # a differential pair: the parent's clock inverted (a port-name mismatch)
+              ("Q", "QC")]        # two ports of different kinds: E-level output and collector
+
+
+def subckt_ports_swapped(text: str, cell: str, a: str, b: str) -> str:
+    """text with ports a and b exchanged on the .SUBCKT line of cell, nothing else."""
+    out, n = [], 0
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 2 and w[0].upper() == ".SUBCKT" and w[1] == cell:
+            i, j = w.index(a), w.index(b)
+            w[i], w[j] = w[j], w[i]
+            line, n = " ".join(w), n + 1
+        out.append(line)
+    assert n == 1, f"{cell}: {n} .SUBCKT lines"
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def port_swap_runs(built_cells, tmp_path_factory):
+    """{swap or 'none': parent LVS result} and the child's own LVS on the CK/CKN copy ('cell')."""
+    parent = sorted((ROOT / "arrays").glob("*/*.cdl"))[0]
+    gds = arr.build(parent, BUILD / "lvs_ports_swapped", built=BUILD / "cells")
+    ref = gds.with_name(f"{gds.stem}.lvs.cdl")
+    child = arr.read(parent).instances[0].cell
+    tmp = tmp_path_factory.mktemp("ports_swapped")
+    cases = {"none": ref.read_text()} | {f"{a}/{b}": subckt_ports_swapped(ref.read_text(), child, a, b)
+                                         for a, b in PORT_SWAPS}
+
+    def run(key):
+        if key == "cell":
+            bad = tmp / "cell" / f"{child}.cdl"
+            bad.parent.mkdir()
+            bad.write_text(subckt_ports_swapped(NETLISTS[child].read_text(), child, *PORT_SWAPS[0]))
+            return key, run_lvs(built_cells[child], bad, BUILD / "lvs_ports_swapped" / "cell", child)
+        bad = tmp / key.replace("/", "_") / ref.name
+        bad.parent.mkdir()
+        bad.write_text(cases[key])
+        return key, run_lvs(gds, bad, BUILD / "lvs_ports_swapped" / key.replace("/", "_"), gds.stem)
+    return dict(parallel(run, list(cases) + ["cell"], jobs())) | {"_child": child, "_parent": gds.stem}
+
+
+@pytest.mark.parametrize("a,b", PORT_SWAPS)
+def test_lvs_catches_ports_swapped_in_the_subckt_line(port_swap_runs, a, b):
+    runs = port_swap_runs
+    assert runs["none"].match, f"{runs['_parent']} does not match its own netlist: {runs['none'].summary}"
+    r = runs[f"{a}/{b}"]
+    print(f"LVS {runs['_parent']} with {a}/{b} swapped on {runs['_child']}'s .SUBCKT line: {r.summary}")
+    assert not r.match, f"the parent's LVS matched {runs['_child']} with {a} and {b} swapped on its .SUBCKT line"
+
+
+def test_cell_lvs_alone_pairs_ports_by_name(port_swap_runs):
+    """Why the parent is needed: the cell's own layout still matches the copy whose .SUBCKT line
+    has CK and CKN swapped (pins are paired by name and topology)."""
+    r = port_swap_runs["cell"]
+    assert r.match, f"{port_swap_runs['_child']} alone: {r.summary}"

@@ -7,8 +7,10 @@ catch a damaged copy (netlist with a device removed or two ports swapped, a Veri
 swapped outputs, load resistors doubled, one input transistor 4x)."""
 import concurrent.futures as cf
 import os
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -118,9 +120,25 @@ def test_damaged_netlist_fails_logic(runs, dmg, cell):
     assert not r["logic_ok"]
 
 
+def outputs_swapped(cell, vfile, out):
+    """Damaged copy of a Verilog model: the cell's two outputs swapped (a wrapper module of the
+    cell's name around the original, renamed)."""
+    text = Path(vfile).read_text()
+    ports = pl.verilog_ports(vfile, cell)
+    o = [n for d, n in ports if d == "output"]
+    inner = re.sub(r"module\s+" + cell + r"\b", f"module {cell}__inner", text)
+    conn = {n: n for _, n in ports}
+    conn[o[0]], conn[o[1]] = o[1], o[0]
+    wrap = (f"module {cell} (" + ", ".join(f"{d} {n}" for d, n in ports)
+            + ");\n  " + f"{cell}__inner i(" + ", ".join(f".{n}({conn[n]})" for _, n in ports)
+            + ");\nendmodule\n")
+    Path(out).write_text(inner + "\n" + wrap)
+    return Path(out)
+
+
 @pytest.mark.parametrize("cell", pl.LOGIC)
 def test_damaged_verilog_fails_logic(runs, cell, tmp_path):
-    bad = pl.inverted_model(cell, cells.path(cell, "v"), tmp_path / f"{cell}.v")
+    bad = outputs_swapped(cell, cells.path(cell, "v"), tmp_path / f"{cell}.v")
     r = pl.compare(cell, "typ", bench=runs[("logic", cell, "typ")], vfile=bad)
     print(cell, r["spice"], r["verilog"])
     assert not r["logic_ok"]

@@ -115,7 +115,10 @@ def port_renamed(lines, c, rng, table):
 
 
 def ports_swapped(lines, c, rng, table):
-    """Two ports swapped on the .SUBCKT line (ports are matched by name: the cell is unchanged)."""
+    """Two ports swapped on the .SUBCKT line. The cell built from it is the same layout and its
+    own LVS pairs pins by name, so it is a clean cell; the swap is a fault only where a parent
+    instantiates the cell by position, and there LVS catches it (tests/test_04_cells.py::
+    test_lvs_catches_ports_swapped_in_the_subckt_line)."""
     a, b = rng.sample(range(len(c.ports)), 2)
     words = lines[c.line - 1].split()
     words[2 + a], words[2 + b] = words[2 + b], words[2 + a]

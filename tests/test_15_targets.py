@@ -73,7 +73,7 @@ def test_every_existing_report_gives_figures():
     """Each committed source file yields at least one measured row (its parser is not dead)."""
     by_source = {}
     for r in ROWS:
-        if _exists(r.source) and r.source.startswith(("reports/", "block/reports/", "cells/")):
+        if _exists(r.source) and r.source.startswith(("reports/", "cells/")):
             res = targets.evaluate(r, ROOT)
             by_source.setdefault(r.source, []).append(
                 res.status != "not measured" or not res.reason.startswith(("no table", "no match", "no file")))

@@ -2,8 +2,10 @@
 (output level, input level) pair the pin-level plan allows, an extracted driver into an
 extracted receiver, in both output stages at typ, slow and fast: logic, swing, receiver
 levels and Vce; a latch drives a latch (QC into D) in every chain. A damaged chain with a pair
-the plan forbids (a buffer's E-level Y into a latch's D) must fail."""
+the plan forbids (a buffer's E-level Y into a latch's D), reconnected here in a copy of the
+chain, must fail."""
 import concurrent.futures as cf
+import copy
 import os
 import sys
 
@@ -14,6 +16,7 @@ from conftest import BUILD, ROOT
 sys.path.insert(0, str(ROOT / "postlayout"))
 import compat  # noqa: E402
 import pl  # noqa: E402
+from nicel import cells  # noqa: E402
 
 OUT = BUILD / "postlayout"            # the same extraction directory as test_09
 pl.BUILD = OUT / "sim"
@@ -26,11 +29,27 @@ def pex_dir(library_pex):
     return pl.PEX_DIR
 
 
+def e_output_into_d(chain: compat.Chain) -> compat.Chain:
+    """A copy of the chain with the last latch's D/DN taken from the data buffer's E-level Y/YN
+    instead of its C-level YC/YCN (a pair spec §3.1 forbids); the pair it judged on YC/YCN is
+    judged on Y/YN."""
+    bad = copy.deepcopy(chain)
+    bufs = [p for _, c, p in bad.insts if cells.facts(c).cls == "buffer"]
+    latch, drv = next((p, b) for _, c, p in bad.insts if cells.facts(c).cls == "latch"
+                      for b in bufs if b["YC"] == p["D"])
+    old = (latch["D"], latch["DN"])
+    latch["D"], latch["DN"] = drv["Y"], drv["YN"]
+    bad.pairs = [(w, drv["Y"], drv["YN"], lvl) if (a, b) == old else (w, a, b, lvl) for w, a, b, lvl in bad.pairs]
+    assert old != (latch["D"], latch["DN"]) and (drv["Y"], drv["YN"], "C") in [p[1:] for p in bad.pairs]
+    return bad
+
+
 @pytest.fixture(scope="module")
 def chains(pex_dir):
     with cf.ProcessPoolExecutor(os.cpu_count()) as ex:
         J = {(s, c): ex.submit(compat.chain, s, c) for s in compat.stages() for c in pl.rs.CORNERS}
-        J[("damaged", "typ")] = ex.submit(compat.chain, "ef", "typ", "e-into-d")
+        J[("damaged", "typ")] = ex.submit(compat.run, e_output_into_d(compat.build("ef", "typ")),
+                                          "compat_ef_typ_e_into_d")
         return {k: f.result() for k, f in J.items()}
 
 

@@ -3,15 +3,19 @@ from its hand-written netlist (two abutted library latches, the feedback wired o
 kit DRC 0, kit LVS match against that netlist, kpex, and at the corners typ and slow it divides
 at the low and the high input frequency its facts state (arrays/<name>/<name>.yaml), driven by
 the extracted library clock buffer from a sine. Damaged copies caught: a divider whose feedback
-is not inverted does not divide; bad array netlists are errors naming file and line."""
+is not inverted (written here from the EF divider's netlist) does not divide; bad array
+netlists are errors naming file and line."""
 import concurrent.futures as cf
 import re
 import sys
+from pathlib import Path
 
 import pytest
 
 from conftest import BUILD, ROOT
 from nicel import array as arr
+from nicel import cdl
+from nicel import cells as lib
 from verify.drc import run_drc_apart
 from verify.lvs import run_lvs
 
@@ -29,11 +33,35 @@ DAMAGED = "nicel_div2_ef_noninv"
 CHECK_CORNERS = ("typ", "slow")
 
 
+def noninverted(src: Path, dst: Path) -> Path:
+    """Copy of a divide-by-two netlist named after dst, the master latch's D and DN exchanged:
+    the slave's collectors then feed back NOT inverted (XS.QC -> XM.D), so the loop holds its
+    state and does not divide."""
+    c = arr.read(src)
+    master = next(x for x in c.instances if x.nodes[cdl.parse(lib.cdl(x.cell)).ports.index("CK")] == "CK")
+    ports = cdl.parse(lib.cdl(master.cell)).ports
+    d, dn = ports.index("D"), ports.index("DN")
+    out = []
+    for line in src.read_text().splitlines():
+        w = line.split()
+        if w[:1] and w[0].upper() == ".SUBCKT":
+            w[1], line = dst.stem, " ".join(w[:1] + [dst.stem] + w[2:])
+        elif w[:1] == [master.name]:
+            w[1 + d], w[1 + dn] = w[1 + dn], w[1 + d]
+            line = " ".join(w)
+        out.append(line)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(f"* {dst.stem}: {src.name} with {master.name}'s D and DN exchanged (tests/test_20_divider.py)\n"
+                   + "\n".join(out) + "\n")
+    return dst
+
+
 @pytest.fixture(scope="module")
 def built(built_cells):
     """Every array and the damaged divider built from their netlists, and extracted."""
     kpex.ensure_venv()
-    nets = [ROOT / "arrays" / n / f"{n}.cdl" for n in NAMES] + [CASES / f"{DAMAGED}.cdl"]
+    bad = noninverted(ROOT / "arrays" / NAMES[0] / f"{NAMES[0]}.cdl", OUT / "cases" / f"{DAMAGED}.cdl")
+    nets = [ROOT / "arrays" / n / f"{n}.cdl" for n in NAMES] + [bad]
     gds = {p.stem: arr.build(p, OUT, built=BUILD / "cells") for p in nets}
     with cf.ThreadPoolExecutor(len(gds)) as ex:
         ext = dict(zip(gds, ex.map(lambda n: kpex.extract_array(n, OUT), gds)))

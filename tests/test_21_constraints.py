@@ -3,7 +3,7 @@
 
 The real files match docs/spec.yaml: block/nicel_block.sdc (spec §12.1-12.3), every
 lib/nicel_*.lib (spec §6 max_capacitance, max_fanout, max_transition) and the corners STA
-reports it used in block/reports/sta.txt (spec §4.1). Damaged copies, written here to tmp_path
+reports it used in build/test/block/sta.txt (tests/test_11_block.py's run) (spec §4.1). Damaged copies, written here to tmp_path
 from the real files, each one step past a stated value (both sides where a value has two):
 each fails with exactly one mismatch, naming the damaged item and its spec section. A copy of
 the specification with another value makes the real SDC fail: the checker reads the
@@ -16,13 +16,13 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import ROOT
+from conftest import BUILD, ROOT
 from nicel import constraints as con
 from nicel import spec
 
 SDC = ROOT / "block" / "nicel_block.sdc"
 LIB = ROOT / "lib"
-REPORT = ROOT / "block" / "reports" / "sta.txt"
+REPORT = BUILD / "block" / "sta.txt"      # written by tests/test_11_block.py
 SPEC = ROOT / "docs" / "spec.yaml"
 
 
@@ -50,9 +50,9 @@ def test_real_liberty_limits_match_spec():
 
 
 def test_real_sta_report_has_the_spec_corner_pairs():
-    """block/reports/sta.txt (block/run.py -> block/sta.tcl): every corner of spec §4.1 timed with
+    """build/test/block/sta.txt (tests/test_11_block.py: block/run.py -> block/sta.tcl): every corner of spec §4.1 timed with
     its own Liberty and RC, none else; the uncertainty and derates OpenSTA held as stated."""
-    assert REPORT.exists(), "no block/reports/sta.txt: run the block STA (make block)"
+    assert REPORT.exists(), f"no {REPORT}: run tests/test_11_block.py first (make block-test)"
     assert con.check_sta_report(REPORT) == []
     assert con.check_sta_applied(REPORT) == []
 
@@ -247,7 +247,7 @@ def test_checker_reads_the_spec_values(tmp_path):
 def test_checker_reads_the_spec_corners(tmp_path):
     """The real STA report against a specification that pairs typ with another Liberty fails,
     naming corner typ's Liberty."""
-    assert REPORT.exists(), "no block/reports/sta.txt: run the block STA (make block)"
+    assert REPORT.exists(), f"no {REPORT}: run tests/test_11_block.py first (make block-test)"
     other = spec_copy(tmp_path, "corners.yaml", 
                       lambda e: next(r for r in e["corners"]["value"] if r["corner"] == "typ").update(
                           liberty="nicel_other.lib"))

@@ -16,12 +16,13 @@ PORTS_DLAT = "D DN CK CKN Q QN QC QCN".split()
 
 
 class Deck:
-    """Circuit lines plus the instance map used to find every HBT's collector/emitter."""
+    """Circuit lines plus the instance map used to find every HBT's collector/emitter; one
+    bias cell (bias: its name, a key of cells) feeds every instance's VBIAS."""
 
-    def __init__(self, cells, parasitic=None):
+    def __init__(self, cells, parasitic=None, bias="nicel__bias_1"):
         self.cells, self.lines, self.inst = cells, [], {}
-        self.lines += ["Vvee VEE 0 -2.5", "Vvcc VCC 0 0", "Xbias VBIAS VCC VEE VEE nicel__bias_1"]
-        self.inst["xbias"] = ("nicel__bias_1", {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"})
+        self.lines += ["Vvee VEE 0 -2.5", "Vvcc VCC 0 0", f"Xbias VBIAS VCC VEE VEE {bias}"]
+        self.inst["xbias"] = (bias, {"VBIAS": "vbias", "VCC": "vcc", "VEE": "vee"})
         self.parasitic = parasitic
 
     def add(self, name, cell, nets, vcc="VCC"):
@@ -462,61 +463,6 @@ def bench_compat(cells, subckts, stg, corner, tagx=""):
     fails += [f"{tag}: logic: {m}" for m in logic]
     vmax, who, vf = vce_check(data, D, tag)
     return dict(tag=tag, rows=rows, logic_ok=not logic, vce=vmax, vce_who=who, fails=fails + vf)
-
-
-# ------------------------------------------------------------------ forbidden pairs
-def bench_forbidden(cells, subckts, stg, corner, kind):
-    """A pair the plan forbids, to show why (and that the checks catch it), DC in both driver
-    states (a transient of these decks does not converge: the forward-biased junctions carry
-    mA and the self-heating model reaches NaN):
-    'E->C': a buffer's E-level Y into a latch's D, latch held transparent (CK high, ideal);
-            expected Q = A.
-    'C->E': a buffer's C-level YC into a latch's CK, D held high (ideal C-level).
-    Caught = wrong logic, a Vce over the limit, or a receiver HBT saturated (Vce < 0.2 V while
-    its base-collector junction is forward biased by more than 0.4 V)."""
-    tag = f"forbid_{kind.replace('->', '')}_{stg}_{corner}"
-    b, l = f"nicel__buf_{stg}_2", f"nicel__dlat_{stg}_2"
-    res = {}
-    for a in (1, 0):
-        D = Deck(cells)
-        D += f"Va a0 0 {EH if a else EL}"
-        D += f"Van an0 0 {EL if a else EH}"
-        D.add("bd", b, dict(A="a0", AN="an0", Y="dy", YN="dyn", YC="dc", YCN="dcn"))
-        if kind == "E->C":
-            D += f"Vk ck 0 {EH}"
-            D += f"Vkn ckn 0 {EL}"
-            D.add("l", l, dict(D="dy", DN="dyn", CK="ck", CKN="ckn", Q="q", QN="qn", QC="qc", QCN="qcn"))
-        else:
-            D += f"Vd d 0 {CH}"
-            D += f"Vdn dn 0 {CL}"
-            D.add("l", l, dict(D="d", DN="dn", CK="dc", CKN="dcn", Q="q", QN="qn", QC="qc", QCN="qcn"))
-        vecs = D.vectors(["v(q)", "v(qn)"])
-        bvec = []
-        for q, c, bb, e in cells[l].hbts:
-            n_ = D.inst["xl"][1].get(bb, f"xl.{bb}").lower()
-            if lib.vec(n_) not in vecs and n_ != "0":
-                vecs.append(lib.vec(n_))
-        data = lib.run(f"{tag}_{a}", D.text(), vecs, corner, subckts, "op")
-        dq = data["v(q)"][0] - data["v(qn)"][0]
-        vmax, who, vf = vce_check(data, D, tag)
-        sat, swho = 9.0, ""
-        for q, c, bb, e in cells[l].hbts:
-            pm = D.inst["xl"][1]
-            g = lambda n_: 0.0 if n_ == "0" else data[lib.vec(n_)][0]
-            cn, bn, en = (pm.get(x, f"xl.{x}").lower() for x in (c, bb, e))
-            vce, vbc = g(cn) - g(en), g(bn) - g(cn)
-            if vbc > 0.4 and vce < sat:
-                sat, swho = vce, f"xl.{q} (Vbc {vbc:.2f} V)"
-        res[a] = dict(dq=dq, vce=vmax, who=who, sat=sat, swho=swho, over=bool(vf))
-    bad = 0
-    if kind == "E->C":
-        bad = sum(1 for a in (1, 0) if not ((res[a]["dq"] > LOGIC_MARGIN) if a else (res[a]["dq"] < -LOGIC_MARGIN)))
-    vmax = max(r["vce"] for r in res.values())
-    who = max(res.values(), key=lambda r: r["vce"])["who"]
-    smin = min(res.values(), key=lambda r: r["sat"])
-    caught = bool(bad or any(r["over"] for r in res.values()) or smin["sat"] < 0.2)
-    return dict(tag=tag, kind=kind, bad=bad, vce=vmax, vce_who=who, vce_min=smin["sat"],
-                vce_min_who=smin["swho"], caught=caught, dq={a: r["dq"] for a, r in res.items()})
 
 
 # ------------------------------------------------------------------ bias fan-out

@@ -61,8 +61,9 @@ def write(R, fails, cells):
           f"| Q, QN | dlat | E | output stage (EF or FCCS): clock inputs, buffers, long wires, heavy loads | delays given at FO{B.FO_E} and 0.3 pF; 0.3 pF is in the swing band |",
           f"| Y, YN | buf | E | output stage: clock distribution, long wires | as Q |",
           "| VBIAS | all | - | tail reference from nicel__bias_1 | see bias rule (section 5) |", "",
-          "Allowed pairs: C output -> C input, E output -> E input. Forbidden (measured in section 4: "
-          "the receiver saturates and the logic fails): E output -> C input, C output -> E input.", ""]
+          "Allowed pairs: C output -> C input, E output -> E input. Forbidden (spec §3.1; "
+          "tests/test_08_schematic.py::test_forbidden_level_pairs_fail shows each fails: the receiver "
+          "saturates and the logic fails): E output -> C input, C output -> E input.", ""]
 
     # ------------------------------------------------------------ fT
     L += ["## 2. npn13G2 fT (Nx=1)", "",
@@ -174,22 +175,6 @@ def write(R, fails, cells):
             chk(r)
             L.append(f"| {stg} | {c} | " + " | ".join(f"{a*1e3:.0f}-{b*1e3:.0f}" for _, a, b in r["rows"])
                      + f" | {'ok' if r['logic_ok'] else 'FAIL'} | {r['vce']:.3f} |")
-    L += ["", "Forbidden pairs (a drive-2 buffer into a drive-2 latch, DC in both driver states: a "
-          "transient of these decks does not converge, the forward-biased junctions carry mA and "
-          "the self-heating model reaches NaN). The bench must catch them: wrong logic (E->C: latch "
-          "held transparent, Q must follow A), a Vce over the limit, or a receiver HBT saturated "
-          "(Vce < 0.2 V with its base-collector junction forward biased > 0.4 V).", "",
-          "| stage | corner | pair | wrong states of 2 | max Vce V | saturated receiver HBT: Vce V | caught |",
-          "|---|---|---|---|---|---|---|"]
-    for stg in STAGES:
-        for c in lib.CORNERS:
-            for k in ("E->C", "C->E"):
-                r = R[("forbid", stg, c, k)]
-                if not r["caught"]:
-                    fails.append(f"{r['tag']}: forbidden pair {k} not caught")
-                what = "E output into D" if k == "E->C" else "C output into CK"
-                L.append(f"| {stg} | {c} | {what} | {r['bad']} | {r['vce']:.3f} ({r['vce_who']}) | "
-                         f"{r['vce_min']:.3f} ({r['vce_min_who']}) | {'yes' if r['caught'] else 'NO'} |")
     L.append("")
 
     # ------------------------------------------------------------ bias

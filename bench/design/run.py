@@ -64,8 +64,6 @@ def main():
                                                             need=0.5 * B.SWING)
             for c in lib.CORNERS:
                 J[("compat", stg, c)] = ex.submit(B.bench_compat, cells, sub, stg, c)
-                for k in ("E->C", "C->E"):
-                    J[("forbid", stg, c, k)] = ex.submit(B.bench_forbidden, cells, sub, stg, c, k)
         J[("compat_bigcap",)] = ex.submit(compat_variant, "bigcap", BIGCAP, "typ")
         for kind in B.P2:
             for stg in STAGES:

@@ -50,10 +50,10 @@ written from docs/spec.yaml, malformed specifications named by section, no file 
 issue tracker, every library cell one of the specification, the stages' limits the
 specification's), `tests/test_01_rules.py`,
 `02_verify` (the checkers on small drawn cases), `03_synth` (bad input, arrangement,
-symmetry of placement), `04_cells` (every cell: DRC alone, LVS; damaged copies), `05_array`
+symmetry of placement), `04_cells` (every cell: DRC alone, LVS; damaged copies, among them one device's size just past and just inside the LVS parameter tolerance, and two ports swapped on a cell's .SUBCKT line, caught in a parent that instantiates it by position), `05_array`
 (abutment array chips: DRC, every pair covered, emitter count per chip, bias continuity, cut bias line), `06_symmetry` (symmetry deck),
-`07_extract`, `08_schematic` (benches and the circuit faults), `09_postlayout`,
-`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block` (the clocking block: >= 40 logic cells and every library cell, router violations 0, DRC 0, LVS match, level check, bias rule and continuity, EM, STA per corner; a removed wire and a cut bias pin caught),
+`07_extract`, `08_schematic` (benches and the circuit faults, each written from the library CDL at test time; the pairs the level plan forbids fail), `09_postlayout`,
+`10_views` (LEF regeneration, OpenROAD read, LEF-vs-GDS pins, kit XOR), `11_block` (the clocking block: >= 40 logic cells and every library cell, router violations 0, DRC 0, LVS match, level check, bias rule and continuity, EM, STA per corner; a removed wire and a cut bias line, made by the test from the run's output, caught),
 `12_liberty` (Liberty regeneration check: netlist, input and content hashes, seeded re-simulated sample; OpenSTA read of typ/slow/fast; re-simulation; datasheets), `13_matching`
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
@@ -65,8 +65,9 @@ symmetry of placement), `04_cells` (every cell: DRC alone, LVS; damaged copies),
 `17_new_cell` (a copy of a library buffer's folder under another name in a temporary cells directory: built, DRC 0, LVS match, extracted, post-layout logic vs its Verilog, LEF, a 2 x 2 Liberty at typ read by liberty-parser and OpenSTA, datasheet; folders that are not a whole description refused),
 `21_constraints` (the block's SDC, the derates, the Liberty limits of every pin and the corner -> Liberty -> RC pairs STA used, against the specification; a damaged copy of each kind just past its value fails alone).
 No test skips: a test that cannot run fails, and a figure not met is a row of `make targets`.
-Every check has a damaged copy that it must catch. Inputs the project writes are in
-`tests/cases/`. A run ends with the time per stage.
+Every check has a damaged copy that it must catch. A damaged copy is made by the test that needs
+it (an edit of a copy of a real file, at test time), never by a switch in the product. Inputs
+the project writes are in `tests/cases/`. A run ends with the time per stage.
 
 ## Adding a cell
 

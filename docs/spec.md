@@ -360,8 +360,11 @@ of `make targets`.
 | a mirror pair shifted by one grid step | tests/test_06_symmetry.py::test_grid_shift_in_x_is_caught |
 | latch D and CK swapped in the schematic | tests/test_08_schematic.py::test_fault_latch_d_ck_swapped |
 | FCCS feedback resistor open | tests/test_08_schematic.py::test_fault_fccs_feedback_resistor_open |
+| a flip-flop's master on the slave's clock phase, a reset pair swapped, a mux's select swapped with a data input, a clock gate's enable latch on the wrong phase | tests/test_08_schematic.py::test_fault_caught_by_logic_check |
+| a pair the level plan forbids (an E output into a C input, a C output into an E input) | tests/test_08_schematic.py::test_forbidden_level_pairs_fail |
 | a damaged extracted netlist | tests/test_09_postlayout.py::test_damaged_netlist_fails_logic |
 | an output swing out of its band | tests/test_09_postlayout.py::test_damaged_swing_caught |
+| a Verilog model with its two outputs swapped | tests/test_09_postlayout.py::test_damaged_verilog_fails_logic |
 | a LEF pin moved off its shape | tests/test_10_views.py::test_lef_pin_moved_off_its_shape_is_caught |
 | a kit cell renamed into the library | tests/test_10_views.py::test_kit_xor_catches_a_renamed_kit_cell |
 | a routed wire removed from the block | tests/test_11_block.py::test_removed_wire_fails_lvs |

@@ -15,7 +15,7 @@ first if a netlist is missing.)
 
 | file | what |
 |---|---|
-| `pl.py` | netlist handling (ammeter in the tail source's collector, EF current scaling, damaged copies), slot-vector decks, the Icarus testbench generated from the same vectors, the sequence diff, toggle-rate bisection, DC tests of bias/tap/fill, the two reports |
+| `pl.py` | netlist handling (ammeter in the tail source's collector, EF current scaling), slot-vector decks, the Icarus testbench generated from the same vectors, the sequence diff, toggle-rate bisection, DC tests of bias/tap/fill, the two reports |
 | `mc.py` | Monte Carlo: DC offset/swing sweep per sample, the resolve transient at an overdrive and its threshold by bisection (every cell that stores a state), the kit resistor-mismatch check, the model-file scan for position terms |
 | `postlayout.mk` | make targets above |
 

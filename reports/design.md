@@ -25,7 +25,7 @@ Two levels, one supply. C-level = a logic collector (high VCC, low VCC - swing).
 | Y, YN | buf | E | output stage: clock distribution, long wires | as Q |
 | VBIAS | all | - | tail reference from nicel__bias_1 | see bias rule (section 5) |
 
-Allowed pairs: C output -> C input, E output -> E input. Forbidden (measured in section 4: the receiver saturates and the logic fails): E output -> C input, C output -> E input.
+Allowed pairs: C output -> C input, E output -> E input. Forbidden (spec §3.1; tests/test_08_schematic.py::test_forbidden_level_pairs_fail shows each fails: the receiver saturates and the logic fails): E output -> C input, C output -> E input.
 
 ## 2. npn13G2 fT (Nx=1)
 
@@ -56,24 +56,24 @@ Buffer delay: A to Y at the differential crossing (driver: a buffer of the same 
 | nicel__buf_ef_2 | typ | 1.94 | 299 | 312 | 6.0 | 24.1 | 9.51 | 42.6 / 75.8 | 1.298 (xdrv.Q1) | 13 |
 | nicel__buf_ef_2 | slow | 1.76 | 279 | 294 | 7.8 | 28.4 | 8.82 | 28.1 / 56.9 | 1.284 (xdrv.Q1) | 13 |
 | nicel__buf_ef_2 | fast | 2.09 | 311 | 323 | 4.3 | 19.4 | 10.20 | 62.6 / 97.9 | 1.363 (xl0.Q1) | 13 |
-| nicel__buf_fccs_1 | typ | 0.98 | 304 | 309 | 13.0 | 33.8 | 4.50 | 21.1 / 32.0 | 1.327 (xdrv.Q1) | 37 |
-| nicel__buf_fccs_1 | slow | 0.91 | 292 | 297 | 14.9 | 36.9 | 5.24 | 19.2 / 29.0 | 1.316 (xdrv.Q1) | 37 |
-| nicel__buf_fccs_1 | fast | 1.05 | 312 | 317 | 11.8 | 30.9 | 3.76 | 20.4 / 32.0 | 1.342 (xdrv.Q1) | 37 |
-| nicel__buf_fccs_2 | typ | 1.94 | 306 | 313 | 11.1 | 29.8 | 7.04 | 20.4 / 33.0 | 1.298 (xdrv.Q1) | 35 |
-| nicel__buf_fccs_2 | slow | 1.76 | 287 | 295 | 12.5 | 32.4 | 7.59 | 18.6 / 30.0 | 1.284 (xdrv.Q1) | 35 |
-| nicel__buf_fccs_2 | fast | 2.10 | 318 | 323 | 9.7 | 27.1 | 6.53 | 20.4 / 33.0 | 1.317 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_1 | typ | 0.98 | 304 | 309 | 13.3 | 34.1 | 4.50 | 21.1 / 32.0 | 1.327 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | slow | 0.91 | 292 | 297 | 15.2 | 37.2 | 5.24 | 19.2 / 29.0 | 1.316 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_1 | fast | 1.05 | 312 | 317 | 12.0 | 31.1 | 3.76 | 20.4 / 32.0 | 1.342 (xdrv.Q1) | 37 |
+| nicel__buf_fccs_2 | typ | 1.94 | 306 | 313 | 11.3 | 30.1 | 7.04 | 20.4 / 32.0 | 1.298 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | slow | 1.76 | 287 | 295 | 12.7 | 32.7 | 7.59 | 18.6 / 30.0 | 1.284 (xdrv.Q1) | 35 |
+| nicel__buf_fccs_2 | fast | 2.10 | 318 | 323 | 9.9 | 27.3 | 6.53 | 19.8 / 32.0 | 1.317 (xdrv.Q1) | 35 |
 | nicel__dlat_ef_1 | typ | 0.98 | 291 | 308 | 11.7 | 40.5 | 4.86 | 80.0 | 1.328 (xckb.Q2) | 15 |
 | nicel__dlat_ef_1 | slow | 0.90 | 272 | 296 | 15.2 | 48.8 | 4.52 | 60.1 | 1.318 (xckb.Q2) | 15 |
 | nicel__dlat_ef_1 | fast | 1.05 | 306 | 316 | 8.7 | 32.6 | 5.21 | 107.5 | 1.380 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | typ | 1.93 | 297 | 311 | 7.6 | 26.3 | 9.50 | 113.4 | 1.309 (xl0.Q2) | 15 |
 | nicel__dlat_ef_2 | slow | 1.75 | 277 | 293 | 9.8 | 31.1 | 8.79 | 82.5 | 1.286 (xckb.Q2) | 15 |
 | nicel__dlat_ef_2 | fast | 2.09 | 311 | 322 | 5.6 | 21.5 | 10.19 | 159.0 | 1.386 (xl0.Q2) | 15 |
-| nicel__dlat_fccs_1 | typ | 0.98 | 303 | 309 | 17.6 | 39.1 | 4.50 | 58.2 | 1.328 (xckb.Q2) | 39 |
-| nicel__dlat_fccs_1 | slow | 0.90 | 289 | 296 | 19.8 | 42.9 | 5.25 | 47.1 | 1.318 (xckb.Q2) | 39 |
-| nicel__dlat_fccs_1 | fast | 1.05 | 312 | 316 | 15.7 | 35.5 | 3.76 | 62.7 | 1.343 (xckb.Q2) | 39 |
-| nicel__dlat_fccs_2 | typ | 1.94 | 304 | 312 | 13.4 | 32.2 | 7.03 | 69.0 | 1.299 (xckb.Q2) | 37 |
-| nicel__dlat_fccs_2 | slow | 1.75 | 284 | 293 | 14.9 | 35.1 | 7.58 | 59.5 | 1.286 (xckb.Q2) | 37 |
-| nicel__dlat_fccs_2 | fast | 2.10 | 317 | 323 | 11.7 | 29.0 | 6.52 | 71.2 | 1.318 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_1 | typ | 0.98 | 303 | 309 | 17.9 | 39.4 | 4.51 | 57.6 | 1.328 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | slow | 0.90 | 289 | 296 | 20.1 | 43.2 | 5.25 | 47.1 | 1.318 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_1 | fast | 1.05 | 312 | 317 | 16.0 | 35.7 | 3.76 | 61.4 | 1.343 (xckb.Q2) | 39 |
+| nicel__dlat_fccs_2 | typ | 1.94 | 304 | 312 | 13.6 | 32.5 | 7.04 | 67.5 | 1.299 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | slow | 1.75 | 284 | 293 | 15.1 | 35.4 | 7.59 | 58.2 | 1.286 (xckb.Q2) | 37 |
+| nicel__dlat_fccs_2 | fast | 2.10 | 317 | 323 | 11.9 | 29.3 | 6.53 | 69.7 | 1.318 (xckb.Q2) | 37 |
 
 Latch logic (Q-QN at each slot end, typ FO4; slots CK,D = 11, 10, 01, 11, 00, 10, 01, 11; expected Q = 10011001):
 - nicel__dlat_ef_1: +0.299, -0.299, -0.300, +0.299, +0.299, -0.299, -0.300, +0.299
@@ -93,10 +93,10 @@ Input: ideal sine, E-level, 300 mV p-p per side, into a library clock buffer (ni
 | nicel__dlat_ef_1 | slow | 60.1 | - | 1.191 |
 | nicel__dlat_ef_2 | typ | 113.4 | 95.7 | 1.219 |
 | nicel__dlat_ef_2 | slow | 82.5 | 71.9 | 1.192 |
-| nicel__dlat_fccs_1 | typ | 58.2 | - | 1.233 |
-| nicel__dlat_fccs_1 | slow | 47.1 | - | 1.202 |
-| nicel__dlat_fccs_2 | typ | 69.0 | 64.0 | 1.246 |
-| nicel__dlat_fccs_2 | slow | 59.5 | 54.6 | 1.216 |
+| nicel__dlat_fccs_1 | typ | 57.6 | - | 1.230 |
+| nicel__dlat_fccs_1 | slow | 47.1 | - | 1.201 |
+| nicel__dlat_fccs_2 | typ | 67.5 | 62.7 | 1.244 |
+| nicel__dlat_fccs_2 | slow | 58.2 | 54.1 | 1.213 |
 
 ### Compatibility of every allowed pair
 
@@ -107,26 +107,9 @@ One chain per stage and corner (bench_compat in bench/design/benches.py), clock 
 | ef | typ | 297-298 | 300-301 | 312-313 | 300-300 | 305-305 | 295-296 | 304-310 | ok | 1.326 |
 | ef | slow | 282-282 | 282-283 | 295-296 | 281-282 | 290-290 | 280-280 | 293-297 | ok | 1.317 |
 | ef | fast | 308-308 | 312-313 | 323-323 | 312-312 | 314-314 | 306-306 | 318-326 | ok | 1.341 |
-| fccs | typ | 304-305 | 312-314 | 311-311 | 305-305 | 305-306 | 300-300 | 309-311 | ok | 1.326 |
-| fccs | slow | 278-280 | 283-285 | 291-291 | 284-284 | 287-287 | 280-280 | 292-297 | ok | 1.317 |
-| fccs | fast | 320-321 | 326-327 | 323-323 | 321-321 | 315-315 | 310-311 | 314-323 | ok | 1.341 |
-
-Forbidden pairs (a drive-2 buffer into a drive-2 latch, DC in both driver states: a transient of these decks does not converge, the forward-biased junctions carry mA and the self-heating model reaches NaN). The bench must catch them: wrong logic (E->C: latch held transparent, Q must follow A), a Vce over the limit, or a receiver HBT saturated (Vce < 0.2 V with its base-collector junction forward biased > 0.4 V).
-
-| stage | corner | pair | wrong states of 2 | max Vce V | saturated receiver HBT: Vce V | caught |
-|---|---|---|---|---|---|---|
-| ef | typ | E output into D | 0 | 1.782 (xl.Q2) | 0.164 (xl.Q5 (Vbc 0.88 V)) | yes |
-| ef | typ | C output into CK | 0 | 1.258 (xl.Q7) | 0.169 (xl.Q6 (Vbc 0.88 V)) | yes |
-| ef | slow | E output into D | 0 | 1.721 (xl.Q2) | 0.187 (xl.Q5 (Vbc 0.82 V)) | yes |
-| ef | slow | C output into CK | 0 | 1.286 (xl.Q7) | 0.179 (xl.Q6 (Vbc 0.83 V)) | yes |
-| ef | fast | E output into D | 0 | 1.851 (xl.Q2) | 0.133 (xl.Q5 (Vbc 0.95 V)) | yes |
-| ef | fast | C output into CK | 0 | 1.241 (xl.Q7) | 0.147 (xl.Q6 (Vbc 0.93 V)) | yes |
-| fccs | typ | E output into D | 0 | 1.749 (xl.Q2) | 0.176 (xl.Q5 (Vbc 0.85 V)) | yes |
-| fccs | typ | C output into CK | 0 | 1.258 (xl.Q7) | 0.169 (xl.Q6 (Vbc 0.88 V)) | yes |
-| fccs | slow | E output into D | 0 | 1.699 (xl.Q2) | 0.196 (xl.Q5 (Vbc 0.80 V)) | yes |
-| fccs | slow | C output into CK | 0 | 1.287 (xl.Q7) | 0.179 (xl.Q6 (Vbc 0.83 V)) | yes |
-| fccs | fast | E output into D | 0 | 1.812 (xl.Q2) | 0.147 (xl.Q5 (Vbc 0.91 V)) | yes |
-| fccs | fast | C output into CK | 0 | 1.241 (xl.Q7) | 0.147 (xl.Q6 (Vbc 0.93 V)) | yes |
+| fccs | typ | 302-304 | 310-312 | 311-311 | 305-305 | 305-305 | 300-300 | 309-312 | ok | 1.326 |
+| fccs | slow | 280-282 | 285-287 | 291-292 | 285-285 | 287-287 | 280-280 | 292-297 | ok | 1.317 |
+| fccs | fast | 320-321 | 326-326 | 324-324 | 320-320 | 315-315 | 310-311 | 315-324 | ok | 1.341 |
 
 ## 5. Bias cell and the rule of one bias cell per N cells
 
@@ -155,25 +138,25 @@ Output-stage probe (bench_stage in benches.py, driven through sweep_fccs.evaluat
 
 | drive | corner | variant | static I mA (P mW) | EF-eq static I mA | pull-down Y high / Y low / peak on fall mA | burst / static (Y high) | delay 10 fF / 0.1 pF / 0.3 pF ps | EF-eq delay 0.1 / 0.3 pF ps | slope FCCS / EF-eq ps/pF | ratio | Y undershoot 10 fF / 0.3 pF mV | Y settles (10 mV) 10 fF / 0.3 pF ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | typ | as drawn | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.692 | 4.5 | 9.3 / 15.5 / 29.4 | 14.0 / 33.3 | 69 / 96 | 0.72 | 112 / 22 | 122 / 198 |
-| 1 | slow | as drawn | 2.07 (5.18) | 2.02 | 0.510 / 0.457 / 1.673 | 3.3 | 11.0 / 17.8 / 32.6 | 15.5 / 34.6 | 74 / 96 | 0.77 | 115 / 31 | 118 / 205 |
-| 1 | fast | as drawn | 1.50 (3.76) | 1.55 | 0.227 / 0.185 / 1.724 | 7.6 | 7.8 / 13.3 / 26.2 | 12.9 / 33.8 | 65 / 105 | 0.62 | 98 / 6 | 117 / 140 |
-| 1 | typ | without nmos capacitor M5/M6 | 1.79 (4.48) | 1.82 | 0.374 / 0.319 / 1.230 | 3.3 | 8.9 / 16.1 / 32.1 | 14.0 / 33.3 | 80 / 96 | 0.83 | 72 / 14 | 107 / 185 |
-| 1 | typ | capacitor 10u x 2u (study, not drawn) | 1.64 (4.11) | 1.70 | 0.293 / 0.289 / 3.459 | 11.8 | 11.0 / 16.4 / 28.5 | 14.8 / 36.0 | 60 / 106 | 0.57 | 212 / 88 | 337 / 381 |
-| 2 | typ | as drawn | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.726 | 4.3 | 8.0 / 13.9 / 27.8 | 12.4 / 32.1 | 69 / 99 | 0.70 | 99 / 21 | 124 / 196 |
-| 2 | slow | as drawn | 3.01 (7.52) | 2.96 | 0.534 / 0.473 / 1.702 | 3.2 | 9.5 / 15.9 / 30.4 | 13.5 / 32.8 | 72 / 96 | 0.75 | 103 / 30 | 120 / 204 |
-| 2 | fast | as drawn | 2.61 (6.53) | 2.67 | 0.263 / 0.214 / 1.771 | 6.7 | 6.6 / 11.8 / 24.9 | 11.3 / 32.2 | 66 / 105 | 0.63 | 86 / 5 | 106 / 140 |
-| 2 | typ | without nmos capacitor M5/M6 | 2.81 (7.02) | 2.84 | 0.400 / 0.339 / 1.251 | 3.1 | 7.7 / 14.5 / 30.6 | 12.4 / 32.1 | 80 / 99 | 0.82 | 62 / 13 | 105 / 180 |
-| 2 | typ | capacitor 10u x 2u (study, not drawn) | 2.67 (6.67) | 2.71 | 0.308 / 0.321 / 3.469 | 11.3 | 9.7 / 14.9 / 26.9 | 13.1 / 34.8 | 60 / 109 | 0.55 | 191 / 84 | 337 / 372 |
+| 1 | typ | as drawn | 1.79 (4.49) | 1.82 | 0.374 / 0.319 / 1.684 | 4.5 | 9.5 / 15.7 / 29.6 | 14.0 / 33.3 | 70 / 96 | 0.72 | 108 / 25 | 130 / 213 |
+| 1 | slow | as drawn | 2.07 (5.18) | 2.02 | 0.511 / 0.457 / 1.666 | 3.3 | 11.2 / 18.1 / 32.9 | 15.5 / 34.6 | 74 / 96 | 0.78 | 111 / 34 | 133 / 223 |
+| 1 | fast | as drawn | 1.51 (3.77) | 1.55 | 0.228 / 0.186 / 1.713 | 7.5 | 7.9 / 13.4 / 26.4 | 12.8 / 33.8 | 65 / 105 | 0.62 | 93 / 7 | 134 / 139 |
+| 1 | typ | without nmos capacitor M5/M6 | 1.80 (4.49) | 1.83 | 0.374 / 0.320 / 1.235 | 3.3 | 9.1 / 16.3 / 32.3 | 14.0 / 33.3 | 80 / 96 | 0.83 | 70 / 18 | 124 / 204 |
+| 1 | typ | capacitor 10u x 2u (study, not drawn) | 1.64 (4.11) | 1.69 | 0.282 / 0.297 / 3.419 | 12.1 | 11.3 / 16.8 / 29.1 | 14.8 / 36.3 | 62 / 107 | 0.57 | 205 / 84 | 348 / 385 |
+| 2 | typ | as drawn | 2.81 (7.03) | 2.84 | 0.401 / 0.339 / 1.715 | 4.3 | 8.2 / 14.1 / 28.0 | 12.4 / 32.1 | 70 / 99 | 0.71 | 95 / 24 | 132 / 210 |
+| 2 | slow | as drawn | 3.01 (7.52) | 2.96 | 0.535 / 0.473 / 1.694 | 3.2 | 9.7 / 16.2 / 30.7 | 13.5 / 32.7 | 73 / 96 | 0.76 | 99 / 33 | 135 / 222 |
+| 2 | fast | as drawn | 2.62 (6.54) | 2.67 | 0.264 / 0.215 / 1.758 | 6.6 | 6.8 / 11.9 / 25.1 | 11.2 / 32.2 | 66 / 105 | 0.63 | 82 / 7 | 118 / 139 |
+| 2 | typ | without nmos capacitor M5/M6 | 2.81 (7.03) | 2.84 | 0.401 / 0.339 / 1.255 | 3.1 | 7.9 / 14.7 / 30.9 | 12.4 / 32.1 | 81 / 98 | 0.82 | 61 / 17 | 122 / 200 |
+| 2 | typ | capacitor 10u x 2u (study, not drawn) | 2.67 (6.67) | 2.71 | 0.298 / 0.328 / 3.421 | 11.5 | 10.0 / 15.2 / 27.5 | 13.1 / 35.0 | 61 / 109 | 0.56 | 184 / 81 | 347 / 374 |
 
 The drawn EF buffers (typ) for the static output current: 
 - nicel__buf_ef_1: static 1.94 mA, pull-down Y high / low 0.527 / 0.431 mA, delay 10 fF / 0.1 pF / 0.3 pF 4.9 / 13.5 / 31.2 ps, slope 89 ps/pF.
 - nicel__buf_ef_2: static 3.82 mA, pull-down Y high / low 1.021 / 0.829 mA, delay 10 fF / 0.1 pF / 0.3 pF 3.8 / 9.7 / 22.4 ps, slope 63 ps/pF.
 
-- drive 1 (typ): static output (pull-down) current FCCS 0.69 mA vs EF 0.96 mA (0.72x); falling-edge burst 1.69 mA = 4.5x the static pull-down current (Y high); slope at equal static power 0.72x the EF's (target <= 0.6): NOT met; worst corner 0.77x; without the nmos capacitor 0.83x; with the 8x larger capacitor 0.57x.
-- drive 2 (typ): static output (pull-down) current FCCS 0.74 mA vs EF 1.85 mA (0.40x); falling-edge burst 1.73 mA = 4.3x the static pull-down current (Y high); slope at equal static power 0.70x the EF's (target <= 0.6): NOT met; worst corner 0.75x; without the nmos capacitor 0.82x; with the 8x larger capacitor 0.55x.
+- drive 1 (typ): static output (pull-down) current FCCS 0.69 mA vs EF 0.96 mA (0.72x); falling-edge burst 1.68 mA = 4.5x the static pull-down current (Y high); slope at equal static power 0.72x the EF's (target <= 0.6): NOT met; worst corner 0.78x; without the nmos capacitor 0.83x; with the 8x larger capacitor 0.57x.
+- drive 2 (typ): static output (pull-down) current FCCS 0.74 mA vs EF 1.85 mA (0.40x); falling-edge burst 1.72 mA = 4.3x the static pull-down current (Y high); slope at equal static power 0.71x the EF's (target <= 0.6): NOT met; worst corner 0.76x; without the nmos capacitor 0.82x; with the 8x larger capacitor 0.56x.
 
-The larger capacitor meets the slope target but its kick outlasts a 4 GHz half period: the compatibility chain with it (FCCS buffers and latches, typ) gives E->E buf_1 Y -> buf_2 A: 242-247 mV; E->E buf_2 Y -> dlat_2 CK: 207-221 mV; C->C dlat_2 QC -> dlat_2 D: 316-317 mV; E->E dlat_2 Q -> dlat_1 CK: 345-345 mV; C->C dlat_1 QC -> dlat_1 D: 305-306 mV; E->E dlat_1 Q -> buf_2 A: 304-305 mV; C->C buf_1 YC -> dlat_2 D: 307-309 mV (3 failed checks: E->E buf_1 Y -> buf_2 A: settled swing 242-247 mV outside 300 mV +-10 %; E->E buf_2 Y -> dlat_2 CK: settled swing 207-221 mV outside 300 mV +-10 %; E->E dlat_2 Q -> dlat_1 CK: settled swing 345-345 mV outside 300 mV +-10 %). The drawn capacitor is the largest of the study that passes the chain at every corner.
+The larger capacitor meets the slope target but its kick outlasts a 4 GHz half period: the compatibility chain with it (FCCS buffers and latches, typ) gives E->E buf_1 Y -> buf_2 A: 241-246 mV; E->E buf_2 Y -> dlat_2 CK: 205-219 mV; C->C dlat_2 QC -> dlat_2 D: 316-317 mV; E->E dlat_2 Q -> dlat_1 CK: 345-345 mV; C->C dlat_1 QC -> dlat_1 D: 305-306 mV; E->E dlat_1 Q -> buf_2 A: 306-306 mV; C->C buf_1 YC -> dlat_2 D: 308-309 mV (3 failed checks: E->E buf_1 Y -> buf_2 A: settled swing 241-246 mV outside 300 mV +-10 %; E->E buf_2 Y -> dlat_2 CK: settled swing 205-219 mV outside 300 mV +-10 %; E->E dlat_2 Q -> dlat_1 CK: settled swing 345-345 mV outside 300 mV +-10 %). The drawn capacitor is the largest of the study that passes the chain at every corner.
 
 How the FCCS stage works (CDL header of nicel__buf_fccs_*): the pull-up is the EF from the collector; the static pull-down is only a resistor (9.4 kOhm drive 2, 12.6 kOhm drive 1); the active pull-down Q10 (Nx=4, cascoded by Q12 whose base is on the complementary output, so Q10 and Q12 stay under Vce 1.5 V) mirrors the diode Q14. Its input is the controlled current source of "An ECL Gate with Improved Speed and Low Power in BiCMOS Process" (section 2), made an AND: two series nmos from the complementary output, M3 gated by that output (the logic's new state, prompt) and M1 gated by the own output through RF (the old state, delayed by RF x M1's gate). It conducts only on a falling edge. That paper's RC-FCCS-APD stage (section 3) gates one input by the gate and one by the drain; here the drain of that nmos stays in saturation in both states at VEE = -2.5 V and 300 mV (the previous cell measured a 2x burst), so both inputs gate. The nmos capacitor M5 (5 x 0.5 um, gate on the complementary output, channel on the mirror node; Vgs 0.55-0.85 V, inside the LV rating) adds the AC-coupled kick of that paper's refs [5,6]: the rising complementary output pushes charge into the mirror node at once, the falling one pulls it out (no pull-down against a rising edge).
 Why the target is not reached: the controlled current source alone stays at ~3x its static current (row 'without nmos capacitor'): both nmos gates swing 300 mV between Vgs ~0.5 V and ~0.8 V above the mirror node (VEE + Vbe, body at VEE, Vsb ~0.85 V); an nmos cannot be well off at the low level and strongly on at the high level across 0.3 V at this threshold ("An ECL Gate with Improved Speed and Low Power in BiCMOS Process" had 500 mV swing and 0.7 V Vbe). A capacitive kick does not depend on the threshold and reaches the slope target with a 20 um2 capacitor (row 'capacitor 10u x 2u'), but the mirror node then relaxes through the diode at its small static current for ~300 ps, the output dips ~0.2 V under its low level meanwhile, and the compatibility chain fails at 4 GHz (above). The drawn 2.5 um2 capacitor settles in ~120 ps and passes every check, at ~0.7x the EF's slope. Closing the gap needs a kick that ends when the output has fallen (an active discharge of the mirror node, gated by the delayed output), a larger swing for the output stage, or a higher supply; not done here. Costs of the stage: 35-39 devices per FCCS cell (EF: 13-15), more capacitance on the outputs (slower than the EF at 10 fF: FCCS is for heavy loads), and an nmos with drain and source on one net (M5/M6), which the synthesiser and the kit LVS must accept.
@@ -195,11 +178,11 @@ Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mu
 | nicel__dlatr_ef_2 | typ | 0110010110 | 285 | 1.419 (xdut.Q6) | 29 | ok |
 | nicel__dlatr_ef_2 | slow | 0110010110 | 265 | 1.300 (xdut.Q6) | 29 | ok |
 | nicel__dlatr_ef_2 | fast | 0110010110 | 297 | 1.479 (xdut.Q6) | 29 | ok |
-| nicel__dlatr_fccs_1 | typ | 0110010110 | 291 | 1.448 (xdut.Q6) | 53 | ok |
-| nicel__dlatr_fccs_1 | slow | 0110010110 | 277 | 1.390 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | typ | 0110010110 | 292 | 1.448 (xdut.Q6) | 53 | ok |
+| nicel__dlatr_fccs_1 | slow | 0110010110 | 278 | 1.390 (xdut.Q6) | 53 | ok |
 | nicel__dlatr_fccs_1 | fast | 0110010110 | 302 | 1.483 (xdut.Q6) | 53 | ok |
 | nicel__dlatr_fccs_2 | typ | 0110010110 | 291 | 1.418 (xdut.Q6) | 51 | ok |
-| nicel__dlatr_fccs_2 | slow | 0110010110 | 272 | 1.300 (xdut.Q6) | 51 | ok |
+| nicel__dlatr_fccs_2 | slow | 0110010110 | 273 | 1.300 (xdut.Q6) | 51 | ok |
 | nicel__dlatr_fccs_2 | fast | 0110010110 | 306 | 1.478 (xdut.Q6) | 51 | ok |
 | nicel__dff_ef_1 | typ | 1110011001 | 298 | 1.321 (xdut.Q6) | 25 | ok |
 | nicel__dff_ef_1 | slow | 1110011001 | 282 | 1.284 (xbck.Q1) | 25 | ok |
@@ -221,7 +204,7 @@ Hand-written CDLs in bench/design/cells (nicel__dlatr_*, nicel__dff_*, nicel__mu
 | nicel__mux2_ef_2 | fast | 01101001 | 311 | 1.369 (xl0.Q1) | 15 | ok |
 | nicel__mux2_fccs_1 | typ | 01101001 | 300 | 1.328 (xc0.Q5) | 39 | ok |
 | nicel__mux2_fccs_1 | slow | 01101001 | 285 | 1.284 (xba1.Q2) | 39 | ok |
-| nicel__mux2_fccs_1 | fast | 01101001 | 311 | 1.399 (xc0.Q5) | 39 | ok |
+| nicel__mux2_fccs_1 | fast | 01101001 | 311 | 1.399 (xc1.Q5) | 39 | ok |
 | nicel__mux2_fccs_2 | typ | 01101001 | 303 | 1.299 (xba0.Q1) | 37 | ok |
 | nicel__mux2_fccs_2 | slow | 01101001 | 281 | 1.286 (xba1.Q2) | 37 | ok |
 | nicel__mux2_fccs_2 | fast | 01101001 | 316 | 1.362 (xc0.Q5) | 37 | ok |
@@ -265,8 +248,8 @@ Internal nets of the FCCS cells (x1, nb1, m1, g1, p10, e.. per output) take chan
 ## 9. Figures not met
 
 - FCCS drive 1: slope at equal static power 0.72x the EF's (target <= 0.6)
-- FCCS drive 1: worst-corner slope ratio 0.77x (target <= 0.6)
-- FCCS drive 2: slope at equal static power 0.70x the EF's (target <= 0.6)
-- FCCS drive 2: worst-corner slope ratio 0.75x (target <= 0.6)
+- FCCS drive 1: worst-corner slope ratio 0.78x (target <= 0.6)
+- FCCS drive 2: slope at equal static power 0.71x the EF's (target <= 0.6)
+- FCCS drive 2: worst-corner slope ratio 0.76x (target <= 0.6)
 
-Run time: 1151 s wall with -j 4.
+Run time: 1405 s wall with -j 3.
