@@ -176,31 +176,33 @@ def test_lvs_guard_fails_an_empty_layout_netlist_the_deck_matched(lvs, tmp_path)
 
 # ---------------------------------------------------------------- faults only LVS can catch
 # spec §11.2: the kit deck compares every primary device parameter with a relative tolerance
-# (lvs_param_tolerance). One device's size is scaled in a copy of the hand CDL just past it
-# (x (1 + 2 tol): must mismatch) and just inside it (x (1 + tol / 2): must still match), and the
-# layout is compared with the copy by LVS alone. The cell: the first FCCS buffer (by its facts),
-# which holds every device model of the library.
+# (lvs_param_tolerance). One device's size is scaled in a copy of the hand CDL just past it on
+# either side (x (1 +- 2 tol): must mismatch) and just inside it (x (1 +- tol / 2): must still
+# match), and the layout is compared with the copy by LVS alone; an npn13G2's Nx (an integer)
+# one up and one down must mismatch. The cell: the first FCCS buffer (by its facts), which holds
+# every device model of the library.
 TOL = spec.value("lvs_param_tolerance")
 SIZE_CELL = cells.where(cls="buffer", output_stage="fccs")[0]
 SIZES = [("rppd", "w"), ("rsil", "l"), ("sg13_lv_nmos", "w"), ("sg13_lv_nmos", "l")]
-SIDES = {"past": 1 + 2 * TOL, "inside": 1 + TOL / 2}
-
-
-def jobs() -> int:
-    return len(os.sched_getaffinity(0))
+SIDES = {"past above": 1 + 2 * TOL, "past below": 1 - 2 * TOL,
+         "inside above": 1 + TOL / 2, "inside below": 1 - TOL / 2}
+NX_STEPS = {"past above": 1, "past below": -1}
+NCPU = len(os.sched_getaffinity(0))
 
 
 def resized(netlist: Path, model: str, param: str, change, out: Path) -> tuple[str, Path]:
-    """Copy of netlist with param of the first device of model changed to change(old value);
-    returns (device, copy). The value keeps its unit suffix, written to 12 significant digits."""
+    """Copy of netlist with param of the first device of model for which change(old value) is
+    not None changed to it; returns (device, copy). The value keeps its unit suffix, written to
+    12 significant digits."""
     lines = netlist.read_text().splitlines()
     for i, line in enumerate(lines):
         w = line.split()
         if len(w) > 2 and w[0][0] in "QRM" and model in w:
             for j, x in enumerate(w):
                 m = re.fullmatch(rf"({param})=([0-9.eE+-]+)([a-zA-Z]*)", x)
-                if m:
-                    w[j] = f"{m.group(1)}={change(float(m.group(2))):.12g}{m.group(3)}"
+                new = change(float(m.group(2))) if m else None
+                if new is not None:
+                    w[j] = f"{m.group(1)}={new:.12g}{m.group(3)}"
                     lines[i] = " ".join(w)
                     out.write_text("\n".join(lines) + "\n")
                     return w[0], out
@@ -209,32 +211,41 @@ def resized(netlist: Path, model: str, param: str, change, out: Path) -> tuple[s
 
 @pytest.fixture(scope="module")
 def size_runs(built_cells, tmp_path_factory):
-    """LVS of the cell's layout against every resized copy: {(model, param, side): (device, result)}."""
+    """LVS of the cell's layout against every resized copy: {(model, param, side): (device,
+    result)} for one size past the tolerance a copy; {side: (devices, result)} for the copy with
+    every size of SIZES just inside it at once (each parameter is compared on its own, so the
+    one copy stands for each)."""
     src, gds = NETLISTS[SIZE_CELL], built_cells[SIZE_CELL]
-    cases = {(m, p, s): (lambda v, k=k: v * k) for m, p in SIZES for s, k in SIDES.items()}
-    cases[("npn13G2", "Nx", "past")] = lambda v: v + 1        # an integer: no "inside"
+    past = {(m, p, s): (lambda v, k=SIDES[s]: v * k) for m, p in SIZES for s in SIDES if s.startswith("past")}
+    for side, step in NX_STEPS.items():        # an integer: no "inside"; Nx stays >= 1
+        past[("npn13G2", "Nx", side)] = lambda v, step=step: v + step if v + step >= 1 else None
     tmp = tmp_path_factory.mktemp("resized")
 
     def run(key):
-        d = tmp / "_".join(key)
+        d = tmp / "_".join(key).replace(" ", "_")
         d.mkdir()
-        dev, bad = resized(src, key[0], key[1], cases[key], d / f"{SIZE_CELL}.cdl")
-        return key, (dev, run_lvs(gds, bad, BUILD / "lvs_resized" / "_".join(key), SIZE_CELL))
-    return dict(parallel(run, list(cases), jobs()))
+        bad, devs = src, []
+        for m, p, change in ([key[:2] + (past[key],)] if key in past else
+                             [(m, p, lambda v, k=SIDES[key]: v * k) for m, p in SIZES]):
+            dev, bad = resized(bad, m, p, change, d / f"{SIZE_CELL}.cdl")
+            devs.append(f"{dev}'s {p}")
+        return key, (", ".join(devs), run_lvs(gds, bad, d / "lvs", SIZE_CELL))
+    return dict(parallel(run, list(past) + [s for s in SIDES if s.startswith("inside")], NCPU))
 
 
+@pytest.mark.parametrize("side", [s for s in SIDES if s.startswith("past")])
 @pytest.mark.parametrize("model,param", SIZES + [("npn13G2", "Nx")])
-def test_lvs_catches_a_device_size_past_tolerance(size_runs, model, param):
-    dev, r = size_runs[(model, param, "past")]
-    print(f"LVS {SIZE_CELL} with {dev}'s {param} past the tolerance: {r.summary}")
-    assert not r.match, f"LVS matched {SIZE_CELL} with {dev}'s {param} changed past spec §11.2's tolerance"
+def test_lvs_catches_a_device_size_past_tolerance(size_runs, model, param, side):
+    dev, r = size_runs[(model, param, side)]
+    print(f"LVS {SIZE_CELL} with {dev} {side} the tolerance: {r.summary}")
+    assert not r.match, f"LVS matched {SIZE_CELL} with {dev} changed {side} spec §11.2's tolerance"
 
 
-@pytest.mark.parametrize("model,param", SIZES)
-def test_lvs_matches_a_device_size_just_inside_tolerance(size_runs, model, param):
-    """The other side of the tolerance: the copy above fails for its size, not for being a copy."""
-    dev, r = size_runs[(model, param, "inside")]
-    print(f"LVS {SIZE_CELL} with {dev}'s {param} x (1 + {TOL / 2:g}): {r.summary}")
+@pytest.mark.parametrize("side", [s for s in SIDES if s.startswith("inside")])
+def test_lvs_matches_device_sizes_just_inside_tolerance(size_runs, side):
+    """The tolerance's inner side: the copies above fail for their size, not for being copies."""
+    devs, r = size_runs[side]
+    print(f"LVS {SIZE_CELL} with {devs} x {SIDES[side]!r}: {r.summary}")
     assert r.match, r.summary
 
 
@@ -283,7 +294,7 @@ def port_swap_runs(built_cells, tmp_path_factory):
         bad.parent.mkdir()
         bad.write_text(cases[key])
         return key, run_lvs(gds, bad, BUILD / "lvs_ports_swapped" / key.replace("/", "_"), gds.stem)
-    return dict(parallel(run, list(cases) + ["cell"], jobs())) | {"_child": child, "_parent": gds.stem}
+    return dict(parallel(run, list(cases) + ["cell"], NCPU)) | {"_child": child, "_parent": gds.stem}
 
 
 @pytest.mark.parametrize("a,b", PORT_SWAPS)
