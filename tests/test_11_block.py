@@ -10,6 +10,7 @@ the instance)."""
 import re
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -60,7 +61,7 @@ def instance_used_once(netlist: Path = block_run.NETLIST) -> tuple[str, str]:
     """(instance, cell): the first instance (by name) of a logic cell the block places once,
     so a cut in that cell's layout damages one placed instance only."""
     inst = block_run.block_instances(netlist)
-    count = {c: list(inst.values()).count(c) for c in set(inst.values())}
+    count = Counter(inst.values())
     name = sorted(n for n, c in inst.items() if count[c] == 1)[0]
     return name, inst[name]
 

@@ -38,14 +38,14 @@ def noninverted(src: Path, dst: Path) -> Path:
     the slave's collectors then feed back NOT inverted (XS.QC -> XM.D), so the loop holds its
     state and does not divide."""
     c = arr.read(src)
-    master = next(x for x in c.instances if x.nodes[cdl.parse(lib.cdl(x.cell)).ports.index("CK")] == "CK")
-    ports = cdl.parse(lib.cdl(master.cell)).ports
-    d, dn = ports.index("D"), ports.index("DN")
+    ports = {x.name: cdl.parse(lib.cdl(x.cell)).ports for x in c.instances}
+    master = next(x for x in c.instances if x.nodes[ports[x.name].index("CK")] == "CK")
+    d, dn = ports[master.name].index("D"), ports[master.name].index("DN")
     out = []
     for line in src.read_text().splitlines():
         w = line.split()
         if w[:1] and w[0].upper() == ".SUBCKT":
-            w[1], line = dst.stem, " ".join(w[:1] + [dst.stem] + w[2:])
+            line = " ".join([w[0], dst.stem] + w[2:])
         elif w[:1] == [master.name]:
             w[1 + d], w[1 + dn] = w[1 + dn], w[1 + d]
             line = " ".join(w)
