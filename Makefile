@@ -7,16 +7,40 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+# The venv's Python, by name: the version the project is tested on (Debian 13's python3 is 3.13).
+PYTHON_BASE ?= python3.11
+# Workers of every pool (cells, DRC/LVS, kpex, ngspice) in every recipe and test: the CPUs this
+# make may use (nproc honours the affinity), passed down as $JOBS (nicel/runs.py).
 JOBS ?= $(shell nproc)
+export JOBS
 
-.PHONY: all lib cells views test clean targets release resim-report
+.PHONY: all lib cells views test clean targets release resim-report deps FORCE
 all: lib
 
-# Python 3.11 venv with what the project imports (PyYAML, pytest); made on first use.
+# Every tool the build and the tests run, checked; what Debian packages is installed (.ci/deps).
+deps:
+	bash .ci/deps
+
+# The venv with what the project imports (requirements.txt), made on first use after the tool check.
 $(VENV)/.ok: requirements.txt
-	python3 -m venv $(VENV)
+	bash .ci/deps
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+# The cells' names, asked of their facts by the venv's Python (nicel/cells.py: cells/*/ or
+# $NICEL_CELLS), for the recipes' prerequisites; rewritten only when they change.
+CELLS_MK := build/make/cells.mk
+ifeq ($(filter clean deps,$(MAKECMDGOALS)),)
+include $(CELLS_MK)
+endif
+$(CELLS_MK): $(VENV)/.ok FORCE
+	@mkdir -p $(@D)
+	@names=$$($(PYTHON) -m nicel cells) && ref=$$($(PYTHON) -m nicel cells --reference) && \
+	  bias=$$($(PYTHON) -m nicel cells --class bias) && \
+	  printf 'CELL_NAMES := %s\nSMOKE_CELLS := %s %s\n' "$$(echo $$names)" "$$ref" "$$bias" > $@.tmp
+	@cmp -s $@.tmp $@ && rm -f $@.tmp || mv -f $@.tmp $@
 
 include rules/rules.mk
 include extract/extract.mk
@@ -45,7 +69,7 @@ release: $(VENV)/.ok
 # The re-simulation figures as a file the targets row resim_within_10pct reads.
 resim-report: pl-extract
 	mkdir -p build/liberty
-	python3 views/liberty.py resim > build/liberty/resim.txt.tmp; mv build/liberty/resim.txt.tmp build/liberty/resim.txt
+	$(PYTHON) views/liberty.py resim > build/liberty/resim.txt.tmp; mv build/liberty/resim.txt.tmp build/liberty/resim.txt
 	@cat build/liberty/resim.txt
 
 clean:

@@ -16,7 +16,6 @@ Usage: python3 bench/run_schematic.py [-j N]
 """
 import argparse
 import concurrent.futures as cf
-import os
 import re
 import shutil
 import subprocess
@@ -28,12 +27,12 @@ sys.path.insert(0, str(ROOT))
 from nicel import cdl  # noqa: E402  (the one CDL reader)
 from nicel import cells as lib  # noqa: E402  (the cells and their facts)
 from nicel import spec  # noqa: E402  (every limit and corner: docs/spec.yaml)
+from nicel import kit, runs  # noqa: E402  (the kit's paths and ngspice; pool sizes)
 
 BENCH = ROOT / "bench"
 BUILD = ROOT / "build" / "bench"
 REPORT = ROOT / "reports" / "schematic.md"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+SPICEINIT = kit.ngspice_dir() / ".spiceinit"
 
 VEE = spec.value("vee")                  # spec §2.1
 VCE_LIMIT = spec.value("vce_max")         # spec §2.2
@@ -104,16 +103,10 @@ BIAS_FANOUT = [1, 8, 16, 32]
 
 
 def ngspice_run(d, deck, vectors, timeout=900):
-    """Run deck.sp in d (its .control ends in `wrdata out.txt <vectors>`): {time, vector: list}."""
+    """Run deck.sp in d (its .control ends in `wrdata out.txt <vectors>`): {time, vector: list}.
+    `timeout` (s) is a hang guard: past it, runs.Hung (no verdict)."""
     (d / "out.txt").unlink(missing_ok=True)
-    (d / "deck.sp").write_text(deck)
-    # One thread per ngspice: the benches run as parallel processes, and libgomp's default
-    # active wait made 4+ concurrent ngspice runs ~20x slower on a loaded 8-core machine.
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
-               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    kit.ngspice(d, deck, guard=timeout)
     if not (d / "out.txt").exists():
         raise RuntimeError(f"{d.name}: ngspice produced no output, see {d}/ngspice.log")
     rows = []
@@ -227,7 +220,6 @@ def vec(n):
 def run_deck(tag, template, fill, cells, subckts, corner, extra_vectors, build=None):
     d = Path(build or BUILD) / tag
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, d / ".spiceinit")
     fill = dict(dict(bias=lib.bias(), ref=lib.reference(), tmax=TMAX), **fill)
     deck0 = template.format(header="{header}", out="{out}", vectors="{vectors}", **fill)
     insts = instances(deck0, cells)
@@ -751,7 +743,7 @@ def run(duts=None, cdl_overrides=(), corners=None, bias=True, build=None, jobs=8
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 8)
+    ap.add_argument("-j", type=int, default=runs.jobs())
     ap.add_argument("--cdl", action="append", default=[],
                     help="simulate the cells of this CDL file instead of the library's "
                          "(repeatable); only those cells run and no report is written")
@@ -762,6 +754,7 @@ def main():
     args = ap.parse_args()
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice not found")
+    kit.require("libs.tech", "ngspice", ".spiceinit")
     partial = bool(args.cdl or args.only)
     duts = None
     if partial:

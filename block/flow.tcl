@@ -1,6 +1,6 @@
 # Nicel block flow (spec §12): floorplan, taps/bias, power grid, place, fill, route.
 #   openroad -exit block/flow.tcl        (run from the repo root; block/block.mk does it)
-# Environment: PDK_ROOT (kit), NICEL_OUT (output dir, default build/block); the cells, from
+# Environment: NICEL_TECH_LEF (the kit's technology LEF), NICEL_OUT (output dir, default build/block); the cells, from
 # their facts (block/run.py sets them: python3 -m nicel cells): NICEL_LOGIC_CELLS (the logic
 # cells, space-separated), NICEL_TAP_CELL, NICEL_BIAS_CELL, NICEL_FILL_CELL, NICEL_CELL_LEFS and
 # NICEL_CELL_CDLS (every cell's LEF and CDL, space-separated paths).
@@ -12,10 +12,9 @@
 set root [file normalize [file dirname [file normalize [info script]]]/..]
 set out  [expr {[info exists ::env(NICEL_OUT)] ? $::env(NICEL_OUT) : "$root/build/block"}]
 file mkdir $out
-set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set top  nicel_block
 set summary [open $out/flow_summary.txt w]
-foreach v {NICEL_LOGIC_CELLS NICEL_TAP_CELL NICEL_BIAS_CELL NICEL_FILL_CELL NICEL_CELL_LEFS NICEL_CELL_CDLS} {
+foreach v {NICEL_TECH_LEF NICEL_LOGIC_CELLS NICEL_TAP_CELL NICEL_BIAS_CELL NICEL_FILL_CELL NICEL_CELL_LEFS NICEL_CELL_CDLS} {
   if {![info exists ::env($v)]} { error "$v not set: run the flow through block/run.py" }
 }
 set logic_cells $::env(NICEL_LOGIC_CELLS)
@@ -23,7 +22,7 @@ set tap_cell $::env(NICEL_TAP_CELL) ; set bias_cell $::env(NICEL_BIAS_CELL) ; se
 proc say {k v} { global summary; puts $summary "$k=$v"; flush $summary; puts "NICEL $k=$v" }
 
 # ---------------------------------------------------------------- read
-read_lef $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $::env(NICEL_TECH_LEF)
 read_lef $root/lib/nicel_site.lef
 # cell LEFs: the committed ones (pins are short windows of their trunks, see docs/template.md)
 foreach lef $::env(NICEL_CELL_LEFS) { read_lef $lef }

@@ -4,8 +4,9 @@
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 def=$1; out=$2
-tech=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-map=${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/sg13g2.map
+# the kit's technology LEF and the flow's layer map: block/run.py sets both (nicel/kit.py)
+tech=${NICEL_TECH_LEF:?set by block/run.py}
+map=${NICEL_LAYER_MAP:?set by block/run.py}
 # the cells' LEFs: NICEL_CELL_LEFS (block/run.py sets it from the cells' folders), else cells/*/*.lef
 cell_lefs=${NICEL_CELL_LEFS:-$(ls "$root"/cells/*/*.lef)}
 lefs=$tech,$root/lib/nicel_site.lef,$(printf '%s\n' $cell_lefs | paste -sd,)

@@ -41,10 +41,8 @@ import yaml
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
-
 from nicel import cdl as cdlmod  # noqa: E402
+from nicel import kit, runs  # noqa: E402  (the kit's paths; pool sizes)
 from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and their facts)
 from nicel import constraints, levels, spec, synth  # noqa: E402
 from nicel.views import read_lef  # noqa: E402
@@ -60,7 +58,7 @@ ROW_H = _TPL["site"]["height"]
 
 
 def threads() -> int:
-    return int(os.environ.get("NICEL_THREADS") or len(os.sched_getaffinity(0)))
+    return int(os.environ.get("NICEL_THREADS") or runs.jobs())
 
 
 class Summary:
@@ -158,10 +156,16 @@ def cell_lefs() -> str:
     return " ".join(str(lib.path(c, "lef")) for c in lib.all_cells())
 
 
+def kit_env() -> dict[str, str]:
+    """The kit files block/flow.tcl and block/merge.sh read: its technology LEF, the flow's layer map."""
+    return {"NICEL_TECH_LEF": str(kit.require(kit.tech_lef())),
+            "NICEL_LAYER_MAP": str(kit.flow_platform() / "sg13g2.map")}
+
+
 def merge(def_file: pathlib.Path, gds: pathlib.Path, cells: pathlib.Path, log: pathlib.Path) -> tuple[int, float]:
     """block/merge.sh: a routed DEF with the cells' GDS (cells/<cell>/<cell>.gds) -> gds;
     (exit status, seconds)."""
-    env = dict(os.environ, NICEL_GDS_DIR=str(cells), NICEL_CELL_LEFS=cell_lefs())
+    env = dict(os.environ, NICEL_GDS_DIR=str(cells), NICEL_CELL_LEFS=cell_lefs(), **kit_env())
     return sh(["sh", str(ROOT / "block" / "merge.sh"), str(def_file), str(gds)], log, env=env)
 
 
@@ -183,7 +187,7 @@ def flow_env() -> dict[str, str]:
             "NICEL_CELL_LEFS": cell_lefs(),
             "NICEL_CELL_CDLS": " ".join(str(lib.cdl(c)) for c in lib.all_cells()),
             "NICEL_TAIL_MA": str(tail), "NICEL_BIAS_NEEDED": str(math.ceil(tail / BIAS_MA_PER_CELL)),
-            "NICEL_THREADS": str(threads())}
+            "NICEL_THREADS": str(threads()), **kit_env()}
 
 
 def liberty_missing(cells: set[str]) -> list[str]:
@@ -204,6 +208,7 @@ def main(argv=None) -> int:
                     help="take the cells' GDS from DIR/<cell>/<cell>.gds (a library build, e.g. the "
                          "tests' build/test/cells) instead of building them into OUT/cells")
     a = ap.parse_args(argv)
+    kit_env()                                   # a missing kit stops here, before anything is written
     out = a.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     s = Summary(out / "summary.txt")

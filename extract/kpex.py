@@ -30,13 +30,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nicel import cells as lib  # noqa: E402  (the cells, found by folder, and their facts)
+from nicel import kit, runs  # noqa: E402  (the kit's paths and ngspice; pool sizes)
 
 BUILD = ROOT / "build"
 OUT = BUILD / "extract"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+MODELS = kit.ngspice_dir() / "models"
 KPEX = Path(os.environ.get("KPEX", ROOT / "build/kpex-venv/bin/kpex"))
 SUB = "sub!"
 
@@ -262,7 +260,7 @@ def run_kpex(gds: Path, cell: str, cdl: Path, out_dir: Path, mode: str = "CC",
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", cell,
+    cmd = [str(KPEX), "extract", "--pdk", kit.KPEX_PDK, "--gds", str(gds), "--cell", cell,
            "--2.5D", "--mode", mode, "--out-dir", str(run)]
     if cdl.exists():
         cmd += ["--schematic", str(units_cdl(cdl, out_dir))]   # kpex's LVS then compares, see "Netlists match"
@@ -336,17 +334,11 @@ def cmd_extract(a) -> int:
 
 # ------------------------------------------------------------------ ngspice
 def ngspice(deck: str, d: Path, timeout: int = 120) -> str:
-    d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, d / ".spiceinit")
-    (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
-                       text=True, timeout=timeout)
-    log = p.stdout + p.stderr
-    (d / "ngspice.log").write_text(log)
+    """Run deck in d (kit set-up, one thread); its log. `timeout` (s) is a hang guard."""
+    p = kit.ngspice(d, deck, guard=timeout)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed, {d}/ngspice.log")
-    return log
+    return p.stdout + p.stderr
 
 
 def meas(log: str) -> dict[str, float]:
@@ -510,7 +502,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sp = ap.add_subparsers(dest="cmd", required=True)
     e = sp.add_parser("extract")
-    e.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    e.add_argument("-j", "--jobs", type=int, default=runs.jobs())
     e.add_argument("cells", nargs="*")
     p = sp.add_parser("post")
     p.add_argument("raw", type=Path)
@@ -526,6 +518,7 @@ def main(argv=None) -> int:
     ar = sp.add_parser("array", help="extract built arrays (build/arrays/<name>, python3 -m nicel array)")
     ar.add_argument("names", nargs="+")
     a = ap.parse_args(argv)
+    kit.require("libs.tech", "ngspice", "models")     # before anything is written
     if a.cmd == "extract":
         return cmd_extract(a)
     if a.cmd == "array":

@@ -15,7 +15,6 @@ estimates any terminal-to-terminal path of a tree-shaped net. Device-internal me
 Writes build/extract/<cell>/wire_r.json.
 """
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -23,7 +22,10 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+sys.path.insert(0, str(ROOT))
+from nicel import kit  # noqa: E402  (stdlib only: runs in the kpex venv too)
+
+ITF = kit.itf("typ")
 
 METALS = {"Metal1": "metal1_con", "Metal2": "metal2_con", "Metal3": "metal3_con"}
 VIAS = {"Via1": "via1_drw", "Via2": "via2_drw"}

@@ -2,7 +2,8 @@
 # Proof that no Nicel cell is a kit cell: XOR of Activ, GatPoly and Metal1 of every given
 # cell against every cell of the kit's sg13g2_stdcell GDS, in the four orientations (r0,
 # mirror x, mirror y, r180), each aligned by bounding-box lower left.
-#   klayout -zz -r klayout/kit_xor.rb -rd cells=a.gds,b.gds [-rd kit=.../sg13g2_stdcell.gds]
+#   klayout -zz -r klayout/kit_xor.rb -rd cells=a.gds,b.gds -rd kit=.../sg13g2_stdcell.gds
+# (the kit's GDS: nicel.kit.stdcell("gds", "sg13g2_stdcell.gds"))
 # Prints "EQUAL <ours> <kit cell> <orientation>" per hit and exits 1 if there is any.
 
 LAYERS = [[1, 0], [5, 0], [8, 0]] # Activ, GatPoly, Metal1
@@ -21,7 +22,7 @@ def normalised(regions, rot)
   t.map { |r| r.moved(-box.left, -box.bottom) }
 end
 
-kit_path = $kit || File.join(ENV.fetch("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+kit_path = $kit or raise "kit_xor.rb: give the kit's standard-cell GDS as -rd kit=FILE"
 kit = RBA::Layout.new
 kit.read(kit_path)
 kit_cells = kit.each_cell.map { |c| [c.name, normalised(shapes(kit, c), RBA::Trans::R0)] }.reject { |_, rs| rs.all?(&:is_empty?) }

@@ -27,7 +27,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cdl, cells
+from . import cdl, cells, kit
 from .kit import ROOT, run_klayout
 from .synth import RULES, TEMPLATE, SynthError, load_rule_values, load_template, frame_nets
 
@@ -154,6 +154,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("netlists", nargs="+", type=Path)
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
+    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
     rc = 0
     for n in a.netlists:
         try:

@@ -35,10 +35,10 @@ from pathlib import Path
 
 import yaml
 
+from . import kit
 from .rules import default_pdk_root, write_atomic
 
-KIT = "ihp-sg13g2"
-PCELL_LIB = f"{KIT}/libs.tech/klayout/python/sg13g2_pycell_lib"
+PCELL_LIB = kit.rel("libs.tech", "klayout", "python", "sg13g2_pycell_lib")   # below PDK_ROOT
 TECH = f"{PCELL_LIB}/sg13g2_tech.json"
 
 

@@ -22,9 +22,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .kit import ROOT, pdk_root, run_klayout
+from . import kit
+from .kit import ROOT, run_klayout
 
-TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 SITE_LEF = ROOT / "lib" / "nicel_site.lef"
 
 
@@ -98,7 +98,7 @@ def tech_layers(tech: Path) -> set[str]:
 
 def lef_problems(paths: list[Path]) -> list[str]:
     """KLayout's LEF reader on every cell LEF (one klayout run)."""
-    tech = pdk_root() / TECH_LEF
+    tech = kit.require(kit.tech_lef())
     r = run_klayout("klayout/read_lef.rb", tech=f"{tech},{SITE_LEF}", lefs=",".join(map(str, paths)))
     if r.returncode != 0:
         return [f"klayout/read_lef.rb failed: {r.stderr[-1000:]}"]

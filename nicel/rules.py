@@ -38,11 +38,12 @@ from pathlib import Path
 
 import yaml
 
-KIT = "ihp-sg13g2"
-DRC_DIR = f"{KIT}/libs.tech/klayout/tech/drc"
+from . import kit
+
+DRC_DIR = kit.rel("libs.tech", "klayout", "tech", "drc")      # paths below PDK_ROOT
 DECKS_DIR = f"{DRC_DIR}/rule_decks"
 DEFAULT_JSON = f"{DECKS_DIR}/sg13g2_tech_default.json"
-TECH_JSON = f"{KIT}/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+TECH_JSON = kit.rel("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json")
 MAXIMAL_DECK = f"{DECKS_DIR}/sg13g2_maximal.drc"
 
 
@@ -61,8 +62,7 @@ class WantedName(str):
         return obj
 
 
-def default_pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+default_pdk_root = kit.pdk_root
 
 
 def read_wanted(path) -> list[WantedName]:

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cdl, devrules
+from . import cdl, devrules, kit, runs
 from .kit import run_klayout
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -195,10 +195,11 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "cells")
     ap.add_argument("--rules", type=Path, default=RULES)
     ap.add_argument("--template", type=Path, default=TEMPLATE)
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("-j", "--jobs", type=int, default=runs.jobs())
     ap.add_argument("--placement", choices=PLACEMENTS, default="declared",
                     help="plain: draw `match centroid` pairs as mirror pairs (for comparison)")
     a = ap.parse_args(argv)
+    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
     nets = a.netlists or all_netlists()
     failed = 0
 

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells
+from . import kit, runs
 from .kit import ROOT, run_klayout
 from .synth import TEMPLATE, load_template
 
@@ -51,6 +52,7 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="nicel views")
     ap.add_argument("--build", type=Path, default=ROOT / "build" / "cells")
     a = ap.parse_args(argv)
+    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
     tpl = load_template()
     SITE_LEF.write_text(site_lef(tpl))
     folders = [cells.folder(c) for c in cells.all_cells()]
@@ -66,7 +68,7 @@ def main(argv: list[str]) -> int:
         except ViewError as e:
             return False, f"nicel: error: {e}"
 
-    with ThreadPoolExecutor() as ex:
+    with ThreadPoolExecutor(runs.jobs()) as ex:
         for i, (ok, msg) in enumerate(ex.map(one, folders), 1):
             print(f"[{i}/{len(folders)}] {msg}", file=sys.stdout if ok else sys.stderr, flush=True)
             failed += not ok

@@ -35,7 +35,6 @@ copy (L3's D/DN on B4's E-level Y/YN, a pair the plan forbids) and the bench mus
 import argparse
 import concurrent.futures as cf
 import dataclasses
-import os
 import sys
 import time
 from pathlib import Path
@@ -174,7 +173,9 @@ def run(ch: Chain, tag=None) -> dict:
     tag = tag or f"compat_{stage}_{corner}"
     fails = []
     try:
-        data = pl.ngspice(tag, deck, vecs, timeout=3600)
+        data = pl.ngspice(tag, deck, vecs, timeout=3600)    # a hang guard: past it, Hung
+    except pl.rs.runs.Hung:
+        raise                                     # a hang is no verdict: the run stops, "hung"
     except Exception as ex:                       # a deck that does not run is a failed check
         return dict(stage=stage, corner=corner, rows=[], fails=[f"{tag}: simulation failed: {ex}"],
                     logic_ok=False, vce=None)
@@ -282,10 +283,11 @@ def report(j):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     ap.add_argument("--stage", default=None)
     ap.add_argument("--corner", default="typ")
     a = ap.parse_args(argv)
+    rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     pl.BUILD.mkdir(parents=True, exist_ok=True)
     if a.stage:
         r = chain(a.stage, a.corner)

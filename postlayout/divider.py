@@ -22,7 +22,6 @@ the datasheet promises ([low, high] GHz); tests/test_20_divider.py checks the di
 import argparse
 import concurrent.futures as cf
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -240,8 +239,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["report", "check"])
     ap.add_argument("args", nargs="*")
-    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     a = ap.parse_args(argv)
+    rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     if a.cmd == "check":
         n, c, f = a.args
         ok, sw, nx, p = divides(n, c, float(f) * 1e9)

@@ -220,9 +220,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("cmd", choices=["build", "report"])
     ap.add_argument("-n", type=int, default=500)
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     ap.add_argument("--gradient", type=float, default=GRADIENT, help="K/um along the row")
     a = ap.parse_args(argv)
+    pl.rs.kit.require(pl.rs.SPICEINIT)  # a missing kit stops here, before anything is written
     return cmd_build(a) if a.cmd == "build" else cmd_report(a)
 
 

@@ -30,7 +30,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pl  # noqa: E402
 
 rs = pl.rs
-MODELS = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = rs.kit.ngspice_dir() / "models"
 LATCHES = pl.lib_cells.of_class("latch")    # plain latches: the DC offset runs (transparent sweep)
 STORING = [c for c in pl.LOGIC if pl.facts(c).get("state")]   # every cell that stores a state
                                             # (latches, flip-flops, clock gates): the resolve runs
@@ -441,9 +441,10 @@ def main(argv=None):
     ap.add_argument("cmd", choices=["report", "resolve"])
     ap.add_argument("cell", nargs="?")
     ap.add_argument("-n", type=int, default=500)
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     ap.add_argument("--nthr", type=int, default=THR_N, help="resolve threshold samples per storing cell")
     a = ap.parse_args(argv)
+    rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     pl.BUILD.mkdir(parents=True, exist_ok=True)
     if a.cmd == "resolve":
         r = resolve(a.cell, a.n, a.j)

@@ -176,7 +176,8 @@ def library(dut, dut_text=None, pex_dir=None):
 
 # ---------------------------------------------------------------- ngspice
 def ngspice(tag, deck, vectors, timeout=900, init_extra=""):
-    """Run a deck whose .control writes `wrdata out.txt <vectors>`; {vector: list}."""
+    """Run a deck whose .control writes `wrdata out.txt <vectors>`; {vector: list}. `timeout` (s)
+    is a hang guard (runs.Hung)."""
     d = BUILD / tag
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(rs.SPICEINIT, d / ".spiceinit")
@@ -833,11 +834,12 @@ def cmd_efvsfccs(a):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["report", "efvsfccs"])
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=rs.runs.jobs())
     ap.add_argument("--cells", nargs="*", default=None, help="report: these logic cells only")
     ap.add_argument("--corners", nargs="*", default=None, help="report: these corners only")
     ap.add_argument("--out", default=None, help="report: write here instead of reports/postlayout.md")
     a = ap.parse_args(argv)
+    rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     BUILD.mkdir(parents=True, exist_ok=True)
     return {"report": cmd_report, "efvsfccs": cmd_efvsfccs}[a.cmd](a)
 

@@ -1,11 +1,8 @@
 # Rule tables: regenerate rules/sg13g2.yaml from the kit's DRC deck and rules/devices.yaml
 # (device parameter limits) from the kit's PCell code and tech file.
 # Included by the main Makefile (`include rules/rules.mk`).
-PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
 
-rules/sg13g2.yaml: rules/wanted.txt nicel/rules.py
+rules/sg13g2.yaml: rules/wanted.txt nicel/rules.py | $(VENV)/.ok
 	$(PYTHON) -m nicel.rules --wanted rules/wanted.txt --out $@
 
 rules/devices.yaml: nicel/devrules.py | $(VENV)/.ok

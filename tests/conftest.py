@@ -9,12 +9,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
-from nicel import cdl, synth  # noqa: E402
+from nicel import cdl, runs, synth  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "extract"))
 import kpex  # noqa: E402
 
 BUILD = ROOT / "build" / "test"
+# Workers of every pool in the tests: $JOBS (make test passes it), else the usable CPUs.
+JOBS = runs.jobs()
+
+
+def run_folder(module, path: Path):
+    """An autouse fixture giving `module.BUILD` (where its benches write each run's deck) the
+    folder `path` while one test module runs, and back after it. Set at import instead, every
+    module would run in the folder of the last module collected."""
+    @pytest.fixture(autouse=True, scope="module")
+    def _run_folder():
+        old, module.BUILD = module.BUILD, Path(path)
+        yield
+        module.BUILD = old
+    return _run_folder
 
 
 def library_netlists() -> list[Path]:
@@ -29,7 +43,7 @@ def has_devices(netlist: Path) -> bool:
 def built_cells() -> dict[str, Path]:
     """Every library cell built once from its netlist: {cell: gds}."""
     nets = library_netlists()
-    with ThreadPoolExecutor(os.cpu_count()) as ex:
+    with ThreadPoolExecutor(JOBS) as ex:
         gds = list(ex.map(lambda n: synth.build(n, BUILD / "cells" / n.stem), nets))
     return {n.stem: g for n, g in zip(nets, gds)}
 
@@ -44,7 +58,7 @@ def library_pex(built_cells) -> Path:
     def one(cell):
         r = kpex.extract_one(cell, built_cells[cell], None, out / cell)
         assert not r["errors"], (cell, r["errors"])
-    with ThreadPoolExecutor(os.cpu_count()) as ex:
+    with ThreadPoolExecutor(JOBS) as ex:
         list(ex.map(one, sorted(built_cells)))
     return out
 

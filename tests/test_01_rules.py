@@ -3,7 +3,6 @@
 pytest style; also runs without pytest: python3 tests/test_01_rules.py
 """
 import json
-import os
 import re
 import sys
 import tempfile
@@ -12,13 +11,14 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
+from nicel import kit  # noqa: E402
 from nicel import rules as R  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = kit.pdk_root()
 TABLE = REPO / "rules" / "sg13g2.yaml"
 WANTED = REPO / "rules" / "wanted.txt"
 MISSING = REPO / "tests" / "cases" / "rules_missing.txt"
-KLAYOUT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+KLAYOUT = kit.klayout_path()
 
 
 def _regenerate(out: Path) -> int:

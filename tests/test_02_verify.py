@@ -7,7 +7,6 @@ start at once in a pool (first fixture use) so the module takes ~20-30 s.
 from __future__ import annotations
 
 import json
-import os
 import pathlib
 import re
 import subprocess
@@ -21,6 +20,7 @@ sys.path.insert(0, str(REPO))
 from verify.drc import run_drc  # noqa: E402
 from verify.lvs import run_lvs  # noqa: E402
 from verify._common import klayout  # noqa: E402
+from conftest import JOBS  # noqa: E402
 
 BUILD = REPO / "build" / "test_02_verify"
 CASES = BUILD / "cases"
@@ -47,7 +47,7 @@ def runs():
     r = klayout("tests/cases/verify_cells.rb", outdir=CASES)
     assert r.returncode == 0, r.stdout + r.stderr
     arr_good = array("good3", ["vframe_a", "vframe_b", "vlvs_res"])
-    pool = ThreadPoolExecutor(max_workers=os.cpu_count() or 4)
+    pool = ThreadPoolExecutor(max_workers=JOBS)
     f = {}
     f["drc_clean"] = pool.submit(run_drc, gds("vframe_a"), BUILD / "drc" / "vframe_a")
     f["drc_gap"] = pool.submit(run_drc, gds("vframe_m1gap"), BUILD / "drc" / "vframe_m1gap", "vframe_m1gap")

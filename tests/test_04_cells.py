@@ -3,13 +3,12 @@ against its hand-written CDL; and LVS catches a damaged layout or netlist, among
 damages only LVS can catch (spec §10, §11.2): one device's size just past the deck's parameter
 tolerance (and just inside it, a match), and two ports swapped on a cell's .SUBCKT line, seen in
 a parent that instantiates the cell by position."""
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, has_devices, library_netlists
+from conftest import BUILD, JOBS, ROOT, has_devices, library_netlists
 from nicel import array as arr
 from nicel import cdl, cells, rules, spec, synth
 from verify._common import parallel
@@ -187,7 +186,6 @@ SIZES = [("rppd", "w"), ("rsil", "l"), ("sg13_lv_nmos", "w"), ("sg13_lv_nmos", "
 SIDES = {"past above": 1 + 2 * TOL, "past below": 1 - 2 * TOL,
          "inside above": 1 + TOL / 2, "inside below": 1 - TOL / 2}
 NX_STEPS = {"past above": 1, "past below": -1}
-NCPU = len(os.sched_getaffinity(0))
 
 
 def resized(netlist: Path, model: str, param: str, change, out: Path) -> tuple[str, Path]:
@@ -230,7 +228,7 @@ def size_runs(built_cells, tmp_path_factory):
             dev, bad = resized(bad, m, p, change, d / f"{SIZE_CELL}.cdl")
             devs.append(f"{dev}'s {p}")
         return key, (", ".join(devs), run_lvs(gds, bad, d / "lvs", SIZE_CELL))
-    return dict(parallel(run, list(past) + [s for s in SIDES if s.startswith("inside")], NCPU))
+    return dict(parallel(run, list(past) + [s for s in SIDES if s.startswith("inside")], JOBS))
 
 
 @pytest.mark.parametrize("side", [s for s in SIDES if s.startswith("past")])
@@ -294,7 +292,7 @@ def port_swap_runs(built_cells, tmp_path_factory):
         bad.parent.mkdir()
         bad.write_text(cases[key])
         return key, run_lvs(gds, bad, BUILD / "lvs_ports_swapped" / key.replace("/", "_"), gds.stem)
-    return dict(parallel(run, list(cases) + ["cell"], NCPU)) | {"_child": child, "_parent": gds.stem}
+    return dict(parallel(run, list(cases) + ["cell"], JOBS)) | {"_child": child, "_parent": gds.stem}
 
 
 @pytest.mark.parametrize("a,b", PORT_SWAPS)

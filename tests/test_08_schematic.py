@@ -24,14 +24,13 @@ so the controlled current source of Y never conducts: Y falls through its resist
 so the DC bench alone cannot catch it.
 """
 import concurrent.futures as cf
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT
 
 sys.path.insert(0, str(ROOT / "bench"))
 import run_schematic as rs  # noqa: E402
@@ -342,7 +341,7 @@ def forbidden_runs():
     """Every forbidden pair of every output stage at every corner, one process per pair, each
     deck in its own folder under build/test/schematic/forbidden."""
     keys = [(s, c, k) for s in spec.value("output_stages") for c in rs.CORNERS for k in FORBIDDEN]
-    with cf.ProcessPoolExecutor(min(len(keys), len(os.sched_getaffinity(0)))) as ex:
+    with cf.ProcessPoolExecutor(min(len(keys), JOBS)) as ex:
         futs = {key: ex.submit(forbidden_pair, *key, OUT / "forbidden") for key in keys}
         return {key: f.result() for key, f in futs.items()}
 

@@ -6,7 +6,6 @@ Monte Carlo per latch resolves a 20 mV overdrive in every sample. Every check is
 catch a damaged copy (netlist with a device removed or two ports swapped, a Verilog model with
 swapped outputs, load resistors doubled, one input transistor 4x)."""
 import concurrent.futures as cf
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 
 sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -24,7 +23,7 @@ import pl  # noqa: E402
 from nicel import cells, targets  # noqa: E402
 
 OUT = BUILD / "postlayout"
-pl.BUILD = OUT / "sim"
+sim_folder = run_folder(pl, OUT / "sim")
 BUF = cells.reference()                                     # example cells, by their facts
 LATCH = cells.where(cls="latch", output_stage="ef")[0]
 DATA = cells.facts(LATCH)["state"]["data_in"]
@@ -78,7 +77,7 @@ def runs(pex_dir):
     """All ngspice runs of this module at once on the machine's cores."""
     rd = lambda c: pl.pex_path(c, pex_dir).read_text()  # noqa: E731
     J = {}
-    with cf.ProcessPoolExecutor(os.cpu_count()) as ex:
+    with cf.ProcessPoolExecutor(JOBS) as ex:
         for c in pl.LOGIC:
             for corner in pl.PL_CORNERS:
                 J[("logic", c, corner)] = ex.submit(pl.logic_bench, c, corner, pl.FO4, None,

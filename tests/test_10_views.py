@@ -5,8 +5,7 @@ import subprocess
 import pytest
 
 from conftest import BUILD, ROOT, library_netlists
-from nicel import cells, views
-from nicel.kit import pdk_root
+from nicel import cells, kit, views
 from nicel.synth import load_template
 from verify._common import parallel
 
@@ -43,7 +42,7 @@ def test_committed_site_lef_is_regenerated():
 
 
 def test_openroad_reads_lefs_without_warnings(tmp_path):
-    tech = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    tech = kit.tech_lef()
     tcl = tmp_path / "read.tcl"
     tcl.write_text("\n".join(f"read_lef {p}" for p in [tech, views.SITE_LEF, *map(committed_lef, CELLS)]) + "\nexit\n")
     p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
@@ -73,9 +72,12 @@ def test_lef_pin_moved_off_its_shape_is_caught(built_cells, tmp_path):
     assert any(f"pin {y}" in p and f"on no labelled {y} shape" in p for p in problems), problems
 
 
+KIT_GDS = kit.stdcell("gds", "sg13g2_stdcell.gds")
+
+
 def kit_xor(gds_files):
     from verify._common import klayout
-    return klayout("klayout/kit_xor.rb", cells=",".join(map(str, gds_files)))
+    return klayout("klayout/kit_xor.rb", cells=",".join(map(str, gds_files)), kit=KIT_GDS)
 
 
 def test_no_cell_equals_a_kit_cell(built_cells):
@@ -87,7 +89,7 @@ def test_no_cell_equals_a_kit_cell(built_cells):
 def test_kit_xor_catches_a_renamed_kit_cell(tmp_path):
     from verify._common import klayout
     copy = tmp_path / "copy.gds"
-    assert klayout("tests/cases/kit_cell_copy.rb", out=copy).returncode == 0
+    assert klayout("tests/cases/kit_cell_copy.rb", kit=KIT_GDS, out=copy).returncode == 0
     r = kit_xor([copy])
     assert r.returncode != 0 and "EQUAL renamed_kit_cell sg13g2_buf_1" in r.stdout, r.stdout + r.stderr
 

@@ -8,7 +8,6 @@ damages its own output), are each caught: the DEF with one routed wire removed, 
 (LVS), and the merged GDS with one instance's bias line cut (the bias-continuity check, naming
 the instance)."""
 import re
-import subprocess
 import sys
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +16,9 @@ from pathlib import Path
 import pytest
 
 from block import run as block_run
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT
 from nicel import cells as lib
+from nicel import runs
 from verify._common import klayout
 from verify.lvs import run_lvs
 
@@ -32,8 +32,8 @@ def block(built_cells):
     cells = {p.parent.parent for p in built_cells.values()}
     assert len(cells) == 1, cells
     cells_dir = cells.pop()
-    p = subprocess.run([sys.executable, str(ROOT / "block" / "run.py"), "--out", str(OUT),
-                        "--cells", str(cells_dir)], capture_output=True, text=True, timeout=1500)
+    p = runs.run([sys.executable, str(ROOT / "block" / "run.py"), "--out", str(OUT),
+                  "--cells", str(cells_dir)], capture_output=True, text=True, guard=3600)   # a hang guard
     print(p.stdout[-3000:], p.stderr[-3000:])
     summary = OUT / "summary.txt"
     data = dict(l.split("=", 1) for l in summary.read_text().splitlines() if "=" in l)
@@ -91,7 +91,7 @@ def damaged(block):
         assert r.returncode == 0, r.stdout + r.stderr
         return inst, block_run.bias_check(gds, OUT / f"{TOP}_bias.json", out / "bias_continuity.log")
 
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(min(2, JOBS)) as ex:
         w, b = ex.submit(wire), ex.submit(bias)
         return {"wire": w.result(), "bias": b.result()}
 

@@ -24,7 +24,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 
 from views import datasheet as ds  # noqa: E402  (views/ is a package: PyPI's `liberty` stays importable)
 from views import libcheck as lc  # noqa: E402
@@ -32,8 +32,7 @@ from views import liberty as lb  # noqa: E402
 from nicel import cells, constraints  # noqa: E402
 
 OUT = BUILD / "liberty"
-lb.pl.BUILD = OUT / "sim"
-NCPU = len(os.sched_getaffinity(0))
+sim_folder = run_folder(lb.pl, OUT / "sim")
 LOGIC = lb.LOGIC
 # example cells, picked by their facts
 FCCS_BUF = cells.where(cls="buffer", output_stage="fccs")[0]
@@ -123,7 +122,7 @@ def test_fast_corner_hold_checks():
 
 @pytest.fixture(scope="module")
 def seed():
-    s = int(os.environ.get("NICEL_LIB_SEED", random.SystemRandom().randrange(2 ** 32)))
+    s = int(os.environ.get("NICEL_LIB_SEED") or lc.SEED)      # fixed unless given
     print(f"\nLiberty regeneration sample seed: {s} (repeat with NICEL_LIB_SEED={s})")
     (OUT / "seed.txt").parent.mkdir(parents=True, exist_ok=True)
     (OUT / "seed.txt").write_text(f"{s}\n")
@@ -133,7 +132,7 @@ def seed():
 @pytest.fixture(scope="module")
 def fresh(pex_dir, seed):
     """Fresh netlist hashes and the re-simulated sample of every corner (one pool)."""
-    R = lc.resimulate(lb.CORNERS, seed, NCPU, pex_dir)
+    R = lc.resimulate(lb.CORNERS, seed, JOBS, pex_dir)
     return dict(hashes=lc.fresh_hashes(pex_dir), R=R, seed=seed)
 
 
@@ -337,7 +336,7 @@ def test_changed_area_caught(fresh):
 @pytest.fixture(scope="module")
 def resim_runs(pex_dir):
     text = lb.lib_path("typ").read_text()
-    with cf.ProcessPoolExecutor(min(NCPU, len(LOGIC))) as ex:
+    with cf.ProcessPoolExecutor(min(JOBS, len(LOGIC))) as ex:
         R = list(ex.map(lb.resim, LOGIC, [text] * len(LOGIC), [pex_dir] * len(LOGIC)))
     return dict(zip(LOGIC, R))
 

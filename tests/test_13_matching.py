@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 from nicel import cells as lib
 from verify.drc import run_drc_apart
 from verify.lvs import run_lvs
@@ -23,7 +23,7 @@ import matching  # noqa: E402
 import pl  # noqa: E402
 
 OUT = BUILD / "matching"
-pl.BUILD = OUT / "sim"
+sim_folder = run_folder(pl, OUT / "sim")
 CENTROID_GROUPS = ("Q1 Q2", "Q3 Q4", "Q5 Q6")
 
 
@@ -52,7 +52,7 @@ def checks(builds):
             extra = {"placement": "plain"} if as_ == "plain" else None
             jobs[("sym", cell, p, as_)] = lambda b=b, run=run, as_=as_, extra=extra: run_symmetry(
                 b["gds"], b["cdl"], run / f"sym_{as_}", topcell=b["cell"], extra=extra)
-    with cf.ThreadPoolExecutor(8) as ex:
+    with cf.ThreadPoolExecutor(JOBS) as ex:
         fs = {k: ex.submit(f) for k, f in jobs.items()}
         return {k: f.result() for k, f in fs.items()}
 

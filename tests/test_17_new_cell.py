@@ -19,7 +19,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 
 sys.path.insert(0, str(ROOT / "extract"))
 sys.path.insert(0, str(ROOT / "postlayout"))
@@ -33,7 +33,7 @@ from verify.drc import run_drc  # noqa: E402
 from verify.lvs import run_lvs  # noqa: E402
 
 OUT = BUILD / "new_cell"
-NCPU = len(os.sched_getaffinity(0))
+sim_folder = run_folder(pl, OUT / "sim")
 SRC = next(c for c in cells.of_class("buffer") if not cells.facts(c).get("bench_reference"))
 NEW = SRC.rsplit("_", 1)[0] + "_copy_1"
 
@@ -84,7 +84,7 @@ def built(cell_dir):
 def signed_off(built, library_pex):
     """Kit DRC and LVS of the new cell and kpex of it, in parallel, beside the library's
     extracted cells its benches use; {drc, lvs, extract, pex_dir}."""
-    with cf.ThreadPoolExecutor(3) as ex:
+    with cf.ThreadPoolExecutor(min(3, JOBS)) as ex:
         drc = ex.submit(run_drc, built, OUT / "drc", NEW)
         lvs = ex.submit(run_lvs, built, cells.cdl(NEW), OUT / "lvs", NEW)
         kpex.ensure_venv()
@@ -121,7 +121,7 @@ def postlayout(signed_off, monkeypatch_module):
     monkeypatch_module.setattr(pl, "BUILD", OUT / "sim")
     out = OUT / "postlayout.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    rc = pl.cmd_report(argparse.Namespace(j=NCPU, cells=[NEW], corners=["typ"], out=str(out)))
+    rc = pl.cmd_report(argparse.Namespace(j=JOBS, cells=[NEW], corners=["typ"], out=str(out)))
     return rc, out
 
 
@@ -167,7 +167,7 @@ def liberty(signed_off, lef, monkeypatch_module):
     monkeypatch_module.setattr(lb, "CON_LOAD", 0)
     monkeypatch_module.setattr(pl, "BUILD", OUT / "lib_sim")
     names = [cells.bias(), NEW]
-    data = lb.characterise(names, ["typ"], NCPU, signed_off["pex_dir"])["typ"]
+    data = lb.characterise(names, ["typ"], JOBS, signed_off["pex_dir"])["typ"]
     out = OUT / "nicel_new_typ.lib"
     out.write_text(lb.liberty_text("typ", data, names))
     return out

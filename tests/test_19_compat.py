@@ -6,12 +6,11 @@ the plan forbids (a buffer's E-level Y into a latch's D), reconnected here in a 
 chain, must fail."""
 import concurrent.futures as cf
 import copy
-import os
 import sys
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 
 sys.path.insert(0, str(ROOT / "postlayout"))
 import compat  # noqa: E402
@@ -19,7 +18,7 @@ import pl  # noqa: E402
 from nicel import cells  # noqa: E402
 
 OUT = BUILD / "postlayout"            # the same extraction directory as test_09
-pl.BUILD = OUT / "sim"
+sim_folder = run_folder(pl, OUT / "sim")
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +45,7 @@ def e_output_into_d(chain: compat.Chain) -> compat.Chain:
 
 @pytest.fixture(scope="module")
 def chains(pex_dir):
-    with cf.ProcessPoolExecutor(os.cpu_count()) as ex:
+    with cf.ProcessPoolExecutor(JOBS) as ex:
         J = {(s, c): ex.submit(compat.chain, s, c) for s in compat.stages() for c in pl.rs.CORNERS}
         J[("damaged", "typ")] = ex.submit(compat.run, e_output_into_d(compat.build("ef", "typ")),
                                           "compat_ef_typ_e_into_d")
@@ -74,3 +73,13 @@ def test_e_output_into_d_is_caught(chains):
     # caught for the reason that names it: the D net outside the C-level window, Vce over the limit
     assert any("YC -> " in f and "C-level window" in f for f in r["fails"]), r["fails"]
     assert any("Vce" in f for f in r["fails"]), r["fails"]
+
+
+def test_a_hung_simulation_is_no_verdict(pex_dir, monkeypatch):
+    """An ngspice run past its hang guard stops the bench as "hung"; it is never read as a
+    failed check (nor as a passed one)."""
+    def hangs(tag, *a, **k):
+        raise pl.rs.runs.hung(f"ngspice in {tag}", 3600)
+    monkeypatch.setattr(pl, "ngspice", hangs)
+    with pytest.raises(pl.rs.runs.Hung, match="^hung: "):
+        compat.run(compat.build("ef", "typ"), "compat_hung")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, JOBS, ROOT, run_folder
 from nicel import array as arr
 from nicel import cdl
 from nicel import cells as lib
@@ -26,7 +26,7 @@ import kpex  # noqa: E402
 import pl  # noqa: E402
 
 OUT = BUILD / "arrays"
-pl.BUILD = BUILD / "divider" / "sim"
+sim_folder = run_folder(pl, BUILD / "divider" / "sim")
 NAMES = divider.arrays()
 CASES = ROOT / "tests" / "cases" / "arrays"
 DAMAGED = "nicel_div2_ef_noninv"
@@ -63,7 +63,7 @@ def built(built_cells):
     bad = noninverted(ROOT / "arrays" / NAMES[0] / f"{NAMES[0]}.cdl", OUT / "cases" / f"{DAMAGED}.cdl")
     nets = [ROOT / "arrays" / n / f"{n}.cdl" for n in NAMES] + [bad]
     gds = {p.stem: arr.build(p, OUT, built=BUILD / "cells") for p in nets}
-    with cf.ThreadPoolExecutor(len(gds)) as ex:
+    with cf.ThreadPoolExecutor(min(len(gds), JOBS)) as ex:
         ext = dict(zip(gds, ex.map(lambda n: kpex.extract_array(n, OUT), gds)))
     return gds, ext
 
@@ -112,7 +112,7 @@ def runs(built):
     """Every divider at its stated low and high frequency at typ and slow; the damaged one at
     the EF divider's stated typ frequencies."""
     J = {}
-    with cf.ProcessPoolExecutor() as ex:
+    with cf.ProcessPoolExecutor(JOBS) as ex:
         for n in NAMES:
             for c in CHECK_CORNERS:
                 for f in stated(n)[c]:

@@ -1,4 +1,4 @@
-"""Shared helpers for verify.drc and verify.lvs (stdlib only)."""
+"""Shared helpers for verify.drc and verify.lvs: the kit's scripts run logged, in parallel."""
 from __future__ import annotations
 
 import os
@@ -8,15 +8,15 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+from nicel import kit, runs
+
 REPO = pathlib.Path(__file__).resolve().parent.parent
-KIT_PYTHON = os.environ.get("NICEL_KIT_PYTHON", "/opt/eda/bin/python")
+KIT_PYTHON = kit.kit_python()
 
 
 def kit_tech() -> pathlib.Path:
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RuntimeError("PDK_ROOT is not set")
-    return pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    """The kit's KLayout DRC and LVS set-up (checked: a missing kit is one line naming it)."""
+    return kit.require(kit.klayout_tech())
 
 
 def clean_run_dir(run_dir: pathlib.Path, patterns: tuple[str, ...]) -> None:
@@ -32,8 +32,9 @@ def run_logged(cmd: list[str], run_dir: pathlib.Path, log_name: str,
                timeout: float | None = None) -> tuple[int, float, pathlib.Path]:
     """Run cmd, output to run_dir/log_name; return (returncode, seconds, log path).
 
-    On timeout the whole process group (the kit scripts start klayout children) is killed,
-    "nicel: TIMEOUT" is appended to the log and the return code is -9."""
+    `timeout` (s) is a hang guard: past it the whole process group (the kit scripts start
+    klayout children) is killed, "nicel: TIMEOUT" is appended to the log and the return code
+    is -9; the caller repeats the run or raises runs.Hung, never reads it as a verdict."""
     log = run_dir / log_name
     t0 = time.monotonic()
     with open(log, "w") as fh:
@@ -50,7 +51,7 @@ def run_logged(cmd: list[str], run_dir: pathlib.Path, log_name: str,
 
 def parallel(fn, items, jobs: int | None):
     """Run fn(item) for all items, jobs at a time (each fn spawns its own process)."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or runs.jobs()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = [ex.submit(fn, it) for it in items]
         for f in futs:

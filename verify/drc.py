@@ -15,11 +15,11 @@ import re
 import sys
 import xml.etree.ElementTree as ET
 
-from nicel import rules, spec
+from nicel import rules, runs, spec
 from ._common import REPO, KIT_PYTHON, kit_tech, clean_run_dir, klayout, run_logged, parallel
 
 
-DRC_TIMEOUT = 600  # s; the abutment array takes ~40 s, a cell ~15 s
+DRC_TIMEOUT = 600  # s, a hang guard (runs.Hung); the abutment array takes ~40 s, a cell ~15 s
 
 
 @dataclasses.dataclass
@@ -49,9 +49,9 @@ def parse_lyrdb(path: pathlib.Path) -> dict:
 def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | None = None) -> DrcResult:
     gds = pathlib.Path(gds).resolve()
     run_dir = pathlib.Path(run_dir).resolve()
-    clean_run_dir(run_dir, ("*.lyrdb", "*.log"))
     cmd = [KIT_PYTHON, str(kit_tech() / "drc" / "run_drc.py"), f"--path={gds}",
            f"--run_dir={run_dir}", *spec.value("drc_options").split()]   # spec §11.1
+    clean_run_dir(run_dir, ("*.lyrdb", "*.log"))
     if topcell:
         cmd.append(f"--topcell={topcell}")
     cmd += extra_args or []
@@ -66,6 +66,9 @@ def run_drc(gds, run_dir, topcell: str | None = None, extra_args: list[str] | No
         if not re.search(r"non-zero exit status -?11\b|nicel: TIMEOUT", text):
             break
         clean_run_dir(run_dir, ("*.lyrdb",))
+    else:
+        if "nicel: TIMEOUT" in text:
+            raise runs.hung(f"kit DRC of {gds.name} (3 runs, see {log})", DRC_TIMEOUT)
     by_rule: dict[str, int] = {}
     reports = sorted(run_dir.glob("*.lyrdb"))
     for rep in reports:
@@ -110,10 +113,11 @@ def run_drc_apart(gds_files, run_dir, jobs: int | None = None) -> list[DrcResult
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m verify.drc", description=__doc__.split("\n\n")[0])
     ap.add_argument("gds", nargs="+")
-    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default: $JOBS, else the usable CPUs)")
     ap.add_argument("--out", default=str(REPO / "build" / "drc"), help="run dirs: OUT/<cell>/")
     ap.add_argument("--topcell", default=None, help="top cell (default: GDS file stem)")
     a = ap.parse_args(argv)
+    kit_tech()  # a missing kit stops here, before anything is written
 
     def one(g):
         cell = a.topcell or pathlib.Path(g).stem

@@ -174,10 +174,10 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str]
     cdl = pathlib.Path(cdl).resolve()
     run_dir = pathlib.Path(run_dir).resolve()
     topcell = topcell or gds.stem
-    clean_run_dir(run_dir, ("*.lvsdb", "*.log", "*.cir"))
     cmd = [KIT_PYTHON, str(kit_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}",
            f"--netlist={cdl}", f"--run_dir={run_dir}", "--run_mode=deep", f"--topcell={topcell}"]
     cmd += extra_args or []
+    clean_run_dir(run_dir, ("*.lvsdb", "*.log", "*.cir"))
     rc, secs, out = run_logged(cmd, run_dir, "nicel_lvs_stdout.log")
     logs = [p for p in run_dir.glob("*.log")]
     logtext = "\n".join(p.read_text(errors="replace") for p in logs)
@@ -214,9 +214,10 @@ def run_lvs(gds, cdl, run_dir, topcell: str | None = None, extra_args: list[str]
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m verify.lvs", description=__doc__.split("\n\n")[0])
     ap.add_argument("gds", nargs="+", help="X.gds or X.gds:X.cdl")
-    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default: $JOBS, else the usable CPUs)")
     ap.add_argument("--out", default=str(REPO / "build" / "lvs"), help="run dirs: OUT/<cell>/")
     a = ap.parse_args(argv)
+    kit_tech()  # a missing kit stops here, before anything is written
 
     def one(arg):
         g, _, c = arg.partition(":")

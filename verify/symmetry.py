@@ -145,7 +145,7 @@ def run_symmetry(gds, netlist, run_dir, lvsdb=None, topcell: str | None = None,
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m verify.symmetry", description=__doc__.split("\n\n")[0])
     ap.add_argument("gds", nargs="+", help="X.gds or X.gds:X.cdl")
-    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default nproc)")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel runs (default: $JOBS, else the usable CPUs)")
     ap.add_argument("--out", default=str(REPO / "build" / "symmetry"), help="run dirs: OUT/<cell>/")
     ap.add_argument("--placement", choices=("declared", "plain"), default="declared",
                     help="plain: the cells were built with `nicel build --placement plain`")

@@ -10,7 +10,6 @@ that file's source is a characteriser input (hashed into every Liberty), this on
         against build/extract; exit 1 with the problems named by cell and table
 """
 import argparse
-import os
 import random
 import re
 import sys
@@ -20,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from views import liberty as lb  # noqa: E402  (a package: PyPI's `liberty` stays importable)
 pl = lb.pl
 ROOT = lb.ROOT
+SEED = 1   # the sample's seed unless one is given (--seed, NICEL_LIB_SEED): fixed, so a run repeats
 
 def sample(corner, seed):
     """Job keys (as in lb.jobs()) re-simulated by check() for one corner: per logic cell, one
@@ -160,13 +160,13 @@ def check(corners, seed, ncpu, pex_dir=None, texts=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--seed", type=int, default=None, help="sample seed (default: a random one, printed)")
-    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--seed", type=int, default=SEED, help=f"sample seed (default {SEED}; printed)")
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     ap.add_argument("--corners", nargs="*", default=lb.CORNERS)
     a = ap.parse_args(argv)
-    seed = a.seed if a.seed is not None else random.SystemRandom().randrange(2 ** 32)
-    print(f"regeneration check of {', '.join(a.corners)} against {pl.PEX_DIR}, seed {seed}")
-    res = check(a.corners, seed, a.j)
+    pl.rs.kit.require(pl.rs.SPICEINIT)  # a missing kit stops here, before anything is written
+    print(f"regeneration check of {', '.join(a.corners)} against {pl.PEX_DIR}, seed {a.seed}")
+    res = check(a.corners, a.seed, a.j)
     for corner, bad in res.items():
         print(f"{lb.lib_path(corner).relative_to(ROOT)}: " + ("ok" if not bad else "\n  ".join(["FAIL"] + bad)))
     return 1 if any(res.values()) else 0

@@ -31,8 +31,6 @@ import copy
 import hashlib
 import inspect
 import json
-import math
-import os
 import re
 import subprocess
 import sys
@@ -608,7 +606,7 @@ def inputs_hash(corner, settings=None):
     add("constants", json.dumps(dict(VEE=pl.VEE, SWING=pl.SWING, EF=[pl.EF_HI, pl.EF_LO],
                                      COL=[pl.COL_HI, pl.COL_LO], LOGIC=pl.LOGIC), sort_keys=True))
     add("corner", json.dumps(settings or rs.CORNERS[corner], sort_keys=True))
-    kit = rs.PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice"
+    kit = rs.kit.ngspice_dir()
     for f in (sorted((kit / "models").glob("*.lib")) + sorted((kit / "osdi").glob("*.osdi"))
               + [kit / ".spiceinit"]):
         add(str(f.relative_to(kit)), f.read_bytes())
@@ -1044,11 +1042,12 @@ def cache(corner):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["char", "write", "resim"])
-    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
     ap.add_argument("--cells", nargs="*", default=None)
     ap.add_argument("--corners", nargs="*", default=CORNERS)
     ap.add_argument("--lib", default=None)
     a = ap.parse_args(argv)
+    rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     OUT.mkdir(parents=True, exist_ok=True)
     if a.cmd == "char":
         t0 = time.time()

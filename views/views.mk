@@ -9,23 +9,23 @@
 #                      re-simulated (SEED=N repeats a sample); what tests/test_12_liberty.py runs
 #   make datasheets    cells/<cell>/<cell>.md and docs/index.md (+ build/datasheets/*.svg)
 #   make liberty-test  tests/test_12_liberty.py
-LIB_JOBS ?= $(shell nproc)
+LIB_JOBS ?= $(JOBS)
 .PHONY: liberty liberty-lib resim liberty-check datasheets liberty-test
 liberty: pl-extract
-	python3 views/liberty.py char -j $(LIB_JOBS)
-	python3 views/liberty.py write
+	$(PYTHON) views/liberty.py char -j $(LIB_JOBS)
+	$(PYTHON) views/liberty.py write
 
-liberty-lib:
-	python3 views/liberty.py write
+liberty-lib: $(VENV)/.ok
+	$(PYTHON) views/liberty.py write
 
 resim: pl-extract
-	python3 views/liberty.py resim -j $(LIB_JOBS)
+	$(PYTHON) views/liberty.py resim -j $(LIB_JOBS)
 
 liberty-check: pl-extract
-	python3 views/libcheck.py -j $(LIB_JOBS) $(if $(SEED),--seed $(SEED))
+	$(PYTHON) views/libcheck.py -j $(LIB_JOBS) $(if $(SEED),--seed $(SEED))
 
-datasheets:
-	python3 views/datasheet.py
+datasheets: $(VENV)/.ok
+	$(PYTHON) views/datasheet.py
 
 liberty-test: $(VENV)/.ok
 	$(PYTHON) -m pytest -q tests/test_12_liberty.py

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """fT of npn13G2 (Nx=1) vs collector current at Vce 0.5 V and 1.0 V, typ/slow/fast.
 |h21| (AC, common emitter, collector on an ideal source) at 20 GHz x 20 GHz."""
-import math
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lib  # noqa: E402
+import lib  # noqa: E402  (puts the repository on the path)
+from nicel import kit  # noqa: E402
 
 VBE = [0.80 + 0.0075 * i for i in range(41)]   # 0.80 .. 1.10 V
 F = 20e9
@@ -13,23 +13,15 @@ F = 20e9
 
 def ft_curve(corner, vce, nx=1):
     body = (f"Vb b 0 dc 0.8 ac 1\nVc c 0 dc {vce}\nXq c b 0 0 npn13G2 Nx={nx}\n")
-    vecs = []
     ctrl = []
     for i, v in enumerate(VBE):
         ctrl += [f"alter Vb dc = {v}", "ac lin 1 20G 20G",
                  f"let h{i} = abs(i(Vc)/i(Vb))", f"echo RESULT H $&h{i}",
                  "op", f"let dc{i} = -i(Vc)", f"echo RESULT I $&dc{i}"]
     d = lib.BUILD / f"ft_{corner}_{vce}_{nx}"
-    d.mkdir(parents=True, exist_ok=True)
-    import shutil
-    shutil.copy(lib.SPICEINIT, d / ".spiceinit")
     deck = (f"* ft\n{lib.rs.header(corner, '')}\n{body}\n.control\n" + "\n".join(ctrl) +
             "\n.endc\n.end\n")
-    (d / "deck.sp").write_text(deck)
-    import os, subprocess
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(lib.rs.PDK_ROOT), OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    p = kit.ngspice(d, deck, guard=600)
     hs = [float(l.split()[2]) for l in p.stdout.splitlines() if l.startswith("RESULT H")]
     ics = [float(l.split()[2]) for l in p.stdout.splitlines() if l.startswith("RESULT I")]
     if len(hs) != len(VBE) or len(ics) != len(VBE):

@@ -4,7 +4,6 @@ the proposed CDLs converted by the library's own converter, waveform measurement
 Corners, the CDL reader/converter and the ngspice runner come from bench/run_schematic.py
 (CORNERS is the one definition of the corners); nothing here retypes them.
 """
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 import run_schematic as rs  # noqa: E402
 
 CORNERS = rs.CORNERS
-SPICEINIT = rs.SPICEINIT
 BUILD = ROOT / "build" / "design"
 VEE = rs.VEE                 # spec §2.1
 VCE_LIMIT = rs.VCE_LIMIT     # spec §2.2
@@ -42,7 +40,6 @@ def run(tag, body, vectors, corner="typ", subckts="", analysis="", timeout=1800)
     error here, not a silent operating point. Returns {time, vector (lower case): list}."""
     d = BUILD / tag
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, d / ".spiceinit")
     deck = (f"* {tag}\n{rs.header(corner, subckts)}\n{body}\n.control\n"
             f"{analysis}\nwrdata out.txt {' '.join(vectors)}\n.endc\n.end\n")
     data = rs.ngspice_run(d, deck, vectors, timeout=timeout)

@@ -37,7 +37,7 @@ def cellname(kind, stg, n):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=4)
+    ap.add_argument("-j", type=int, default=lib.rs.runs.jobs())
     args = ap.parse_args()
     t_start = time.time()
     cells, sub = lib.load()

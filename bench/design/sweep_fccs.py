@@ -57,7 +57,7 @@ if __name__ == "__main__":
     n = int(sys.argv[1]) if len(sys.argv) > 1 else 2
     grid = dict(mw=["5u", "10u"], ml=["0.13u", "0.2u", "0.3u"], pd_nx=[2, 4, 6], rpd_l=["5.9u", "2.9u"])
     combos = [dict(zip(grid, v)) for v in itertools.product(*grid.values())]
-    with cf.ProcessPoolExecutor(4) as ex:
+    with cf.ProcessPoolExecutor(lib.rs.runs.jobs()) as ex:
         js = [ex.submit(evaluate, f"s{n}_{i}", n, dict(kw, mng=4 if kw["mw"] == "10u" else 2))
               for i, kw in enumerate(combos)]
         rows = [j.result() for j in js]

@@ -1,8 +1,8 @@
 # encoding: utf-8
 # A damaged "library cell": the kit's sg13g2_buf_1 renamed and mirrored (must be caught by kit_xor.rb).
-#   klayout -zz -r tests/cases/kit_cell_copy.rb -rd out=build/x/copy.gds
+#   klayout -zz -r tests/cases/kit_cell_copy.rb -rd kit=.../sg13g2_stdcell.gds -rd out=build/x/copy.gds
 kit = RBA::Layout.new
-kit.read(File.join(ENV.fetch("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+kit.read($kit)
 src = kit.cell("sg13g2_buf_1")
 ly = RBA::Layout.new
 ly.dbu = kit.dbu

@@ -16,7 +16,18 @@ the kit's DRC and LVS sign each cell off.
     make          # builds the library: every cell to build/cells/<cell>/<cell>.gds
     make test     # runs every test (what CI runs: .ci/run)
 
-Both install what they need on first use (a Python venv in `.venv` with PyYAML and pytest).
+Both first check every tool the build and the tests run (`make deps`, which runs `.ci/deps`):
+klayout, ngspice, iverilog and vvp, openroad, sta, make, git, Python 3.11 with venv, a Python
+>= 3.12 with venv for klayout-pex, the kit's Python with the klayout module (`$PYTHON_EXE`), the
+kit under `$PDK_ROOT` (default /opt/pdk) and the OpenROAD flow's platform under `$FLOW_HOME`.
+What is missing and packaged by Debian (klayout, ngspice, iverilog, make, git, python3.11-venv,
+python3-venv) is installed with apt-get; anything else stops the run with one line naming it.
+Then a Python 3.11 venv is made in `.venv` (requirements.txt) and every recipe runs its Python;
+klayout-pex gets its own venv under `build/`. `JOBS=N` sets how many runs go at once (default:
+the CPUs make may use). The kit's folder and files are named in one place, `nicel/kit.py`; a
+missing kit or kit file stops every entry point with one line naming the missing path, before
+anything is written. A limit in seconds is only ever a guard against a hang: it fails as "hung"
+(`nicel/runs.py`), never as a verdict. CI (`.ci/run`) runs with an empty HOME.
 
 ## Pipeline
 
@@ -45,7 +56,7 @@ Both install what they need on first use (a Python venv in `.venv` with PyYAML a
 | targets | `targets.yaml`, `nicel/targets.py` | every figure the specification states: target (its value the specification's, `spec:KEY`), source file, named extractor; the value is read at run time; missing source = not measured = not met; one row per cell (every view at every corner) and per fault of the specification, "not built" until it is; printed at the end of every CI run (`build/ci_time.txt` holds the run's time and cores); `make resim-report` writes the re-simulation figures | `make targets` |
 | release | `nicel/release.py`, `VERSION` | refuses, naming the rows, while a figure is not met; else `make`, `make test`, then `build/release/nicel-<version>.tar.gz` (LEF, Verilog, datasheets, CDL, Liberty, rule table, README with supply and pin levels) | `make release` |
 
-Tests are numbered bottom-up, one file per stage: `tests/test_00_spec.py` (docs/spec.md
+Tests are numbered bottom-up, one file per stage: `tests/test_00_setup.py` (the tool check finds every tool here, names the one missing tool, kit or flow, asks Debian's packages for the packaged ones; a missing kit or the kit name `nokit` stops every entry point with one line and nothing written; the venv is Python 3.11 and every recipe runs it; pools sized by `$JOBS`, ngspice on one thread, seeded draws, hang guards that fail as "hung"), `tests/test_00_spec.py` (docs/spec.md
 written from docs/spec.yaml, malformed specifications named by section, no file citing the
 issue tracker, every library cell one of the specification, the stages' limits the
 specification's), `tests/test_01_rules.py`,
@@ -58,7 +69,7 @@ symmetry of placement), `04_cells` (every cell: DRC alone, LVS; damaged copies, 
 (plain and common-centroid builds of one netlist: DRC, LVS, symmetry deck both ways, gradient),
 `14_mutation` (seeded damaged copies of every cell's netlist: each a file:line error or a cell clean in kit DRC and LVS),
 `15_targets` (the figures list on the real and damaged reports, every target taken from the specification, one "not built" row per cell and fault of the specification not there yet, no skipped test, release refusal and archive),
-`19_compat` (the compatibility bench on extracted cells: every allowed level pair in both output stages at typ/slow/fast, a latch into a latch; a damaged chain with an E output on a latch D caught),
+`19_compat` (the compatibility bench on extracted cells: every allowed level pair in both output stages at typ/slow/fast, a latch into a latch; a damaged chain with an E output on a latch D caught; a hung simulation stops the bench, never a verdict),
 `20_divider` (the divide-by-two arrays: DRC, LVS against the hand netlist, kpex, dividing at the stated low and high frequency at typ and slow; a divider with non-inverted feedback caught; bad array netlists named by file and line),
 `18_levels` (the level check on the block and on damaged copies: a latch D on an E-level output, an open input, an undriven net, five loads on a fan-out-4 output, two drivers, unknown cell and pin),
 `16_readers` (Liberty and LEF through independent readers; an unbalanced brace, a table of the wrong size, a foreign layer, a broken MACRO end and a shrunk SIZE caught),
