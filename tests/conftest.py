@@ -82,4 +82,4 @@ def pytest_terminal_summary(terminalreporter):
     for k in sorted(_STAGE_TIME):
         tr.write_line(f"{k:28s} {_STAGE_TIME[k]:7.1f} s")
     tr.write_line(f"{'total':28s} {sum(_STAGE_TIME.values()):7.1f} s")
-    tr.write_line(f"cores: {len(os.sched_getaffinity(0))}")
+    tr.write_line(f"cores: {len(os.sched_getaffinity(0))}, workers per pool: {JOBS}")

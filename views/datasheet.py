@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from views import liberty as lb  # noqa: E402  (a package: PyPI's `liberty` stays importable)
 from nicel.views import read_lef  # noqa: E402
-from nicel import kit, spec  # noqa: E402
+from nicel import spec  # noqa: E402
+from nicel import kit as pdk  # noqa: E402  (the kit's paths; `kit` here is a kit cell's figures)
 
 SUPPLY = (spec.value("vcc"), spec.value("vee"))   # spec §2.1
 pl = lb.pl
@@ -157,7 +158,7 @@ def kit_roles(cell_node):
 
 @functools.lru_cache(maxsize=None)
 def kit_text():
-    return kit.require(*KIT_LIB).read_text()
+    return pdk.require(*KIT_LIB).read_text()
 
 
 def kit_cell(name, cell):
@@ -345,7 +346,7 @@ def comparison(cell, LIB, PLR, kit, rel):
             f"the toggle rate, internal energies are within noise); kit = leakage + {F_CMP / 1e9:g} GHz x "
             f"(rise + fall internal energy at the same table point) + {F_CMP / 1e9:g} GHz x {CMP_LOAD:g} fF x (1.2 V)^2. "
             f"Max toggle: ours from reports/postlayout.md (FO4, bisection); kit {k['togm']}. "
-            f"Kit file: $PDK_ROOT/{kit.rel(*KIT_LIB)}.", ""]
+            f"Kit file: $PDK_ROOT/{pdk.rel(*KIT_LIB)}.", ""]
 
 
 def other_page(cell, LIB, DC):
@@ -442,7 +443,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default=None, help="write under DIR (default: the cells' folders, docs/)")
     a = ap.parse_args(argv)
-    kit.require(*KIT_LIB)  # a missing kit stops here, before anything is written
+    pdk.require(*KIT_LIB)  # a missing kit stops here, before anything is written
     for k in generate(a.out):
         print(f"wrote {k}")
     return 0
