@@ -33,6 +33,7 @@ anything is written. A limit in seconds is only ever a guard against a hang: it 
 
 | stage | where | what | run |
 |---|---|---|---|
+| set-up | `.ci/deps`, `nicel/kit.py`, `nicel/runs.py`, `extract/kpex_python.sh` | every tool the build and tests run checked (Debian's packages installed where missing); the kit's folder and files named once (`$PDK_ROOT`, the kit `ihp-sg13g2`; `$NICEL_KIT` another folder name), checked by every entry point before it writes; how many runs at once (`$JOBS`, else the usable CPUs); ngspice with the kit's set-up on one thread; hang guards (`runs.Hung`) | `make deps` |
 | spec | `docs/spec.yaml` -> `docs/spec.md`, `nicel/spec.py` | the specification: every limit, corner, cell and view in scope, target and fault, once, with its reason; every stage reads its limits from it (`spec.value(key)`), targets.yaml takes its targets from it | `python3 -m nicel spec [--check] [KEY ...]` |
 | rules | `nicel/rules.py`, `rules/wanted.txt` -> `rules/sg13g2.yaml`; `nicel/devrules.py` -> `rules/devices.yaml` | every rule value the synthesiser uses, read from the kit deck; every device parameter the synthesiser accepts with its kit limits (min, max, grid, or the one value the PCell draws), read from the kit's PCell code and `sg13g2_tech.json` | `make rules/sg13g2.yaml rules/devices.yaml` |
 | template | `template/ecl_row.yaml`, `docs/template.md` | site, rails, bias line, channel tracks, pin windows, edges (supply, levels and swing: the specification) | |

@@ -15,7 +15,7 @@ extracted netlists by changing one `.include`.
 
 | file | what |
 |---|---|
-| `extract/extract.mk` | kpex venv `build/kpex-venv` (git-ignored) from `/root/.pyenv/versions/3.12.1/bin/python -m venv`, `pip install klayout-pex==0.6.12` (~30 s, stamp `.ok-0.6.12`); targets `extract`, `extract-smoke`, `extract-rc` |
+| `extract/extract.mk` | kpex venv `build/kpex-venv` (git-ignored) made by the first Python >= 3.12 with venv on PATH (`extract/kpex_python.sh`), `pip install klayout-pex==0.6.12` (~30 s, stamp `.ok-0.6.12`); targets `extract`, `extract-smoke`, `extract-rc` |
 | `extract/kpex.py` | Python 3.11 stdlib: runs kpex per cell in a thread pool, post-processing, check, smoke bench, RC bench |
 | `extract/wire_r.py` | runs in the kpex venv (needs its `klayout` module): per-net wire resistance bound from kpex's LVS database |
 
