@@ -754,7 +754,7 @@ def main():
     args = ap.parse_args()
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice not found")
-    kit.require("libs.tech", "ngspice", ".spiceinit")
+    kit.require(SPICEINIT)  # a missing kit stops here, before anything is written
     partial = bool(args.cdl or args.only)
     duts = None
     if partial:

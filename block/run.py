@@ -208,7 +208,7 @@ def main(argv=None) -> int:
                     help="take the cells' GDS from DIR/<cell>/<cell>.gds (a library build, e.g. the "
                          "tests' build/test/cells) instead of building them into OUT/cells")
     a = ap.parse_args(argv)
-    kit_env()                                   # a missing kit stops here, before anything is written
+    kit_env()  # a missing kit stops here, before anything is written
     out = a.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     s = Summary(out / "summary.txt")

@@ -518,7 +518,7 @@ def main(argv=None) -> int:
     ar = sp.add_parser("array", help="extract built arrays (build/arrays/<name>, python3 -m nicel array)")
     ar.add_argument("names", nargs="+")
     a = ap.parse_args(argv)
-    kit.require("libs.tech", "ngspice", "models")     # before anything is written
+    kit.require(MODELS)  # a missing kit stops here, before anything is written
     if a.cmd == "extract":
         return cmd_extract(a)
     if a.cmd == "array":

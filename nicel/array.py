@@ -154,7 +154,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("netlists", nargs="+", type=Path)
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
-    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
+    kit.require(kit.klayout_path())  # a missing kit stops here, before anything is written
     rc = 0
     for n in a.netlists:
         try:

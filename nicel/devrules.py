@@ -36,7 +36,7 @@ from pathlib import Path
 import yaml
 
 from . import kit
-from .rules import default_pdk_root, write_atomic
+from .rules import write_atomic
 
 PCELL_LIB = kit.rel("libs.tech", "klayout", "python", "sg13g2_pycell_lib")   # below PDK_ROOT
 TECH = f"{PCELL_LIB}/sg13g2_tech.json"
@@ -216,7 +216,7 @@ def line_text(kit: _Kit, cell: str, line: int) -> str:
 
 def extract(pdk_root=None) -> dict:
     """{device: {pcell, params: {param: entry}}} read from the kit under pdk_root."""
-    kit = _Kit(Path(pdk_root) if pdk_root is not None else default_pdk_root())
+    kit = _Kit(Path(pdk_root) if pdk_root is not None else kit.pdk_root())
     table = {}
     for dtype, (cell, params) in ACCEPTED.items():
         table[dtype] = {"pcell": cell, "params": {p: _entry(kit, dtype, cell, p, kind, how)

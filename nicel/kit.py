@@ -42,10 +42,9 @@ def path(*parts) -> Path:
     return pdk_root() / rel(*parts)
 
 
-def require(*parts) -> Path:
-    """The kit file `parts` below the kit folder (or a kit path given whole), raising
-    KitMissing naming the first missing path: the kit folder, then the file."""
-    want = parts[0] if len(parts) == 1 and isinstance(parts[0], Path) else path(*parts)
+def require(want: Path) -> Path:
+    """`want` (a path of the kit's), raising KitMissing naming the first missing path: the
+    kit folder, then `want`."""
     for p in (path(), want):
         if not p.exists():
             raise KitMissing(f"nicel: kit file missing: {p} (PDK_ROOT={pdk_root()}, kit {name()}; "
@@ -118,7 +117,7 @@ def ngspice(d, deck: str, *, guard: float) -> subprocess.CompletedProcess:
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
     if not (d / ".spiceinit").exists():
-        shutil.copy(require("libs.tech", "ngspice", ".spiceinit"), d / ".spiceinit")
+        shutil.copy(require(ngspice_dir() / ".spiceinit"), d / ".spiceinit")
     (d / "deck.sp").write_text(deck)
     p = runs.run(["ngspice", "-b", "deck.sp"], guard=guard, what=f"ngspice in {d}", cwd=d,
                  env=spice_env(), capture_output=True, text=True)

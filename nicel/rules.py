@@ -62,9 +62,6 @@ class WantedName(str):
         return obj
 
 
-default_pdk_root = kit.pdk_root
-
-
 def read_wanted(path) -> list[WantedName]:
     """One rule name per line; ``#`` starts a comment; blank lines ignored."""
     out: list[WantedName] = []
@@ -223,7 +220,7 @@ def extract(wanted: list[str], pdk_root=None, drc_json=None) -> dict:
     Raises RuleError naming the rule (and file:line if the name came from
     read_wanted) when the deck lacks it.
     """
-    root = Path(pdk_root) if pdk_root is not None else default_pdk_root()
+    root = Path(pdk_root) if pdk_root is not None else kit.pdk_root()
     deck = _Deck(root, drc_json)
     out: dict[str, dict] = {}
     for name in wanted:

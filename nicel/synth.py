@@ -199,7 +199,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--placement", choices=PLACEMENTS, default="declared",
                     help="plain: draw `match centroid` pairs as mirror pairs (for comparison)")
     a = ap.parse_args(argv)
-    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
+    kit.require(kit.klayout_path())  # a missing kit stops here, before anything is written
     nets = a.netlists or all_netlists()
     failed = 0
 

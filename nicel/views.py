@@ -52,7 +52,7 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="nicel views")
     ap.add_argument("--build", type=Path, default=ROOT / "build" / "cells")
     a = ap.parse_args(argv)
-    kit.require(kit.klayout_path())             # a missing kit stops here, before anything is written
+    kit.require(kit.klayout_path())  # a missing kit stops here, before anything is written
     tpl = load_template()
     SITE_LEF.write_text(site_lef(tpl))
     folders = [cells.folder(c) for c in cells.all_cells()]

@@ -283,7 +283,7 @@ def report(j):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
+    ap.add_argument("-j", type=int, default=rs.runs.jobs())
     ap.add_argument("--stage", default=None)
     ap.add_argument("--corner", default="typ")
     a = ap.parse_args(argv)

@@ -239,7 +239,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cmd", choices=["report", "check"])
     ap.add_argument("args", nargs="*")
-    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
+    ap.add_argument("-j", type=int, default=rs.runs.jobs())
     a = ap.parse_args(argv)
     rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written
     if a.cmd == "check":

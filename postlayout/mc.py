@@ -441,7 +441,7 @@ def main(argv=None):
     ap.add_argument("cmd", choices=["report", "resolve"])
     ap.add_argument("cell", nargs="?")
     ap.add_argument("-n", type=int, default=500)
-    ap.add_argument("-j", type=int, default=pl.rs.runs.jobs())
+    ap.add_argument("-j", type=int, default=rs.runs.jobs())
     ap.add_argument("--nthr", type=int, default=THR_N, help="resolve threshold samples per storing cell")
     a = ap.parse_args(argv)
     rs.kit.require(rs.SPICEINIT)  # a missing kit stops here, before anything is written

@@ -158,7 +158,7 @@ def kit_roles(cell_node):
 
 @functools.lru_cache(maxsize=None)
 def kit_text():
-    return pdk.require(*KIT_LIB).read_text()
+    return pdk.require(pdk.path(*KIT_LIB)).read_text()
 
 
 def kit_cell(name, cell):
@@ -443,7 +443,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default=None, help="write under DIR (default: the cells' folders, docs/)")
     a = ap.parse_args(argv)
-    pdk.require(*KIT_LIB)  # a missing kit stops here, before anything is written
+    pdk.require(pdk.path(*KIT_LIB))  # a missing kit stops here, before anything is written
     for k in generate(a.out):
         print(f"wrote {k}")
     return 0
